@@ -1,0 +1,58 @@
+import argparse
+import sys
+from pathlib import Path
+
+from kotta_sizer import layout, netlist, patterns, sizes
+
+
+def cell_sizes(cell: str) -> sizes.Sizes:
+    return sizes.load(Path("sizes") / f"{cell}.toml")
+
+
+def run_netlist(args):
+    chosen = cell_sizes(args.cell)
+    netlist.write(chosen, Path("cells") / args.cell / f"{args.cell}.spice")
+
+
+def run_layout(args):
+    chosen = cell_sizes(args.cell)
+    tcl = Path("layout") / f"{args.cell}.tcl"
+    layout.write(chosen, tcl)
+    layout.write_units(chosen, Path("build") / "layout" / f"{args.cell}.units.json")
+    if not args.script_only:
+        layout.magic_run(tcl, Path("build") / "gds" / f"{args.cell}.gds", chosen.kit)
+
+
+def run_pattern(args):
+    for row in patterns.grid(args.name):
+        print(" ".join(row))
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="kotta-sizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("netlist", help="write cells/CELL/CELL.spice from sizes/CELL.toml")
+    command.add_argument("--cell", default="input_pair")
+    command.set_defaults(run=run_netlist)
+
+    command = commands.add_parser("layout", help="write layout/CELL.tcl and build/gds/CELL.gds")
+    command.add_argument("--cell", default="input_pair")
+    command.add_argument("--script-only", action="store_true", help="write the Tcl without running Magic")
+    command.set_defaults(run=run_layout)
+
+    command = commands.add_parser("pattern", help="print a unit map with its dummy ring")
+    command.add_argument("name")
+    command.set_defaults(run=run_pattern)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (sizes.SizesError, patterns.PatternError, layout.LayoutError) as error:
+        print(f"kotta-sizer: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
