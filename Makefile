@@ -1,0 +1,59 @@
+# the virtual environment lives under build/ so that a clean clone needs nothing but python3.11
+PYTHON_BOOT ?= python3.11
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+KOTTA := $(VENV)/bin/kotta-sizer
+export PDK_ROOT ?= /opt/pdk
+
+CELLS := input_pair input_pair_abba input_pair_cc4x4
+
+.SECONDEXPANSION:
+
+.PHONY: all venv netlist layout positions check-generated pytest pending signoff test clean
+
+all: netlist layout positions
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON_BOOT) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+netlist: $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
+
+SOURCES := $(wildcard kotta_sizer/*.py)
+
+cells/%.spice: sizes/$$(notdir $$*).toml $(SOURCES) $(VENV)/installed
+	$(KOTTA) netlist --cell $(notdir $*)
+
+layout: $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+
+build/gds/%.gds: sizes/%.toml $(SOURCES) $(VENV)/installed
+	$(KOTTA) layout --cell $*
+
+positions: $(foreach cell,$(CELLS),build/layout/$(cell).units.json)
+
+build/layout/%.units.json: build/gds/%.gds
+	@test -f $@
+
+# regenerate every committed generated file and fail on a difference
+check-generated: venv
+	$(KOTTA) netlist --cell input_pair
+	$(KOTTA) layout --cell input_pair --script-only
+	git diff --exit-code -- cells layout
+
+pytest: venv
+	$(PYTHON) -m pytest -q
+
+pending:
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending
+
+signoff: all
+	signoff run signoff/comparator.toml
+
+test: all check-generated pytest pending signoff
+
+clean:
+	rm -rf build
