@@ -9,7 +9,7 @@ CELLS := input_pair input_pair_abba input_pair_cc4x4
 
 .SECONDEXPANSION:
 
-.PHONY: all venv netlist layout positions check-generated pytest pending signoff test clean
+.PHONY: ktc-sample all venv netlist layout positions check-generated pytest pending signoff test clean
 
 all: netlist layout positions
 
@@ -57,3 +57,9 @@ test: all check-generated pytest pending signoff
 
 clean:
 	rm -rf build
+
+# kT/C of the auto-zero switch onto one CDS capacitor, against sqrt(kT/C) = 222 uV at 85 C
+ktc-sample:
+	mkdir -p build/ktc
+	sed '1a .lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' benches/ktc_sample.sp > build/ktc/run.sp
+	cd build/ktc && ngspice -b run.sp 2>&1 | grep vn_switch_uv

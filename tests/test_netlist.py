@@ -1,0 +1,57 @@
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from kotta_sizer import netlist
+from kotta_sizer.layout import plan
+from kotta_sizer.patterns import unit_map
+from kotta_sizer.sizes import load
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["input_pair", "input_pair_abba", "input_pair_cc4x4"]
+COMMITTED = sorted((ROOT / "cells").glob("*/*.spice"))
+
+
+def cell_sizes(cell):
+    # the deck quotes its source path, so keep it relative as the Makefile does
+    sizes = load(ROOT / "sizes" / f"{cell}.toml")
+    return replace(sizes, source=sizes.source.relative_to(ROOT))
+
+
+@pytest.fixture(params=CELLS)
+def sizes(request):
+    return cell_sizes(request.param)
+
+
+def test_one_instance_per_unit(sizes):
+    instances = [line for line in netlist.text(sizes).splitlines() if line.startswith("X")]
+    assert len(instances) == len(unit_map(sizes.pattern))
+
+
+def test_dummies_on_vss(sizes):
+    fields = {line.split()[0]: line.split() for line in netlist.text(sizes).splitlines()}
+    dummies = [unit.name for unit in plan(sizes) if unit.device == "dummy"]
+    assert dummies
+    for name in dummies:
+        assert fields[f"X{name}"][1:5] == ["VSS"] * 4
+
+
+def test_no_multiplier(sizes):
+    assert not any("m=" in line for line in netlist.text(sizes).splitlines())
+
+
+def test_no_ideal_elements(sizes):
+    ideal = tuple("RCLVIEGFHB")
+    assert not any(line.upper().startswith(ideal) for line in netlist.text(sizes).splitlines())
+
+
+def test_subckt_ports(sizes):
+    subckt = [line for line in netlist.text(sizes).splitlines() if line.startswith(".subckt")]
+    assert [line.split() for line in subckt] == [
+        [".subckt", sizes.cell, "D1", "D2", "G1", "G2", "S", "VSS"]]
+
+
+@pytest.mark.parametrize("deck", COMMITTED, ids=[deck.stem for deck in COMMITTED])
+def test_committed_deck_is_current(deck):
+    assert deck.read_text() == netlist.text(cell_sizes(deck.stem))

@@ -1,0 +1,38 @@
+# input_pair
+
+The input pair of the comparator's preamp: two matched nfet_01v8 devices, M1 and M2, with a shared source. Each device is split into equal units placed in a common-centroid pattern inside a ring of dummy units, and a substrate tap ring surrounds the array. The pair is drawn by `kotta-sizer layout` from sizes/input_pair.toml and its schematic is written by `kotta-sizer netlist` from the same file.
+
+## Ports
+
+| port | use |
+|---|---|
+| D1, D2 | drains of M1 and M2 |
+| G1, G2 | gates of M1 and M2 |
+| S | shared source, to the tail |
+| VSS | substrate tap ring and every dummy terminal |
+
+D1, D2, G1, G2 and S are labelled on metal 3 at the vertical links. VSS is labelled on the metal 1 of the tap ring.
+
+## Layout
+
+Every unit is a magic::gencell call with one finger, the gate contact at the bottom and the same orientation. The units of each row share metal 2 tracks for the source, the two drains and the two gates. The five vertical links in metal 3 join the rows. The links of M1 (D1 and G1) sit at the left edge of the array and those of M2 (D2 and G2) at the right edge, at mirrored positions about the array's middle, and the source link runs down the middle. A dummy's gate, source and drain are joined in metal 1 and tied to the tap ring.
+
+| cell | pattern | units per device | W x L per unit (um) | outline (um) | signed off |
+|---|---|---|---|---|---|
+| input_pair | cc2x2 | 2 | 4 x 1 | 10.83 x 25.22 | drc, lvs, pex |
+| input_pair_abba | ABBA | 2 | 4 x 1 | 15.23 x 19.22 | drc, lvs, pex |
+| input_pair_cc4x4 | cc4x4 | 8 | 2 x 1 | 15.23 x 25.22 | drc, lvs, pex |
+
+input_pair is the array that the slice will use. input_pair_abba and input_pair_cc4x4 are the same pair drawn in the other two patterns, signed off so that every pattern of the tool is proven in layout. Both are wider than the 12 um column pitch, so the slice cannot place them side by side as drawn. The outlines were read from the GDS that `make layout` wrote on 2026-12-25.
+
+## First sizes
+
+The sizes are a hand calculation until `kotta-sizer size` writes this file. The kit draws the threshold mismatch of nfet_01v8 per instance with a coefficient of 3.356 mV·um and multiplies the whole threshold shift by a factor of W and L (design review DR-1):
+
+g(W, L) = (0.008·8/L + 0.992)(0.035·7/W + 0.965)(0.001·56/(W·L) + 0.999)
+
+One unit of W = 4 um and L = 1 um has g = 1.098 and a threshold sigma of 3.356/sqrt(4)·1.098 = 1.84 mV. A device of two units in parallel has 1.84/sqrt(2) = 1.30 mV, so the pair's gate-referred offset sigma is sqrt(2)·1.30 = 1.84 mV.
+
+The offset limit is taken at COL, through the divider of the CDS capacitor onto the gate. A device of 8 um by 1 um has about 44 fF of gate capacitance in saturation, two thirds of its 8.3 fF/um² oxide capacitance (toxe of 4.148 nm in the kit's model), so with 100 fF capacitors the pair's 1.84 mV becomes about 2.7 mV at COL. That leaves sqrt(16 - 7.1) = 3.0 mV of the 4 mV sigma row for the loads and the latch. L = 1 um keeps the length factor at 1.06 and the pair in moderate inversion near 1 uA, and four columns of units at 2.2 um fit the 12 um pitch with the tap ring. These figures are this calculation only, and no simulation has confirmed them yet.
+
+The gates of the pair move after auto-zero by the column's swing times the divider. With the 3T pixel read signal first, that is a rise of up to about 0.5 V (cells/comparator_slice/README.md), which the preamp's loads must leave room for.
