@@ -62,4 +62,4 @@ clean:
 ktc-sample:
 	mkdir -p build/ktc
 	sed '1a .lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' benches/ktc_sample.sp > build/ktc/run.sp
-	cd build/ktc && ngspice -b run.sp 2>&1 | grep vn_switch_uv
+	cd build/ktc && ngspice -b run.sp 2>&1 | grep -E "^vn_(switch|resistor)_uv"

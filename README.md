@@ -1,0 +1,44 @@
+# kotta-sizer
+
+kotta-sizer sizes and lays out matched analog blocks on SkyWater SKY130 (sky130A under PDK_ROOT). It treats input-referred offset, area and supply current as one problem, choosing transistor sizes, the M x F x W_finger split and the placement pattern together from the kit's own mismatch models. It is proved on the comparator slice of a single-slope column ADC for an image-sensor readout, where the comparator's offset sets the column fixed-pattern noise.
+
+The first cell built is the comparator's input pair, drawn in a common-centroid pattern with a dummy ring and signed off in DRC, LVS and extraction. The rest of the slice, the mismatch fit and the sizing stage are listed as open items in signoff/pending.
+
+## Set-up
+
+On a fresh clone, with python3.11, Magic, ngspice and the sky130A kit under PDK_ROOT (default /opt/pdk), two commands do everything. Each makes the virtual environment under build/venv on its first run.
+
+| command | what it does |
+|---|---|
+| `make` | the main job: writes the input pair's netlist and Magic script from sizes/input_pair.toml, runs Magic to write build/gds/input_pair.gds, and writes the planned unit positions to build/layout/input_pair.units.json |
+| `make test` | the tests: builds every netlist and layout, checks that the committed generated files are up to date, runs pytest, prints signoff/pending and runs `signoff run signoff/comparator.toml` |
+
+CI runs .ci/run, which installs what the project uses and then runs `make test`.
+
+## Sign-off
+
+The project needs the machine's `signoff` command, configured by signoff/comparator.toml. signoff/comparator.limits.toml is the locked specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the list of figures not met and parts not built yet.
+
+## Commands
+
+| command | make target | writes |
+|---|---|---|
+| `kotta-sizer netlist --cell CELL` | `make netlist` | cells/CELL/CELL.spice |
+| `kotta-sizer layout --cell CELL` | `make layout` | layout/CELL.tcl, build/gds/CELL.gds, build/layout/CELL.units.json |
+| `kotta-sizer pattern NAME` | | prints a unit map (ABBA, cc2x2, cc4x4) with its dummy ring |
+| | `make ktc-sample` | prints the kT/C noise of one auto-zero switch onto a 100 fF capacitor |
+
+The committed files in cells/ and layout/ are generated, and their first line names the generator. The files in sizes/ are hand-written until the sizing stage exists, and their first line says so.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| kotta_sizer/ | the Python package |
+| cells/ | one folder per cell, with its schematic and description |
+| sizes/ | sizes of each cell |
+| layout/ | generated Magic Tcl |
+| benches/ | ngspice decks and the rules of the testbenches |
+| signoff/ | signoff configuration, the locked limits and the pending list |
+| tests/ | pytest files, with cases/ written here and fixtures/ taken from elsewhere |
+| docs/ | the review table |

@@ -1,0 +1,19 @@
+# Testbenches
+
+The benches are plain ngspice decks that instantiate comparator_slice by name and print their figures as `name = number`. signoff supplies the models, corner, seed and the extracted netlist. The offset, convert, noise and gradient benches are not built yet. The rules below are part of their definition and apply from their first version.
+
+## Input swing between auto-zero and compare
+
+The pixel gives its signal level first (cells/comparator_slice/README.md), so every offset and convert bench auto-zeroes with COL and RAMP at 0.6 V, the low end of the input range. After AZ is released, both are moved to {vcm} before the trip-point search or the step. The three common modes then test a rise of 0, 0.35 and 0.7 V at the preamp's inputs, and not three copies of the same bias.
+
+## Clocked latch
+
+If the slice's latch is clocked, the convert bench steps the input at several phases of the clock, including a step just too late for an edge, and delay_ns is the worst of them. The bench also checks that OUT holds between edges.
+
+## Noise
+
+The noise bench runs .noise twice. The first run has AZ asserted and integrates the differential noise on the CDS capacitors over the full band, which is the noise frozen when AZ falls. The second runs in the compare phase as the plan describes. vn_ac_uv is the root sum of squares of the two. In the transient, each trial starts with a random initial offset of that sampled noise, and trnoise sources sized from the compare-phase density drive the input.
+
+## Samples
+
+benches/ktc_sample.sp is a study deck, not a signoff bench. It opens a kit nfet_01v8 switch onto one 100 fF capacitor at 85 C and integrates the sampled noise (`make ktc-sample`).
