@@ -9,7 +9,7 @@ CELLS := input_pair input_pair_abba input_pair_cc4x4
 
 .SECONDEXPANSION:
 
-.PHONY: ktc-sample all venv netlist layout positions check-generated pytest pending signoff test clean
+.PHONY: ktc-sample balance all venv netlist layout positions check-generated pytest pending signoff test clean
 
 all: netlist layout positions
 
@@ -43,6 +43,13 @@ check-generated: venv
 	$(KOTTA) layout --cell input_pair --script-only
 	git diff --exit-code -- cells layout
 
+# wiring balance of the two halves, on the netlist that signoff extracts
+balance: layout
+	for cell in $(CELLS); do \
+		signoff extract signoff/comparator.toml $$cell > /dev/null || exit 1; \
+		$(KOTTA) balance --cell $$cell || exit 1; \
+	done
+
 pytest: venv
 	$(PYTHON) -m pytest -q
 
@@ -53,7 +60,7 @@ pending:
 signoff: all
 	signoff run signoff/comparator.toml
 
-test: all check-generated pytest pending signoff
+test: all check-generated pytest balance pending signoff
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from kotta_sizer import layout, netlist, patterns, sizes
+from kotta_sizer import balance, layout, netlist, patterns, sizes
 
 
 def cell_sizes(cell: str) -> sizes.Sizes:
@@ -28,6 +28,20 @@ def run_pattern(args):
         print(" ".join(row))
 
 
+def run_balance(args):
+    netlist_path = Path(args.netlist or Path("build") / "extracted" / f"{args.cell}.spice")
+    passed, lines = balance.judge(netlist_path)
+    for line in lines:
+        print(f"{args.cell}: {line}")
+    listed = balance.listed_miss(Path(args.pending), args.cell)
+    if passed and listed:
+        raise balance.BalanceError(f"{args.cell} is balanced but listed as kotta:miss:balance_{args.cell}: remove the row")
+    if not passed and not listed:
+        raise balance.BalanceError(f"{args.cell}: the two halves' wiring is unbalanced")
+    if not passed:
+        print(f"{args.cell}: listed miss kotta:miss:balance_{args.cell}")
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="kotta-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -45,10 +59,16 @@ def main(argv=None) -> int:
     command.add_argument("name")
     command.set_defaults(run=run_pattern)
 
+    command = commands.add_parser("balance", help="compare the two halves' wiring capacitance in an extracted netlist")
+    command.add_argument("--cell", default="input_pair")
+    command.add_argument("--netlist", help="default build/extracted/CELL.spice")
+    command.add_argument("--pending", default="signoff/pending")
+    command.set_defaults(run=run_balance)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (sizes.SizesError, patterns.PatternError, layout.LayoutError) as error:
+    except (sizes.SizesError, patterns.PatternError, layout.LayoutError, balance.BalanceError) as error:
         print(f"kotta-sizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -12,6 +12,7 @@ GRID = 0.005
 RING_WIDTH = 0.6
 RING_GAP = 0.6
 TRACK_HALF = 0.16
+SHIELD_HALF = 0.15
 LINK_HALF = 0.2
 LINK_OFFSET = 0.35
 
@@ -120,14 +121,26 @@ def script(sizes: Sizes) -> str:
     def channel_centre(row):
         return channel_bottom(row) + sizes.w_finger / 2
 
+    # the two halves swap track order on alternate rows, so D1 and D2 (and G1 and G2)
+    # see the same neighbours summed over the array
     tracks = {}
-    for row in active_rows:
+    for index, row in enumerate(active_rows):
+        first, second = ("1", "2") if index % 2 == 0 else ("2", "1")
         centre = channel_centre(row)
-        tracks[("D1", row)] = centre + shape["track"]
+        tracks[(f"D{first}", row)] = centre + shape["track"]
         tracks[("S", row)] = centre
-        tracks[("D2", row)] = centre - shape["track"]
-        tracks[("G1", row)] = channel_bottom(row) - 0.55
-        tracks[("G2", row)] = channel_bottom(row) - 1.05
+        tracks[(f"D{second}", row)] = centre - shape["track"]
+        tracks[(f"G{first}", row)] = channel_bottom(row) - 0.55
+        tracks[(f"G{second}", row)] = channel_bottom(row) - 1.05
+
+    # a VSS shield between rows, and above and below the array, so that every row's tracks
+    # see the same neighbours and the alternation above balances exactly
+    def shield(row):
+        upper = channel_centre(row) + shape["track"] + TRACK_HALF
+        next_far_gate = channel_bottom(row) + pitch_y - 1.05 - TRACK_HALF
+        return (upper + next_far_gate) / 2
+
+    shields = [shield(active_rows[0] - 1)] + [shield(row) for row in active_rows]
 
     links = {
         "D1": x_first - LINK_OFFSET,
@@ -195,6 +208,12 @@ def script(sizes: Sizes) -> str:
     for (net, row), y in sorted(tracks.items(), key=lambda item: (item[0][1], -item[1])):
         out.paint("m2", track_x0, y - TRACK_HALF, track_x1, y + TRACK_HALF)
 
+    out.comment("shields")
+    for y in shields:
+        out.paint("m2", inner_x0, y - SHIELD_HALF, inner_x1, y + SHIELD_HALF)
+        out.via1(inner_x0 + 0.06, y)
+        out.via1(inner_x1 - 0.06, y)
+
     out.comment("unit terminals")
     for unit in units:
         if unit.device == "dummy":
@@ -206,12 +225,14 @@ def script(sizes: Sizes) -> str:
         out.paint("m1", unit.x - 0.16, bottom - 1.35, unit.x + 0.16, bottom - 0.16)
         out.via1(unit.x, tracks[(f"G{side}", unit.row)])
 
+    # every link spans all the tracks, so the two halves' links have equal length
     out.comment("links between rows")
+    link_y0 = min(tracks.values()) - 0.3
+    link_y1 = max(tracks.values()) + 0.3
     for net, x in links.items():
-        ys = [tracks[(net, row)] for row in active_rows]
-        out.paint("m3", x - LINK_HALF, min(ys) - 0.3, x + LINK_HALF, max(ys) + 0.3)
-        for y in ys:
-            out.via2(x, y)
+        out.paint("m3", x - LINK_HALF, link_y0, x + LINK_HALF, link_y1)
+        for row in active_rows:
+            out.via2(x, tracks[(net, row)])
 
     out.comment("ports")
     for net, x in links.items():

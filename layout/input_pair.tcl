@@ -140,6 +140,50 @@ paint m2
 box -0.65um 8.945um 7.25um 9.265um
 paint m2
 
+# shields
+box -1.69um 2.03um 8.29um 2.33um
+paint m2
+box -1.79um 2.05um -1.47um 2.31um
+paint m1
+box -1.76um 2.02um -1.5um 2.34um
+paint m2
+box -1.76um 2.05um -1.5um 2.31um
+paint via1
+box 8.07um 2.05um 8.39um 2.31um
+paint m1
+box 8.1um 2.02um 8.36um 2.34um
+paint m2
+box 8.1um 2.05um 8.36um 2.31um
+paint via1
+box -1.69um 8.03um 8.29um 8.33um
+paint m2
+box -1.79um 8.05um -1.47um 8.31um
+paint m1
+box -1.76um 8.02um -1.5um 8.34um
+paint m2
+box -1.76um 8.05um -1.5um 8.31um
+paint via1
+box 8.07um 8.05um 8.39um 8.31um
+paint m1
+box 8.1um 8.02um 8.36um 8.34um
+paint m2
+box 8.1um 8.05um 8.36um 8.31um
+paint via1
+box -1.69um 14.03um 8.29um 14.33um
+paint m2
+box -1.79um 14.05um -1.47um 14.31um
+paint m1
+box -1.76um 14.02um -1.5um 14.34um
+paint m2
+box -1.76um 14.05um -1.5um 14.31um
+paint via1
+box 8.07um 14.05um 8.39um 14.31um
+paint m1
+box 8.1um 14.02um 8.36um 14.34um
+paint m2
+box 8.1um 14.05um 8.36um 14.31um
+paint via1
+
 # unit terminals
 box 1.395um 6.025um 1.715um 6.285um
 paint m1
@@ -187,19 +231,19 @@ box 1.425um 11.995um 1.685um 12.315um
 paint m2
 box 1.425um 12.025um 1.685um 12.285um
 paint via1
-box 2.685um 13.125um 3.005um 13.385um
+box 2.685um 10.925um 3.005um 11.185um
 paint m1
-box 2.715um 13.095um 2.975um 13.415um
+box 2.715um 10.895um 2.975um 11.215um
 paint m2
-box 2.715um 13.125um 2.975um 13.385um
+box 2.715um 10.925um 2.975um 11.185um
 paint via1
 box 2.04um 8.805um 2.36um 9.995um
 paint m1
-box 2.04um 9.475um 2.36um 9.735um
+box 2.04um 8.975um 2.36um 9.235um
 paint m1
-box 2.07um 9.445um 2.33um 9.765um
+box 2.07um 8.945um 2.33um 9.265um
 paint m2
-box 2.07um 9.475um 2.33um 9.735um
+box 2.07um 8.975um 2.33um 9.235um
 paint via1
 box 3.595um 12.025um 3.915um 12.285um
 paint m1
@@ -207,63 +251,63 @@ box 3.625um 11.995um 3.885um 12.315um
 paint m2
 box 3.625um 12.025um 3.885um 12.285um
 paint via1
-box 4.885um 10.925um 5.205um 11.185um
+box 4.885um 13.125um 5.205um 13.385um
 paint m1
-box 4.915um 10.895um 5.175um 11.215um
+box 4.915um 13.095um 5.175um 13.415um
 paint m2
-box 4.915um 10.925um 5.175um 11.185um
+box 4.915um 13.125um 5.175um 13.385um
 paint via1
 box 4.24um 8.805um 4.56um 9.995um
 paint m1
-box 4.24um 8.975um 4.56um 9.235um
+box 4.24um 9.475um 4.56um 9.735um
 paint m1
-box 4.27um 8.945um 4.53um 9.265um
+box 4.27um 9.445um 4.53um 9.765um
 paint m2
-box 4.27um 8.975um 4.53um 9.235um
+box 4.27um 9.475um 4.53um 9.735um
 paint via1
 
 # links between rows
-box -0.55um 6.955um -0.15um 13.555um
+box -0.55um 2.805um -0.15um 13.555um
 paint m3
 box -0.49um 7.115um -0.21um 7.395um
 paint via2
-box -0.49um 13.115um -0.21um 13.395um
+box -0.49um 10.915um -0.21um 11.195um
 paint via2
-box 0.15um 3.305um 0.55um 9.905um
+box 0.15um 2.805um 0.55um 13.555um
 paint m3
 box 0.21um 3.465um 0.49um 3.745um
 paint via2
-box 0.21um 9.465um 0.49um 9.745um
+box 0.21um 8.965um 0.49um 9.245um
 paint via2
-box 3.1um 5.855um 3.5um 12.455um
+box 3.1um 2.805um 3.5um 13.555um
 paint m3
 box 3.16um 6.015um 3.44um 6.295um
 paint via2
 box 3.16um 12.015um 3.44um 12.295um
 paint via2
-box 6.05um 2.805um 6.45um 9.405um
+box 6.05um 2.805um 6.45um 13.555um
 paint m3
 box 6.11um 2.965um 6.39um 3.245um
 paint via2
-box 6.11um 8.965um 6.39um 9.245um
+box 6.11um 9.465um 6.39um 9.745um
 paint via2
-box 6.75um 4.755um 7.15um 11.355um
+box 6.75um 2.805um 7.15um 13.555um
 paint m3
 box 6.81um 4.915um 7.09um 5.195um
 paint via2
-box 6.81um 10.915um 7.09um 11.195um
+box 6.81um 13.115um 7.09um 13.395um
 paint via2
 
 # ports
-box -0.35um 10.255um -0.35um 10.255um
+box -0.35um 9.155um -0.35um 9.155um
 label D1 c m3
-box 0.35um 6.605um 0.35um 6.605um
+box 0.35um 6.355um 0.35um 6.355um
 label G1 c m3
 box 3.3um 9.155um 3.3um 9.155um
 label S c m3
-box 6.25um 6.105um 6.25um 6.105um
+box 6.25um 6.355um 6.25um 6.355um
 label G2 c m3
-box 6.95um 8.055um 6.95um 8.055um
+box 6.95um 9.155um 6.95um 9.155um
 label D2 c m3
 box -1.93um 9um -1.93um 9um
 label VSS c m1

@@ -134,6 +134,36 @@ paint m2
 box -0.65um 2.945um 11.65um 3.265um
 paint m2
 
+# shields
+box -1.69um 2.03um 12.69um 2.33um
+paint m2
+box -1.79um 2.05um -1.47um 2.31um
+paint m1
+box -1.76um 2.02um -1.5um 2.34um
+paint m2
+box -1.76um 2.05um -1.5um 2.31um
+paint via1
+box 12.47um 2.05um 12.79um 2.31um
+paint m1
+box 12.5um 2.02um 12.76um 2.34um
+paint m2
+box 12.5um 2.05um 12.76um 2.31um
+paint via1
+box -1.69um 8.03um 12.69um 8.33um
+paint m2
+box -1.79um 8.05um -1.47um 8.31um
+paint m1
+box -1.76um 8.02um -1.5um 8.34um
+paint m2
+box -1.76um 8.05um -1.5um 8.31um
+paint via1
+box 12.47um 8.05um 12.79um 8.31um
+paint m1
+box 12.5um 8.02um 12.76um 8.34um
+paint m2
+box 12.5um 8.05um 12.76um 8.31um
+paint via1
+
 # unit terminals
 box 1.395um 6.025um 1.715um 6.285um
 paint m1
@@ -217,23 +247,23 @@ box 8.67um 3.475um 8.93um 3.735um
 paint via1
 
 # links between rows
-box -0.55um 6.955um -0.15um 7.555um
+box -0.55um 2.805um -0.15um 7.555um
 paint m3
 box -0.49um 7.115um -0.21um 7.395um
 paint via2
-box 0.15um 3.305um 0.55um 3.905um
+box 0.15um 2.805um 0.55um 7.555um
 paint m3
 box 0.21um 3.465um 0.49um 3.745um
 paint via2
-box 5.3um 5.855um 5.7um 6.455um
+box 5.3um 2.805um 5.7um 7.555um
 paint m3
 box 5.36um 6.015um 5.64um 6.295um
 paint via2
-box 10.45um 2.805um 10.85um 3.405um
+box 10.45um 2.805um 10.85um 7.555um
 paint m3
 box 10.51um 2.965um 10.79um 3.245um
 paint via2
-box 11.15um 4.755um 11.55um 5.355um
+box 11.15um 2.805um 11.55um 7.555um
 paint m3
 box 11.21um 4.915um 11.49um 5.195um
 paint via2

@@ -224,6 +224,78 @@ paint m2
 box -0.65um 13.945um 11.65um 14.265um
 paint m2
 
+# shields
+box -1.69um 1.33um 12.69um 1.63um
+paint m2
+box -1.79um 1.35um -1.47um 1.61um
+paint m1
+box -1.76um 1.32um -1.5um 1.64um
+paint m2
+box -1.76um 1.35um -1.5um 1.61um
+paint via1
+box 12.47um 1.35um 12.79um 1.61um
+paint m1
+box 12.5um 1.32um 12.76um 1.64um
+paint m2
+box 12.5um 1.35um 12.76um 1.61um
+paint via1
+box -1.69um 5.33um 12.69um 5.63um
+paint m2
+box -1.79um 5.35um -1.47um 5.61um
+paint m1
+box -1.76um 5.32um -1.5um 5.64um
+paint m2
+box -1.76um 5.35um -1.5um 5.61um
+paint via1
+box 12.47um 5.35um 12.79um 5.61um
+paint m1
+box 12.5um 5.32um 12.76um 5.64um
+paint m2
+box 12.5um 5.35um 12.76um 5.61um
+paint via1
+box -1.69um 9.33um 12.69um 9.63um
+paint m2
+box -1.79um 9.35um -1.47um 9.61um
+paint m1
+box -1.76um 9.32um -1.5um 9.64um
+paint m2
+box -1.76um 9.35um -1.5um 9.61um
+paint via1
+box 12.47um 9.35um 12.79um 9.61um
+paint m1
+box 12.5um 9.32um 12.76um 9.64um
+paint m2
+box 12.5um 9.35um 12.76um 9.61um
+paint via1
+box -1.69um 13.33um 12.69um 13.63um
+paint m2
+box -1.79um 13.35um -1.47um 13.61um
+paint m1
+box -1.76um 13.32um -1.5um 13.64um
+paint m2
+box -1.76um 13.35um -1.5um 13.61um
+paint via1
+box 12.47um 13.35um 12.79um 13.61um
+paint m1
+box 12.5um 13.32um 12.76um 13.64um
+paint m2
+box 12.5um 13.35um 12.76um 13.61um
+paint via1
+box -1.69um 17.33um 12.69um 17.63um
+paint m2
+box -1.79um 17.35um -1.47um 17.61um
+paint m1
+box -1.76um 17.32um -1.5um 17.64um
+paint m2
+box -1.76um 17.35um -1.5um 17.61um
+paint via1
+box 12.47um 17.35um 12.79um 17.61um
+paint m1
+box 12.5um 17.32um 12.76um 17.64um
+paint m2
+box 12.5um 17.35um 12.76um 17.61um
+paint via1
+
 # unit terminals
 box 1.395um 4.025um 1.715um 4.285um
 paint m1
@@ -311,19 +383,19 @@ box 1.425um 7.995um 1.685um 8.315um
 paint m2
 box 1.425um 8.025um 1.685um 8.285um
 paint via1
-box 2.685um 7.325um 3.005um 7.585um
+box 2.685um 8.725um 3.005um 8.985um
 paint m1
-box 2.715um 7.295um 2.975um 7.615um
+box 2.715um 8.695um 2.975um 9.015um
 paint m2
-box 2.715um 7.325um 2.975um 7.585um
+box 2.715um 8.725um 2.975um 8.985um
 paint via1
 box 2.04um 5.805um 2.36um 6.995um
 paint m1
-box 2.04um 5.975um 2.36um 6.235um
+box 2.04um 6.475um 2.36um 6.735um
 paint m1
-box 2.07um 5.945um 2.33um 6.265um
+box 2.07um 6.445um 2.33um 6.765um
 paint m2
-box 2.07um 5.975um 2.33um 6.235um
+box 2.07um 6.475um 2.33um 6.735um
 paint via1
 box 3.595um 8.025um 3.915um 8.285um
 paint m1
@@ -331,19 +403,19 @@ box 3.625um 7.995um 3.885um 8.315um
 paint m2
 box 3.625um 8.025um 3.885um 8.285um
 paint via1
-box 4.885um 8.725um 5.205um 8.985um
+box 4.885um 7.325um 5.205um 7.585um
 paint m1
-box 4.915um 8.695um 5.175um 9.015um
+box 4.915um 7.295um 5.175um 7.615um
 paint m2
-box 4.915um 8.725um 5.175um 8.985um
+box 4.915um 7.325um 5.175um 7.585um
 paint via1
 box 4.24um 5.805um 4.56um 6.995um
 paint m1
-box 4.24um 6.475um 4.56um 6.735um
+box 4.24um 5.975um 4.56um 6.235um
 paint m1
-box 4.27um 6.445um 4.53um 6.765um
+box 4.27um 5.945um 4.53um 6.265um
 paint m2
-box 4.27um 6.475um 4.53um 6.735um
+box 4.27um 5.975um 4.53um 6.235um
 paint via1
 box 5.795um 8.025um 6.115um 8.285um
 paint m1
@@ -351,19 +423,19 @@ box 5.825um 7.995um 6.085um 8.315um
 paint m2
 box 5.825um 8.025um 6.085um 8.285um
 paint via1
-box 7.085um 8.725um 7.405um 8.985um
+box 7.085um 7.325um 7.405um 7.585um
 paint m1
-box 7.115um 8.695um 7.375um 9.015um
+box 7.115um 7.295um 7.375um 7.615um
 paint m2
-box 7.115um 8.725um 7.375um 8.985um
+box 7.115um 7.325um 7.375um 7.585um
 paint via1
 box 6.44um 5.805um 6.76um 6.995um
 paint m1
-box 6.44um 6.475um 6.76um 6.735um
+box 6.44um 5.975um 6.76um 6.235um
 paint m1
-box 6.47um 6.445um 6.73um 6.765um
+box 6.47um 5.945um 6.73um 6.265um
 paint m2
-box 6.47um 6.475um 6.73um 6.735um
+box 6.47um 5.975um 6.73um 6.235um
 paint via1
 box 7.995um 8.025um 8.315um 8.285um
 paint m1
@@ -371,19 +443,19 @@ box 8.025um 7.995um 8.285um 8.315um
 paint m2
 box 8.025um 8.025um 8.285um 8.285um
 paint via1
-box 9.285um 7.325um 9.605um 7.585um
+box 9.285um 8.725um 9.605um 8.985um
 paint m1
-box 9.315um 7.295um 9.575um 7.615um
+box 9.315um 8.695um 9.575um 9.015um
 paint m2
-box 9.315um 7.325um 9.575um 7.585um
+box 9.315um 8.725um 9.575um 8.985um
 paint via1
 box 8.64um 5.805um 8.96um 6.995um
 paint m1
-box 8.64um 5.975um 8.96um 6.235um
+box 8.64um 6.475um 8.96um 6.735um
 paint m1
-box 8.67um 5.945um 8.93um 6.265um
+box 8.67um 6.445um 8.93um 6.765um
 paint m2
-box 8.67um 5.975um 8.93um 6.235um
+box 8.67um 6.475um 8.93um 6.735um
 paint via1
 box 1.395um 12.025um 1.715um 12.285um
 paint m1
@@ -471,19 +543,19 @@ box 1.425um 15.995um 1.685um 16.315um
 paint m2
 box 1.425um 16.025um 1.685um 16.285um
 paint via1
-box 2.685um 16.725um 3.005um 16.985um
+box 2.685um 15.325um 3.005um 15.585um
 paint m1
-box 2.715um 16.695um 2.975um 17.015um
+box 2.715um 15.295um 2.975um 15.615um
 paint m2
-box 2.715um 16.725um 2.975um 16.985um
+box 2.715um 15.325um 2.975um 15.585um
 paint via1
 box 2.04um 13.805um 2.36um 14.995um
 paint m1
-box 2.04um 14.475um 2.36um 14.735um
+box 2.04um 13.975um 2.36um 14.235um
 paint m1
-box 2.07um 14.445um 2.33um 14.765um
+box 2.07um 13.945um 2.33um 14.265um
 paint m2
-box 2.07um 14.475um 2.33um 14.735um
+box 2.07um 13.975um 2.33um 14.235um
 paint via1
 box 3.595um 16.025um 3.915um 16.285um
 paint m1
@@ -491,19 +563,19 @@ box 3.625um 15.995um 3.885um 16.315um
 paint m2
 box 3.625um 16.025um 3.885um 16.285um
 paint via1
-box 4.885um 15.325um 5.205um 15.585um
+box 4.885um 16.725um 5.205um 16.985um
 paint m1
-box 4.915um 15.295um 5.175um 15.615um
+box 4.915um 16.695um 5.175um 17.015um
 paint m2
-box 4.915um 15.325um 5.175um 15.585um
+box 4.915um 16.725um 5.175um 16.985um
 paint via1
 box 4.24um 13.805um 4.56um 14.995um
 paint m1
-box 4.24um 13.975um 4.56um 14.235um
+box 4.24um 14.475um 4.56um 14.735um
 paint m1
-box 4.27um 13.945um 4.53um 14.265um
+box 4.27um 14.445um 4.53um 14.765um
 paint m2
-box 4.27um 13.975um 4.53um 14.235um
+box 4.27um 14.475um 4.53um 14.735um
 paint via1
 box 5.795um 16.025um 6.115um 16.285um
 paint m1
@@ -511,19 +583,19 @@ box 5.825um 15.995um 6.085um 16.315um
 paint m2
 box 5.825um 16.025um 6.085um 16.285um
 paint via1
-box 7.085um 15.325um 7.405um 15.585um
+box 7.085um 16.725um 7.405um 16.985um
 paint m1
-box 7.115um 15.295um 7.375um 15.615um
+box 7.115um 16.695um 7.375um 17.015um
 paint m2
-box 7.115um 15.325um 7.375um 15.585um
+box 7.115um 16.725um 7.375um 16.985um
 paint via1
 box 6.44um 13.805um 6.76um 14.995um
 paint m1
-box 6.44um 13.975um 6.76um 14.235um
+box 6.44um 14.475um 6.76um 14.735um
 paint m1
-box 6.47um 13.945um 6.73um 14.265um
+box 6.47um 14.445um 6.73um 14.765um
 paint m2
-box 6.47um 13.975um 6.73um 14.235um
+box 6.47um 14.475um 6.73um 14.735um
 paint via1
 box 7.995um 16.025um 8.315um 16.285um
 paint m1
@@ -531,43 +603,43 @@ box 8.025um 15.995um 8.285um 16.315um
 paint m2
 box 8.025um 16.025um 8.285um 16.285um
 paint via1
-box 9.285um 16.725um 9.605um 16.985um
+box 9.285um 15.325um 9.605um 15.585um
 paint m1
-box 9.315um 16.695um 9.575um 17.015um
+box 9.315um 15.295um 9.575um 15.615um
 paint m2
-box 9.315um 16.725um 9.575um 16.985um
+box 9.315um 15.325um 9.575um 15.585um
 paint via1
 box 8.64um 13.805um 8.96um 14.995um
 paint m1
-box 8.64um 14.475um 8.96um 14.735um
+box 8.64um 13.975um 8.96um 14.235um
 paint m1
-box 8.67um 14.445um 8.93um 14.765um
+box 8.67um 13.945um 8.93um 14.265um
 paint m2
-box 8.67um 14.475um 8.93um 14.735um
+box 8.67um 13.975um 8.93um 14.235um
 paint via1
 
 # links between rows
-box -0.55um 4.555um -0.15um 17.155um
+box -0.55um 1.805um -0.15um 17.155um
 paint m3
 box -0.49um 4.715um -0.21um 4.995um
 paint via2
-box -0.49um 8.715um -0.21um 8.995um
+box -0.49um 7.315um -0.21um 7.595um
 paint via2
 box -0.49um 12.715um -0.21um 12.995um
 paint via2
-box -0.49um 16.715um -0.21um 16.995um
+box -0.49um 15.315um -0.21um 15.595um
 paint via2
-box 0.15um 2.305um 0.55um 14.905um
+box 0.15um 1.805um 0.55um 17.155um
 paint m3
 box 0.21um 2.465um 0.49um 2.745um
 paint via2
-box 0.21um 6.465um 0.49um 6.745um
+box 0.21um 5.965um 0.49um 6.245um
 paint via2
 box 0.21um 10.465um 0.49um 10.745um
 paint via2
-box 0.21um 14.465um 0.49um 14.745um
+box 0.21um 13.965um 0.49um 14.245um
 paint via2
-box 5.3um 3.855um 5.7um 16.455um
+box 5.3um 1.805um 5.7um 17.155um
 paint m3
 box 5.36um 4.015um 5.64um 4.295um
 paint via2
@@ -577,37 +649,37 @@ box 5.36um 12.015um 5.64um 12.295um
 paint via2
 box 5.36um 16.015um 5.64um 16.295um
 paint via2
-box 10.45um 1.805um 10.85um 14.405um
+box 10.45um 1.805um 10.85um 17.155um
 paint m3
 box 10.51um 1.965um 10.79um 2.245um
 paint via2
-box 10.51um 5.965um 10.79um 6.245um
+box 10.51um 6.465um 10.79um 6.745um
 paint via2
 box 10.51um 9.965um 10.79um 10.245um
 paint via2
-box 10.51um 13.965um 10.79um 14.245um
+box 10.51um 14.465um 10.79um 14.745um
 paint via2
-box 11.15um 3.155um 11.55um 15.755um
+box 11.15um 1.805um 11.55um 17.155um
 paint m3
 box 11.21um 3.315um 11.49um 3.595um
 paint via2
-box 11.21um 7.315um 11.49um 7.595um
+box 11.21um 8.715um 11.49um 8.995um
 paint via2
 box 11.21um 11.315um 11.49um 11.595um
 paint via2
-box 11.21um 15.315um 11.49um 15.595um
+box 11.21um 16.715um 11.49um 16.995um
 paint via2
 
 # ports
-box -0.35um 10.855um -0.35um 10.855um
+box -0.35um 10.155um -0.35um 10.155um
 label D1 c m3
-box 0.35um 8.605um 0.35um 8.605um
+box 0.35um 8.355um 0.35um 8.355um
 label G1 c m3
 box 5.5um 10.155um 5.5um 10.155um
 label S c m3
-box 10.65um 8.105um 10.65um 8.105um
+box 10.65um 8.355um 10.65um 8.355um
 label G2 c m3
-box 11.35um 9.455um 11.35um 9.455um
+box 11.35um 10.155um 11.35um 10.155um
 label D2 c m3
 box -1.93um 10um -1.93um 10um
 label VSS c m1

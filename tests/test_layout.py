@@ -89,3 +89,18 @@ def test_refused(changes):
 @pytest.mark.parametrize("changes", [{"l": 0.5}, {"w_finger": 2.0}, {"l": 0.5, "w_finger": 2.0}])
 def test_at_limit_drawn(changes):
     assert "magic::gencell" in layout.script(replace(cell_sizes("input_pair"), **changes))
+
+
+def painted(text, layer):
+    lines = text.splitlines()
+    boxes = []
+    for before, line in zip(lines, lines[1:]):
+        if line == f"paint {layer}":
+            boxes.append(tuple(float(value.removesuffix("um")) for value in before.split()[1:]))
+    return boxes
+
+
+def test_links_of_equal_length(sizes):
+    links = painted(layout.script(sizes), "m3")
+    assert len(links) == 5
+    assert len({(y0, y1) for _, y0, _, y1 in links}) == 1

@@ -15,7 +15,7 @@ D1, D2, G1, G2 and S are labelled on metal 3 at the vertical links. VSS is label
 
 ## Layout
 
-Every unit is a magic::gencell call with one finger, the gate contact at the bottom and the same orientation. The units of each row share metal 2 tracks for the source, the two drains and the two gates. The five vertical links in metal 3 join the rows. The links of M1 (D1 and G1) sit at the left edge of the array and those of M2 (D2 and G2) at the right edge, at mirrored positions about the array's middle, and the source link runs down the middle. A dummy's gate, source and drain are joined in metal 1 and tied to the tap ring.
+Every unit is a magic::gencell call with one finger, the gate contact at the bottom and the same orientation. The units of each row share metal 2 tracks for the source, the two drains and the two gates. The two halves swap track positions on alternate rows (D1 above the source track and G1 nearer the channel in one row, D2 and G2 in the next), and a metal 2 shield tied to VSS runs between rows and above and below the array, so that every row sees the same neighbours. Five vertical links in metal 3 join the rows, each spanning every track so that all have the same length. The links of M1 (D1 and G1) sit at the left edge of the array and those of M2 (D2 and G2) at the right edge, at mirrored positions about the array's middle, and the source link runs down the middle. A dummy's gate, source and drain are joined in metal 1 and tied to the tap ring.
 
 | cell | pattern | units per device | W x L per unit (um) | outline (um) | signed off |
 |---|---|---|---|---|---|
@@ -24,6 +24,18 @@ Every unit is a magic::gencell call with one finger, the gate contact at the bot
 | input_pair_cc4x4 | cc4x4 | 8 | 2 x 1 | 15.23 x 25.22 | drc, lvs, pex |
 
 input_pair is the array that the slice will use. input_pair_abba and input_pair_cc4x4 are the same pair drawn in the other two patterns, signed off so that every pattern of the tool is proven in layout. Both are wider than the 12 um column pitch, so the slice cannot place them side by side as drawn. The outlines were read from the GDS that `make layout` wrote on 2026-12-25.
+
+## Wiring balance
+
+The preamp gates rise after auto-zero (cells/comparator_slice/README.md), so a difference in wiring capacitance between G1 and G2 turns a common-mode step into a differential one. With a CDS capacitor C of 100 fF and about 50 fF of other capacitance Cp on each gate, a gate step of V·C/(C + Cp) differs between the halves by V·C·ΔCp/(C + Cp)², which is 3.1 mV per fF at the gates for V = 0.7 V and 4.7 mV per fF at COL. `make balance` extracts each cell with `signoff extract` and compares, for D1 against D2 and G1 against G2, the total wiring capacitance and every coupling against its mirror image. The worst difference must stay within 0.05 fF, about 0.23 mV at COL.
+
+| cell | worst difference | figure |
+|---|---|---|
+| input_pair | G1-S against G2-S | 0.020 fF |
+| input_pair_cc4x4 | G1-S against G2-S | 0.018 fF |
+| input_pair_abba | D1-VSS against D2-VSS | 0.950 fF, listed as kotta:miss:balance_input_pair_abba |
+
+The figures are from `make balance` on 2026-12-25. ABBA has a single row, so its drain tracks cannot swap places, and D1 lies nearer the shield than D2. Its gate totals still agree within 0.001 fF. Before the tracks alternated and the links were made equal, input_pair showed 0.31 fF between D1-G1 and D2-G2, because the D2 link was 4.4 um longer than the D1 link.
 
 ## First sizes
 
