@@ -35,7 +35,7 @@ The preamp gates rise after auto-zero (cells/comparator_slice/README.md), so a d
 | input_pair_cc4x4 | G1-S against G2-S | 0.018 fF |
 | input_pair_abba | D1-VSS against D2-VSS | 0.950 fF, listed as kotta:miss:balance_input_pair_abba |
 
-The figures are from `make balance` on 2026-12-25. ABBA has a single row, so its drain tracks cannot swap places, and D1 lies nearer the shield than D2. Its gate totals still agree within 0.001 fF. Before the tracks alternated and the links were made equal, input_pair showed 0.31 fF between D1-G1 and D2-G2, because the D2 link was 4.4 um longer than the D1 link.
+The figures are from `make balance` on 2026-12-25. ABBA has a single row, so its drain tracks cannot swap places, and D1 lies nearer the shield than D2. Its gate totals still agree within 0.001 fF. With alternating tracks and shields but each link spanning only its own tracks, input_pair showed 0.875 fF for D1-G1 against 1.183 fF for D2-G2, because the D2 link was 4.4 um longer than the D1 link.
 
 ## First sizes
 
