@@ -9,7 +9,7 @@ CELLS := input_pair input_pair_abba input_pair_cc4x4
 
 .SECONDEXPANSION:
 
-.PHONY: ktc-sample balance all venv netlist layout positions check-generated pytest pending signoff test clean
+.PHONY: ktc-sample balance pair-mc all venv netlist layout positions check-generated pytest pending signoff test clean
 
 all: netlist layout positions
 
@@ -50,6 +50,10 @@ balance: layout
 		$(KOTTA) balance --cell $$cell || exit 1; \
 	done
 
+# offset sigma of the input pair in the kit's Monte Carlo, against the hand calculation
+pair-mc: netlist
+	$(KOTTA) pair-mc --cell input_pair --samples 200 --seed 1
+
 pytest: venv
 	$(PYTHON) -m pytest -q
 
@@ -60,7 +64,7 @@ pending:
 signoff: all
 	signoff run signoff/comparator.toml
 
-test: all check-generated pytest balance pending signoff
+test: all check-generated pytest balance pair-mc pending signoff
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from kotta_sizer import balance, layout, netlist, patterns, sizes
+from kotta_sizer import balance, layout, montecarlo, netlist, patterns, sizes
 
 
 def cell_sizes(cell: str) -> sizes.Sizes:
@@ -42,6 +42,21 @@ def run_balance(args):
         print(f"{args.cell}: listed miss kotta:miss:balance_{args.cell}")
 
 
+def run_pair_mc(args):
+    chosen = cell_sizes(args.cell)
+    netlist_path = Path("cells") / args.cell / f"{args.cell}.spice"
+    if not netlist_path.is_file():
+        raise montecarlo.MonteCarloError(f"{netlist_path}: schematic not found")
+    result = montecarlo.run(chosen, netlist_path, Path("build") / "pair_mc" / args.cell,
+                            samples=args.samples, seed=args.seed)
+    limit = montecarlo.band(result["samples"])
+    print(f"{args.cell}: {result['samples']} pairs, seeds {result['seeds'][0]} to {result['seeds'][-1]}, "
+          f"mean {result['mean_mv']:.3f} mV, sigma {result['sigma_mv']:.3f} mV, "
+          f"predicted {result['predicted_mv']:.3f} mV, band {100 * limit:.1f}%")
+    if not montecarlo.agrees(result["sigma_mv"], result["predicted_mv"], result["samples"]):
+        raise montecarlo.MonteCarloError(f"{args.cell}: Monte Carlo sigma is outside the band of the prediction")
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="kotta-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -65,10 +80,17 @@ def main(argv=None) -> int:
     command.add_argument("--pending", default="signoff/pending")
     command.set_defaults(run=run_balance)
 
+    command = commands.add_parser("pair-mc", help="offset sigma of a pair in kit Monte Carlo against the prediction")
+    command.add_argument("--cell", default="input_pair")
+    command.add_argument("--samples", type=int, default=200)
+    command.add_argument("--seed", type=int, default=1)
+    command.set_defaults(run=run_pair_mc)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (sizes.SizesError, patterns.PatternError, layout.LayoutError, balance.BalanceError) as error:
+    except (sizes.SizesError, patterns.PatternError, layout.LayoutError, balance.BalanceError,
+            montecarlo.MonteCarloError) as error:
         print(f"kotta-sizer: {error}", file=sys.stderr)
         return 1
     return 0

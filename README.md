@@ -11,7 +11,7 @@ On a fresh clone, with python3.11, Magic, ngspice and the sky130A kit under PDK_
 | command | what it does |
 |---|---|
 | `make` | the main job: writes the input pair's netlist and Magic script from sizes/input_pair.toml, runs Magic to write build/gds/input_pair.gds, and writes the planned unit positions to build/layout/input_pair.units.json |
-| `make test` | the tests: builds every netlist and layout, checks that the committed generated files are up to date, runs pytest, prints signoff/pending and runs `signoff run signoff/comparator.toml` |
+| `make test` | the tests: builds every netlist and layout, checks that the committed generated files are up to date, runs pytest, the wiring balance and the pair's Monte Carlo, prints signoff/pending and runs `signoff run signoff/comparator.toml` |
 
 CI runs .ci/run, which installs what the project uses and then runs `make test`.
 
@@ -26,6 +26,8 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | `kotta-sizer netlist --cell CELL` | `make netlist` | cells/CELL/CELL.spice |
 | `kotta-sizer layout --cell CELL` | `make layout` | layout/CELL.tcl, build/gds/CELL.gds, build/layout/CELL.units.json |
 | `kotta-sizer pattern NAME` | | prints a unit map (ABBA, cc2x2, cc4x4) with its dummy ring |
+| `kotta-sizer balance --cell CELL` | `make balance` | compares the wiring capacitance of the two halves in the netlist that `signoff extract` writes |
+| `kotta-sizer pair-mc --cell CELL` | `make pair-mc` | runs the pair in the kit's Monte Carlo and compares its offset sigma with the prediction |
 | | `make ktc-sample` | prints the kT/C noise of one auto-zero switch onto a 100 fF capacitor |
 
 The committed files in cells/ and layout/ are generated, and their first line names the generator. The files in sizes/ are hand-written until the sizing stage exists, and their first line says so.

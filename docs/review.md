@@ -6,7 +6,7 @@ Every finding of the design review of the architecture has a row here, naming th
 
 | finding | subject | covered by | issue |
 |---|---|---|---|
-| DR-1 | mismatch fit in the kit's own form for nfet_01v8 | Not built yet (kotta:fit:nfet_01v8, kotta:fit:pfet_01v8, kotta:fit:area_scaling). The input pair's first sizes are a hand calculation with the kit's coefficient and geometry factor, in cells/input_pair/README.md. | 2 (hand calculation only) |
+| DR-1 | mismatch fit in the kit's own form for nfet_01v8 | The fit over a grid is not built yet (kotta:fit:nfet_01v8, kotta:fit:pfet_01v8, kotta:fit:area_scaling). The input pair's first sizes are a hand calculation with the kit's coefficient and geometry factor (kotta_sizer/mismatch.py, cells/input_pair/README.md), and `make pair-mc` checks it at that one geometry against 200 pairs of the kit's Monte Carlo in CI. tests/test_montecarlo.py checks the factor at W = 4, L = 1 by hand. | 2 (one geometry) |
 | DR-2 | the 3T pixel cannot put COL at 0.95 or 1.3 V | Not built yet: the pixel and the convert bench (kotta:cell:pixel_3t, comparator:spec:delay). | |
 | DR-3 | fault reruns against the CI budget | Not built yet: the offset bench, offset_systematic and the fault entries (kotta:fault:halved_input_width). | |
 | DR-4 | bisection bracket and the check of both ends | Not built yet: the offset bench (comparator:spec:offset_sigma). | |
@@ -15,7 +15,7 @@ Every finding of the design review of the architecture has a row here, naming th
 | DR-7 | VB from a reference current through a diode-connected device | Not built yet: the benches. | |
 | DR-8 | second-order offset of a common-centroid array | tests/test_patterns.py checks that cc4x4 has equal second moments and that cc2x2 does not along its diagonal. The gradient bench is not built yet (comparator:spec:gradient_offset). | 2 (pattern maps only) |
 | DR-9 | sizing by prediction within the test budget | Not built yet (kotta:size:comparator). | |
-| DR-10 | sample counts for statistical agreement | Not built yet (kotta:study:mc_long). | |
+| DR-10 | sample counts for statistical agreement | `make pair-mc` sets its band from its own sample count, three standard errors of a sample sigma (15% at 200 pairs), which still catches a factor of 2 (tests/test_montecarlo.py). `make mc-long` is not built yet (kotta:study:mc_long). | 2 (pair-mc only) |
 | DR-11 | geometry writer apart from the rule judge | Not built yet (kotta:geometry:centroids, kotta:fault:aabb_pattern). The layout writer already records planned positions in build/layout/CELL.units.json and exits 0 on any pattern. | |
 
 ## Second review of the plan
