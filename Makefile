@@ -39,9 +39,11 @@ build/layout/%.units.json: build/gds/%.gds
 
 # regenerate every committed generated file and fail on a difference
 check-generated: venv
-	$(KOTTA) netlist --cell input_pair
-	$(KOTTA) layout --cell input_pair --script-only
+	for cell in $(CELLS); do \
+		$(KOTTA) netlist --cell $$cell && $(KOTTA) layout --cell $$cell --script-only || exit 1; \
+	done
 	git diff --exit-code -- cells layout
+	test -z "$$(git status --porcelain -- cells layout)"
 
 # wiring balance of the two halves, on the netlist that signoff extracts
 balance: layout
