@@ -23,7 +23,7 @@ Every unit is a magic::gencell call with one finger, the gate contact at the bot
 | input_pair_abba | ABBA | 2 | 4 x 1 | 15.23 x 19.22 | drc, lvs, pex |
 | input_pair_cc4x4 | cc4x4 | 8 | 2 x 1 | 15.23 x 25.22 | drc, lvs, pex |
 
-input_pair is the array that the slice will use. input_pair_abba and input_pair_cc4x4 are the same pair drawn in the other two patterns, signed off so that every pattern of the tool is proven in layout. Both are wider than the 12 um column pitch, so the slice cannot place them side by side as drawn. The outlines were read from the GDS that `make layout` wrote on 2026-12-25.
+input_pair is the array that the slice will use. input_pair_abba is the same pair drawn as ABBA, and input_pair_cc4x4 draws each device as eight units of 2 um by 1 um. Both are signed off so that every pattern of the tool is proven in layout. Both are wider than the 12 um column pitch, so the slice cannot place them side by side as drawn. The outlines were read from the GDS that `make layout` wrote on 2026-12-25.
 
 ## Wiring balance
 
