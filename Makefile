@@ -32,10 +32,10 @@ layout: $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 build/gds/%.gds: sizes/%.toml $(SOURCES) $(VENV)/installed
 	$(KOTTA) layout --cell $*
 
-positions: $(foreach cell,$(CELLS),build/layout/$(cell).units.json)
+positions: $(foreach cell,$(CELLS),build/geometry/$(cell).json)
 
-build/layout/%.units.json: build/gds/%.gds
-	@test -f $@
+build/geometry/%.json: build/gds/%.gds
+	$(KOTTA) geometry --cell $*
 
 # regenerate every committed generated file and fail on a difference
 check-generated: venv

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from kotta_sizer import balance, layout, montecarlo, netlist, patterns, sizes
+from kotta_sizer import balance, geometry, layout, montecarlo, netlist, patterns, sizes
 
 
 def cell_sizes(cell: str) -> sizes.Sizes:
@@ -18,9 +18,14 @@ def run_layout(args):
     chosen = cell_sizes(args.cell)
     tcl = Path("layout") / f"{args.cell}.tcl"
     layout.write(chosen, tcl)
-    layout.write_units(chosen, Path("build") / "layout" / f"{args.cell}.units.json")
     if not args.script_only:
         layout.magic_run(tcl, Path("build") / "gds" / f"{args.cell}.gds", chosen.kit)
+
+
+def run_geometry(args):
+    gds = Path(args.gds or Path("build") / "gds" / f"{args.cell}.gds")
+    record = geometry.write(gds, Path("build") / "geometry" / f"{args.cell}.json", args.cell)
+    print(f"{args.cell}: {len(record['devices'])} devices written to build/geometry/{args.cell}.json")
 
 
 def run_pattern(args):
@@ -70,6 +75,11 @@ def main(argv=None) -> int:
     command.add_argument("--script-only", action="store_true", help="write the Tcl without running Magic")
     command.set_defaults(run=run_layout)
 
+    command = commands.add_parser("geometry", help="write the device positions of a built GDS to build/geometry/CELL.json")
+    command.add_argument("--cell", default="input_pair")
+    command.add_argument("--gds", help="default build/gds/CELL.gds")
+    command.set_defaults(run=run_geometry)
+
     command = commands.add_parser("pattern", help="print a unit map with its dummy ring")
     command.add_argument("name")
     command.set_defaults(run=run_pattern)
@@ -90,7 +100,7 @@ def main(argv=None) -> int:
     try:
         args.run(args)
     except (sizes.SizesError, patterns.PatternError, layout.LayoutError, balance.BalanceError,
-            montecarlo.MonteCarloError) as error:
+            montecarlo.MonteCarloError, geometry.GeometryError) as error:
         print(f"kotta-sizer: {error}", file=sys.stderr)
         return 1
     return 0

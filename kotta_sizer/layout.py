@@ -1,8 +1,7 @@
-import json
 import os
 import shutil
 import subprocess
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass
 from pathlib import Path
 
 from kotta_sizer import patterns
@@ -269,15 +268,3 @@ def magic_run(tcl: Path, gds: Path, kit: str):
 def write(sizes: Sizes, tcl: Path):
     tcl.parent.mkdir(parents=True, exist_ok=True)
     tcl.write_text(script(sizes))
-
-
-def write_units(sizes: Sizes, path: Path):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    shape = geometry(sizes)
-    record = {
-        "cell": sizes.cell,
-        "pattern": sizes.pattern,
-        "pitch_um": [shape["pitch_x"], shape["pitch_y"]],
-        "units": [asdict(unit) for unit in plan(sizes)],
-    }
-    path.write_text(json.dumps(record, indent=1) + "\n")

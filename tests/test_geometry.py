@@ -1,0 +1,92 @@
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from kotta_sizer import cli, geometry, layout
+from kotta_sizer.sizes import load
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["input_pair", "input_pair_abba", "input_pair_cc4x4"]
+GATES = {"M1": "G1", "M2": "G2", "dummy": "VSS"}
+
+
+def cell_sizes(cell):
+    sizes = load(ROOT / "sizes" / f"{cell}.toml")
+    return replace(sizes, source=sizes.source.relative_to(ROOT))
+
+
+def build(sizes, folder, drop=None):
+    text = layout.script(sizes)
+    if drop:
+        text = "\n".join(line for line in text.splitlines() if f" {drop} " not in line)
+    tcl = folder / f"{sizes.cell}.tcl"
+    tcl.write_text(text)
+    gds = folder / f"{sizes.cell}.gds"
+    layout.magic_run(tcl, gds, sizes.kit)
+    return gds
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def built(request, tmp_path_factory):
+    sizes = cell_sizes(request.param)
+    gds = build(sizes, tmp_path_factory.mktemp(request.param))
+    return sizes, geometry.extract(gds)["devices"]
+
+
+def test_devices_sit_where_planned(built):
+    sizes, devices = built
+    # the channel centre lies 0.155 um above the unit's box centre, because the gate contact is at the bottom
+    planned = {(round(unit.x, 3), round(unit.y + 0.155, 3)): GATES[unit.device] for unit in layout.plan(sizes)}
+    found = {(round(device["x"], 3), round(device["y"], 3)): device["gate"] for device in devices}
+    assert found == planned
+
+
+def test_sizes_read_back(built):
+    sizes, devices = built
+    assert {(device["w"], device["l"]) for device in devices} == {(sizes.w_finger, sizes.l)}
+
+
+def test_active_units_share_orientation(built):
+    _, devices = built
+    active = [device for device in devices if device["gate"] != "VSS"]
+    assert {(device["rotation"], device["mirrored"], device["source_drain"][0]) for device in active} == {(0, False, "S")}
+
+
+def test_centroids_coincide(built):
+    _, devices = built
+
+    def centroid(gate):
+        chosen = [device for device in devices if device["gate"] == gate]
+        return (sum(device["x"] for device in chosen) / len(chosen),
+                sum(device["y"] for device in chosen) / len(chosen))
+
+    first, second = centroid("G1"), centroid("G2")
+    assert abs(first[0] - second[0]) <= 0.005
+    assert abs(first[1] - second[1]) <= 0.005
+
+
+def test_writer_reports_a_layout_with_a_dummy_missing(tmp_path):
+    sizes = cell_sizes("input_pair")
+    gds = build(sizes, tmp_path, drop="DUM_r0c0")
+    devices = geometry.extract(gds)["devices"]
+    assert len(devices) == len(layout.plan(sizes)) - 1
+    assert not any(device["x"] == 0 and device["y"] == 0.155 for device in devices)
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(geometry.GeometryError, match="not found"):
+        geometry.extract(tmp_path / "absent.gds")
+
+
+def test_garbled_layout_fails(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("this is not a stream file\n")
+    with pytest.raises(geometry.GeometryError, match="not readable"):
+        geometry.extract(garbled)
+
+
+def test_cli_names_a_missing_layout(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["geometry", "--cell", "input_pair"]) == 1
+    assert "not found" in capsys.readouterr().err

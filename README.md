@@ -10,7 +10,7 @@ On a fresh clone, with python3.11, Magic, ngspice and the sky130A kit under PDK_
 
 | command | what it does |
 |---|---|
-| `make` | the main job: writes the input pair's netlist and Magic script from sizes/input_pair.toml, runs Magic to write build/gds/input_pair.gds, and writes the planned unit positions to build/layout/input_pair.units.json |
+| `make` | the main job: writes the input pair's netlist and Magic script from sizes/input_pair.toml, runs Magic to write build/gds/input_pair.gds, and reads the device positions back from the GDS into build/geometry/input_pair.json |
 | `make test` | the tests: builds every netlist and layout, checks that the committed generated files are up to date, runs pytest, the wiring balance and the pair's Monte Carlo, prints signoff/pending and runs `signoff run signoff/comparator.toml` |
 
 CI runs .ci/run, which installs what the project uses and then runs `make test`.
@@ -24,7 +24,8 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | command | make target | writes |
 |---|---|---|
 | `kotta-sizer netlist --cell CELL` | `make netlist` | cells/CELL/CELL.spice |
-| `kotta-sizer layout --cell CELL` | `make layout` | layout/CELL.tcl, build/gds/CELL.gds, build/layout/CELL.units.json |
+| `kotta-sizer layout --cell CELL` | `make layout` | layout/CELL.tcl, build/gds/CELL.gds |
+| `kotta-sizer geometry --cell CELL` | `make positions` | build/geometry/CELL.json, each device's gate centre, W, L, rotation and source-drain order, read from the GDS with KLayout |
 | `kotta-sizer pattern NAME` | | prints a unit map (ABBA, cc2x2, cc4x4) with its dummy ring |
 | `kotta-sizer balance --cell CELL` | `make balance` | compares the wiring capacitance of the two halves in the netlist that `signoff extract` writes |
 | `kotta-sizer pair-mc --cell CELL` | `make pair-mc` | runs the pair in the kit's Monte Carlo and compares its offset sigma with the prediction |

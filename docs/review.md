@@ -16,7 +16,7 @@ Every finding of the design review of the architecture has a row here, naming th
 | DR-8 | second-order offset of a common-centroid array | tests/test_patterns.py checks that cc4x4 has equal second moments and that cc2x2 does not along its diagonal. The gradient bench is not built yet (comparator:spec:gradient_offset). | 2 (pattern maps only) |
 | DR-9 | sizing by prediction within the test budget | Not built yet (kotta:size:comparator). | |
 | DR-10 | sample counts for statistical agreement | `make pair-mc` sets its band from its own sample count, three standard errors of a sample sigma (15% at 200 pairs), which still catches a factor of 2 (tests/test_montecarlo.py). `make mc-long` is not built yet (kotta:study:mc_long). | 2 (pair-mc only) |
-| DR-11 | geometry writer apart from the rule judge | Not built yet (kotta:geometry:centroids, kotta:fault:aabb_pattern). The layout writer already records planned positions in build/layout/CELL.units.json and exits 0 on any pattern. | |
+| DR-11 | geometry writer apart from the rule judge | `kotta-sizer geometry` writes positions from the GDS and exits 0 once it has read it, whatever it holds. tests/test_geometry.py reads a layout with a dummy deleted and expects one device fewer, not an error. The rule judge and the aabb_pattern fault are not built yet (kotta:geometry:centroids, kotta:fault:aabb_pattern). | 2 (writer only) |
 
 ## Second review of the plan
 
