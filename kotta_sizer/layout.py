@@ -133,7 +133,7 @@ def script(sizes: Sizes) -> str:
         tracks[(f"G{second}", row)] = channel_bottom(row) - 1.05
 
     # a VSS shield between rows, and above and below the array, so that every row's tracks
-    # see the same neighbours and the alternation above balances exactly
+    # see the same neighbours and the alternation above can balance them
     def shield(row):
         upper = channel_centre(row) + shape["track"] + TRACK_HALF
         next_far_gate = channel_bottom(row) + pitch_y - 1.05 - TRACK_HALF

@@ -1,19 +1,11 @@
-from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from kotta_sizer import cli, geometry, layout
-from kotta_sizer.sizes import load
+from repository import CELLS, cell_sizes
 
-ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["input_pair", "input_pair_abba", "input_pair_cc4x4"]
 GATES = {"M1": "G1", "M2": "G2", "dummy": "VSS"}
-
-
-def cell_sizes(cell):
-    sizes = load(ROOT / "sizes" / f"{cell}.toml")
-    return replace(sizes, source=sizes.source.relative_to(ROOT))
 
 
 def build(sizes, folder, drop=None):

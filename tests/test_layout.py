@@ -6,17 +6,9 @@ import pytest
 
 from kotta_sizer import layout
 from kotta_sizer.patterns import unit_map
-from kotta_sizer.sizes import load
+from repository import CELLS, ROOT, cell_sizes
 
-ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["input_pair", "input_pair_abba", "input_pair_cc4x4"]
 GENCELL = re.compile(r"magic::gencell sky130::(\S+) (\S+) w (\S+) l (\S+) ")
-
-
-def cell_sizes(cell):
-    # the script quotes its source path, so keep it relative as the Makefile does
-    sizes = load(ROOT / "sizes" / f"{cell}.toml")
-    return replace(sizes, source=sizes.source.relative_to(ROOT))
 
 
 def ports(text):

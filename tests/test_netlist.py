@@ -1,4 +1,3 @@
-from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -6,17 +5,9 @@ import pytest
 from kotta_sizer import netlist
 from kotta_sizer.layout import plan
 from kotta_sizer.patterns import unit_map
-from kotta_sizer.sizes import load
+from repository import CELLS, ROOT, cell_sizes
 
-ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["input_pair", "input_pair_abba", "input_pair_cc4x4"]
 COMMITTED = sorted((ROOT / "cells").glob("*/*.spice"))
-
-
-def cell_sizes(cell):
-    # the deck quotes its source path, so keep it relative as the Makefile does
-    sizes = load(ROOT / "sizes" / f"{cell}.toml")
-    return replace(sizes, source=sizes.source.relative_to(ROOT))
 
 
 @pytest.fixture(params=CELLS)
