@@ -44,4 +44,4 @@ The committed files in cells/ and layout/ are generated, and their first line na
 | benches/ | ngspice decks and the rules of the testbenches |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | tests/ | pytest files, with cases/ written here and fixtures/ taken from elsewhere |
-| docs/ | the review table |
+| doc/ | design_review.rst, the design review table with a severity and cover for each finding |
