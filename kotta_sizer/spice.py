@@ -1,0 +1,160 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from kotta_sizer.sizes import SizesError, kit_root
+
+LIBRARY = Path("libs.tech") / "combined" / "sky130.lib.spice"
+SPINIT = Path("libs.tech") / "combined" / "spinit"
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]()@:]*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*(error\b|.*\berror:)", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Deck:
+    name: str
+    title: str
+    section: str
+    body: str
+    values: tuple[str, ...]
+    seed: int | None = None
+    temp: float | None = None
+    extra: dict = field(default_factory=dict, compare=False)
+
+
+def library(kit: str) -> Path:
+    try:
+        path = kit_root(kit) / LIBRARY
+    except SizesError as error:
+        raise SpiceError(str(error)) from None
+    if not path.is_file():
+        raise SpiceError(f"kit {kit!r} has no model library at {path}")
+    return path
+
+
+def _logical_lines(text: str) -> list[str]:
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip() if not raw.lstrip().startswith("*") else ""
+        if not line.strip():
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def section_lines(kit: str, section: str) -> list[str]:
+    # the section's own .param and .include lines, so ngspice skips the .lib scan of the whole file
+    path = library(kit)
+    lines = _logical_lines(path.read_text())
+    sections = [line.split()[1] for line in lines if line.lower().startswith(".lib ") and len(line.split()) == 2]
+    if section not in sections:
+        raise SpiceError(f"{path}: no section {section!r} (sections: {', '.join(sections)})")
+
+    start = lines.index(f".lib {section}")
+    written = []
+    for line in lines[start + 1:]:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".endl":
+            return written
+        if keyword == ".param":
+            written.append(line)
+        elif keyword == ".include" and len(words) == 2:
+            included = (path.parent / words[1].strip("'\"")).resolve()
+            if not included.is_file():
+                raise SpiceError(f"{path}: section {section} includes {included}, which is missing")
+            written.append(f".include {included.as_posix()}")
+        else:
+            raise SpiceError(f"{path}: section {section} holds a line the runner cannot copy: {line!r}")
+    raise SpiceError(f"{path}: section {section} has no .endl")
+
+
+def spinit(kit: str) -> str:
+    path = kit_root(kit) / SPINIT
+    if not path.is_file():
+        raise SpiceError(f"kit {kit!r} has no ngspice init file at {path}")
+    # one thread for each run, since the pool keeps every core busy
+    return path.read_text() + "set num_threads=1\n"
+
+
+def render(deck: Deck, kit: str) -> str:
+    lines = [deck.title] + section_lines(kit, deck.section)
+    if deck.seed is not None:
+        lines.append(f".option seed={deck.seed}")
+    if deck.temp is not None:
+        lines.append(f".temp {deck.temp:g}")
+    lines += [deck.body.rstrip(), ".end", ""]
+    return "\n".join(lines)
+
+
+def parse(deck: Deck, text: str, path: Path) -> dict[str, float]:
+    found = {}
+    for line in text.splitlines():
+        if ERROR.match(line):
+            raise SpiceError(f"deck {deck.name}: ngspice reported {line.strip()!r} (see {path})")
+        match = VALUE.match(line)
+        if match and match.group(1).lower() in {name.lower() for name in deck.values}:
+            try:
+                number = float(match.group(2))
+            except ValueError:
+                raise SpiceError(f"deck {deck.name}: {line.strip()!r} is not a number (see {path})") from None
+            if not math.isfinite(number):
+                raise SpiceError(f"deck {deck.name}: {line.strip()!r} is not finite (see {path})")
+            found[match.group(1).lower()] = number
+
+    values = {}
+    for name in deck.values:
+        if name.lower() not in found:
+            raise SpiceError(f"deck {deck.name}: ngspice printed no value for {name} (see {path})")
+        values[name] = found[name.lower()]
+    return values
+
+
+def workers_available() -> int:
+    return len(os.sched_getaffinity(0))
+
+
+def run_one(deck: Deck, work: Path, kit: str, ngspice: str) -> dict[str, float]:
+    folder = work / deck.name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spinit(kit))
+    (folder / "deck.sp").write_text(render(deck, kit))
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL, env=environment)
+    output = folder / "deck.out"
+    output.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SpiceError(f"deck {deck.name}: ngspice exited with {result.returncode} (see {output})")
+    return parse(deck, result.stdout + result.stderr, output)
+
+
+def run(decks: list[Deck], work: Path, kit: str = "sky130A", workers: int | None = None) -> dict[str, dict[str, float]]:
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SpiceError("ngspice is not on PATH")
+    names = [deck.name for deck in decks]
+    if len(set(names)) != len(names):
+        raise SpiceError("two decks share a name, so they would share a folder")
+    for deck in decks:
+        section_lines(kit, deck.section)
+
+    workers = workers or workers_available()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(lambda deck: run_one(deck, work, kit, ngspice), decks))
+    return dict(zip(names, results))
