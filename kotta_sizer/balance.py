@@ -3,6 +3,8 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
+from kotta_sizer.pending import PendingError, keys
+
 # the preamp gates rise by up to 0.7 V after auto-zero, and 1 fF of imbalance on a gate
 # turns that into about 4.7 mV at COL (cells/input_pair/README.md), so 0.05 fF is 0.23 mV
 LIMIT_FF = 0.05
@@ -108,9 +110,7 @@ def judge(path: Path, limit_ff: float = LIMIT_FF) -> tuple[bool, list[str]]:
 
 
 def listed_miss(pending: Path, cell: str) -> bool:
-    key = f"kotta:miss:balance_{cell}"
     try:
-        rows = Path(pending).read_text().splitlines()
-    except FileNotFoundError:
-        raise BalanceError(f"{pending}: pending list not found") from None
-    return any(row.split()[0] == key for row in rows if row.strip() and not row.startswith("#"))
+        return f"kotta:miss:balance_{cell}" in keys(pending)
+    except PendingError as error:
+        raise BalanceError(str(error)) from None

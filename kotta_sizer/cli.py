@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from kotta_sizer import balance, geometry, layout, montecarlo, netlist, patterns, sizes
+from kotta_sizer import balance, fit, geometry, layout, mismatch, montecarlo, netlist, patterns, sizes, spice
 
 
 def cell_sizes(cell: str) -> sizes.Sizes:
@@ -62,6 +62,28 @@ def run_pair_mc(args):
         raise montecarlo.MonteCarloError(f"{args.cell}: Monte Carlo sigma is outside the band of the prediction")
 
 
+def run_fit(args):
+    record = fit.measure(args.kit, Path("build") / "fit", workers=args.workers, pairs=args.pairs,
+                         strong_pairs=args.strong_pairs)
+    data = fit.summarise(record, args.kit)
+    fit.write(data, Path(args.out))
+    fit.plot(data, Path(args.plot))
+    lines, failures = fit.judge(data, Path(args.pending))
+    for line in lines:
+        print(line)
+    print(f"fit written to {args.out}, plot to {args.plot}")
+    if failures:
+        raise fit.FitError("; ".join(failures))
+
+
+def run_fit_check(args):
+    lines, failures = fit.judge(fit.load(Path(args.fit)), Path(args.pending))
+    for line in lines:
+        print(line)
+    if failures:
+        raise fit.FitError("; ".join(failures))
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="kotta-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -96,11 +118,27 @@ def main(argv=None) -> int:
     command.add_argument("--seed", type=int, default=1)
     command.set_defaults(run=run_pair_mc)
 
+    command = commands.add_parser("fit", help="fit the kit's threshold mismatch by Monte Carlo into data/pelgrom.json")
+    command.add_argument("--kit", default="sky130A")
+    command.add_argument("--pairs", type=int, default=fit.PAIRS)
+    command.add_argument("--strong-pairs", type=int, default=fit.STRONG_PAIRS)
+    command.add_argument("--workers", type=int, help="default: the cores this process may use")
+    command.add_argument("--out", default="data/pelgrom.json")
+    command.add_argument("--plot", default="build/pelgrom.png")
+    command.add_argument("--pending", default="signoff/pending")
+    command.set_defaults(run=run_fit)
+
+    command = commands.add_parser("fit-check", help="judge a written fit against the pending list")
+    command.add_argument("--fit", default="data/pelgrom.json")
+    command.add_argument("--pending", default="signoff/pending")
+    command.set_defaults(run=run_fit_check)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (sizes.SizesError, patterns.PatternError, layout.LayoutError, balance.BalanceError,
-            montecarlo.MonteCarloError, geometry.GeometryError) as error:
+            montecarlo.MonteCarloError, geometry.GeometryError, mismatch.MismatchError,
+            spice.SpiceError) as error:
         print(f"kotta-sizer: {error}", file=sys.stderr)
         return 1
     return 0

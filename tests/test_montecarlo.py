@@ -3,17 +3,19 @@ from pathlib import Path
 
 import pytest
 
-from kotta_sizer import mismatch, montecarlo
+from kotta_sizer import mismatch, montecarlo, spice
 from kotta_sizer.sizes import load
 
 ROOT = Path(__file__).resolve().parents[1]
+HAND = ROOT / "tests" / "cases" / "pelgrom_hand.json"
 
 
 def test_hand_figures_of_the_first_sizes():
+    # with the model text's coefficients, so the sums are the hand calculation's
     assert mismatch.geometry_factor("sky130_fd_pr__nfet_01v8", 4, 1) == pytest.approx(1.0978, abs=1e-4)
-    assert mismatch.unit_sigma_mv("sky130_fd_pr__nfet_01v8", 4, 1) == pytest.approx(1.842, abs=1e-3)
-    assert mismatch.pair_sigma_mv("sky130_fd_pr__nfet_01v8", 4, 1, 2) == pytest.approx(1.842, abs=1e-3)
-    assert mismatch.pair_sigma_mv("sky130_fd_pr__pfet_01v8", 1, 1, 1) == pytest.approx(math.sqrt(2) * 5.856)
+    assert mismatch.unit_sigma_mv("sky130_fd_pr__nfet_01v8", 4, 1, HAND) == pytest.approx(1.842, abs=1e-3)
+    assert mismatch.pair_sigma_mv("sky130_fd_pr__nfet_01v8", 4, 1, 2, HAND) == pytest.approx(1.842, abs=1e-3)
+    assert mismatch.pair_sigma_mv("sky130_fd_pr__pfet_01v8", 1, 1, 1, HAND) == pytest.approx(math.sqrt(2) * 5.856)
 
 
 def test_narrow_short_units_cost_more():
@@ -29,22 +31,24 @@ def test_unknown_model_fails():
 
 def test_deck_has_one_pair_per_sample_and_a_seed():
     sizes = load(ROOT / "sizes" / "input_pair.toml")
-    text = montecarlo.deck(sizes, ROOT / "cells" / "input_pair" / "input_pair.spice", 3, 7, 1e-6)
-    assert text.splitlines()[1].endswith("sky130.lib.spice tt_mm")
+    deck = montecarlo.deck(sizes, ROOT / "cells" / "input_pair" / "input_pair.spice", 3, 7, 1e-6, "deck0")
+    text = spice.render(deck, sizes.kit)
+    assert deck.section == "tt_mm"
+    assert ".lib " not in text
     assert ".option seed=7" in text
     assert sum(line.startswith("x") for line in text.splitlines()) == 3
     assert " m=" not in text
+    assert len(deck.values) == 6
 
 
-def test_parse_offsets():
-    text = "v(d1_0) = 5.0e-01\nv(d2_0) = 4.99e-01\nv(d1_1) = 0.5\nv(d2_1) = 0.502\n"
-    assert montecarlo.parse(text, 2) == pytest.approx([1.0, -2.0])
+def test_offsets_are_first_side_minus_second_in_mv():
+    printed = {"v(d1_0)": 0.5, "v(d2_0)": 0.499, "v(d1_1)": 0.5, "v(d2_1)": 0.502}
+    assert montecarlo.offsets(printed, 2) == pytest.approx([1.0, -2.0])
 
 
-@pytest.mark.parametrize("text", ["", "v(d1_0) = 0.5\n", "v(d1_0) = 0.5\nv(d2_0) = nan-ish\n"])
-def test_parse_fails_on_missing_or_garbled_output(text):
-    with pytest.raises(montecarlo.MonteCarloError):
-        montecarlo.parse(text, 1)
+def test_offsets_fail_on_a_missing_value():
+    with pytest.raises(KeyError):
+        montecarlo.offsets({"v(d1_0)": 0.5}, 1)
 
 
 def test_sigma_by_hand():
