@@ -9,7 +9,7 @@ CELLS := input_pair input_pair_abba input_pair_cc4x4
 
 .SECONDEXPANSION:
 
-.PHONY: ktc-sample balance pair-mc all venv netlist layout positions check-generated pytest pending signoff test clean
+.PHONY: ktc-sample balance pair-mc fit fit-check gmid bench-fit all venv netlist layout positions check-generated pytest pending signoff test clean
 
 all: netlist layout positions
 
@@ -37,13 +37,31 @@ positions: $(foreach cell,$(CELLS),build/geometry/$(cell).json)
 build/geometry/%.json: build/gds/%.gds
 	$(KOTTA) geometry --cell $*
 
+# threshold mismatch of both devices from the kit's tt_mm Monte Carlo, into data/pelgrom.json
+fit: venv
+	$(KOTTA) fit
+
+# the committed fit judged against the pending list, without simulating
+fit-check: venv
+	$(KOTTA) fit-check
+
+# gm/ID tables of both devices at the specification's corners, into data/
+gmid: venv
+	$(KOTTA) gmid
+
+# a benchmark, not a gate: one ngspice process per pair with .lib against the runner
+bench-fit: venv
+	$(KOTTA) bench-fit --single 20 --pooled 1000
+
 # regenerate every committed generated file and fail on a difference
 check-generated: venv
 	for cell in $(CELLS); do \
 		$(KOTTA) netlist --cell $$cell && $(KOTTA) layout --cell $$cell --script-only || exit 1; \
 	done
-	git diff --exit-code -- cells layout
-	test -z "$$(git status --porcelain -- cells layout)"
+	$(KOTTA) fit
+	$(KOTTA) gmid
+	git diff --exit-code -- cells layout data
+	test -z "$$(git status --porcelain -- cells layout data)"
 
 # wiring balance of the two halves, on the netlist that signoff extracts
 balance: layout
@@ -66,7 +84,7 @@ pending:
 signoff: all
 	signoff run signoff/comparator.toml
 
-test: all check-generated pytest balance pair-mc pending signoff
+test: all check-generated pytest fit-check balance pair-mc pending signoff
 
 clean:
 	rm -rf build

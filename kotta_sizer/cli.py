@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from kotta_sizer import balance, fit, geometry, layout, mismatch, montecarlo, netlist, patterns, sizes, spice
+from kotta_sizer import balance, bench, fit, geometry, gmid, layout, mismatch, montecarlo, netlist, patterns, sizes, spice
 
 
 def cell_sizes(cell: str) -> sizes.Sizes:
@@ -84,6 +84,18 @@ def run_fit_check(args):
         raise fit.FitError("; ".join(failures))
 
 
+def run_gmid(args):
+    written = gmid.write_tables(Path(args.out), Path("build") / "gmid", Path(args.limits), workers=args.workers)
+    for path in written:
+        print(f"gm/ID table written to {path}")
+
+
+def run_bench_fit(args):
+    for line in bench.fit_cost(args.kit, Path("build") / "bench_fit", single=args.single, pooled=args.pooled,
+                               workers=args.workers):
+        print(line)
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="kotta-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -133,12 +145,25 @@ def main(argv=None) -> int:
     command.add_argument("--pending", default="signoff/pending")
     command.set_defaults(run=run_fit_check)
 
+    command = commands.add_parser("gmid", help="write the gm/ID tables of both devices at the specification's corners")
+    command.add_argument("--limits", default="signoff/comparator.limits.toml")
+    command.add_argument("--out", default="data")
+    command.add_argument("--workers", type=int, help="default: the cores this process may use")
+    command.set_defaults(run=run_gmid)
+
+    command = commands.add_parser("bench-fit", help="cost per pair of one ngspice run per pair with .lib against the runner")
+    command.add_argument("--kit", default="sky130A")
+    command.add_argument("--single", type=int, default=20, help="pairs run one per ngspice process")
+    command.add_argument("--pooled", type=int, default=1000, help="pairs run through the runner")
+    command.add_argument("--workers", type=int, help="default: the cores this process may use")
+    command.set_defaults(run=run_bench_fit)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (sizes.SizesError, patterns.PatternError, layout.LayoutError, balance.BalanceError,
             montecarlo.MonteCarloError, geometry.GeometryError, mismatch.MismatchError,
-            spice.SpiceError) as error:
+            spice.SpiceError, gmid.GmidError) as error:
         print(f"kotta-sizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -12,7 +12,10 @@ from kotta_sizer.sizes import SizesError, kit_root
 LIBRARY = Path("libs.tech") / "combined" / "sky130.lib.spice"
 SPINIT = Path("libs.tech") / "combined" / "spinit"
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]()@:]*)\s*=\s*(\S+)\s*$")
-ERROR = re.compile(r"^\s*(error\b|.*\berror:)", re.IGNORECASE)
+# ngspice goes on after an unknown control command or a print of a missing vector and
+# still exits with 0, so those lines count as errors too
+ERROR = re.compile(r"^\s*(error\b|.*\berror:|.*no such command|.*warning from checkvalid|.*is not available)",
+                   re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):
@@ -149,8 +152,9 @@ def run(decks: list[Deck], work: Path, kit: str = "sky130A", workers: int | None
     if ngspice is None:
         raise SpiceError("ngspice is not on PATH")
     names = [deck.name for deck in decks]
-    if len(set(names)) != len(names):
-        raise SpiceError("two decks share a name, so they would share a folder")
+    shared = sorted({name for name in names if names.count(name) > 1})
+    if shared:
+        raise SpiceError(f"decks {', '.join(shared)}: two decks share a name, so they would share a folder")
     for deck in decks:
         section_lines(kit, deck.section)
 

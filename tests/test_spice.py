@@ -1,0 +1,114 @@
+from pathlib import Path
+
+import pytest
+
+from kotta_sizer import spice
+from kotta_sizer.spice import Deck, SpiceError
+
+DIVIDER = "vdd vdd 0 1.8\nrtop vdd mid 1k\nrbot mid 0 {bottom}\n{circuit}.control\nop\n{control}print v(mid)\n.endc"
+
+
+def divider(name, bottom="3k", circuit="", control="", **options):
+    body = DIVIDER.format(bottom=bottom, circuit=circuit, control=control)
+    return Deck(name=name, title=f"divider {name}", section="tt", body=body, values=("v(mid)",), **options)
+
+
+# kit sections
+
+@pytest.mark.parametrize("section", ["tt_mm", "tt", "ss", "ff"])
+def test_section_holds_params_and_absolute_includes(section):
+    lines = spice.section_lines("sky130A", section)
+    assert all(line.lower().startswith((".param ", ".include ")) for line in lines)
+    assert not any(line.lower().startswith(".lib") for line in lines)
+
+    included = [Path(line.split()[1]) for line in lines if line.lower().startswith(".include ")]
+    assert included
+    for path in included:
+        assert path.is_absolute()
+        assert path.is_file()
+
+
+def test_missing_section_is_named():
+    with pytest.raises(SpiceError, match="no section 'zz'"):
+        spice.section_lines("sky130A", "zz")
+
+
+def test_unknown_kit():
+    with pytest.raises(SpiceError, match="nokit"):
+        spice.section_lines("nokit", "tt")
+
+
+# output parsing
+
+@pytest.mark.parametrize("text", [
+    "v(other) = 1.0",
+    "v(mid) = 0.5x",
+    "v(mid) = abc",
+    "v(mid) = nan",
+    "v(mid) = inf",
+    "v(mid) = 1.35\nError: no such vector v(nonode)",
+])
+def test_parse_failures_name_the_deck(text, tmp_path):
+    with pytest.raises(SpiceError, match="deck halfway"):
+        spice.parse(divider("halfway"), text, tmp_path / "deck.out")
+
+
+def test_parse_reads_a_value(tmp_path):
+    text = "No. of Data Rows : 1\nv(mid) = 1.350000e+00\n"
+    assert spice.parse(divider("halfway"), text, tmp_path / "deck.out") == {"v(mid)": 1.35}
+
+
+# rendering
+
+def test_seed_and_temperature_are_rendered():
+    lines = spice.render(divider("warm", seed=7, temp=85), "sky130A").splitlines()
+    assert ".option seed=7" in lines
+    assert ".temp 85" in lines
+    plain = spice.render(divider("plain"), "sky130A")
+    assert ".option seed" not in plain
+    assert ".temp" not in plain
+
+
+# runs
+
+def test_divider_gives_the_hand_value(tmp_path):
+    results = spice.run([divider("divider")], tmp_path / "work", workers=1)
+    assert results["divider"]["v(mid)"] == pytest.approx(1.8 * 3 / 4, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, options", [
+    ("badcommand", {"control": "frobnicate 3\n"}),
+    ("badvector", {"control": "print v(nonode)\n"}),
+    ("badmodel", {"circuit": "m1 mid mid 0 0 no_such_model w=1 l=1\n"}),
+])
+def test_broken_deck_names_itself(name, options, tmp_path):
+    with pytest.raises(SpiceError, match=f"deck {name}"):
+        spice.run([divider(name, **options)], tmp_path / "work", workers=1)
+
+
+def test_non_zero_exit_names_deck_and_exit(tmp_path):
+    deck = divider("quitter", control="print v(mid)\nquit 3\n")
+    with pytest.raises(SpiceError, match="deck quitter: ngspice exited with 3"):
+        spice.run([deck], tmp_path / "work", workers=1)
+
+
+def test_shared_name_fails_before_any_run(tmp_path):
+    work = tmp_path / "work"
+    with pytest.raises(SpiceError, match="twin"):
+        spice.run([divider("twin"), divider("twin", bottom="1k")], work, workers=1)
+    assert not work.exists()
+
+
+def test_pool_keeps_each_deck_in_its_own_folder(tmp_path):
+    work = tmp_path / "work"
+    bottoms = {"low": ("1k", 0.9), "middle": ("3k", 1.35), "high": ("4k", 1.44)}
+    decks = [divider(name, bottom=bottom) for name, (bottom, _) in bottoms.items()]
+    results = spice.run(decks, work, workers=2)
+
+    assert set(results) == set(bottoms)
+    for name, (bottom, expected) in bottoms.items():
+        folder = work / name
+        assert results[name]["v(mid)"] == pytest.approx(expected, rel=1e-6)
+        assert f"rbot mid 0 {bottom}" in (folder / "deck.sp").read_text()
+        assert "set num_threads=1" in (folder / ".spiceinit").read_text().splitlines()
+        assert f"v(mid) = {expected:.6e}" in (folder / "deck.out").read_text()
