@@ -9,7 +9,7 @@ CELLS := input_pair input_pair_abba input_pair_cc4x4
 
 .SECONDEXPANSION:
 
-.PHONY: ktc-sample balance pair-mc fit fit-check gmid bench-fit all venv netlist layout positions check-generated pytest pending signoff test clean
+.PHONY: ktc-sample balance pair-mc fit fit-check gmid bench-fit strong-probe all venv netlist layout positions check-generated pytest pending signoff test clean
 
 all: netlist layout positions
 
@@ -52,6 +52,10 @@ gmid: venv
 # a benchmark, not a gate: one ngspice process per pair with .lib against the runner
 bench-fit: venv
 	$(KOTTA) bench-fit --single 20 --pooled 1000
+
+# a probe, not a gate: the fit's two densities at one seed, offsets compared pair by pair
+strong-probe: venv
+	$(KOTTA) strong-probe
 
 # regenerate every committed generated file and fail on a difference
 check-generated: venv

@@ -27,8 +27,8 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - A single mismatch coefficient over the grid misses nfet_01v8 by up to 2x, because the kit multiplies the threshold shift by a factor of W and L. The sizing stage would favour narrow units.
      - medium
      - Fit each device type in the kit's own form, predict every unit at its own W and L, and report the current-factor term as a residual.
-     - ``make pair-mc`` checks the hand calculation at the input pair's geometry against 200 pairs of the kit's Monte Carlo, and tests/test_montecarlo.py checks the factor at W = 4, L = 1 by hand. The fit over a grid is not built yet (kotta:fit:nfet_01v8, kotta:fit:pfet_01v8, kotta:fit:area_scaling).
-     - 2 (one geometry)
+     - ``make fit`` fits each device in its own form over 16 geometries with 1000 pairs each and prints every residual; ``make check-generated`` rebuilds data/pelgrom.json in CI and ``make fit-check`` judges it against the pending list (doc/mismatch_fit.rst). tests/test_fit.py recovers a known coefficient from synthetic pairs, fails a factor of 2, and compares the committed fit with the model text by hand. ``make pair-mc`` checks the prediction at the input pair's geometry against 200 pairs. The plain area law misses for small nfet units as the finding says (kotta:miss:area_scaled_nfet_01v8), and the pfet current-factor term is not zero within one standard error (kotta:miss:current_factor_pfet_01v8).
+     - 2 (one geometry), 7 (fit)
    * - DR-2
      - The 3T pixel cannot put COL at 0.95 or 1.3 V, so the convert bench has no valid operating point at those common modes.
      - high
@@ -39,8 +39,8 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - Fault reruns aimed at offset_3sigma push signoff to about 66 min on two cores.
      - low
      - The fault targets the binding row offset_systematic (9 nominal runs), the kit is loaded by include lines, and the first extracted slice is timed before the benches are fixed.
-     - Not built yet: the offset bench, offset_systematic and the fault entry (kotta:fault:halved_input_width).
-     -
+     - Include lines: ``make bench-fit`` loads the kit by ``.lib`` and by the runner's include lines and prints the same first pair (-3.4912 mV both ways) at 2784 times less wall time a pair on 8 workers; tests/test_spice.py checks that the section's lines hold no ``.lib``. Not built yet: the offset bench, offset_systematic and the fault entry (kotta:fault:halved_input_width).
+     - 7 (include lines)
    * - DR-4
      - A bracket narrower than the offset clips every sample, and partial clipping shows a sigma of 4.4 mV as 3.8 mV.
      - high
@@ -81,8 +81,8 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - A 20% agreement on 30 samples fails about one seed in eight for an exact predictor.
      - low
      - The 20% agreement is held against 300 samples of ``make mc-long``, and each statistical check in CI uses a band set from its own sample count that still catches a factor of 2.
-     - ``make pair-mc`` uses three standard errors of a sample sigma (15% at 200 pairs), and tests/test_montecarlo.py checks that the band still fails a factor of 2. ``make mc-long`` is not built yet (kotta:study:mc_long).
-     - 2 (pair-mc only)
+     - ``make pair-mc`` uses three standard errors of a sample sigma (15% at 200 pairs), and tests/test_montecarlo.py checks that the band still fails a factor of 2. ``make fit`` holds its coefficients to three standard errors of the fit and its area ratios to three standard errors of two sample sigmas (9.5% at 1000 pairs each); tests/test_fit.py checks both bands just inside and just past each edge. ``make mc-long`` is not built yet (kotta:study:mc_long).
+     - 2 (pair-mc), 7 (fit)
    * - DR-11
      - A geometry command that exits non-zero on an off-centre pair makes the aabb_pattern fault fail its own build, which is no catch.
      - low

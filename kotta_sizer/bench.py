@@ -76,3 +76,48 @@ def fit_cost(kit: str, work: Path, single: int = 20, pooled: int = 1000, workers
         f"ratio of CPU time a pair: {(single_cpu / single) / (pooled_cpu / pooled):.0f}",
         f"first pair at seed {SEED}: {first_lib:+.4f} mV by .lib, {first_runner:+.4f} mV by include lines",
     ]
+
+
+PROBE_GEOMETRIES = ((0.5, 0.5), (1.0, 1.0), (4.0, 4.0))
+PROBE_PAIRS = 50
+PROBE_SEED = 4242
+
+
+def strong_probe(kit: str, work: Path, workers: int | None = None) -> list[str]:
+    # the same seed at the fit's two densities: a threshold-only draw gives the same pairs, scaled
+    import numpy as np
+
+    decks = {}
+    for model, device in fit.DEVICES.items():
+        for w, l in PROBE_GEOMETRIES:
+            for label, density in (("main", device.density), ("strong", device.strong_density)):
+                name = f"{device.short}_{label}_w{w:g}_l{l:g}"
+                decks[(model, w, l, label)] = fit.pair_deck(device, w, l, PROBE_PAIRS, density, PROBE_SEED, name)
+    results = spice.run(list(decks.values()), work, kit=kit, workers=workers)
+
+    def offsets(deck):
+        printed = results[deck.name]
+        return np.array([printed[f"v(a{pair})"] - printed[f"v(b{pair})"] for pair in range(PROBE_PAIRS)])
+
+    lines = [f"{PROBE_PAIRS} pairs a geometry under {fit.SECTION}, seed {PROBE_SEED} at both densities"]
+    for model, device in fit.DEVICES.items():
+        for w, l in PROBE_GEOMETRIES:
+            slope, correlation, left = pair_scale(offsets(decks[(model, w, l, "main")]),
+                                                  offsets(decks[(model, w, l, "strong")]))
+            lines.append(f"{device.short} W = {w:g} um, L = {l:g} um: strong = {slope:.4f} x main, "
+                         f"correlation {correlation:.6f}, rms left {left:.2e} of the strong rms")
+    return lines
+
+
+def pair_scale(main, strong) -> tuple[float, float, float]:
+    # least-squares scale through the origin, the correlation, and the rms left as a fraction of the strong rms
+    import numpy as np
+
+    main, strong = np.asarray(main, dtype=float), np.asarray(strong, dtype=float)
+    if main.shape != strong.shape or main.size < 2:
+        raise spice.SpiceError(f"{main.size} and {strong.size} offsets cannot be compared pair by pair")
+    if not (np.all(np.isfinite(main)) and np.all(np.isfinite(strong))) or not np.any(main) or not np.any(strong):
+        raise spice.SpiceError("offsets that are zero or not finite cannot be compared")
+    slope = float(np.dot(main, strong) / np.dot(main, main))
+    left = strong - slope * main
+    return slope, float(np.corrcoef(main, strong)[0, 1]), float(np.sqrt(np.mean(left ** 2) / np.mean(strong ** 2)))

@@ -96,6 +96,11 @@ def run_bench_fit(args):
         print(line)
 
 
+def run_strong_probe(args):
+    for line in bench.strong_probe(args.kit, Path("build") / "strong_probe", workers=args.workers):
+        print(line)
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="kotta-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -157,6 +162,11 @@ def main(argv=None) -> int:
     command.add_argument("--pooled", type=int, default=1000, help="pairs run through the runner")
     command.add_argument("--workers", type=int, help="default: the cores this process may use")
     command.set_defaults(run=run_bench_fit)
+
+    command = commands.add_parser("strong-probe", help="the same seeds at the fit's two densities, pair by pair")
+    command.add_argument("--kit", default="sky130A")
+    command.add_argument("--workers", type=int, help="default: the cores this process may use")
+    command.set_defaults(run=run_strong_probe)
 
     args = parser.parse_args(argv)
     try:

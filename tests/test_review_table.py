@@ -72,3 +72,8 @@ def test_missing_finding_fails():
 def test_document_without_the_table_fails():
     with pytest.raises(ValueError, match="found 0"):
         review_rows("Review\n======\n\nNo table yet.\n")
+
+
+@pytest.mark.parametrize("page", sorted((ROOT / "doc").glob("*.rst")), ids=lambda page: page.name)
+def test_every_doc_page_renders_without_a_warning(page):
+    publish_doctree(page.read_text(), settings_overrides={"halt_level": 2, "report_level": 2})

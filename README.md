@@ -2,7 +2,7 @@
 
 kotta-sizer sizes and lays out matched analog blocks on SkyWater SKY130 (sky130A under PDK_ROOT). It treats input-referred offset, area and supply current as one problem, choosing transistor sizes, the M x F x W_finger split and the placement pattern together from the kit's own mismatch models. It is proved on the comparator slice of a single-slope column ADC for an image-sensor readout, where the comparator's offset sets the column fixed-pattern noise.
 
-The first cell built is the comparator's input pair, drawn in a common-centroid pattern with a dummy ring and signed off in DRC, LVS and extraction. The rest of the slice, the mismatch fit and the sizing stage are listed as open items in signoff/pending.
+The first cell built is the comparator's input pair, drawn in a common-centroid pattern with a dummy ring and signed off in DRC, LVS and extraction. The mismatch coefficients are fitted to the kit's own Monte Carlo and the gm/ID tables are written for the corners of the specification (doc/mismatch_fit.rst). The rest of the slice and the sizing stage are listed as open items in signoff/pending.
 
 ## Set-up
 
@@ -29,9 +29,14 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | `kotta-sizer pattern NAME` | | prints a unit map (ABBA, cc2x2, cc4x4) with its dummy ring |
 | `kotta-sizer balance --cell CELL` | `make balance` | compares the wiring capacitance of the two halves in the netlist that `signoff extract` writes |
 | `kotta-sizer pair-mc --cell CELL` | `make pair-mc` | runs the pair in the kit's Monte Carlo and compares its offset sigma with the prediction |
+| `kotta-sizer fit` | `make fit` | data/pelgrom.json, the threshold-mismatch fit of nfet_01v8 and pfet_01v8 from the kit's tt_mm Monte Carlo, and build/pelgrom.png |
+| `kotta-sizer fit-check` | `make fit-check` | judges the committed fit against signoff/pending without simulating |
+| `kotta-sizer gmid` | `make gmid` | data/gmid_nfet_01v8.csv and data/gmid_pfet_01v8.csv at the specification's corners |
+| `kotta-sizer bench-fit` | `make bench-fit` | prints the cost a pair of one ngspice run per pair with `.lib` against the runner; a benchmark, not a gate |
+| `kotta-sizer strong-probe` | `make strong-probe` | prints the fit's two current densities compared pair by pair at one seed; a probe, not a gate |
 | | `make ktc-sample` | prints the kT/C noise of one auto-zero switch onto a 100 fF capacitor |
 
-The committed files in cells/ and layout/ are generated, and their first line names the generator. The files in sizes/ are hand-written until the sizing stage exists, and their first line says so.
+The committed files in cells/, layout/ and data/ are generated, and their first line (in data/pelgrom.json its generator key) names the generator. The files in sizes/ are hand-written until the sizing stage exists, and their first line says so.
 
 ## Layout of the repository
 
@@ -41,7 +46,8 @@ The committed files in cells/ and layout/ are generated, and their first line na
 | cells/ | one folder per cell, with its schematic and description |
 | sizes/ | sizes of each cell |
 | layout/ | generated Magic Tcl |
+| data/ | the generated mismatch fit and gm/ID tables |
 | benches/ | ngspice decks and the rules of the testbenches |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | tests/ | pytest files, with cases/ written here and fixtures/ taken from elsewhere |
-| doc/ | design_review.rst, the design review table with a severity and cover for each finding |
+| doc/ | design_review.rst, the design review table with a severity and cover for each finding; mismatch_fit.rst, the fit, the runner's benchmark and the gm/ID tables |

@@ -39,12 +39,12 @@ The figures are from `make balance` on 2026-12-25. ABBA has a single row, so its
 
 ## First sizes
 
-The sizes are a hand calculation until `kotta-sizer size` writes this file. The kit draws the threshold mismatch of nfet_01v8 per instance with a coefficient of 3.356 mV·um and multiplies the whole threshold shift by a factor of W and L (design review DR-1):
+The sizes are a hand calculation until `kotta-sizer size` writes this file. The kit draws the threshold mismatch of nfet_01v8 per instance and multiplies the whole threshold shift by a factor of W and L (design review DR-1):
 
 g(W, L) = (0.008·8/L + 0.992)(0.035·7/W + 0.965)(0.001·56/(W·L) + 0.999)
 
-One unit of W = 4 um and L = 1 um has g = 1.098 and a threshold sigma of 3.356/sqrt(4)·1.098 = 1.84 mV. A device of two units in parallel has 1.84/sqrt(2) = 1.30 mV, so the pair's gate-referred offset sigma is sqrt(2)·1.30 = 1.84 mV.
+`make fit` (doc/mismatch_fit.rst) fits the pair coefficient in this form to the kit's own Monte Carlo: A_VT = 4.698 ± 0.026 mV·um for a pair, 4.698/sqrt(2) = 3.322 mV·um for one device. One unit of W = 4 um and L = 1 um has g = 1.098 and a threshold sigma of 3.322/sqrt(4)·1.098 = 1.82 mV. A device of two units in parallel has 1.82/sqrt(2) = 1.29 mV, so the pair's gate-referred offset sigma is sqrt(2)·1.29 = 1.82 mV.
 
-The offset limit is taken at COL, through the divider of the CDS capacitor onto the gate. A device of 8 um by 1 um has about 44 fF of gate capacitance in saturation, two thirds of its 8.3 fF/um² oxide capacitance (toxe of 4.148 nm in the kit's model), so with 100 fF capacitors the pair's 1.84 mV becomes about 2.7 mV at COL. That leaves sqrt(16 - 7.1) = 3.0 mV of the 4 mV sigma row for the loads and the latch. L = 1 um keeps the length factor at 1.06 and the pair in moderate inversion near 1 uA, and four columns of units at 2.2 um fit the 12 um pitch with the tap ring. The width and the CDS divider are this calculation only. The gate-referred sigma was checked in the kit's own Monte Carlo (the tt_mm section) by `make pair-mc`, which diode-connects copies of the committed schematic at 1 uA per device and takes the spread of V(G1) - V(G2). The run on 2026-12-25 gave 1.994 mV over 200 pairs (seeds 1 to 5) against the predicted 1.842 mV, 8% high and inside the 15% band that 200 samples allow. The same command with 400 pairs (seeds 1 to 10) gave 1.902 mV, 3% high.
+The offset limit is taken at COL, through the divider of the CDS capacitor onto the gate. A device of 8 um by 1 um has about 44 fF of gate capacitance in saturation, two thirds of its 8.3 fF/um² oxide capacitance (toxe of 4.148 nm in the kit's model), so with 100 fF capacitors the pair's 1.82 mV becomes about 2.6 mV at COL. That leaves sqrt(16 - 6.9) = 3.0 mV of the 4 mV sigma row for the loads and the latch. L = 1 um keeps the length factor at 1.06 and the pair in moderate inversion near 1 uA, and four columns of units at 2.2 um fit the 12 um pitch with the tap ring. The width and the CDS divider are this calculation only. The gate-referred sigma was checked in the kit's own Monte Carlo (the tt_mm section) by `make pair-mc`, which diode-connects copies of the committed schematic at 1 uA per device and takes the spread of V(G1) - V(G2), in decks of 40 pairs through the project's runner with the kit's ngspice init file. The run on 2026-12-25 gave 1.828 mV over 200 pairs (seeds 1 to 5) against the predicted 1.823 mV, inside the 15% band that 200 samples allow. The same command with 400 pairs (seeds 1 to 10) gave 1.905 mV, 4.5% high. An earlier run of the same seeds without the kit's init file gave 1.994 mV: the init file changes the draws, and the runner now always writes it.
 
 The gates of the pair move after auto-zero by the column's swing times the divider. With the 3T pixel read signal first, that is a rise of up to about 0.5 V (cells/comparator_slice/README.md), which the preamp's loads must leave room for.
