@@ -9,7 +9,7 @@ CELLS := input_pair input_pair_abba input_pair_cc4x4
 
 .SECONDEXPANSION:
 
-.PHONY: schematic ktc-sample balance pair-mc fit fit-check gmid bench-fit strong-probe all venv netlist layout positions check-generated pytest pending signoff test clean
+.PHONY: schematic offset-check ktc-sample balance pair-mc fit fit-check gmid bench-fit strong-probe all venv netlist layout positions check-generated pytest pending signoff test clean
 
 all: netlist layout positions
 
@@ -92,6 +92,10 @@ balance: layout
 pair-mc: netlist
 	$(KOTTA) pair-mc --cell input_pair --samples 200 --seed 1
 
+# the offset bench's trip point against a settled transfer, and the sign of a planted shift
+offset-check: schematic netlist venv
+	$(KOTTA) offset-check
+
 pytest: venv
 	$(PYTHON) -m pytest -q
 
@@ -102,7 +106,7 @@ pending:
 signoff: all
 	signoff run signoff/comparator.toml
 
-test: all check-generated pytest fit-check balance pair-mc pending signoff
+test: all check-generated pytest fit-check balance pair-mc offset-check pending signoff
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from kotta_sizer import balance, bench, fit, geometry, gmid, layout, mismatch, montecarlo, netlist, patterns, sizes, spice
+from kotta_sizer import balance, bench, fit, geometry, gmid, layout, mismatch, montecarlo, netlist, offset, patterns, sizes, spice
 
 
 def cell_sizes(cell: str) -> sizes.Sizes:
@@ -101,6 +101,11 @@ def run_strong_probe(args):
         print(line)
 
 
+def run_offset_check(args):
+    for line in offset.check(args.corner, args.vcm, args.seed, Path(args.work)):
+        print(line)
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="kotta-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -168,12 +173,19 @@ def main(argv=None) -> int:
     command.add_argument("--workers", type=int, help="default: the cores this process may use")
     command.set_defaults(run=run_strong_probe)
 
+    command = commands.add_parser("offset-check", help="the offset bench's trip point against a settled transfer, and its sign")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--vcm", type=float, default=0.95)
+    command.add_argument("--seed", type=int, default=1)
+    command.add_argument("--work", default="build/offset_check")
+    command.set_defaults(run=run_offset_check)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (sizes.SizesError, patterns.PatternError, layout.LayoutError, balance.BalanceError,
             montecarlo.MonteCarloError, geometry.GeometryError, mismatch.MismatchError,
-            spice.SpiceError, gmid.GmidError) as error:
+            spice.SpiceError, gmid.GmidError, offset.OffsetError) as error:
         print(f"kotta-sizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,228 @@
+"""The offset bench run outside signoff, for a second simulation of its trip point."""
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from kotta_sizer import spice
+
+BENCH = Path("benches") / "offset.sp"
+NETLISTS = (Path("cells") / "comparator_slice" / "comparator_slice.spice",
+            Path("cells") / "input_pair" / "input_pair.spice")
+LIMITS = Path("signoff") / "comparator.limits.toml"
+# the two units of M1, the input device on the COL side
+M1_UNITS = ("xm1_r1c2", "xm1_r2c1")
+BRACKET_MV = 102.4
+
+
+class OffsetError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    section: str
+    temp: float
+    vdd: float
+    vcm: float
+    seed: int | None
+
+
+def point(corner: str, vcm: float, seed: int | None, limits: Path = LIMITS) -> Point:
+    """The specification's corner by name; with a seed, the section with mismatch (tt_mm for tt)."""
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except FileNotFoundError:
+        raise OffsetError(f"no limits file at {limits}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise OffsetError(f"{limits}: not readable as TOML ({error})") from None
+    for entry in data.get("corner", []):
+        if entry.get("name") == corner:
+            try:
+                process, temp, vdd = str(entry["process"]), float(entry["temp"]), float(entry["vdd"])
+            except (KeyError, TypeError, ValueError) as error:
+                raise OffsetError(f"{limits}: corner {corner} lacks a readable {error}") from None
+            section = f"{process}_mm" if seed is not None else process
+            return Point(corner, section, temp, vdd, vcm, seed)
+    raise OffsetError(f"{limits}: no corner named {corner!r}")
+
+
+def bench_text(path: Path = BENCH) -> str:
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise OffsetError(f"no bench at {path}") from None
+    if not text.startswith("*"):
+        raise OffsetError(f"{path}: the first line must be the title")
+    if ".control" not in text or "\n.endc" not in text:
+        raise OffsetError(f"{path}: no .control section")
+    return text
+
+
+def body(text: str, chosen: Point, root: Path) -> str:
+    header = [f".param vdd={chosen.vdd:g} vcm={chosen.vcm:g}"]
+    for netlist in NETLISTS:
+        path = (root / netlist).resolve()
+        if not path.is_file():
+            raise OffsetError(f"no netlist at {path}: run make schematic and make netlist")
+        header.append(f".include {path}")
+    # the title line is the runner's
+    return "\n".join(header + text.split("\n", 1)[1:])
+
+
+def planted(text: str, shift_mv: float) -> str:
+    """A copy of the bench in which M1's units sit shift_mv higher in threshold, after every reset."""
+    if shift_mv == 0:
+        return text
+    lines = []
+    for unit in M1_UNITS:
+        vector = f"@m.xdut.xpair.{unit}.msky130_fd_pr__nfet_01v8[delvto]"
+        lines.append(f"let plant_{unit} = {vector}")
+        lines.append(f"alter {vector} = plant_{unit} + {shift_mv / 1000:.6g}")
+    count = len(re.findall(r"(?m)^\s*reset\s*$", text))
+    if count == 0:
+        raise OffsetError("the bench has no reset line to plant after")
+    return re.sub(r"(?m)^(\s*)reset\s*$", lambda m: m.group(0) + "\n" + "\n".join(
+        m.group(1) + line for line in lines), text)
+
+
+def transfer(text: str, points_mv: list[float]) -> str:
+    """A copy of the bench whose searches are replaced by settled transients at fixed COL - RAMP."""
+    start = text.index(".control")
+    search = text.find("foreach pulse 0 1", start)
+    end = text.find("\n.endc", start)
+    if search < 0:
+        raise OffsetError("the bench has no search loop to replace")
+    lines = ["alterparam azpulse = 0"]
+    for index, dv in enumerate(points_mv):
+        lines += [
+            f"alterparam dv = {dv / 1000:.9g}",
+            "reset",
+            "tran 20n 6u 0 100n",
+            "let last = length(v(out)) - 1",
+            f"let p{index}_y = 1000 * (v(xdut.y1)[last] - v(xdut.y2)[last])",
+            f"let p{index}_o = v(out)[last] - v(vdd)[last] / 2",
+            f"echo p{index}_y = $&p{index}_y",
+            f"echo p{index}_o = $&p{index}_o",
+            "destroy all",
+        ]
+    return text[:search] + "\n".join(lines) + text[end:]
+
+
+def crossing(xs: list[float], ys: list[float], falling: bool) -> float:
+    """Where ys crosses zero, by linear interpolation between the two points around it.
+
+    The transfer must cross exactly once in the stated sense; anything else fails."""
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise OffsetError("a transfer needs at least two points, one value each")
+    if any(b <= a for a, b in zip(xs, xs[1:])):
+        raise OffsetError("the transfer's points must rise")
+    signs = [y > 0 for y in ys]
+    changes = [i for i in range(len(ys) - 1) if signs[i] != signs[i + 1]]
+    if len(changes) != 1:
+        raise OffsetError(f"the transfer crosses zero {len(changes)} times, not once")
+    i = changes[0]
+    if signs[i] != falling:
+        sense = "falls" if falling else "rises"
+        raise OffsetError(f"the transfer does not cross zero as it {sense}")
+    return xs[i] + (xs[i + 1] - xs[i]) * (0 - ys[i]) / (ys[i + 1] - ys[i])
+
+
+def deck(name: str, text: str, chosen: Point, root: Path, values: tuple[str, ...]) -> spice.Deck:
+    return spice.Deck(name=name, title=f"* {name}: offset bench of comparator_slice", section=chosen.section,
+                      body=body(text, chosen, root), values=values, seed=chosen.seed, temp=chosen.temp)
+
+
+def search(chosen: Point, work: Path, root: Path = Path("."), shifts_mv=(0.0,)) -> dict[float, float]:
+    """vos_mv of the bench at one point, once for each planted threshold shift of M1."""
+    text = bench_text(root / BENCH)
+    single = text.replace("foreach pulse 0 1", "foreach pulse 0")
+    decks = [deck(f"search_{i}", planted(single, shift), chosen, root, ("vos_mv",))
+             for i, shift in enumerate(shifts_mv)]
+    results = spice.run(decks, work)
+    return {shift: results[f"search_{i}"]["vos_mv"] for i, shift in enumerate(shifts_mv)}
+
+
+def settled_transfer(chosen: Point, work: Path, points_mv: list[float], root: Path = Path("."),
+                     shift_mv: float = 0.0, chunk: int = 6) -> tuple[list[float], list[float]]:
+    """Preamp output Y1 - Y2 (mV) and OUT - VDD/2 (V) at each COL - RAMP, in decks of a few points."""
+    text = bench_text(root / BENCH)
+    decks = []
+    for start in range(0, len(points_mv), chunk):
+        part = points_mv[start:start + chunk]
+        names = tuple(f"p{i}_{kind}" for i in range(len(part)) for kind in "yo")
+        decks.append(deck(f"transfer_{start // chunk}", planted(transfer(text, part), shift_mv), chosen, root, names))
+    results = spice.run(decks, work)
+    preamp, out = [], []
+    for index, one in enumerate(decks):
+        values = results[one.name]
+        count = len(one.values) // 2
+        preamp += [values[f"p{i}_y"] for i in range(count)]
+        out += [values[f"p{i}_o"] for i in range(count)]
+    return preamp, out
+
+
+# the hand calculation (cells/comparator_slice/README.md): a gate-referred shift reaches COL through the
+# CDS divider C / (C + Cp), with C = 206 fF and Cp = 30 to 60 fF, so 1 mV at the gate is 1.15 to 1.29 mV
+# at COL. The band is wide enough for the estimate and still fails a factor of 2 or a swapped sign.
+GAIN_BAND = (1.0, 1.6)
+# figures are read as printed, so a limit is met to within rounding of the last bit
+ROUNDING = 1e-9
+AGREEMENT_MV = 0.1
+SHIFT_MV = 3.0
+
+
+def judge_sign(nominal: float, plus: float, minus: float, shift_mv: float, band=GAIN_BAND) -> float:
+    """The COL-referred shift per mV planted on M1; M1 slower must need COL higher to trip."""
+    if shift_mv <= 0:
+        raise OffsetError("the planted shift must be positive")
+    if not plus > nominal > minus:
+        raise OffsetError(f"planted +-{shift_mv:g} mV on M1 gave {plus:+.3f} and {minus:+.3f} mV about "
+                          f"{nominal:+.3f} mV: the offset does not follow the COL side's threshold")
+    gain = (plus - minus) / (2 * shift_mv)
+    if not band[0] - ROUNDING <= gain <= band[1] + ROUNDING:
+        raise OffsetError(f"{gain:.3f} mV at COL per mV at the gate, outside {band[0]:g} to {band[1]:g} "
+                          f"from the CDS divider's hand calculation")
+    return gain
+
+
+def judge_agreement(searched: float, crossed: float, what: str, tolerance: float = AGREEMENT_MV) -> str:
+    difference = crossed - searched
+    if not abs(difference) <= tolerance + ROUNDING:
+        raise OffsetError(f"{what} crosses at {crossed:+.3f} mV, {difference:+.3f} mV from the searched "
+                          f"{searched:+.3f} mV, more than {tolerance:g} mV")
+    return f"{what} crosses at {crossed:+.3f} mV, {difference:+.3f} mV from the searched {searched:+.3f} mV"
+
+
+def grid(centre: float, half_width: float = 0.6, step: float = 0.1) -> list[float]:
+    count = int(round(half_width / step))
+    return [round(centre + step * k, 4) for k in range(-count, count + 1)]
+
+
+def check(corner: str, vcm: float, seed: int, work: Path, root: Path = Path(".")) -> list[str]:
+    """Sign and scale by planted shifts on the nominal slice, then the settled transfer against the search."""
+    lines = []
+    nominal = point(corner, vcm, None, root / LIMITS)
+    found = search(nominal, work / "nominal", root, shifts_mv=(0.0, SHIFT_MV, -SHIFT_MV))
+    gain = judge_sign(found[0.0], found[SHIFT_MV], found[-SHIFT_MV], SHIFT_MV)
+    lines.append(f"{corner}, vcm {vcm:g} V, nominal: vos_mv {found[0.0]:+.3f}, with M1 {SHIFT_MV:+g} mV "
+                 f"{found[SHIFT_MV]:+.3f}, with {-SHIFT_MV:+g} mV {found[-SHIFT_MV]:+.3f}: "
+                 f"{gain:.3f} mV at COL per mV at the gate")
+
+    for label, chosen, shift in (("nominal with M1 +3 mV", nominal, SHIFT_MV),
+                                 (f"seed {seed}", point(corner, vcm, seed, root / LIMITS), 0.0)):
+        folder = work / label.replace(" ", "_").replace("+", "p")
+        searched = found[SHIFT_MV] if shift else search(chosen, folder / "search", root)[0.0]
+        points = grid(searched)
+        preamp, out = settled_transfer(chosen, folder / "transfer", points, root, shift_mv=shift)
+        lines.append(f"{label}: " + judge_agreement(searched, crossing(points, out, falling=True),
+                                                    "OUT's settled transfer"))
+        preamp_cross = crossing(points, preamp, falling=True)
+        if shift:
+            lines.append(f"{label}: " + judge_agreement(searched, preamp_cross, "the preamp output Y1 - Y2"))
+        else:
+            # with mismatch the second stage's own offset, divided by the preamp's gain, moves the trip point
+            lines.append(f"{label}: the preamp output Y1 - Y2 crosses zero at {preamp_cross:+.3f} mV, "
+                         f"{preamp_cross - searched:+.3f} mV from the searched trip point (not judged)")
+    return lines

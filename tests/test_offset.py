@@ -1,0 +1,173 @@
+from pathlib import Path
+
+import pytest
+
+from kotta_sizer import offset, spice
+from kotta_sizer.offset import OffsetError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+# the sign and scale of a planted shift
+
+def test_sign_and_scale_inside_the_band():
+    assert offset.judge_sign(0.1, 3.7, -3.5, 3.0) == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("gain", [offset.GAIN_BAND[0], offset.GAIN_BAND[1]])
+def test_band_edges_pass(gain):
+    assert offset.judge_sign(0.0, 3 * gain, -3 * gain, 3.0) == pytest.approx(gain)
+
+
+@pytest.mark.parametrize("gain", [offset.GAIN_BAND[0] - 0.001, offset.GAIN_BAND[1] + 0.001, 0.6, 2.4])
+def test_just_past_each_band_edge_and_a_factor_of_two_fail(gain):
+    with pytest.raises(OffsetError, match="outside"):
+        offset.judge_sign(0.0, 3 * gain, -3 * gain, 3.0)
+
+
+@pytest.mark.parametrize("plus, minus", [(-3.6, 3.6), (3.6, 3.7), (-3.7, -3.6)])
+def test_a_swapped_or_one_sided_response_fails(plus, minus):
+    with pytest.raises(OffsetError, match="does not follow"):
+        offset.judge_sign(0.0, plus, minus, 3.0)
+
+
+def test_shift_must_be_positive():
+    with pytest.raises(OffsetError, match="positive"):
+        offset.judge_sign(0.0, -3.6, 3.6, -3.0)
+
+
+# agreement of the search with the settled transfer
+
+@pytest.mark.parametrize("difference", [0.1, -0.1, 0.0])
+def test_agreement_at_the_limit(difference):
+    assert "searched" in offset.judge_agreement(2.0, 2.0 + difference, "x")
+
+
+@pytest.mark.parametrize("difference", [0.1001, -0.1001])
+def test_agreement_just_past_the_limit_in_both_directions(difference):
+    with pytest.raises(OffsetError, match="more than 0.1 mV"):
+        offset.judge_agreement(2.0, 2.0 + difference, "x")
+
+
+# the crossing of a transfer
+
+def test_falling_crossing_is_interpolated():
+    assert offset.crossing([0.0, 1.0, 2.0], [2.0, 1.0, -1.0], falling=True) == pytest.approx(1.5)
+
+
+def test_rising_crossing_when_rising_is_asked():
+    assert offset.crossing([0.0, 1.0], [-1.0, 3.0], falling=False) == pytest.approx(0.25)
+
+
+def test_crossing_in_the_wrong_sense_fails():
+    with pytest.raises(OffsetError, match="as it falls"):
+        offset.crossing([0.0, 1.0], [-1.0, 3.0], falling=True)
+
+
+@pytest.mark.parametrize("ys", [[1.0, 2.0, 3.0], [-1.0, -2.0, -3.0], [1.0, -1.0, 1.0]])
+def test_no_crossing_or_two_crossings_fail(ys):
+    with pytest.raises(OffsetError, match="crosses zero"):
+        offset.crossing([0.0, 1.0, 2.0], ys, falling=True)
+
+
+@pytest.mark.parametrize("xs, ys", [([0.0], [1.0]), ([0.0, 1.0], [1.0]), ([1.0, 0.0], [1.0, -1.0])])
+def test_garbled_transfer_fails(xs, ys):
+    with pytest.raises(OffsetError):
+        offset.crossing(xs, ys, falling=True)
+
+
+# copies of the bench
+
+def test_plant_follows_every_reset():
+    text = offset.bench_text(ROOT / offset.BENCH)
+    copy = offset.planted(text, 3.0)
+    resets = copy.count("\nreset") + copy.count(" reset\n")
+    assert copy.count("alter @m.xdut.xpair.xm1_r1c2") >= 1
+    assert copy.count("alter @m.xdut.xpair.xm1_r1c2") == copy.count("alter @m.xdut.xpair.xm1_r2c1")
+    assert copy.count("alter @m.xdut.xpair.xm1_r1c2") == text.count("reset\n")
+    assert resets >= text.count("reset\n")
+    assert "+ 0.003" in copy
+
+
+def test_plant_needs_a_reset():
+    with pytest.raises(OffsetError, match="no reset"):
+        offset.planted("* t\n.control\nop\n.endc\n", 1.0)
+
+
+def test_transfer_needs_the_search_loop():
+    with pytest.raises(OffsetError, match="no search loop"):
+        offset.transfer("* t\n.control\nop\n.endc\n", [0.0])
+
+
+def test_missing_bench_fails(tmp_path):
+    with pytest.raises(OffsetError, match="no bench"):
+        offset.bench_text(tmp_path / "offset.sp")
+
+
+@pytest.mark.parametrize("text, message", [(".param a=1\n.control\n.endc\n", "title"),
+                                           ("* t\n.param a=1\n", "no .control")])
+def test_garbled_bench_fails(tmp_path, text, message):
+    path = tmp_path / "offset.sp"
+    path.write_text(text)
+    with pytest.raises(OffsetError, match=message):
+        offset.bench_text(path)
+
+
+def test_corner_from_the_specification():
+    chosen = offset.point("ss_hot", 0.6, 4, ROOT / offset.LIMITS)
+    assert (chosen.section, chosen.temp, chosen.vdd, chosen.seed) == ("ss_mm", 85.0, 1.8, 4)
+    assert offset.point("tt", 0.95, None, ROOT / offset.LIMITS).section == "tt"
+
+
+def test_unknown_corner_and_missing_or_garbled_limits_fail(tmp_path):
+    with pytest.raises(OffsetError, match="no corner named 'nokit'"):
+        offset.point("nokit", 0.95, None, ROOT / offset.LIMITS)
+    with pytest.raises(OffsetError, match="no limits file"):
+        offset.point("tt", 0.95, None, tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]\nname = ")
+    with pytest.raises(OffsetError, match="not readable"):
+        offset.point("tt", 0.95, None, garbled)
+
+
+# the bench itself, run nominal at tt with COL raised through the bench
+
+def shifted_bench(tmp_path, shift_v):
+    """A copy of the project whose bench raises COL by shift_v on top of vcm + dv/2."""
+    text = (ROOT / offset.BENCH).read_text()
+    assert "{vcm + dv/2}" in text
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "offset.sp").write_text(text.replace("{vcm + dv/2}", f"{{vcm + dv/2 + {shift_v}}}"))
+    for netlist in offset.NETLISTS:
+        (tmp_path / netlist).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / netlist).write_text((ROOT / netlist).read_text())
+    (tmp_path / offset.LIMITS).parent.mkdir()
+    (tmp_path / offset.LIMITS).write_text((ROOT / offset.LIMITS).read_text())
+    return tmp_path
+
+
+def test_trip_point_just_inside_the_bracket_is_found(tmp_path):
+    root = shifted_bench(tmp_path, 0.1015)
+    chosen = offset.point("tt", 0.95, None, root / offset.LIMITS)
+    found = offset.search(chosen, tmp_path / "work", root)[0.0]
+    # COL raised by 101.5 mV trips 101.5 mV lower, about the slice's own small offset
+    assert -102.4 < found < -101.0
+
+
+@pytest.mark.parametrize("shift_v, message", [(0.1035, "vos_mv"), (-0.1035, "vos_mv")])
+def test_trip_point_just_past_the_bracket_prints_no_figure(tmp_path, shift_v, message):
+    root = shifted_bench(tmp_path, shift_v)
+    chosen = offset.point("tt", 0.95, None, root / offset.LIMITS)
+    with pytest.raises(spice.SpiceError, match=f"printed no value for {message}"):
+        offset.search(chosen, tmp_path / "work", root)
+    log = next((tmp_path / "work").glob("*/deck.out")).read_text()
+    agreeing = "both ends of the bracket decide OUT high" if shift_v < 0 else "does not decide OUT high"
+    assert agreeing in log
+
+
+def test_garbled_figure_fails():
+    deck = spice.Deck(name="offset", title="* t", section="tt", body="", values=("vos_mv",))
+    with pytest.raises(spice.SpiceError, match="not a number"):
+        spice.parse(deck, "vos_mv = 1.2.3\n", Path("deck.out"))
+    with pytest.raises(spice.SpiceError, match="printed no value"):
+        spice.parse(deck, "vos_mv: both ends of the bracket decide OUT high, no figure\n", Path("deck.out"))

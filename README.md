@@ -2,16 +2,16 @@
 
 kotta-sizer sizes and lays out matched analog blocks on SkyWater SKY130 (sky130A under PDK_ROOT). It treats input-referred offset, area and supply current as one problem, choosing transistor sizes, the M x F x W_finger split and the placement pattern together from the kit's own mismatch models. It is proved on the comparator slice of a single-slope column ADC for an image-sensor readout, where the comparator's offset sets the column fixed-pattern noise.
 
-The first cell built is the comparator's input pair, drawn in a common-centroid pattern with a dummy ring and signed off in DRC, LVS and extraction. The mismatch coefficients are fitted to the kit's own Monte Carlo and the gm/ID tables are written for the corners of the specification (doc/mismatch_fit.rst). The rest of the slice and the sizing stage are listed as open items in signoff/pending.
+The first cell built is the comparator's input pair, drawn in a common-centroid pattern with a dummy ring and signed off in DRC, LVS and extraction. The mismatch coefficients are fitted to the kit's own Monte Carlo and the gm/ID tables are written for the corners of the specification (doc/mismatch_fit.rst). The whole slice is drawn as an xschem schematic (cells/comparator_slice), and signoff measures its offset rows on that schematic with benches/offset.sp at every corner and common mode. Its layout, the other benches and the sizing stage are listed as open items in signoff/pending.
 
 ## Set-up
 
-On a fresh clone, with python3.11, Magic, ngspice and the sky130A kit under PDK_ROOT (default /opt/pdk), two commands do everything. Each makes the virtual environment under build/venv on its first run.
+On a fresh clone, with python3.11, Magic, ngspice, xschem and the sky130A kit under PDK_ROOT (default /opt/pdk), two commands do everything. Each makes the virtual environment under build/venv on its first run.
 
 | command | what it does |
 |---|---|
-| `make` | the main job: writes the input pair's netlist and Magic script from sizes/input_pair.toml, runs Magic to write build/gds/input_pair.gds, and reads the device positions back from the GDS into build/geometry/input_pair.json |
-| `make test` | the tests: builds every netlist and layout, checks that the committed generated files are up to date, runs pytest, the wiring balance and the pair's Monte Carlo, prints signoff/pending and runs `signoff run signoff/comparator.toml` |
+| `make` | the main job: exports the slice's netlist from its schematic, writes the input pair's netlist and Magic script from sizes/input_pair.toml, runs Magic to write build/gds/input_pair.gds, and reads the device positions back from the GDS into build/geometry/input_pair.json |
+| `make test` | the tests: builds every netlist and layout, checks that the committed generated files are up to date, runs pytest, the wiring balance, the pair's Monte Carlo and the offset bench's check, prints signoff/pending and runs `signoff run signoff/comparator.toml` |
 
 CI runs .ci/run, which installs what the project uses and then runs `make test`.
 
@@ -24,6 +24,7 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | command | make target | writes |
 |---|---|---|
 | `kotta-sizer netlist --cell CELL` | `make netlist` | cells/CELL/CELL.spice |
+| | `make schematic` | cells/comparator_slice/comparator_slice.spice, exported by xschem from the slice's schematic |
 | `kotta-sizer layout --cell CELL` | `make layout` | layout/CELL.tcl, build/gds/CELL.gds |
 | `kotta-sizer geometry --cell CELL` | `make positions` | build/geometry/CELL.json, each device's gate centre, W, L, rotation and source-drain order, read from the GDS with KLayout |
 | `kotta-sizer pattern NAME` | | prints a unit map (ABBA, cc2x2, cc4x4) with its dummy ring |
@@ -34,6 +35,7 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | `kotta-sizer gmid` | `make gmid` | data/gmid_nfet_01v8.csv and data/gmid_pfet_01v8.csv at the specification's corners |
 | `kotta-sizer bench-fit` | `make bench-fit` | prints the cost a pair of one ngspice run per pair with `.lib` against the runner; a benchmark, not a gate |
 | `kotta-sizer strong-probe` | `make strong-probe` | prints the fit's two current densities compared pair by pair at one seed; a probe, not a gate |
+| `kotta-sizer offset-check` | `make offset-check` | compares the offset bench's trip point with a settled transfer and checks the sign of a planted threshold shift |
 | | `make ktc-sample` | prints the kT/C noise of one auto-zero switch onto a 100 fF capacitor |
 
 The committed files in cells/, layout/ and data/ are generated, and their first line (in data/pelgrom.json its generator key) names the generator. The files in sizes/ are hand-written until the sizing stage exists, and their first line says so.

@@ -1,6 +1,12 @@
 # Testbenches
 
-The benches are plain ngspice decks that instantiate comparator_slice by name and print their figures as `name = number`. signoff supplies the models, corner, seed and the extracted netlist. The offset, convert, noise and gradient benches are not built yet. The rules below are part of their definition and apply from their first version.
+The benches are plain ngspice decks that instantiate comparator_slice by name and print their figures as `name = number`. signoff supplies the models, corner, seed and the extracted netlist. The offset bench is built, and the convert, noise and gradient benches are not built yet. The rules below are part of their definition and apply from their first version.
+
+## Offset
+
+benches/offset.sp makes VB from 0.5 uA through a diode-connected nfet_01v8 of one sink unit (DR-7). COL and RAMP sit at 0.6 V while the slice auto-zeroes and then move to vcm plus and minus dv/2. Each decision is read from OUT at the end of a transient of 6 us, and the search for the trip point starts from dv of -102.4 and +102.4 mV, which must decide OUT high and low as the port table says. Twelve halvings then bring the bracket to 0.05 mV, and the figure is its middle (DR-4). For vos_mv AZ stays low, and both preamp gates start by .ic at the mean of the levels that the same sample reaches with AZ high, so the stored offset is not there (DR-6). For vres_mv AZ is high for the first microsecond. Every decision of a run keeps the run's mismatch, since alterparam and reset do not draw again.
+
+`make offset-check` runs the bench through the project's runner with the header that signoff would give it, and checks the sign and scale of a planted threshold shift and the search against a settled transfer (cells/comparator_slice/README.md).
 
 ## Input swing between auto-zero and compare
 

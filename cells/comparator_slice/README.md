@@ -1,6 +1,6 @@
 # comparator_slice
 
-One column of the single-slope ADC: an auto-zeroed differential preamp, a latch and an output stage, with the CDS capacitors in cap_mim_m3_1 coupling COL and RAMP to the preamp gates. The slice is not drawn yet. This page holds the rules that its design and its testbenches must follow, and it becomes the slice's reference when the layout exists. Each rule below is an open item on signoff/pending until the part that carries it is built.
+One column of the single-slope ADC: two CDS capacitors couple COL and RAMP onto the gates of an auto-zeroed folded-cascode preamp, and a second stage with an output inverter makes the decision. The slice is drawn in xschem (comparator_slice.sch) over its own cells, and `make schematic` exports its SPICE netlist (comparator_slice.spice, generated, with the subcircuits of its own cells). It is not laid out yet. Every device is a kit device: nfet_01v8, pfet_01v8 and cap_mim_m3_1.
 
 ## Ports
 
@@ -10,10 +10,10 @@ One column of the single-slope ADC: an auto-zeroed differential preamp, a latch 
 | COL | input | pixel column line |
 | RAMP | input | ramp from the column-shared generator, rising during compare |
 | AZ | input | auto-zero phase, active high |
-| VB | input | bias voltage shared by all columns |
+| VB | input | bias voltage shared by all columns, the gate of a diode-connected nfet_01v8 of W = 2 um and L = 2 um carrying 0.5 uA |
 | OUT | output | low while RAMP has risen less than COL since the end of auto-zero, high once it has risen more |
 
-A latch clock, if the latch is clocked, is added to this table with its fixed period.
+The decision is continuous, so the slice has no latch clock.
 
 ## Row timing with the 3T pixel
 
@@ -23,16 +23,72 @@ A 3T pixel holds its exposure only on the photodiode, so it must be read signal 
 2. AZ is released and the pixel is reset. COL rises to the reset level, by up to 0.7 V for a full signal.
 3. RAMP rises for 10 us. OUT goes high when RAMP has risen as far as COL did.
 
-The preamp gates therefore rise after auto-zero, by COL's swing times the divider of the CDS capacitor onto the gate (about 0.5 V at 100 fF against 44 fF of gate). The input pair and its loads must stay in saturation over that rise at every corner.
+The preamp gates therefore rise after auto-zero. Only the gate-to-bulk and gate-to-drain capacitances hold them back, because the pair's source follows its gates, so they rise by nearly the whole common-mode step. With auto-zero at 0.6 V and both inputs then at vcm = 1.3 V, the gates go from 0.85 V to 1.51 V at tt.
+
+## Circuit
+
+| cell | devices (W/L in um) | role |
+|---|---|---|
+| cds_cap | cap_mim_m3_1, 10 x 10 | C1 from COL to G1 and C2 from RAMP to G2, top plate on the gate |
+| input_pair | M1, M2, each two units of nfet 4/1 in cc2x2 (cells/input_pair) | preamp input pair, G1 on M1 |
+| (in the slice) | MT, four units of nfet 2/2 | preamp tail, 1.9 uA from VB |
+| (in the slice) | MS1, MS2, nfet 0.42/0.15 | auto-zero switches, G1 to Y1 and G2 to Y2 |
+| load_pair | MP1, MP2, three units of pfet 2/8 each; MC1, MC2, pfet 2/0.5; MN1, MN2, nfet 0.7/13 | folded load: PMOS sources of 1.5 uA, PMOS cascodes, NMOS diode loads of 0.5 uA |
+| bias | MB1, MB2, nfet 2/2; MPB, pfet 2/8; MPC, pfet 0.42/6 | VBP for the sources and VBC for the cascodes, 0.5 uA each |
+| second_stage | MQ1, MQ2, nfet 2/2; ML1, ML2, pfet 2/2; MT2, four units of nfet 2/2; MIN, nfet 0.42/0.5; MIP, pfet 0.42/0.5 | differential to single-ended stage of 1.9 uA, then the output inverter |
+
+While AZ is high, each side of the preamp is a unity-gain loop from its gate to its output, so each gate settles at its own output level and the difference between the two stores the preamp's offset on the CDS capacitors. The gates sit at the VGS of the diode loads MN, 0.85 V at tt.
+
+The preamp is folded because the gates rise after auto-zero. In a stage whose gates are auto-zeroed to its own drains, the input pair's VDS after a gate rise of ΔV is its VGS minus ΔV, which is negative for the 0.66 V rise at vcm = 1.3 V. The fold holds the input pair's drains at X = VBC plus the cascode's VSG (1.47 V at tt), whatever the gates do, so the pair keeps 0.67 V of VDS at the highest gate level at tt, 0.55 V at ss_hot and 0.79 V at ff_cold. The second stage's tail has the least headroom, 0.12 V of VDS at ff_cold against its saturation voltage of 0.07 V. A PMOS mirror load does not help either, because pfet_01v8's threshold is near 1.0 V and its diode would put the drains at 0.6 to 0.8 V.
+
+A rise of RAMP lifts G2, so M2 takes more of the tail, MC2 and MN2 carry less, Y2 falls and Y1 rises. MQ1 then pulls Z down and the inverter drives OUT high.
+
+## First sizes
+
+The sizes are a hand calculation, written into the schematics until `kotta-sizer size` writes them. The bias units carry 0.5 uA each, so the tail gives 0.95 uA to each input device, each source MP gives 1.48 uA, and each diode load MN carries the difference, 0.53 uA. Transconductances at tt are taken from data/gmid_*.csv where the length is in the table (M1 22.35 S/A at L = 1 um, so 21.3 uS; MQ 16.7 uS; ML 10.1 uS) and from ngspice's operating point where it is not (MP 11.3 uS for the three units, MN 3.26 uS). The table values agree with the operating point within 2%.
+
+The offset of each device pair is taken from data/pelgrom.json (`make fit`) at the unit's own W and L, referred to the preamp gates through the ratio of transconductances, and to COL through the CDS divider.
+
+| pair | sigma of the pair's threshold difference | referred to the gates by | at the gates | at COL |
+|---|---|---|---|---|
+| M1, M2 | 1.823 mV (two units of 4/1) | 1 | 1.823 mV | 2.125 mV |
+| MP1, MP2 | 1.182 mV (three units of 2/8, pfet) | gm_MP / gm_M1 = 0.523 | 0.619 mV | 0.721 mV |
+| MN1, MN2 | 2.052 mV (0.7/13) | gm_MN / gm_M1 = 0.151 | 0.309 mV | 0.360 mV |
+| second stage | 3.645 mV (MQ 2.650 mV, ML 4.095 mV times gm_ML / gm_MQ) | 1 / A1 = 1 / 6.64 | 0.549 mV | 0.640 mV |
+| total | | | 2.026 mV | 2.361 mV |
+
+The cascodes MC and the tail add no offset to first order. The divider is C / (C + Cp), with C = 2 fF/um² times (10 + 0.15)² um² = 206 fF for the kit's cap_mim_m3_1, and Cp = 34.1 fF, the gate capacitance of M1's two units at the auto-zero operating point (2 x 16.85 fF) and the switch's junction. The divider is 0.858, so 1 mV at the gates is 1.166 mV at COL. The 2.36 mV leaves 1.6 mV of the 4 mV sigma row for the layout's gradients and wiring.
+
+The supply current at the auto-zero operating point is 6.32 uA at tt (7.07 uA at ss_hot, 5.76 uA at ff_cold). At tt it is made of 2.96 uA through the two sources MP, which feed the tail, 1.0 uA in the bias branches, 1.87 uA in the second stage and 0.5 uA through the output inverter while Z sits at its auto-zero level. During compare Z rests near a rail and the inverter draws almost nothing, so the slice draws about 5.8 uA against the 10 uA row. VB, made from the benches' 0.5 uA reference, holds the preamp's tail at 1.906 uA at tt, 1.932 uA at ss_hot and 1.864 uA at ff_cold.
+
+The delay at 2 mV overdrive is estimated from the stage time constants. At COL, 2 mV is 1.72 mV at the gates and 11.4 mV at Y1 - Y2, through the preamp's gain A1 = gm_M1 / gm_MN = 6.64. The step starts from 20 mV on the other side, which holds Y1 - Y2 at -114 mV. The preamp's outputs settle with the time constant of their diode loads, C_Y / gm_MN = 75 fF / 3.26 uS = 23 ns, so Y1 - Y2 crosses zero after 23 ns times ln(125 / 11.4), which is 55 ns. The second stage then slews Z, about 8 fF, by 0.55 V with 16.7 uS times 11.4 mV, about 190 nA, in about 25 ns, and the inverter adds a few nanoseconds. The expected delay is near 85 ns against the 200 ns row. A transient on the schematic with the same steps gave 81 ns rising and 91 ns falling at tt, 90 and 101 ns at ss_hot, and 72 and 80 ns at ff_cold (vcm = 0.95 V, nominal devices, before the convert bench exists).
+
+## Offset on the schematic
+
+benches/offset.sp finds vos_mv with the auto-zero loop open and vres_mv after a full auto-zero phase, both as V(COL) - V(RAMP) at the trip point (benches/README.md). The figures below are from `signoff run signoff/comparator.toml` on 2026-12-25 (build/signoff/comparator/spec/values.csv), 30 samples of the kit's mismatch at each corner and common mode, on the schematic.
+
+| corner | vcm (V) | offset sigma (mV) | mean plus and minus 3 sigma (mV) | nominal offset (mV) | residual sigma (mV) |
+|---|---|---|---|---|---|
+| tt | 0.6 | 2.654 | -7.873, +8.053 | +0.075 | 0.707 |
+| tt | 0.95 | 2.632 | -7.814, +7.980 | +0.075 | 0.658 |
+| tt | 1.3 | 2.612 | -7.759, +7.912 | +0.075 | 0.626 |
+| ss_hot | 0.6 | 2.609 | -7.795, +7.861 | +0.025 | 0.665 |
+| ss_hot | 0.95 | 2.579 | -7.694, +7.777 | +0.025 | 0.618 |
+| ss_hot | 1.3 | 2.564 | -7.652, +7.735 | +0.025 | 0.592 |
+| ff_cold | 0.6 | 2.734 | -8.033, +8.373 | +0.175 | 0.793 |
+| ff_cold | 0.95 | 2.712 | -7.982, +8.292 | +0.125 | 0.738 |
+| ff_cold | 1.3 | 2.694 | -7.934, +8.230 | +0.125 | 0.698 |
+
+The worst corner for all three binding rows is ff_cold at vcm = 0.6 V. The sigma is within 16% of the hand calculation's 2.36 mV. The residual offset misses the 0.5 mV stretch row, because the second stage is not auto-zeroed and its 0.55 mV at the gates is divided only by A1 once the preamp's own offset is stored. It is listed on signoff/pending.
+
+`make offset-check` compares the bench with a second simulation at tt and vcm = 0.95 V. A threshold shift of plus and minus 3 mV planted on both units of M1 moves vos_mv from +0.075 mV to +3.675 and -3.525 mV, so the sign follows the COL side and the scale is 1.200 mV at COL per mV at the gates, against the divider's 1.166. With the +3 mV shift, a settled transfer (one transient per point, auto-zero open, read at its end) puts OUT's crossing of mid-supply 0.046 mV and the preamp output's zero crossing 0.060 mV from the searched trip point. For the mismatch sample of seed 1, OUT's crossing lies 0.047 mV from the trip point, while the preamp output crosses 0.244 mV away, which is the second stage's own offset divided by A1.
+
+The fault halved_input_width (tests/faults/halved_input_width.patch) draws M1 at half its width. It gave +23.5 mV of nominal offset at tt and vcm = 0.95 V, and signoff's fault check catches it on spec:offset_systematic.
 
 ## Abutment
 
 Slices are placed at the 12 um column pitch, and alternate slices are mirrored about their common edge, so that VDD meets VDD and VSS meets VSS. Wells and MIM plates must keep their spacing to the mirrored neighbour as well as to the slice's own edge. An array of at least three abutted slices at the stated pitch is a cell of its own, with its own schematic, and is signed off in DRC and LVS beside the single slice.
 
-## Latch clock
-
-The latch may be continuous or clocked. A clocked latch must have a fixed clock period, given in the port table, and OUT must hold its value between clock edges. Its worst delay is one clock period plus the preamp and latch delays, because the ramp can cross the pixel level just too late for an edge. The period must therefore stay under the 200 ns delay limit by that margin.
-
 ## Noise
 
-The noise figures include the noise that auto-zero samples onto the CDS capacitors when AZ falls. The switch and the preamp in unity feedback leave about sqrt(kT/C) on each capacitor, which is 222 uV rms for 100 fF at 85 C, or 314 uV differential. That alone is over the 300 uV noise limit, so the capacitors must be sized with this term counted.
+The noise figures include the noise that auto-zero samples onto the CDS capacitors when AZ falls. The switch and the preamp in unity feedback leave about sqrt(kT/C) on each capacitor, which is 222 uV rms for 100 fF at 85 C, or 314 uV differential. The 206 fF capacitors of this slice bring that to 155 uV on each, or 219 uV differential, still most of the 300 uV noise row.

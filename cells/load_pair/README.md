@@ -1,0 +1,19 @@
+# load_pair
+
+The folded load of the comparator's preamp (cells/comparator_slice). Two PMOS current sources feed the drains of the input pair at X1 and X2, two PMOS cascodes carry what the input pair leaves over down to Y1 and Y2, and two diode-connected NMOS loads set the preamp's outputs there. The sizes are the slice's hand calculation (cells/comparator_slice/README.md). The cell is drawn in xschem (load_pair.sch) and not laid out yet.
+
+| port | use |
+|---|---|
+| X1, X2 | fold nodes, the drains of the input pair |
+| Y1, Y2 | preamp outputs, the auto-zero level of the gates |
+| VBP | gate bias of the sources MP |
+| VBC | gate bias of the cascodes MC |
+| VDD, VSS | supply |
+
+| device | W/L (um) | units per side | current at tt |
+|---|---|---|---|
+| MP1, MP2 (pfet_01v8) | 2/8 | 3 | 1.48 uA |
+| MC1, MC2 (pfet_01v8) | 2/0.5 | 1 | 0.53 uA |
+| MN1, MN2 (nfet_01v8) | 0.7/13 | 1 | 0.53 uA |
+
+MP and MN are the two matched pairs of the cell, and the layout will draw each in a common-centroid pattern with a dummy ring. MN is long and narrow so that its VGS, which is the auto-zero level of the gates, stays near 0.85 V and leaves the preamp's tail 0.25 V.
