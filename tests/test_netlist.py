@@ -7,7 +7,8 @@ from kotta_sizer.layout import plan
 from kotta_sizer.patterns import unit_map
 from repository import CELLS, ROOT, cell_sizes
 
-COMMITTED = sorted((ROOT / "cells").glob("*/*.spice"))
+# decks written from sizes/; the slice's netlist is exported from its schematic by xschem
+COMMITTED = sorted(ROOT / "cells" / cell / f"{cell}.spice" for cell in CELLS)
 
 
 @pytest.fixture(params=CELLS)

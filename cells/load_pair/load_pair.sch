@@ -45,12 +45,12 @@ C {lab_pin.sym} 1140 30 0 0 {name=l29 lab=Y2}
 C {lab_pin.sym} 1100 0 0 0 {name=l30 lab=VBC}
 C {lab_pin.sym} 1140 -30 0 0 {name=l31 lab=X2}
 C {lab_pin.sym} 1140 0 0 0 {name=l32 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=MN1 L=13 W=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=MN1 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l33 lab=Y1}
 C {lab_pin.sym} 1260 0 0 0 {name=l34 lab=Y1}
 C {lab_pin.sym} 1300 30 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 1300 0 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=MN2 L=13 W=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=MN2 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 0 {name=l37 lab=Y2}
 C {lab_pin.sym} 1420 0 0 0 {name=l38 lab=Y2}
 C {lab_pin.sym} 1460 30 0 0 {name=l39 lab=VSS}

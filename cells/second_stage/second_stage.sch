@@ -35,12 +35,12 @@ C {lab_pin.sym} 820 -30 0 0 {name=l21 lab=ZM}
 C {lab_pin.sym} 780 0 0 0 {name=l22 lab=Y2}
 C {lab_pin.sym} 820 30 0 0 {name=l23 lab=S2}
 C {lab_pin.sym} 820 0 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=ML1 L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=ML1 L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 30 0 0 {name=l25 lab=Z}
 C {lab_pin.sym} 940 0 0 0 {name=l26 lab=ZM}
 C {lab_pin.sym} 980 -30 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 0 0 0 {name=ML2 L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 0 0 0 {name=ML2 L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 30 0 0 {name=l29 lab=ZM}
 C {lab_pin.sym} 1100 0 0 0 {name=l30 lab=ZM}
 C {lab_pin.sym} 1140 -30 0 0 {name=l31 lab=VDD}
