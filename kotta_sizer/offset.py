@@ -4,12 +4,14 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from kotta_sizer import spice
+from kotta_sizer import pending, spice
 
 BENCH = Path("benches") / "offset.sp"
 NETLISTS = (Path("cells") / "comparator_slice" / "comparator_slice.spice",
             Path("cells") / "input_pair" / "input_pair.spice")
 LIMITS = Path("signoff") / "comparator.limits.toml"
+PENDING = Path("signoff") / "pending"
+PREAMP_MISS = "kotta:miss:offset_preamp_crossing"
 # the two units of M1, the input device on the COL side
 M1_UNITS = ("xm1_r1c2", "xm1_r2c1")
 BRACKET_MV = 102.4
@@ -200,6 +202,17 @@ def grid(centre: float, half_width: float = 0.6, step: float = 0.1) -> list[floa
     return [round(centre + step * k, 4) for k in range(-count, count + 1)]
 
 
+def judge_listed(met_line: str | None, error: OffsetError | None, pending_path: Path, key: str) -> str:
+    """A judged comparison whose miss stands on the pending list."""
+    try:
+        verdict = pending.judge(pending_path, key, error is None)
+    except pending.PendingError as failure:
+        raise OffsetError(str(failure)) from None
+    if verdict:
+        raise OffsetError(f"{verdict}: {error}" if error else verdict)
+    return met_line if error is None else f"listed miss {key}: {error}"
+
+
 def check(corner: str, vcm: float, seed: int, work: Path, root: Path = Path(".")) -> list[str]:
     """Sign and scale by planted shifts on the nominal slice, then the settled transfer against the search."""
     lines = []
@@ -220,7 +233,11 @@ def check(corner: str, vcm: float, seed: int, work: Path, root: Path = Path(".")
                                                     "OUT's settled transfer"))
         preamp_cross = crossing(points, preamp, falling=True)
         if shift:
-            lines.append(f"{label}: " + judge_agreement(searched, preamp_cross, "the preamp output Y1 - Y2"))
+            try:
+                met, error = judge_agreement(searched, preamp_cross, "the preamp output Y1 - Y2"), None
+            except OffsetError as failure:
+                met, error = None, failure
+            lines.append(f"{label}: " + judge_listed(met, error, root / PENDING, PREAMP_MISS))
         else:
             # with mismatch the second stage's own offset, divided by the preamp's gain, moves the trip point
             lines.append(f"{label}: the preamp output Y1 - Y2 crosses zero at {preamp_cross:+.3f} mV, "

@@ -171,3 +171,36 @@ def test_garbled_figure_fails():
         spice.parse(deck, "vos_mv = 1.2.3\n", Path("deck.out"))
     with pytest.raises(spice.SpiceError, match="printed no value"):
         spice.parse(deck, "vos_mv: both ends of the bracket decide OUT high, no figure\n", Path("deck.out"))
+
+
+# a comparison whose miss stands on the pending list
+
+def pending_file(tmp_path, rows):
+    path = tmp_path / "pending"
+    path.write_text("# open items\n" + "".join(f"{row} reason\n" for row in rows))
+    return path
+
+
+def test_met_and_not_listed_passes(tmp_path):
+    assert offset.judge_listed("fine", None, pending_file(tmp_path, []), offset.PREAMP_MISS) == "fine"
+
+
+def test_missed_and_listed_is_reported(tmp_path):
+    line = offset.judge_listed(None, OffsetError("0.106 mV"), pending_file(tmp_path, [offset.PREAMP_MISS]),
+                               offset.PREAMP_MISS)
+    assert line.startswith(f"listed miss {offset.PREAMP_MISS}")
+
+
+def test_missed_and_not_listed_fails(tmp_path):
+    with pytest.raises(OffsetError, match="not met and not listed"):
+        offset.judge_listed(None, OffsetError("0.106 mV"), pending_file(tmp_path, []), offset.PREAMP_MISS)
+
+
+def test_met_but_still_listed_fails(tmp_path):
+    with pytest.raises(OffsetError, match="remove the row"):
+        offset.judge_listed("fine", None, pending_file(tmp_path, [offset.PREAMP_MISS]), offset.PREAMP_MISS)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(OffsetError, match="not found"):
+        offset.judge_listed("fine", None, tmp_path / "none", offset.PREAMP_MISS)
