@@ -23,7 +23,7 @@ A 3T pixel holds its exposure only on the photodiode, so it must be read signal 
 2. AZ is released and the pixel is reset. COL rises to the reset level, by up to 0.7 V for a full signal.
 3. RAMP rises for 10 us. OUT goes high when RAMP has risen as far as COL did.
 
-The preamp gates therefore rise after auto-zero. Only the gate-to-bulk and gate-to-drain capacitances hold them back, because the pair's source follows its gates, so they rise by nearly the whole common-mode step. With auto-zero at 0.6 V and both inputs then at vcm = 1.3 V, the gates go from 0.85 V to 1.51 V at tt.
+The preamp gates therefore rise after auto-zero. Only the gate-to-bulk and gate-to-drain capacitances hold them back, because the pair's source follows its gates, so they rise by nearly the whole common-mode step. With auto-zero at 0.6 V and both inputs then at vcm = 1.3 V, the gates go from 0.98 V to 1.64 V at tt.
 
 ## Circuit
 
@@ -33,35 +33,39 @@ The preamp gates therefore rise after auto-zero. Only the gate-to-bulk and gate-
 | input_pair | M1, M2, each two units of nfet 4/1 in cc2x2 (cells/input_pair) | preamp input pair, G1 on M1 |
 | (in the slice) | MT, four units of nfet 2/2 | preamp tail, 1.9 uA from VB |
 | (in the slice) | MS1, MS2, nfet 0.42/0.15 | auto-zero switches, G1 to Y1 and G2 to Y2 |
-| load_pair | MP1, MP2, three units of pfet 2/8 each; MC1, MC2, pfet 2/0.5; MN1, MN2, nfet 0.7/13 | folded load: PMOS sources of 1.5 uA, PMOS cascodes, NMOS diode loads of 0.5 uA |
+| load_pair | MP1, MP2, three units of pfet 2/8 each; MC1, MC2, pfet 2/0.5; MN1, MN2, nfet 0.42/16 | folded load: PMOS sources of 1.5 uA, PMOS cascodes, NMOS diode loads of 0.5 uA |
 | bias | MB1, MB2, nfet 2/2; MPB, pfet 2/8; MPC, pfet 0.42/6 | VBP for the sources and VBC for the cascodes, 0.5 uA each |
-| second_stage | MQ1, MQ2, nfet 2/2; ML1, ML2, pfet 2/2; MT2, four units of nfet 2/2; MIN, nfet 0.42/0.5; MIP, pfet 0.42/0.5 | differential to single-ended stage of 1.9 uA, then the output inverter |
+| second_stage | MQ1, MQ2, nfet 2/2; ML1, ML2, pfet 2/4; MT2, four units of nfet 2/2; MIN, nfet 0.42/0.5; MIP, pfet 0.42/0.5 | differential to single-ended stage of 1.9 uA, then the output inverter |
 
-While AZ is high, each side of the preamp is a unity-gain loop from its gate to its output, so each gate settles at its own output level and the difference between the two stores the preamp's offset on the CDS capacitors. The gates sit at the VGS of the diode loads MN, 0.85 V at tt.
+While AZ is high, each side of the preamp is a unity-gain loop from its gate to its output, so each gate settles at its own output level and the difference between the two stores the preamp's offset on the CDS capacitors. The gates sit at the VGS of the diode loads MN, 0.98 V at tt and 1.05 V at ss_hot.
 
-The preamp is folded because the gates rise after auto-zero. In a stage whose gates are auto-zeroed to its own drains, the input pair's VDS after a gate rise of ΔV is its VGS minus ΔV, which is negative for the 0.66 V rise at vcm = 1.3 V. The fold holds the input pair's drains at X = VBC plus the cascode's VSG (1.47 V at tt), whatever the gates do, so the pair keeps 0.67 V of VDS at the highest gate level at tt, 0.55 V at ss_hot and 0.79 V at ff_cold. The second stage's tail has the least headroom, 0.12 V of VDS at ff_cold against its saturation voltage of 0.07 V. A PMOS mirror load does not help either, because pfet_01v8's threshold is near 1.0 V and its diode would put the drains at 0.6 to 0.8 V.
+The preamp is folded because the gates rise after auto-zero. In a stage whose gates are auto-zeroed to its own drains, the input pair's VDS after a gate rise of ΔV is its VGS minus ΔV, which is negative for the 0.66 V rise at vcm = 1.3 V. The fold holds the input pair's drains at X = VBC plus the cascode's VSG (1.47 V at tt), whatever the gates do, so the pair keeps 0.56 V of VDS at the highest gate level at tt, 0.41 V at ss_hot and 0.71 V at ff_cold. A PMOS mirror load does not help either, because pfet_01v8's threshold is near 1.0 V and its diode would put the drains at 0.6 to 0.8 V. The second stage's tail has the least headroom, 0.19 V of VDS at ff_cold against its saturation voltage of 0.07 V.
+
+The auto-zero switches are the weakest devices at ss_hot. They pass the gate level of 1.05 V with 0.75 V of gate drive against a threshold of 0.96 V (body effect included), so each is 2.2 MOhm. The loop divides that time constant by its gain, and a 100 mV difference between the gates settles to 12 nV within the 1 us of auto-zero (tt and ss_hot, nominal devices).
 
 A rise of RAMP lifts G2, so M2 takes more of the tail, MC2 and MN2 carry less, Y2 falls and Y1 rises. MQ1 then pulls Z down and the inverter drives OUT high.
 
 ## First sizes
 
-The sizes are a hand calculation, written into the schematics until `kotta-sizer size` writes them. The bias units carry 0.5 uA each, so the tail gives 0.95 uA to each input device, each source MP gives 1.48 uA, and each diode load MN carries the difference, 0.53 uA. Transconductances at tt are taken from data/gmid_*.csv where the length is in the table (M1 22.35 S/A at L = 1 um, so 21.3 uS; MQ 16.7 uS; ML 10.1 uS) and from ngspice's operating point where it is not (MP 11.3 uS for the three units, MN 3.26 uS). The table values agree with the operating point within 2%.
+The sizes are a hand calculation, written into the schematics until `kotta-sizer size` writes them. The bias units carry 0.5 uA each, so the tail gives 0.97 uA to each input device, each source MP gives 1.48 uA, and each diode load MN carries the difference, 0.51 uA. Transconductances at tt are taken from data/gmid_*.csv where the length is in the table (M1 22.33 S/A at L = 1 um, so 21.6 uS, and MQ 17.0 uS) and from ngspice's operating point at auto-zero where it is not (MP 11.3 uS for the three units, MN 2.14 uS, ML 7.58 uS). For M1 and MQ the operating point gives 22.1 and 16.7 uS, within 2.3% of the table, and the calculation below uses the operating point. The preamp's gain is A1 = gm_M1 / gm_MN = 10.4.
 
 The offset of each device pair is taken from data/pelgrom.json (`make fit`) at the unit's own W and L, referred to the preamp gates through the ratio of transconductances, and to COL through the CDS divider.
 
 | pair | sigma of the pair's threshold difference | referred to the gates by | at the gates | at COL |
 |---|---|---|---|---|
-| M1, M2 | 1.823 mV (two units of 4/1) | 1 | 1.823 mV | 2.125 mV |
-| MP1, MP2 | 1.182 mV (three units of 2/8, pfet) | gm_MP / gm_M1 = 0.523 | 0.619 mV | 0.721 mV |
-| MN1, MN2 | 2.052 mV (0.7/13) | gm_MN / gm_M1 = 0.151 | 0.309 mV | 0.360 mV |
-| second stage | 3.645 mV (MQ 2.650 mV, ML 4.095 mV times gm_ML / gm_MQ) | 1 / A1 = 1 / 6.64 | 0.549 mV | 0.640 mV |
-| total | | | 2.026 mV | 2.361 mV |
+| M1, M2 | 1.823 mV (two units of 4/1) | 1 | 1.823 mV | 2.122 mV |
+| MP1, MP2 | 1.182 mV (three units of 2/8, pfet) | gm_MP / gm_M1 = 0.512 | 0.605 mV | 0.704 mV |
+| MN1, MN2 | 2.815 mV (0.42/16) | gm_MN / gm_M1 = 0.097 | 0.272 mV | 0.316 mV |
+| second stage | 2.959 mV (MQ 2.650 mV, ML 2.896 mV times gm_ML / gm_MQ = 0.455) | 1 / A1 | 0.286 mV | 0.332 mV |
+| total | | | 1.961 mV | 2.282 mV |
 
-The cascodes MC and the tail add no offset to first order. The divider is C / (C + Cp), with C = 2 fF/um² times (10 + 0.15)² um² = 206 fF for the kit's cap_mim_m3_1, and Cp = 34.1 fF, the gate capacitance of M1's two units at the auto-zero operating point (2 x 16.85 fF) and the switch's junction. The divider is 0.858, so 1 mV at the gates is 1.166 mV at COL. The 2.36 mV leaves 1.6 mV of the 4 mV sigma row for the layout's gradients and wiring.
+The cascodes MC and the tail add no offset to first order. The divider is C / (C + Cp), with C = 2 fF/um² times (10 + 0.15)² um² = 206 fF for the kit's cap_mim_m3_1, and Cp = 33.8 fF, the gate capacitance of M1's two units at the auto-zero operating point (2 x 16.74 fF) and the switch's junction. The divider is 0.859, so 1 mV at the gates is 1.164 mV at COL. The 2.28 mV leaves 1.6 mV of the 4 mV sigma row for the layout's gradients and wiring.
 
-The supply current at the auto-zero operating point is 6.32 uA at tt (7.07 uA at ss_hot, 5.76 uA at ff_cold). At tt it is made of 2.96 uA through the two sources MP, which feed the tail, 1.0 uA in the bias branches, 1.87 uA in the second stage and 0.5 uA through the output inverter while Z sits at its auto-zero level. During compare Z rests near a rail and the inverter draws almost nothing, so the slice draws about 5.8 uA against the 10 uA row. VB, made from the benches' 0.5 uA reference, holds the preamp's tail at 1.906 uA at tt, 1.932 uA at ss_hot and 1.864 uA at ff_cold.
+After auto-zero the preamp's own offset is left divided by 1 + A1, and the second stage's offset by A1, so the residual offset is expected near 0.33 mV at the gates, or 0.39 mV at COL, against the 0.5 mV stretch row.
 
-The delay at 2 mV overdrive is estimated from the stage time constants. At COL, 2 mV is 1.72 mV at the gates and 11.4 mV at Y1 - Y2, through the preamp's gain A1 = gm_M1 / gm_MN = 6.64. The step starts from 20 mV on the other side, which holds Y1 - Y2 at -114 mV. The preamp's outputs settle with the time constant of their diode loads, C_Y / gm_MN = 75 fF / 3.26 uS = 23 ns, so Y1 - Y2 crosses zero after 23 ns times ln(125 / 11.4), which is 55 ns. The second stage then slews Z, about 8 fF, by 0.55 V with 16.7 uS times 11.4 mV, about 190 nA, in about 25 ns, and the inverter adds a few nanoseconds. The expected delay is near 85 ns against the 200 ns row. A transient on the schematic with the same steps gave 81 ns rising and 91 ns falling at tt, 90 and 101 ns at ss_hot, and 72 and 80 ns at ff_cold (vcm = 0.95 V, nominal devices, before the convert bench exists).
+The supply current at the auto-zero operating point is 5.96 uA at tt (6.22 uA at ss_hot, 5.75 uA at ff_cold). At tt it is made of 2.96 uA through the two sources MP, which feed the tail, 1.0 uA in the bias branches and 1.92 uA in the second stage. Z rests at 0.57 V, where the inverter draws less than 0.1 uA. VB, made from the benches' 0.5 uA reference, holds the preamp's tail at 1.939 uA at tt, 1.967 uA at ss_hot and 1.895 uA at ff_cold.
+
+The delay at 2 mV overdrive is estimated from the stage time constants. At COL, 2 mV is 1.72 mV at the gates and 17.8 mV at Y1 - Y2. The step starts from 20 mV on the other side, where the second stage is fully steered and Y1 - Y2 stands at about -178 mV. The preamp's outputs settle with the time constant of their diode loads, C_Y / gm_MN = 65 fF / 2.14 uS = 30 ns, so Y1 - Y2 crosses zero after 30 ns times ln(196 / 17.8), which is 72 ns. The second stage's mirror pole (82 fF on ZM against 7.6 uS, 11 ns) and its slewing of Z by 0.55 V with about 300 nA add about 25 ns, for about 100 ns against the 200 ns row. A transient on the schematic with these steps, after auto-zero at 0.6 V and with the inputs at vcm = 0.95 V, gave 104 ns rising and 111 ns falling at tt, 118 and 127 ns at ss_hot, and 89 and 95 ns at ff_cold (nominal devices, before the convert bench exists).
 
 ## Offset on the schematic
 

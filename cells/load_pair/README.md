@@ -13,7 +13,7 @@ The folded load of the comparator's preamp (cells/comparator_slice). Two PMOS cu
 | device | W/L (um) | units per side | current at tt |
 |---|---|---|---|
 | MP1, MP2 (pfet_01v8) | 2/8 | 3 | 1.48 uA |
-| MC1, MC2 (pfet_01v8) | 2/0.5 | 1 | 0.53 uA |
-| MN1, MN2 (nfet_01v8) | 0.7/13 | 1 | 0.53 uA |
+| MC1, MC2 (pfet_01v8) | 2/0.5 | 1 | 0.51 uA |
+| MN1, MN2 (nfet_01v8) | 0.42/16 | 1 | 0.51 uA |
 
-MP and MN are the two matched pairs of the cell, and the layout will draw each in a common-centroid pattern with a dummy ring. MN is long and narrow so that its VGS, which is the auto-zero level of the gates, stays near 0.85 V and leaves the preamp's tail 0.25 V.
+MP and MN are the two matched pairs of the cell, and the layout will draw each in a common-centroid pattern with a dummy ring. MN is long and narrow, so its transconductance is low and the preamp's gain gm_M1 / gm_MN is 10.4 at tt. Its VGS is the auto-zero level of the gates, 0.98 V at tt, which leaves the preamp's tail 0.36 V.

@@ -13,7 +13,7 @@ The decision stage of the comparator slice (cells/comparator_slice). An NMOS pai
 |---|---|---|
 | MT2 (nfet_01v8, four units) | 2/2 | tail, 1.9 uA from VB |
 | MQ1, MQ2 (nfet_01v8) | 2/2 | input pair |
-| ML1, ML2 (pfet_01v8) | 2/2 | mirror load, diode on the MQ2 side |
+| ML1, ML2 (pfet_01v8) | 2/4 | mirror load, diode on the MQ2 side |
 | MIN (nfet_01v8), MIP (pfet_01v8) | 0.42/0.5 | output inverter |
 
-Its offset of 3.6 mV (sigma, from data/pelgrom.json) reaches the slice's input divided by the preamp's gain of 6.6. The devices are kept small, because their gate capacitance loads the preamp's outputs and sets the slice's delay.
+Its offset of 2.96 mV (sigma, from data/pelgrom.json and the ratio gm_ML / gm_MQ of 0.455) reaches the slice's input divided by the preamp's gain of 10.4. It is not auto-zeroed, so it also sets most of the residual offset after auto-zero. MQ is kept small, because its gate capacitance loads the preamp's outputs and sets the slice's delay, and ML is longer than MQ so that its transconductance, and with it its share of the offset, is lower.
