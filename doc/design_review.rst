@@ -39,7 +39,7 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - Fault reruns aimed at offset_3sigma push signoff to about 66 min on two cores.
      - low
      - The fault targets the binding row offset_systematic (9 nominal runs), the kit is loaded by include lines, and the first extracted slice is timed before the benches are fixed.
-     - Include lines: ``make bench-fit`` loads the kit by ``.lib`` and by the runner's include lines and prints the same first pair (-3.4912 mV both ways) at 2784 times less wall time a pair on 8 workers; tests/test_spice.py checks that the section's lines hold no ``.lib``. The fault halved_input_width is a [[fault]] on offset_systematic, and ``signoff run`` catches it on the schematic with +23.5 mV of nominal offset (cells/comparator_slice/README.md). The first extracted slice is not built yet, so its timing is not known (kotta:cell:comparator_slice).
+     - Include lines: ``make bench-fit`` loads the kit by ``.lib`` and by the runner's include lines and prints the same first pair (-3.4912 mV both ways) at 2784 times less wall time a pair on 8 workers; tests/test_spice.py checks that the section's lines hold no ``.lib``. The fault halved_input_width is a [[fault]] on offset_systematic, and ``signoff run`` catches it on the schematic, where M1 at half width gives +23.6 mV of nominal offset at tt and vcm 0.95 V (cells/comparator_slice/README.md). The first extracted slice is not built yet, so its timing is not known (kotta:cell:comparator_slice).
      - 7 (include lines), 8 (fault)
    * - DR-4
      - A bracket narrower than the offset clips every sample, and partial clipping shows a sigma of 4.4 mV as 3.8 mV.
@@ -57,13 +57,13 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - The offset was referred to the preamp gates. Through the CDS divider a gate sigma of 3.2 mV is 4.1 mV at the inputs, so vos_mv would pass while the slice fails.
      - high
      - Both offsets are referred to COL against RAMP, with the auto-zero loop held open for vos_mv.
-     - benches/offset.sp searches V(COL) - V(RAMP) with AZ held low and the gates set by .ic to the sample's mean auto-zero level. ``make offset-check`` plants plus and minus 3 mV on M1 and finds 1.200 mV at COL per mV at the gates against the divider's hand figure of 1.166, and compares the search with a settled transfer within 0.1 mV (cells/comparator_slice/README.md).
+     - benches/offset.sp searches V(COL) - V(RAMP) with AZ held low and the gates set by .ic to the sample's mean auto-zero level. ``make offset-check`` plants plus and minus 3 mV on M1 and finds 1.200 mV at COL per mV at the gates against the divider's hand figure of 1.164, and compares the search with a settled transfer of OUT within 0.1 mV. The preamp output's own zero crossing lies 0.106 mV from the trip point, which is listed as kotta:miss:offset_preamp_crossing (cells/comparator_slice/README.md).
      - 8
    * - DR-7
      - A fixed VB gives 0.27 uA at ss -40 C and 2.56 uA at ff 85 C against 1.13 uA at tt, far outside the signed-off corners.
      - medium
      - Every bench makes VB from a fixed reference current through a diode-connected kit device, and the crossing study runs the extra corners.
-     - benches/offset.sp makes VB from 0.5 uA through a diode-connected nfet_01v8 of the slice's sink unit. At the auto-zero operating point the preamp's tail carries 1.906 uA at tt, 1.932 uA at ss_hot and 1.864 uA at ff_cold (cells/comparator_slice/README.md). The convert bench and the crossing study are not built yet (comparator:spec:delay, kotta:study:crossings).
+     - benches/offset.sp makes VB from 0.5 uA through a diode-connected nfet_01v8 of the slice's sink unit. At the auto-zero operating point the preamp's tail carries 1.939 uA at tt, 1.967 uA at ss_hot and 1.895 uA at ff_cold (cells/comparator_slice/README.md). The convert bench and the crossing study are not built yet (comparator:spec:delay, kotta:study:crossings).
      - 8 (offset bench)
    * - DR-8
      - Under a large gradient, cc2x2 and a checkerboard leave 0.7 to 3.7 mV of second-order offset because the two devices' second moments differ.
@@ -93,7 +93,7 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - The offset and convert benches auto-zeroed and compared at one common mode, so the preamp's swing between the two phases was never tested.
      - high
      - Auto-zero at COL = RAMP = 0.6 V, then both moved to vcm, which tests a rise of 0, 0.35 and 0.7 V.
-     - benches/offset.sp auto-zeroes at 0.6 V and moves both inputs to vcm before each decision. ``signoff run`` measures the offset rows at vcm of 0.6, 0.95 and 1.3 V at every corner on the schematic, where the gates rise from 0.85 V to 1.51 V at tt. The convert bench is not built yet (comparator:spec:delay).
+     - benches/offset.sp auto-zeroes at 0.6 V and moves both inputs to vcm before each decision. ``signoff run`` measures the offset rows at vcm of 0.6, 0.95 and 1.3 V at every corner on the schematic, where the gates rise from 0.98 V to 1.64 V at tt. The convert bench is not built yet (comparator:spec:delay).
      - 4 (rule only), 8 (offset bench)
    * - Case 2
      - Only a single slice was checked, while slices abut at the 12 um pitch and plain repetition can short VDD to VSS.

@@ -69,25 +69,27 @@ The delay at 2 mV overdrive is estimated from the stage time constants. At COL, 
 
 ## Offset on the schematic
 
-benches/offset.sp finds vos_mv with the auto-zero loop open and vres_mv after a full auto-zero phase, both as V(COL) - V(RAMP) at the trip point (benches/README.md). The figures below are from `signoff run signoff/comparator.toml` on 2026-12-25 (build/signoff/comparator/spec/values.csv), 30 samples of the kit's mismatch at each corner and common mode, on the schematic.
+benches/offset.sp finds vos_mv with the auto-zero loop open and vres_mv after a full auto-zero phase, both as V(COL) - V(RAMP) at the trip point (benches/README.md). The figures below are from `signoff run signoff/comparator.toml` in `make test` on 2026-12-25 (build/signoff/comparator/spec/values.csv), 30 samples of the kit's mismatch at each corner and common mode, on the schematic.
 
 | corner | vcm (V) | offset sigma (mV) | mean plus and minus 3 sigma (mV) | nominal offset (mV) | residual sigma (mV) |
 |---|---|---|---|---|---|
-| tt | 0.6 | 2.654 | -7.873, +8.053 | +0.075 | 0.707 |
-| tt | 0.95 | 2.632 | -7.814, +7.980 | +0.075 | 0.658 |
-| tt | 1.3 | 2.612 | -7.759, +7.912 | +0.075 | 0.626 |
-| ss_hot | 0.6 | 2.609 | -7.795, +7.861 | +0.025 | 0.665 |
-| ss_hot | 0.95 | 2.579 | -7.694, +7.777 | +0.025 | 0.618 |
-| ss_hot | 1.3 | 2.564 | -7.652, +7.735 | +0.025 | 0.592 |
-| ff_cold | 0.6 | 2.734 | -8.033, +8.373 | +0.175 | 0.793 |
-| ff_cold | 0.95 | 2.712 | -7.982, +8.292 | +0.125 | 0.738 |
-| ff_cold | 1.3 | 2.694 | -7.934, +8.230 | +0.125 | 0.698 |
+| tt | 0.6 | 2.573 | -7.602, +7.838 | +0.125 | 0.365 |
+| tt | 0.95 | 2.566 | -7.592, +7.805 | +0.125 | 0.350 |
+| tt | 1.3 | 2.557 | -7.572, +7.772 | +0.125 | 0.344 |
+| ss_hot | 0.6 | 2.528 | -7.500, +7.670 | +0.125 | 0.349 |
+| ss_hot | 0.95 | 2.519 | -7.481, +7.634 | +0.125 | 0.336 |
+| ss_hot | 1.3 | 2.511 | -7.459, +7.609 | +0.075 | 0.331 |
+| ff_cold | 0.6 | 2.645 | -7.767, +8.101 | +0.175 | 0.422 |
+| ff_cold | 0.95 | 2.634 | -7.749, +8.053 | +0.175 | 0.405 |
+| ff_cold | 1.3 | 2.627 | -7.740, +8.020 | +0.175 | 0.396 |
 
-The worst corner for all three binding rows is ff_cold at vcm = 0.6 V. The sigma is within 16% of the hand calculation's 2.36 mV. The residual offset misses the 0.5 mV stretch row, because the second stage is not auto-zeroed and its 0.55 mV at the gates is divided only by A1 once the preamp's own offset is stored. It is listed on signoff/pending.
+The worst corner for every row is ff_cold at vcm = 0.6 V. The sigma is within 16% of the hand calculation's 2.28 mV, and the residual within 9% of its 0.39 mV. The samples have the same seeds at every corner, which is why the sigmas differ so little between corners. All rows, the 0.5 mV stretch row of the residual offset included, are met on the schematic. They stay on signoff/pending until the extracted slice meets them.
 
-`make offset-check` compares the bench with a second simulation at tt and vcm = 0.95 V. A threshold shift of plus and minus 3 mV planted on both units of M1 moves vos_mv from +0.075 mV to +3.675 and -3.525 mV, so the sign follows the COL side and the scale is 1.200 mV at COL per mV at the gates, against the divider's 1.166. With the +3 mV shift, a settled transfer (one transient per point, auto-zero open, read at its end) puts OUT's crossing of mid-supply 0.046 mV and the preamp output's zero crossing 0.060 mV from the searched trip point. For the mismatch sample of seed 1, OUT's crossing lies 0.047 mV from the trip point, while the preamp output crosses 0.244 mV away, which is the second stage's own offset divided by A1.
+A first version of the slice had diode loads MN of 0.7/13 and a mirror ML of 2/2. Its preamp gain was 6.6, and the residual offset reached 0.793 mV at ff_cold and vcm = 0.6 V in the same run, with an offset sigma of 2.734 mV. The longer devices raised the gain to 10.4 and lowered the second stage's share of the offset, at the cost of 16 ns more delay at ss_hot.
 
-The fault halved_input_width (tests/faults/halved_input_width.patch) draws M1 at half its width. It gave +23.5 mV of nominal offset at tt and vcm = 0.95 V, and signoff's fault check catches it on spec:offset_systematic.
+`make offset-check` compares the bench with a second simulation at tt and vcm = 0.95 V. A threshold shift of plus and minus 3 mV planted on both units of M1 moves vos_mv from +0.125 mV to +3.725 and -3.475 mV, so the sign follows the COL side and the scale is 1.200 mV at COL per mV at the gates, against the divider's 1.164. With the +3 mV shift, a settled transfer (one transient per point, auto-zero open, read at its end) puts OUT's crossing of mid-supply 0.047 mV from the searched trip point. The preamp output Y1 - Y2 crosses zero 0.106 mV from it, just past the 0.1 mV that the check allows, because the second stage's systematic offset lies between the two. The second stage trips when Z reaches the inverter's threshold of 0.72 V, 0.15 V above the level of its mirror (0.57 V at tt). Through the second stage's gain of 109 that takes 1.4 mV at Y1 - Y2, which this estimate puts at 0.16 mV at COL against the 0.106 mV found. This stands on signoff/pending as kotta:miss:offset_preamp_crossing. For the mismatch sample of seed 1, OUT's crossing lies 0.019 mV from the trip point, while the preamp output crosses 0.220 mV away, which adds the second stage's own mismatch divided by A1.
+
+The fault halved_input_width (tests/faults/halved_input_width.patch) draws M1 at half its width. It gives +23.6 mV of nominal offset at tt and vcm = 0.95 V, and signoff's fault check catches it on spec:offset_systematic.
 
 ## Abutment
 
