@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from kotta_sizer import balance, bench, fit, geometry, gmid, layout, mismatch, montecarlo, netlist, offset, patterns, sizes, spice
+from kotta_sizer import balance, bench, convert, fit, geometry, gmid, layout, mismatch, montecarlo, netlist, offset, patterns, sizes, spice
 
 
 def cell_sizes(cell: str) -> sizes.Sizes:
@@ -106,6 +106,17 @@ def run_offset_check(args):
         print(line)
 
 
+def run_convert_check(args):
+    for line in convert.check(args.corner, args.vcm, Path(args.work)):
+        print(line)
+
+
+def run_pixel_span(args):
+    spans = convert.span(args.corners.split(","), Path(args.work))
+    for line in convert.judge_span(spans, Path(args.pending)):
+        print(f"pixel_3t: {line}")
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="kotta-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -180,12 +191,24 @@ def main(argv=None) -> int:
     command.add_argument("--work", default="build/offset_check")
     command.set_defaults(run=run_offset_check)
 
+    command = commands.add_parser("convert-check", help="the convert bench's figures against hand calculations, and its sense")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--vcm", type=float, default=0.95)
+    command.add_argument("--work", default="build/convert_check")
+    command.set_defaults(run=run_convert_check)
+
+    command = commands.add_parser("pixel-span", help="the 3T pixel's own column span at each corner")
+    command.add_argument("--corners", default="tt,ss_hot,ff_cold")
+    command.add_argument("--work", default="build/pixel_span")
+    command.add_argument("--pending", default="signoff/pending")
+    command.set_defaults(run=run_pixel_span)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (sizes.SizesError, patterns.PatternError, layout.LayoutError, balance.BalanceError,
             montecarlo.MonteCarloError, geometry.GeometryError, mismatch.MismatchError,
-            spice.SpiceError, gmid.GmidError, offset.OffsetError) as error:
+            spice.SpiceError, gmid.GmidError, offset.OffsetError, convert.ConvertError) as error:
         print(f"kotta-sizer: {error}", file=sys.stderr)
         return 1
     return 0

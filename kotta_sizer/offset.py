@@ -62,9 +62,9 @@ def bench_text(path: Path = BENCH) -> str:
     return text
 
 
-def body(text: str, chosen: Point, root: Path) -> str:
+def body(text: str, chosen: Point, root: Path, netlists=NETLISTS) -> str:
     header = [f".param vdd={chosen.vdd:g} vcm={chosen.vcm:g}"]
-    for netlist in NETLISTS:
+    for netlist in netlists:
         path = (root / netlist).resolve()
         if not path.is_file():
             raise OffsetError(f"no netlist at {path}: run make schematic and make netlist")

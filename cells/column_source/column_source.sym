@@ -1,0 +1,24 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 60 -40 60 40 {}
+L 4 60 40 -60 40 {}
+L 4 -60 40 -60 -40 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=IB dir=in}
+L 4 -80 -20 -60 -20 {}
+T {IB} -55 -26 0 0 0.15 0.15 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=COL dir=inout}
+L 4 -80 0 -60 0 {}
+T {COL} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=VSS dir=inout}
+L 4 -80 20 -60 20 {}
+T {VSS} -55 14 0 0 0.15 0.15 {}
+T {@symname} -40 -60 0 0 0.2 0.2 {}
+T {@name} -40 45 0 0 0.2 0.2 {}
