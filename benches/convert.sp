@@ -51,7 +51,12 @@ set vcm = "$&vcmv"
 let half = v(vdds) / 2
 set half = "$&half"
 destroy all
-foreach target 0.6 $vcm
+foreach which 0 1
+  if $which = 0
+    set target = 0.6
+  else
+    set target = $vcm
+  end
   set plo = 0
   set phi = 3.3
   repeat 24
@@ -76,7 +81,7 @@ foreach target 0.6 $vcm
     set ok = 0
   end
   destroy all
-  if $target = 0.6
+  if $which = 0
     set vsig = $plo
   else
     set vrst = $plo

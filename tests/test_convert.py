@@ -181,6 +181,16 @@ def log_of(tmp_path, name):
 BENCH_TEXT = (ROOT / convert.BENCH).read_text()
 
 
+def test_bench_runs_at_the_ends_of_the_input_range(tmp_path):
+    # at vcm = 0.6 V the signal and reset levels of COL are the same
+    root = copy_project(tmp_path / "ends", BENCH_TEXT)
+    text = convert.bench_text(root / convert.BENCH)
+    decks = [convert.deck(f"vcm_{vcm}", text, convert.point("tt", vcm, None, root), root, ("delay_ns", "kick_mv"))
+             for vcm in (0.6, 1.3)]
+    results = spice.run(decks, tmp_path / "ends" / "work")
+    assert all(0 < result["delay_ns"] < 200 for result in results.values())
+
+
 def test_column_just_within_and_just_past_one_millivolt(tmp_path):
     run_copy(tmp_path, "plain", BENCH_TEXT)
     reset_level = float(re.search(r"and ([\d.]+) V after reset", log_of(tmp_path, "plain")).group(1))

@@ -2,7 +2,7 @@
 
 kotta-sizer sizes and lays out matched analog blocks on SkyWater SKY130 (sky130A under PDK_ROOT). It treats input-referred offset, area and supply current as one problem, choosing transistor sizes, the M x F x W_finger split and the placement pattern together from the kit's own mismatch models. It is proved on the comparator slice of a single-slope column ADC for an image-sensor readout, where the comparator's offset sets the column fixed-pattern noise.
 
-The first cell built is the comparator's input pair, drawn in a common-centroid pattern with a dummy ring and signed off in DRC, LVS and extraction. The mismatch coefficients are fitted to the kit's own Monte Carlo and the gm/ID tables are written for the corners of the specification (doc/mismatch_fit.rst). The whole slice is drawn as an xschem schematic (cells/comparator_slice), and signoff measures its offset rows on that schematic with benches/offset.sp at every corner and common mode. Its layout, the other benches and the sizing stage are listed as open items in signoff/pending.
+The first cell built is the comparator's input pair, drawn in a common-centroid pattern with a dummy ring and signed off in DRC, LVS and extraction. The mismatch coefficients are fitted to the kit's own Monte Carlo and the gm/ID tables are written for the corners of the specification (doc/mismatch_fit.rst). The whole slice is drawn as an xschem schematic (cells/comparator_slice), with the 3T pixel and the column source as its neighbours, and signoff measures its offset, delay, current and kickback rows on that schematic with benches/offset.sp and benches/convert.sp at every corner and common mode. Its layout, the other benches and the sizing stage are listed as open items in signoff/pending.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ On a fresh clone, with python3.11, Magic, ngspice, xschem and the sky130A kit un
 | command | what it does |
 |---|---|
 | `make` | the main job: exports the slice's netlist from its schematic, writes the input pair's netlist and Magic script from sizes/input_pair.toml, runs Magic to write build/gds/input_pair.gds, and reads the device positions back from the GDS into build/geometry/input_pair.json |
-| `make test` | the tests: builds every netlist and layout, checks that the committed generated files are up to date, runs pytest, the wiring balance, the pair's Monte Carlo and the offset bench's check, prints signoff/pending and runs `signoff run signoff/comparator.toml` |
+| `make test` | the tests: builds every netlist and layout, checks that the committed generated files are up to date, runs pytest, the wiring balance, the pair's Monte Carlo, the checks of the offset and convert benches and the pixel's span, prints signoff/pending and runs `signoff run signoff/comparator.toml` |
 
 CI runs .ci/run, which installs what the project uses and then runs `make test`.
 
@@ -24,7 +24,7 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | command | make target | writes |
 |---|---|---|
 | `kotta-sizer netlist --cell CELL` | `make netlist` | cells/CELL/CELL.spice |
-| | `make schematic` | cells/comparator_slice/comparator_slice.spice, exported by xschem from the slice's schematic |
+| | `make schematic` | cells/CELL/CELL.spice of comparator_slice, pixel_3t and column_source, exported by xschem from their schematics |
 | `kotta-sizer layout --cell CELL` | `make layout` | layout/CELL.tcl, build/gds/CELL.gds |
 | `kotta-sizer geometry --cell CELL` | `make positions` | build/geometry/CELL.json, each device's gate centre, W, L, rotation and source-drain order, read from the GDS with KLayout |
 | `kotta-sizer pattern NAME` | | prints a unit map (ABBA, cc2x2, cc4x4) with its dummy ring |
@@ -36,6 +36,8 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | `kotta-sizer bench-fit` | `make bench-fit` | prints the cost a pair of one ngspice run per pair with `.lib` against the runner; a benchmark, not a gate |
 | `kotta-sizer strong-probe` | `make strong-probe` | prints the fit's two current densities compared pair by pair at one seed; a probe, not a gate |
 | `kotta-sizer offset-check` | `make offset-check` | compares the offset bench's trip point with a settled transfer and checks the sign of a planted threshold shift |
+| `kotta-sizer convert-check` | `make convert-check` | compares the convert bench's delay, supply current and kick with hand calculations and checks the decision's sense |
+| `kotta-sizer pixel-span` | `make pixel-span` | prints the 3T pixel's own column span at each corner and judges its shortfall to the input range against signoff/pending |
 | | `make ktc-sample` | prints the kT/C noise of one auto-zero switch onto a 100 fF capacitor |
 
 The committed files in cells/, layout/ and data/ are generated, and their first line (in data/pelgrom.json its generator key) names the generator. The files in sizes/ are hand-written until the sizing stage exists, and their first line says so.

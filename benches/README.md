@@ -1,12 +1,20 @@
 # Testbenches
 
-The benches are plain ngspice decks that instantiate comparator_slice by name and print their figures as `name = number`. signoff supplies the models, corner, seed and the extracted netlist. The offset bench is built, and the convert, noise and gradient benches are not built yet. The rules below are part of their definition and apply from their first version.
+The benches are plain ngspice decks that instantiate comparator_slice by name and print their figures as `name = number`. signoff supplies the models, corner, seed and the extracted netlist. The offset and convert benches are built, and the noise and gradient benches are not built yet. The rules below are part of their definition and apply from their first version.
 
 ## Offset
 
 benches/offset.sp makes VB from 0.5 uA through a diode-connected nfet_01v8 of one sink unit (DR-7). COL and RAMP sit at 0.6 V while the slice auto-zeroes and then move to vcm plus and minus dv/2. Each decision is read from OUT at the end of a transient of 6 us, and the search for the trip point starts from dv of -102.4 and +102.4 mV, which must decide OUT high and low as the port table says. Twelve halvings then bring the bracket to 0.05 mV, and the figure is its middle (DR-4). For vos_mv AZ stays low, and both preamp gates start by .ic at the mean of the levels that the same sample reaches with AZ high, so the stored offset is not there (DR-6). For vres_mv AZ is high for the first microsecond. Every decision of a run keeps the run's mismatch, since alterparam and reset do not draw again.
 
 `make offset-check` runs the bench through the project's runner with the header that signoff would give it, and checks the sign and scale of a planted threshold shift and the search against a settled transfer (cells/comparator_slice/README.md).
+
+## Convert
+
+benches/convert.sp loads the slice's COL with the project's 3T pixel (cells/pixel_3t), the column source (cells/column_source) at 2 uA and 1 pF of wire. The slice has its own supply, and the pixel, the column source and the 0.5 uA that makes VB hang on another, so that ivdd_ua holds the slice alone. The pixel cannot put COL at vcm (DR-2), so its follower gate PD is driven by a bench source, and its select gate sits at vcm + 1.2 V or at the supply if that is higher. Two bisections of 24 operating points each find the follower gate levels that put COL at 0.6 V and at vcm, and the run prints no figure when COL ends more than 1 mV from either. The bench prints both levels, and the select gate's level when it is above the supply.
+
+The row is 11 us long. AZ is high for the first microsecond with COL and RAMP at 0.6 V, the pixel's signal level. The follower gate steps to its reset level at 1.5 us and COL rises to vcm. The trip point is found first, as the RAMP level at which OUT is high at 4 us, from vcm plus and minus 102.4 mV in 12 halvings, with both ends decided first. In the row RAMP then rises to 20 mV below the trip point and steps to 2 mV above it at 4 us, rises to 20 mV above it and steps to 2 mV below it at 8 us, and rises past it from 9.5 us to the end. delay_ns is the worse of the two delays from a step to OUT's crossing of mid-supply (DR-5), and ivdd_ua is the slice's supply current averaged over the whole row. kick_mv is the largest excursion of COL from its level just before each event, in the half microsecond after AZ falls and in the windows of the three decisions. The slice has no clock, so there are no clock phases to step at (second review, case 5).
+
+`make convert-check` runs the bench at tt and vcm = 0.95 V with nominal devices and compares each figure with a hand calculation from the operating point (cells/comparator_slice/README.md). `make pixel-span` prints the pixel's own column span at each corner.
 
 ## Input swing between auto-zero and compare
 
