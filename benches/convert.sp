@@ -152,7 +152,7 @@ if $ok = 1
   alterparam rtrip = $trip
   alterparam rstep = 1
   reset
-  tran 2n 11u 0 10n
+  tran 1n 11u 0 2n
   meas tran trise when v(out)=$half rise=1 from=4u to=6u
   meas tran tfall when v(out)=$half fall=1 from=8u to=9.5u
   meas tran tlast when v(out)=$half rise=1 from=9.5u to=11u

@@ -33,8 +33,8 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - The 3T pixel cannot put COL at 0.95 or 1.3 V, so the convert bench has no valid operating point at those common modes.
      - high
      - The convert bench drives the follower and select gates from sources found by a bounded search and fails when COL is not within 1 mV of vcm. The pixel's own span is reported and its shortfall listed.
-     - Not built yet: the pixel and the convert bench (kotta:cell:pixel_3t, comparator:spec:delay).
-     -
+     - benches/convert.sp finds the follower gate levels for COL at 0.6 V and at vcm by two bisections and prints no figure when COL ends more than 1 mV away. tests/test_convert.py lowers the search's ceiling so that COL ends 0.7 mV short (figures printed) and 1.3 mV short (no figure). ``make pixel-span`` prints the pixel's own span, and its 757 mV shortfall at ff_cold is listed as kotta:miss:pixel_span (cells/pixel_3t/README.md).
+     - 9
    * - DR-3
      - Fault reruns aimed at offset_3sigma push signoff to about 66 min on two cores.
      - low
@@ -51,8 +51,8 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - The falling decision was measured at 20 mV of overdrive, so a falling delay of 250 ns at 2 mV would pass.
      - high
      - The second step goes from 20 mV above the trip point to 2 mV below it, and delay_ns is the worse of the two.
-     - Not built yet: the convert bench (comparator:spec:delay).
-     -
+     - benches/convert.sp steps RAMP from 20 mV below the trip point to 2 mV above it and from 20 mV above to 2 mV below, and prints the worse delay. tests/test_convert.py overdrives each step in turn to 20 mV and checks that delay_ns is the other, slower decision. ``make convert-check`` checks that OUT turns high on the rising step and low on the falling one, and compares the delay with the stage time constants.
+     - 9
    * - DR-6
      - The offset was referred to the preamp gates. Through the CDS divider a gate sigma of 3.2 mV is 4.1 mV at the inputs, so vos_mv would pass while the slice fails.
      - high
@@ -63,8 +63,8 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - A fixed VB gives 0.27 uA at ss -40 C and 2.56 uA at ff 85 C against 1.13 uA at tt, far outside the signed-off corners.
      - medium
      - Every bench makes VB from a fixed reference current through a diode-connected kit device, and the crossing study runs the extra corners.
-     - benches/offset.sp makes VB from 0.5 uA through a diode-connected nfet_01v8 of the slice's sink unit. At the auto-zero operating point the preamp's tail carries 1.939 uA at tt, 1.967 uA at ss_hot and 1.895 uA at ff_cold (cells/comparator_slice/README.md). The convert bench and the crossing study are not built yet (comparator:spec:delay, kotta:study:crossings).
-     - 8 (offset bench)
+     - benches/offset.sp and benches/convert.sp make VB from 0.5 uA through a diode-connected nfet_01v8 of the slice's sink unit, and the convert bench feeds the column source from a 2 uA reference. At the auto-zero operating point the preamp's tail carries 1.939 uA at tt, 1.967 uA at ss_hot and 1.895 uA at ff_cold (cells/comparator_slice/README.md). The crossing study is not built yet (kotta:study:crossings).
+     - 8 (offset bench), 9 (convert bench)
    * - DR-8
      - Under a large gradient, cc2x2 and a checkerboard leave 0.7 to 3.7 mV of second-order offset because the two devices' second moments differ.
      - medium
@@ -111,14 +111,14 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - A 3T pixel must be read signal first and reset second, so COL rises after auto-zero and the preamp gates rise with it.
      - high
      - The port table and row timing in cells/comparator_slice/README.md set the order, and the benches follow it.
-     - Not built yet. The rule is in cells/comparator_slice/README.md, kotta:cell:pixel_3t and kotta:cell:comparator_slice.
-     - 4 (rule only)
+     - benches/convert.sp auto-zeroes with the pixel's follower at its signal level (COL at 0.6 V) and then steps it to its reset level (COL at vcm), so the gates rise as in the row. The offset bench follows the same order. The layout is not built yet (kotta:cell:comparator_slice).
+     - 4 (rule only), 8 (offset bench), 9 (convert bench)
    * - Case 5
      - With a clocked latch, the delay depends on the step's phase against the clock, so one phase can miss the worst case.
      - high
      - A clocked latch has a fixed period, the convert bench steps at several phases including just too late for an edge, takes the worst delay, and checks that OUT holds between edges.
-     - Not built yet. The rule is in cells/comparator_slice/README.md, benches/README.md, kotta:cell:latch and comparator:spec:delay.
-     - 4 (rule only)
+     - The slice's decision is continuous, with no clock (cells/second_stage), so no phase exists to step at. The rule stays in cells/comparator_slice/README.md and benches/README.md for a clocked latch.
+     - 4 (rule only), 9 (no clock)
 
 Sampled noise of case 3
 -----------------------
