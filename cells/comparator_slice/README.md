@@ -1,6 +1,6 @@
 # comparator_slice
 
-One column of the single-slope ADC: two CDS capacitors couple COL and RAMP onto the gates of an auto-zeroed folded-cascode preamp, and a second stage with an output inverter makes the decision. The slice is drawn in xschem (comparator_slice.sch) over its own cells, and `make schematic` exports its SPICE netlist (comparator_slice.spice, generated, with the subcircuits of its own cells). It is not laid out yet. Every device is a kit device: nfet_01v8, pfet_01v8 and cap_mim_m3_1.
+One column of the single-slope ADC: two CDS capacitors couple COL and RAMP onto the gates of an auto-zeroed folded-cascode preamp, and a second stage with an output inverter makes the decision. The slice is drawn in xschem (comparator_slice.sch) over its own cells, and `make schematic` exports its SPICE netlist (comparator_slice.spice, generated, with the subcircuits of its own cells). In these xschem files every device pin carries a net label instead of a wire. The slice is not laid out yet. Every device is a kit device: nfet_01v8, pfet_01v8 and cap_mim_m3_1.
 
 ## Ports
 
@@ -65,7 +65,7 @@ After auto-zero the preamp's own offset is left divided by 1 + A1, and the secon
 
 The supply current at the auto-zero operating point is 5.96 uA at tt (6.22 uA at ss_hot, 5.75 uA at ff_cold). At tt it is made of 2.96 uA through the two sources MP, which feed the tail, 1.0 uA in the bias branches and 1.92 uA in the second stage. Z rests at 0.57 V, where the inverter draws less than 0.1 uA. VB, made from the benches' 0.5 uA reference, holds the preamp's tail at 1.939 uA at tt, 1.967 uA at ss_hot and 1.895 uA at ff_cold.
 
-The delay at 2 mV overdrive is estimated from the stage time constants. At COL, 2 mV is 1.72 mV at the gates and 17.8 mV at Y1 - Y2. The step starts from 20 mV on the other side, where the second stage is fully steered and Y1 - Y2 stands at about -178 mV. The preamp's outputs settle with the time constant of their diode loads, C_Y / gm_MN = 65 fF / 2.14 uS = 30 ns, so Y1 - Y2 crosses zero after 30 ns times ln(196 / 17.8), which is 72 ns. The second stage's mirror pole (82 fF on ZM against 7.6 uS, 11 ns) and its slewing of Z by 0.55 V with about 300 nA add about 25 ns, for about 100 ns against the 200 ns row. A transient on the schematic with these steps, after auto-zero at 0.6 V and with the inputs at vcm = 0.95 V, gave 104 ns rising and 111 ns falling at tt, 118 and 127 ns at ss_hot, and 89 and 95 ns at ff_cold (nominal devices, before the convert bench exists).
+The delay at 2 mV overdrive is estimated from the stage time constants. At COL, 2 mV is 1.72 mV at the gates and 17.8 mV at Y1 - Y2. The step starts from 20 mV on the other side, where the second stage is fully steered and Y1 - Y2 stands at about -178 mV. The preamp's outputs settle with the time constant of their diode loads, C_Y / gm_MN = 65 fF / 2.14 uS = 30 ns, so Y1 - Y2 crosses zero after 30 ns times ln(196 / 17.8), which is 72 ns. The second stage's mirror pole (82 fF on ZM against 7.6 uS, 11 ns) and its slewing of Z by 0.55 V with about 300 nA add about 25 ns, for about 100 ns against the 200 ns row. A transient on the schematic with these steps, after auto-zero at 0.6 V and with the inputs at vcm = 0.95 V, gave 104 ns rising and 111 ns falling at tt, 118 and 127 ns at ss_hot, and 89 and 95 ns at ff_cold (nominal devices, in a transient written before the convert bench).
 
 ## Offset on the schematic
 
@@ -90,6 +90,26 @@ A first version of the slice had diode loads MN of 0.7/13 and a mirror ML of 2/2
 `make offset-check` compares the bench with a second simulation at tt and vcm = 0.95 V. A threshold shift of plus and minus 3 mV planted on both units of M1 moves vos_mv from +0.125 mV to +3.725 and -3.475 mV, so the sign follows the COL side and the scale is 1.200 mV at COL per mV at the gates, against the divider's 1.164. With the +3 mV shift, a settled transfer (one transient per point, auto-zero open, read at its end) puts OUT's crossing of mid-supply 0.047 mV from the searched trip point. The preamp output Y1 - Y2 crosses zero 0.106 mV from it, just past the 0.1 mV that the check allows, because the second stage's systematic offset lies between the two. The second stage trips when Z reaches the inverter's threshold of 0.72 V, 0.15 V above the level of its mirror (0.57 V at tt). Through the second stage's gain of 109 that takes 1.4 mV at Y1 - Y2, which this estimate puts at 0.16 mV at COL against the 0.106 mV found. This stands on signoff/pending as kotta:miss:offset_preamp_crossing. For the mismatch sample of seed 1, OUT's crossing lies 0.019 mV from the trip point, while the preamp output crosses 0.220 mV away, which adds the second stage's own mismatch divided by A1.
 
 The fault halved_input_width (tests/faults/halved_input_width.patch) draws M1 at half its width. It gives +23.6 mV of nominal offset at tt and vcm = 0.95 V, and signoff's fault check catches it on spec:offset_systematic.
+
+## Delay, current and kickback on the schematic
+
+benches/convert.sp runs one row with the 3T pixel (cells/pixel_3t) and the column source (cells/column_source) on COL, with 1 pF of wire (benches/README.md). The figures below are from `signoff run signoff/comparator.toml` in `make test` on 2026-12-25, 20 samples of the kit's mismatch at each corner and common mode, on the schematic. Each entry gives the least and the greatest of the 20 samples.
+
+| corner | vcm (V) | delay (ns) | supply current (uA) | kickback (mV) |
+|---|---|---|---|---|
+| tt | 0.6 | 100.5 to 116.7 | 5.41 to 6.63 | 0.203 to 0.212 |
+| tt | 0.95 | 102.0 to 118.5 | 5.38 to 6.62 | 0.210 to 0.219 |
+| tt | 1.3 | 102.7 to 119.5 | 5.36 to 6.61 | 0.216 to 0.225 |
+| ss_hot | 0.6 | 116.0 to 132.2 | 5.54 to 6.66 | 0.206 to 0.214 |
+| ss_hot | 0.95 | 116.2 to 135.7 | 5.53 to 6.64 | 0.213 to 0.221 |
+| ss_hot | 1.3 | 118.9 to 134.3 | 5.52 to 6.64 | 0.218 to 0.226 |
+| ff_cold | 0.6 | 84.9 to 101.9 | 5.20 to 6.61 | 0.201 to 0.212 |
+| ff_cold | 0.95 | 85.4 to 104.0 | 5.16 to 6.60 | 0.211 to 0.221 |
+| ff_cold | 1.3 | 87.7 to 108.0 | 5.13 to 6.58 | 0.218 to 0.227 |
+
+The worst delay is 135.7 ns at ss_hot and vcm = 0.95 V against 200 ns, the worst current 6.66 uA at ss_hot and vcm = 0.6 V against 10 uA, and the worst kickback 0.227 mV at ff_cold and vcm = 1.3 V against 5 mV. The pixel's follower gate was driven to 1.375 V during auto-zero and to 1.786 V after reset at tt and vcm = 0.95 V, and its select gate to 2.15 V, above the 1.8 V supply. At vcm = 1.3 V the select gate is at 2.5 V.
+
+`make convert-check` compares each figure with a hand calculation at tt and vcm = 0.95 V with nominal devices. OUT is low before the rising step and high after it, and high before the falling step and low after it, so a rising RAMP past COL turns OUT high as the port table says. The delay of 108.3 ns is 1.33 times the 81.4 ns that the stage time constants at the auto-zero operating point give (the calculation under First sizes, with that operating point's capacitances and transconductances). The supply current over the row, 5.86 uA, is 0.98 times the sum of the slice's branch currents at that operating point. The kick when AZ falls, 0.150 mV, is 0.62 times the charge of the switch's gate overlap (0.157 fF times 1.8 V) passed through C1 onto the 1 pF of the column, 0.243 mV, because the pixel's follower restores COL while the charge arrives. The kick at the decisions is larger, about 0.21 mV, and comes from the RAMP steps coupling through the slice.
 
 ## Abutment
 
