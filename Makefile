@@ -95,11 +95,11 @@ pair-mc: netlist
 	$(KOTTA) pair-mc --cell input_pair --samples 200 --seed 1
 
 # the offset bench's trip point against a settled transfer, and the sign of a planted shift
-offset-check: schematic netlist venv
+offset-check: netlist venv
 	$(KOTTA) offset-check
 
 # the convert bench's figures against hand calculations, and the decision's sense
-convert-check: schematic netlist venv
+convert-check: netlist venv
 	$(KOTTA) convert-check
 
 # the 3T pixel's own column span at each corner, against the 0.6 to 1.3 V input range

@@ -63,7 +63,7 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - A fixed VB gives 0.27 uA at ss -40 C and 2.56 uA at ff 85 C against 1.13 uA at tt, far outside the signed-off corners.
      - medium
      - Every bench makes VB from a fixed reference current through a diode-connected kit device, and the crossing study runs the extra corners.
-     - benches/offset.sp and benches/convert.sp make VB from 0.5 uA through a diode-connected nfet_01v8 of the slice's sink unit, and the convert bench feeds the column source from a 2 uA reference. At the auto-zero operating point the preamp's tail carries 1.939 uA at tt, 1.967 uA at ss_hot and 1.895 uA at ff_cold (cells/comparator_slice/README.md). The crossing study is not built yet (kotta:study:crossings).
+     - benches/offset.sp and benches/convert.sp make VB from 0.5 uA through a diode-connected nfet_01v8 of the slice's sink unit, and the convert bench feeds the column source from a 2 uA reference. At the auto-zero operating point the preamp's tail carries 1.939 uA at tt, 1.967 uA at ss_hot and 1.895 uA at ff_cold, from one-off operating-point decks on the committed netlist (cells/comparator_slice/README.md). The crossing study is not built yet (kotta:study:crossings).
      - 8 (offset bench), 9 (convert bench)
    * - DR-8
      - Under a large gradient, cc2x2 and a checkerboard leave 0.7 to 3.7 mV of second-order offset because the two devices' second moments differ.

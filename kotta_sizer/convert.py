@@ -17,7 +17,6 @@ FULL_SIGNAL_V = 0.7
 COLUMN_F = 1e-12
 # cap_mim_m3_1 of 10 x 10 um: 2 fF/um2 over the drawn size plus 0.15 um (sw_cap_mim_ca, sw_cap_mim_dw)
 CDS_F = 2e-15 * 10.15 ** 2
-ROUNDING = 1e-9
 
 DELAY_BAND = (0.7, 1.5)
 CURRENT_BAND = (0.9, 1.1)
@@ -132,7 +131,7 @@ def judge_ratio(measured: float, predicted: float, band: tuple[float, float], wh
     if not predicted > 0:
         raise ConvertError(f"{what}: the hand calculation gives {predicted:g}, not a positive figure")
     ratio = measured / predicted
-    if not band[0] - ROUNDING <= ratio <= band[1] + ROUNDING:
+    if not band[0] - offset.ROUNDING <= ratio <= band[1] + offset.ROUNDING:
         raise ConvertError(f"{what}: {measured:.4g} measured against {predicted:.4g} by hand, a ratio of "
                            f"{ratio:.3f} outside {band[0]:g} to {band[1]:g}")
     return f"{what}: {measured:.4g} measured against {predicted:.4g} by hand, a ratio of {ratio:.3f}"
@@ -226,11 +225,8 @@ def judge_span(spans: dict[str, dict[str, float]], pending_path: Path) -> list[s
     summary = (f"the span stops {1000 * top:.0f} mV short of {INPUT_RANGE[1]:g} V ({lowest}) and "
                f"{1000 * bottom:.0f} mV short of {INPUT_RANGE[0]:g} V ({highest})")
     try:
-        verdict = pending.judge(pending_path, SPAN_MISS, met)
+        lines.append(pending.listed(pending_path, SPAN_MISS, summary, None if met else summary))
     except pending.PendingError as error:
         raise ConvertError(str(error)) from None
-    if verdict:
-        raise ConvertError(f"{verdict}: {summary}")
-    lines.append(summary if met else f"listed miss {SPAN_MISS}: {summary}")
     return lines
 

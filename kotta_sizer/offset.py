@@ -1,10 +1,9 @@
 """The offset bench run outside signoff, for a second simulation of its trip point."""
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from kotta_sizer import pending, spice
+from kotta_sizer import gmid, pending, spice
 
 BENCH = Path("benches") / "offset.sp"
 NETLISTS = (Path("cells") / "comparator_slice" / "comparator_slice.spice",
@@ -14,7 +13,6 @@ PENDING = Path("signoff") / "pending"
 PREAMP_MISS = "kotta:miss:offset_preamp_crossing"
 # the two units of M1, the input device on the COL side
 M1_UNITS = ("xm1_r1c2", "xm1_r2c1")
-BRACKET_MV = 102.4
 
 
 class OffsetError(RuntimeError):
@@ -34,19 +32,13 @@ class Point:
 def point(corner: str, vcm: float, seed: int | None, limits: Path = LIMITS) -> Point:
     """The specification's corner by name; with a seed, the section with mismatch (tt_mm for tt)."""
     try:
-        data = tomllib.loads(Path(limits).read_text())
-    except FileNotFoundError:
-        raise OffsetError(f"no limits file at {limits}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise OffsetError(f"{limits}: not readable as TOML ({error})") from None
-    for entry in data.get("corner", []):
-        if entry.get("name") == corner:
-            try:
-                process, temp, vdd = str(entry["process"]), float(entry["temp"]), float(entry["vdd"])
-            except (KeyError, TypeError, ValueError) as error:
-                raise OffsetError(f"{limits}: corner {corner} lacks a readable {error}") from None
-            section = f"{process}_mm" if seed is not None else process
-            return Point(corner, section, temp, vdd, vcm, seed)
+        found = gmid.corners(limits)
+    except gmid.GmidError as error:
+        raise OffsetError(str(error)) from None
+    for entry in found:
+        if entry.name == corner:
+            section = f"{entry.process}_mm" if seed is not None else entry.process
+            return Point(corner, section, entry.temp, entry.vdd, vcm, seed)
     raise OffsetError(f"{limits}: no corner named {corner!r}")
 
 
@@ -157,7 +149,7 @@ def settled_transfer(chosen: Point, work: Path, points_mv: list[float], root: Pa
         decks.append(deck(f"transfer_{start // chunk}", planted(transfer(text, part), shift_mv), chosen, root, names))
     results = spice.run(decks, work)
     preamp, out = [], []
-    for index, one in enumerate(decks):
+    for one in decks:
         values = results[one.name]
         count = len(one.values) // 2
         preamp += [values[f"p{i}_y"] for i in range(count)]
@@ -203,14 +195,10 @@ def grid(centre: float, half_width: float = 0.6, step: float = 0.1) -> list[floa
 
 
 def judge_listed(met_line: str | None, error: OffsetError | None, pending_path: Path, key: str) -> str:
-    """A judged comparison whose miss stands on the pending list."""
     try:
-        verdict = pending.judge(pending_path, key, error is None)
+        return pending.listed(pending_path, key, met_line, str(error) if error else None)
     except pending.PendingError as failure:
         raise OffsetError(str(failure)) from None
-    if verdict:
-        raise OffsetError(f"{verdict}: {error}" if error else verdict)
-    return met_line if error is None else f"listed miss {key}: {error}"
 
 
 def check(corner: str, vcm: float, seed: int, work: Path, root: Path = Path(".")) -> list[str]:

@@ -21,3 +21,11 @@ def judge(path: Path, key: str, met: bool) -> str | None:
     if not met and not listed:
         return f"{key} is not met and not listed"
     return None
+
+
+def listed(path: Path, key: str, met_line: str | None, miss: str | None) -> str:
+    """The line to print for a judged comparison whose miss stands on the pending list."""
+    verdict = judge(path, key, miss is None)
+    if verdict:
+        raise PendingError(f"{verdict}: {miss}" if miss else verdict)
+    return met_line if miss is None else f"listed miss {key}: {miss}"

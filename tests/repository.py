@@ -11,3 +11,9 @@ def cell_sizes(cell):
     # generated files quote their sizes file, so keep the path relative as the Makefile does
     sizes = load(ROOT / "sizes" / f"{cell}.toml")
     return replace(sizes, source=sizes.source.relative_to(ROOT))
+
+
+def pending_file(folder, rows):
+    path = folder / "pending"
+    path.write_text("# open items\n" + "".join(f"{row} reason\n" for row in rows))
+    return path

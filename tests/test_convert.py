@@ -5,6 +5,7 @@ import pytest
 
 from kotta_sizer import convert, offset, spice
 from kotta_sizer.convert import ConvertError
+from repository import pending_file
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -113,12 +114,6 @@ def test_span_just_short_is_not_met():
 def test_no_corner_fails():
     with pytest.raises(ConvertError, match="no corner"):
         convert.shortfall({})
-
-
-def pending_file(tmp_path, rows):
-    path = tmp_path / "pending"
-    path.write_text("# open items\n" + "".join(f"{row} reason\n" for row in rows))
-    return path
 
 
 def test_span_miss_must_be_listed(tmp_path):

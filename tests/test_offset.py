@@ -4,6 +4,7 @@ import pytest
 
 from kotta_sizer import offset, spice
 from kotta_sizer.offset import OffsetError
+from repository import pending_file
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -126,7 +127,7 @@ def test_unknown_corner_and_missing_or_garbled_limits_fail(tmp_path):
         offset.point("tt", 0.95, None, tmp_path / "none.toml")
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("[[corner]\nname = ")
-    with pytest.raises(OffsetError, match="not readable"):
+    with pytest.raises(OffsetError, match="garbled.toml"):
         offset.point("tt", 0.95, None, garbled)
 
 
@@ -174,12 +175,6 @@ def test_garbled_figure_fails():
 
 
 # a comparison whose miss stands on the pending list
-
-def pending_file(tmp_path, rows):
-    path = tmp_path / "pending"
-    path.write_text("# open items\n" + "".join(f"{row} reason\n" for row in rows))
-    return path
-
 
 def test_met_and_not_listed_passes(tmp_path):
     assert offset.judge_listed("fine", None, pending_file(tmp_path, []), offset.PREAMP_MISS) == "fine"

@@ -27,6 +27,8 @@ The preamp gates therefore rise after auto-zero. Only the gate-to-bulk and gate-
 
 ## Circuit
 
+The levels, headroom, switch resistance, branch currents, tail currents, transconductances and capacitances quoted in this section and under First sizes come from ngspice runs of one-off decks on the committed netlists on 2026-12-25 (operating points at auto-zero and transients after it, at tt, ss_hot and ff_cold with nominal devices). Those decks are not kept in the repository. The figures that a command reproduces name it: `make offset-check`, `make convert-check`, `make pixel-span` and `signoff run`.
+
 | cell | devices (W/L in um) | role |
 |---|---|---|
 | cds_cap | cap_mim_m3_1, 10 x 10 | C1 from COL to G1 and C2 from RAMP to G2, top plate on the gate |
