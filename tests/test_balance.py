@@ -88,3 +88,12 @@ def test_listed_miss(tmp_path, capsys, g2, listed, code):
 def test_missing_pending_list_fails(tmp_path):
     path = netlist(tmp_path, symmetric())
     assert cli.main(["balance", "--cell", "pair", "--netlist", str(path), "--pending", str(tmp_path / "none")]) == 1
+
+
+def test_hand_sums_with_the_larger_suffixes():
+    found = balance.couplings(CASES / "balance_suffixes.spice")
+    totals = {}
+    for difference in balance.differences(found):
+        if difference.first in balance.HALVES:
+            totals.update({difference.first: difference.first_ff, difference.second: difference.second_ff})
+    assert totals == pytest.approx({"D1": 3.0, "D2": 3.0, "G1": 2.5, "G2": 2.52})

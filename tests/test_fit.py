@@ -266,3 +266,22 @@ def test_short_pfet_fit(tmp_path):
     loaded = mismatch.load_fit(path)
     assert set(mismatch.ENTRY_KEYS) <= set(loaded["devices"][PFET])
     assert loaded["devices"][PFET]["form"] == "plain"
+
+
+# pair offsets and the smallest geometry
+
+def test_offsets_are_first_side_minus_second_over_every_deck():
+    decks = fit.plan(fit.DEVICES[NFET], 1.0, 1.0, 3, 3e-7, 5, "hand", per_deck=2)
+    results = {decks[0].name: {"gm_id": 20.0, "v(a0)": 0.5, "v(b0)": 0.499, "v(a1)": 0.5, "v(b1)": 0.502},
+               decks[1].name: {"gm_id": 19.0, "v(a0)": 0.6, "v(b0)": 0.6005}}
+    values, gm_id = fit.offsets(decks, results)
+    assert values == pytest.approx([1.0, -2.0, -0.5])
+    assert gm_id == 20.0
+
+
+def test_two_pairs_are_enough_and_one_is_not():
+    coefficient, error = fit.fit_coefficient([fit.Sample(1.0, 1.0, 2, KNOWN)], "plain")
+    assert coefficient == pytest.approx(KNOWN)
+    assert error == pytest.approx(KNOWN / math.sqrt(2))
+    with pytest.raises(fit.FitError, match="two pairs at least"):
+        fit.fit_coefficient([fit.Sample(1.0, 1.0, 2, KNOWN), fit.Sample(1.0, 1.0, 1, KNOWN)], "plain")

@@ -82,3 +82,36 @@ def test_cli_names_a_missing_layout(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     assert cli.main(["geometry", "--cell", "input_pair"]) == 1
     assert "not found" in capsys.readouterr().err
+
+
+# labels on metal 2
+
+def labelled_on_metal2(path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("met2_label")
+
+    def box(layer, left, bottom, right, top):
+        cell.shapes(layout.layer(*layer)).insert(db.DBox(left, bottom, right, top))
+
+    # one nfet, W = 2 um, L = 0.5 um, the channel along x
+    box((65, 20), -1.0, 0.0, 1.0, 2.0)
+    box((93, 44), -1.2, -0.2, 1.2, 2.2)
+    box((66, 20), -0.25, -0.5, 0.25, 3.0)
+
+    # its gate contact stacked up to metal 2, labelled there and nowhere else
+    box((66, 44), -0.085, 2.6, 0.085, 2.77)
+    for layer in ((67, 20), (67, 44), (68, 20), (68, 44), (69, 20)):
+        box(layer, -0.2, 2.5, 0.2, 2.9)
+    cell.shapes(layout.layer(69, 5)).insert(db.DText("G1", db.DTrans(db.DVector(0.0, 2.7))))
+
+    layout.write(str(path))
+    return path
+
+
+def test_gate_named_from_a_metal2_label(tmp_path):
+    [device] = geometry.extract(labelled_on_metal2(tmp_path / "met2_label.gds"))["devices"]
+    assert (device["kind"], device["w"], device["l"]) == ("nfet", 2.0, 0.5)
+    assert device["gate"] == "G1"

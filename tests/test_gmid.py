@@ -217,3 +217,21 @@ def test_square_law_at_gm_id_of_ten():
     assert 1 / 1.5 < nfet / square_law_id_w(NFET_U0, NFET_TOXE, 1, 10) < 1.5
     assert 1 / 1.5 < pfet / square_law_id_w(PFET_U0, PFET_TOXE, 1, 10) < 1.5
     assert nfet > 2.5 * pfet
+
+
+# table header
+
+HEADER_CORNERS = {corner.name: corner for corner in gmid.corners(LIMITS)}
+HEADER_CORNERS["tt_hot"] = gmid.Corner("tt_hot", "tt", 85, 1.8)
+
+
+@pytest.mark.parametrize("names, listed", [
+    (["tt"], "tt"),
+    (["tt", "tt_hot"], "tt"),
+    (["tt", "ss_hot"], "tt and ss"),
+    (["tt", "ss_hot", "ff_cold"], "tt, ss and ff"),
+    (["ff_cold", "tt_hot", "ss_hot", "tt"], "ff, tt and ss"),
+])
+def test_header_names_each_process_once(names, listed):
+    text = gmid.header(NFET, [HEADER_CORNERS[name] for name in names])
+    assert f"from the kit's {listed} sections at the specification's corner temperatures;" in text

@@ -71,3 +71,10 @@ def test_band_edges_both_sides(measured, passed):
 def test_nonsense_sigma_fails():
     with pytest.raises(montecarlo.MonteCarloError):
         montecarlo.agrees(1.0, 0.0, 200)
+
+
+@pytest.mark.parametrize("measured", [0.5, 1.5])
+def test_band_edge_itself_agrees(measured):
+    # 19 samples give a band of 3 / sqrt(36) = 0.5, exact in binary, so the ratio lands on the edge
+    assert montecarlo.band(19) == 0.5
+    assert montecarlo.agrees(measured, 1.0, 19)
