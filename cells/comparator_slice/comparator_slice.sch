@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {comparator slice: CDS capacitors, auto-zero switches, folded-cascode preamp, second stage} -400 -300 0 0 0.3 0.3 {}
+T {comparator slice: CDS capacitors, auto-zero transmission gates, folded-cascode preamp, second stage, one-shot latch} -400 -300 0 0 0.3 0.3 {}
 C {cds_cap/cds_cap.sym} 0 300 0 0 {name=xc1}
 C {lab_pin.sym} -80 290 0 0 {name=l1 lab=G1}
 C {lab_pin.sym} -80 310 0 0 {name=l2 lab=COL}
@@ -61,7 +61,7 @@ C {second_stage/second_stage.sym} 1840 300 0 0 {name=xstage}
 C {lab_pin.sym} 1760 250 0 0 {name=l43 lab=Y1}
 C {lab_pin.sym} 1760 270 0 0 {name=l44 lab=Y2}
 C {lab_pin.sym} 1760 290 0 0 {name=l45 lab=VB}
-C {lab_pin.sym} 1760 310 0 0 {name=l46 lab=OUT}
+C {lab_pin.sym} 1760 310 0 0 {name=l46 lab=Z}
 C {lab_pin.sym} 1760 330 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 1760 350 0 0 {name=l48 lab=VSS}
 C {bias/bias.sym} 2060 300 0 0 {name=xbias}
@@ -75,5 +75,32 @@ C {iopin.sym} -300 -160 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -120 0 0 {name=p3 lab=COL}
 C {ipin.sym} -300 -80 0 0 {name=p4 lab=RAMP}
 C {ipin.sym} -300 -40 0 0 {name=p5 lab=AZ}
-C {ipin.sym} -300 0 0 0 {name=p6 lab=VB}
-C {opin.sym} -300 40 0 0 {name=p7 lab=OUT}
+C {ipin.sym} -300 0 0 0 {name=p8 lab=RST}
+C {ipin.sym} -300 40 0 0 {name=p6 lab=VB}
+C {opin.sym} -300 80 0 0 {name=p7 lab=OUT}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -200 0 0 {name=MS1P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 -170 0 0 {name=l100 lab=G1}
+C {lab_pin.sym} 420 -200 0 0 {name=l101 lab=AZB}
+C {lab_pin.sym} 460 -230 0 0 {name=l102 lab=Y1}
+C {lab_pin.sym} 460 -200 0 0 {name=l103 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MS2P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -170 0 0 {name=l104 lab=G2}
+C {lab_pin.sym} 580 -200 0 0 {name=l105 lab=AZB}
+C {lab_pin.sym} 620 -230 0 0 {name=l106 lab=Y2}
+C {lab_pin.sym} 620 -200 0 0 {name=l107 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 760 -200 0 0 {name=MAZN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 -230 0 0 {name=l108 lab=AZB}
+C {lab_pin.sym} 740 -200 0 0 {name=l109 lab=AZ}
+C {lab_pin.sym} 780 -170 0 0 {name=l110 lab=VSS}
+C {lab_pin.sym} 780 -200 0 0 {name=l111 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -200 0 0 {name=MAZP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 -170 0 0 {name=l112 lab=AZB}
+C {lab_pin.sym} 900 -200 0 0 {name=l113 lab=AZ}
+C {lab_pin.sym} 940 -230 0 0 {name=l114 lab=VDD}
+C {lab_pin.sym} 940 -200 0 0 {name=l115 lab=VDD}
+C {latch/latch.sym} 1840 600 0 0 {name=xlatch}
+C {lab_pin.sym} 1760 560 0 0 {name=l90 lab=Z}
+C {lab_pin.sym} 1760 580 0 0 {name=l91 lab=RST}
+C {lab_pin.sym} 1760 600 0 0 {name=l92 lab=OUT}
+C {lab_pin.sym} 1760 620 0 0 {name=l93 lab=VDD}
+C {lab_pin.sym} 1760 640 0 0 {name=l94 lab=VSS}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {second stage: NMOS pair MQ with PMOS mirror ML, tail MT2, output inverter MIN and MIP} -400 -300 0 0 0.3 0.3 {}
+T {second stage: NMOS pair MQ with PMOS mirror ML, tail MT2; Z drives the latch} -400 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MT2_0 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=S2}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VB}
@@ -45,19 +45,9 @@ C {lab_pin.sym} 1140 30 0 0 {name=l29 lab=ZM}
 C {lab_pin.sym} 1100 0 0 0 {name=l30 lab=ZM}
 C {lab_pin.sym} 1140 -30 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 1140 0 0 0 {name=l32 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=MIN L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 0 {name=l33 lab=OUT}
-C {lab_pin.sym} 1260 0 0 0 {name=l34 lab=Z}
-C {lab_pin.sym} 1300 30 0 0 {name=l35 lab=VSS}
-C {lab_pin.sym} 1300 0 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=MIP L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 30 0 0 {name=l37 lab=OUT}
-C {lab_pin.sym} 1420 0 0 0 {name=l38 lab=Z}
-C {lab_pin.sym} 1460 -30 0 0 {name=l39 lab=VDD}
-C {lab_pin.sym} 1460 0 0 0 {name=l40 lab=VDD}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=Y1}
 C {ipin.sym} -300 -160 0 0 {name=p2 lab=Y2}
 C {ipin.sym} -300 -120 0 0 {name=p3 lab=VB}
-C {opin.sym} -300 -80 0 0 {name=p4 lab=OUT}
+C {opin.sym} -300 -80 0 0 {name=p4 lab=Z}
 C {iopin.sym} -300 -40 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 0 0 0 {name=p6 lab=VSS}

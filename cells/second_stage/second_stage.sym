@@ -20,9 +20,9 @@ T {Y2} -55 -36 0 0 0.15 0.15 {}
 B 5 -82.5 -12.5 -77.5 -7.5 {name=VB dir=in}
 L 4 -80 -10 -60 -10 {}
 T {VB} -55 -16 0 0 0.15 0.15 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=OUT dir=out}
+B 5 -82.5 7.5 -77.5 12.5 {name=Z dir=out}
 L 4 -80 10 -60 10 {}
-T {OUT} -55 4 0 0 0.15 0.15 {}
+T {Z} -55 4 0 0 0.15 0.15 {}
 B 5 -82.5 27.5 -77.5 32.5 {name=VDD dir=inout}
 L 4 -80 30 -60 30 {}
 T {VDD} -55 24 0 0 0.15 0.15 {}
