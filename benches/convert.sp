@@ -108,7 +108,8 @@ end
 
 * trip point: the RAMP level that OUT turns at, from +-102.4 mV about vcm in 12 halvings; in each
 * decision RST is released at 2.5 us with RAMP 20 mV below its auto-zero level, RAMP rises to the
-* level from 3 to 3.5 us, and OUT is read at 4 us; alter rewrites RAMP without a reset
+* level from 3 to 3.5 us, and OUT is read at 4 us; alter rewrites RAMP without a reset. Steps of at most
+* 10 ns: with 100 ns steps the latch's two stable states both solve a step, and ngspice let it flip
 set blo = -0.1024
 set bhi = 0.1024
 set step = 0
@@ -126,7 +127,7 @@ repeat 14
   let lev = $vcm + $dv
   set lev = "$&lev"
   alter @vramp[pwl] = [ 0 0.6 2u 0.6 2.1u 0.58 3u 0.58 3.5u $lev ]
-  tran 20n 4u 0 100n
+  tran 5n 4u 0 10n
   let dd = v(out)[length(v(out)) - 1] gt $half
   set high = "$&dd"
   if $step = 0

@@ -81,7 +81,8 @@ foreach pulse 0 1
   set blo = -0.1024
   set bhi = 0.1024
   set step = 0
-  * two ends, then 12 halvings; alter rewrites the sources without a reset, which would cost more than the transient
+  * two ends, then 12 halvings; alter rewrites the sources without a reset, which would cost more than the
+  * transient; steps of at most 10 ns, since with longer ones the latch's two stable states both solve a step
   repeat 14
     if $step = 0
       set dv = $blo
@@ -99,7 +100,7 @@ foreach pulse 0 1
     set rampv = "$&rampv"
     alter @vcol[pwl] = [ 0 0.6 1.2u 0.6 2.2u $colv ]
     alter @vramp[pwl] = [ 0 0.6 1.2u 0.6 2.2u $rampv ]
-    tran 20n 4u 0 50n
+    tran 5n 4u 0 10n
     let dd = v(out)[length(v(out)) - 1] gt v(vdd)[length(v(out)) - 1] / 2
     set high = "$&dd"
     if $step = 0

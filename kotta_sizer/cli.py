@@ -102,6 +102,8 @@ def run_strong_probe(args):
 
 
 def run_offset_check(args):
+    for line in offset.settling_check(offset.SETTLING_CORNERS, args.vcm, Path(args.work) / "settling"):
+        print(line)
     for line in offset.check(args.corner, args.vcm, args.seed, Path(args.work)):
         print(line)
 

@@ -20,7 +20,9 @@ CDS_F = 2e-15 * 10.15 ** 2
 
 DELAY_BAND = (0.7, 1.5)
 CURRENT_BAND = (0.9, 1.1)
-KICK_BAND = (0.4, 1.0)
+# the band fails a factor of 2 either way
+KICK_BAND = (0.7, 1.4)
+REGENERATION_BAND = (0.6, 1.6)
 
 
 class ConvertError(RuntimeError):
@@ -53,27 +55,67 @@ OPERATING_POINT = {
     "cgg_mq": ("xstage.xmq1", "nfet_01v8", "cgg"),
     "gm_ml": ("xstage.xml1", "pfet_01v8", "gm"),
     "cgg_ml": ("xstage.xml1", "pfet_01v8", "cgg"),
-    "cgg_min": ("xstage.xmin", "nfet_01v8", "cgg"),
-    "cgg_mip": ("xstage.xmip", "pfet_01v8", "cgg"),
-    "cgd_ms1": ("xms1", "nfet_01v8", "cgd"),
+    "cgg_msn1": ("xlatch.xmsn1", "nfet_01v8", "cgg"),
+    "cgg_msp2": ("xlatch.xmsp2", "pfet_01v8", "cgg"),
+    "cgd_ms1": ("xms1", "nfet_01v8", "cgdo"),
+    "cgd_ms1p": ("xms1p", "pfet_01v8", "cgdo"),
 }
-# every branch from the slice's supply
+# every branch from the slice's supply: the sources and the folded load, bias, the second stage's mirror,
+# the latch's pull-ups and the AZ inverter
 BRANCHES = [f"xload.xmp{side}_{unit}" for side in "12" for unit in range(3)] + [
-    "xbias.xmpb", "xbias.xmpc", "xstage.xml1", "xstage.xml2", "xstage.xmip"]
-PROBES = ("chk_k0", "chk_o1", "chk_o2", "chk_o3", "chk_o4", "chk_half", "chk_branches_ua") + tuple(
-    f"op_{name}" for name in OPERATING_POINT)
+    "xbias.xmpb", "xbias.xmpc", "xstage.xml1", "xstage.xml2", "xlatch.xmsp1", "xlatch.xmxp1", "xlatch.xmxp2",
+    "xlatch.xmop", "xmazp"]
+# the latch's cross-coupled inverters at the moment Q and QB cross: MXN1 and MXP1 drive Q, MXN2 and MXP2
+# drive QB; each node's capacitance is the gates that it drives and the drains on it
+LATCH = {
+    "gm_xn1": ("xlatch.xmxn1", "nfet_01v8", "gm"), "gm_xp1": ("xlatch.xmxp1", "pfet_01v8", "gm"),
+    "gm_xn2": ("xlatch.xmxn2", "nfet_01v8", "gm"), "gm_xp2": ("xlatch.xmxp2", "pfet_01v8", "gm"),
+    "cgg_xn1": ("xlatch.xmxn1", "nfet_01v8", "cgg"), "cgg_xp1": ("xlatch.xmxp1", "pfet_01v8", "cgg"),
+    "cgg_xn2": ("xlatch.xmxn2", "nfet_01v8", "cgg"), "cgg_xp2": ("xlatch.xmxp2", "pfet_01v8", "cgg"),
+    "cgg_on": ("xlatch.xmon", "nfet_01v8", "cgg"), "cgg_op": ("xlatch.xmop", "pfet_01v8", "cgg"),
+    "cbd_xn1": ("xlatch.xmxn1", "nfet_01v8", "capbd"), "cbd_xp1": ("xlatch.xmxp1", "pfet_01v8", "capbd"),
+    "cbd_xn2": ("xlatch.xmxn2", "nfet_01v8", "capbd"), "cbd_xp2": ("xlatch.xmxp2", "pfet_01v8", "capbd"),
+    "cbd_rst": ("xlatch.xmrst", "nfet_01v8", "capbd"), "cbd_set": ("xlatch.xmset", "nfet_01v8", "capbd"),
+}
+Q_NODE = ("cgg_xn2", "cgg_xp2", "cbd_xn1", "cbd_xp1", "cbd_rst")
+QB_NODE = ("cgg_xn1", "cgg_xp1", "cgg_on", "cgg_op", "cbd_xn2", "cbd_xp2", "cbd_set")
+# Q - QB grows from the handed-over level to half the supply
+HANDED_V = 0.1
+WAVEFORM = "out_row.txt"
+# OUT before the step, after it, with RAMP back below the trip point, before the reset, after it
+SENSE_AT = ("3.99u", "6.49u", "7.99u", "10.49u", "10.99u")
+SENSE_EXPECTED = (False, True, True, True, False)
+# the compare phase: from the release of RST to its next assertion
+COMPARE = (2.51e-6, 10.5e-6)
+PROBES = ("chk_k0", "chk_half", "chk_branches_ua", "chk_t_handed", "chk_t_rail", "chk_t_balance",
+          "transitions") + tuple(f"chk_o{index}" for index in range(1, len(SENSE_AT) + 1)) + tuple(
+    f"op_{name}" for name in OPERATING_POINT) + tuple(f"latch_{name}" for name in LATCH)
 
 
 def probed(text: str) -> str:
-    """A copy of the bench that also prints OUT before each step, the kick at the end of auto-zero,
-    and, at the auto-zero operating point after the row, the values of the hand calculations."""
+    """A copy of the bench whose row steps finer and also prints OUT at five moments of the row, the kick
+    at the end of auto-zero and the latch's regeneration, writes OUT's waveform, and prints the values of
+    the hand calculations at the auto-zero operating point after the row."""
     anchor = "  echo delay_ns = $&delay"
-    if anchor not in text:
-        raise ConvertError("the bench prints no delay_ns line to probe after")
-    lines = ["  echo chk_k0 = $&k0", "  echo chk_half = $half"]
-    for index, at in enumerate(("3.99u", "5.99u", "7.99u", "9.49u"), start=1):
+    row = "  tran 1n 11u 0 2n\n"
+    if anchor not in text or row not in text:
+        raise ConvertError("the bench prints no delay_ns line, or runs no row, to probe")
+    saves = " ".join(DEVICE.format(path=path, model=model, parameter=parameter)
+                     for path, model, parameter in LATCH.values())
+    # the latch switches within a nanosecond, so the probe's row steps at most 0.1 ns where the bench's steps 2 ns
+    text = text.replace(row, f"  save all {saves}\n  tran 0.05n 11u 0 0.1n\n")
+    lines = ["  echo chk_k0 = $&k0", "  echo chk_half = $half", f"  wrdata {WAVEFORM} v(out)"]
+    for index, at in enumerate(SENSE_AT, start=1):
         lines += [f"  meas tran out{index} find v(out) at={at}", f"  echo chk_o{index} = $&out{index}"]
-    lines += ["  destroy all", "  alterparam azon = 1", "  reset", "  op"]
+    lines += ["  let qd = v(xdut.xlatch.q) - v(xdut.xlatch.qb)",
+              "  meas tran chk_t_balance when qd=0 rise=1 from=4u to=6.5u",
+              f"  meas tran chk_t_handed when qd={HANDED_V:g} rise=1 from=4u to=6.5u",
+              "  meas tran chk_t_rail when qd=$half rise=1 from=4u to=6.5u",
+              '  set tbal = "$&chk_t_balance"']
+    for name, (path, model, parameter) in LATCH.items():
+        lines += [f"  let lv_{name} = abs({DEVICE.format(path=path, model=model, parameter=parameter)})",
+                  f"  meas tran latch_{name} find lv_{name} at=$tbal"]
+    lines += ["  destroy all", "  op"]
     for name, (path, model, parameter) in OPERATING_POINT.items():
         lines += [f"  let {name} = abs({DEVICE.format(path=path, model=model, parameter=parameter)})",
                   f"  echo op_{name} = $&{name}"]
@@ -103,10 +145,36 @@ class Prediction:
     delay_ns: float
     ivdd_ua: float
     kick_mv: float
+    regeneration_ns: float
+
+
+def regeneration(values: dict[str, float]) -> tuple[float, float]:
+    """The latch's regeneration by hand: its time constant (s) and the time (s) for Q - QB to grow from
+    the handed-over 0.1 V to half the supply.
+
+    About the point where Q and QB cross, each inverter of the pair drives the other's input with the
+    sum of its two devices' transconductances, so Q - QB grows as exp(t / tau) with
+    tau = sqrt(C_Q C_QB / (gm_1 gm_2)), where each node's capacitance is the gates it drives and the
+    drains on it."""
+    missing = [name for name in LATCH if f"latch_{name}" not in values]
+    if missing:
+        raise ConvertError(f"no latch_{missing[0]} in the convert run")
+    c_q = sum(values[f"latch_{name}"] for name in Q_NODE)
+    c_qb = sum(values[f"latch_{name}"] for name in QB_NODE)
+    gm_1 = values["latch_gm_xn1"] + values["latch_gm_xp1"]
+    gm_2 = values["latch_gm_xn2"] + values["latch_gm_xp2"]
+    if not (c_q > 0 and c_qb > 0 and gm_1 > 0 and gm_2 > 0):
+        raise ConvertError("the latch's capacitances and transconductances must be positive")
+    tau = math.sqrt(c_q * c_qb / (gm_1 * gm_2))
+    half = values["chk_half"]
+    if not half > HANDED_V:
+        raise ConvertError(f"half the supply, {half:g} V, is not above the handed-over {HANDED_V:g} V")
+    return tau, tau * math.log(half / HANDED_V)
 
 
 def predict(values: dict[str, float], vdd: float) -> Prediction:
-    """Delay from the stage time constants, current from the branches, kick from the switch's charge."""
+    """Delay from the stage time constants and the latch's regeneration, current from the branches, kick
+    from the switches' charge."""
     gm_m1 = 2 * values["op_gm_m1"]
     cp = 2 * values["op_cgg_m1"]
     divider = CDS_F / (CDS_F + cp)
@@ -116,15 +184,60 @@ def predict(values: dict[str, float], vdd: float) -> Prediction:
     after = 0.002 * divider * gain
     before = 0.020 * divider * gain
     first = tau_y * math.log((before + after) / after)
-    # then the mirror's pole, and Z slewing a quarter of the supply to the inverter's threshold
+    # then the mirror's pole, and Z slewing a quarter of the supply onto the latch's set gate
     mirror = 2 * values["op_cgg_ml"] / values["op_gm_ml"]
-    slew = (values["op_cgg_min"] + values["op_cgg_mip"]) * (vdd / 4) / (values["op_gm_mq"] * after)
-    delay = 1e9 * (first + mirror + slew)
+    slew = (values["op_cgg_msn1"] + values["op_cgg_msp2"]) * (vdd / 4) / (values["op_gm_mq"] * after)
+    _, regenerate = regeneration(values)
+    delay = 1e9 * (first + mirror + slew + regenerate)
 
-    # AZ's fall pushes the switch's overlap charge onto G1, and C1 passes its share to the column
-    charge = values["op_cgd_ms1"] * vdd * CDS_F / (CDS_F + cp)
+    # AZ's fall pulls the nfet switch's overlap charge from G1 and AZB's rise, one inverter later, pushes
+    # the pfet's back; the column's pixel cannot follow within that delay, so the difference of the two
+    # overlaps counts, and C1 passes its share to the column
+    overlap = values["op_cgd_ms1"] - values["op_cgd_ms1p"]
+    charge = abs(overlap) * vdd * CDS_F / (CDS_F + cp)
     kick = 1000 * charge / COLUMN_F
-    return Prediction(delay, values["chk_branches_ua"], kick)
+    return Prediction(delay, values["chk_branches_ua"], kick, 1e9 * regenerate)
+
+
+def count_transitions(times: list[float], levels: list[float], half: float, window=COMPARE) -> int:
+    """OUT's crossings of half the supply between two samples whose later one lies inside the window."""
+    if len(times) != len(levels) or len(times) < 2:
+        raise ConvertError("a waveform needs at least two samples, one level each")
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise ConvertError("the waveform's times must rise")
+    if not all(math.isfinite(value) for value in times + levels):
+        raise ConvertError("the waveform holds a value that is not a number")
+    high = [level > half for level in levels]
+    return sum(1 for index in range(1, len(times))
+               if window[0] < times[index] < window[1] and high[index] != high[index - 1])
+
+
+def read_waveform(path: Path) -> tuple[list[float], list[float]]:
+    """Time and level from ngspice's wrdata file of one vector."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise ConvertError(f"no waveform at {path}") from None
+    times, levels = [], []
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise ConvertError(f"{path}, line {number}: two columns expected, {len(words)} found")
+        try:
+            times.append(float(words[0]))
+            levels.append(float(words[1]))
+        except ValueError:
+            raise ConvertError(f"{path}, line {number}: not a number") from None
+    return times, levels
+
+
+def judge_count(printed: float, counted: int) -> str:
+    if printed != counted:
+        raise ConvertError(f"the bench prints {printed:g} transitions of OUT, and a count of its waveform "
+                           f"finds {counted}")
+    return f"the bench prints {printed:g} transitions of OUT, and a count of its waveform finds {counted}"
 
 
 def judge_ratio(measured: float, predicted: float, band: tuple[float, float], what: str) -> str:
@@ -138,16 +251,17 @@ def judge_ratio(measured: float, predicted: float, band: tuple[float, float], wh
 
 
 def judge_sense(levels: list[float], half: float) -> str:
-    """OUT before the four steps of the row: low, high, high, low."""
-    if len(levels) != 4:
-        raise ConvertError(f"four OUT levels expected, {len(levels)} given")
-    expected = [False, True, True, False]
-    found = [level > half for level in levels]
-    if found != expected:
+    """OUT before the step, after it, with RAMP back below the trip point, before the reset and after it:
+    low, high, high, high, low."""
+    if len(levels) != len(SENSE_EXPECTED):
+        raise ConvertError(f"{len(SENSE_EXPECTED)} OUT levels expected, {len(levels)} given")
+    found = tuple(level > half for level in levels)
+    if found != SENSE_EXPECTED:
         words = ", ".join("high" if high else "low" for high in found)
-        raise ConvertError(f"OUT before the steps is {words}; a rising RAMP past COL must turn OUT high and "
-                           f"a falling one low")
-    return "OUT is low before the rising step, high after it and before the falling step, and low after it"
+        raise ConvertError(f"OUT before the step, after it, with RAMP back below the trip point, before the reset "
+                           f"and after it is {words}; a rising RAMP past COL must turn OUT high until the reset")
+    return ("OUT is low before the step, high after it, still high with RAMP back below the trip point and "
+            "before the reset, and low after it")
 
 
 def check(corner: str, vcm: float, work: Path, root: Path = Path(".")) -> list[str]:
@@ -156,9 +270,14 @@ def check(corner: str, vcm: float, work: Path, root: Path = Path(".")) -> list[s
     values = run(chosen, work, root, text, ("delay_ns", "ivdd_ua", "kick_mv") + PROBES)
     found = predict(values, chosen.vdd)
     lines = [f"{corner}, vcm {vcm:g} V, nominal: delay_ns {values['delay_ns']:.3f}, ivdd_ua "
-             f"{values['ivdd_ua']:.3f}, kick_mv {values['kick_mv']:.4f}"]
-    lines.append(judge_sense([values[f"chk_o{index}"] for index in range(1, 5)], values["chk_half"]))
+             f"{values['ivdd_ua']:.3f}, kick_mv {values['kick_mv']:.4f}, transitions {values['transitions']:g}"]
+    lines.append(judge_sense([values[f"chk_o{index}"] for index in range(1, len(SENSE_AT) + 1)], values["chk_half"]))
+    times, levels = read_waveform(work / "convert" / WAVEFORM)
+    lines.append(judge_count(values["transitions"], count_transitions(times, levels, values["chk_half"])))
     lines.append(judge_ratio(values["delay_ns"], found.delay_ns, DELAY_BAND, "delay (ns)"))
+    regenerated = 1e9 * (values["chk_t_rail"] - values["chk_t_handed"])
+    lines.append(judge_ratio(regenerated, found.regeneration_ns, REGENERATION_BAND,
+                             f"latch regeneration of Q - QB from {HANDED_V:g} V to half the supply (ns)"))
     lines.append(judge_ratio(values["ivdd_ua"], found.ivdd_ua, CURRENT_BAND, "supply current over the row (uA)"))
     lines.append(judge_ratio(values["chk_k0"], found.kick_mv, KICK_BAND, "kick at the end of auto-zero (mV)"))
     return lines

@@ -1,4 +1,5 @@
 """The offset bench run outside signoff, for a second simulation of its trip point."""
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -82,18 +83,26 @@ def planted(text: str, shift_mv: float) -> str:
 
 
 def transfer(text: str, points_mv: list[float]) -> str:
-    """A copy of the bench whose searches are replaced by settled transients at fixed COL - RAMP."""
+    """A copy of the bench whose searches are replaced by settled transients at fixed COL - RAMP.
+
+    As in the search for vos_mv, AZ stays low and both gates start at the mean auto-zero level;
+    the latch is released at 3 us, after the inputs have settled, and read at the end."""
     start = text.index(".control")
     search = text.find("foreach pulse 0 1", start)
     end = text.find("\n.endc", start)
     if search < 0:
         raise OffsetError("the bench has no search loop to replace")
-    lines = ["alterparam azpulse = 0"]
+    lines = ["alterparam azpulse = 0", "alterparam ic1 = $vazm", "alterparam ic2 = $vazm", "reset"]
     for index, dv in enumerate(points_mv):
+        half = dv / 2000
         lines += [
-            f"alterparam dv = {dv / 1000:.9g}",
-            "reset",
-            "tran 20n 6u 0 100n",
+            f"let colv = $vcm + {half:.9g}",
+            f"let rampv = $vcm - {half:.9g}",
+            'set colv = "$&colv"',
+            'set rampv = "$&rampv"',
+            "alter @vcol[pwl] = [ 0 0.6 1.2u 0.6 2.2u $colv ]",
+            "alter @vramp[pwl] = [ 0 0.6 1.2u 0.6 2.2u $rampv ]",
+            "tran 5n 6u 0 10n",
             "let last = length(v(out)) - 1",
             f"let p{index}_y = 1000 * (v(xdut.y1)[last] - v(xdut.y2)[last])",
             f"let p{index}_o = v(out)[last] - v(vdd)[last] / 2",
@@ -230,4 +239,144 @@ def check(corner: str, vcm: float, seed: int, work: Path, root: Path = Path(".")
             # with mismatch the second stage's own offset, divided by the preamp's gain, moves the trip point
             lines.append(f"{label}: the preamp output Y1 - Y2 crosses zero at {preamp_cross:+.3f} mV, "
                          f"{preamp_cross - searched:+.3f} mV from the searched trip point (not judged)")
+    return lines
+
+
+# the gate error at the end of auto-zero (DR-13), against the switch's on-resistance and the gate
+# capacitance by hand
+
+DEVICE = "@m.xdut.{path}.msky130_fd_pr__{model}[{parameter}]"
+SETTLING_POINT = {
+    "gds_ms1": ("xms1", "nfet_01v8", "gds"),
+    "gds_ms1p": ("xms1p", "pfet_01v8", "gds"),
+    "gm_m1": ("xpair.xm1_r1c2", "nfet_01v8", "gm"),
+    "cgg_m1": ("xpair.xm1_r1c2", "nfet_01v8", "cgg"),
+    "gm_mn": ("xload.xmn1", "nfet_01v8", "gm"),
+    "cgg_mn": ("xload.xmn1", "nfet_01v8", "cgg"),
+    "cgg_mq": ("xstage.xmq1", "nfet_01v8", "cgg"),
+}
+# the corners of DR-13: the switch conducts least at ss_hot
+SETTLING_CORNERS = ["tt", "ss_hot", "ff_cold"]
+# a small start, so that the loop settles as a linear one, and two levels past its fast pole
+SETTLING_START_MV = 10.0
+SETTLING_FROM_MV = 5.0
+SETTLING_TO_MV = 0.5
+SETTLING_PROBES = ("chk_t_from", "chk_t_to", "az_error_mv") + tuple(f"op_{name}" for name in SETTLING_POINT)
+# the band fails a factor of 2 either way
+SETTLING_BAND = (0.6, 1.6)
+
+
+def settling(text: str) -> str:
+    """A copy of the bench that stops after its auto-zero transient, started with G1 10 mV above its
+    auto-zero level, and prints when the gate difference falls through 5 and 0.5 mV, the error left at
+    the end of auto-zero from the bench's own start, and the auto-zero operating point."""
+    anchor = 'set azerr = "$&azd"'
+    start_line = "alterparam ic1 = $raised1\nalterparam ic2 = $vaz2\n"
+    if anchor not in text or start_line not in text:
+        raise OffsetError("the bench has no auto-zero transient from a raised gate to probe")
+    start = text.index(anchor) + len(anchor)
+    end = text.find("\n.endc", start)
+    lines = [
+        "echo az_error_mv = $azerr",
+        "destroy all",
+        f"let small = $vaz1 + {SETTLING_START_MV / 1000:g}",
+        'set small = "$&small"',
+        "alterparam ic1 = $small",
+        "reset",
+        "tran 0.1n 200n 0 0.1n",
+        "let dg = 1000 * ((v(xdut.g1) - v(xdut.g2)) - ($vaz1 - $vaz2))",
+        f"meas tran chk_t_from when dg={SETTLING_FROM_MV:g} fall=1",
+        f"meas tran chk_t_to when dg={SETTLING_TO_MV:g} fall=1",
+        "destroy all",
+        "alterparam azon = 1",
+        "alterparam azpulse = 0",
+        "reset",
+        "op",
+    ]
+    for name, (path, model, parameter) in SETTLING_POINT.items():
+        lines += [f"let {name} = abs({DEVICE.format(path=path, model=model, parameter=parameter)})",
+                  f"echo op_{name} = $&{name}"]
+    return text[:start] + "\n" + "\n".join(lines) + text[end:]
+
+
+@dataclass(frozen=True)
+class Settling:
+    measured_ns: float
+    predicted_ns: float
+    ron_ohm: float
+    gate_f: float
+    gain: float
+
+
+def predict_settling(values: dict[str, float], cds_f: float) -> Settling:
+    """The slow time constant of the auto-zero loop, from two nodes by hand.
+
+    With AZ high the gate G1 (C_G: the CDS capacitor and M1's gates) joins the preamp output Y1 (C_Y:
+    MN's and MQ's gates) through the switch's on-resistance R_on. M1 pulls Y1 down by gm_M1 times the
+    gate's move and the diode load MN by gm_MN times its own, so with g_s = 1 / R_on
+
+        C_G dv_G/dt = g_s (v_Y - v_G)
+        C_Y dv_Y/dt = -gm_M1 v_G - gm_MN v_Y + g_s (v_G - v_Y)
+
+    and the difference of the gates decays with the slower root of that pair of equations, or with the real
+    part of a complex pair."""
+    for name in ("chk_t_from", "chk_t_to"):
+        if name not in values:
+            raise OffsetError(f"no {name} in the settling run")
+    if not values["chk_t_to"] > values["chk_t_from"]:
+        raise OffsetError(f"the gate difference does not fall through {SETTLING_FROM_MV:g} mV "
+                          f"before {SETTLING_TO_MV:g} mV")
+    conductance = values["op_gds_ms1"] + values["op_gds_ms1p"]
+    if not conductance > 0:
+        raise OffsetError("the switch conducts nothing at the auto-zero operating point")
+    gm1 = 2 * values["op_gm_m1"]
+    gmn = values["op_gm_mn"]
+    gate = cds_f + 2 * values["op_cgg_m1"]
+    out = values["op_cgg_mn"] + values["op_cgg_mq"]
+    a, b = -conductance / gate, conductance / gate
+    c, d = (conductance - gm1) / out, -(gmn + conductance) / out
+    trace, det = a + d, a * d - b * c
+    # two real roots: the slower one sets the settling; a complex pair decays with its real part
+    discriminant = trace * trace - 4 * det
+    slow = (trace + math.sqrt(discriminant)) / 2 if discriminant >= 0 else trace / 2
+    if not slow < 0:
+        raise OffsetError("the hand calculation's auto-zero loop does not settle")
+    measured = (values["chk_t_to"] - values["chk_t_from"]) / math.log(SETTLING_FROM_MV / SETTLING_TO_MV)
+    return Settling(1e9 * measured, -1e9 / slow, 1 / conductance, gate, gm1 / gmn)
+
+
+def judge_settling(found: Settling, az_ns: float, az_error_mv: float, swing_mv: float,
+                   band=SETTLING_BAND) -> str:
+    if not found.predicted_ns > 0:
+        raise OffsetError(f"the hand calculation gives {found.predicted_ns:g} ns, not a positive time constant")
+    ratio = found.measured_ns / found.predicted_ns
+    words = (f"gate settling time constant {found.measured_ns:.2f} ns measured against {found.predicted_ns:.2f} ns "
+             f"by hand (R_on {found.ron_ohm / 1e3:.1f} kOhm, C_G {1e15 * found.gate_f:.1f} fF, A1 "
+             f"{found.gain:.2f}), a ratio of {ratio:.3f}; the {az_ns:g} ns of auto-zero are "
+             f"{az_ns / found.predicted_ns:.0f} such time constants after the start of {swing_mv:g} mV, and the "
+             f"bench prints az_error_mv {az_error_mv:.4g}")
+    if not band[0] - ROUNDING <= ratio <= band[1] + ROUNDING:
+        raise OffsetError(f"{words}, outside {band[0]:g} to {band[1]:g}")
+    return words
+
+
+def settling_check(corners: list[str], vcm: float, work: Path, root: Path = Path(".")) -> list[str]:
+    from kotta_sizer import convert
+    text = settling(bench_text(root / BENCH))
+    swing = re.search(r"(?m)^set rowswing = ([\d.]+)\s*$", text)
+    if not swing:
+        raise OffsetError("the bench sets no rowswing")
+    # the auto-zero phase: AZ falls at the second point of its waveform
+    phase = re.search(r"(?m)^VAZ az 0 pwl\(0 (?:\{[^}]*\}|\S+) ([\d.]+)u ", text)
+    if not phase:
+        raise OffsetError("the bench's AZ source has no auto-zero phase to read")
+    decks = [deck(f"settling_{name}", text, point(name, vcm, None, root / LIMITS), root, SETTLING_PROBES)
+             for name in corners]
+    results = spice.run(decks, work)
+    lines = []
+    for name in corners:
+        values = results[f"settling_{name}"]
+        found = predict_settling(values, convert.CDS_F)
+        lines.append(f"{name}, vcm {vcm:g} V: " + judge_settling(found, 1000 * float(phase.group(1)), values["az_error_mv"],
+                                                                1000 * float(swing.group(1))))
     return lines

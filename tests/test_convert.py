@@ -12,20 +12,23 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # ratios against the hand calculations
 
-@pytest.mark.parametrize("band", [convert.DELAY_BAND, convert.CURRENT_BAND, convert.KICK_BAND])
+BANDS = [convert.DELAY_BAND, convert.CURRENT_BAND, convert.KICK_BAND, convert.REGENERATION_BAND]
+
+
+@pytest.mark.parametrize("band", BANDS)
 def test_band_edges_pass(band):
     for edge in band:
         assert "ratio" in convert.judge_ratio(edge * 3.0, 3.0, band, "x")
 
 
-@pytest.mark.parametrize("band", [convert.DELAY_BAND, convert.CURRENT_BAND, convert.KICK_BAND])
+@pytest.mark.parametrize("band", BANDS)
 def test_just_past_each_edge_fails(band):
     for ratio in (band[0] - 0.001, band[1] + 0.001):
         with pytest.raises(ConvertError, match="outside"):
             convert.judge_ratio(ratio * 3.0, 3.0, band, "x")
 
 
-@pytest.mark.parametrize("band", [convert.DELAY_BAND, convert.CURRENT_BAND])
+@pytest.mark.parametrize("band", BANDS)
 def test_factor_of_two_fails_both_ways(band):
     middle = (band[0] + band[1]) / 2
     for factor in (0.5, 2.0):
@@ -41,26 +44,103 @@ def test_no_positive_hand_figure_fails():
 # the decision's sense
 
 def test_sense_as_the_port_table_says():
-    assert "low before the rising step" in convert.judge_sense([0.0, 1.8, 1.8, 0.0], 0.9)
+    assert "low before the step, high after it" in convert.judge_sense([0.0, 1.8, 1.8, 1.8, 0.0], 0.9)
 
 
-@pytest.mark.parametrize("levels", [[1.8, 1.8, 1.8, 0.0], [0.0, 0.0, 1.8, 0.0], [0.0, 1.8, 0.0, 0.0],
-                                    [0.0, 1.8, 1.8, 1.8], [1.8, 0.0, 0.0, 1.8]])
+@pytest.mark.parametrize("levels", [[1.8, 1.8, 1.8, 1.8, 0.0], [0.0, 0.0, 1.8, 1.8, 0.0], [0.0, 1.8, 0.0, 1.8, 0.0],
+                                    [0.0, 1.8, 1.8, 0.0, 0.0], [0.0, 1.8, 1.8, 1.8, 1.8],
+                                    [1.8, 0.0, 0.0, 0.0, 1.8]])
 def test_each_wrong_level_fails(levels):
     with pytest.raises(ConvertError, match="must turn OUT high"):
         convert.judge_sense(levels, 0.9)
 
 
 def test_missing_level_fails():
-    with pytest.raises(ConvertError, match="four OUT levels"):
-        convert.judge_sense([0.0, 1.8, 1.8], 0.9)
+    with pytest.raises(ConvertError, match="5 OUT levels"):
+        convert.judge_sense([0.0, 1.8, 1.8, 1.8], 0.9)
+
+
+# the count of OUT's transitions, independent of the bench's own
+
+T0, T1 = convert.COMPARE
+
+
+def test_count_of_one_rise_and_of_a_chatter():
+    times = [T0 - 1e-9, T0 + 1e-9, 5e-6, 5.001e-6, 6e-6, 6.001e-6, 7e-6, 7.001e-6]
+    once = [0.0, 0.0, 0.0, 1.8, 1.8, 1.8, 1.8, 1.8]
+    thrice = [0.0, 0.0, 0.0, 1.8, 1.8, 0.0, 0.0, 1.8]
+    assert convert.count_transitions(times, once, 0.9) == 1
+    assert convert.count_transitions(times, thrice, 0.9) == 3
+
+
+def test_crossings_just_outside_the_window_are_not_counted():
+    before = [T0 - 2e-9, T0]
+    after = [T1, T1 + 1e-9]
+    assert convert.count_transitions(before, [0.0, 1.8], 0.9) == 0
+    assert convert.count_transitions(after, [1.8, 0.0], 0.9) == 0
+    assert convert.count_transitions([T0, T0 + 1e-9], [0.0, 1.8], 0.9) == 1
+    assert convert.count_transitions([T1 - 2e-9, T1 - 1e-9], [0.0, 1.8], 0.9) == 1
+
+
+def test_a_level_at_half_the_supply_is_low():
+    times = [3e-6, 4e-6, 5e-6]
+    assert convert.count_transitions(times, [0.9, 0.9, 0.9001], 0.9) == 1
+    assert convert.count_transitions(times, [0.8999, 0.9, 0.9], 0.9) == 0
+
+
+@pytest.mark.parametrize("times, levels", [([3e-6], [0.0]), ([3e-6, 4e-6], [0.0]), ([4e-6, 3e-6], [0.0, 1.8]),
+                                           ([3e-6, 4e-6], [0.0, float("nan")])])
+def test_garbled_waveform_fails(times, levels):
+    with pytest.raises(ConvertError):
+        convert.count_transitions(times, levels, 0.9)
+
+
+def test_waveform_file_is_read_and_garbled_files_fail(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 3.000000e-06  0.000000e+00\n 4.000000e-06  1.800000e+00\n")
+    assert convert.read_waveform(good) == ([3e-6, 4e-6], [0.0, 1.8])
+    for name, text in (("short.txt", "3e-6\n"), ("word.txt", "3e-6 high\n")):
+        (tmp_path / name).write_text(text)
+        with pytest.raises(ConvertError):
+            convert.read_waveform(tmp_path / name)
+    with pytest.raises(ConvertError, match="no waveform"):
+        convert.read_waveform(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("printed, counted", [(1, 2), (2, 1), (0, 1)])
+def test_counts_that_differ_fail(printed, counted):
+    with pytest.raises(ConvertError, match="a count of its waveform"):
+        convert.judge_count(printed, counted)
 
 
 # the hand calculation itself
 
+LATCH = {"latch_gm_xn1": 0.0, "latch_gm_xp1": 20e-6, "latch_gm_xn2": 0.0, "latch_gm_xp2": 20e-6,
+         "latch_cgg_xn1": 0.3e-15, "latch_cgg_xp1": 1.9e-15, "latch_cgg_xn2": 0.3e-15, "latch_cgg_xp2": 1.9e-15,
+         "latch_cgg_on": 0.3e-15, "latch_cgg_op": 0.9e-15, "latch_cbd_xn1": 0.25e-15, "latch_cbd_xp1": 0.2e-15,
+         "latch_cbd_xn2": 0.25e-15, "latch_cbd_xp2": 0.2e-15, "latch_cbd_rst": 0.25e-15,
+         "latch_cbd_set": 0.25e-15}
 VALUES = {"op_gm_m1": 11e-6, "op_cgg_m1": 17e-15, "op_gm_mn": 2.1e-6, "op_cgg_mn": 39e-15,
           "op_gm_mq": 16.7e-6, "op_cgg_mq": 20.5e-15, "op_gm_ml": 7.6e-6, "op_cgg_ml": 41e-15,
-          "op_cgg_min": 0.9e-15, "op_cgg_mip": 1.5e-15, "op_cgd_ms1": 0.16e-15, "chk_branches_ua": 6.0}
+          "op_cgg_msn1": 1.4e-15, "op_cgg_msp2": 1.0e-15, "op_cgd_ms1": 0.16e-15, "op_cgd_ms1p": 0.03e-15,
+          "chk_branches_ua": 6.0, "chk_half": 0.9, **LATCH}
+
+
+def test_regeneration_by_hand():
+    tau, grow = convert.regeneration(VALUES)
+    c_q = (0.3 + 1.9 + 0.25 + 0.2 + 0.25) * 1e-15
+    c_qb = (0.3 + 1.9 + 0.3 + 0.9 + 0.25 + 0.2 + 0.25) * 1e-15
+    assert tau == pytest.approx((c_q * c_qb) ** 0.5 / 20e-6, rel=1e-9)
+    assert grow == pytest.approx(tau * 2.1972246, rel=1e-6)
+
+
+def test_regeneration_needs_every_value_and_a_live_pair():
+    with pytest.raises(ConvertError, match="no latch_gm_xn1"):
+        convert.regeneration({k: v for k, v in VALUES.items() if k != "latch_gm_xn1"})
+    with pytest.raises(ConvertError, match="must be positive"):
+        convert.regeneration(dict(VALUES, latch_gm_xp1=0.0))
+    with pytest.raises(ConvertError, match="not above"):
+        convert.regeneration(dict(VALUES, chk_half=0.1))
 
 
 def test_prediction_by_hand():
@@ -68,10 +148,17 @@ def test_prediction_by_hand():
     divider = convert.CDS_F / (convert.CDS_F + 34e-15)
     tau = (39e-15 + 20.5e-15) / 2.1e-6
     after = 0.002 * divider * 22e-6 / 2.1e-6
-    expected = tau * 2.3979 + 82e-15 / 7.6e-6 + 2.4e-15 * 0.45 / (16.7e-6 * after)
+    _, grow = convert.regeneration(VALUES)
+    expected = tau * 2.3979 + 82e-15 / 7.6e-6 + 2.4e-15 * 0.45 / (16.7e-6 * after) + grow
     assert found.delay_ns == pytest.approx(1e9 * expected, rel=1e-3)
-    assert found.kick_mv == pytest.approx(1000 * 0.16e-15 * 1.8 * divider / 1e-12, rel=1e-6)
+    assert found.regeneration_ns == pytest.approx(1e9 * grow, rel=1e-9)
+    assert found.kick_mv == pytest.approx(1000 * 0.13e-15 * 1.8 * divider / 1e-12, rel=1e-6)
     assert found.ivdd_ua == 6.0
+
+
+def test_kick_follows_the_larger_overlap_in_either_order():
+    swapped = dict(VALUES, op_cgd_ms1=0.03e-15, op_cgd_ms1p=0.16e-15)
+    assert convert.predict(swapped, 1.8).kick_mv == pytest.approx(convert.predict(VALUES, 1.8).kick_mv, rel=1e-9)
 
 
 def test_slower_diode_loads_give_a_longer_delay():
@@ -203,9 +290,10 @@ def test_column_just_within_and_just_past_one_millivolt(tmp_path):
 def test_trip_point_within_and_past_the_bracket(tmp_path, shift, found):
     # RAMP reaches the slice shifted by a bench source after auto-zero, which would store a shift
     # present during it, so the trip point moves by -shift
-    assert "XDUT vdds vss col ramp az vb out comparator_slice" in BENCH_TEXT
-    text = BENCH_TEXT.replace("XDUT vdds vss col ramp az vb out comparator_slice",
-                              f"VSHIFT rampx ramp pwl(0 0 1.1u 0 1.2u {shift})\nXDUT vdds vss col rampx az vb out comparator_slice")
+    assert "XDUT vdds vss col ramp az lrst vb out comparator_slice" in BENCH_TEXT
+    text = BENCH_TEXT.replace("XDUT vdds vss col ramp az lrst vb out comparator_slice",
+                              f"VSHIFT rampx ramp pwl(0 0 1.1u 0 1.2u {shift})\n"
+                              "XDUT vdds vss col rampx az lrst vb out comparator_slice")
     if found:
         assert run_copy(tmp_path, "shifted", text)["delay_ns"] > 0
         assert re.search(r"trip point at RAMP - vcm of -10[12]\.\d+ mV", log_of(tmp_path, "shifted"))
@@ -215,15 +303,15 @@ def test_trip_point_within_and_past_the_bracket(tmp_path, shift, found):
         assert "no figure" in log_of(tmp_path, "shifted")
 
 
-@pytest.mark.parametrize("step, slower", [
-    ("4.001u {rtrip + rstep*0.002}\n+ 6u {rtrip + rstep*0.002}", "falling"),
-    ("8.001u {rtrip - rstep*0.002}\n+ 9.5u {rtrip - rstep*0.002}", "rising")])
-def test_delay_is_the_worse_decision_in_either_order(tmp_path, step, slower):
-    # one of the two steps overdriven by 20 mV instead of 2 mV, so the other decision is the slower
-    assert step in BENCH_TEXT
-    text = BENCH_TEXT.replace(step, step.replace("0.002", "0.020"))
-    delay = run_copy(tmp_path, slower, text)["delay_ns"]
-    rising, falling = map(float, re.search(r"rising decision ([\d.]+) ns falling decision ([\d.]+) ns",
-                                           log_of(tmp_path, slower)).groups())
-    assert delay == pytest.approx(max(rising, falling), abs=1e-3)
-    assert (falling > rising) == (slower == "falling")
+def test_transparent_latch_turns_out_three_times(tmp_path):
+    # the deliberate test bug of tests/faults/transparent_latch.patch, planted in a copy: OUT follows RAMP
+    # back below the trip point and up past it again
+    root = copy_project(tmp_path / "transparent", BENCH_TEXT)
+    netlist = root / convert.NETLISTS[0]
+    text = netlist.read_text()
+    assert "XMXN2 QB Q VSS VSS" in text and "XMXP2 QB Q VDD VDD" in text
+    netlist.write_text(text.replace("XMXN2 QB Q VSS VSS", "XMXN2 QB S VSS VSS").replace(
+        "XMXP2 QB Q VDD VDD", "XMXP2 QB S VDD VDD"))
+    chosen = convert.point("tt", 0.95, None, root)
+    found = convert.run(chosen, tmp_path / "transparent" / "work", root, values=("delay_ns", "transitions"))
+    assert found["transitions"] == 3

@@ -134,11 +134,13 @@ def test_unknown_corner_and_missing_or_garbled_limits_fail(tmp_path):
 # the bench itself, run nominal at tt with COL raised through the bench
 
 def shifted_bench(tmp_path, shift_v):
-    """A copy of the project whose bench raises COL by shift_v on top of vcm + dv/2."""
+    """A copy of the project whose bench raises COL by shift_v after auto-zero, through a source in series."""
     text = (ROOT / offset.BENCH).read_text()
-    assert "{vcm + dv/2}" in text
+    instance = "XDUT vdd vss col ramp az rst vb out comparator_slice"
+    assert instance in text
     (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "offset.sp").write_text(text.replace("{vcm + dv/2}", f"{{vcm + dv/2 + {shift_v}}}"))
+    (tmp_path / "benches" / "offset.sp").write_text(text.replace(
+        instance, f"VSHIFT colx col pwl(0 0 1.1u 0 1.2u {shift_v})\n" + instance.replace(" col ", " colx ")))
     for netlist in offset.NETLISTS:
         (tmp_path / netlist).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / netlist).write_text((ROOT / netlist).read_text())
@@ -199,3 +201,71 @@ def test_met_but_still_listed_fails(tmp_path):
 def test_missing_pending_list_fails(tmp_path):
     with pytest.raises(OffsetError, match="not found"):
         offset.judge_listed("fine", None, tmp_path / "none", offset.PREAMP_MISS)
+
+
+# the gate settling of auto-zero against the switch's resistance and the gate capacitance by hand
+
+SETTLING = {"chk_t_from": 10e-9, "chk_t_to": 10e-9 + 9e-9 * 2.302585093, "op_gds_ms1": 5e-6, "op_gds_ms1p": 20e-6,
+            "op_gm_m1": 11e-6, "op_cgg_m1": 17e-15, "op_gm_mn": 2.1e-6, "op_cgg_mn": 45e-15, "op_cgg_mq": 20e-15}
+
+
+def test_settling_by_hand():
+    found = offset.predict_settling(SETTLING, 206e-15)
+    assert found.measured_ns == pytest.approx(9.0, rel=1e-6)
+    assert found.ron_ohm == pytest.approx(40e3)
+    assert found.gate_f == pytest.approx(240e-15)
+    # the slower root of the two-node loop, by the quadratic formula
+    g, cg, cy, gm1, gmn = 25e-6, 240e-15, 65e-15, 22e-6, 2.1e-6
+    a, b, c, d = -g / cg, g / cg, (g - gm1) / cy, -(gmn + g) / cy
+    trace, det = a + d, a * d - b * c
+    slow = (trace + (trace * trace - 4 * det) ** 0.5) / 2
+    assert found.predicted_ns == pytest.approx(-1e9 / slow, rel=1e-9)
+
+
+def test_a_switch_ten_times_as_resistive_settles_slower():
+    weak = dict(SETTLING, op_gds_ms1=0.5e-6, op_gds_ms1p=2e-6)
+    assert offset.predict_settling(weak, 206e-15).predicted_ns > 2 * offset.predict_settling(SETTLING, 206e-15).predicted_ns
+
+
+def settling_at(ratio):
+    found = offset.predict_settling(SETTLING, 206e-15)
+    return offset.Settling(found.predicted_ns * ratio, found.predicted_ns, found.ron_ohm, found.gate_f, found.gain)
+
+
+@pytest.mark.parametrize("ratio", offset.SETTLING_BAND)
+def test_settling_band_edges_pass(ratio):
+    assert "a ratio of" in offset.judge_settling(settling_at(ratio), 1000.0, 1e-6, 700.0)
+
+
+@pytest.mark.parametrize("ratio", [offset.SETTLING_BAND[0] - 0.001, offset.SETTLING_BAND[1] + 0.001, 0.5, 2.0])
+def test_settling_just_past_the_band_and_a_factor_of_two_fail(ratio):
+    with pytest.raises(OffsetError, match="outside"):
+        offset.judge_settling(settling_at(ratio), 1000.0, 1e-6, 700.0)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"chk_t_to": 5e-9}, "does not fall through"),
+    ({"op_gds_ms1": 0.0, "op_gds_ms1p": 0.0}, "conducts nothing")])
+def test_settling_garbled_values_fail(change, message):
+    with pytest.raises(OffsetError, match=message):
+        offset.predict_settling(dict(SETTLING, **change), 206e-15)
+
+
+def test_settling_missing_value_fails():
+    with pytest.raises(OffsetError, match="no chk_t_from"):
+        offset.predict_settling({k: v for k, v in SETTLING.items() if k != "chk_t_from"}, 206e-15)
+
+
+def test_settling_probe_needs_the_auto_zero_transient():
+    with pytest.raises(OffsetError, match="no auto-zero transient"):
+        offset.settling("* t\n.control\nop\n.endc\n")
+    text = offset.settling(offset.bench_text(ROOT / offset.BENCH))
+    assert "foreach pulse" not in text
+    assert f"meas tran chk_t_to when dg={offset.SETTLING_TO_MV:g} fall=1" in text
+
+
+def test_a_complex_pair_settles_with_its_real_part():
+    weak = dict(SETTLING, op_gds_ms1=0.5e-6, op_gds_ms1p=2e-6)
+    g, cg, cy, gm1, gmn = 2.5e-6, 240e-15, 65e-15, 22e-6, 2.1e-6
+    trace = -g / cg - (gmn + g) / cy
+    assert offset.predict_settling(weak, 206e-15).predicted_ns == pytest.approx(-2e9 / trace, rel=1e-9)
