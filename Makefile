@@ -9,7 +9,7 @@ CELLS := input_pair input_pair_abba input_pair_cc4x4
 
 .SECONDEXPANSION:
 
-.PHONY: schematic offset-check convert-check pixel-span ktc-sample balance pair-mc fit fit-check gmid bench-fit strong-probe all venv netlist layout positions check-generated pytest pending signoff test clean
+.PHONY: schematic offset-check convert-check slice-op pixel-span ktc-sample balance pair-mc fit fit-check gmid bench-fit strong-probe all venv netlist layout positions check-generated pytest pending signoff test clean
 
 all: netlist layout positions
 
@@ -101,6 +101,10 @@ offset-check: netlist venv
 # the convert bench's figures against hand calculations, and the decision's sense
 convert-check: netlist venv
 	$(KOTTA) convert-check
+
+# study deck: the levels, currents, transconductances and capacitances that the slice's README quotes
+slice-op: schematic venv
+	$(KOTTA) slice-op
 
 # the 3T pixel's own column span at each corner, against the 0.6 to 1.3 V input range
 pixel-span: schematic venv

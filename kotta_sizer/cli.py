@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from kotta_sizer import balance, bench, convert, fit, geometry, gmid, layout, mismatch, montecarlo, netlist, offset, patterns, sizes, spice
+from kotta_sizer import balance, bench, convert, fit, geometry, gmid, layout, mismatch, montecarlo, netlist, offset, patterns, sizes, spice, study
 
 
 def cell_sizes(cell: str) -> sizes.Sizes:
@@ -108,6 +108,11 @@ def run_offset_check(args):
         print(line)
 
 
+def run_slice_op(args):
+    for line in study.slice_op(Path(args.work)):
+        print(line)
+
+
 def run_convert_check(args):
     for line in convert.check(args.corner, args.vcm, Path(args.work)):
         print(line)
@@ -198,6 +203,10 @@ def main(argv=None) -> int:
     command.add_argument("--vcm", type=float, default=0.95)
     command.add_argument("--work", default="build/convert_check")
     command.set_defaults(run=run_convert_check)
+
+    command = commands.add_parser("slice-op", help="study deck: the slice's levels, currents, gm and capacitances at each corner")
+    command.add_argument("--work", default="build/slice_op")
+    command.set_defaults(run=run_slice_op)
 
     command = commands.add_parser("pixel-span", help="the 3T pixel's own column span at each corner")
     command.add_argument("--corners", default="tt,ss_hot,ff_cold")
