@@ -71,6 +71,9 @@ let gml = 1e6 * @m.xdut.xstage.xml1.msky130_fd_pr__pfet_01v8[gm]
 echo gm_ml_us = $&gml
 let a1 = gm1 / gmn
 echo preamp_gain = $&a1
+let gout = @m.xdut.xstage.xmq1.msky130_fd_pr__nfet_01v8[gds] + @m.xdut.xstage.xml1.msky130_fd_pr__pfet_01v8[gds]
+let a2 = gmq / (1e6 * gout)
+echo stage_gain = $&a2
 let cm1 = 1e15 * @m.xdut.xpair.xm1_r1c2.msky130_fd_pr__nfet_01v8[cgg]
 echo cgg_m1_unit_ff = $&cm1
 let cy = 1e15 * (@m.xdut.xload.xmn1.msky130_fd_pr__nfet_01v8[cgg] + @m.xdut.xstage.xmq1.msky130_fd_pr__nfet_01v8[cgg])
