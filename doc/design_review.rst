@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding of the design review of the architecture (DR-1 to DR-11) and every case of the second review of the plan (cases 1 to 5) has a row here. A row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the pending row that stands while the part it guards is not built. The issue column names the project issue that built the cover.
+Every finding of the design review of the architecture (DR-1 to DR-13) and every case of the second review of the plan (cases 1 to 5) has a row here. A row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the pending row that stands while the part it guards is not built. The issue column names the project issue that built the cover.
 
 Severity was judged by reading each finding:
 
@@ -50,20 +50,20 @@ low          neither, such as a check that fails for the wrong reason or a budge
    * - DR-5
      - The falling decision was measured at 20 mV of overdrive, so a falling delay of 250 ns at 2 mV would pass.
      - high
-     - The second step goes from 20 mV above the trip point to 2 mV below it, and delay_ns is the worse of the two.
-     - benches/convert.sp steps RAMP from 20 mV below the trip point to 2 mV above it and from 20 mV above to 2 mV below, and prints the worse delay. tests/test_convert.py overdrives each step in turn to 20 mV and checks that delay_ns is the other, slower decision. ``make convert-check`` checks that OUT turns high on the rising step and low on the falling one, and compares the delay with the stage time constants.
-     - 9
+     - The slice's latch is one-shot (cells/latch), so OUT has one decision in a row, the rise at the crossing, and falls only on the latch's reset. The step goes from 20 mV below the trip point to 2 mV above it, and OUT must stay low before the step and high after it until the reset.
+     - benches/convert.sp steps RAMP from 20 mV below the trip point to 2 mV above it, takes delay_ns from that step, then moves RAMP back to 20 mV below the trip point and up past it again, and prints the count of OUT's transitions from the release of RST to its next assertion; the project's row transitions holds it to exactly 1 at every corner and vcm with 20 samples each. ``make convert-check`` checks OUT low before the step, high after it, high with RAMP back below the trip point, high before the reset and low after it, counts the transitions a second time from the waveform, and compares the delay with the stage time constants and the latch's regeneration. tests/test_convert.py plants a transparent latch in a copy and finds 3 transitions.
+     - 9, 12 (one-shot latch)
    * - DR-6
      - The offset was referred to the preamp gates. Through the CDS divider a gate sigma of 3.2 mV is 4.1 mV at the inputs, so vos_mv would pass while the slice fails.
      - high
      - Both offsets are referred to COL against RAMP, with the auto-zero loop held open for vos_mv.
-     - benches/offset.sp searches V(COL) - V(RAMP) with AZ held low and the gates set by .ic to the sample's mean auto-zero level. ``make offset-check`` plants plus and minus 3 mV on M1 and finds 1.200 mV at COL per mV at the gates against the divider's hand figure of 1.164, and compares the search with a settled transfer of OUT within 0.1 mV. The preamp output's own zero crossing lies 0.106 mV from the trip point, which is listed as kotta:miss:offset_preamp_crossing (cells/comparator_slice/README.md).
+     - benches/offset.sp searches V(COL) - V(RAMP) with AZ held low and the gates set by .ic to the sample's mean auto-zero level. ``make offset-check`` plants plus and minus 3 mV on M1 and finds 1.200 mV at COL per mV at the gates against the divider's hand figure of 1.164, and compares the search with a settled transfer of OUT and with the preamp output's own zero crossing, each within 0.1 mV (cells/comparator_slice/README.md).
      - 8
    * - DR-7
      - A fixed VB gives 0.27 uA at ss -40 C and 2.56 uA at ff 85 C against 1.13 uA at tt, far outside the signed-off corners.
      - medium
      - Every bench makes VB from a fixed reference current through a diode-connected kit device, and the crossing study runs the extra corners.
-     - benches/offset.sp and benches/convert.sp make VB from 0.5 uA through a diode-connected nfet_01v8 of the slice's sink unit, and the convert bench feeds the column source from a 2 uA reference. At the auto-zero operating point the preamp's tail carries 1.939 uA at tt, 1.967 uA at ss_hot and 1.895 uA at ff_cold, from one-off operating-point decks on the committed netlist (cells/comparator_slice/README.md). The crossing study is not built yet (kotta:study:crossings).
+     - benches/offset.sp and benches/convert.sp make VB from 0.5 uA through a diode-connected nfet_01v8 of the slice's sink unit, and the convert bench feeds the column source from a 2 uA reference. At the auto-zero operating point the preamp's tail carries 1.939 uA at tt, 1.967 uA at ss_hot and 1.895 uA at ff_cold (``make slice-op``, cells/comparator_slice/README.md). The crossing study is not built yet (kotta:study:crossings).
      - 8 (offset bench), 9 (convert bench)
    * - DR-8
      - Under a large gradient, cc2x2 and a checkerboard leave 0.7 to 3.7 mV of second-order offset because the two devices' second moments differ.
@@ -89,12 +89,24 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - The geometry writer exits 0 once it has read the GDS, and a separate rule judge exits 1 on a broken rule.
      - tests/test_geometry.py reads a layout with one dummy deleted and expects one device fewer, not an error. The rule judge and the fault are not built yet (kotta:geometry:centroids, kotta:fault:aabb_pattern).
      - 2 (writer only)
+   * - DR-12
+     - A one-shot latch reset while AZ is high is released at the preamp's balance, with the residual offset deciding before the pixel's reset level arrives, and the same reset would close the loop in the offset bench.
+     - high
+     - The latch has its own reset port RST, held until COL has settled at its reset level and RAMP has stepped 20 mV below its auto-zero level. The offset bench releases it for each decision with AZ low.
+     - cells/latch and the port table of cells/comparator_slice/README.md. benches/convert.sp and benches/slow_ramp.sp step RAMP 20 mV below 0.6 V at 2 us and release RST at 2.5 us, after COL has settled; benches/offset.sp releases RST at 3 us, after COL and RAMP have reached vcm, and leaves AZ low for vos_mv, so halved_input_width still gives its full offset and signoff's fault check catches it on offset_systematic. The row transitions checks that OUT is low until the crossing.
+     - 12
+   * - DR-13
+     - The auto-zero nfet of 0.42/0.15 um barely conducts at ss_hot, and the benches hid it by starting auto-zero from settled gates.
+     - high
+     - The auto-zero switches are transmission gates of an nfet_01v8 and a pfet_01v8 of 0.42/0.15 um, with AZB from an inverter in the slice. Every bench starts auto-zero with the preamp gates raised by the previous row's 0.7 V swing.
+     - ``make slice-op`` prints the switch's resistance at the auto-zero level: the nfet alone 202 kOhm at tt and 2.19 MOhm at ss_hot, the transmission gate 40 kOhm and 38 kOhm. benches/offset.sp prints az_error_mv, the worse gate difference left at the end of auto-zero from G1 alone raised and from both raised, and the project's row az_error holds it under 0.08 mV at the gates (0.093 mV at COL) at every corner and vcm with 30 samples each. ``make offset-check`` compares the loop's settling time constant with the switch's resistance and the gate capacitance by hand at tt, ss_hot and ff_cold. benches/convert.sp and benches/slow_ramp.sp start from the same raised gates.
+     - 12
    * - Case 1
      - The offset and convert benches auto-zeroed and compared at one common mode, so the preamp's swing between the two phases was never tested.
      - high
      - Auto-zero at COL = RAMP = 0.6 V, then both moved to vcm, which tests a rise of 0, 0.35 and 0.7 V.
-     - benches/offset.sp auto-zeroes at 0.6 V and moves both inputs to vcm before each decision. ``signoff run`` measures the offset rows at vcm of 0.6, 0.95 and 1.3 V at every corner on the schematic, where the gates rise from 0.98 V to 1.64 V at tt. The convert bench is not built yet (comparator:spec:delay).
-     - 4 (rule only), 8 (offset bench)
+     - benches/offset.sp auto-zeroes at 0.6 V and moves both inputs to vcm before each decision. ``signoff run`` measures the offset rows at vcm of 0.6, 0.95 and 1.3 V at every corner on the schematic, where the gates rise from 0.98 V to 1.64 V at tt (``make slice-op``). benches/convert.sp does the same with the pixel driving COL.
+     - 4 (rule only), 8 (offset bench), 9 (convert bench)
    * - Case 2
      - Only a single slice was checked, while slices abut at the 12 um pitch and plain repetition can short VDD to VSS.
      - high
@@ -116,9 +128,9 @@ low          neither, such as a check that fails for the wrong reason or a budge
    * - Case 5
      - With a clocked latch, the delay depends on the step's phase against the clock, so one phase can miss the worst case.
      - high
-     - A clocked latch has a fixed period, the convert bench steps at several phases including just too late for an edge, takes the worst delay, and checks that OUT holds between edges.
-     - The slice's decision is continuous, with no clock (cells/second_stage), so no phase exists to step at. The rule stays in cells/comparator_slice/README.md and benches/README.md for a clocked latch.
-     - 4 (rule only), 9 (no clock)
+     - The latch is one-shot, not clocked (cells/comparator_slice/README.md gives the reason), so no clock phase exists to step at. What case 5 asks of a clocked latch, that OUT holds between edges, becomes for the one-shot latch that OUT rises exactly once in a row and holds until the reset. The rule for a clocked latch stays in benches/README.md.
+     - The project's row transitions holds benches/convert.sp's count of OUT's transitions to exactly 1 at every corner and vcm with 20 samples each, with RAMP moved back below the trip point after the decision. The row slow_ramp_transitions holds benches/slow_ramp.sp, a ramp of 1 mV in 6 us through the trip point with 300 uV rms of noise on RAMP, to exactly 1 at every corner and vcm. The deliberate test bug transparent_latch is a [[fault]] on slow_ramp_transitions.
+     - 4 (rule only), 9 (no clock), 12 (one-shot latch)
 
 Sampled noise of case 3
 -----------------------
