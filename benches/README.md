@@ -1,20 +1,28 @@
 # Testbenches
 
-The benches are plain ngspice decks that instantiate comparator_slice by name and print their figures as `name = number`. signoff supplies the models, corner, seed and the extracted netlist. The offset and convert benches are built, and the noise and gradient benches are not built yet. The rules below are part of their definition and apply from their first version.
+The benches are plain ngspice decks that instantiate comparator_slice by name and print their figures as `name = number`. signoff supplies the models, corner, seed and the extracted netlist. The offset, convert and slow-ramp benches are built, and the noise and gradient benches are not built yet. The rules below are part of their definition and apply from their first version.
 
 ## Offset
 
-benches/offset.sp makes VB from 0.5 uA through a diode-connected nfet_01v8 of one sink unit (DR-7). COL and RAMP sit at 0.6 V while the slice auto-zeroes and then move to vcm plus and minus dv/2. Each decision is read from OUT at the end of a transient of 6 us, and the search for the trip point starts from dv of -102.4 and +102.4 mV, which must decide OUT high and low as the port table says. Twelve halvings then bring the bracket to 0.05 mV, and the figure is its middle (DR-4). For vos_mv AZ stays low, and both preamp gates start by .ic at the mean of the levels that the same sample reaches with AZ high, so the stored offset is not there (DR-6). For vres_mv AZ is high for the first microsecond. Every decision of a run keeps the run's mismatch, since alterparam and reset do not draw again.
+benches/offset.sp makes VB from 0.5 uA through a diode-connected nfet_01v8 of one sink unit (DR-7). COL and RAMP sit at 0.6 V while the slice auto-zeroes and then move to vcm plus and minus dv/2. The latch's reset RST is held high until 3 us, after both inputs have settled, and released for each decision with AZ untouched (DR-12). Each decision is read from OUT at the end of a transient of 4 us, and the search for the trip point starts from dv of -102.4 and +102.4 mV, which must decide OUT high and low as the port table says. Twelve halvings then bring the bracket to 0.05 mV, and the figure is its middle (DR-4). For vos_mv AZ stays low, and both preamp gates start by .ic at the mean of the levels that the same sample reaches with AZ high, so the stored offset is not there (DR-6). For vres_mv AZ is high for the first microsecond, and both gates start 0.7 V above their auto-zero levels, where a compare at vcm = 1.3 V leaves them in the previous row (DR-13). az_error_mv is the worse of two gate differences left at the end of that microsecond, measured against the difference of the auto-zero levels: from both gates raised (the first decision of vres_mv) and from G1 alone raised, in a transient of auto-zero only. Every decision of a run keeps the run's mismatch, since alterparam, alter and reset do not draw again. The searches rewrite the sources with alter and step at most 10 ns: with longer steps ngspice can settle the latch in either of its stable states.
 
-`make offset-check` runs the bench through the project's runner with the header that signoff would give it, and checks the sign and scale of a planted threshold shift and the search against a settled transfer (cells/comparator_slice/README.md).
+`make offset-check` runs the bench through the project's runner with the header that signoff would give it, and checks the sign and scale of a planted threshold shift, the search against a settled transfer, and the auto-zero loop's settling against the switch's resistance and the gate capacitance by hand (cells/comparator_slice/README.md).
 
 ## Convert
 
-benches/convert.sp loads the slice's COL with the project's 3T pixel (cells/pixel_3t), the column source (cells/column_source) at 2 uA and 1 pF of wire. The slice has its own supply, and the pixel, the column source and the 0.5 uA that makes VB hang on another, so that ivdd_ua holds the slice alone. The pixel cannot put COL at vcm (DR-2), so its follower gate PD is driven by a bench source, and its select gate sits at vcm + 1.2 V or at the supply if that is higher. Two bisections of 24 operating points each find the follower gate levels that put COL at 0.6 V and at vcm, and the run prints no figure when COL ends more than 1 mV from either. The bench prints both levels, and the select gate's level when it is above the supply.
+benches/convert.sp loads the slice's COL with the project's 3T pixel (cells/pixel_3t), the column source (cells/column_source) at 2 uA and 1 pF of wire. The slice has its own supply, and the pixel, the column source and the 0.5 uA that makes VB hang on another, so that ivdd_ua holds the slice alone. The pixel cannot put COL at vcm (DR-2), so its follower gate PD is driven by a bench source, and its select gate sits at vcm + 1.2 V or at the supply if that is higher. Two bisections of 24 operating points each find the follower gate levels that put COL at 0.6 V and at vcm, and the run prints no figure when COL ends more than 1 mV from either. The bench prints both levels, and the select gate's level when it is above the supply. The preamp gates start 0.7 V above the auto-zero levels of the first bisection's operating point, as the previous row leaves them (DR-13).
 
-The row is 11 us long. AZ is high for the first microsecond with COL and RAMP at 0.6 V, the pixel's signal level. The follower gate steps to its reset level at 1.5 us and COL rises to vcm. The trip point is found first, as the RAMP level at which OUT is high at 4 us, from vcm plus and minus 102.4 mV in 12 halvings, with both ends decided first. In the row RAMP then rises to 20 mV below the trip point and steps to 2 mV above it at 4 us, rises to 20 mV above it and steps to 2 mV below it at 8 us, and rises past it from 9.5 us to the end. delay_ns is the worse of the two delays from a step to OUT's crossing of mid-supply (DR-5), and ivdd_ua is the slice's supply current averaged over the whole row. kick_mv is the largest excursion of COL from its level just before each event, in the half microsecond after AZ falls and in the windows of the three decisions. The slice has no clock, so there are no clock phases to step at (second review, case 5).
+The row is 11 us long. AZ is high for the first microsecond with COL and RAMP at 0.6 V, the pixel's signal level. The follower gate steps to its reset level at 1.5 us and COL rises to vcm. RAMP steps 20 mV below its auto-zero level at 2 us, and the latch's reset RST, high since the start, is released at 2.5 us (DR-12). The trip point is found first, as the level that RAMP must rise to from 3 to 3.5 us for OUT to be high at 4 us, from vcm plus and minus 102.4 mV in 12 halvings, with both ends decided first and steps of at most 10 ns. In the row RAMP then rises to 20 mV below the trip point by 3.5 us, steps to 2 mV above it at 4 us, falls back to 20 mV below it from 6.5 to 8 us and rises to 50 mV above it by 9.5 us; RST is asserted again at 10.5 us. delay_ns is the time from the step to OUT's crossing of mid-supply, the slice's only decision in a row (DR-5, case 5). transitions counts OUT's crossings of mid-supply from the release of RST to its next assertion, and must be 1. ivdd_ua is the slice's supply current averaged over the whole row, with the latch's decision and both edges of its reset. kick_mv is the largest excursion of COL from its level just before each event, in the half microsecond after AZ falls, after RST is released, in the 2.5 us after the step and in the half microsecond after RST is asserted.
 
-`make convert-check` runs the bench at tt and vcm = 0.95 V with nominal devices and compares each figure with a hand calculation from the operating point (cells/comparator_slice/README.md). `make pixel-span` prints the pixel's own column span at each corner.
+`make convert-check` runs the bench at tt and vcm = 0.95 V with nominal devices, with the row stepped at most 0.1 ns, and compares each figure with a hand calculation from the operating point, the latch's regeneration with the cross-coupled pair's time constant, and the bench's count of transitions with a count of OUT's waveform (cells/comparator_slice/README.md). `make pixel-span` prints the pixel's own column span at each corner.
+
+## Slow ramp
+
+benches/slow_ramp.sp drives COL from a source, 0.6 V during auto-zero and vcm after 1.6 us, so that nothing but RAMP moves near the crossing. RAMP steps 20 mV below 0.6 V at 2 us, RST is released at 2.5 us, and RAMP rises to vcm - 0.5 mV by 3.5 us and then by 1 mV in 6 us to vcm + 0.5 mV, with 300 uV rms of gaussian noise added by a source that draws a new value every 10 ns. The noise is trrandom, which repeats with the run's seed, and not trnoise, which signoff's own help (signoff help spec) says does not repeat, so that a fixed seed gives the same noise in every run. transitions counts OUT's crossings of mid-supply from the release of RST to its next assertion at 10.5 us. The preamp gates start 0.7 V above their auto-zero levels, as in the other benches.
+
+## Study decks
+
+benches/slice_op.sp is a study deck, not a signoff bench: `make slice-op` runs it at tt, ss_hot and ff_cold through the project's runner and prints the levels, currents, transconductances and capacitances that cells/comparator_slice/README.md quotes, and the offset budget by hand from data/pelgrom.json.
 
 ## Input swing between auto-zero and compare
 
@@ -22,7 +30,7 @@ The pixel gives its signal level first (cells/comparator_slice/README.md), so ev
 
 ## Clocked latch
 
-If the slice's latch is clocked, the convert bench steps the input at several phases of the clock, including a step just too late for an edge, and delay_ns is the worst of them. The bench also checks that OUT holds between edges.
+The slice's latch is one-shot. If a slice's latch is clocked, the convert bench steps the input at several phases of the clock, including a step just too late for an edge, and delay_ns is the worst of them. The bench also checks that OUT holds between edges.
 
 ## Noise
 
