@@ -2,7 +2,7 @@
 
 kotta-sizer sizes and lays out matched analog blocks on SkyWater SKY130 (sky130A under PDK_ROOT). It treats input-referred offset, area and supply current as one problem, choosing transistor sizes, the M x F x W_finger split and the placement pattern together from the kit's own mismatch models. It is proved on the comparator slice of a single-slope column ADC for an image-sensor readout, where the comparator's offset sets the column fixed-pattern noise.
 
-The first cell built is the comparator's input pair, drawn in a common-centroid pattern with a dummy ring and signed off in DRC, LVS and extraction. The mismatch coefficients are fitted to the kit's own Monte Carlo and the gm/ID tables are written for the corners of the specification (doc/mismatch_fit.rst). The whole slice is drawn as an xschem schematic (cells/comparator_slice), with the 3T pixel and the column source as its neighbours, and signoff measures its offset, delay, current and kickback rows on that schematic with benches/offset.sp and benches/convert.sp at every corner and common mode. Its layout, the other benches and the sizing stage are listed as open items in signoff/pending.
+The first cell built is the comparator's input pair, drawn in a common-centroid pattern with a dummy ring and signed off in DRC, LVS and extraction. The mismatch coefficients are fitted to the kit's own Monte Carlo and the gm/ID tables are written for the corners of the specification (doc/mismatch_fit.rst). The whole slice is drawn as an xschem schematic (cells/comparator_slice): CDS capacitors, a folded-cascode preamp auto-zeroed through transmission gates, a gain stage and a one-shot latch (cells/latch), with the 3T pixel and the column source as its neighbours. signoff measures its offset, delay, current, kickback and auto-zero rows and the count of OUT's transitions on that schematic with benches/offset.sp, benches/convert.sp and benches/slow_ramp.sp at every corner and common mode. Its layout, the other benches and the sizing stage are listed as open items in signoff/pending.
 
 ## Set-up
 
@@ -35,8 +35,9 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | `kotta-sizer gmid` | `make gmid` | data/gmid_nfet_01v8.csv and data/gmid_pfet_01v8.csv at the specification's corners |
 | `kotta-sizer bench-fit` | `make bench-fit` | prints the cost a pair of one ngspice run per pair with `.lib` against the runner; a benchmark, not a gate |
 | `kotta-sizer strong-probe` | `make strong-probe` | prints the fit's two current densities compared pair by pair at one seed; a probe, not a gate |
-| `kotta-sizer offset-check` | `make offset-check` | compares the offset bench's trip point with a settled transfer and checks the sign of a planted threshold shift |
-| `kotta-sizer convert-check` | `make convert-check` | compares the convert bench's delay, supply current and kick with hand calculations and checks the decision's sense |
+| `kotta-sizer offset-check` | `make offset-check` | compares the offset bench's trip point with a settled transfer, checks the sign of a planted threshold shift, and compares the auto-zero loop's settling with the switch's resistance and the gate capacitance by hand |
+| `kotta-sizer convert-check` | `make convert-check` | compares the convert bench's delay, the latch's regeneration, supply current and kick with hand calculations, counts OUT's transitions a second time and checks the decision's sense |
+| `kotta-sizer slice-op` | `make slice-op` | study deck: prints the slice's levels, currents, transconductances and capacitances at each corner and the offset budget by hand |
 | `kotta-sizer pixel-span` | `make pixel-span` | prints the 3T pixel's own column span at each corner and judges its shortfall to the input range against signoff/pending |
 | | `make ktc-sample` | prints the kT/C noise of one auto-zero switch onto a 100 fF capacitor |
 
