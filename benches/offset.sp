@@ -41,6 +41,9 @@ let vazl2 = v(xdut.g2)
 set vaz1 = "$&vazl1"
 set vaz2 = "$&vazl2"
 echo auto-zero gate levels $vaz1 V and $vaz2 V
+* their difference in mV, kept as a string with its own six digits
+let dvazl = 1000 * (vazl1 - vazl2)
+set dvaz = "$&dvazl"
 let vazm = (vazl1 + vazl2) / 2
 let raised1 = vazl1 + $rowswing
 let raised2 = vazl2 + $rowswing
@@ -58,7 +61,7 @@ alterparam ic2 = $vaz2
 reset
 tran 5n 1u 0 5n
 let last = length(v(xdut.g1)) - 1
-let azd = 1000 * ((v(xdut.g1)[last] - v(xdut.g2)[last]) - ($vaz1 - $vaz2))
+let azd = 1000 * (v(xdut.g1)[last] - v(xdut.g2)[last]) - $dvaz
 set azerr = "$&azd"
 destroy all
 
@@ -108,7 +111,7 @@ foreach pulse 0 1
       if $pulse = 1
         meas tran azg1 find v(xdut.g1) at=0.999u
         meas tran azg2 find v(xdut.g2) at=0.999u
-        let azb = 1000 * ((azg1 - azg2) - ($vaz1 - $vaz2))
+        let azb = 1000 * (azg1 - azg2) - $dvaz
         let worse = abs(azb) - abs($azerr)
         if worse gt 0
           set azerr = "$&azb"

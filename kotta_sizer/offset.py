@@ -284,7 +284,7 @@ def settling(text: str) -> str:
         "alterparam ic1 = $small",
         "reset",
         "tran 0.1n 200n 0 0.1n",
-        "let dg = 1000 * ((v(xdut.g1) - v(xdut.g2)) - ($vaz1 - $vaz2))",
+        "let dg = 1000 * (v(xdut.g1) - v(xdut.g2)) - $dvaz",
         f"meas tran chk_t_from when dg={SETTLING_FROM_MV:g} fall=1",
         f"meas tran chk_t_to when dg={SETTLING_TO_MV:g} fall=1",
         "destroy all",
@@ -353,8 +353,8 @@ def judge_settling(found: Settling, az_ns: float, az_error_mv: float, swing_mv: 
     words = (f"gate settling time constant {found.measured_ns:.2f} ns measured against {found.predicted_ns:.2f} ns "
              f"by hand (R_on {found.ron_ohm / 1e3:.1f} kOhm, C_G {1e15 * found.gate_f:.1f} fF, A1 "
              f"{found.gain:.2f}), a ratio of {ratio:.3f}; the {az_ns:g} ns of auto-zero are "
-             f"{az_ns / found.predicted_ns:.0f} such time constants after the start of {swing_mv:g} mV, and the "
-             f"bench prints az_error_mv {az_error_mv:.4g}")
+             f"{az_ns / found.predicted_ns:.0f} such time constants, and the bench's auto-zero from G1 alone "
+             f"{swing_mv:g} mV above its level leaves {az_error_mv:.4g} mV between the gates")
     if not band[0] - ROUNDING <= ratio <= band[1] + ROUNDING:
         raise OffsetError(f"{words}, outside {band[0]:g} to {band[1]:g}")
     return words
