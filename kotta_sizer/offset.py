@@ -306,6 +306,8 @@ class Settling:
     ron_ohm: float
     gate_f: float
     gain: float
+    # the gates' common mode, which the pair does not feed back: (C_G + C_Y) / gm_MN
+    common_ns: float
 
 
 def predict_settling(values: dict[str, float], cds_f: float) -> Settling:
@@ -342,19 +344,23 @@ def predict_settling(values: dict[str, float], cds_f: float) -> Settling:
     if not slow < 0:
         raise OffsetError("the hand calculation's auto-zero loop does not settle")
     measured = (values["chk_t_to"] - values["chk_t_from"]) / math.log(SETTLING_FROM_MV / SETTLING_TO_MV)
-    return Settling(1e9 * measured, -1e9 / slow, 1 / conductance, gate, gm1 / gmn)
+    return Settling(1e9 * measured, -1e9 / slow, 1 / conductance, gate, gm1 / gmn, 1e9 * (gate + out) / gmn)
 
 
 def judge_settling(found: Settling, az_ns: float, az_error_mv: float, swing_mv: float,
                    band=SETTLING_BAND) -> str:
-    if not found.predicted_ns > 0:
-        raise OffsetError(f"the hand calculation gives {found.predicted_ns:g} ns, not a positive time constant")
+    if not (found.predicted_ns > 0 and found.common_ns > 0):
+        raise OffsetError(f"the hand calculation gives {found.predicted_ns:g} and {found.common_ns:g} ns, not two "
+                          f"positive time constants")
     ratio = found.measured_ns / found.predicted_ns
     words = (f"gate settling time constant {found.measured_ns:.2f} ns measured against {found.predicted_ns:.2f} ns "
              f"by hand (R_on {found.ron_ohm / 1e3:.1f} kOhm, C_G {1e15 * found.gate_f:.1f} fF, A1 "
              f"{found.gain:.2f}), a ratio of {ratio:.3f}; the {az_ns:g} ns of auto-zero are "
              f"{az_ns / found.predicted_ns:.0f} such time constants, and the bench's auto-zero from G1 alone "
-             f"{swing_mv:g} mV above its level leaves {az_error_mv:.4g} mV between the gates")
+             f"{swing_mv:g} mV above its level leaves {az_error_mv:.4g} mV between the gates. Their common mode, "
+             f"which the pair does not feed back, settles with (C_G + C_Y) / gm_MN = {found.common_ns:.0f} ns by "
+             f"hand, so {swing_mv:g} mV of it would leave {swing_mv * math.exp(-az_ns / found.common_ns):.3g} mV "
+             f"(not judged)")
     if not band[0] - ROUNDING <= ratio <= band[1] + ROUNDING:
         raise OffsetError(f"{words}, outside {band[0]:g} to {band[1]:g}")
     return words

@@ -229,7 +229,8 @@ def test_a_switch_ten_times_as_resistive_settles_slower():
 
 def settling_at(ratio):
     found = offset.predict_settling(SETTLING, 206e-15)
-    return offset.Settling(found.predicted_ns * ratio, found.predicted_ns, found.ron_ohm, found.gate_f, found.gain)
+    return offset.Settling(found.predicted_ns * ratio, found.predicted_ns, found.ron_ohm, found.gate_f, found.gain,
+                           found.common_ns)
 
 
 @pytest.mark.parametrize("ratio", offset.SETTLING_BAND)
@@ -269,3 +270,16 @@ def test_a_complex_pair_settles_with_its_real_part():
     g, cg, cy, gm1, gmn = 2.5e-6, 240e-15, 65e-15, 22e-6, 2.1e-6
     trace = -g / cg - (gmn + g) / cy
     assert offset.predict_settling(weak, 206e-15).predicted_ns == pytest.approx(-2e9 / trace, rel=1e-9)
+
+
+def test_common_mode_time_constant_by_hand():
+    found = offset.predict_settling(SETTLING, 206e-15)
+    assert found.common_ns == pytest.approx(1e9 * (240e-15 + 65e-15) / 2.1e-6, rel=1e-9)
+
+
+def test_settling_without_a_positive_hand_figure_fails():
+    found = settling_at(1.0)
+    for broken in (offset.Settling(1.0, 0.0, 1.0, 1.0, 1.0, 100.0), offset.Settling(1.0, 1.0, 1.0, 1.0, 1.0, 0.0)):
+        with pytest.raises(OffsetError, match="not two positive"):
+            offset.judge_settling(broken, 1000.0, 1e-6, 700.0)
+    assert "not judged" in offset.judge_settling(found, 1000.0, 1e-6, 700.0)
