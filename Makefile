@@ -120,7 +120,7 @@ pending:
 signoff: all
 	signoff run signoff/comparator.toml
 
-test: all check-generated pytest fit-check balance pair-mc offset-check convert-check pixel-span pending signoff
+test: all check-generated pytest fit-check balance pair-mc offset-check convert-check slice-op pixel-span pending signoff
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ On a fresh clone, with python3.11, Magic, ngspice, xschem and the sky130A kit un
 | command | what it does |
 |---|---|
 | `make` | the main job: exports the slice's netlist from its schematic, writes the input pair's netlist and Magic script from sizes/input_pair.toml, runs Magic to write build/gds/input_pair.gds, and reads the device positions back from the GDS into build/geometry/input_pair.json |
-| `make test` | the tests: builds every netlist and layout, checks that the committed generated files are up to date, runs pytest, the wiring balance, the pair's Monte Carlo, the checks of the offset and convert benches and the pixel's span, prints signoff/pending and runs `signoff run signoff/comparator.toml` |
+| `make test` | the tests: builds every netlist and layout, checks that the committed generated files are up to date, runs pytest, the wiring balance, the pair's Monte Carlo, the checks of the offset and convert benches, the slice's study deck and the pixel's span, prints signoff/pending and runs `signoff run signoff/comparator.toml` |
 
 CI runs .ci/run, which installs what the project uses and then runs `make test`.
 
