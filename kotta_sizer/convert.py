@@ -45,7 +45,7 @@ def point(corner: str, vcm: float, seed: int | None, root: Path) -> offset.Point
 
 # copies of the bench
 
-DEVICE = "@m.xdut.{path}.msky130_fd_pr__{model}[{parameter}]"
+DEVICE = offset.DEVICE
 OPERATING_POINT = {
     "gm_m1": ("xpair.xm1_r1c2", "nfet_01v8", "gm"),
     "cgg_m1": ("xpair.xm1_r1c2", "nfet_01v8", "cgg"),
@@ -116,9 +116,7 @@ def probed(text: str) -> str:
         lines += [f"  let lv_{name} = abs({DEVICE.format(path=path, model=model, parameter=parameter)})",
                   f"  meas tran latch_{name} find lv_{name} at=$tbal"]
     lines += ["  destroy all", "  op"]
-    for name, (path, model, parameter) in OPERATING_POINT.items():
-        lines += [f"  let {name} = abs({DEVICE.format(path=path, model=model, parameter=parameter)})",
-                  f"  echo op_{name} = $&{name}"]
+    lines += offset.device_echoes(OPERATING_POINT, indent="  ")
     terms = " + ".join(f"abs({DEVICE.format(path=path, model='pfet_01v8', parameter='id')})" for path in BRANCHES)
     lines += [f"  let branches = 1e6 * ({terms})", "  echo chk_branches_ua = $&branches"]
     end = text.index(anchor)

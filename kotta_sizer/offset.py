@@ -246,6 +246,17 @@ def check(corner: str, vcm: float, seed: int, work: Path, root: Path = Path(".")
 # capacitance by hand
 
 DEVICE = "@m.xdut.{path}.msky130_fd_pr__{model}[{parameter}]"
+
+
+def device_echoes(points: dict, indent: str = "") -> list[str]:
+    """Control lines that print each named device parameter at the current operating point."""
+    lines = []
+    for name, (path, model, parameter) in points.items():
+        lines += [f"{indent}let {name} = abs({DEVICE.format(path=path, model=model, parameter=parameter)})",
+                  f"{indent}echo op_{name} = $&{name}"]
+    return lines
+
+
 SETTLING_POINT = {
     "gds_ms1": ("xms1", "nfet_01v8", "gds"),
     "gds_ms1p": ("xms1p", "pfet_01v8", "gds"),
@@ -293,9 +304,7 @@ def settling(text: str) -> str:
         "reset",
         "op",
     ]
-    for name, (path, model, parameter) in SETTLING_POINT.items():
-        lines += [f"let {name} = abs({DEVICE.format(path=path, model=model, parameter=parameter)})",
-                  f"echo op_{name} = $&{name}"]
+    lines += device_echoes(SETTLING_POINT)
     return text[:start] + "\n" + "\n".join(lines) + text[end:]
 
 

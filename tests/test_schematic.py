@@ -17,14 +17,18 @@ def logical_lines(path):
     return lines
 
 
-def instance_model(words):
+def before_parameters(words):
     # nets, then the model, then parameters, some of which hold quoted expressions with spaces
     before = []
     for word in words[1:]:
         if "=" in word:
             break
         before.append(word)
-    return before[-1]
+    return before
+
+
+def instance_model(words):
+    return before_parameters(words)[-1]
 
 
 def subcircuits(lines):
@@ -75,12 +79,7 @@ def test_exported_netlist_names_its_generator_and_no_absolute_path():
 
 
 def nets(words):
-    before = []
-    for word in words[1:]:
-        if "=" in word:
-            break
-        before.append(word)
-    return before[:-1]
+    return before_parameters(words)[:-1]
 
 
 def test_latch_is_an_own_cell_with_a_cross_coupled_pair_and_a_reset():
