@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kotta_sizer import mismatch, montecarlo, pending, spice
-from kotta_sizer.sizes import kit_root
+from kotta_sizer.spice import kit_root
 
 GRID_W = (0.5, 1.0, 2.0, 4.0)
 GRID_L = (0.5, 1.0, 2.0, 4.0)

@@ -4,19 +4,20 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from kotta_sizer import patterns
-from kotta_sizer.sizes import Sizes, SizesError, kit_root
+from kotta_sizer import patterns, rules
+from kotta_sizer.sizes import Sizes
+from kotta_sizer.spice import kit_root
 
 GRID = 0.005
-RING_WIDTH = 0.6
-RING_GAP = 0.6
-TRACK_HALF = 0.16
-SHIELD_HALF = 0.15
-LINK_HALF = 0.2
-LINK_OFFSET = 0.35
+RING_WIDTH = rules.choice("ring_width")
+RING_GAP = rules.choice("ring_gap")
+TRACK_HALF = rules.choice("track_half")
+SHIELD_HALF = rules.choice("shield_half")
+LINK_HALF = rules.choice("link_half")
+LINK_OFFSET = rules.choice("link_offset")
 
-DEVICE_NAMES = {"A": "M1", "B": "M2"}
-SIDE = {"A": "1", "B": "2"}
+# the tracks, links and port labels are drawn for these nets, side 1 then side 2
+ROUTED = ({"d": "D1", "g": "G1", "s": "S", "b": "VSS"}, {"d": "D2", "g": "G2", "s": "S", "b": "VSS"})
 
 
 class LayoutError(ValueError):
@@ -77,19 +78,24 @@ def geometry(sizes: Sizes) -> dict:
         raise LayoutError(f"{sizes.source}: the array layout needs L of 0.5 um and W of 2 um at least")
 
     w, l = sizes.w_finger, sizes.l
+    extension = rules.generator("diff_extension")
+    gate_reach = (rules.generator("gate_to_polycont") + rules.generator("contact_size") / 2
+                  + rules.generator("poly_surround"))
+    breadth = w + rules.generator("gate_extension") + gate_reach
     return {
-        "half_x": l / 2 + 0.29,
-        "half_y": (w + 0.57) / 2,
-        "channel_bottom": -(w + 0.57) / 2 + 0.44,
-        "stripe": l / 2 + 0.145,
-        "pitch_x": snap(l + 1.2),
-        "pitch_y": snap(w + 2.0),
-        "track": min(1.1, w / 2 - 0.3),
+        "half_x": l / 2 + extension,
+        "half_y": breadth / 2,
+        "channel_bottom": -breadth / 2 + gate_reach,
+        "stripe": l / 2 + rules.generator("gate_to_diffcont"),
+        "pitch_x": snap(l + 2 * extension + rules.choice("unit_gap")),
+        "pitch_y": snap(breadth + rules.choice("row_channel")),
+        "track": min(rules.choice("track_reach"), w / 2 - rules.choice("track_inset")),
     }
 
 
 def plan(sizes: Sizes) -> list[Placed]:
     shape = geometry(sizes)
+    names = dict(zip("AB", sizes.names))
     placed = []
     for unit in patterns.unit_map(sizes.pattern):
         x = unit.column * shape["pitch_x"]
@@ -97,13 +103,15 @@ def plan(sizes: Sizes) -> list[Placed]:
         if unit.device == patterns.DUMMY:
             name, device = f"DUM_r{unit.row}c{unit.column}", "dummy"
         else:
-            device = DEVICE_NAMES[unit.device]
+            device = names[unit.device]
             name = f"{device}_r{unit.row}c{unit.column}"
         placed.append(Placed(name, device, unit.row, unit.column, x, y, sizes.w_finger, sizes.l))
     return placed
 
 
 def script(sizes: Sizes) -> str:
+    if tuple(sizes.nets) != ROUTED:
+        raise LayoutError(f"{sizes.source}: the array layout routes the nets D1 G1 S VSS and D2 G2 S VSS only")
     shape = geometry(sizes)
     units = plan(sizes)
     rows = sorted({unit.row for unit in units})
@@ -217,7 +225,7 @@ def script(sizes: Sizes) -> str:
     for unit in units:
         if unit.device == "dummy":
             continue
-        side = unit.device[-1]
+        side = str(sizes.names.index(unit.device) + 1)
         bottom = channel_bottom(unit.row)
         out.via1(unit.x - shape["stripe"], tracks[("S", unit.row)])
         out.via1(unit.x + shape["stripe"], tracks[(f"D{side}", unit.row)])

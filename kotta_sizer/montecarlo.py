@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from kotta_sizer import mismatch, spice
+from kotta_sizer import mismatch, netlist, spice
 from kotta_sizer.sizes import Sizes
 
 
@@ -9,11 +9,24 @@ class MonteCarloError(ValueError):
     pass
 
 
-def deck(sizes: Sizes, netlist: Path, samples: int, seed: int, current: float, name: str) -> spice.Deck:
-    lines = [f".include {netlist.resolve().as_posix()}", "vdd vdd 0 1.8"]
+def diode_nodes(sizes: Sizes, sample: int) -> list[str]:
+    # each side's drain and gate on its own node, sources and bulk on ground
+    nodes = {}
+    for side, nets in enumerate(sizes.nets, start=1):
+        nodes[nets["d"]] = nodes[nets["g"]] = f"d{side}_{sample}"
+    for nets in sizes.nets:
+        for terminal in "sb":
+            if nets[terminal] in nodes:
+                raise MonteCarloError(f"{sizes.source}: net {nets[terminal]} joins a source or the bulk "
+                                      f"to a drain or gate, so the pair cannot be diode-connected")
+    return [nodes.get(port, "0") for port in netlist.ports(sizes)]
+
+
+def deck(sizes: Sizes, netlist_path: Path, samples: int, seed: int, current: float, name: str) -> spice.Deck:
+    lines = [f".include {netlist_path.resolve().as_posix()}", "vdd vdd 0 1.8"]
     for sample in range(samples):
         lines += [
-            f"x{sample} d1_{sample} d2_{sample} d1_{sample} d2_{sample} 0 0 {sizes.cell}",
+            f"x{sample} {' '.join(diode_nodes(sizes, sample))} {sizes.cell}",
             f"ia{sample} vdd d1_{sample} {current:g}",
             f"ib{sample} vdd d2_{sample} {current:g}",
         ]
@@ -36,14 +49,14 @@ def sigma(values: list[float]) -> float:
     return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
-def run(sizes: Sizes, netlist: Path, work: Path, samples: int = 200, seed: int = 1,
+def run(sizes: Sizes, netlist_path: Path, work: Path, samples: int = 200, seed: int = 1,
         current: float = 1e-6, per_deck: int = 40, workers: int | None = None) -> dict:
     # ngspice sets up subcircuit instances in worse than linear time, so the samples are
     # split over decks of per_deck pairs, each with its own fixed seed
     decks = []
     for index, start in enumerate(range(0, samples, per_deck)):
         count = min(per_deck, samples - start)
-        decks.append(deck(sizes, netlist, count, seed + index, current, f"deck{index}"))
+        decks.append(deck(sizes, netlist_path, count, seed + index, current, f"deck{index}"))
     results = spice.run(decks, work, kit=sizes.kit, workers=workers)
 
     values = []

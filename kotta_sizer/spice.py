@@ -7,8 +7,6 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kotta_sizer.sizes import SizesError, kit_root
-
 LIBRARY = Path("libs.tech") / "combined" / "sky130.lib.spice"
 SPINIT = Path("libs.tech") / "combined" / "spinit"
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]()@:]*)\s*=\s*(\S+)\s*$")
@@ -18,7 +16,14 @@ ERROR = re.compile(r"^\s*(error\b|.*\berror:|.*no such command|.*warning from ch
                    re.IGNORECASE)
 
 
+KITS = ("sky130A",)
+
+
 class SpiceError(RuntimeError):
+    pass
+
+
+class KitError(ValueError):
     pass
 
 
@@ -34,10 +39,22 @@ class Deck:
     extra: dict = field(default_factory=dict, compare=False)
 
 
+def kit_root(kit: str) -> Path:
+    if kit not in KITS:
+        raise KitError(f"kit {kit!r} is not supported; kotta-sizer draws on {', '.join(KITS)}")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set")
+    root = Path(pdk_root) / kit
+    if not root.is_dir():
+        raise KitError(f"kit {kit!r} is not installed under {pdk_root}")
+    return root
+
+
 def library(kit: str) -> Path:
     try:
         path = kit_root(kit) / LIBRARY
-    except SizesError as error:
+    except KitError as error:
         raise SpiceError(str(error)) from None
     if not path.is_file():
         raise SpiceError(f"kit {kit!r} has no model library at {path}")

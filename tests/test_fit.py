@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from kotta_sizer import fit, mismatch, montecarlo
-from kotta_sizer.sizes import SizesError
+from kotta_sizer.spice import KitError
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -221,8 +221,14 @@ def test_geometry_outside_every_bin():
 
 
 def test_bins_of_an_unknown_kit():
-    with pytest.raises(SizesError, match="kit 'nokit' is not supported"):
+    with pytest.raises(KitError, match="kit 'nokit' is not supported"):
         fit.bins("nokit", NFET)
+
+
+def test_bins_under_an_empty_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="not installed"):
+        fit.bins("sky130A", NFET)
 
 
 # decks

@@ -72,6 +72,7 @@ def test_committed_script_is_current(cell):
     {"model": "sky130_fd_pr__pfet_01v8"},
     {"l": 0.495},
     {"w_finger": 1.995},
+    {"nets": ({"d": "OUTP", "g": "INP", "s": "S", "b": "VSS"}, {"d": "OUTN", "g": "INN", "s": "S", "b": "VSS"})},
 ])
 def test_refused(changes):
     with pytest.raises(layout.LayoutError):

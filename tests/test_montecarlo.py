@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -37,8 +38,16 @@ def test_deck_has_one_pair_per_sample_and_a_seed():
     assert ".lib " not in text
     assert ".option seed=7" in text
     assert sum(line.startswith("x") for line in text.splitlines()) == 3
+    assert "x2 d1_2 d2_2 d1_2 d2_2 0 0 input_pair" in text.splitlines()
     assert " m=" not in text
     assert len(deck.values) == 6
+
+
+def test_a_pair_with_its_source_on_a_drain_is_refused():
+    sizes = load(ROOT / "sizes" / "input_pair.toml")
+    nets = ({"d": "D1", "g": "G1", "s": "D2", "b": "VSS"}, sizes.nets[1])
+    with pytest.raises(montecarlo.MonteCarloError, match="cannot be diode-connected"):
+        montecarlo.deck(replace(sizes, nets=nets), ROOT / "cells" / "input_pair" / "input_pair.spice", 1, 1, 1e-6, "deck0")
 
 
 def test_offsets_are_first_side_minus_second_in_mv():

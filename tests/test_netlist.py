@@ -1,3 +1,4 @@
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -47,3 +48,13 @@ def test_subckt_ports(sizes):
 @pytest.mark.parametrize("deck", COMMITTED, ids=[deck.stem for deck in COMMITTED])
 def test_committed_deck_is_current(deck):
     assert deck.read_text() == netlist.text(cell_sizes(deck.stem))
+
+
+def test_names_and_nets_come_from_the_sizes_file():
+    nets = ({"d": "OUTP", "g": "INP", "s": "TAIL", "b": "VSS"}, {"d": "OUTN", "g": "INN", "s": "TAIL", "b": "VSS"})
+    lines = netlist.text(replace(cell_sizes("input_pair"), names=("MA", "MB"), nets=nets)).splitlines()
+    assert lines[1].split()[2:] == ["OUTP", "OUTN", "INP", "INN", "TAIL", "VSS"]
+    first = [line.split()[1:5] for line in lines if line.startswith("XMA_")]
+    second = [line.split()[1:5] for line in lines if line.startswith("XMB_")]
+    assert first == [["OUTP", "INP", "TAIL", "VSS"]] * 2
+    assert second == [["OUTN", "INN", "TAIL", "VSS"]] * 2

@@ -3,100 +3,165 @@ from pathlib import Path
 
 import pytest
 
-from kotta_sizer.patterns import PATTERNS
-from kotta_sizer.sizes import SizesError, load
+from kotta_sizer.sizes import SizesError, array_key, load, read, unformable
 
 ROOT = Path(__file__).resolve().parents[1]
+COMMITTED = sorted((ROOT / "sizes").glob("*.toml"))
 
-TOP_KEYS = ("cell", "kit", "pattern")
-BASE = {
-    "cell": "input_pair",
-    "kit": "sky130A",
-    "pattern": "cc2x2",
-    "model": "sky130_fd_pr__nfet_01v8",
-    "w_finger": 4.0,
-    "l": 1.0,
-    "fingers": 1,
-    "multiplier": 2,
-}
+NFET = "sky130_fd_pr__nfet_01v8"
+DEVICE = {"cell": "pair", "name": "M1", "model": NFET, "nets": {"d": "D1", "g": "G1", "s": "S", "b": "VSS"},
+          "w_finger": 4.0, "l": 1.0, "fingers": 1, "multiplier": 2}
+SECOND = DEVICE | {"name": "M2", "nets": {"d": "D2", "g": "G2", "s": "S", "b": "VSS"}}
+CAPACITOR = {"cell": "cap", "name": "C1", "model": "sky130_fd_pr__cap_mim_m3_1", "nets": {"top": "TOP", "bot": "BOT"},
+             "w": 10.0, "l": 10.0, "multiplier": 1}
+ARRAY = {"cell": "pair", "devices": ["M1", "M2"], "pattern": "cc2x2", "ring": "full"}
 
 
-def sizes_file(folder: Path, drop: str | None = None, **changes) -> Path:
-    values = {key: value for key, value in (BASE | changes).items() if key != drop}
-    lines = [f"{key} = {json.dumps(value)}" for key, value in values.items() if key in TOP_KEYS]
-    lines.append("[device]")
-    lines += [f"{key} = {json.dumps(value)}" for key, value in values.items() if key not in TOP_KEYS]
+def value(item):
+    if isinstance(item, dict):
+        return "{" + ", ".join(f"{key} = {value(entry)}" for key, entry in item.items()) + "}"
+    return json.dumps(item)
+
+
+def sizes_file(folder: Path, devices=(DEVICE, SECOND), capacitors=(CAPACITOR,), arrays=(ARRAY,),
+               kit="sky130A") -> Path:
+    lines = ["# hand-written for a test", 'cell = "pair"', f"kit = {value(kit)}"]
+    for table, entries in (("device", devices), ("capacitor", capacitors), ("array", arrays)):
+        for entry in entries:
+            lines += ["", f"[[{table}]]"] + [f"{key} = {value(item)}" for key, item in entry.items()]
     path = folder / "sizes.toml"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def test_committed_input_pair_loads():
+def without(entry: dict, key: str) -> dict:
+    return {name: item for name, item in entry.items() if name != key}
+
+
+@pytest.mark.parametrize("path", COMMITTED, ids=[path.stem for path in COMMITTED])
+def test_committed_files_read(path):
+    assert read(path).devices
+
+
+def test_committed_pair_loads_as_a_pair():
     sizes = load(ROOT / "sizes" / "input_pair.toml")
-    assert (sizes.cell, sizes.pattern, sizes.multiplier) == ("input_pair", "cc2x2", 2)
+    assert (sizes.pattern, sizes.multiplier, sizes.names) == ("cc2x2", 2, ("M1", "M2"))
+    assert sizes.nets[1] == {"d": "D2", "g": "G2", "s": "S", "b": "VSS"}
 
 
-def test_written_base_loads(tmp_path):
-    assert load(sizes_file(tmp_path)).w_total == pytest.approx(8.0)
+def test_written_base_reads(tmp_path):
+    sizes = read(sizes_file(tmp_path))
+    assert sizes.device("pair", "M2").w_total == pytest.approx(8.0)
+    assert sizes.device("pair", "M1").instances == ["M1_0", "M1_1"]
 
 
 # unreadable files
 
 def test_missing_file(tmp_path):
     with pytest.raises(SizesError, match="not found"):
-        load(tmp_path / "absent.toml")
+        read(tmp_path / "absent.toml")
 
 
 def test_garbled_file(tmp_path):
     path = tmp_path / "garbled.toml"
-    path.write_text("cell = input_pair [device\n")
+    path.write_text("# hand-written\ncell = pair [[device\n")
     with pytest.raises(SizesError, match="not readable as TOML"):
-        load(path)
+        read(path)
 
-
-@pytest.mark.parametrize("key", ["pattern", "w_finger", "multiplier"])
-def test_missing_key_is_named(tmp_path, key):
-    with pytest.raises(SizesError, match=f"missing key '{key}'"):
-        load(sizes_file(tmp_path, drop=key))
-
-
-# kit
 
 def test_unknown_kit_is_named(tmp_path):
-    with pytest.raises(SizesError, match="nokit"):
-        load(sizes_file(tmp_path, kit="nokit"))
+    with pytest.raises(SizesError, match="'nokit' is not supported"):
+        read(sizes_file(tmp_path, kit="nokit"))
 
 
-def test_empty_pdk_root(tmp_path, monkeypatch):
-    empty = tmp_path / "pdk"
-    empty.mkdir()
-    monkeypatch.setenv("PDK_ROOT", str(empty))
-    with pytest.raises(SizesError, match="not installed"):
-        load(sizes_file(tmp_path))
+# missing keys
+
+@pytest.mark.parametrize("key", list(DEVICE))
+def test_missing_device_key_is_named(tmp_path, key):
+    with pytest.raises(SizesError, match=f"missing key '{key}'"):
+        read(sizes_file(tmp_path, devices=(without(DEVICE, key), SECOND)))
 
 
-# pattern and multiplier
-
-def test_unknown_pattern_lists_known(tmp_path):
-    with pytest.raises(SizesError) as error:
-        load(sizes_file(tmp_path, pattern="nosuch"))
-    assert all(name in str(error.value) for name in PATTERNS)
+@pytest.mark.parametrize("key", list(CAPACITOR))
+def test_missing_capacitor_key_is_named(tmp_path, key):
+    with pytest.raises(SizesError, match=f"missing key '{key}'"):
+        read(sizes_file(tmp_path, capacitors=(without(CAPACITOR, key),)))
 
 
-def test_multiplier_must_match_pattern(tmp_path):
-    with pytest.raises(SizesError, match="multiplier is 3"):
-        load(sizes_file(tmp_path, multiplier=3))
+@pytest.mark.parametrize("key", list(ARRAY) + ["end_l"])
+def test_missing_array_key_is_named(tmp_path, key):
+    array = without(ARRAY | {"ring": "short_ends"}, key) if key == "end_l" else without(ARRAY, key)
+    with pytest.raises(SizesError, match=f"missing key '{key}'|: {key} must list"):
+        read(sizes_file(tmp_path, arrays=(array,)))
+
+
+# counts
+
+@pytest.mark.parametrize("key, count", [("fingers", True), ("multiplier", -2), ("multiplier", 0)])
+def test_count_must_be_a_whole_number(tmp_path, key, count):
+    with pytest.raises(SizesError, match=f"{key} = {count!r} is not a whole number"):
+        read(sizes_file(tmp_path, devices=(DEVICE | {key: count}, SECOND | {key: count})))
+
+
+def test_capacitor_multiplier_must_be_a_whole_number(tmp_path):
+    with pytest.raises(SizesError, match="multiplier = False"):
+        read(sizes_file(tmp_path, capacitors=(CAPACITOR | {"multiplier": False},)))
 
 
 # kit minimum W and L
 
-@pytest.mark.parametrize("w, l", [(0.419, 1.0), (4.0, 0.149)])
-def test_below_minimum_fails(tmp_path, w, l):
-    with pytest.raises(SizesError, match="minimum"):
-        load(sizes_file(tmp_path, w_finger=w, l=l))
+@pytest.mark.parametrize("key, size", [("w_finger", 0.41), ("l", 0.14)])
+def test_below_minimum_fails(tmp_path, key, size):
+    with pytest.raises(SizesError, match="below the kit's minimum"):
+        read(sizes_file(tmp_path, devices=(DEVICE | {key: size}, SECOND | {key: size})))
 
 
-@pytest.mark.parametrize("w, l", [(0.42, 1.0), (4.0, 0.15), (0.42, 0.15)])
-def test_at_minimum_loads(tmp_path, w, l):
-    sizes = load(sizes_file(tmp_path, w_finger=w, l=l))
-    assert (sizes.w_finger, sizes.l) == (w, l)
+@pytest.mark.parametrize("changes", [{"w_finger": 0.42}, {"l": 0.15}, {"w_finger": 0.42, "l": 0.15}])
+def test_at_minimum_reads(tmp_path, changes):
+    sizes = read(sizes_file(tmp_path, devices=(DEVICE | changes, SECOND | changes)))
+    assert {key: getattr(sizes.device("pair", "M1"), key) for key in changes} == changes
+
+
+# arrays
+
+def test_unequal_members_fail(tmp_path):
+    with pytest.raises(SizesError, match="M2 differs from M1"):
+        read(sizes_file(tmp_path, devices=(DEVICE, SECOND | {"w_finger": 2.0})))
+
+
+def test_short_ends_of_the_units_own_l_fail(tmp_path):
+    array = ARRAY | {"ring": "short_ends", "end_l": DEVICE["l"]}
+    with pytest.raises(SizesError, match="not shorter than the units' L"):
+        read(sizes_file(tmp_path, arrays=(array,)))
+
+
+def test_short_ends_below_the_units_l_read(tmp_path):
+    array = ARRAY | {"ring": "short_ends", "end_l": 0.5}
+    assert read(sizes_file(tmp_path, arrays=(array,))).arrays[0].end_l == 0.5
+
+
+@pytest.mark.parametrize("pattern, units, formable", [
+    ("cc2x2", 3, False),
+    ("cc2x2", 2, True),
+    ("ABBA", 1, False),
+    ("cc4x4", 8, True),
+])
+def test_unformable_arrays(tmp_path, pattern, units, formable):
+    devices = (DEVICE | {"multiplier": units}, SECOND | {"multiplier": units})
+    sizes = read(sizes_file(tmp_path, devices=devices, arrays=(ARRAY | {"pattern": pattern},)))
+    found = unformable(sizes)
+    assert [array_key(array) for array, _ in found] == ([] if formable else ["pair_M1_M2"])
+    if not formable:
+        assert f"{units} unit" in found[0][1]
+
+
+def test_a_pair_cell_refuses_an_unformable_array(tmp_path):
+    devices = (DEVICE | {"multiplier": 3}, SECOND | {"multiplier": 3})
+    with pytest.raises(SizesError, match="3 units per device, and cc2x2 needs 2"):
+        load(sizes_file(tmp_path, devices=devices, capacitors=()))
+
+
+def test_committed_slice_lists_the_hand_sizes_that_cannot_form_their_patterns():
+    found = unformable(read(ROOT / "sizes" / "comparator_slice.toml"))
+    assert [array_key(array) for array, _ in found] == [
+        "load_pair_MP1_MP2", "load_pair_MN1_MN2", "second_stage_MQ1_MQ2", "second_stage_ML1_ML2"]

@@ -24,7 +24,9 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | command | make target | writes |
 |---|---|---|
 | `kotta-sizer netlist --cell CELL` | `make netlist` | cells/CELL/CELL.spice |
+| `kotta-sizer netlist --sizes sizes/comparator_slice.toml` | `make check-generated` | writes W, L, nf and mult (W, L and MF of the capacitor) of every device in sizes/comparator_slice.toml into the schematics of the slice's own cells, adding or removing one kit instance per finger as the count requires |
 | | `make schematic` | cells/CELL/CELL.spice of comparator_slice, pixel_3t and column_source, exported by xschem from their schematics |
+| `kotta-sizer schematic-check` | `make check-generated` | compares the exported cells/comparator_slice/comparator_slice.spice with sizes/comparator_slice.toml instance by instance, checks the input pair against sizes/input_pair.toml, and judges each array whose unit count cannot form its pattern against its kotta:pattern row in signoff/pending |
 | `kotta-sizer layout --cell CELL` | `make layout` | layout/CELL.tcl, build/gds/CELL.gds |
 | `kotta-sizer geometry --cell CELL` | `make positions` | build/geometry/CELL.json, each device's gate centre, W, L, rotation and source-drain order, read from the GDS with KLayout |
 | `kotta-sizer pattern NAME` | | prints a unit map (ABBA, cc2x2, cc4x4) with its dummy ring |
@@ -41,7 +43,7 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | `kotta-sizer pixel-span` | `make pixel-span` | prints the 3T pixel's own column span at each corner and judges its shortfall to the input range against signoff/pending |
 | | `make ktc-sample` | prints the kT/C noise of one auto-zero switch onto a 100 fF capacitor |
 
-The committed files in cells/, layout/ and data/ are generated, and their first line (in data/pelgrom.json its generator key) names the generator. The files in sizes/ are hand-written until the sizing stage exists, and their first line says so.
+The committed files in cells/, layout/ and data/ are generated, and their first line (in data/pelgrom.json its generator key) names the generator. The files in sizes/ are hand-written until the sizing stage exists, and their first line says so. The schematics of the slice's own cells hold the topology, and their device sizes are written from sizes/comparator_slice.toml, so a size is changed in that file and not in xschem.
 
 ## Layout of the repository
 

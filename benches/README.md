@@ -24,6 +24,8 @@ benches/slow_ramp.sp drives COL from a source, 0.6 V during auto-zero and vcm af
 
 benches/slice_op.sp is a study deck, not a signoff bench: `make slice-op` runs it at tt, ss_hot and ff_cold through the project's runner and prints the levels, currents, transconductances and capacitances that cells/comparator_slice/README.md quotes, and the offset budget by hand from data/pelgrom.json.
 
+benches/latch_op.sp is a study deck of the latch alone. Z is driven through a resistance and capacitance that stand for the second stage's output, taken from the auto-zero operating point of benches/slice_op.sp at each corner. `make latch-check` runs it at tt, ss_hot and ff_cold with nominal devices and over 100 samples of tt_mm (seeds 1 to 100). It measures the set gate's threshold on Z and its sigma, the regeneration of Q - QB, and the step on Z as the set node rises, and compares each with its hand figure.
+
 ## Input swing between auto-zero and compare
 
 The pixel gives its signal level first (cells/comparator_slice/README.md), so every offset and convert bench auto-zeroes with COL and RAMP at 0.6 V, the low end of the input range. After AZ is released, both are moved to {vcm} before the trip-point search or the step. The three common modes then test a rise of 0, 0.35 and 0.7 V at the preamp's inputs, and not three copies of the same bias.
