@@ -9,7 +9,7 @@ CELLS := input_pair input_pair_abba input_pair_cc4x4
 
 .SECONDEXPANSION:
 
-.PHONY: schematic offset-check convert-check slice-op pixel-span ktc-sample balance pair-mc fit fit-check gmid bench-fit strong-probe all venv netlist layout positions check-generated pytest pending signoff test clean
+.PHONY: schematic offset-check convert-check area-check latch-check predict delay-fit predict-check slice-op pixel-span ktc-sample balance pair-mc fit fit-check gmid bench-fit strong-probe all venv netlist layout positions check-generated pytest pending signoff test clean
 
 all: netlist layout positions
 
@@ -76,8 +76,10 @@ check-generated: venv
 	for cell in $(CELLS); do \
 		$(KOTTA) netlist --cell $$cell && $(KOTTA) layout --cell $$cell --script-only || exit 1; \
 	done
+	$(KOTTA) netlist --sizes sizes/comparator_slice.toml
 	rm -f $(foreach cell,$(SCHEMATICS),cells/$(cell)/$(cell).spice)
 	$(MAKE) schematic
+	$(KOTTA) schematic-check --sizes sizes/comparator_slice.toml
 	$(KOTTA) fit
 	$(KOTTA) gmid
 	git diff --exit-code -- cells layout data
@@ -101,6 +103,27 @@ offset-check: netlist venv
 # the convert bench's figures against hand calculations, and the decision's sense
 convert-check: netlist venv
 	$(KOTTA) convert-check
+
+# the area model against the drawn pair cells, and the slice's area at its hand and legal sizes
+area-check: layout schematic venv
+	$(KOTTA) area-check
+
+# study deck: the latch behind a stand-in for the second stage, its threshold on Z and that threshold's
+# spread over 100 samples, its regeneration and its kick onto Z, against hand calculations
+latch-check: schematic venv
+	$(KOTTA) latch-check
+
+# the slice's figures predicted from its sizes file, worst of the three corners
+predict: schematic venv
+	$(KOTTA) predict sizes/comparator_slice.toml
+
+# the predictor's delay correction from the convert bench's worst sample at ss_hot, into data/
+delay-fit: schematic venv
+	$(KOTTA) delay-fit
+
+# the predicted offset sigma against 200 Monte Carlo samples of the offset bench at tt and vcm = 0.95 V
+predict-check: schematic venv
+	$(KOTTA) predict-check
 
 # study deck: the levels, currents, transconductances and capacitances that the slice's README quotes
 slice-op: schematic venv

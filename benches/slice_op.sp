@@ -74,11 +74,12 @@ echo preamp_gain = $&a1
 let gout = @m.xdut.xstage.xmq1.msky130_fd_pr__nfet_01v8[gds] + @m.xdut.xstage.xml1.msky130_fd_pr__pfet_01v8[gds]
 let a2 = gmq / (1e6 * gout)
 echo stage_gain = $&a2
-let cm1 = 1e15 * @m.xdut.xpair.xm1_r1c2.msky130_fd_pr__nfet_01v8[cgg]
+* ngspice's cgg leaves out the gate overlaps, so each gate adds them back
+let cm1 = 1e15 * (@m.xdut.xpair.xm1_r1c2.msky130_fd_pr__nfet_01v8[cgg] + @m.xdut.xpair.xm1_r1c2.msky130_fd_pr__nfet_01v8[cgso] + @m.xdut.xpair.xm1_r1c2.msky130_fd_pr__nfet_01v8[cgdo] + @m.xdut.xpair.xm1_r1c2.msky130_fd_pr__nfet_01v8[cgbo])
 echo cgg_m1_unit_ff = $&cm1
-let cy = 1e15 * (@m.xdut.xload.xmn1.msky130_fd_pr__nfet_01v8[cgg] + @m.xdut.xstage.xmq1.msky130_fd_pr__nfet_01v8[cgg])
+let cy = 1e15 * ((@m.xdut.xload.xmn1.msky130_fd_pr__nfet_01v8[cgg] + @m.xdut.xload.xmn1.msky130_fd_pr__nfet_01v8[cgso] + @m.xdut.xload.xmn1.msky130_fd_pr__nfet_01v8[cgdo] + @m.xdut.xload.xmn1.msky130_fd_pr__nfet_01v8[cgbo]) + (@m.xdut.xstage.xmq1.msky130_fd_pr__nfet_01v8[cgg] + @m.xdut.xstage.xmq1.msky130_fd_pr__nfet_01v8[cgso] + @m.xdut.xstage.xmq1.msky130_fd_pr__nfet_01v8[cgdo] + @m.xdut.xstage.xmq1.msky130_fd_pr__nfet_01v8[cgbo]))
 echo c_y_ff = $&cy
-let czm = 1e15 * (@m.xdut.xstage.xml1.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xstage.xml2.msky130_fd_pr__pfet_01v8[cgg])
+let czm = 1e15 * ((@m.xdut.xstage.xml1.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xstage.xml1.msky130_fd_pr__pfet_01v8[cgso] + @m.xdut.xstage.xml1.msky130_fd_pr__pfet_01v8[cgdo] + @m.xdut.xstage.xml1.msky130_fd_pr__pfet_01v8[cgbo]) + (@m.xdut.xstage.xml2.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xstage.xml2.msky130_fd_pr__pfet_01v8[cgso] + @m.xdut.xstage.xml2.msky130_fd_pr__pfet_01v8[cgdo] + @m.xdut.xstage.xml2.msky130_fd_pr__pfet_01v8[cgbo]))
 echo c_zm_ff = $&czm
 destroy all
 

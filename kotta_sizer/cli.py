@@ -1,8 +1,10 @@
 import argparse
+import json
 import sys
 from pathlib import Path
 
-from kotta_sizer import balance, bench, convert, fit, geometry, gmid, layout, mismatch, montecarlo, netlist, offset, patterns, sizes, spice, study
+from kotta_sizer import balance, bench, convert, fit, geometry, gmid, latch, layout, mismatch, montecarlo, netlist, offset, patterns, predict, schematic, sizes, spice, study
+from kotta_sizer import area, rules
 
 
 def cell_sizes(cell: str) -> sizes.Sizes:
@@ -10,8 +12,20 @@ def cell_sizes(cell: str) -> sizes.Sizes:
 
 
 def run_netlist(args):
+    if args.sizes:
+        for line in schematic.write(sizes.read(args.sizes), Path("cells")):
+            print(line)
+        return
     chosen = cell_sizes(args.cell)
     netlist.write(chosen, Path("cells") / args.cell / f"{args.cell}.spice")
+
+
+def run_schematic_check(args):
+    lines, failures = schematic.check(sizes.read(args.sizes), Path(args.netlist), Path(args.pending), Path("cells"))
+    for line in lines:
+        print(line)
+    if failures:
+        raise schematic.SchematicError("\n".join(failures))
 
 
 def run_layout(args):
@@ -118,6 +132,45 @@ def run_convert_check(args):
         print(line)
 
 
+def run_latch_check(args):
+    lines, failures = latch.check(Path(args.work), samples=args.samples, seed=args.seed)
+    for line in lines:
+        print(line)
+    if failures:
+        raise latch.LatchError("; ".join(failures))
+
+
+def run_predict(args):
+    for line in predict.run(Path(args.sizes), args.corner):
+        print(line)
+
+
+def run_delay_fit(args):
+    record = predict.fit_delay(Path(args.sizes), Path(args.work), samples=args.samples)
+    Path(args.out).write_text(json.dumps(record, indent=1) + "\n")
+    print(f"delay correction {record['factor']:.4f}: worst of {record['samples']} samples {record['worst_ns']:.1f} ns "
+          f"at {record['corner']}, vcm {record['vcm']:g} V, against {record['predicted_ns']:.1f} ns predicted")
+
+
+def run_predict_check(args):
+    figures = predict.run(Path(args.sizes), predict.CHECK_CORNER)
+    predicted = {name: predict.figure(figures, name) for name in predict.HAND_FIGURES}
+    hand = predict.hand_figures(Path(args.work))
+    for line in predict.judge_hand(predicted, hand):
+        print(f"{predict.CHECK_CORNER}: {line}")
+    measured = predict.offset_samples(Path(args.work) / "offset", samples=args.samples)
+    print(f"{predict.CHECK_CORNER}, vcm {predict.CHECK_VCM:g} V: "
+          + predict.judge_offset(measured, predict.figure(figures, "offset_sigma_mv")))
+
+
+def run_area_check(args):
+    lines, failures = area.check()
+    for line in lines:
+        print(line)
+    if failures:
+        raise area.AreaError("; ".join(failures))
+
+
 def run_pixel_span(args):
     spans = convert.span(args.corners.split(","), Path(args.work))
     for line in convert.judge_span(spans, Path(args.pending)):
@@ -128,9 +181,19 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="kotta-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("netlist", help="write cells/CELL/CELL.spice from sizes/CELL.toml")
-    command.add_argument("--cell", default="input_pair")
+    command = commands.add_parser("netlist", help="write cells/CELL/CELL.spice from sizes/CELL.toml, or with --sizes "
+                                                  "write a slice's sizes into its xschem schematics")
+    chosen = command.add_mutually_exclusive_group()
+    chosen.add_argument("--cell", default="input_pair")
+    chosen.add_argument("--sizes", help="a sizes file of every own cell, for example sizes/comparator_slice.toml")
     command.set_defaults(run=run_netlist)
+
+    command = commands.add_parser("schematic-check", help="judge the netlist exported by make schematic against the "
+                                                          "sizes file, and its unformable arrays against the pending list")
+    command.add_argument("--sizes", default="sizes/comparator_slice.toml")
+    command.add_argument("--netlist", default="cells/comparator_slice/comparator_slice.spice")
+    command.add_argument("--pending", default="signoff/pending")
+    command.set_defaults(run=run_schematic_check)
 
     command = commands.add_parser("layout", help="write layout/CELL.tcl and build/gds/CELL.gds")
     command.add_argument("--cell", default="input_pair")
@@ -204,6 +267,15 @@ def main(argv=None) -> int:
     command.add_argument("--work", default="build/convert_check")
     command.set_defaults(run=run_convert_check)
 
+    command = commands.add_parser("latch-check", help="study deck: the latch's threshold, its spread, regeneration and kick against hand calculations")
+    command.add_argument("--samples", type=int, default=latch.SAMPLES)
+    command.add_argument("--seed", type=int, default=latch.SEED, help="first seed, one more for each sample")
+    command.add_argument("--work", default="build/latch_check")
+    command.set_defaults(run=run_latch_check)
+
+    command = commands.add_parser("area-check", help="predicted area of the pair cells against their GDS, and the slice's area")
+    command.set_defaults(run=run_area_check)
+
     command = commands.add_parser("slice-op", help="study deck: the slice's levels, currents, gm and capacitances at each corner")
     command.add_argument("--work", default="build/slice_op")
     command.set_defaults(run=run_slice_op)
@@ -214,12 +286,31 @@ def main(argv=None) -> int:
     command.add_argument("--pending", default="signoff/pending")
     command.set_defaults(run=run_pixel_span)
 
+    command = commands.add_parser("predict", help="the slice's figures predicted from its sizes file")
+    command.add_argument("sizes", nargs="?", default="sizes/comparator_slice.toml")
+    command.add_argument("--corner", default=None)
+    command.set_defaults(run=run_predict)
+
+    command = commands.add_parser("delay-fit", help="the delay correction from Monte Carlo at ss_hot")
+    command.add_argument("--sizes", default="sizes/comparator_slice.toml")
+    command.add_argument("--samples", type=int, default=predict.FIT_SAMPLES)
+    command.add_argument("--work", default="build/delay_fit")
+    command.add_argument("--out", default=str(predict.CORRECTION))
+    command.set_defaults(run=run_delay_fit)
+
+    command = commands.add_parser("predict-check", help="predicted offset sigma against Monte Carlo of the offset bench")
+    command.add_argument("--sizes", default="sizes/comparator_slice.toml")
+    command.add_argument("--samples", type=int, default=predict.CHECK_SAMPLES)
+    command.add_argument("--work", default="build/predict_check")
+    command.set_defaults(run=run_predict_check)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (sizes.SizesError, patterns.PatternError, layout.LayoutError, balance.BalanceError,
             montecarlo.MonteCarloError, geometry.GeometryError, mismatch.MismatchError,
-            spice.SpiceError, gmid.GmidError, offset.OffsetError, convert.ConvertError) as error:
+            spice.SpiceError, spice.KitError, gmid.GmidError, predict.PredictError, offset.OffsetError, convert.ConvertError,
+            latch.LatchError, schematic.SchematicError, area.AreaError, rules.RuleError) as error:
         print(f"kotta-sizer: {error}", file=sys.stderr)
         return 1
     return 0

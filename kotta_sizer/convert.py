@@ -55,11 +55,20 @@ OPERATING_POINT = {
     "cgg_mq": ("xstage.xmq1", "nfet_01v8", "cgg"),
     "gm_ml": ("xstage.xml1", "pfet_01v8", "gm"),
     "cgg_ml": ("xstage.xml1", "pfet_01v8", "cgg"),
-    "cgg_msn1": ("xlatch.xmsn1", "nfet_01v8", "cgg"),
-    "cgg_msp2": ("xlatch.xmsp2", "pfet_01v8", "cgg"),
     "cgd_ms1": ("xms1", "nfet_01v8", "cgdo"),
     "cgd_ms1p": ("xms1p", "pfet_01v8", "cgdo"),
 }
+# ngspice's cgg leaves out the gate overlaps, which the hand figures add back
+OVERLAPS = ("cgso", "cgdo", "cgbo")
+GATES = {"m1": ("xpair.xm1_r1c2", "nfet_01v8"), "mn": ("xload.xmn1", "nfet_01v8"),
+         "mq": ("xstage.xmq1", "nfet_01v8"), "ml": ("xstage.xml1", "pfet_01v8")}
+OPERATING_POINT |= {f"{overlap}_{name}": (path, model, overlap) for name, (path, model) in GATES.items()
+                    for overlap in OVERLAPS}
+# the set gate's gates while Z rests with RST low, before the step, where MSP1 holds SP at VDD
+SLEW_AT = "3.9u"
+SLEW = {f"{parameter}_{name}": (path, model, parameter)
+        for name, (path, model) in {"msn1": ("xlatch.xmsn1", "nfet_01v8"), "msp2": ("xlatch.xmsp2", "pfet_01v8")}.items()
+        for parameter in ("cgg",) + OVERLAPS}
 # every branch from the slice's supply: the sources and the folded load, bias, the second stage's mirror,
 # the latch's pull-ups and the AZ inverter
 BRANCHES = [f"xload.xmp{side}_{unit}" for side in "12" for unit in range(3)] + [
@@ -89,7 +98,8 @@ SENSE_EXPECTED = (False, True, True, True, False)
 COMPARE = (2.51e-6, 10.5e-6)
 PROBES = ("chk_k0", "chk_half", "chk_branches_ua", "chk_t_handed", "chk_t_rail", "chk_t_balance",
           "transitions") + tuple(f"chk_o{index}" for index in range(1, len(SENSE_AT) + 1)) + tuple(
-    f"op_{name}" for name in OPERATING_POINT) + tuple(f"latch_{name}" for name in LATCH)
+    f"op_{name}" for name in OPERATING_POINT) + tuple(f"latch_{name}" for name in LATCH) + tuple(
+    f"slew_{name}" for name in SLEW)
 
 
 def probed(text: str) -> str:
@@ -101,12 +111,15 @@ def probed(text: str) -> str:
     if anchor not in text or row not in text:
         raise ConvertError("the bench prints no delay_ns line, or runs no row, to probe")
     saves = " ".join(DEVICE.format(path=path, model=model, parameter=parameter)
-                     for path, model, parameter in LATCH.values())
+                     for path, model, parameter in (LATCH | SLEW).values())
     # the latch switches within a nanosecond, so the probe's row steps at most 0.1 ns where the bench's steps 2 ns
     text = text.replace(row, f"  save all {saves}\n  tran 0.05n 11u 0 0.1n\n")
     lines = ["  echo chk_k0 = $&k0", "  echo chk_half = $half", f"  wrdata {WAVEFORM} v(out)"]
     for index, at in enumerate(SENSE_AT, start=1):
         lines += [f"  meas tran out{index} find v(out) at={at}", f"  echo chk_o{index} = $&out{index}"]
+    for name, (path, model, parameter) in SLEW.items():
+        lines += [f"  let sv_{name} = abs({DEVICE.format(path=path, model=model, parameter=parameter)})",
+                  f"  meas tran slew_{name} find sv_{name} at={SLEW_AT}"]
     lines += ["  let qd = v(xdut.xlatch.q) - v(xdut.xlatch.qb)",
               "  meas tran chk_t_balance when qd=0 rise=1 from=4u to=6.5u",
               f"  meas tran chk_t_handed when qd={HANDED_V:g} rise=1 from=4u to=6.5u",
@@ -173,18 +186,25 @@ def regeneration(values: dict[str, float]) -> tuple[float, float]:
 def predict(values: dict[str, float], vdd: float) -> Prediction:
     """Delay from the stage time constants and the latch's regeneration, current from the branches, kick
     from the switches' charge."""
+    def gate(name):
+        return values[f"op_cgg_{name}"] + sum(values[f"op_{overlap}_{name}"] for overlap in OVERLAPS)
+
     gm_m1 = 2 * values["op_gm_m1"]
-    cp = 2 * values["op_cgg_m1"]
+    cp = 2 * gate("m1")
     divider = CDS_F / (CDS_F + cp)
     gain = gm_m1 / values["op_gm_mn"]
     # Y1 - Y2 settles from the 20 mV step's level to the 2 mV one with the diode loads' time constant
-    tau_y = (values["op_cgg_mn"] + values["op_cgg_mq"]) / values["op_gm_mn"]
+    tau_y = (gate("mn") + gate("mq")) / values["op_gm_mn"]
     after = 0.002 * divider * gain
     before = 0.020 * divider * gain
     first = tau_y * math.log((before + after) / after)
-    # then the mirror's pole, and Z slewing a quarter of the supply onto the latch's set gate
-    mirror = 2 * values["op_cgg_ml"] / values["op_gm_ml"]
-    slew = (values["op_cgg_msn1"] + values["op_cgg_msp2"]) * (vdd / 4) / (values["op_gm_mq"] * after)
+    # then the mirror's pole, and Z slewing a quarter of the supply onto the latch's set gate, whose
+    # gates are taken with RST low, as during the compare
+    mirror = 2 * gate("ml") / values["op_gm_ml"]
+    missing = [name for name in SLEW if f"slew_{name}" not in values]
+    if missing:
+        raise ConvertError(f"no slew_{missing[0]} in the convert run")
+    slew = sum(values[f"slew_{name}"] for name in SLEW) * (vdd / 4) / (values["op_gm_mq"] * after)
     _, regenerate = regeneration(values)
     delay = 1e9 * (first + mirror + slew + regenerate)
 

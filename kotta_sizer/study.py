@@ -43,15 +43,19 @@ FIGURES = {
 }
 
 
-def slice_op(work: Path, root: Path = Path("."), corners=CORNERS) -> list[str]:
-    """The slice's operating point at auto-zero and its levels after the inputs rise, at each corner."""
+def slice_op_values(work: Path, root: Path = Path("."), corners=CORNERS) -> dict[str, dict[str, float]]:
     text = offset.bench_text(root / SLICE_OP)
     decks = []
     for name in corners:
         chosen = offset.point(name, VCM, None, root / offset.LIMITS)
         decks.append(spice.Deck(name=f"slice_op_{name}", title=f"* slice_op at {name}", section=chosen.section,
                                 body=offset.body(text, chosen, root), values=tuple(FIGURES), temp=chosen.temp))
-    results = spice.run(decks, work)
+    return spice.run(decks, work)
+
+
+def slice_op(work: Path, root: Path = Path("."), corners=CORNERS) -> list[str]:
+    """The slice's operating point at auto-zero and its levels after the inputs rise, at each corner."""
+    results = slice_op_values(work, root, corners)
     width = max(len(words) for words in FIGURES.values())
     typical = results[f"slice_op_{corners[0]}"]
     lines = [f"{'figure':<{width}}  " + "  ".join(f"{name:>8}" for name in corners)]
@@ -102,6 +106,16 @@ def budget(v: dict[str, float], fit=mismatch.FIT) -> list[tuple[str, float, floa
 def divider(v: dict[str, float]) -> float:
     """COL's share on the gates: C / (C + Cp), with Cp the gates of M1's two units."""
     return convert.CDS_F / (convert.CDS_F + 2e-15 * v["cgg_m1_unit_ff"])
+
+
+def totals(v: dict[str, float], fit=mismatch.FIT) -> tuple[float, float]:
+    """The budget's offset sigma at COL, without auto-zero and after it, in mV."""
+    rows = budget(v, fit)
+    share = divider(v)
+    total = math.sqrt(sum(gate ** 2 for _, _, gate in rows))
+    preamp = math.sqrt(sum(gate ** 2 for _, _, gate in rows[:3]))
+    after = math.sqrt((preamp / (1 + v["preamp_gain"])) ** 2 + sum(gate ** 2 for _, _, gate in rows[3:]))
+    return total / share, after / share
 
 
 def budget_lines(v: dict[str, float], fit=mismatch.FIT) -> list[str]:

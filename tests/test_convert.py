@@ -122,8 +122,13 @@ LATCH = {"latch_gm_xn1": 0.0, "latch_gm_xp1": 20e-6, "latch_gm_xn2": 0.0, "latch
          "latch_cbd_set": 0.25e-15}
 VALUES = {"op_gm_m1": 11e-6, "op_cgg_m1": 17e-15, "op_gm_mn": 2.1e-6, "op_cgg_mn": 39e-15,
           "op_gm_mq": 16.7e-6, "op_cgg_mq": 20.5e-15, "op_gm_ml": 7.6e-6, "op_cgg_ml": 41e-15,
-          "op_cgg_msn1": 1.4e-15, "op_cgg_msp2": 1.0e-15, "op_cgd_ms1": 0.16e-15, "op_cgd_ms1p": 0.03e-15,
-          "chk_branches_ua": 6.0, "chk_half": 0.9, **LATCH}
+          "op_cgd_ms1": 0.16e-15, "op_cgd_ms1p": 0.03e-15, "chk_branches_ua": 6.0, "chk_half": 0.9, **LATCH}
+# overlaps of 0.5, 1, 0.2 and 0.3 fF on M1, MN, MQ and ML, and the set gate's 2.4 fF in parts
+VALUES |= {f"op_{overlap}_{name}": share for name, total in (("m1", 0.5e-15), ("mn", 1e-15), ("mq", 0.2e-15),
+                                                              ("ml", 0.3e-15))
+           for overlap, share in zip(convert.OVERLAPS, (total / 2, total / 2, 0.0))}
+VALUES |= {"slew_cgg_msn1": 1.0e-15, "slew_cgso_msn1": 0.2e-15, "slew_cgdo_msn1": 0.2e-15, "slew_cgbo_msn1": 0.0,
+           "slew_cgg_msp2": 0.8e-15, "slew_cgso_msp2": 0.1e-15, "slew_cgdo_msp2": 0.1e-15, "slew_cgbo_msp2": 0.0}
 
 
 def test_regeneration_by_hand():
@@ -145,11 +150,11 @@ def test_regeneration_needs_every_value_and_a_live_pair():
 
 def test_prediction_by_hand():
     found = convert.predict(VALUES, 1.8)
-    divider = convert.CDS_F / (convert.CDS_F + 34e-15)
-    tau = (39e-15 + 20.5e-15) / 2.1e-6
+    divider = convert.CDS_F / (convert.CDS_F + 35e-15)
+    tau = (40e-15 + 20.7e-15) / 2.1e-6
     after = 0.002 * divider * 22e-6 / 2.1e-6
     _, grow = convert.regeneration(VALUES)
-    expected = tau * 2.3979 + 82e-15 / 7.6e-6 + 2.4e-15 * 0.45 / (16.7e-6 * after) + grow
+    expected = tau * 2.3979 + 82.6e-15 / 7.6e-6 + 2.4e-15 * 0.45 / (16.7e-6 * after) + grow
     assert found.delay_ns == pytest.approx(1e9 * expected, rel=1e-3)
     assert found.regeneration_ns == pytest.approx(1e9 * grow, rel=1e-9)
     assert found.kick_mv == pytest.approx(1000 * 0.13e-15 * 1.8 * divider / 1e-12, rel=1e-6)
@@ -159,6 +164,11 @@ def test_prediction_by_hand():
 def test_kick_follows_the_larger_overlap_in_either_order():
     swapped = dict(VALUES, op_cgd_ms1=0.03e-15, op_cgd_ms1p=0.16e-15)
     assert convert.predict(swapped, 1.8).kick_mv == pytest.approx(convert.predict(VALUES, 1.8).kick_mv, rel=1e-9)
+
+
+def test_prediction_without_the_set_gate_fails():
+    with pytest.raises(ConvertError, match="no slew_cgg_msp2"):
+        convert.predict({k: v for k, v in VALUES.items() if k != "slew_cgg_msp2"}, 1.8)
 
 
 def test_slower_diode_loads_give_a_longer_delay():

@@ -1,0 +1,573 @@
+"""Figures of the comparator slice predicted from its sizes file, the gm/ID tables and the mismatch fit."""
+import json
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from kotta_sizer import convert, gmid, mismatch, sizes
+
+NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
+CORNERS = ("tt", "ss_hot", "ff_cold")
+OFFSET_BENCH = Path("benches") / "offset.sp"
+CORRECTION = Path("data") / "delay_correction.json"
+# cap_mim_m3_1: 2 fF/um2 over the drawn sides, each grown by 0.15 um (sw_cap_mim_ca, sw_cap_mim_dw)
+MIM_F_PER_UM2 = 2e-15
+MIM_GROWTH_UM = 0.15
+# the convert bench's step: 20 mV on the far side, decided at 2 mV of overdrive
+STEP_BEFORE_V = 0.020
+OVERDRIVE_V = 0.002
+# the input range: auto-zero at its foot, compare at its top
+AZ_LEVEL_V = 0.6
+TOP_V = 1.3
+AZ_ERROR_MV = 0.08
+BODY_ITERATIONS = 30
+MIRROR_PASSES = 6
+# the body-effect tables reach 1.2 V of reverse bias
+MAX_VSB = 1.2
+
+# the slice's devices by role, as (cell, name)
+ROLES = {
+    "input": ("input_pair", "M1"), "tail": ("comparator_slice", "MT"),
+    "source": ("load_pair", "MP1"), "cascode": ("load_pair", "MC1"), "load": ("load_pair", "MN1"),
+    "bias_n1": ("bias", "MB1"), "bias_p": ("bias", "MPB"), "bias_n2": ("bias", "MB2"), "bias_c": ("bias", "MPC"),
+    "stage": ("second_stage", "MQ1"), "mirror": ("second_stage", "ML1"), "stage_tail": ("second_stage", "MT2"),
+    "switch_n": ("comparator_slice", "MS1"), "switch_p": ("comparator_slice", "MS1P"),
+    "set_n": ("latch", "MSN1"), "set_p": ("latch", "MSP2"),
+    "cross_n1": ("latch", "MXN1"), "cross_p1": ("latch", "MXP1"),
+    "cross_n2": ("latch", "MXN2"), "cross_p2": ("latch", "MXP2"),
+    "reset": ("latch", "MRST"), "set": ("latch", "MSET"), "out_n": ("latch", "MON"), "out_p": ("latch", "MOP"),
+}
+CDS = ("cds_cap", "C1")
+
+
+class PredictError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Bench:
+    reference_a: float
+    reference_w: float
+    reference_l: float
+    az_ns: float
+    swing_v: float
+
+
+@dataclass
+class Figures:
+    corner: str
+    values: dict[str, float] = field(default_factory=dict)
+
+
+# inputs
+
+def bench(path: Path = OFFSET_BENCH) -> Bench:
+    """The bias reference, the auto-zero phase and the previous row's swing, as the offset bench sets them."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise PredictError(f"no bench at {path}") from None
+    current = re.search(r"(?m)^IREF vdd vb ([\d.]+)u\s*$", text)
+    device = re.search(r"(?m)^XREF vb vb vss vss sky130_fd_pr__nfet_01v8 w=([\d.]+) l=([\d.]+)\s*$", text)
+    phase = re.search(r"(?m)^VAZ az 0 pwl\(0 (?:\{[^}]*\}|\S+) ([\d.]+)u ", text)
+    swing = re.search(r"(?m)^set rowswing = ([\d.]+)\s*$", text)
+    for found, what in ((current, "reference current IREF"), (device, "reference device XREF"),
+                        (phase, "auto-zero phase VAZ"), (swing, "previous row's swing")):
+        if not found:
+            raise PredictError(f"{path}: no {what} to read")
+    return Bench(1e-6 * float(current.group(1)), float(device.group(1)), float(device.group(2)),
+                 1000 * float(phase.group(1)), float(swing.group(1)))
+
+
+def correction(path: Path = CORRECTION) -> dict:
+    try:
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise PredictError(f"{path}: no delay correction; run make delay-fit") from None
+    except json.JSONDecodeError as error:
+        raise PredictError(f"{path}: not readable as JSON ({error})") from None
+    factor = data.get("factor") if isinstance(data, dict) else None
+    if isinstance(factor, bool) or not isinstance(factor, (int, float)) or not 0 < factor < 10:
+        raise PredictError(f"{path}: factor {factor!r} is not a number between 0 and 10")
+    return data
+
+
+class Tables:
+    def __init__(self, nfet: gmid.Table | None = None, pfet: gmid.Table | None = None,
+                 switch_n=None, switch_p=None):
+        self.fets = {NFET: nfet or gmid.load_device(NFET), PFET: pfet or gmid.load_device(PFET)}
+        self.switches = {NFET: switch_n or gmid.load_switch(NFET), PFET: switch_p or gmid.load_switch(PFET)}
+
+    def at_current(self, corner: str, device: sizes.Device, current: float, vsb: float = 0.0) -> dict[str, float]:
+        """The device's point at a drain current in A, with gm, gds and cgg of the whole device."""
+        point = self.fets[device.model].at_density(corner, device.l, current / device.w_total, device.w_finger, vsb)
+        return whole(point, device, current)
+
+    def at_vgs(self, corner: str, device: sizes.Device, vgs: float, vsb: float = 0.0,
+               vds: float = gmid.VDS) -> dict[str, float]:
+        point = self.fets[device.model].at_vgs(corner, device.l, vgs, device.w_finger, vsb)
+        found = whole(point, device, point["id_w"] * device.w_total)
+        current = found["id"] + found["gds"] * (vds - gmid.VDS)
+        if not current > 0:
+            raise PredictError(f"{device.name} of {device.cell} at {corner} conducts nothing at VDS = {vds:.3g} V")
+        return whole(point, device, current)
+
+    def diode(self, corner: str, device: sizes.Device, current: float) -> dict[str, float]:
+        """A diode-connected device carrying a current, its VDS being its own VGS."""
+        if not current > 0:
+            raise PredictError(f"{device.name} of {device.cell} at {corner} is given no current")
+        asked = current
+        for _ in range(MIRROR_PASSES):
+            point = self.at_current(corner, device, asked)
+            asked = current - point["gds"] * (point["vgs"] - gmid.VDS)
+            if not asked > 0:
+                raise PredictError(f"{device.name} of {device.cell} at {corner} has no point for its diode")
+        return self.at_current(corner, device, asked) | {"id": current}
+
+    def source_follows(self, corner: str, device: sizes.Device, current: float, gate: float) -> dict[str, float]:
+        """An nfet whose source sits one VGS below its gate, with the body effect of that source level."""
+        vsb = 0.0
+        for _ in range(BODY_ITERATIONS):
+            point = self.at_current(corner, device, current, vsb)
+            vsb = min(max(gate - point["vgs"], 0.0), MAX_VSB)
+        return self.at_current(corner, device, current, vsb) | {"vs": vsb}
+
+
+def whole(point: dict[str, float], device: sizes.Device, current: float) -> dict[str, float]:
+    gm = point["gm_id"] * current
+    return {"id": current, "gm": gm, "gds": gm / point["gm_gds"], "cgg": point["cgg_w"] * device.w_total,
+            "cgd": point["cgd_w"] * device.w_total, "vgs": point["vgs_v"], "gm_id": point["gm_id"]}
+
+
+def role(chosen: sizes.SizesFile, name: str) -> sizes.Device:
+    cell, device = ROLES[name]
+    try:
+        return chosen.device(cell, device)
+    except sizes.SizesError:
+        raise PredictError(f"{chosen.source}: the slice needs {device} in {cell} as its {name} device") from None
+
+
+def cds_f(chosen: sizes.SizesFile) -> float:
+    for capacitor in chosen.capacitors:
+        if (capacitor.cell, capacitor.name) == CDS:
+            return (MIM_F_PER_UM2 * (capacitor.w + MIM_GROWTH_UM) * (capacitor.l + MIM_GROWTH_UM)
+                    * capacitor.multiplier)
+    raise PredictError(f"{chosen.source}: no capacitor {CDS[1]} in {CDS[0]}")
+
+
+# one corner
+
+def operating_point(chosen: sizes.SizesFile, corner: str, vdd: float, tables: Tables, reference: Bench) -> dict:
+    """Branch currents set by the reference, and each role's point in the gm/ID tables.
+
+    The tables hold every device at |VDS| = 0.9 V, so each mirror's current is moved by its gds times its
+    own VDS less 0.9 V, and the levels that set those VDS are found again on each pass."""
+    found = {}
+    xref = sizes.Device("bench", "XREF", NFET, {}, reference.reference_w, reference.reference_l, 1, 1)
+    vb = tables.diode(corner, xref, reference.reference_a)["vgs"]
+    vds = {"tail": gmid.VDS, "stage_tail": gmid.VDS, "source": gmid.VDS}
+    for _ in range(MIRROR_PASSES):
+        found["bias_p"] = tables.diode(corner, role(chosen, "bias_p"), found.get("bias_n1", {}).get("id", 0.0)
+                                       or tables.at_vgs(corner, role(chosen, "bias_n1"), vb)["id"])
+        found["bias_c"] = tables.diode(corner, role(chosen, "bias_c"), found.get("bias_n2", {}).get("id", 0.0)
+                                       or tables.at_vgs(corner, role(chosen, "bias_n2"), vb)["id"])
+        found["bias_n1"] = tables.at_vgs(corner, role(chosen, "bias_n1"), vb, vds=vdd - found["bias_p"]["vgs"])
+        found["bias_n2"] = tables.at_vgs(corner, role(chosen, "bias_n2"), vb, vds=vdd - found["bias_c"]["vgs"])
+
+        # mirrors of VB and of MPB
+        found["tail"] = tables.at_vgs(corner, role(chosen, "tail"), vb, vds=vds["tail"])
+        found["stage_tail"] = tables.at_vgs(corner, role(chosen, "stage_tail"), vb, vds=vds["stage_tail"])
+        found["source"] = tables.at_vgs(corner, role(chosen, "source"), found["bias_p"]["vgs"], vds=vds["source"])
+
+        half_tail = found["tail"]["id"] / 2
+        load = found["source"]["id"] - half_tail
+        if not load > 0:
+            raise PredictError(f"at {corner}, the source MP gives {1e6 * found['source']['id']:.3g} uA, not more "
+                               f"than the {1e6 * half_tail:.3g} uA that each input device takes, so the load starves")
+
+        # at auto-zero the gates and Y sit at the diode loads' VGS, and the pairs' sources one VGS below
+        found["load"] = tables.diode(corner, role(chosen, "load"), load)
+        level = found["load"]["vgs"]
+        found["input"] = tables.source_follows(corner, role(chosen, "input"), half_tail, level)
+        half_stage = found["stage_tail"]["id"] / 2
+        found["stage"] = tables.source_follows(corner, role(chosen, "stage"), half_stage, level)
+        found["mirror"] = tables.diode(corner, role(chosen, "mirror"), half_stage)
+
+        # the cascode's source sits at the fold node X, below its bulk at VDD
+        cascode, vbc, vsb = role(chosen, "cascode"), vdd - found["bias_c"]["vgs"], 0.0
+        for _ in range(BODY_ITERATIONS):
+            found["cascode"] = tables.at_current(corner, cascode, load, vsb)
+            vsb = min(max(vdd - (vbc + found["cascode"]["vgs"]), 0.0), MAX_VSB)
+        found["cascode"] = tables.at_current(corner, cascode, load, vsb)
+        found["fold_v"] = vbc + found["cascode"]["vgs"]
+        vds = {"tail": found["input"]["vs"], "stage_tail": found["stage"]["vs"], "source": vdd - found["fold_v"]}
+
+    # Z rests one VSG of the mirror below VDD; the set gate slews from there with RST low
+    found["z_v"] = vdd - found["mirror"]["vgs"]
+    found["set_n_rest"] = tables.at_vgs(corner, role(chosen, "set_n"), found["z_v"])
+    found["set_p_rest"] = tables.at_vgs(corner, role(chosen, "set_p"), vdd - found["z_v"])
+
+    # the latch's set gate and its pair at half the supply
+    for name in ("set_n", "set_p", "cross_n1", "cross_p1", "cross_n2", "cross_p2", "out_n", "out_p"):
+        found[name] = tables.at_vgs(corner, role(chosen, name), vdd / 2)
+    for name in ("cross_p1", "cross_p2"):
+        found[f"{name}_on"] = tables.at_vgs(corner, role(chosen, name), vdd)
+    return found
+
+
+def offset(chosen: sizes.SizesFile, op: dict, fit: Path = mismatch.FIT) -> dict[str, float]:
+    """Offset sigma at the preamp gates, part by part, as the slice README's budget takes it."""
+    def pair(name):
+        device = role(chosen, name)
+        return mismatch.pair_sigma_mv(device.model, device.w_finger, device.l, device.fingers * device.multiplier, fit)
+
+    def unit(name):
+        device = role(chosen, name)
+        return mismatch.unit_sigma_mv(device.model, device.w_finger, device.l, fit) / math.sqrt(
+            device.fingers * device.multiplier)
+
+    gm_in = op["input"]["gm"]
+    a1 = gm_in / op["load"]["gm"]
+    a2 = op["stage"]["gm"] / (op["stage"]["gds"] + op["mirror"]["gds"])
+    stage = math.hypot(pair("stage"), pair("mirror") * op["mirror"]["gm"] / op["stage"]["gm"])
+    return {
+        "input": pair("input"),
+        "source": pair("source") * op["source"]["gm"] / gm_in,
+        "load": pair("load") * op["load"]["gm"] / gm_in,
+        "stage": stage / a1,
+        "latch": math.hypot(unit("set_n"), unit("set_p")) / (a1 * a2),
+        "a1": a1,
+        "a2": a2,
+    }
+
+
+def two_node_ns(conductance: float, gate_f: float, out_f: float, gm_in: float, gm_load: float) -> float:
+    """The auto-zero loop's slow time constant, as offset-check takes it by hand."""
+    a, b = -conductance / gate_f, conductance / gate_f
+    c, d = (conductance - gm_in) / out_f, -(gm_load + conductance) / out_f
+    trace, det = a + d, a * d - b * c
+    discriminant = trace * trace - 4 * det
+    slow = (trace + math.sqrt(discriminant)) / 2 if discriminant >= 0 else trace / 2
+    if not slow < 0:
+        raise PredictError("the auto-zero loop does not settle")
+    return -1e9 / slow
+
+
+def corner_figures(chosen: sizes.SizesFile, corner: str, vdd: float, tables: Tables, reference: Bench,
+                   factor: float, fit: Path = mismatch.FIT) -> Figures:
+    op = operating_point(chosen, corner, vdd, tables, reference)
+    parts = offset(chosen, op, fit)
+    capacitor = cds_f(chosen)
+    divider = capacitor / (capacitor + op["input"]["cgg"])
+    gates = math.sqrt(sum(parts[name] ** 2 for name in ("input", "source", "load", "stage", "latch")))
+    preamp = math.sqrt(sum(parts[name] ** 2 for name in ("input", "source", "load")))
+    residual = math.sqrt((preamp / (1 + parts["a1"])) ** 2 + parts["stage"] ** 2 + parts["latch"] ** 2)
+
+    # every branch from VDD at the auto-zero point
+    current = 2 * op["source"]["id"] + op["bias_n1"]["id"] + op["bias_n2"]["id"] + op["stage_tail"]["id"]
+
+    # delay: Y1 - Y2 settles through the diode loads, then the mirror's pole, Z slewing a quarter of the
+    # supply onto the set gate, and the pair's regeneration from 0.1 V to half the supply
+    a1 = parts["a1"]
+    after = OVERDRIVE_V * divider * a1
+    before = STEP_BEFORE_V * divider * a1
+    tau_y = (op["load"]["cgg"] + op["stage"]["cgg"]) / op["load"]["gm"]
+    first = tau_y * math.log((before + after) / after)
+    mirror = 2 * op["mirror"]["cgg"] / op["mirror"]["gm"]
+    slew = (op["set_n_rest"]["cgg"] + op["set_p_rest"]["cgg"]) * (vdd / 4) / (op["stage"]["gm"] * after)
+    regeneration = latch_regeneration(op, vdd)
+    delay = 1e9 * (first + mirror + slew + regeneration)
+
+    # AZ's fall: the nfet's overlap charge leaves G1, the pfet's returns one inverter later
+    level = op["load"]["vgs"]
+    switch_n, switch_p = role(chosen, "switch_n"), role(chosen, "switch_p")
+    on_n = tables.switches[NFET].g_on(corner, switch_n.l, level)
+    on_p = tables.switches[PFET].g_on(corner, switch_p.l, level)
+    overlap = on_n["cgd_w"] * switch_n.w_total - on_p["cgd_w"] * switch_p.w_total
+    kick = 1000 * abs(overlap) * vdd * divider / convert.COLUMN_F
+
+    # auto-zero: the gate difference's loop through the transmission gate
+    conductance = on_n["g_w"] * switch_n.w_total + on_p["g_w"] * switch_p.w_total
+    tau = two_node_ns(conductance, capacitor + op["input"]["cgg"], op["load"]["cgg"] + op["stage"]["cgg"],
+                      op["input"]["gm"], op["load"]["gm"])
+    needed = math.log(1000 * reference.swing_v / AZ_ERROR_MV)
+
+    # headroom at the top of the range: the gates rise with the inputs, less what their fixed
+    # overlaps to the drain and bulk hold back, while the fold holds X
+    fixed = 2 * op["input"]["cgd"]
+    gate_top = level + (TOP_V - AZ_LEVEL_V) * capacitor / (capacitor + fixed)
+    top = tables.source_follows(corner, role(chosen, "input"), op["input"]["id"], gate_top)
+    vds = op["fold_v"] - top["vs"]
+    vdsat = 2 / op["input"]["gm_id"]
+
+    figures = Figures(corner)
+    figures.values.update({
+        "offset_sigma_mv": gates / divider,
+        "residual_sigma_mv": residual / divider,
+        "supply_current_ua": 1e6 * current,
+        "delay_uncorrected_ns": delay,
+        "delay_ns": factor * delay,
+        "kick_mv": kick,
+        "regeneration_ns": 1e9 * regeneration,
+        "latch_kick_mv": latch_kick_mv(op, vdd),
+        "latch_offset_mv": math.hypot(*(unit_sigma(role(chosen, name), fit) for name in ("set_n", "set_p"))),
+        "preamp_gain": a1,
+        "stage_gain": parts["a2"],
+        "divider": divider,
+        "gate_az_v": level,
+        "pair_vds_v": vds,
+        "pair_vdsat_v": vdsat,
+        "headroom_v": vds - vdsat,
+        "switch_kohm": 1e-3 / conductance,
+        "az_time_constant_ns": tau,
+        "az_time_constants": reference.az_ns / tau,
+        "az_time_constants_needed": needed,
+    })
+    return figures
+
+
+def unit_sigma(device: sizes.Device, fit: Path) -> float:
+    return mismatch.unit_sigma_mv(device.model, device.w_finger, device.l, fit) / math.sqrt(
+        device.fingers * device.multiplier)
+
+
+def latch_kick_mv(op: dict, vdd: float) -> float:
+    """The step on Z as the set node S swings the supply through MSN1's and MSP2's gate-drain overlaps.
+
+    Z holds the set gate's gates and the overlaps of MQ1's and ML1's drains; the drains' junctions are left
+    out, and the second stage's output resistance is taken as too slow to restore Z within S's rise."""
+    overlap = op["set_n"]["cgd"] + op["set_p"]["cgd"]
+    node = op["set_n"]["cgg"] + op["set_p"]["cgg"] + op["stage"]["cgd"] + op["mirror"]["cgd"]
+    return 1000 * vdd * overlap / node
+
+
+def latch_regeneration(op: dict, vdd: float) -> float:
+    """Q - QB from 0.1 V to half the supply.
+
+    MRST holds Q at ground until the release and MSET pulls QB down before Q has risen, so Q and QB
+    cross near ground, where the pair's nfets are off and its pfets regenerate with the whole supply as
+    VSG. Each node holds the gates that it drives (the nfets' taken at half the supply) and the overlaps
+    of the drains on it; the drains' junctions are left out."""
+    c_q = op["cross_n2"]["cgg"] + op["cross_p2_on"]["cgg"] + op["cross_n1"]["cgd"] + op["cross_p1_on"]["cgd"]
+    c_qb = (op["cross_n1"]["cgg"] + op["cross_p1_on"]["cgg"] + op["out_n"]["cgg"] + op["out_p"]["cgg"]
+            + op["cross_n2"]["cgd"] + op["cross_p2_on"]["cgd"])
+    tau = math.sqrt(c_q * c_qb / (op["cross_p1_on"]["gm"] * op["cross_p2_on"]["gm"]))
+    return tau * math.log((vdd / 2) / convert.HANDED_V)
+
+
+# every corner
+
+# the worse end of each figure
+WORST = {
+    "offset_sigma_mv": max, "residual_sigma_mv": max, "supply_current_ua": max, "delay_ns": max,
+    "delay_uncorrected_ns": max, "kick_mv": max, "regeneration_ns": max, "latch_kick_mv": max, "latch_offset_mv": max,
+    "headroom_v": min, "az_time_constants": min,
+}
+SHOWN = ("offset_sigma_mv", "residual_sigma_mv", "supply_current_ua", "delay_ns", "delay_uncorrected_ns",
+         "kick_mv", "regeneration_ns", "latch_kick_mv", "latch_offset_mv", "preamp_gain", "stage_gain", "divider", "gate_az_v",
+         "pair_vds_v", "pair_vdsat_v", "headroom_v", "switch_kohm", "az_time_constant_ns", "az_time_constants",
+         "az_time_constants_needed")
+
+
+def worst(figures: list[Figures]) -> tuple[dict[str, float], dict[str, str]]:
+    """The worse end of each judged figure over the corners, and the corner that gave it."""
+    if not figures:
+        raise PredictError("no corner to take the worst of")
+    values, corners = {}, {}
+    for name, pick in WORST.items():
+        chosen = pick(figures, key=lambda entry: entry.values[name])
+        values[name], corners[name] = chosen.values[name], chosen.corner
+    return values, corners
+
+
+def corner_supplies(limits: Path) -> dict[str, float]:
+    try:
+        return {entry.name: entry.vdd for entry in gmid.corners(limits)}
+    except gmid.GmidError as error:
+        raise PredictError(str(error)) from None
+
+
+def run(path: Path, corner: str | None = None, root: Path = Path("."), tables: Tables | None = None,
+        limits: Path = Path("signoff") / "comparator.limits.toml") -> list[str]:
+    chosen = sizes.read(path)
+    tables = tables or Tables()
+    reference = bench(root / OFFSET_BENCH)
+    factor = correction(root / CORRECTION)["factor"]
+    supplies = corner_supplies(root / limits)
+    names = [corner] if corner else list(CORNERS)
+    for name in names:
+        if name not in supplies:
+            raise PredictError(f"no corner {name!r}; corners are {', '.join(supplies)}")
+    figures = [corner_figures(chosen, name, supplies[name], tables, reference, factor) for name in names]
+
+    if corner:
+        values, where = figures[0].values, None
+        shown = {name: values[name] for name in SHOWN}
+    else:
+        values, where = worst(figures)
+        shown = values
+    lines = [f"{name} = {value:.4g}" for name, value in shown.items()]
+    lines += area_lines(chosen, root)
+    if where:
+        lines.append("# worst corner: " + ", ".join(f"{name} {place}" for name, place in where.items()))
+    lines.append(f"# delay_ns is delay_uncorrected_ns times {factor:.4g} ({CORRECTION})")
+    return lines
+
+
+def area_lines(chosen: sizes.SizesFile, root: Path = Path(".")) -> list[str]:
+    """The slice's area, drawn in legal patterns when its own arrays cannot form theirs (DR-15), and each
+    array's width across the strip."""
+    from kotta_sizer import area
+    lines = []
+    problems = sizes.unformable(chosen)
+    for array, reason in problems:
+        lines.append(f"# {sizes.array_key(array)} cannot form its pattern: {reason}")
+    drawn = area.legalise(chosen) if problems else chosen
+    strip_width, _ = area.strip_limits(root / area.LIMITS)
+    found = area.slice_area(drawn, area.instance_counts(root / area.SLICE_NETLIST, drawn), strip_width)
+    lines.append(f"area_um2 = {found.area:.4g}")
+    lines.append(f"width_um = {found.width:.4g}")
+    if problems:
+        lines.append(f"# area_um2 and width_um are those of the {len(problems)} unformable arrays drawn in "
+                     f"legal patterns (DR-15)")
+    over = 0
+    for array in found.arrays:
+        key = sizes.array_key(sizes.Array(array.cell, array.devices, array.pattern, array.ring, None))
+        lines.append(f"array_width_{key}_um = {array.fit.footprint.width:.4g}")
+        over += array.fit.over
+    lines.append(f"array_width_limit_um = {found.limit:.4g}")
+    lines.append(f"arrays_over_width = {over}")
+    lines.append(f"unformable_arrays = {len(problems)}")
+    return lines
+
+
+# the delay correction
+
+FIT_CORNER = "ss_hot"
+FIT_VCM = TOP_V
+FIT_SAMPLES = 20
+FIRST_SEED = 1
+
+
+def fit_delay(path: Path, work: Path, root: Path = Path("."), samples: int = FIT_SAMPLES,
+              tables: Tables | None = None) -> dict:
+    """The ratio of the worst simulated delay to the predicted one, over Monte Carlo samples at ss_hot."""
+    from kotta_sizer import spice
+    chosen = sizes.read(root / path)
+    supplies = corner_supplies(root / "signoff" / "comparator.limits.toml")
+    text = convert.bench_text(root / convert.BENCH)
+    decks = []
+    for seed in range(FIRST_SEED, FIRST_SEED + samples):
+        point = convert.point(FIT_CORNER, FIT_VCM, seed, root)
+        decks.append(convert.deck(f"delay_{seed}", text, point, root, ("delay_ns",)))
+    try:
+        results = spice.run(decks, work)
+    except spice.SpiceError as error:
+        raise PredictError(str(error)) from None
+    delays = [results[deck.name]["delay_ns"] for deck in decks]
+
+    predicted = corner_figures(chosen, FIT_CORNER, supplies[FIT_CORNER], tables or Tables(), bench(root / OFFSET_BENCH),
+                               1.0).values["delay_uncorrected_ns"]
+    worst_ns = max(delays)
+    return {
+        "generator": "kotta-sizer delay-fit (make delay-fit): the convert bench's worst Monte Carlo delay at "
+                     "ss_hot and vcm = 1.3 V over the predicted delay of the same sizes at ss_hot",
+        "sizes": Path(path).as_posix(),
+        "corner": FIT_CORNER,
+        "vcm": FIT_VCM,
+        "samples": samples,
+        "seeds": [FIRST_SEED, FIRST_SEED + samples - 1],
+        "delays_ns": [round(value, 3) for value in delays],
+        "worst_ns": round(worst_ns, 3),
+        "predicted_ns": round(predicted, 3),
+        "factor": round(worst_ns / predicted, 4),
+    }
+
+
+# the offset against Monte Carlo
+
+CHECK_CORNER = "tt"
+CHECK_VCM = 0.95
+CHECK_SAMPLES = 200
+
+
+def offset_samples(work: Path, root: Path = Path("."), samples: int = CHECK_SAMPLES,
+                   corner: str = CHECK_CORNER, vcm: float = CHECK_VCM) -> list[float]:
+    """vos_mv of the offset bench for seeds 1 to samples, with the auto-zero loop open."""
+    from kotta_sizer import offset, spice
+    text = offset.bench_text(root / offset.BENCH).replace("foreach pulse 0 1", "foreach pulse 0")
+    decks = [offset.deck(f"offset_{seed}", text, offset.point(corner, vcm, seed, root / offset.LIMITS), root,
+                         ("vos_mv",))
+             for seed in range(FIRST_SEED, FIRST_SEED + samples)]
+    try:
+        results = spice.run(decks, work)
+    except spice.SpiceError as error:
+        raise PredictError(str(error)) from None
+    return [results[deck.name]["vos_mv"] for deck in decks]
+
+
+def judge_offset(measured: list[float], predicted_mv: float) -> str:
+    from kotta_sizer import montecarlo
+    count = len(measured)
+    if count < 2:
+        raise PredictError(f"{count} offset samples cannot give a sigma")
+    sigma = montecarlo.sigma(measured)
+    band = montecarlo.band(count)
+    mean = sum(measured) / count
+    words = (f"offset sigma at COL over {count} samples {sigma:.3f} mV (mean {mean:+.3f} mV) against "
+             f"{predicted_mv:.3f} mV predicted, a ratio of {sigma / predicted_mv:.3f}, band "
+             f"{1 - band:.3f} to {1 + band:.3f} from the sample count")
+    if not montecarlo.agrees(sigma, predicted_mv, count):
+        raise PredictError(words + ", outside")
+    return words
+
+
+def figure(lines: list[str], name: str) -> float:
+    for line in lines:
+        words = line.split(" = ")
+        if len(words) == 2 and words[0] == name:
+            return float(words[1])
+    raise PredictError(f"the prediction printed no {name}")
+
+
+# the hand calculations of the slice's README
+
+HAND_BAND = 0.05
+HAND_FIGURES = ("offset_sigma_mv", "residual_sigma_mv", "supply_current_ua", "delay_uncorrected_ns")
+
+
+def hand_figures(work: Path, root: Path = Path(".")) -> dict[str, float]:
+    """The README's hand figures at tt: the offset budget and the current of `make slice-op`, and the delay
+    by hand of `make convert-check`, each from its own simulated operating point."""
+    from kotta_sizer import spice, study
+    try:
+        typical = study.slice_op_values(work / "slice_op", root, (CHECK_CORNER,))[f"slice_op_{CHECK_CORNER}"]
+        chosen = convert.point(CHECK_CORNER, CHECK_VCM, None, root)
+        text = convert.probed(convert.bench_text(root / convert.BENCH))
+        values = convert.run(chosen, work / "convert", root, text, ("delay_ns", "ivdd_ua", "kick_mv") + convert.PROBES)
+    except (spice.SpiceError, convert.ConvertError) as error:
+        raise PredictError(str(error)) from None
+    offset_mv, residual_mv = study.totals(typical)
+    found = convert.predict(values, chosen.vdd)
+    return {"offset_sigma_mv": offset_mv, "residual_sigma_mv": residual_mv,
+            "supply_current_ua": typical["slice_supply_ua"], "delay_uncorrected_ns": found.delay_ns,
+            "kick_mv": found.kick_mv, "regeneration_ns": found.regeneration_ns}
+
+
+def judge_hand(predicted: dict[str, float], hand: dict[str, float], band: float = HAND_BAND) -> list[str]:
+    """Each predicted figure against the README's hand figure; a figure outside the band raises."""
+    lines, misses = [], []
+    for name in HAND_FIGURES:
+        if name not in predicted or name not in hand:
+            raise PredictError(f"no {name} to compare")
+        if not hand[name] > 0:
+            raise PredictError(f"the hand figure {name} = {hand[name]:g} is not positive")
+        ratio = predicted[name] / hand[name]
+        line = f"{name}: {predicted[name]:.4g} predicted against {hand[name]:.4g} by hand, a ratio of {ratio:.3f}"
+        if abs(ratio - 1) > band:
+            misses.append(f"{line}, more than {band:.0%} off")
+        lines.append(line)
+    if misses:
+        raise PredictError("; ".join(misses))
+    return lines
