@@ -137,7 +137,8 @@ class Tables:
 def whole(point: dict[str, float], device: sizes.Device, current: float) -> dict[str, float]:
     gm = point["gm_id"] * current
     return {"id": current, "gm": gm, "gds": gm / point["gm_gds"], "cgg": point["cgg_w"] * device.w_total,
-            "cgd": point["cgd_w"] * device.w_total, "vgs": point["vgs_v"], "gm_id": point["gm_id"]}
+            "cgd": point["cgd_w"] * device.w_total, "cdb": point["cdb_w"] * device.w_total, "vgs": point["vgs_v"],
+            "gm_id": point["gm_id"]}
 
 
 def role(chosen: sizes.SizesFile, name: str) -> sizes.Device:
@@ -209,7 +210,7 @@ def operating_point(chosen: sizes.SizesFile, corner: str, vdd: float, tables: Ta
     found["set_p_rest"] = tables.at_vgs(corner, role(chosen, "set_p"), vdd - found["z_v"])
 
     # the latch's set gate and its pair at half the supply
-    for name in ("set_n", "set_p", "cross_n1", "cross_p1", "cross_n2", "cross_p2", "out_n", "out_p"):
+    for name in ("set_n", "set_p", "cross_n1", "cross_p1", "cross_n2", "cross_p2", "out_n", "out_p", "reset", "set"):
         found[name] = tables.at_vgs(corner, role(chosen, name), vdd / 2)
     for name in ("cross_p1", "cross_p2"):
         found[f"{name}_on"] = tables.at_vgs(corner, role(chosen, name), vdd)
@@ -335,10 +336,11 @@ def unit_sigma(device: sizes.Device, fit: Path) -> float:
 def latch_kick_mv(op: dict, vdd: float) -> float:
     """The step on Z as the set node S swings the supply through MSN1's and MSP2's gate-drain overlaps.
 
-    Z holds the set gate's gates and the overlaps of MQ1's and ML1's drains; the drains' junctions are left
-    out, and the second stage's output resistance is taken as too slow to restore Z within S's rise."""
+    Z holds the set gate's gates and MQ1's and ML1's drains, and the second stage's output resistance is
+    taken as too slow to restore Z within S's rise."""
     overlap = op["set_n"]["cgd"] + op["set_p"]["cgd"]
-    node = op["set_n"]["cgg"] + op["set_p"]["cgg"] + op["stage"]["cgd"] + op["mirror"]["cgd"]
+    node = (op["set_n_rest"]["cgg"] + op["set_p_rest"]["cgg"] + op["stage"]["cgd"] + op["mirror"]["cgd"]
+            + op["stage"]["cdb"] + op["mirror"]["cdb"])
     return 1000 * vdd * overlap / node
 
 
@@ -347,11 +349,13 @@ def latch_regeneration(op: dict, vdd: float) -> float:
 
     MRST holds Q at ground until the release and MSET pulls QB down before Q has risen, so Q and QB
     cross near ground, where the pair's nfets are off and its pfets regenerate with the whole supply as
-    VSG. Each node holds the gates that it drives (the nfets' taken at half the supply) and the overlaps
-    of the drains on it; the drains' junctions are left out."""
-    c_q = op["cross_n2"]["cgg"] + op["cross_p2_on"]["cgg"] + op["cross_n1"]["cgd"] + op["cross_p1_on"]["cgd"]
+    VSG. Each node holds the gates that it drives (the nfets' taken at half the supply) and the drains on
+    it, as convert-check's hand figure takes them."""
+    c_q = (op["cross_n2"]["cgg"] + op["cross_p2_on"]["cgg"] + op["cross_n1"]["cgd"] + op["cross_p1_on"]["cgd"]
+           + op["cross_n1"]["cdb"] + op["cross_p1_on"]["cdb"] + op["reset"]["cdb"])
     c_qb = (op["cross_n1"]["cgg"] + op["cross_p1_on"]["cgg"] + op["out_n"]["cgg"] + op["out_p"]["cgg"]
-            + op["cross_n2"]["cgd"] + op["cross_p2_on"]["cgd"])
+            + op["cross_n2"]["cgd"] + op["cross_p2_on"]["cgd"] + op["cross_n2"]["cdb"] + op["cross_p2_on"]["cdb"]
+            + op["set"]["cdb"])
     tau = math.sqrt(c_q * c_qb / (op["cross_p1_on"]["gm"] * op["cross_p2_on"]["gm"]))
     return tau * math.log((vdd / 2) / convert.HANDED_V)
 

@@ -55,26 +55,26 @@ A rise of RAMP lifts G2, so M2 takes more of the tail, MC2 and MN2 carry less, Y
 
 ## First sizes
 
-The sizes are a hand calculation, written into the schematics until `kotta-sizer size` writes them. The bias units carry 0.5 uA each, so the tail gives 0.97 uA to each input device (0.969 uA at tt), each source MP gives 1.479 uA, and each diode load MN carries the difference, 0.510 uA. The transconductances at tt are 22.14 uS for M1's two units, 11.33 uS for MP's three, 2.137 uS for MN, 16.67 uS for MQ and 7.577 uS for ML. The preamp's gain is A1 = gm_M1 / gm_MN = 10.36 at tt (11.21 at ss_hot, 9.21 at ff_cold), and the second stage's gain A2 = gm_MQ / (gds_MQ + gds_ML) is 109.5 at tt (92.4 at ss_hot, 120.8 at ff_cold).
+The sizes are a hand calculation. They stand in sizes/comparator_slice.toml, one entry per device with its net map, and `kotta-sizer netlist --sizes` writes them into the schematics, one kit instance per finger, and `kotta-sizer predict` predicts the slice's figures from that file (doc/sizing.rst). The bias units carry 0.5 uA each, so the tail gives 0.97 uA to each input device (0.969 uA at tt), each source MP gives 1.479 uA, and each diode load MN carries the difference, 0.510 uA. The transconductances at tt are 22.14 uS for M1's two units, 11.33 uS for MP's three, 2.137 uS for MN, 16.67 uS for MQ and 7.577 uS for ML. The preamp's gain is A1 = gm_M1 / gm_MN = 10.36 at tt (11.21 at ss_hot, 9.21 at ff_cold), and the second stage's gain A2 = gm_MQ / (gds_MQ + gds_ML) is 109.5 at tt (92.4 at ss_hot, 120.8 at ff_cold).
 
 The offset of each device pair is taken from data/pelgrom.json (`make fit`) at the unit's own W and L, referred to the preamp gates through the ratio of transconductances, and to COL through the CDS divider. `make slice-op` prints the table at tt.
 
 | part | sigma of its own threshold difference | referred to the gates by | at the gates | at COL |
 |---|---|---|---|---|
-| M1, M2 | 1.823 mV (two units of 4/1) | 1 | 1.823 mV | 2.120 mV |
-| MP1, MP2 | 1.182 mV (three units of 2/8, pfet) | gm_MP / gm_M1 | 0.605 mV | 0.703 mV |
-| MN1, MN2 | 2.815 mV (0.42/16) | gm_MN / gm_M1 | 0.272 mV | 0.316 mV |
-| second stage | 2.959 mV (MQ, and ML times gm_ML / gm_MQ) | 1 / A1 | 0.286 mV | 0.332 mV |
+| M1, M2 | 1.823 mV (two units of 4/1) | 1 | 1.823 mV | 2.155 mV |
+| MP1, MP2 | 1.182 mV (three units of 2/8, pfet) | gm_MP / gm_M1 | 0.605 mV | 0.715 mV |
+| MN1, MN2 | 2.815 mV (0.42/16) | gm_MN / gm_M1 | 0.272 mV | 0.321 mV |
+| second stage | 2.959 mV (MQ, and ML times gm_ML / gm_MQ) | 1 / A1 | 0.286 mV | 0.337 mV |
 | latch set gate | 22.094 mV (MSN1 1/0.15 and MSP2 0.42/1, each device's own threshold, added in quadrature) | 1 / (A1 A2) | 0.019 mV | 0.023 mV |
-| total | | | 1.961 mV | 2.280 mV |
+| total | | | 1.961 mV | 2.317 mV |
 
-The cascodes MC and the tail add no offset to first order. The latch's set gate has no matched pair: it trips where Z crosses a threshold that moves with MSN1's and MSP2's own thresholds, each by at most its whole shift, so the two unit sigmas added in quadrature bound its offset on Z. Through the gains of the second stage and the preamp that is 0.019 mV at the gates, a hundredth of the total. The divider is C / (C + Cp), with C = 2 fF/um² times (10 + 0.15)² um² = 206 fF for the kit's cap_mim_m3_1 and Cp the gate capacitance of M1's two units at the auto-zero operating point (2 x 16.74 fF at tt). The divider is 0.860, so 1 mV at the gates is 1.163 mV at COL. The 2.28 mV leaves 1.7 mV of the 4 mV sigma row for the layout's gradients and wiring.
+The cascodes MC and the tail add no offset to first order. The latch's set gate has no matched pair: it trips where Z crosses a threshold that moves with MSN1's and MSP2's own thresholds, each by at most its whole shift, so the two unit sigmas added in quadrature bound its offset on Z. Through the gains of the second stage and the preamp that is 0.019 mV at the gates, a hundredth of the total. The divider is C / (C + Cp), with C = 2 fF/um² times (10 + 0.15)² um² = 206 fF for the kit's cap_mim_m3_1 and Cp the gate capacitance of M1's two units at the auto-zero operating point, overlaps included (2 x 18.71 fF at tt). The divider is 0.846, so 1 mV at the gates is 1.182 mV at COL. The 2.32 mV leaves 1.7 mV of the 4 mV sigma row for the layout's gradients and wiring.
 
-After auto-zero the preamp's own offset is left divided by 1 + A1, while the second stage's and the latch's are not auto-zeroed, so the residual offset is expected near 0.333 mV at the gates, or 0.387 mV at COL, against the 0.5 mV stretch row.
+After auto-zero the preamp's own offset is left divided by 1 + A1, while the second stage's and the latch's are not auto-zeroed, so the residual offset is expected near 0.333 mV at the gates, or 0.394 mV at COL, against the 0.5 mV stretch row.
 
 The supply current at the auto-zero operating point is 5.862 uA at tt (5.933 uA at ss_hot, 5.743 uA at ff_cold). At tt it is made of 2.958 uA through the two sources MP, which feed the tail, 0.987 uA in the bias branches and 1.916 uA in the second stage. Z rests at 0.569 V at tt. The latch has no path from VDD to VSS while it holds either state, so it draws current only while it switches. VB, made from the benches' 0.5 uA reference, holds the preamp's tail at 1.939 uA at tt, 1.967 uA at ss_hot and 1.895 uA at ff_cold.
 
-The delay at 2 mV overdrive is estimated from the stage time constants. At COL, 2 mV is 1.72 mV at the gates and 17.8 mV at Y1 - Y2. The step starts from 20 mV on the other side, where the second stage is fully steered and Y1 - Y2 stands at about -178 mV. The preamp's outputs settle with the time constant of their diode loads, C_Y / gm_MN = 59.5 fF / 2.137 uS = 28 ns, so Y1 - Y2 crosses zero after 28 ns times ln(196 / 17.8), which is 67 ns. The second stage's mirror pole (82.7 fF on ZM against 7.58 uS, 11 ns) and its slewing of Z onto the latch's set gate add a few more, and the latch's regeneration under a nanosecond. `make convert-check` makes this sum from the operating point: 79.75 ns by hand against the 109.4 ns of its own run at tt and vcm = 0.95 V (below).
+The delay at 2 mV overdrive is estimated from the stage time constants. At COL, 2 mV is 1.69 mV at the gates and 17.5 mV at Y1 - Y2. The step starts from 20 mV on the other side, where the second stage is fully steered and Y1 - Y2 stands at about -175 mV. The preamp's outputs settle with the time constant of their diode loads, C_Y / gm_MN = 60.7 fF / 2.137 uS = 28.4 ns, so Y1 - Y2 crosses zero after 28.4 ns times ln(192.5 / 17.5), which is 68 ns. The second stage's mirror pole (83.3 fF on ZM against 7.58 uS, 11 ns) and its slewing of Z by a quarter of the supply onto the latch's set gate (about 4 ns) add 15 ns, and the latch's regeneration under a nanosecond. The set gate's gates are taken before the step with RST low, where MSP1 holds SP at VDD and MSP2 is on. Every gate capacitance in these sums includes the overlaps. `make convert-check` makes this sum from the operating point: 83.6 ns by hand against the 109.4 ns of its own run at tt and vcm = 0.95 V (below).
 
 ## Offset on the schematic
 
@@ -92,11 +92,11 @@ benches/offset.sp finds vos_mv with the auto-zero loop open and vres_mv after a 
 | ff_cold | 0.95 | 2.648 | -7.826, +8.063 | +0.125 | 0.408 | 0.0004 |
 | ff_cold | 1.3 | 2.634 | -7.793, +8.010 | +0.125 | 0.398 | 0.0004 |
 
-The worst corner for the offset rows is ff_cold at vcm = 0.6 V, with a sigma of 2.656 mV, within 17% of the hand calculation's 2.28 mV, and a residual of 0.432 mV, within 12% of its 0.387 mV. The samples have the same seeds at every corner, which is why the sigmas differ so little between corners. All binding rows, the project's az_error row (0.08 mV at the gates, 0.093 mV at COL) and the 0.5 mV stretch row of the residual offset are met on the schematic. They stay on signoff/pending until the extracted slice meets them.
+The worst corner for the offset rows is ff_cold at vcm = 0.6 V, with a sigma of 2.656 mV, within 15% of the hand calculation's 2.32 mV, and a residual of 0.432 mV, within 10% of its 0.394 mV. The samples have the same seeds at every corner, which is why the sigmas differ so little between corners. All binding rows, the project's az_error row (0.08 mV at the gates, 0.093 mV at COL) and the 0.5 mV stretch row of the residual offset are met on the schematic. They stay on signoff/pending until the extracted slice meets them.
 
 The gates' difference settles in about 80 of its own time constants, so what is left at the end of auto-zero most likely comes from their common mode, which settles through the diode loads alone and far more slowly, through the devices' mismatch. The previous row's 0.7 V leaves at most 0.0073 mV of gate difference (ss_hot, vcm = 1.3 V), against 0.08 mV. `make offset-check` prints the common mode's time constant by hand, (C_G + C_Y) / gm_MN: 140 ns at tt and 169 ns at ss_hot, where 0.7 V of common mode would leave 1.88 mV at the end of auto-zero, while the difference's own time constant is 12 ns.
 
-`make offset-check` compares the bench with a second simulation at tt and vcm = 0.95 V. A threshold shift of plus and minus 3 mV planted on both units of M1 moves vos_mv from +0.075 mV to +3.675 and -3.575 mV, so the sign follows the COL side and the scale is 1.208 mV at COL per mV at the gates, against the divider's 1.163. With the +3 mV shift, a settled transfer (one transient per point, auto-zero open, the latch released after the inputs settle and read at the end) puts OUT's crossing of mid-supply +0.050 mV from the searched trip point, and the preamp output Y1 - Y2 crosses zero -0.051 mV from it, both within the 0.1 mV that the check allows. For the mismatch sample of seed 1, OUT's crossing lies -0.050 mV from the trip point, while the preamp output crosses -0.186 mV away, which adds the second stage's own mismatch divided by A1.
+`make offset-check` compares the bench with a second simulation at tt and vcm = 0.95 V. A threshold shift of plus and minus 3 mV planted on both units of M1 moves vos_mv from +0.075 mV to +3.675 and -3.575 mV, so the sign follows the COL side and the scale is 1.208 mV at COL per mV at the gates, against the divider's 1.182. With the +3 mV shift, a settled transfer (one transient per point, auto-zero open, the latch released after the inputs settle and read at the end) puts OUT's crossing of mid-supply +0.050 mV from the searched trip point, and the preamp output Y1 - Y2 crosses zero -0.051 mV from it, both within the 0.1 mV that the check allows. For the mismatch sample of seed 1, OUT's crossing lies -0.050 mV from the trip point, while the preamp output crosses -0.186 mV away, which adds the second stage's own mismatch divided by A1.
 
 The fault halved_input_width (tests/faults/halved_input_width.patch) draws M1 at half its width, and signoff's fault check catches it on spec:offset_systematic.
 
@@ -124,10 +124,10 @@ benches/slow_ramp.sp gives exactly one transition at every corner and vcm in the
 
 | figure | measured | by hand | ratio | band |
 |---|---|---|---|---|
-| delay (ns) | 109.4 | 79.75 | 1.372 | 0.7 to 1.5 |
+| delay (ns) | 109.4 | 83.6 | 1.308 | 0.7 to 1.5 |
 | latch regeneration of Q - QB from 0.1 V to half the supply (ns) | 0.262 | 0.400 | 0.655 | 0.6 to 1.6 |
 | supply current over the row (uA) | 5.758 | 5.862 | 0.982 | 0.9 to 1.1 |
-| kick at the end of auto-zero (mV) | 0.1181 | 0.112 | 1.054 | 0.7 to 1.4 |
+| kick at the end of auto-zero (mV) | 0.1181 | 0.110 | 1.071 | 0.7 to 1.4 |
 | transitions of OUT | 1 | 1, counted again from OUT's waveform | | equal |
 
 OUT is low before the step, high after it, still high with RAMP back 20 mV below the trip point, and low after the reset, as the port table says. The latch's regeneration is faster than the cross-coupled pair alone, because MSET keeps pulling QB down while the pair regenerates. The supply current over the row is compared with the sum of the slice's branch currents at the auto-zero operating point. The kick when AZ falls is the difference of the two switches' gate overlaps (the nfet's charge leaves G1 when AZ falls, and the pfet's returns one inverter delay later, before the pixel can follow) times 1.8 V, passed through C1 onto the 1 pF of the column. The kick at the decision is larger and comes from the RAMP step coupling through the slice.
