@@ -82,6 +82,7 @@ check-generated: venv
 	$(KOTTA) schematic-check --sizes sizes/comparator_slice.toml
 	$(KOTTA) fit
 	$(KOTTA) gmid
+	$(KOTTA) delay-fit
 	git diff --exit-code -- cells layout data
 	test -z "$$(git status --porcelain -- cells layout data)"
 
@@ -143,7 +144,7 @@ pending:
 signoff: all
 	signoff run signoff/comparator.toml
 
-test: all check-generated pytest fit-check balance pair-mc offset-check convert-check slice-op pixel-span pending signoff
+test: all check-generated pytest fit-check balance pair-mc offset-check convert-check slice-op latch-check area-check predict predict-check pixel-span pending signoff
 
 clean:
 	rm -rf build

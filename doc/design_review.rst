@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding of the design review of the architecture (DR-1 to DR-13) and every case of the second review of the plan (cases 1 to 5) has a row here. A row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the pending row that stands while the part it guards is not built. The issue column names the project issue that built the cover.
+Every finding of the design review of the architecture (DR-1 to DR-16) and every case of the second review of the plan (cases 1 to 5) has a row here. A row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the pending row that stands while the part it guards is not built. The issue column names the project issue that built the cover.
 
 Severity was judged by reading each finding:
 
@@ -75,14 +75,14 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - Sizing with delay and kickback found by simulation needs about 600 convert runs, 13 to 29 min on two cores.
      - low
      - Delay and kickback are predicted from the gm/ID tables and the CDS divider, and only the chosen point is simulated.
-     - Not built yet (kotta:size:comparator).
-     -
+     - ``kotta-sizer predict`` predicts offset, residual, current, delay, kick, area and the search's constraints from sizes/comparator_slice.toml in well under a second, with no simulation (doc/sizing.rst). ``make predict-check`` holds its offset, residual, current and delay within 5% of the README's hand figures at tt, and tests/test_predict.py covers its inputs and worst-corner choice. The search itself is not built yet (kotta:size:comparator).
+     - 13
    * - DR-10
      - A 20% agreement on 30 samples fails about one seed in eight for an exact predictor.
      - low
      - The 20% agreement is held against 300 samples of ``make mc-long``, and each statistical check in CI uses a band set from its own sample count that still catches a factor of 2.
-     - ``make pair-mc`` uses three standard errors of a sample sigma (15% at 200 pairs), and tests/test_montecarlo.py checks that the band still fails a factor of 2. ``make fit`` holds its coefficients to three standard errors of the fit and its area ratios to three standard errors of two sample sigmas (9.5% at 1000 pairs each); tests/test_fit.py checks both bands just inside and just past each edge. ``make mc-long`` is not built yet (kotta:study:mc_long).
-     - 2 (pair-mc), 7 (fit)
+     - ``make pair-mc`` uses three standard errors of a sample sigma (15% at 200 pairs), and tests/test_montecarlo.py checks that the band still fails a factor of 2. ``make fit`` holds its coefficients to three standard errors of the fit and its area ratios to three standard errors of two sample sigmas (9.5% at 1000 pairs each); tests/test_fit.py checks both bands just inside and just past each edge. ``make predict-check`` compares the predicted offset sigma of the slice with 200 samples of the offset bench in the same band, 15% (2.469 mV against 2.337 mV). ``make mc-long`` is not built yet (kotta:study:mc_long).
+     - 2 (pair-mc), 7 (fit), 13 (predict-check)
    * - DR-11
      - A geometry command that exits non-zero on an off-centre pair makes the aabb_pattern fault fail its own build, which is no catch.
      - low
@@ -101,6 +101,24 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - The auto-zero switches are transmission gates of an nfet_01v8 and a pfet_01v8 of 0.42/0.15 um, with AZB from an inverter in the slice. Every bench starts auto-zero with the preamp gates raised by the previous row's 0.7 V swing.
      - ``make slice-op`` prints the switch's resistance at the auto-zero level: the nfet alone 202 kOhm at tt and 2.19 MOhm at ss_hot, the transmission gate 40 kOhm and 38 kOhm. benches/offset.sp prints az_error_mv, the worse gate difference left at the end of auto-zero from G1 alone raised and from both raised, and the project's row az_error holds it under 0.08 mV at the gates (0.093 mV at COL) at every corner and vcm with 30 samples each. ``make offset-check`` compares the loop's settling time constant with the switch's resistance and the gate capacitance by hand at tt, ss_hot and ff_cold. benches/convert.sp and benches/slow_ramp.sp start from the same raised gates.
      - 12
+   * - DR-14
+     - The stage time constants give 81 ns where the schematic gives 108 ns nominal and 136 ns for the worst sample at ss_hot, so a search held to 200 ns by the hand delay could choose a point that simulates near 330 ns.
+     - high
+     - The predictor carries a delay correction fitted from the worst sample at ss_hot and holds the corrected delay to the row with a margin. The latch's terms are calculated by hand and simulated once.
+     - ``make delay-fit`` (in ``make check-generated``) writes data/delay_correction.json from 20 convert samples at ss_hot and vcm = 1.3 V: 138.5 ns worst against 101.2 ns predicted, a factor of 1.369. ``make predict-check`` holds the uncorrected delay within 5% of ``make convert-check``'s hand figure (85.41 against 83.6 ns at tt). ``make latch-check`` sets the latch's regeneration, threshold sigma and kick beside their hand figures over a simulation at three corners, and its regeneration at ss_hot, below its band, is listed as kotta:miss:latch_regeneration. The margin and the simulation of the best front points belong to the search (kotta:size:comparator).
+     - 13
+   * - DR-15
+     - MP has three units per device and MN, MQ and ML one each, so none can be drawn in a pattern, and legal long-L loads with rings take most of the 3000 um2.
+     - high
+     - Every matched array has a unit count that forms its pattern, the ring may use shorter dummies at the L ends of long units, the area model uses only legal forms, and the legal hand topology's area is reported before the first layout.
+     - sizes/comparator_slice.toml states each array's pattern and ring. ``kotta-sizer predict`` and ``kotta-sizer schematic-check`` report the four unformable arrays, each listed as a kotta:pattern row, and the check fails on a missing or stale row (tests/test_schematic_sizes.py, tests/test_sizes.py). The area model (``make area-check``) matches the three drawn pair cells and puts the hand topology in legal patterns at 3500 um2, with MP 14.05 um and MN 11.69 um wide, over the strip (doc/sizing.rst). MN's legal form needs L = 32 um, beyond the kit's models. The resizing is the search's (kotta:size:split).
+     - 13
+   * - DR-16
+     - One kit instance of several fingers draws 20 to 50% less nfet_01v8 offset than the same fingers as separate instances, so the schematic's Monte Carlo would read lower than the predictor.
+     - medium
+     - The sizes file and the netlists write one kit instance per finger (nf = 1), and whether Magic merges fingers is recorded once from an extracted multi-finger pair.
+     - ``kotta-sizer netlist --sizes`` writes each unit's fingers as separate instances of nf = 1 into the schematics, and ``kotta-sizer schematic-check`` in ``make check-generated`` fails an exported instance with nf other than 1 (tests/test_schematic_sizes.py). The predictor divides each pair's sigma by the root of its instance count, and ``make predict-check`` agrees with 200 schematic samples. No multi-finger pair is extracted yet, because no layout draws more than one finger per unit (kotta:size:split).
+     - 13
    * - Case 1
      - The offset and convert benches auto-zeroed and compared at one common mode, so the preamp's swing between the two phases was never tested.
      - high

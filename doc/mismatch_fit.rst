@@ -79,9 +79,11 @@ The nfet departure is the geometry factor: it is 3.99 at W = L = 0.5 um and 1.35
 gm/ID tables
 ------------
 
-``make gmid`` (``kotta-sizer gmid``) sweeps VGS from 0 to the corner's supply in 20 mV steps at VDS = 0.9 V (the pfet mirrored, source and bulk at the supply) for W = 4 um and every L of the fit's grid, at the specification's corners as signoff/comparator.limits.toml names them (tt at 27 C, ss at 85 C, ff at -40 C). It writes gm/ID, ID/W, gm/gds, Cgg/W and fT into data/gmid_nfet_01v8.csv and data/gmid_pfet_01v8.csv, keeping the points from gm/ID's peak on where gm/ID falls. Cgg is the kit model's intrinsic gate capacitance plus its three overlap capacitances. The lookup in kotta_sizer/gmid.py interpolates linearly in gm/ID (ID/W and fT on a log scale) and in log L between the grid's lengths, and fails outside the table.
+``make gmid`` (``kotta-sizer gmid``) sweeps VGS from 0 to the corner's supply in 20 mV steps at VDS = 0.9 V (the pfet mirrored, source and bulk at the supply) for W = 0.42, 1 and 4 um and L = 0.15, 0.25, 0.5, 1, 2, 4, 8, 16 and 20 um, at the specification's corners as signoff/comparator.limits.toml names them (tt at 27 C, ss at 85 C, ff at -40 C). The kit models no L beyond 20 um. Each instance has nf = 1 and the drain and source geometry that the xschem schematics give every kit instance. It writes gm/ID, ID/W, gm/gds, Cgg/W, the gate-drain overlap Cgd/W, the drain junction Cdb/W and fT into data/gmid_nfet_01v8.csv and data/gmid_pfet_01v8.csv, keeping the points from gm/ID's peak on where gm/ID falls. Cgg is the kit model's intrinsic gate capacitance plus its three overlap capacitances. The lookups in kotta_sizer/gmid.py take a point by gm/ID, by ID/W or by VGS, interpolate in log L and log W between the grid's lengths and widths, and fail outside the table, so a finger wider than 4 um or a unit longer than 20 um is refused.
 
-Lookups at L = 1 um from the committed tables:
+The same run writes data/body_nfet_01v8.csv and data/body_pfet_01v8.csv, the threshold against the source-bulk reverse bias from 0 to 1.2 V, which the lookups add to VGS when given a source above its bulk, and data/switch_nfet_01v8.csv and data/switch_pfet_01v8.csv, the channel conductance at VDS = 0 of a 0.42 um wide switch against the level that it passes (gate at the supply for the nfet and at 0 for the pfet, bulk at its rail). At the auto-zero levels of the slice these give the transmission gate within 0.5% of the resistances that ``make slice-op`` prints (tests/test_gmid.py).
+
+Lookups at W = 4 um and L = 1 um from the committed tables:
 
 ============ ======== ======== ============ ======== ============ ===========
 device       corner   gm/ID    ID/W (A/um)  gm/gds   Cgg/W (F/um)  fT (Hz)
@@ -89,10 +91,10 @@ device       corner   gm/ID    ID/W (A/um)  gm/gds   Cgg/W (F/um)  fT (Hz)
 nfet_01v8    tt       10       4.52e-6      145      5.94e-15     1.21e9
 nfet_01v8    tt       20       3.84e-7      165      5.22e-15     2.34e8
 nfet_01v8    ss_hot   10       3.50e-6      149      5.76e-15     9.66e8
-nfet_01v8    ff_cold  10       6.61e-6      142      6.17e-15     1.70e9
+nfet_01v8    ff_cold  10       6.61e-6      141      6.17e-15     1.70e9
 pfet_01v8    tt       10       1.16e-6      336      5.25e-15     3.52e8
-pfet_01v8    ss_hot   10       8.34e-7      341      4.95e-15     2.68e8
-pfet_01v8    ff_cold  10       1.68e-6      330      5.58e-15     4.80e8
+pfet_01v8    ss_hot   10       8.34e-7      340      4.95e-15     2.68e8
+pfet_01v8    ff_cold  10       1.68e-6      329      5.58e-15     4.80e8
 ============ ======== ======== ============ ======== ============ ===========
 
 tests/test_gmid.py compares gm from the operating point with the difference of ID over a 10 mV step of VGS (within 2%), reads ID/W back from the table at that point, and checks ID/W at gm/ID = 10 against the square law from the kit's mobility and oxide thickness for both devices (within a factor of 1.5, and nfet at least 2.5 times pfet, so a swapped device fails).

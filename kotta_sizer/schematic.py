@@ -5,7 +5,7 @@ import shutil
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from kotta_sizer import pending
+from kotta_sizer.patterns import PATTERNS
 from kotta_sizer.sizes import Capacitor, Device, SizesError, SizesFile, array_key, read, unformable
 from kotta_sizer.spice import KitError, kit_root
 
@@ -562,27 +562,43 @@ def check_netlist(sizes: SizesFile, path: Path, cells: Path) -> tuple[list[str],
     return lines, failures
 
 
-def check_patterns(sizes: SizesFile, pending_path: Path) -> tuple[list[str], list[str]]:
+def pattern_row(pattern: str) -> str:
+    return PATTERN_ROWS + pattern.lower()
+
+
+def pattern_reasons(pending_path: Path) -> dict[str, str]:
+    """The kotta:pattern rows of the pending list, each with its reason."""
     try:
-        listed = {key for key in pending.keys(pending_path) if key.startswith(PATTERN_ROWS)}
-        lines, failures = [], []
-        arrays = {array_key(array): array for array in sizes.arrays}
-        unformed = {array_key(array): reason for array, reason in unformable(sizes)}
-        for key, reason in unformed.items():
-            row = PATTERN_ROWS + key
-            verdict = pending.judge(pending_path, row, met=False)
-            lines.append(f"{key} cannot form its pattern: {reason}" + ("" if verdict else f", listed as {row}"))
-            if verdict:
-                failures.append(f"{verdict}: {reason}")
-        for row in sorted(listed):
-            key = row.removeprefix(PATTERN_ROWS)
-            if key not in arrays:
-                failures.append(f"{row} is listed, but {sizes.source} has no such array: remove the row")
-            elif key not in unformed:
-                failures.append(f"{row} is listed, but {key} forms its {arrays[key].pattern} pattern: "
-                                f"remove the row")
-    except pending.PendingError as error:
-        raise SchematicError(str(error)) from None
+        rows = Path(pending_path).read_text().splitlines()
+    except FileNotFoundError:
+        raise SchematicError(f"{pending_path}: pending list not found") from None
+    found = {}
+    for row in rows:
+        words = row.split(maxsplit=1)
+        if words and not row.startswith("#") and words[0].startswith(PATTERN_ROWS):
+            found[words[0]] = words[1] if len(words) > 1 else ""
+    return found
+
+
+def check_patterns(sizes: SizesFile, pending_path: Path) -> tuple[list[str], list[str]]:
+    """Each unformable array must be named on its pattern's row, and a pattern's row must go once no
+    array of that pattern is left unformable."""
+    listed = pattern_reasons(pending_path)
+    lines, failures = [], []
+    unformed = {}
+    for array, reason in unformable(sizes):
+        key, row = array_key(array), pattern_row(array.pattern)
+        unformed.setdefault(row, []).append(key)
+        if row not in listed:
+            failures.append(f"{key} cannot form its pattern ({reason}), and {row} is not listed")
+        elif not re.search(rf"(?<![\w]){re.escape(key)}(?![\w])", listed[row]):
+            failures.append(f"{key} cannot form its pattern ({reason}), and {row} does not name it")
+        else:
+            lines.append(f"{key} cannot form its pattern: {reason}, listed on {row}")
+    known = {pattern_row(pattern) for pattern in PATTERNS}
+    for row in sorted((set(listed) & known) - set(unformed)):
+        failures.append(f"{row} is listed, but every array of {sizes.source} in that pattern forms it: "
+                        f"remove the row")
     return lines, failures
 
 

@@ -12,6 +12,14 @@ from repository import ROOT, pending_file
 
 SLICE = "cells/comparator_slice/comparator_slice.spice"
 UNFORMABLE = ["load_pair_MP1_MP2", "load_pair_MN1_MN2", "second_stage_MQ1_MQ2", "second_stage_ML1_ML2"]
+ROWS = {"kotta:pattern:cc4x4": "load_pair_MP1_MP2 in 3 units", "kotta:pattern:abba": "load_pair_MN1_MN2 in 1 unit",
+        "kotta:pattern:cc2x2": "second_stage_MQ1_MQ2 and second_stage_ML1_ML2 in 1 unit"}
+
+
+def pattern_rows(folder: Path, rows: dict) -> Path:
+    path = folder / "pending"
+    path.write_text("".join(f"{key} {reason}\n" for key, reason in rows.items()))
+    return path
 
 
 @pytest.fixture
@@ -114,8 +122,8 @@ def test_a_raised_count_adds_copies_clear_of_every_pin(tree):
     text = netlist.read_text()
     for name, net in (("MN1_0", "Y1"), ("MN1_1", "Y1"), ("MN2_0", "Y2"), ("MN2_1", "Y2")):
         assert re.search(rf"(?m)^X{name} {net} {net} VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ", text)
-    rows = [f"kotta:pattern:{key}" for key in UNFORMABLE if key != "load_pair_MN1_MN2"]
-    lines, failures = check(tree, netlist, pending_file(tree, rows))
+    rows = {key: reason for key, reason in ROWS.items() if key != "kotta:pattern:abba"}
+    lines, failures = check(tree, netlist, pattern_rows(tree, rows))
     assert failures == []
     assert "load_pair: 12 kit instances agree with sizes/comparator_slice.toml" in [
         line.replace(str(tree / "sizes"), "sizes") for line in lines]
@@ -191,11 +199,11 @@ def test_committed_export_agrees(monkeypatch, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert "cds_cap: 1 kit instance agrees with sizes/comparator_slice.toml" in lines
     assert "input_pair: agrees with sizes/input_pair.toml" in lines
-    assert lines[-4:] == [f"{key} cannot form its pattern: {reason}, listed as kotta:pattern:{key}" for key, reason in (
-        ("load_pair_MP1_MP2", "3 units per device, and cc4x4 needs 8"),
-        ("load_pair_MN1_MN2", "1 unit per device, and ABBA needs 2"),
-        ("second_stage_MQ1_MQ2", "1 unit per device, and cc2x2 needs 2"),
-        ("second_stage_ML1_ML2", "1 unit per device, and cc2x2 needs 2"))]
+    assert lines[-4:] == [f"{key} cannot form its pattern: {reason}, listed on kotta:pattern:{row}" for key, reason, row in (
+        ("load_pair_MP1_MP2", "3 units per device, and cc4x4 needs 8", "cc4x4"),
+        ("load_pair_MN1_MN2", "1 unit per device, and ABBA needs 2", "abba"),
+        ("second_stage_MQ1_MQ2", "1 unit per device, and cc2x2 needs 2", "cc2x2"),
+        ("second_stage_ML1_ML2", "1 unit per device, and cc2x2 needs 2", "cc2x2"))]
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -236,18 +244,37 @@ def test_an_unread_line_or_a_missing_netlist_fails(tree):
 
 # unformable arrays against the pending list
 
+def test_the_committed_rows_pass(tree):
+    _, failures = check(tree, ROOT / SLICE, pattern_rows(tree, ROWS))
+    assert failures == []
+
+
 def test_an_unformable_array_with_no_row_fails(tree):
-    rows = [f"kotta:pattern:{key}" for key in UNFORMABLE[1:]]
-    _, failures = check(tree, ROOT / SLICE, pending_file(tree, rows))
-    assert failures == ["kotta:pattern:load_pair_MP1_MP2 is not met and not listed: 3 units per device, "
-                        "and cc4x4 needs 8"]
+    rows = {key: reason for key, reason in ROWS.items() if key != "kotta:pattern:cc4x4"}
+    _, failures = check(tree, ROOT / SLICE, pattern_rows(tree, rows))
+    assert failures == ["load_pair_MP1_MP2 cannot form its pattern (3 units per device, and cc4x4 needs 8), "
+                        "and kotta:pattern:cc4x4 is not listed"]
 
 
-@pytest.mark.parametrize("key, message", [
-    ("input_pair_M1_M2", "input_pair_M1_M2 forms its cc2x2 pattern: remove the row"),
-    ("latch_MXN1_MXN2", "has no such array: remove the row"),
-])
-def test_a_row_for_a_formed_or_absent_array_fails(tree, key, message):
-    rows = [f"kotta:pattern:{name}" for name in UNFORMABLE + [key]]
-    _, failures = check(tree, ROOT / SLICE, pending_file(tree, rows))
-    assert len(failures) == 1 and message in failures[0]
+def test_a_row_that_does_not_name_the_array_fails(tree):
+    rows = dict(ROWS, **{"kotta:pattern:cc2x2": "second_stage_MQ1_MQ2 in 1 unit, second_stage_ML1_ML2x"})
+    _, failures = check(tree, ROOT / SLICE, pattern_rows(tree, rows))
+    assert failures == ["second_stage_ML1_ML2 cannot form its pattern (1 unit per device, and cc2x2 needs 2), "
+                        "and kotta:pattern:cc2x2 does not name it"]
+
+
+def test_a_row_of_a_formed_pattern_fails(tree):
+    rows = dict(ROWS)
+    path = pattern_rows(tree, rows)
+    text = (tree / "sizes" / "comparator_slice.toml").read_text()
+    # the input pair's array alone left in cc2x2, and the second stage's arrays dropped
+    kept = text.split("[[array]]")
+    text = "[[array]]".join(part for part in kept if "second_stage" not in part.split("\n", 3)[1])
+    (tree / "sizes" / "comparator_slice.toml").write_text(text)
+    _, failures = check(tree, ROOT / SLICE, path)
+    assert len(failures) == 1 and "kotta:pattern:cc2x2 is listed" in failures[0] and "remove the row" in failures[0]
+
+
+def test_a_row_of_another_kind_is_left_alone(tree):
+    _, failures = check(tree, ROOT / SLICE, pattern_rows(tree, dict(ROWS, **{"kotta:pattern:dummy_ring": "x"})))
+    assert failures == []

@@ -34,16 +34,21 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | `kotta-sizer pair-mc --cell CELL` | `make pair-mc` | runs the pair in the kit's Monte Carlo and compares its offset sigma with the prediction |
 | `kotta-sizer fit` | `make fit` | data/pelgrom.json, the threshold-mismatch fit of nfet_01v8 and pfet_01v8 from the kit's tt_mm Monte Carlo, and build/pelgrom.png |
 | `kotta-sizer fit-check` | `make fit-check` | judges the committed fit against signoff/pending without simulating |
-| `kotta-sizer gmid` | `make gmid` | data/gmid_nfet_01v8.csv and data/gmid_pfet_01v8.csv at the specification's corners |
+| `kotta-sizer gmid` | `make gmid` | data/gmid_nfet_01v8.csv and data/gmid_pfet_01v8.csv at the specification's corners over L and W, data/body_*.csv (threshold against source-bulk bias) and data/switch_*.csv (on-conductance at VDS = 0 against the passed level) |
 | `kotta-sizer bench-fit` | `make bench-fit` | prints the cost a pair of one ngspice run per pair with `.lib` against the runner; a benchmark, not a gate |
 | `kotta-sizer strong-probe` | `make strong-probe` | prints the fit's two current densities compared pair by pair at one seed; a probe, not a gate |
 | `kotta-sizer offset-check` | `make offset-check` | compares the offset bench's trip point with a settled transfer, checks the sign of a planted threshold shift, and compares the auto-zero loop's settling with the switch's resistance and the gate capacitance by hand |
 | `kotta-sizer convert-check` | `make convert-check` | compares the convert bench's delay, the latch's regeneration, supply current and kick with hand calculations, counts OUT's transitions a second time and checks the decision's sense |
 | `kotta-sizer slice-op` | `make slice-op` | study deck: prints the slice's levels, currents, transconductances and capacitances at each corner and the offset budget by hand |
+| `kotta-sizer latch-check` | `make latch-check` | study deck of the latch alone: its threshold on Z and that threshold's sigma over 100 samples, its regeneration and its kick onto Z, against hand calculations |
+| `kotta-sizer area-check` | `make area-check` | compares the area model with the drawn area of the three pair cells and prints the slice's area at its hand sizes and in legal patterns |
+| `kotta-sizer predict [SIZES] [--corner C]` | `make predict` | prints the slice's figures and constraints predicted from its sizes file, the worst of the three corners or one corner |
+| `kotta-sizer delay-fit` | `make delay-fit` | data/delay_correction.json, the worst convert delay of 20 samples at ss_hot over the predicted delay |
+| `kotta-sizer predict-check` | `make predict-check` | compares the prediction at tt with the hand figures of `make slice-op` and `make convert-check` within 5%, and its offset sigma with 200 Monte Carlo samples of the offset bench |
 | `kotta-sizer pixel-span` | `make pixel-span` | prints the 3T pixel's own column span at each corner and judges its shortfall to the input range against signoff/pending |
 | | `make ktc-sample` | prints the kT/C noise of one auto-zero switch onto a 100 fF capacitor |
 
-The committed files in cells/, layout/ and data/ are generated, and their first line (in data/pelgrom.json its generator key) names the generator. The files in sizes/ are hand-written until the sizing stage exists, and their first line says so. The schematics of the slice's own cells hold the topology, and their device sizes are written from sizes/comparator_slice.toml, so a size is changed in that file and not in xschem.
+The committed files in cells/, layout/ and data/ are generated, and their first line (in data/pelgrom.json its generator key) names the generator. The files in sizes/ are written from the hand sizes until the sizing stage exists, and their first line says so. The schematics of the slice's own cells hold the topology, and their device sizes are written from sizes/comparator_slice.toml, so a size is changed in that file and not in xschem.
 
 ## Layout of the repository
 
