@@ -68,7 +68,7 @@ A1                                           10.28 / 10.36  11.05 / 11.21  9.17 
 
 The predicted headroom errs low by 5%, because the body table raises the input pair's VGS a little more at fixed current than the kit does (doc/mismatch_fit.rst).
 
-``make predict-check`` also runs 200 Monte Carlo samples of the offset bench at tt and vcm = 0.95 V through the project's runner (seeds 1 to 200, auto-zero open). They gave an offset sigma of 2.469 mV at COL (mean -0.038 mV) against 2.337 mV predicted, a ratio of 1.057, inside the band of 0.850 to 1.150 that three standard errors of a sample sigma give at 200 samples (DR-10). That band fails a factor of 2. The run takes about 70 s on 8 cores.
+``make predict-check`` also runs 200 Monte Carlo samples of the offset bench at tt and vcm = 0.95 V through the project's runner (seeds 1 to 200, auto-zero open). They gave an offset sigma of 2.469 mV at COL (mean -0.038 mV) against 2.337 mV predicted, a ratio of 1.057, inside the band of 0.850 to 1.150 that three standard errors of a sample sigma give at 200 samples (DR-10). That band fails a factor of 2. The 200 samples take about 70 s of the target's 98 s on 8 cores.
 
 Delay correction
 ----------------

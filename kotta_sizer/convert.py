@@ -15,8 +15,10 @@ INPUT_RANGE = (0.6, 1.3)
 COLUMN_UA = 2.0
 FULL_SIGNAL_V = 0.7
 COLUMN_F = 1e-12
-# cap_mim_m3_1 of 10 x 10 um: 2 fF/um2 over the drawn size plus 0.15 um (sw_cap_mim_ca, sw_cap_mim_dw)
-CDS_F = 2e-15 * 10.15 ** 2
+# cap_mim_m3_1: 2 fF/um2 over the drawn sides, each grown by 0.15 um (sw_cap_mim_ca, sw_cap_mim_dw)
+MIM_F_PER_UM2 = 2e-15
+MIM_GROWTH_UM = 0.15
+CDS_F = MIM_F_PER_UM2 * (10 + MIM_GROWTH_UM) ** 2
 
 DELAY_BAND = (0.7, 1.5)
 CURRENT_BAND = (0.9, 1.1)

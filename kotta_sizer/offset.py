@@ -344,16 +344,22 @@ def predict_settling(values: dict[str, float], cds_f: float) -> Settling:
     gmn = values["op_gm_mn"]
     gate = cds_f + 2 * values["op_cgg_m1"]
     out = values["op_cgg_mn"] + values["op_cgg_mq"]
-    a, b = -conductance / gate, conductance / gate
-    c, d = (conductance - gm1) / out, -(gmn + conductance) / out
+    measured = (values["chk_t_to"] - values["chk_t_from"]) / math.log(SETTLING_FROM_MV / SETTLING_TO_MV)
+    return Settling(1e9 * measured, 1e9 * loop_time_constant(conductance, gate, out, gm1, gmn), 1 / conductance,
+                    gate, gm1 / gmn, 1e9 * (gate + out) / gmn)
+
+
+def loop_time_constant(conductance: float, gate_f: float, out_f: float, gm_in: float, gm_load: float) -> float:
+    """The slow time constant (s) of the auto-zero loop of G1 and Y1 joined by the switch."""
+    a, b = -conductance / gate_f, conductance / gate_f
+    c, d = (conductance - gm_in) / out_f, -(gm_load + conductance) / out_f
     trace, det = a + d, a * d - b * c
     # two real roots: the slower one sets the settling; a complex pair decays with its real part
     discriminant = trace * trace - 4 * det
     slow = (trace + math.sqrt(discriminant)) / 2 if discriminant >= 0 else trace / 2
     if not slow < 0:
         raise OffsetError("the hand calculation's auto-zero loop does not settle")
-    measured = (values["chk_t_to"] - values["chk_t_from"]) / math.log(SETTLING_FROM_MV / SETTLING_TO_MV)
-    return Settling(1e9 * measured, -1e9 / slow, 1 / conductance, gate, gm1 / gmn, 1e9 * (gate + out) / gmn)
+    return -1 / slow
 
 
 def judge_settling(found: Settling, az_ns: float, az_error_mv: float, swing_mv: float,

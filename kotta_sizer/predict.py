@@ -11,9 +11,6 @@ NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 OFFSET_BENCH = Path("benches") / "offset.sp"
 CORRECTION = Path("data") / "delay_correction.json"
-# cap_mim_m3_1: 2 fF/um2 over the drawn sides, each grown by 0.15 um (sw_cap_mim_ca, sw_cap_mim_dw)
-MIM_F_PER_UM2 = 2e-15
-MIM_GROWTH_UM = 0.15
 # the convert bench's step: 20 mV on the far side, decided at 2 mV of overdrive
 STEP_BEFORE_V = 0.020
 OVERDRIVE_V = 0.002
@@ -152,8 +149,8 @@ def role(chosen: sizes.SizesFile, name: str) -> sizes.Device:
 def cds_f(chosen: sizes.SizesFile) -> float:
     for capacitor in chosen.capacitors:
         if (capacitor.cell, capacitor.name) == CDS:
-            return (MIM_F_PER_UM2 * (capacitor.w + MIM_GROWTH_UM) * (capacitor.l + MIM_GROWTH_UM)
-                    * capacitor.multiplier)
+            sides = (capacitor.w + convert.MIM_GROWTH_UM) * (capacitor.l + convert.MIM_GROWTH_UM)
+            return convert.MIM_F_PER_UM2 * sides * capacitor.multiplier
     raise PredictError(f"{chosen.source}: no capacitor {CDS[1]} in {CDS[0]}")
 
 
@@ -245,14 +242,11 @@ def offset(chosen: sizes.SizesFile, op: dict, fit: Path = mismatch.FIT) -> dict[
 
 def two_node_ns(conductance: float, gate_f: float, out_f: float, gm_in: float, gm_load: float) -> float:
     """The auto-zero loop's slow time constant, as offset-check takes it by hand."""
-    a, b = -conductance / gate_f, conductance / gate_f
-    c, d = (conductance - gm_in) / out_f, -(gm_load + conductance) / out_f
-    trace, det = a + d, a * d - b * c
-    discriminant = trace * trace - 4 * det
-    slow = (trace + math.sqrt(discriminant)) / 2 if discriminant >= 0 else trace / 2
-    if not slow < 0:
-        raise PredictError("the auto-zero loop does not settle")
-    return -1e9 / slow
+    from kotta_sizer import offset
+    try:
+        return 1e9 * offset.loop_time_constant(conductance, gate_f, out_f, gm_in, gm_load)
+    except offset.OffsetError:
+        raise PredictError("the auto-zero loop does not settle") from None
 
 
 def corner_figures(chosen: sizes.SizesFile, corner: str, vdd: float, tables: Tables, reference: Bench,
