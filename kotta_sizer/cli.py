@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from kotta_sizer import balance, bench, convert, fit, geometry, gmid, latch, layout, mismatch, montecarlo, netlist, offset, patterns, predict, schematic, sizes, spice, study
-from kotta_sizer import area, rules
+from kotta_sizer import area, rules, testbench
 
 
 def cell_sizes(cell: str) -> sizes.Sizes:
@@ -309,8 +309,8 @@ def main(argv=None) -> int:
         args.run(args)
     except (sizes.SizesError, patterns.PatternError, layout.LayoutError, balance.BalanceError,
             montecarlo.MonteCarloError, geometry.GeometryError, mismatch.MismatchError,
-            spice.SpiceError, spice.KitError, gmid.GmidError, predict.PredictError, offset.OffsetError, convert.ConvertError,
-            latch.LatchError, schematic.SchematicError, area.AreaError, rules.RuleError) as error:
+            spice.SpiceError, spice.KitError, gmid.GmidError, predict.PredictError, offset.OffsetError,
+            convert.ConvertError, testbench.BenchError, latch.LatchError, schematic.SchematicError, area.AreaError, rules.RuleError) as error:
         print(f"kotta-sizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,22 +3,17 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from kotta_sizer import offset, pending, spice
+from kotta_sizer import pending, spice, testbench
+from kotta_sizer.testbench import CDS_F, COLUMN_F, DEVICE, LIMITS, MIM_F_PER_UM2, MIM_GROWTH_UM, ROUNDING, Point
 
 BENCH = Path("benches") / "convert.sp"
-NETLISTS = offset.NETLISTS + (Path("cells") / "pixel_3t" / "pixel_3t.spice",
-                              Path("cells") / "column_source" / "column_source.spice")
+NETLISTS = testbench.COLUMN_NETLISTS
 PIXEL_NETLISTS = NETLISTS[2:]
 PENDING = Path("signoff") / "pending"
 SPAN_MISS = "kotta:miss:pixel_span"
 INPUT_RANGE = (0.6, 1.3)
 COLUMN_UA = 2.0
 FULL_SIGNAL_V = 0.7
-COLUMN_F = 1e-12
-# cap_mim_m3_1: 2 fF/um2 over the drawn sides, each grown by 0.15 um (sw_cap_mim_ca, sw_cap_mim_dw)
-MIM_F_PER_UM2 = 2e-15
-MIM_GROWTH_UM = 0.15
-CDS_F = MIM_F_PER_UM2 * (10 + MIM_GROWTH_UM) ** 2
 
 DELAY_BAND = (0.7, 1.5)
 CURRENT_BAND = (0.9, 1.1)
@@ -33,21 +28,27 @@ class ConvertError(RuntimeError):
 
 def bench_text(path: Path) -> str:
     try:
-        return offset.bench_text(path)
-    except offset.OffsetError as error:
+        return testbench.bench_text(path)
+    except testbench.BenchError as error:
         raise ConvertError(str(error)) from None
 
 
-def point(corner: str, vcm: float, seed: int | None, root: Path) -> offset.Point:
+def point(corner: str, vcm: float, seed: int | None, root: Path) -> Point:
     try:
-        return offset.point(corner, vcm, seed, root / offset.LIMITS)
-    except offset.OffsetError as error:
+        return testbench.point(corner, vcm, seed, root / LIMITS)
+    except testbench.BenchError as error:
+        raise ConvertError(str(error)) from None
+
+
+def body(text: str, chosen: Point, root: Path, netlists=NETLISTS) -> str:
+    try:
+        return testbench.body(text, chosen, root, netlists)
+    except testbench.BenchError as error:
         raise ConvertError(str(error)) from None
 
 
 # copies of the bench
 
-DEVICE = offset.DEVICE
 OPERATING_POINT = {
     "gm_m1": ("xpair.xm1_r1c2", "nfet_01v8", "gm"),
     "cgg_m1": ("xpair.xm1_r1c2", "nfet_01v8", "cgg"),
@@ -131,7 +132,7 @@ def probed(text: str) -> str:
         lines += [f"  let lv_{name} = abs({DEVICE.format(path=path, model=model, parameter=parameter)})",
                   f"  meas tran latch_{name} find lv_{name} at=$tbal"]
     lines += ["  destroy all", "  op"]
-    lines += offset.device_echoes(OPERATING_POINT, indent="  ")
+    lines += testbench.device_echoes(OPERATING_POINT, indent="  ")
     terms = " + ".join(f"abs({DEVICE.format(path=path, model='pfet_01v8', parameter='id')})" for path in BRANCHES)
     lines += [f"  let branches = 1e6 * ({terms})", "  echo chk_branches_ua = $&branches"]
     end = text.index(anchor)
@@ -139,13 +140,13 @@ def probed(text: str) -> str:
     return text[:tail] + "\n" + "\n".join(lines) + text[tail:]
 
 
-def deck(name: str, text: str, chosen: offset.Point, root: Path, values: tuple[str, ...]) -> spice.Deck:
+def deck(name: str, text: str, chosen: Point, root: Path, values: tuple[str, ...]) -> spice.Deck:
     return spice.Deck(name=name, title=f"* {name}: convert bench of comparator_slice", section=chosen.section,
-                      body=offset.body(text, chosen, root, NETLISTS), values=values, seed=chosen.seed,
+                      body=body(text, chosen, root), values=values, seed=chosen.seed,
                       temp=chosen.temp)
 
 
-def run(chosen: offset.Point, work: Path, root: Path = Path("."), text: str | None = None,
+def run(chosen: Point, work: Path, root: Path = Path("."), text: str | None = None,
         values: tuple[str, ...] = ("delay_ns", "ivdd_ua", "kick_mv")) -> dict[str, float]:
     text = bench_text(root / BENCH) if text is None else text
     return spice.run([deck("convert", text, chosen, root, values)], work)["convert"]
@@ -264,7 +265,7 @@ def judge_ratio(measured: float, predicted: float, band: tuple[float, float], wh
     if not predicted > 0:
         raise ConvertError(f"{what}: the hand calculation gives {predicted:g}, not a positive figure")
     ratio = measured / predicted
-    if not band[0] - offset.ROUNDING <= ratio <= band[1] + offset.ROUNDING:
+    if not band[0] - ROUNDING <= ratio <= band[1] + ROUNDING:
         raise ConvertError(f"{what}: {measured:.4g} measured against {predicted:.4g} by hand, a ratio of "
                            f"{ratio:.3f} outside {band[0]:g} to {band[1]:g}")
     return f"{what}: {measured:.4g} measured against {predicted:.4g} by hand, a ratio of {ratio:.3f}"
@@ -339,7 +340,7 @@ def span(corners: list[str], work: Path, root: Path = Path(".")) -> dict[str, di
         chosen = point(name, INPUT_RANGE[0], None, root)
         text = "* span\n" + SPAN_DECK % {"column": COLUMN_UA, "swing": FULL_SIGNAL_V}
         decks.append(spice.Deck(name=f"span_{name}", title=f"* pixel span at {name}", section=chosen.section,
-                                body=offset.body(text, chosen, root, PIXEL_NETLISTS),
+                                body=body(text, chosen, root, PIXEL_NETLISTS),
                                 values=("pd_reset", "col_reset", "col_full"), temp=chosen.temp))
     results = spice.run(decks, work)
     return {name: results[f"span_{name}"] for name in corners}

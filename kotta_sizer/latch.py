@@ -4,10 +4,11 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from kotta_sizer import convert, mismatch, montecarlo, offset, pending, spice, study
+from kotta_sizer import convert, mismatch, montecarlo, offset, pending, spice, study, testbench
+from kotta_sizer.testbench import ROUNDING, Point
 
 DECK = Path("benches") / "latch_op.sp"
-NETLISTS = offset.NETLISTS[:1]
+NETLISTS = testbench.SLICE_NETLISTS[:1]
 CORNERS = ("tt", "ss_hot", "ff_cold")
 SAMPLES = 100
 PENDING = Path("signoff") / "pending"
@@ -56,7 +57,7 @@ def stage_text(text: str) -> str:
     cut = text.find("\ndestroy all", start)
     if start < 0 or cut < 0:
         raise LatchError(f"{study.SLICE_OP} has no operating point followed by destroy all to cut after")
-    return text[:cut] + "\n" + "\n".join(offset.device_echoes(STAGE)) + "\n.endc\n"
+    return text[:cut] + "\n" + "\n".join(testbench.device_echoes(STAGE)) + "\n.endc\n"
 
 
 def stand_in(values: dict[str, float]) -> StandIn:
@@ -90,7 +91,7 @@ VALUES = (("chk_half", "threshold_v", "threshold_crossings", "op_s_v")
           + ("kick_mv", "kick_s_swing_v", "kick_s_rise_ns"))
 
 
-def deck(name: str, text: str, chosen: offset.Point, standing: StandIn, root: Path) -> spice.Deck:
+def deck(name: str, text: str, chosen: Point, standing: StandIn, root: Path) -> spice.Deck:
     title, rest = text.split("\n", 1)
     text = f"{title}\n.param rz={standing.r_ohm:.6g} cz={standing.c_f:.6g}\n{rest}"
     return spice.Deck(name=name, title=f"* {name}: latch study deck", section=chosen.section,
@@ -191,7 +192,7 @@ def judge_ratio(measured: float, predicted: float, band: tuple[float, float], wh
     if not (math.isfinite(predicted) and predicted > 0):
         raise LatchError(f"{what}: the hand calculation gives {predicted:g}, not a positive figure")
     ratio = measured / predicted
-    if not band[0] - offset.ROUNDING <= ratio <= band[1] + offset.ROUNDING:
+    if not band[0] - ROUNDING <= ratio <= band[1] + ROUNDING:
         raise LatchError(f"{what}: {measured:.4g} measured against {predicted:.4g} by hand, a ratio of {ratio:.3f} "
                          f"outside {band[0]:g} to {band[1]:g}")
     return ratio

@@ -4,12 +4,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from kotta_sizer import gmid, pending, spice
+from kotta_sizer import pending, spice, testbench
+from kotta_sizer.testbench import DEVICE, LIMITS, ROUNDING, Point, device_echoes
 
 BENCH = Path("benches") / "offset.sp"
-NETLISTS = (Path("cells") / "comparator_slice" / "comparator_slice.spice",
-            Path("cells") / "input_pair" / "input_pair.spice")
-LIMITS = Path("signoff") / "comparator.limits.toml"
+NETLISTS = testbench.SLICE_NETLISTS
 PENDING = Path("signoff") / "pending"
 PREAMP_MISS = "kotta:miss:offset_preamp_crossing"
 # the two units of M1, the input device on the COL side
@@ -20,50 +19,25 @@ class OffsetError(RuntimeError):
     pass
 
 
-@dataclass(frozen=True)
-class Point:
-    corner: str
-    section: str
-    temp: float
-    vdd: float
-    vcm: float
-    seed: int | None
-
-
 def point(corner: str, vcm: float, seed: int | None, limits: Path = LIMITS) -> Point:
-    """The specification's corner by name; with a seed, the section with mismatch (tt_mm for tt)."""
     try:
-        found = gmid.corners(limits)
-    except gmid.GmidError as error:
+        return testbench.point(corner, vcm, seed, limits)
+    except testbench.BenchError as error:
         raise OffsetError(str(error)) from None
-    for entry in found:
-        if entry.name == corner:
-            section = f"{entry.process}_mm" if seed is not None else entry.process
-            return Point(corner, section, entry.temp, entry.vdd, vcm, seed)
-    raise OffsetError(f"{limits}: no corner named {corner!r}")
 
 
 def bench_text(path: Path = BENCH) -> str:
     try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise OffsetError(f"no bench at {path}") from None
-    if not text.startswith("*"):
-        raise OffsetError(f"{path}: the first line must be the title")
-    if ".control" not in text or "\n.endc" not in text:
-        raise OffsetError(f"{path}: no .control section")
-    return text
+        return testbench.bench_text(path)
+    except testbench.BenchError as error:
+        raise OffsetError(str(error)) from None
 
 
 def body(text: str, chosen: Point, root: Path, netlists=NETLISTS) -> str:
-    header = [f".param vdd={chosen.vdd:g} vcm={chosen.vcm:g}"]
-    for netlist in netlists:
-        path = (root / netlist).resolve()
-        if not path.is_file():
-            raise OffsetError(f"no netlist at {path}: run make schematic and make netlist")
-        header.append(f".include {path}")
-    # the title line is the runner's
-    return "\n".join(header + text.split("\n", 1)[1:])
+    try:
+        return testbench.body(text, chosen, root, netlists)
+    except testbench.BenchError as error:
+        raise OffsetError(str(error)) from None
 
 
 def planted(text: str, shift_mv: float) -> str:
@@ -170,8 +144,6 @@ def settled_transfer(chosen: Point, work: Path, points_mv: list[float], root: Pa
 # CDS divider C / (C + Cp), with C = 206 fF and Cp = 30 to 60 fF, so 1 mV at the gate is 1.15 to 1.29 mV
 # at COL. The band is wide enough for the estimate and still fails a factor of 2 or a swapped sign.
 GAIN_BAND = (1.0, 1.6)
-# figures are read as printed, so a limit is met to within rounding of the last bit
-ROUNDING = 1e-9
 AGREEMENT_MV = 0.1
 SHIFT_MV = 3.0
 
@@ -244,18 +216,6 @@ def check(corner: str, vcm: float, seed: int, work: Path, root: Path = Path(".")
 
 # the gate error at the end of auto-zero (DR-13), against the switch's on-resistance and the gate
 # capacitance by hand
-
-DEVICE = "@m.xdut.{path}.msky130_fd_pr__{model}[{parameter}]"
-
-
-def device_echoes(points: dict, indent: str = "") -> list[str]:
-    """Control lines that print each named device parameter at the current operating point."""
-    lines = []
-    for name, (path, model, parameter) in points.items():
-        lines += [f"{indent}let {name} = abs({DEVICE.format(path=path, model=model, parameter=parameter)})",
-                  f"{indent}echo op_{name} = $&{name}"]
-    return lines
-
 
 SETTLING_POINT = {
     "gds_ms1": ("xms1", "nfet_01v8", "gds"),
@@ -382,7 +342,6 @@ def judge_settling(found: Settling, az_ns: float, az_error_mv: float, swing_mv: 
 
 
 def settling_check(corners: list[str], vcm: float, work: Path, root: Path = Path(".")) -> list[str]:
-    from kotta_sizer import convert
     text = settling(bench_text(root / BENCH))
     swing = re.search(r"(?m)^set rowswing = ([\d.]+)\s*$", text)
     if not swing:
@@ -397,7 +356,7 @@ def settling_check(corners: list[str], vcm: float, work: Path, root: Path = Path
     lines = []
     for name in corners:
         values = results[f"settling_{name}"]
-        found = predict_settling(values, convert.CDS_F)
+        found = predict_settling(values, testbench.CDS_F)
         lines.append(f"{name}, vcm {vcm:g} V: " + judge_settling(found, 1000 * float(phase.group(1)), values["az_error_mv"],
                                                                 1000 * float(swing.group(1))))
     return lines

@@ -5,7 +5,9 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kotta_sizer import convert, gmid, mismatch, sizes
+from kotta_sizer import area, convert, gmid, mismatch, montecarlo, sizes, spice, study, testbench
+# the module's name is taken by offset() below
+from kotta_sizer import offset as offset_bench
 
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -149,8 +151,8 @@ def role(chosen: sizes.SizesFile, name: str) -> sizes.Device:
 def cds_f(chosen: sizes.SizesFile) -> float:
     for capacitor in chosen.capacitors:
         if (capacitor.cell, capacitor.name) == CDS:
-            sides = (capacitor.w + convert.MIM_GROWTH_UM) * (capacitor.l + convert.MIM_GROWTH_UM)
-            return convert.MIM_F_PER_UM2 * sides * capacitor.multiplier
+            sides = (capacitor.w + testbench.MIM_GROWTH_UM) * (capacitor.l + testbench.MIM_GROWTH_UM)
+            return testbench.MIM_F_PER_UM2 * sides * capacitor.multiplier
     raise PredictError(f"{chosen.source}: no capacitor {CDS[1]} in {CDS[0]}")
 
 
@@ -242,10 +244,9 @@ def offset(chosen: sizes.SizesFile, op: dict, fit: Path = mismatch.FIT) -> dict[
 
 def two_node_ns(conductance: float, gate_f: float, out_f: float, gm_in: float, gm_load: float) -> float:
     """The auto-zero loop's slow time constant, as offset-check takes it by hand."""
-    from kotta_sizer import offset
     try:
-        return 1e9 * offset.loop_time_constant(conductance, gate_f, out_f, gm_in, gm_load)
-    except offset.OffsetError:
+        return 1e9 * offset_bench.loop_time_constant(conductance, gate_f, out_f, gm_in, gm_load)
+    except offset_bench.OffsetError:
         raise PredictError("the auto-zero loop does not settle") from None
 
 
@@ -280,7 +281,7 @@ def corner_figures(chosen: sizes.SizesFile, corner: str, vdd: float, tables: Tab
     on_n = tables.switches[NFET].g_on(corner, switch_n.l, level)
     on_p = tables.switches[PFET].g_on(corner, switch_p.l, level)
     overlap = on_n["cgd_w"] * switch_n.w_total - on_p["cgd_w"] * switch_p.w_total
-    kick = 1000 * abs(overlap) * vdd * divider / convert.COLUMN_F
+    kick = 1000 * abs(overlap) * vdd * divider / testbench.COLUMN_F
 
     # auto-zero: the gate difference's loop through the transmission gate
     conductance = on_n["g_w"] * switch_n.w_total + on_p["g_w"] * switch_p.w_total
@@ -416,7 +417,6 @@ def run(path: Path, corner: str | None = None, root: Path = Path("."), tables: T
 def area_lines(chosen: sizes.SizesFile, root: Path = Path(".")) -> list[str]:
     """The slice's area, drawn in legal patterns when its own arrays cannot form theirs (DR-15), and each
     array's width across the strip."""
-    from kotta_sizer import area
     lines = []
     problems = sizes.unformable(chosen)
     for array, reason in problems:
@@ -451,7 +451,6 @@ FIRST_SEED = 1
 def fit_delay(path: Path, work: Path, root: Path = Path("."), samples: int = FIT_SAMPLES,
               tables: Tables | None = None) -> dict:
     """The ratio of the worst simulated delay to the predicted one, over Monte Carlo samples at ss_hot."""
-    from kotta_sizer import spice
     chosen = sizes.read(root / path)
     supplies = corner_supplies(root / "signoff" / "comparator.limits.toml")
     text = convert.bench_text(root / convert.BENCH)
@@ -493,10 +492,10 @@ CHECK_SAMPLES = 200
 def offset_samples(work: Path, root: Path = Path("."), samples: int = CHECK_SAMPLES,
                    corner: str = CHECK_CORNER, vcm: float = CHECK_VCM) -> list[float]:
     """vos_mv of the offset bench for seeds 1 to samples, with the auto-zero loop open."""
-    from kotta_sizer import offset, spice
-    text = offset.bench_text(root / offset.BENCH).replace("foreach pulse 0 1", "foreach pulse 0")
-    decks = [offset.deck(f"offset_{seed}", text, offset.point(corner, vcm, seed, root / offset.LIMITS), root,
-                         ("vos_mv",))
+    text = offset_bench.bench_text(root / offset_bench.BENCH).replace("foreach pulse 0 1", "foreach pulse 0")
+    decks = [offset_bench.deck(f"offset_{seed}", text,
+                               offset_bench.point(corner, vcm, seed, root / offset_bench.LIMITS), root,
+                               ("vos_mv",))
              for seed in range(FIRST_SEED, FIRST_SEED + samples)]
     try:
         results = spice.run(decks, work)
@@ -506,7 +505,6 @@ def offset_samples(work: Path, root: Path = Path("."), samples: int = CHECK_SAMP
 
 
 def judge_offset(measured: list[float], predicted_mv: float) -> str:
-    from kotta_sizer import montecarlo
     count = len(measured)
     if count < 2:
         raise PredictError(f"{count} offset samples cannot give a sigma")
@@ -538,7 +536,6 @@ HAND_FIGURES = ("offset_sigma_mv", "residual_sigma_mv", "supply_current_ua", "de
 def hand_figures(work: Path, root: Path = Path(".")) -> dict[str, float]:
     """The README's hand figures at tt: the offset budget and the current of `make slice-op`, and the delay
     by hand of `make convert-check`, each from its own simulated operating point."""
-    from kotta_sizer import spice, study
     try:
         typical = study.slice_op_values(work / "slice_op", root, (CHECK_CORNER,))[f"slice_op_{CHECK_CORNER}"]
         chosen = convert.point(CHECK_CORNER, CHECK_VCM, None, root)

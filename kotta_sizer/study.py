@@ -3,7 +3,8 @@ from pathlib import Path
 
 import math
 
-from kotta_sizer import convert, mismatch, offset, spice
+from kotta_sizer import mismatch, offset, spice
+from kotta_sizer.testbench import CDS_F
 
 SLICE_OP = Path("benches") / "slice_op.sp"
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -105,7 +106,7 @@ def budget(v: dict[str, float], fit=mismatch.FIT) -> list[tuple[str, float, floa
 
 def divider(v: dict[str, float]) -> float:
     """COL's share on the gates: C / (C + Cp), with Cp the gates of M1's two units."""
-    return convert.CDS_F / (convert.CDS_F + 2e-15 * v["cgg_m1_unit_ff"])
+    return CDS_F / (CDS_F + 2e-15 * v["cgg_m1_unit_ff"])
 
 
 def totals(v: dict[str, float], fit=mismatch.FIT) -> tuple[float, float]:
