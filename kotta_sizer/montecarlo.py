@@ -82,4 +82,8 @@ def band(samples: int) -> float:
 def agrees(measured_mv: float, predicted_mv: float, samples: int) -> bool:
     if predicted_mv <= 0 or measured_mv < 0:
         raise MonteCarloError(f"sigma {measured_mv} mV against {predicted_mv} mV cannot be compared")
-    return abs(measured_mv / predicted_mv - 1) <= band(samples)
+    width = band(samples)
+    # a band of one half passes a prediction twice the measured sigma
+    if not width < 0.5:
+        raise MonteCarloError(f"{samples} samples give a band of {width:.3f}, too wide to catch a factor of 2")
+    return abs(measured_mv / predicted_mv - 1) <= width

@@ -514,7 +514,11 @@ def judge_offset(measured: list[float], predicted_mv: float) -> str:
     words = (f"offset sigma at COL over {count} samples {sigma:.3f} mV (mean {mean:+.3f} mV) against "
              f"{predicted_mv:.3f} mV predicted, a ratio of {sigma / predicted_mv:.3f}, band "
              f"{1 - band:.3f} to {1 + band:.3f} from the sample count")
-    if not montecarlo.agrees(sigma, predicted_mv, count):
+    try:
+        agreed = montecarlo.agrees(sigma, predicted_mv, count)
+    except montecarlo.MonteCarloError as error:
+        raise PredictError(f"{words}: {error}") from None
+    if not agreed:
         raise PredictError(words + ", outside")
     return words
 

@@ -89,3 +89,17 @@ def test_input_pair_by_hand():
     assert predicted.width == pytest.approx(width)
     assert predicted.height == pytest.approx(height)
     assert predicted.area == pytest.approx(10.83 * 25.22)
+
+
+def test_group_footprint_takes_the_tallest_unit():
+    from kotta_sizer.sizes import Device
+    members = [Device("load_pair", "MA", NFET, {}, 0.42, 0.15, 1, 1), Device("load_pair", "MB", NFET, {}, 4.0, 4.0, 1, 1)]
+    assert area.group_footprint(members, 100.0).height == pytest.approx(7.335, abs=1e-3)
+
+
+def test_area_report_counts_a_repeated_cell():
+    hand = read(ROOT / "sizes" / "comparator_slice.toml")
+    copies = area.instance_counts(ROOT / area.SLICE_NETLIST, hand)
+    strip_width, area_limit = area.strip_limits(ROOT / area.LIMITS)
+    lines = area.report(area.slice_area(hand, copies, strip_width), area_limit)
+    assert "  cell cds_cap x2: 1 band, 10.28 x 21.76 um, 223.7 um2" in lines

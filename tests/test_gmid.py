@@ -745,3 +745,12 @@ def test_switch_tables_give_the_slice_resistances(corner, level, nfet_ohm, gate_
     assert 1 / (nfet + pfet) == pytest.approx(gate_ohm, rel=0.1)
     if nfet_ohm is not None:
         assert 1 / nfet == pytest.approx(nfet_ohm, rel=0.1)
+
+
+def test_width_past_a_one_width_table_asks_for_fingers(tmp_path):
+    path = tmp_path / "one_width.csv"
+    lines = SMALL.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if line.startswith(("#", "corner")) or line.split(",")[3] == "4")
+                    + "\n")
+    with pytest.raises(gmid.GmidError, match="draw the device as fingers of at most 4 um"):
+        gmid.Table.load(path).lookup("tt", 1, 10, 4.01)

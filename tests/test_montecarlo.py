@@ -82,8 +82,20 @@ def test_nonsense_sigma_fails():
         montecarlo.agrees(1.0, 0.0, 200)
 
 
-@pytest.mark.parametrize("measured", [0.5, 1.5])
+@pytest.mark.parametrize("measured", [0.75, 1.25])
 def test_band_edge_itself_agrees(measured):
-    # 19 samples give a band of 3 / sqrt(36) = 0.5, exact in binary, so the ratio lands on the edge
-    assert montecarlo.band(19) == 0.5
-    assert montecarlo.agrees(measured, 1.0, 19)
+    # 73 samples give a band of 3 / sqrt(144) = 0.25, exact in binary, so the ratio lands on the edge
+    assert montecarlo.band(73) == 0.25
+    assert montecarlo.agrees(measured, 1.0, 73)
+
+
+@pytest.mark.parametrize("samples", [3, 19])
+def test_too_few_samples_to_catch_a_factor_of_two_fail(samples):
+    # 19 samples give a band of exactly one half, which a prediction twice the sigma passes
+    with pytest.raises(montecarlo.MonteCarloError, match="too wide"):
+        montecarlo.agrees(1.0, 2.0, samples)
+
+
+def test_twenty_samples_catch_a_factor_of_two():
+    assert montecarlo.band(20) < 0.5
+    assert not montecarlo.agrees(1.0, 2.0, 20)

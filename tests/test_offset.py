@@ -283,3 +283,9 @@ def test_settling_without_a_positive_hand_figure_fails():
         with pytest.raises(OffsetError, match="not two positive"):
             offset.judge_settling(broken, 1000.0, 1e-6, 700.0)
     assert "not judged" in offset.judge_settling(found, 1000.0, 1e-6, 700.0)
+
+
+def test_settling_probe_keeps_the_error_line_whole():
+    text = ("* t\n.control\nalterparam ic1 = $raised1\nalterparam ic2 = $vaz2\nreset\ntran 0.1n 1u\n"
+            'set azerr = "$&azd"\n.endc\n')
+    assert 'tran 0.1n 1u\nset azerr = "$&azd"\necho az_error_mv = $azerr\n' in offset.settling(text)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from kotta_sizer import gmid, montecarlo, predict, sizes
+from kotta_sizer import gmid, montecarlo, predict, sizes, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 SLICE = ROOT / "sizes" / "comparator_slice.toml"
@@ -247,3 +247,64 @@ def test_starved_load_fails(tmp_path, tables):
                    'multiplier = 8')
     with pytest.raises(predict.PredictError, match="load starves"):
         predict.run(path, "tt", root=ROOT, tables=tables)
+
+
+def test_offset_judge_prints_the_signed_mean():
+    assert "(mean +2.000 mV)" in predict.judge_offset([1.0, 2.0, 3.0] * 7, 1.0)
+
+
+def test_offset_judge_refuses_too_few_samples():
+    with pytest.raises(predict.PredictError, match="too wide to catch a factor of 2"):
+        predict.judge_offset([1.0, 2.0, 3.0], 1.0)
+
+
+def test_latch_regeneration_by_hand():
+    # every device at 1 fF and 100 uS: Q holds seven capacitances, QB nine
+    names = ("cross_n1", "cross_n2", "cross_p1_on", "cross_p2_on", "reset", "set", "out_n", "out_p")
+    op = {name: {"cgg": 1e-15, "cgd": 1e-15, "cdb": 1e-15, "gm": 100e-6} for name in names}
+    expected = math.sqrt(7e-15 * 9e-15) / 100e-6 * math.log(9)
+    assert predict.latch_regeneration(op, 1.8) == pytest.approx(expected, rel=1e-6)
+
+
+def typical_figures(tables):
+    vdd = predict.corner_supplies(ROOT / "signoff" / "comparator.limits.toml")["tt"]
+    reference = predict.bench(ROOT / predict.OFFSET_BENCH)
+    chosen = sizes.read(SLICE)
+    op = predict.operating_point(chosen, "tt", vdd, tables, reference)
+    return op, vdd, predict.corner_figures(chosen, "tt", vdd, tables, reference, 1.0).values
+
+
+def test_typical_corner_of_the_committed_sizes(tables):
+    _, _, values = typical_figures(tables)
+    assert values["preamp_gain"] == pytest.approx(10.28, abs=0.005)
+    assert values["residual_sigma_mv"] == pytest.approx(0.400, abs=5e-4)
+    assert values["delay_uncorrected_ns"] == pytest.approx(85.41, abs=0.005)
+
+
+def test_regeneration_figure_is_the_latch_regeneration(tables):
+    op, vdd, values = typical_figures(tables)
+    assert values["regeneration_ns"] == pytest.approx(1e9 * predict.latch_regeneration(op, vdd), rel=1e-9)
+    assert values["regeneration_ns"] == pytest.approx(0.443, abs=5e-4)
+
+
+def fit_with_a_stub(monkeypatch, tmp_path, tables, samples):
+    built = []
+
+    def fake(decks, work):
+        built.extend(decks)
+        return {deck.name: {"delay_ns": 130.0} for deck in decks}
+
+    monkeypatch.setattr(spice, "run", fake)
+    found = predict.fit_delay(SLICE.relative_to(ROOT), tmp_path, root=ROOT, samples=samples, tables=tables)
+    return found, built
+
+
+def test_delay_fit_builds_a_deck_per_seed(monkeypatch, tmp_path, tables):
+    found, built = fit_with_a_stub(monkeypatch, tmp_path, tables, 2)
+    assert [deck.name for deck in built] == ["delay_1", "delay_2"]
+    assert found["seeds"] == [1, 2]
+
+
+def test_delay_fit_records_the_committed_prediction(monkeypatch, tmp_path, tables):
+    found, _ = fit_with_a_stub(monkeypatch, tmp_path, tables, 2)
+    assert found["predicted_ns"] == predict.correction(ROOT / predict.CORRECTION)["predicted_ns"]

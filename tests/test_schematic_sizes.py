@@ -278,3 +278,40 @@ def test_a_row_of_a_formed_pattern_fails(tree):
 def test_a_row_of_another_kind_is_left_alone(tree):
     _, failures = check(tree, ROOT / SLICE, pattern_rows(tree, dict(ROWS, **{"kotta:pattern:dummy_ring": "x"})))
     assert failures == []
+
+
+def test_copies_of_a_tripled_pair_go_right_of_the_drawing(tree):
+    path = tree / "cells" / "load_pair" / "load_pair.sch"
+    edge = schematic.Schematic(path, schematic.Symbols(schematic.library("sky130A", tree / "cells"))).right_edge()
+    resize(tree, "load_pair", "MN1", multiplier=3)
+    resize(tree, "load_pair", "MN2", multiplier=3)
+    write(tree)
+    drawn = schematic.Schematic(path, schematic.Symbols(schematic.library("sky130A", tree / "cells")))
+    columns = [instance.x for name in ("MN1_1", "MN1_2", "MN2_1", "MN2_2")
+               for instance in drawn.instances if instance.name == name]
+    assert len(columns) == 4
+    assert edge < columns[0] < columns[1] < columns[2] < columns[3]
+
+
+def test_two_kit_instances_agree_in_the_plural(tmp_path):
+    def load(name, net):
+        return (f'[[device]]\ncell = "load_pair"\nname = "{name}"\nmodel = "sky130_fd_pr__nfet_01v8"\n'
+                f'nets = {{d = "{net}", g = "{net}", s = "VSS", b = "VSS"}}\n'
+                'w_finger = 0.42\nl = 16.0\nfingers = 1\nmultiplier = 1\n')
+
+    sizes_path = tmp_path / "load_pair.toml"
+    sizes_path.write_text('# hand-written, the two diode loads alone\ncell = "load_pair"\nkit = "sky130A"\n'
+                          + load("MN1", "Y1") + load("MN2", "Y2"))
+    (tmp_path / "cells" / "load_pair").mkdir(parents=True)
+    (tmp_path / "cells" / "load_pair" / "load_pair.sch").write_text("")
+    netlist = tmp_path / "load_pair.spice"
+    netlist.write_text(".subckt load_pair Y1 Y2 VSS\n"
+                       "XMN1 Y1 Y1 VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 mult=1 m=1\n"
+                       "XMN2 Y2 Y2 VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 mult=1 m=1\n.ends\n")
+    lines, failures = schematic.check_netlist(read(sizes_path), netlist, tmp_path / "cells")
+    assert failures == []
+    assert lines == [f"load_pair: 2 kit instances agree with {sizes_path}"]
+
+
+def test_arc_spans_its_radius_each_way():
+    assert schematic.points(["A", "4", "10", "20", "5", "0", "360", "{}"]) == [(5.0, 15.0), (15.0, 25.0)]

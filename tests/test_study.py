@@ -80,3 +80,15 @@ def test_budget_fails_on_a_missing_fit(tmp_path):
     from kotta_sizer import mismatch
     with pytest.raises(mismatch.MismatchError):
         study.budget(v, tmp_path / "none.json")
+
+
+BUDGET = {"preamp_gain": 10.0, "stage_gain": 100.0, "gm_m1_us": 20.0, "gm_mp_us": 10.0, "gm_mn_us": 2.0,
+          "gm_mq_us": 16.0, "gm_ml_us": 8.0, "cgg_m1_unit_ff": 17.0}
+
+
+def test_budget_total_at_col():
+    assert study.totals(BUDGET)[0] == pytest.approx(2.285, abs=5e-4)
+
+
+def test_last_budget_line_gives_the_residual_at_col():
+    assert study.budget_lines(BUDGET)[-1].endswith(": 0.350 mV at the gates, 0.408 mV at COL")
