@@ -146,10 +146,13 @@ def run_predict(args):
 
 
 def run_delay_fit(args):
-    record = predict.fit_delay(Path(args.sizes), Path(args.work), samples=args.samples)
+    record, kick = predict.fit_convert(Path(args.sizes), Path(args.work), samples=args.samples)
     Path(args.out).write_text(json.dumps(record, indent=1) + "\n")
+    Path(args.kick_out).write_text(json.dumps(kick, indent=1) + "\n")
     print(f"delay correction {record['factor']:.4f}: worst of {record['samples']} samples {record['worst_ns']:.1f} ns "
           f"at {record['corner']}, vcm {record['vcm']:g} V, against {record['predicted_ns']:.1f} ns predicted")
+    print(f"kick transfer at RST's assertion {kick['transfer']:.4g}: worst of {kick['samples']} samples "
+          f"{kick['worst_mv']:.4f} mV on COL against {kick['latch_kick_mv']:.1f} mV predicted on Z")
 
 
 def run_predict_check(args):
@@ -158,6 +161,9 @@ def run_predict_check(args):
     hand = predict.hand_figures(Path(args.work))
     for line in predict.judge_hand(predicted, hand):
         print(f"{predict.CHECK_CORNER}: {line}")
+    kicks = {name: predict.figure(figures, name) for name in ("kick_mv",) + predict.KICK_EVENTS}
+    for line in predict.judge_kick(kicks, hand):
+        print(f"{predict.CHECK_CORNER}, vcm {predict.CHECK_VCM:g} V: {line}")
     measured = predict.offset_samples(Path(args.work) / "offset", samples=args.samples)
     print(f"{predict.CHECK_CORNER}, vcm {predict.CHECK_VCM:g} V: "
           + predict.judge_offset(measured, predict.figure(figures, "offset_sigma_mv")))
@@ -291,11 +297,13 @@ def main(argv=None) -> int:
     command.add_argument("--corner", default=None)
     command.set_defaults(run=run_predict)
 
-    command = commands.add_parser("delay-fit", help="the delay correction from Monte Carlo at ss_hot")
+    command = commands.add_parser("delay-fit", help="the delay correction and the reset kick's transfer from Monte "
+                                                    "Carlo at ss_hot")
     command.add_argument("--sizes", default="sizes/comparator_slice.toml")
     command.add_argument("--samples", type=int, default=predict.FIT_SAMPLES)
     command.add_argument("--work", default="build/delay_fit")
     command.add_argument("--out", default=str(predict.CORRECTION))
+    command.add_argument("--kick-out", default=str(predict.KICK_CORRECTION))
     command.set_defaults(run=run_delay_fit)
 
     command = commands.add_parser("predict-check", help="predicted offset sigma against Monte Carlo of the offset bench")

@@ -140,6 +140,19 @@ def probed(text: str) -> str:
     return text[:tail] + "\n" + "\n".join(lines) + text[tail:]
 
 
+# the bench's windows of COL's excursion, by the event that opens each
+EVENTS = {"kick_az_mv": "k0", "kick_release_mv": "k1", "kick_decision_mv": "k2", "kick_reset_mv": "k3"}
+
+
+def events(text: str) -> str:
+    """A copy of the bench that also prints COL's excursion in each window of the row."""
+    anchor = "  echo kick_mv = $&kick\n"
+    if anchor not in text:
+        raise ConvertError("the bench prints no kick_mv line to add the row's events to")
+    lines = "".join(f"  echo {name} = $&{window}\n" for name, window in EVENTS.items())
+    return text.replace(anchor, anchor + lines)
+
+
 def deck(name: str, text: str, chosen: Point, root: Path, values: tuple[str, ...]) -> spice.Deck:
     return spice.Deck(name=name, title=f"* {name}: convert bench of comparator_slice", section=chosen.section,
                       body=body(text, chosen, root), values=values, seed=chosen.seed,

@@ -20,15 +20,15 @@ VDS = 0.9
 STEP = 0.02
 SWEEP_FILE = "sweep.txt"
 SCALE = "v-sweep"
-COLUMNS = ("corner", "process", "temp_c", "w_um", "l_um", "vgs_v", "gm_id", "id_w", "gm_gds", "cgg_w", "cgd_w",
-           "cdb_w", "ft_hz")
-FIGURES = ("id_w", "gm_gds", "cgg_w", "cgd_w", "cdb_w", "ft_hz")
+COLUMNS = ("corner", "process", "temp_c", "w_um", "l_um", "vgs_v", "gm_id", "id_w", "gm_gds", "cgg_w", "cgs_w",
+           "cgd_w", "cdb_w", "ft_hz")
+FIGURES = ("id_w", "gm_gds", "cgg_w", "cgs_w", "cgd_w", "cdb_w", "ft_hz")
 LOGARITHMIC = {"id_w", "ft_hz", "g_w"}
-POSITIVE = {"w_um", "l_um", "gm_id", "id_w", "cgg_w", "cgd_w", "cdb_w", "ft_hz", "g_w", "vth_v"}
+POSITIVE = {"w_um", "l_um", "gm_id", "id_w", "cgg_w", "cgs_w", "cgd_w", "cdb_w", "ft_hz", "g_w", "vth_v"}
 
 # ngspice's cgg is BSIM4's intrinsic cggb and leaves out the gate overlaps, so the
 # overlaps are saved too and added, making Cgg the whole gate for fT and loading
-PARAMETERS = ("gm", "gds", "id", "cgg", "cgso", "cgdo", "cgbo", "capbd")
+PARAMETERS = ("gm", "gds", "id", "cgg", "cgs", "cgso", "cgdo", "cgbo", "capbd")
 
 # diffusions as the xschem schematics draw an nf = 1 device; their nrd and nrs of 0.29 / W are about
 # twice the kit's default of 0.14 / W, so through the kit's sheet resistance ID at L = 0.15 um and
@@ -280,6 +280,8 @@ def figures(sweep: dict[str, np.ndarray], device: str, index: int, width: float)
             "id_w": current / width,
             "gm_gds": np.where(gds > 0, gm / gds, np.nan),
             "cgg_w": cgg / width,
+            # BSIM4's cgs is the intrinsic -dQg/dVs, with the source overlap added
+            "cgs_w": (column("cgs") + column("cgso")) / width,
             "cgd_w": column("cgdo") / width,
             # capbd follows the drain-bulk voltage, hardly VGS, and is read here at |VDB| = 0.9 V
             "cdb_w": column("capbd") / width,
@@ -358,7 +360,8 @@ def header(device: str, chosen: list[Corner]) -> str:
             f"specification's corner temperatures; {device}, W = {widths} um, nf = 1, "
             f"diffusions as the schematics draw them (ad = as = W * {DIFFUSION_UM:g}, pd = ps = 2 * (W + "
             f"{DIFFUSION_UM:g}), nrd = nrs = {DIFFUSION_UM:g} / W), {bias}; figures per um of W; cgg_w counts "
-            f"the gate overlaps, cgd_w is the gate-drain overlap alone, cdb_w is the drain-bulk junction (capbd) "
+            f"the gate overlaps, cgs_w is the intrinsic gate-source capacitance with its overlap, cgd_w is the "
+            f"gate-drain overlap alone, cdb_w is the drain-bulk junction (capbd) "
             f"at the drain bias")
 
 

@@ -13,6 +13,7 @@ NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 OFFSET_BENCH = Path("benches") / "offset.sp"
 CORRECTION = Path("data") / "delay_correction.json"
+KICK_CORRECTION = Path("data") / "kick_correction.json"
 # the convert bench's step: 20 mV on the far side, decided at 2 mV of overdrive
 STEP_BEFORE_V = 0.020
 OVERDRIVE_V = 0.002
@@ -22,8 +23,9 @@ TOP_V = 1.3
 AZ_ERROR_MV = 0.08
 BODY_ITERATIONS = 30
 MIRROR_PASSES = 6
-# the body-effect tables reach 1.2 V of reverse bias
+# the body-effect tables reach 1.2 V of reverse bias, in steps of 50 mV
 MAX_VSB = 1.2
+BODY_STEP = 0.05
 
 # the slice's devices by role, as (cell, name)
 ROLES = {
@@ -79,17 +81,22 @@ def bench(path: Path = OFFSET_BENCH) -> Bench:
                  1000 * float(phase.group(1)), float(swing.group(1)))
 
 
-def correction(path: Path = CORRECTION) -> dict:
+def correction(path: Path = CORRECTION, key: str = "factor", ceiling: float = 10) -> dict:
     try:
         data = json.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise PredictError(f"{path}: no delay correction; run make delay-fit") from None
+        raise PredictError(f"{path}: no correction; run make delay-fit") from None
     except json.JSONDecodeError as error:
         raise PredictError(f"{path}: not readable as JSON ({error})") from None
-    factor = data.get("factor") if isinstance(data, dict) else None
-    if isinstance(factor, bool) or not isinstance(factor, (int, float)) or not 0 < factor < 10:
-        raise PredictError(f"{path}: factor {factor!r} is not a number between 0 and 10")
+    value = data.get(key) if isinstance(data, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < ceiling:
+        raise PredictError(f"{path}: {key} {value!r} is not a number between 0 and {ceiling:g}")
     return data
+
+
+def kick_correction(path: Path = KICK_CORRECTION) -> dict:
+    # a charge coupled from Z cannot move COL by more than Z moved
+    return correction(path, "transfer", 1)
 
 
 class Tables:
@@ -136,7 +143,7 @@ class Tables:
 def whole(point: dict[str, float], device: sizes.Device, current: float) -> dict[str, float]:
     gm = point["gm_id"] * current
     return {"id": current, "gm": gm, "gds": gm / point["gm_gds"], "cgg": point["cgg_w"] * device.w_total,
-            "cgd": point["cgd_w"] * device.w_total, "cdb": point["cdb_w"] * device.w_total, "vgs": point["vgs_v"],
+            "cgs": point["cgs_w"] * device.w_total, "cgd": point["cgd_w"] * device.w_total, "cdb": point["cdb_w"] * device.w_total, "vgs": point["vgs_v"],
             "gm_id": point["gm_id"]}
 
 
@@ -250,8 +257,27 @@ def two_node_ns(conductance: float, gate_f: float, out_f: float, gm_in: float, g
         raise PredictError("the auto-zero loop does not settle") from None
 
 
+def body_factor(tables: Tables, corner: str, device: sizes.Device, vsb: float) -> float:
+    """gmb / gm of a device whose source stands vsb above its bulk, as the slope of its threshold there."""
+    low, high = max(vsb - BODY_STEP, 0.0), min(vsb + BODY_STEP, MAX_VSB)
+    table = tables.fets[device.model]
+    try:
+        rise = (table.shift(corner, device.w_finger, device.l, high)
+                - table.shift(corner, device.w_finger, device.l, low))
+    except gmid.GmidError as error:
+        raise PredictError(str(error)) from None
+    return rise / (high - low)
+
+
+def column_kick_mv(charge: float, gate_f: float, capacitor_f: float) -> float:
+    """COL's step when a charge lands on a preamp gate of gate_f that reaches the column through the CDS
+    capacitor, faster than the pixel's follower can answer."""
+    column = testbench.COLUMN_F
+    return 1000 * charge * capacitor_f / (capacitor_f * column + gate_f * (capacitor_f + column))
+
+
 def corner_figures(chosen: sizes.SizesFile, corner: str, vdd: float, tables: Tables, reference: Bench,
-                   factor: float, fit: Path = mismatch.FIT) -> Figures:
+                   factor: float, fit: Path = mismatch.FIT, *, reset_transfer: float) -> Figures:
     op = operating_point(chosen, corner, vdd, tables, reference)
     parts = offset(chosen, op, fit)
     capacitor = cds_f(chosen)
@@ -281,7 +307,19 @@ def corner_figures(chosen: sizes.SizesFile, corner: str, vdd: float, tables: Tab
     on_n = tables.switches[NFET].g_on(corner, switch_n.l, level)
     on_p = tables.switches[PFET].g_on(corner, switch_p.l, level)
     overlap = on_n["cgd_w"] * switch_n.w_total - on_p["cgd_w"] * switch_p.w_total
-    kick = 1000 * abs(overlap) * vdd * divider / testbench.COLUMN_F
+    kicks = {"kick_az_mv": column_kick_mv(abs(overlap) * vdd, op["input"]["cgg"], capacitor)}
+
+    # RAMP's step to 2 mV past the trip point lifts G2, the pair's common source follows half of it less
+    # the body effect, and M1's gate-source capacitance hands that move to G1. The fold node follows only
+    # as fast as the cascode charges it, after COL has peaked, so M1's gate-drain overlap is left out.
+    step = (STEP_BEFORE_V + OVERDRIVE_V) * divider
+    source = step / (2 * (1 + body_factor(tables, corner, role(chosen, "input"), op["input"]["vs"])))
+    kicks["kick_decision_mv"] = column_kick_mv(op["input"]["cgs"] * source, op["input"]["cgg"], capacitor)
+
+    # RST's assertion swings the set node S onto Z, and Z reaches COL through the second stage in triode,
+    # the fold node and M1, which no hand model here follows: the transfer is fitted (make delay-fit)
+    latch_kick = latch_kick_mv(op, vdd)
+    kicks["kick_reset_mv"] = reset_transfer * latch_kick
 
     # auto-zero: the gate difference's loop through the transmission gate
     conductance = on_n["g_w"] * switch_n.w_total + on_p["g_w"] * switch_p.w_total
@@ -304,9 +342,10 @@ def corner_figures(chosen: sizes.SizesFile, corner: str, vdd: float, tables: Tab
         "supply_current_ua": 1e6 * current,
         "delay_uncorrected_ns": delay,
         "delay_ns": factor * delay,
-        "kick_mv": kick,
+        "kick_mv": max(kicks.values()),
+        **kicks,
         "regeneration_ns": 1e9 * regeneration,
-        "latch_kick_mv": latch_kick_mv(op, vdd),
+        "latch_kick_mv": latch_kick,
         "latch_offset_mv": math.hypot(*(unit_sigma(role(chosen, name), fit) for name in ("set_n", "set_p"))),
         "preamp_gain": a1,
         "stage_gain": parts["a2"],
@@ -360,11 +399,12 @@ def latch_regeneration(op: dict, vdd: float) -> float:
 # the worse end of each figure
 WORST = {
     "offset_sigma_mv": max, "residual_sigma_mv": max, "supply_current_ua": max, "delay_ns": max,
-    "delay_uncorrected_ns": max, "kick_mv": max, "regeneration_ns": max, "latch_kick_mv": max, "latch_offset_mv": max,
+    "delay_uncorrected_ns": max, "kick_mv": max, "kick_az_mv": max, "kick_decision_mv": max, "kick_reset_mv": max,
+    "regeneration_ns": max, "latch_kick_mv": max, "latch_offset_mv": max,
     "headroom_v": min, "az_time_constants": min,
 }
 SHOWN = ("offset_sigma_mv", "residual_sigma_mv", "supply_current_ua", "delay_ns", "delay_uncorrected_ns",
-         "kick_mv", "regeneration_ns", "latch_kick_mv", "latch_offset_mv", "preamp_gain", "stage_gain", "divider", "gate_az_v",
+         "kick_mv", "kick_az_mv", "kick_decision_mv", "kick_reset_mv", "regeneration_ns", "latch_kick_mv", "latch_offset_mv", "preamp_gain", "stage_gain", "divider", "gate_az_v",
          "pair_vds_v", "pair_vdsat_v", "headroom_v", "switch_kohm", "az_time_constant_ns", "az_time_constants",
          "az_time_constants_needed")
 
@@ -393,12 +433,14 @@ def run(path: Path, corner: str | None = None, root: Path = Path("."), tables: T
     tables = tables or Tables()
     reference = bench(root / OFFSET_BENCH)
     factor = correction(root / CORRECTION)["factor"]
+    transfer = kick_correction(root / KICK_CORRECTION)["transfer"]
     supplies = corner_supplies(root / limits)
     names = [corner] if corner else list(CORNERS)
     for name in names:
         if name not in supplies:
             raise PredictError(f"no corner {name!r}; corners are {', '.join(supplies)}")
-    figures = [corner_figures(chosen, name, supplies[name], tables, reference, factor) for name in names]
+    figures = [corner_figures(chosen, name, supplies[name], tables, reference, factor, reset_transfer=transfer)
+               for name in names]
 
     if corner:
         values, where = figures[0].values, None
@@ -411,6 +453,8 @@ def run(path: Path, corner: str | None = None, root: Path = Path("."), tables: T
     if where:
         lines.append("# worst corner: " + ", ".join(f"{name} {place}" for name, place in where.items()))
     lines.append(f"# delay_ns is delay_uncorrected_ns times {factor:.4g} ({CORRECTION})")
+    lines.append(f"# kick_reset_mv is latch_kick_mv times {transfer:.4g} ({KICK_CORRECTION}); kick_mv is the largest "
+                 f"of kick_az_mv, kick_decision_mv and kick_reset_mv")
     return lines
 
 
@@ -448,38 +492,61 @@ FIT_SAMPLES = 20
 FIRST_SEED = 1
 
 
-def fit_delay(path: Path, work: Path, root: Path = Path("."), samples: int = FIT_SAMPLES,
-              tables: Tables | None = None) -> dict:
-    """The ratio of the worst simulated delay to the predicted one, over Monte Carlo samples at ss_hot."""
+def fit_convert(path: Path, work: Path, root: Path = Path("."), samples: int = FIT_SAMPLES,
+                tables: Tables | None = None) -> tuple[dict, dict]:
+    """From one set of convert runs at ss_hot: the ratio of the worst simulated delay to the predicted one,
+    and the transfer of the latch's kick on Z to COL at RST's assertion, the worst sample over the hand kick."""
     chosen = sizes.read(root / path)
     supplies = corner_supplies(root / "signoff" / "comparator.limits.toml")
-    text = convert.bench_text(root / convert.BENCH)
-    decks = []
-    for seed in range(FIRST_SEED, FIRST_SEED + samples):
-        point = convert.point(FIT_CORNER, FIT_VCM, seed, root)
-        decks.append(convert.deck(f"delay_{seed}", text, point, root, ("delay_ns",)))
     try:
+        text = convert.events(convert.bench_text(root / convert.BENCH))
+        decks = [convert.deck(f"delay_{seed}", text, convert.point(FIT_CORNER, FIT_VCM, seed, root), root,
+                              ("delay_ns",) + tuple(convert.EVENTS))
+                 for seed in range(FIRST_SEED, FIRST_SEED + samples)]
         results = spice.run(decks, work)
-    except spice.SpiceError as error:
+    except (spice.SpiceError, convert.ConvertError) as error:
         raise PredictError(str(error)) from None
+    if not decks:
+        raise PredictError("a fit needs one sample at least")
     delays = [results[deck.name]["delay_ns"] for deck in decks]
+    resets = [results[deck.name]["kick_reset_mv"] for deck in decks]
 
+    # the fit reads only figures that no correction touches
     predicted = corner_figures(chosen, FIT_CORNER, supplies[FIT_CORNER], tables or Tables(), bench(root / OFFSET_BENCH),
-                               1.0).values["delay_uncorrected_ns"]
-    worst_ns = max(delays)
-    return {
-        "generator": "kotta-sizer delay-fit (make delay-fit): the convert bench's worst Monte Carlo delay at "
-                     "ss_hot and vcm = 1.3 V over the predicted delay of the same sizes at ss_hot",
+                               1.0, reset_transfer=1.0).values
+    common = {
         "sizes": Path(path).as_posix(),
         "corner": FIT_CORNER,
         "vcm": FIT_VCM,
         "samples": samples,
         "seeds": [FIRST_SEED, FIRST_SEED + samples - 1],
+    }
+    worst_ns, worst_mv = max(delays), max(resets)
+    delay = {
+        "generator": "kotta-sizer delay-fit (make delay-fit): the convert bench's worst Monte Carlo delay at "
+                     "ss_hot and vcm = 1.3 V over the predicted delay of the same sizes at ss_hot",
+        **common,
         "delays_ns": [round(value, 3) for value in delays],
         "worst_ns": round(worst_ns, 3),
-        "predicted_ns": round(predicted, 3),
-        "factor": round(worst_ns / predicted, 4),
+        "predicted_ns": round(predicted["delay_uncorrected_ns"], 3),
+        "factor": round(worst_ns / predicted["delay_uncorrected_ns"], 4),
     }
+    kick = {
+        "generator": "kotta-sizer delay-fit (make delay-fit), from the runs of the delay correction: the convert "
+                     "bench's worst Monte Carlo excursion of COL after RST's assertion at ss_hot and vcm = 1.3 V "
+                     "over the predicted kick of the latch's set node on Z of the same sizes at ss_hot",
+        **common,
+        "reset_kicks_mv": [round(value, 4) for value in resets],
+        "worst_mv": round(worst_mv, 4),
+        "latch_kick_mv": round(predicted["latch_kick_mv"], 3),
+        "transfer": float(f"{worst_mv / predicted['latch_kick_mv']:.4g}"),
+    }
+    return delay, kick
+
+
+def fit_delay(path: Path, work: Path, root: Path = Path("."), samples: int = FIT_SAMPLES,
+              tables: Tables | None = None) -> dict:
+    return fit_convert(path, work, root, samples, tables)[0]
 
 
 # the offset against Monte Carlo
@@ -539,19 +606,23 @@ HAND_FIGURES = ("offset_sigma_mv", "residual_sigma_mv", "supply_current_ua", "de
 
 def hand_figures(work: Path, root: Path = Path(".")) -> dict[str, float]:
     """The README's hand figures at tt: the offset budget and the current of `make slice-op`, and the delay
-    by hand of `make convert-check`, each from its own simulated operating point."""
+    by hand of `make convert-check`, each from its own simulated operating point; beside them, as bench_*,
+    the kick that the same convert run reports over the row and in each of its windows."""
+    kicks = ("kick_mv",) + tuple(convert.EVENTS)
     try:
         typical = study.slice_op_values(work / "slice_op", root, (CHECK_CORNER,))[f"slice_op_{CHECK_CORNER}"]
         chosen = convert.point(CHECK_CORNER, CHECK_VCM, None, root)
-        text = convert.probed(convert.bench_text(root / convert.BENCH))
-        values = convert.run(chosen, work / "convert", root, text, ("delay_ns", "ivdd_ua", "kick_mv") + convert.PROBES)
+        text = convert.events(convert.probed(convert.bench_text(root / convert.BENCH)))
+        values = convert.run(chosen, work / "convert", root, text,
+                             ("delay_ns", "ivdd_ua") + kicks + convert.PROBES)
     except (spice.SpiceError, convert.ConvertError) as error:
         raise PredictError(str(error)) from None
     offset_mv, residual_mv = study.totals(typical)
     found = convert.predict(values, chosen.vdd)
     return {"offset_sigma_mv": offset_mv, "residual_sigma_mv": residual_mv,
             "supply_current_ua": typical["slice_supply_ua"], "delay_uncorrected_ns": found.delay_ns,
-            "kick_mv": found.kick_mv, "regeneration_ns": found.regeneration_ns}
+            "kick_mv": found.kick_mv, "regeneration_ns": found.regeneration_ns,
+            **{f"bench_{name}": values[name] for name in kicks}}
 
 
 def judge_hand(predicted: dict[str, float], hand: dict[str, float], band: float = HAND_BAND) -> list[str]:
@@ -569,4 +640,39 @@ def judge_hand(predicted: dict[str, float], hand: dict[str, float], band: float 
         lines.append(line)
     if misses:
         raise PredictError("; ".join(misses))
+    return lines
+
+
+# the kick against the convert bench
+
+# the band fails a factor of 2 either way
+KICK_BAND = 0.25
+# the predicted events against the bench's windows; RST's release moves no node that reaches COL
+KICK_EVENTS = ("kick_az_mv", "kick_decision_mv", "kick_reset_mv")
+
+
+def judge_kick(predicted: dict[str, float], hand: dict[str, float], band: float = KICK_BAND) -> list[str]:
+    """The predicted kick over the row against the convert bench's at the same corner, with each event
+    printed beside the bench's window that holds it."""
+    def bench(name):
+        value = hand.get(f"bench_{name}")
+        if value is None or not math.isfinite(value) or value < 0:
+            raise PredictError(f"the convert bench gives {name} = {value!r}, not a figure")
+        return value
+
+    lines = []
+    for name in ("kick_mv",) + KICK_EVENTS:
+        found = predicted.get(name)
+        if found is None or not math.isfinite(found) or found < 0:
+            raise PredictError(f"the prediction gives {name} = {found!r}, not a figure")
+        measured = bench(name)
+        line = f"{name}: {found:.4g} mV predicted against {measured:.4g} mV by the convert bench"
+        lines.append(line + (f", a ratio of {found / measured:.3f}" if measured > 0 else ""))
+    lines.append(f"kick_release_mv: {bench('kick_release_mv'):.4g} mV by the convert bench, not predicted")
+
+    if not hand["bench_kick_mv"] > 0:
+        raise PredictError("the convert bench's kick_mv is not positive")
+    ratio = predicted["kick_mv"] / hand["bench_kick_mv"]
+    if not abs(ratio - 1) <= band + testbench.ROUNDING:
+        raise PredictError(f"{lines[0]}, more than {band:.0%} off")
     return lines

@@ -171,8 +171,8 @@ def test_empty_or_missing_table_fails(tmp_path):
 
 def test_lookup_at_a_table_point():
     found = gmid.Table.load(SMALL).lookup("tt", 0.5, 10, 4)
-    assert found == pytest.approx({"vgs_v": 0.6, "id_w": 1e-6, "gm_gds": 30, "cgg_w": 1.5e-15, "cgd_w": 3.75e-16,
-                                   "cdb_w": 5e-16, "ft_hz": 1e9}, rel=1e-12)
+    assert found == pytest.approx({"vgs_v": 0.6, "id_w": 1e-6, "gm_gds": 30, "cgg_w": 1.5e-15, "cgs_w": 7.5e-16,
+                                   "cgd_w": 3.75e-16, "cdb_w": 5e-16, "ft_hz": 1e9}, rel=1e-12)
 
 
 def test_lookup_between_points_by_hand():
@@ -228,7 +228,7 @@ def test_between_widths_by_hand():
     # W = 2 um lies halfway between 1 and 4 um in log W, at the gm/ID of a row of both
     found = table.lookup("tt", 0.5, 10, 2)
     assert found == pytest.approx({"vgs_v": 0.65, "id_w": math.sqrt(1e-6 * 5e-7), "gm_gds": 30,
-                                   "cgg_w": 2.25e-15, "cgd_w": 5.625e-16, "cdb_w": 5.5e-16,
+                                   "cgg_w": 2.25e-15, "cgs_w": 1.125e-15, "cgd_w": 5.625e-16, "cdb_w": 5.5e-16,
                                    "ft_hz": math.sqrt(1e9 * 5e8)}, rel=1e-12)
 
     # each width read at 1e-6 A/um, which at W = 1 um lies log10(2) of a decade above the 5e-7 row

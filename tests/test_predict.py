@@ -174,7 +174,8 @@ def test_committed_sizes_print_every_figure():
 def test_worst_corner_of_the_slice_is_one_of_its_corners(tables):
     chosen = sizes.read(SLICE)
     reference = predict.bench(ROOT / predict.OFFSET_BENCH)
-    figures = [predict.corner_figures(chosen, name, 1.8, tables, reference, 1.0) for name in predict.CORNERS]
+    figures = [predict.corner_figures(chosen, name, 1.8, tables, reference, 1.0, reset_transfer=1.0)
+               for name in predict.CORNERS]
     values, corners = predict.worst(figures)
     delays = {entry.corner: entry.values["delay_ns"] for entry in figures}
     assert corners["delay_ns"] == max(delays, key=delays.get)
@@ -271,7 +272,7 @@ def typical_figures(tables):
     reference = predict.bench(ROOT / predict.OFFSET_BENCH)
     chosen = sizes.read(SLICE)
     op = predict.operating_point(chosen, "tt", vdd, tables, reference)
-    return op, vdd, predict.corner_figures(chosen, "tt", vdd, tables, reference, 1.0).values
+    return op, vdd, predict.corner_figures(chosen, "tt", vdd, tables, reference, 1.0, reset_transfer=1.0).values
 
 
 def test_typical_corner_of_the_committed_sizes(tables):
@@ -292,7 +293,7 @@ def fit_with_a_stub(monkeypatch, tmp_path, tables, samples):
 
     def fake(decks, work):
         built.extend(decks)
-        return {deck.name: {"delay_ns": 130.0} for deck in decks}
+        return {deck.name: {"delay_ns": 130.0, "kick_reset_mv": 0.05} for deck in decks}
 
     monkeypatch.setattr(spice, "run", fake)
     found = predict.fit_delay(SLICE.relative_to(ROOT), tmp_path, root=ROOT, samples=samples, tables=tables)
