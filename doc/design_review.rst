@@ -75,7 +75,7 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - Sizing with delay and kickback found by simulation needs about 600 convert runs, 13 to 29 min on two cores.
      - low
      - Delay and kickback are predicted from the gm/ID tables and the CDS divider, and only the chosen point is simulated.
-     - ``kotta-sizer predict`` predicts offset, residual, current, delay, kick, area and the search's constraints from sizes/comparator_slice.toml in well under a second, with no simulation (doc/sizing.rst). ``make predict-check`` holds its offset, residual, current and delay within 5% of the README's hand figures at tt, and tests/test_predict.py covers its inputs and worst-corner choice. The search itself is not built yet (kotta:size:comparator).
+     - ``kotta-sizer predict`` predicts offset, residual, current, delay, kick, area and the search's constraints from sizes/comparator_slice.toml in well under a second, with no simulation (doc/sizing.rst). ``make predict-check`` holds its offset, residual, current and delay within 5% of the README's hand figures at tt, and its kick over the row within 25% of the convert bench's at tt and vcm = 0.95 V (0.1858 against 0.2026 mV), with AZ's fall and RAMP's step by hand and RST's assertion through a transfer fitted by ``make delay-fit``. tests/test_predict.py and tests/test_kick.py cover its inputs, its worst-corner choice and the kick's band. The search itself is not built yet (kotta:size:comparator).
      - 13
    * - DR-10
      - A 20% agreement on 30 samples fails about one seed in eight for an exact predictor.

@@ -79,7 +79,7 @@ The nfet departure is the geometry factor: it is 3.99 at W = L = 0.5 um and 1.35
 gm/ID tables
 ------------
 
-``make gmid`` (``kotta-sizer gmid``) sweeps VGS from 0 to the corner's supply in 20 mV steps at VDS = 0.9 V (the pfet mirrored, source and bulk at the supply) for W = 0.42, 1 and 4 um and L = 0.15, 0.25, 0.5, 1, 2, 4, 8, 16 and 20 um, at the specification's corners as signoff/comparator.limits.toml names them (tt at 27 C, ss at 85 C, ff at -40 C). The kit models no L beyond 20 um. Each instance has nf = 1 and the drain and source geometry that the xschem schematics give every kit instance. It writes gm/ID, ID/W, gm/gds, Cgg/W, the gate-drain overlap Cgd/W, the drain junction Cdb/W and fT into data/gmid_nfet_01v8.csv and data/gmid_pfet_01v8.csv, keeping the points from gm/ID's peak on where gm/ID falls. Cgg is the kit model's intrinsic gate capacitance plus its three overlap capacitances. The lookups in kotta_sizer/gmid.py take a point by gm/ID, by ID/W or by VGS, interpolate in log L and log W between the grid's lengths and widths, and fail outside the table, so a finger wider than 4 um or a unit longer than 20 um is refused.
+``make gmid`` (``kotta-sizer gmid``) sweeps VGS from 0 to the corner's supply in 20 mV steps at VDS = 0.9 V (the pfet mirrored, source and bulk at the supply) for W = 0.42, 1 and 4 um and L = 0.15, 0.25, 0.5, 1, 2, 4, 8, 16 and 20 um, at the specification's corners as signoff/comparator.limits.toml names them (tt at 27 C, ss at 85 C, ff at -40 C). The kit models no L beyond 20 um. Each instance has nf = 1 and the drain and source geometry that the xschem schematics give every kit instance. It writes gm/ID, ID/W, gm/gds, Cgg/W, the gate-source capacitance Cgs/W (intrinsic with its overlap), the gate-drain overlap Cgd/W, the drain junction Cdb/W and fT into data/gmid_nfet_01v8.csv and data/gmid_pfet_01v8.csv, keeping the points from gm/ID's peak on where gm/ID falls. Cgg is the kit model's intrinsic gate capacitance plus its three overlap capacitances. The lookups in kotta_sizer/gmid.py take a point by gm/ID, by ID/W or by VGS, interpolate in log L and log W between the grid's lengths and widths, and fail outside the table, so a finger wider than 4 um or a unit longer than 20 um is refused.
 
 The same run writes data/body_nfet_01v8.csv and data/body_pfet_01v8.csv, the threshold against the source-bulk reverse bias from 0 to 1.2 V, which the lookups add to VGS when given a source above its bulk, and data/switch_nfet_01v8.csv and data/switch_pfet_01v8.csv, the channel conductance at VDS = 0 of a 0.42 um wide switch against the level that it passes (gate at the supply for the nfet and at 0 for the pfet, bulk at its rail). At the auto-zero levels of the slice these give the transmission gate within 0.5% of the resistances that ``make slice-op`` prints (tests/test_gmid.py).
 

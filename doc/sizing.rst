@@ -32,7 +32,7 @@ The predictor takes each device's point from the gm/ID tables (doc/mismatch_fit.
 * Levels. The gates at auto-zero sit at MN's VGS. The input pair's and the second stage's sources sit one VGS below their gates and the cascode's one VSG above VBC, each VGS with the body effect of its own source level from data/body_*.csv.
 * Offset. Each pair's sigma comes from data/pelgrom.json at its unit's own W and L, divided by the square root of its instance count, and is referred to the preamp gates by gm_MP / gm_M1, gm_MN / gm_M1, 1 / A1 for the second stage and 1 / (A1 A2) for the latch's set gate, exactly as the slice README's budget does. The divider C / (C + Cp) refers it to COL, with C from the capacitor's sides and Cp the whole gate capacitance of M1, overlaps included. The residual divides the preamp's share by 1 + A1.
 * Delay. Y1 - Y2 settles from the 20 mV step to 2 mV of overdrive with C_Y / gm_MN, then come the mirror's pole, Z slewing a quarter of the supply onto the set gate (its gates taken at Z's rest level with RST low), and the latch's regeneration. This is the hand calculation of ``make convert-check``, with table values for simulated ones. The corrected delay multiplies it by the factor of data/delay_correction.json.
-* Kick. The difference of the auto-zero nfet's and pfet's gate-drain overlaps at the auto-zero level, times the supply, through the divider onto the 1 pF column.
+* Kick. Each event of the row that moves COL, and the largest of them, as the convert bench takes it (see Kick over the row).
 * Constraints. The input pair's VDS at vcm = 1.3 V against 2 / (gm/ID), with the gates raised by 0.7 V times C / (C + 2 Cgd) and the fold node held by the cascode. The auto-zero loop's slow time constant, from the transmission gate's on-conductance (data/switch_*.csv) and the two-node loop of ``make offset-check``, counted in the 1 us phase against ln(700 mV / 0.08 mV) = 9.08. Each array's width across the strip from the area model, against 11.4 um (the 12 um strip less the shared rails).
 
 ``kotta-sizer predict`` prints the worse end over tt, ss_hot and ff_cold of each figure, and ``--corner`` one corner.
@@ -50,10 +50,8 @@ residual sigma (mV)         0.3996     0.3938     0.353 (30 samples)            
 supply current (uA)         5.858      5.862      5.744 (mean of 20 samples)               1.020
 delay, uncorrected (ns)     85.41      83.6       111.4 (mean of 20), 120.5 (worst)        0.767
 delay, corrected (ns)       116.9                 120.5 (worst of 20)                      0.970
-kick (mV)                   0.1096     0.1102     0.2011 (mean of 20)                      0.545
+kick over the row (mV)      0.1858                0.2011 (mean of 20)                      0.924
 =========================== ========== ========== ======================================== ============
-
-The signoff kick includes the release of RST, the decision and the assertion of RST, and the larger part of it comes with the decision, which the predictor does not model. ``make convert-check`` measures the kick at the end of auto-zero alone: 0.1181 mV, a ratio of 1.078 to the prediction.
 
 Against the operating point of ``make slice-op`` with nominal devices, each entry predicted / simulated:
 
@@ -70,10 +68,40 @@ The predicted headroom errs low by 5%, because the body table raises the input p
 
 ``make predict-check`` also runs 200 Monte Carlo samples of the offset bench at tt and vcm = 0.95 V through the project's runner (seeds 1 to 200, auto-zero open). They gave an offset sigma of 2.469 mV at COL (mean -0.038 mV) against 2.337 mV predicted, a ratio of 1.057, inside the band of 0.850 to 1.150 that three standard errors of a sample sigma give at 200 samples (DR-10). That band fails a factor of 2. The 200 samples take about 70 s of the target's 98 s on 8 cores.
 
+Kick over the row
+-----------------
+
+The convert bench reports the largest excursion of COL from its settled value in four windows of the row: after AZ falls, after RST is released, from RAMP's step to 2 mV past the trip point through the decision, and after RST is asserted. The predictor models each event that moves COL as a charge landing on G1, whose move the CDS capacitor C shares with the column load C_col (the 1 pF wire), faster than the pixel's follower can answer::
+
+    dV_COL = Q C / (C C_col + C_G (C + C_col))
+
+where C_G is M1's whole gate capacitance, overlaps included.
+
+* AZ's fall. Q is the difference of the auto-zero nfet's and pfet's gate-drain overlaps at the auto-zero level, times the supply, because the pfet's charge returns one inverter later.
+* The step. RAMP's step of 22 mV lifts G2 by 22 mV times C / (C + C_G). The pair's common source follows half of that, divided by 1 + gmb / gm, with gmb / gm the slope of the threshold against source bias in data/body_nfet_01v8.csv at the source's level, and Q is M1's gate-source capacitance (cgs_w of the gm/ID tables, the intrinsic part and its overlap) times that move. The fold node X1 also rises, but it charges through the cascode's source conductance while COL peaks, so M1's gate-drain overlap is left out.
+* RST's assertion. The set node S swings the supply onto Z (the latch's kick onto Z, 86.5 mV at tt), and Z reaches COL through MQ1 in triode, the fold node and M1. No hand model here follows that path, so its transfer is fitted from the convert bench, as the delay's correction is (see below).
+* RST's release moves no node that reaches COL, because S stays low while Z stands high, and the bench's window reads 0 mV. It is not predicted.
+
+``make predict-check`` runs the convert bench with nominal devices at tt and vcm = 0.95 V, at the probe's finer steps of 0.1 ns, and fails when the predicted kick over the row lies more than 25% from the bench's, a band that fails a factor of 2 either way. It gave, on 2026-12-25:
+
+=========================== ========== ================ ==========
+event                       predicted  convert bench    ratio
+=========================== ========== ================ ==========
+AZ's fall (mV)              0.1062     0.1181           0.899
+RST's release (mV)                     0
+the step and decision (mV)  0.1858     0.2026           0.917
+RST's assertion (mV)        0.06916    0.0611           1.132
+over the row (mV)           0.1858     0.2026           0.917
+=========================== ========== ================ ==========
+
+The step sets the row's kick at every corner. The predictor takes the pair at its auto-zero point, while the bench's step comes at vcm, so the prediction does not follow the growth of the signoff run's kick with vcm (0.186 to 0.197 mV at tt and vcm 0.6 V, 0.201 to 0.218 mV at 1.3 V, cells/comparator_slice/README.md). Its worst over the corners is 0.1946 mV at ff_cold (``make predict``) against the signoff run's worst of 0.219 mV at ss_hot and vcm 1.3 V. Both lie more than 20 times under the 5 mV row.
+
 Delay correction
 ----------------
 
 The stage time constants leave out the slew of Y1 - Y2 from the far side of the step and the mismatch of the samples, so the predicted delay is multiplied by a correction (DR-14). ``make delay-fit`` (``kotta-sizer delay-fit``, also run by ``make check-generated``) runs the convert bench at ss_hot and vcm = 1.3 V for 20 Monte Carlo samples (seeds 1 to 20), takes the worst delay, 138.5 ns, and divides it by the delay that the predictor gives for the same sizes at ss_hot, 101.2 ns. The factor, 1.369, is written to data/delay_correction.json with every sample's delay. The search is to hold the corrected delay, 138.5 ns at the hand sizes, to the 200 ns row with a margin, and to simulate its best points at ss_hot before it chooses.
+
+The same 20 runs give the kick after RST's assertion. Its worst sample, 0.065 mV at COL, over the latch's kick onto Z that the predictor gives at ss_hot, 81.3 mV, is the reset transfer of 7.993e-4, written to data/kick_correction.json with every sample's figure. The predicted kick of RST's assertion is the latch's kick onto Z at each corner times that transfer.
 
 The latch's terms
 -----------------

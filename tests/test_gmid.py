@@ -459,7 +459,10 @@ def test_operating_point_gm_matches_a_finite_difference(tmp_path):
         f"let gm_op = {inner}[gm]",
         f"let id_op = {inner}[id]",
         f"let cgdo_op = {inner}[cgdo]",
-        "print gm_op id_op cgdo_op",
+        f"let cgs_op = abs({inner}[cgs])",
+        f"let cgso_op = {inner}[cgso]",
+        f"let cgg_op = {inner}[cgg]",
+        "print gm_op id_op cgdo_op cgs_op cgso_op cgg_op",
         "dc vgs 0.695 0.705 0.01",
         "let id_low = -i(vds)[0]",
         "let id_high = -i(vds)[1]",
@@ -468,7 +471,7 @@ def test_operating_point_gm_matches_a_finite_difference(tmp_path):
         "print id_low id_high vg_low vg_high",
         ".endc",
     ])
-    names = ("gm_op", "id_op", "cgdo_op", "id_low", "id_high", "vg_low", "vg_high")
+    names = ("gm_op", "id_op", "cgdo_op", "cgs_op", "cgso_op", "cgg_op", "id_low", "id_high", "vg_low", "vg_high")
     deck = spice.Deck("gm_check", "nfet gm against a 10 mV difference", "tt", body, names, temp=27)
     found = spice.run([deck], tmp_path)["gm_check"]
 
@@ -480,6 +483,9 @@ def test_operating_point_gm_matches_a_finite_difference(tmp_path):
     assert point["id_w"] == pytest.approx(found["id_op"] / 4, rel=1e-3)
     assert point["vgs_v"] == pytest.approx(0.7, abs=1e-3)
     assert point["cgd_w"] == pytest.approx(found["cgdo_op"] / 4, rel=1e-5)
+    assert point["cgs_w"] == pytest.approx((found["cgs_op"] + found["cgso_op"]) / 4, rel=2e-3)
+    # in saturation the channel's charge follows the source, not the drain, and the bulk takes the rest
+    assert point["cgd_w"] < point["cgs_w"] < found["cgg_op"] / 4 + point["cgd_w"]
 
 
 def test_square_law_at_gm_id_of_ten():

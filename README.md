@@ -43,8 +43,8 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | `kotta-sizer latch-check` | `make latch-check` | study deck of the latch alone: its threshold on Z and that threshold's sigma over 100 samples, its regeneration and its kick onto Z, against hand calculations |
 | `kotta-sizer area-check` | `make area-check` | compares the area model with the drawn area of the three pair cells and prints the slice's area at its hand sizes and in legal patterns |
 | `kotta-sizer predict [SIZES] [--corner C]` | `make predict` | prints the slice's figures and constraints predicted from its sizes file, the worst of the three corners or one corner |
-| `kotta-sizer delay-fit` | `make delay-fit` | data/delay_correction.json, the worst convert delay of 20 samples at ss_hot over the predicted delay |
-| `kotta-sizer predict-check` | `make predict-check` | compares the prediction at tt with the hand figures of `make slice-op` and `make convert-check` within 5%, and its offset sigma with 200 Monte Carlo samples of the offset bench |
+| `kotta-sizer delay-fit` | `make delay-fit` | data/delay_correction.json, the worst convert delay of 20 samples at ss_hot over the predicted delay, and from the same runs data/kick_correction.json, the worst kick on COL after RST's assertion over the predicted kick onto Z |
+| `kotta-sizer predict-check` | `make predict-check` | compares the prediction at tt with the hand figures of `make slice-op` and `make convert-check` within 5%, its kick over the row with the convert bench's within 25%, and its offset sigma with 200 Monte Carlo samples of the offset bench |
 | `kotta-sizer pixel-span` | `make pixel-span` | prints the 3T pixel's own column span at each corner and judges its shortfall to the input range against signoff/pending |
 | | `make ktc-sample` | prints the kT/C noise of one auto-zero switch onto a 100 fF capacitor |
 
