@@ -27,24 +27,18 @@ class ConvertError(RuntimeError):
 
 
 def bench_text(path: Path) -> str:
-    try:
+    with testbench.raised_as(ConvertError):
         return testbench.bench_text(path)
-    except testbench.BenchError as error:
-        raise ConvertError(str(error)) from None
 
 
 def point(corner: str, vcm: float, seed: int | None, root: Path) -> Point:
-    try:
+    with testbench.raised_as(ConvertError):
         return testbench.point(corner, vcm, seed, root / LIMITS)
-    except testbench.BenchError as error:
-        raise ConvertError(str(error)) from None
 
 
 def body(text: str, chosen: Point, root: Path, netlists=NETLISTS) -> str:
-    try:
+    with testbench.raised_as(ConvertError):
         return testbench.body(text, chosen, root, netlists)
-    except testbench.BenchError as error:
-        raise ConvertError(str(error)) from None
 
 
 # copies of the bench

@@ -20,24 +20,18 @@ class OffsetError(RuntimeError):
 
 
 def point(corner: str, vcm: float, seed: int | None, limits: Path = LIMITS) -> Point:
-    try:
+    with testbench.raised_as(OffsetError):
         return testbench.point(corner, vcm, seed, limits)
-    except testbench.BenchError as error:
-        raise OffsetError(str(error)) from None
 
 
 def bench_text(path: Path = BENCH) -> str:
-    try:
+    with testbench.raised_as(OffsetError):
         return testbench.bench_text(path)
-    except testbench.BenchError as error:
-        raise OffsetError(str(error)) from None
 
 
 def body(text: str, chosen: Point, root: Path, netlists=NETLISTS) -> str:
-    try:
+    with testbench.raised_as(OffsetError):
         return testbench.body(text, chosen, root, netlists)
-    except testbench.BenchError as error:
-        raise OffsetError(str(error)) from None
 
 
 def planted(text: str, shift_mv: float) -> str:

@@ -1,5 +1,6 @@
 """What the slice's bench runners share: the specification's corners, the netlists a bench includes, the
 column load and the CDS capacitor, and the ngspice vectors of a device's parameters."""
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -26,6 +27,15 @@ DEVICE = "@m.xdut.{path}.msky130_fd_pr__{model}[{parameter}]"
 
 class BenchError(RuntimeError):
     pass
+
+
+@contextmanager
+def raised_as(kind: type[Exception]):
+    """Each runner reports a shared step's failure as its own error."""
+    try:
+        yield
+    except BenchError as error:
+        raise kind(str(error)) from None
 
 
 @dataclass(frozen=True)
