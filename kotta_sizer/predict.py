@@ -143,8 +143,8 @@ class Tables:
 def whole(point: dict[str, float], device: sizes.Device, current: float) -> dict[str, float]:
     gm = point["gm_id"] * current
     return {"id": current, "gm": gm, "gds": gm / point["gm_gds"], "cgg": point["cgg_w"] * device.w_total,
-            "cgs": point["cgs_w"] * device.w_total, "cgd": point["cgd_w"] * device.w_total, "cdb": point["cdb_w"] * device.w_total, "vgs": point["vgs_v"],
-            "gm_id": point["gm_id"]}
+            "cgs": point["cgs_w"] * device.w_total, "cgd": point["cgd_w"] * device.w_total,
+            "cdb": point["cdb_w"] * device.w_total, "vgs": point["vgs_v"], "gm_id": point["gm_id"]}
 
 
 def role(chosen: sizes.SizesFile, name: str) -> sizes.Device:
@@ -404,7 +404,8 @@ WORST = {
     "headroom_v": min, "az_time_constants": min,
 }
 SHOWN = ("offset_sigma_mv", "residual_sigma_mv", "supply_current_ua", "delay_ns", "delay_uncorrected_ns",
-         "kick_mv", "kick_az_mv", "kick_decision_mv", "kick_reset_mv", "regeneration_ns", "latch_kick_mv", "latch_offset_mv", "preamp_gain", "stage_gain", "divider", "gate_az_v",
+         "kick_mv", "kick_az_mv", "kick_decision_mv", "kick_reset_mv", "regeneration_ns", "latch_kick_mv",
+         "latch_offset_mv", "preamp_gain", "stage_gain", "divider", "gate_az_v",
          "pair_vds_v", "pair_vdsat_v", "headroom_v", "switch_kohm", "az_time_constant_ns", "az_time_constants",
          "az_time_constants_needed")
 
@@ -496,6 +497,8 @@ def fit_convert(path: Path, work: Path, root: Path = Path("."), samples: int = F
                 tables: Tables | None = None) -> tuple[dict, dict]:
     """From one set of convert runs at ss_hot: the ratio of the worst simulated delay to the predicted one,
     and the transfer of the latch's kick on Z to COL at RST's assertion, the worst sample over the hand kick."""
+    if samples < 1:
+        raise PredictError("a fit needs one sample at least")
     chosen = sizes.read(root / path)
     supplies = corner_supplies(root / "signoff" / "comparator.limits.toml")
     try:
@@ -506,8 +509,6 @@ def fit_convert(path: Path, work: Path, root: Path = Path("."), samples: int = F
         results = spice.run(decks, work)
     except (spice.SpiceError, convert.ConvertError) as error:
         raise PredictError(str(error)) from None
-    if not decks:
-        raise PredictError("a fit needs one sample at least")
     delays = [results[deck.name]["delay_ns"] for deck in decks]
     resets = [results[deck.name]["kick_reset_mv"] for deck in decks]
 

@@ -203,3 +203,8 @@ def test_events_without_a_kick_line_fail():
 def test_kick_record_names_its_generator():
     record = json.loads((ROOT / predict.KICK_CORRECTION).read_text())
     assert record["generator"].startswith("kotta-sizer delay-fit")
+
+
+def test_fit_with_no_sample_fails(tmp_path, tables):
+    with pytest.raises(predict.PredictError, match="one sample at least"):
+        predict.fit_convert(SLICE.relative_to(ROOT), tmp_path, root=ROOT, samples=0, tables=tables)
