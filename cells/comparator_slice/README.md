@@ -130,7 +130,7 @@ benches/slow_ramp.sp gives exactly one transition at every corner and vcm in the
 | kick at the end of auto-zero (mV) | 0.1181 | 0.110 | 1.071 | 0.7 to 1.4 |
 | transitions of OUT | 1 | 1, counted again from OUT's waveform | | equal |
 
-OUT is low before the step, high after it, still high with RAMP back 20 mV below the trip point, and low after the reset, as the port table says. The latch's regeneration is faster than the cross-coupled pair alone, because MSET keeps pulling QB down while the pair regenerates. The supply current over the row is compared with the sum of the slice's branch currents at the auto-zero operating point. The kick when AZ falls is the difference of the two switches' gate overlaps (the nfet's charge leaves G1 when AZ falls, and the pfet's returns one inverter delay later, before the pixel can follow) times 1.8 V, passed through C1 onto the 1 pF of the column. The kick at the decision is larger and comes from the RAMP step coupling through the slice.
+OUT is low before the step, high after it, still high with RAMP back 20 mV below the trip point, and low after the reset, as the port table says. The latch's regeneration is faster than the cross-coupled pair alone, because MSET keeps pulling QB down while the pair regenerates. The supply current over the row is compared with the sum of the slice's branch currents at the auto-zero operating point. The kick when AZ falls is the difference of the two switches' gate overlaps (the nfet's charge leaves G1 when AZ falls, and the pfet's returns one inverter delay later, before the pixel can follow) times 1.8 V, passed through C1 onto the 1 pF of the column. The kick at the decision is larger. It comes from RAMP's step, which lifts G2 and the pair's common source, and M1's gate-source capacitance hands the source's move to G1 and through C1 to COL. `make predict-check` sets each event of the row, predicted, beside the convert bench's (doc/sizing.rst, Kick over the row).
 
 ## Abutment
 
