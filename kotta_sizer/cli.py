@@ -318,7 +318,8 @@ def main(argv=None) -> int:
     except (sizes.SizesError, patterns.PatternError, layout.LayoutError, balance.BalanceError,
             montecarlo.MonteCarloError, geometry.GeometryError, mismatch.MismatchError,
             spice.SpiceError, spice.KitError, gmid.GmidError, predict.PredictError, offset.OffsetError,
-            convert.ConvertError, testbench.BenchError, latch.LatchError, schematic.SchematicError, area.AreaError, rules.RuleError) as error:
+            convert.ConvertError, testbench.BenchError, latch.LatchError, schematic.SchematicError, area.AreaError,
+            rules.RuleError) as error:
         print(f"kotta-sizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kotta_sizer import pending, spice, testbench
-from kotta_sizer.testbench import CDS_F, COLUMN_F, DEVICE, LIMITS, MIM_F_PER_UM2, MIM_GROWTH_UM, ROUNDING, Point
+from kotta_sizer.testbench import CDS_F, COLUMN_F, DEVICE, LIMITS, ROUNDING, Point
 
 BENCH = Path("benches") / "convert.sp"
 NETLISTS = testbench.COLUMN_NETLISTS

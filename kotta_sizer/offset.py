@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kotta_sizer import pending, spice, testbench
-from kotta_sizer.testbench import DEVICE, LIMITS, ROUNDING, Point, device_echoes
+from kotta_sizer.testbench import LIMITS, ROUNDING, Point, device_echoes
 
 BENCH = Path("benches") / "offset.sp"
 NETLISTS = testbench.SLICE_NETLISTS
