@@ -9,7 +9,7 @@ CELLS := input_pair input_pair_abba input_pair_cc4x4
 
 .SECONDEXPANSION:
 
-.PHONY: schematic offset-check convert-check area-check latch-check predict delay-fit predict-check slice-op pixel-span ktc-sample balance pair-mc fit fit-check gmid bench-fit strong-probe all venv netlist layout positions check-generated pytest pending signoff test clean
+.PHONY: mc-long bench-cost bench-compare schematic offset-check convert-check area-check latch-check predict delay-fit predict-check slice-op pixel-span ktc-sample balance pair-mc fit fit-check gmid bench-fit strong-probe all venv netlist layout positions check-generated pytest pending signoff test clean
 
 all: netlist layout positions
 
@@ -110,7 +110,7 @@ area-check: layout schematic venv
 	$(KOTTA) area-check
 
 # study deck: the latch behind a stand-in for the second stage, its threshold on Z and that threshold's
-# spread over 100 samples, its regeneration and its kick onto Z, against hand calculations
+# spread over 60 samples, its regeneration and its kick onto Z, against hand calculations
 latch-check: schematic venv
 	$(KOTTA) latch-check
 
@@ -122,9 +122,24 @@ predict: schematic venv
 delay-fit: schematic venv
 	$(KOTTA) delay-fit
 
-# the predicted offset sigma against 200 Monte Carlo samples of the offset bench at tt and vcm = 0.95 V
+# the predicted offset sigma against 60 Monte Carlo samples of the offset bench at tt and vcm = 0.95 V
 predict-check: schematic venv
 	$(KOTTA) predict-check
+
+# outside CI: the project's own statistical checks at 300 samples (DR-20)
+mc-long: schematic venv
+	$(KOTTA) predict-check --samples 300 --work build/mc_long/predict_check
+	$(KOTTA) latch-check --samples 300 --work build/mc_long/latch_check
+
+# a benchmark, not a gate: CPU time of the offset and convert benches against those of the fourth review
+# (benches/review4) on one core, and of the offset bench on the extracted input pair
+bench-cost: layout schematic venv
+	signoff extract signoff/comparator.toml input_pair > /dev/null
+	$(KOTTA) bench-cost
+
+# the figures of both benches on the decks of the last signoff run (make signoff), into data/bench_compare.csv
+bench-compare: venv
+	$(KOTTA) bench-compare
 
 # study deck: the levels, currents, transconductances and capacitances that the slice's README quotes
 slice-op: schematic venv

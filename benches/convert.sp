@@ -45,7 +45,8 @@ set ok = 1
 * previous row: a compare at vcm = 1.3 V lifts both gates by up to the 0.7 V rise of the inputs
 set rowswing = 0.7
 
-* follower gate levels that put COL at 0.6 V during auto-zero and at vcm after reset, by bisection
+* follower gate levels that put COL at 0.6 V during auto-zero and at vcm after reset, by bisection in
+* 24 operating points each; alter rewrites PD without a reset, which costs more than ten operating points
 op
 let vcmv = v(vcmref)
 set vcm = "$&vcmv"
@@ -65,8 +66,7 @@ foreach which 0 1
   repeat 24
     let mid = ($plo + $phi) / 2
     set bmid = "$&mid"
-    alterparam vpdsig = $bmid
-    reset
+    alter @vpd[pwl] = [ 0 $bmid 1.5u $bmid 1.52u $bmid ]
     op
     if v(col) lt $target
       set plo = $bmid
@@ -75,8 +75,7 @@ foreach which 0 1
     end
     destroy all
   end
-  alterparam vpdsig = $plo
-  reset
+  alter @vpd[pwl] = [ 0 $plo 1.5u $plo 1.52u $plo ]
   op
   let miss = abs(v(col) - $target)
   if miss gt 1e-3
@@ -106,55 +105,178 @@ if selv gt 2 * $half
   echo pixel select gate driven to $&selv V, above the supply
 end
 
-* trip point: the RAMP level that OUT turns at, from +-102.4 mV about vcm in 12 halvings; in each
-* decision RST is released at 2.5 us with RAMP 20 mV below its auto-zero level, RAMP rises to the
-* level from 3 to 3.5 us, and OUT is read at 4 us; alter rewrites RAMP without a reset. Steps of at most
-* 10 ns: with 100 ns steps the latch's two stable states both solve a step, and ngspice let it flip
-set blo = -0.1024
-set bhi = 0.1024
-set step = 0
-repeat 14
-  if $step = 0
-    set dv = $blo
+* trip point: the RAMP level that OUT turns at, resolved to 0.05 mV on the grid k of the full bracket,
+* where RAMP - vcm = -102.4 mV + 0.05 k mV and k runs from 0 to 4096. The bracket of 64 cells about
+* vcm, plus and minus 1.6 mV, where the residual offset leaves the trip point, is tried first: its ends
+* must decide OUT low and high; when one end does not, the search falls back to the end of the full
+* bracket on that side, which must decide as RAMP below and above COL do, or no figure is printed.
+* Halvings of the grid then end at one cell. In each decision RST is released at 2.5 us with RAMP 20 mV
+* below its auto-zero level, RAMP rises to the level from 3 to 3.5 us, and OUT is read at 4 us; alter
+* rewrites RAMP without a reset. The ends and the halvings of a bracket wider than 16 cells step at most
+* 20 ns; the last four halvings step at most 10 ns, and an end of the last cell proved at 20 ns is
+* decided again at 10 ns (with 100 ns steps the latch's two stable states both solve a step, and ngspice
+* let it flip). Should that decision differ, the search goes on from the full bracket's end on that side.
+set lo = 0
+set hi = 4096
+set ka = 2016
+set kb = 2080
+* how each end is proved: 0 not yet, 1 at steps of at most 20 ns, 2 at most 10 ns
+set plo = 0
+set phi = 0
+* stage: 0 the first bracket's low end, 1 its high end, 2 the full bracket and the halvings, 3 one cell
+* proved at 10 ns, 4 no figure
+set stage = 0
+set decisions = 0
+repeat 40
+  set fine = 0
+  set kind = 0
+  if $stage = 0
+    set k = $ka
   end
-  if $step = 1
-    set dv = $bhi
+  if $stage = 1
+    set k = $kb
   end
-  if $step > 1
-    let mid = ($blo + $bhi) / 2
-    set dv = "$&mid"
-  end
-  let lev = $vcm + $dv
-  set lev = "$&lev"
-  alter @vramp[pwl] = [ 0 0.6 2u 0.6 2.1u 0.58 3u 0.58 3.5u $lev ]
-  tran 5n 4u 0 10n
-  let dd = v(out)[length(v(out)) - 1] gt $half
-  set high = "$&dd"
-  if $step = 0
-    set dlo = $high
-  end
-  if $step = 1
-    set dhi = $high
-    echo convert: OUT at RAMP = vcm -102.4 mV and vcm +102.4 mV is $dlo and $dhi
-    if $dlo = 1
-      echo convert: RAMP below COL already decides OUT high, no figure
-      set ok = 0
+  if $stage = 2
+    if $plo = 0
+      set k = 0
+      set kind = 1
     end
-    if $dhi = 0
-      echo convert: RAMP above COL does not decide OUT high, no figure
-      set ok = 0
+    if $kind = 0
+      if $phi = 0
+        set k = 4096
+        set kind = 2
+      end
+    end
+    if $kind = 0
+      let width = $hi - $lo
+      if width gt 1.5
+        let mid = floor(($lo + $hi) / 2)
+        set k = "$&mid"
+        set kind = 3
+        if width lt 16.5
+          set fine = 1
+        end
+      end
+    end
+    if $kind = 0
+      if $plo = 1
+        set k = $lo
+        set kind = 4
+        set fine = 1
+      end
+    end
+    if $kind = 0
+      if $phi = 1
+        set k = $hi
+        set kind = 5
+        set fine = 1
+      end
+    end
+    if $kind = 0
+      set stage = 3
     end
   end
-  if $step > 1
-    if $high = 1
-      set bhi = $dv
-    else
-      set blo = $dv
+  if $stage lt 3
+    set tmax = 20n
+    set q = 1
+    if $fine = 1
+      set tmax = 10n
+      set q = 2
     end
+    let dvk = -0.1024 + 0.00005 * $k
+    set dv = "$&dvk"
+    let lev = $vcm + $dv
+    set lev = "$&lev"
+    alter @vramp[pwl] = [ 0 0.6 2u 0.6 2.1u 0.58 3u 0.58 3.5u $lev ]
+    tran 5n 4u 0 $tmax
+    let dd = v(out)[length(v(out)) - 1] gt $half
+    set high = "$&dd"
+    let nd = $decisions + 1
+    set decisions = "$&nd"
+    destroy all
+    * OUT high means the trip point lies below RAMP
+    set next = 2
+    if $stage = 0
+      if $high = 1
+        set hi = $k
+        set phi = $q
+      else
+        set lo = $k
+        set plo = $q
+        set next = 1
+      end
+    end
+    if $stage = 1
+      if $high = 1
+        set hi = $k
+        set phi = $q
+      else
+        set lo = $k
+        set plo = $q
+      end
+    end
+    if $kind = 1
+      if $high = 1
+        echo convert: RAMP below COL already decides OUT high, no figure
+        set ok = 0
+        set next = 4
+      else
+        set plo = $q
+      end
+    end
+    if $kind = 2
+      if $high = 1
+        set phi = $q
+      else
+        echo convert: RAMP above COL does not decide OUT high, no figure
+        set ok = 0
+        set next = 4
+      end
+    end
+    if $kind = 3
+      if $high = 1
+        set hi = $k
+        set phi = $q
+      else
+        set lo = $k
+        set plo = $q
+      end
+    end
+    if $kind = 4
+      if $high = 1
+        set hi = $lo
+        set phi = 2
+        set lo = 0
+        set plo = 0
+      else
+        set plo = 2
+      end
+    end
+    if $kind = 5
+      if $high = 1
+        set phi = 2
+      else
+        set lo = $hi
+        set plo = 2
+        set hi = 4096
+        set phi = 0
+      end
+    end
+    set stage = $next
   end
-  destroy all
-  let next = $step + 1
-  set step = "$&next"
+end
+if $stage = 3
+  echo convert: OUT decided low at grid point $lo and high at $hi in $decisions decisions, from the first bracket $ka to $kb
+  let blov = -0.1024 + 0.00005 * $lo
+  let bhiv = blov + 0.00005
+  set blo = "$&blov"
+  set bhi = "$&bhiv"
+end
+if $stage lt 3
+  if $ok = 1
+    echo convert: the search did not end within its count, no figure
+    set ok = 0
+  end
 end
 
 if $ok = 1

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from kotta_sizer import balance, bench, convert, fit, geometry, gmid, latch, layout, mismatch, montecarlo, netlist, offset, patterns, predict, schematic, sizes, spice, study
-from kotta_sizer import area, rules, testbench
+from kotta_sizer import area, benchcost, rules, testbench
 
 
 def cell_sizes(cell: str) -> sizes.Sizes:
@@ -169,6 +169,16 @@ def run_predict_check(args):
           + predict.judge_offset(measured, predict.figure(figures, "offset_sigma_mv")))
 
 
+def run_bench_cost(args):
+    for line in benchcost.cost(Path(args.work), repeats=args.repeats):
+        print(line)
+
+
+def run_bench_compare(args):
+    for line in benchcost.compare(Path(args.signoff_run), Path(args.work), Path(args.out), Path(args.pending)):
+        print(line)
+
+
 def run_area_check(args):
     lines, failures = area.check()
     for line in lines:
@@ -312,6 +322,20 @@ def main(argv=None) -> int:
     command.add_argument("--work", default="build/predict_check")
     command.set_defaults(run=run_predict_check)
 
+    command = commands.add_parser("bench-cost", help="a benchmark: CPU time of the offset and convert benches against "
+                                                    "those of the fourth review, and the extraction factor")
+    command.add_argument("--repeats", type=int, default=2)
+    command.add_argument("--work", default="build/bench_cost")
+    command.set_defaults(run=run_bench_cost)
+
+    command = commands.add_parser("bench-compare", help="figures of the offset and convert benches against those of "
+                                                        "the fourth review, on a signoff run's own decks")
+    command.add_argument("--signoff-run", default="build/signoff/comparator")
+    command.add_argument("--work", default="build/bench_compare")
+    command.add_argument("--out", default=str(Path("data") / "bench_compare.csv"))
+    command.add_argument("--pending", default="signoff/pending")
+    command.set_defaults(run=run_bench_compare)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
@@ -319,7 +343,7 @@ def main(argv=None) -> int:
             montecarlo.MonteCarloError, geometry.GeometryError, mismatch.MismatchError,
             spice.SpiceError, spice.KitError, gmid.GmidError, predict.PredictError, offset.OffsetError,
             convert.ConvertError, testbench.BenchError, latch.LatchError, schematic.SchematicError, area.AreaError,
-            rules.RuleError) as error:
+            rules.RuleError, benchcost.CostError) as error:
         print(f"kotta-sizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -35,7 +35,8 @@ def body(text: str, chosen: Point, root: Path, netlists=NETLISTS) -> str:
 
 
 def planted(text: str, shift_mv: float) -> str:
-    """A copy of the bench in which M1's units sit shift_mv higher in threshold, after every reset."""
+    """A copy of the bench in which M1's units sit shift_mv higher in threshold, from the start and after every
+    reset."""
     if shift_mv == 0:
         return text
     lines = []
@@ -44,8 +45,9 @@ def planted(text: str, shift_mv: float) -> str:
         lines.append(f"let plant_{unit} = {vector}")
         lines.append(f"alter {vector} = plant_{unit} + {shift_mv / 1000:.6g}")
     count = len(re.findall(r"(?m)^\s*reset\s*$", text))
-    if count == 0:
-        raise OffsetError("the bench has no reset line to plant after")
+    if count == 0 or "\n.control\n" not in text:
+        raise OffsetError("the bench has no reset line, or no .control line, to plant after")
+    text = text.replace("\n.control\n", "\n.control\n" + "\n".join(lines) + "\n", 1)
     return re.sub(r"(?m)^(\s*)reset\s*$", lambda m: m.group(0) + "\n" + "\n".join(
         m.group(1) + line for line in lines), text)
 

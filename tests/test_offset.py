@@ -79,13 +79,15 @@ def test_garbled_transfer_fails(xs, ys):
 
 # copies of the bench
 
-def test_plant_follows_every_reset():
+def test_plant_stands_from_the_start_and_after_every_reset():
     text = offset.bench_text(ROOT / offset.BENCH)
     copy = offset.planted(text, 3.0)
     resets = copy.count("\nreset") + copy.count(" reset\n")
     assert copy.count("alter @m.xdut.xpair.xm1_r1c2") >= 1
     assert copy.count("alter @m.xdut.xpair.xm1_r1c2") == copy.count("alter @m.xdut.xpair.xm1_r2c1")
-    assert copy.count("alter @m.xdut.xpair.xm1_r1c2") == text.count("reset\n")
+    assert copy.count("alter @m.xdut.xpair.xm1_r1c2") == text.count("reset\n") + 1
+    # the operating point of the auto-zero levels comes before any reset
+    assert copy.index("alter @m.xdut.xpair.xm1_r1c2") < copy.index("\nop\n")
     assert resets >= text.count("reset\n")
     assert "+ 0.003" in copy
 
@@ -134,13 +136,13 @@ def test_unknown_corner_and_missing_or_garbled_limits_fail(tmp_path):
 # the bench itself, run nominal at tt with COL raised through the bench
 
 def shifted_bench(tmp_path, shift_v):
-    """A copy of the project whose bench raises COL by shift_v after auto-zero, through a source in series."""
+    """A copy of the project whose bench raises COL by shift_v while vos_mv's inputs move, through a source in series."""
     text = (ROOT / offset.BENCH).read_text()
     instance = "XDUT vdd vss col ramp az rst vb out comparator_slice"
     assert instance in text
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "offset.sp").write_text(text.replace(
-        instance, f"VSHIFT colx col pwl(0 0 1.1u 0 1.2u {shift_v})\n" + instance.replace(" col ", " colx ")))
+        instance, f"VSHIFT colx col pwl(0 0 0.1u 0 0.5u {shift_v})\n" + instance.replace(" col ", " colx ")))
     for netlist in offset.NETLISTS:
         (tmp_path / netlist).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / netlist).write_text((ROOT / netlist).read_text())

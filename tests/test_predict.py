@@ -114,7 +114,8 @@ def test_offset_judge_edges():
 
 
 def test_offset_judge_fails_a_factor_of_two():
-    spread = [-1.0, 1.0] * 100
+    # at the count that CI runs
+    spread = [-1.0, 1.0] * (predict.CHECK_SAMPLES // 2)
     sigma = montecarlo.sigma(spread)
     for predicted in (sigma / 2, sigma * 2):
         with pytest.raises(predict.PredictError):

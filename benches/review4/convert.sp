@@ -1,0 +1,226 @@
+* convert bench of comparator_slice: one row with the 3T pixel and the column source, delay_ns, ivdd_ua, kick_mv and transitions
+* the bench as it stood at the fourth review (commit 19f49ec), kept for make bench-cost and make bench-compare;
+* signoff runs benches/convert.sp
+
+.param vpdsig = 0.9
+.param vpdrst = 1.5
+.param ic1 = 0.9
+.param ic2 = 0.9
+
+* the slice has its own supply, so that ivdd_ua holds only the slice's current
+VDDS vdds 0 {vdd}
+VDDP vddp 0 {vdd}
+VSS vss 0 0
+VVCM vcmref 0 {vcm}
+
+* column-shared bias, 0.5 uA into one unit of the slice's sinks
+IREF vddp vb 0.5u
+XREF vb vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
+
+* column: 3T pixel, column source of 2 uA, 1 pF of wire
+* the pixel cannot reach vcm by itself (DR-2), so its follower gate PD is driven by VPD, found below,
+* and its select gate sits at vcm + 1.2 V, at least vdd; RST stays low since VPD sets the levels
+VPD pd 0 pwl(0 {vpdsig} 1.5u {vpdsig} 1.52u {vpdrst})
+VRST rst 0 0
+VSEL sel 0 {max(vdd, vcm + 1.2)}
+XPIX vddp vss rst sel pd col pixel_3t
+IBCOL vddp ib 2u
+XCS ib col vss column_source
+CWIRE col 0 1p
+
+* AZ for the first microsecond; the auto-zero levels are read from the operating point, where AZ is high
+VAZ az 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+
+* RAMP and the latch's reset are rewritten by the control section for each transient: RAMP steps 20 mV
+* below its auto-zero level of 0.6 V once COL has settled, and RST is released only after that (DR-12)
+VRAMP ramp 0 pwl(0 0.6 2u 0.6 2.1u 0.58)
+VLRST lrst 0 pwl(0 {vdd} 2.5u {vdd} 2.51u 0)
+
+XDUT vdds vss col ramp az lrst vb out comparator_slice
+
+* the preamp gates start where the previous row left them (DR-13)
+.ic v(xdut.g1)={ic1} v(xdut.g2)={ic2}
+
+.control
+set noaskquit
+set ok = 1
+* previous row: a compare at vcm = 1.3 V lifts both gates by up to the 0.7 V rise of the inputs
+set rowswing = 0.7
+
+* follower gate levels that put COL at 0.6 V during auto-zero and at vcm after reset, by bisection
+op
+let vcmv = v(vcmref)
+set vcm = "$&vcmv"
+let half = v(vdds) / 2
+set half = "$&half"
+let vddv = v(vdds)
+set vddv = "$&vddv"
+destroy all
+foreach which 0 1
+  if $which = 0
+    set target = 0.6
+  else
+    set target = $vcm
+  end
+  set plo = 0
+  set phi = 3.3
+  repeat 24
+    let mid = ($plo + $phi) / 2
+    set bmid = "$&mid"
+    alterparam vpdsig = $bmid
+    reset
+    op
+    if v(col) lt $target
+      set plo = $bmid
+    else
+      set phi = $bmid
+    end
+    destroy all
+  end
+  alterparam vpdsig = $plo
+  reset
+  op
+  let miss = abs(v(col) - $target)
+  if miss gt 1e-3
+    echo convert: COL reaches no closer than $&miss V to $target V
+    set ok = 0
+  end
+  if $which = 0
+    let raised1 = v(xdut.g1) + $rowswing
+    let raised2 = v(xdut.g2) + $rowswing
+    set raised1 = "$&raised1"
+    set raised2 = "$&raised2"
+    set vsig = $plo
+  else
+    set vrst = $plo
+  end
+  destroy all
+end
+alterparam vpdsig = $vsig
+alterparam vpdrst = $vrst
+alterparam ic1 = $raised1
+alterparam ic2 = $raised2
+reset
+echo pixel follower gate driven to $vsig V during auto-zero and $vrst V after reset
+echo preamp gates start at $raised1 V and $raised2 V, the previous row's level
+let selv = $vcm + 1.2
+if selv gt 2 * $half
+  echo pixel select gate driven to $&selv V, above the supply
+end
+
+* trip point: the RAMP level that OUT turns at, from +-102.4 mV about vcm in 12 halvings; in each
+* decision RST is released at 2.5 us with RAMP 20 mV below its auto-zero level, RAMP rises to the
+* level from 3 to 3.5 us, and OUT is read at 4 us; alter rewrites RAMP without a reset. Steps of at most
+* 10 ns: with 100 ns steps the latch's two stable states both solve a step, and ngspice let it flip
+set blo = -0.1024
+set bhi = 0.1024
+set step = 0
+repeat 14
+  if $step = 0
+    set dv = $blo
+  end
+  if $step = 1
+    set dv = $bhi
+  end
+  if $step > 1
+    let mid = ($blo + $bhi) / 2
+    set dv = "$&mid"
+  end
+  let lev = $vcm + $dv
+  set lev = "$&lev"
+  alter @vramp[pwl] = [ 0 0.6 2u 0.6 2.1u 0.58 3u 0.58 3.5u $lev ]
+  tran 5n 4u 0 10n
+  let dd = v(out)[length(v(out)) - 1] gt $half
+  set high = "$&dd"
+  if $step = 0
+    set dlo = $high
+  end
+  if $step = 1
+    set dhi = $high
+    echo convert: OUT at RAMP = vcm -102.4 mV and vcm +102.4 mV is $dlo and $dhi
+    if $dlo = 1
+      echo convert: RAMP below COL already decides OUT high, no figure
+      set ok = 0
+    end
+    if $dhi = 0
+      echo convert: RAMP above COL does not decide OUT high, no figure
+      set ok = 0
+    end
+  end
+  if $step > 1
+    if $high = 1
+      set bhi = $dv
+    else
+      set blo = $dv
+    end
+  end
+  destroy all
+  let next = $step + 1
+  set step = "$&next"
+end
+
+if $ok = 1
+  let trip = $vcm + ($blo + $bhi) / 2
+  let tripmv = 1000 * ($blo + $bhi) / 2
+  echo convert: trip point at RAMP - vcm of $&tripmv mV
+  let lo20 = trip - 0.02
+  let hi2 = trip + 0.002
+  let hi50 = trip + 0.05
+  set lo20 = "$&lo20"
+  set hi2 = "$&hi2"
+  set hi50 = "$&hi50"
+
+  * the row: RAMP 20 mV below the trip point by 3.5 us, a step to 2 mV above it at 4 us (delay_ns),
+  * back to 20 mV below it from 6.5 to 8 us and past it to 50 mV above from 8 to 9.5 us, where OUT
+  * must hold; RST is asserted again at 10.5 us
+  alter @vramp[pwl] = [ 0 0.6 2u 0.6 2.1u 0.58 3u 0.58 3.5u $lo20 4u $lo20 4.001u $hi2 6.5u $hi2 8u $lo20 9.5u $hi50 ]
+  alter @vlrst[pwl] = [ 0 $vddv 2.5u $vddv 2.51u 0 10.5u 0 10.51u $vddv ]
+  tran 1n 11u 0 2n
+  meas tran trise when v(out)=$half rise=1 from=4u to=6.5u
+  meas tran iavg avg i(vdds) from=0 to=11u
+  meas tran col0 find v(col) at=0.999u
+  meas tran col1 find v(col) at=2.499u
+  meas tran col2 find v(col) at=3.999u
+  meas tran col3 find v(col) at=10.499u
+  meas tran kmax0 max v(col) from=1u to=1.5u
+  meas tran kmin0 min v(col) from=1u to=1.5u
+  meas tran kmax1 max v(col) from=2.5u to=3u
+  meas tran kmin1 min v(col) from=2.5u to=3u
+  meas tran kmax2 max v(col) from=4u to=6.5u
+  meas tran kmin2 min v(col) from=4u to=6.5u
+  meas tran kmax3 max v(col) from=10.5u to=11u
+  meas tran kmin3 min v(col) from=10.5u to=11u
+  * transitions of OUT across mid-supply from the release of RST to its next assertion
+  let hi = v(out) gt $half
+  let n = length(hi)
+  let win = (time gt 2.51u) * (time lt 10.5u)
+  let change = abs(hi[1,n-1] - hi[0,n-2]) * win[1,n-1]
+  let transitions = mean(change) * (n - 1)
+  let low0 = v(out)[n - 1] lt $half
+  echo convert: OUT is low again after the reset at 10.5 us: $&low0
+  let delay = 1e9 * (trise - 4u)
+  let ivdd = -1e6 * iavg
+  * the larger of two is (a + b + |a - b|) / 2
+  let up0 = abs(kmax0 - col0)
+  let dn0 = abs(kmin0 - col0)
+  let k0 = 500 * (up0 + dn0 + abs(up0 - dn0))
+  let up1 = abs(kmax1 - col1)
+  let dn1 = abs(kmin1 - col1)
+  let k1 = 500 * (up1 + dn1 + abs(up1 - dn1))
+  let up2 = abs(kmax2 - col2)
+  let dn2 = abs(kmin2 - col2)
+  let k2 = 500 * (up2 + dn2 + abs(up2 - dn2))
+  let up3 = abs(kmax3 - col3)
+  let dn3 = abs(kmin3 - col3)
+  let k3 = 500 * (up3 + dn3 + abs(up3 - dn3))
+  echo convert: COL moves by $&k0 mV when AZ falls, $&k1 mV when RST is released, $&k2 mV at the decision and $&k3 mV when RST is asserted
+  let ka = (k0 + k1 + abs(k0 - k1)) / 2
+  let kb = (k2 + k3 + abs(k2 - k3)) / 2
+  let kick = (ka + kb + abs(ka - kb)) / 2
+  echo delay_ns = $&delay
+  echo ivdd_ua = $&ivdd
+  echo kick_mv = $&kick
+  echo transitions = $&transitions
+end
+.endc
+.end
