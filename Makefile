@@ -159,7 +159,16 @@ pending:
 signoff: all
 	signoff run signoff/comparator.toml
 
-test: all check-generated pytest fit-check balance pair-mc offset-check convert-check slice-op latch-check area-check predict predict-check pixel-span pending signoff
+# the README's test command: each step in turn, with its wall time; make predict-check reads the runs of
+# make slice-op and make convert-check
+STEPS := all check-generated pytest fit-check balance pair-mc offset-check convert-check slice-op latch-check area-check predict predict-check pixel-span pending signoff
+
+test:
+	@for step in $(STEPS); do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory $$step || { echo "test: $$step failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
+		echo "test: $$step took $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build

@@ -158,7 +158,7 @@ def run_delay_fit(args):
 def run_predict_check(args):
     figures = predict.run(Path(args.sizes), predict.CHECK_CORNER)
     predicted = {name: predict.figure(figures, name) for name in predict.HAND_FIGURES}
-    hand = predict.hand_figures(Path(args.work))
+    hand = predict.hand_figures()
     for line in predict.judge_hand(predicted, hand):
         print(f"{predict.CHECK_CORNER}: {line}")
     kicks = {name: predict.figure(figures, name) for name in ("kick_mv",) + predict.KICK_EVENTS}

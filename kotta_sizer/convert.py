@@ -154,9 +154,9 @@ def deck(name: str, text: str, chosen: Point, root: Path, values: tuple[str, ...
 
 
 def run(chosen: Point, work: Path, root: Path = Path("."), text: str | None = None,
-        values: tuple[str, ...] = ("delay_ns", "ivdd_ua", "kick_mv")) -> dict[str, float]:
+        values: tuple[str, ...] = ("delay_ns", "ivdd_ua", "kick_mv"), reuse: bool = False) -> dict[str, float]:
     text = bench_text(root / BENCH) if text is None else text
-    return spice.run([deck("convert", text, chosen, root, values)], work)["convert"]
+    return spice.run([deck("convert", text, chosen, root, values)], work, reuse=reuse)["convert"]
 
 
 # hand calculations
@@ -294,7 +294,8 @@ def judge_sense(levels: list[float], half: float) -> str:
 
 def check(corner: str, vcm: float, work: Path, root: Path = Path(".")) -> list[str]:
     chosen = point(corner, vcm, None, root)
-    text = probed(bench_text(root / BENCH))
+    # with the row's events, so that make predict-check reads this run instead of running it again
+    text = events(probed(bench_text(root / BENCH)))
     values = run(chosen, work, root, text, ("delay_ns", "ivdd_ua", "kick_mv") + PROBES)
     found = predict(values, chosen.vdd)
     lines = [f"{corner}, vcm {vcm:g} V, nominal: delay_ns {values['delay_ns']:.3f}, ivdd_ua "

@@ -601,23 +601,28 @@ def figure(lines: list[str], name: str) -> float:
     raise PredictError(f"the prediction printed no {name}")
 
 
-# the hand calculations of the slice's README
+# the hand calculations of the slice's README, from the runs of make slice-op and make convert-check
+
+SLICE_WORK = Path("build") / "slice_op"
+CONVERT_WORK = Path("build") / "convert_check"
 
 HAND_BAND = 0.05
 HAND_FIGURES = ("offset_sigma_mv", "residual_sigma_mv", "supply_current_ua", "delay_uncorrected_ns")
 
 
-def hand_figures(work: Path, root: Path = Path(".")) -> dict[str, float]:
+def hand_figures(slice_work: Path = SLICE_WORK, convert_work: Path = CONVERT_WORK,
+                 root: Path = Path(".")) -> dict[str, float]:
     """The README's hand figures at tt: the offset budget and the current of `make slice-op`, and the delay
     by hand of `make convert-check`, each from its own simulated operating point; beside them, as bench_*,
-    the kick that the same convert run reports over the row and in each of its windows."""
+    the kick that the same convert run reports over the row and in each of its windows. The runs of those
+    two targets are read where they were made on the same netlists, and run again where not."""
     kicks = ("kick_mv",) + tuple(convert.EVENTS)
     try:
-        typical = study.slice_op_values(work / "slice_op", root, (CHECK_CORNER,))[f"slice_op_{CHECK_CORNER}"]
+        typical = study.slice_op_values(slice_work, root, (CHECK_CORNER,), reuse=True)[f"slice_op_{CHECK_CORNER}"]
         chosen = convert.point(CHECK_CORNER, CHECK_VCM, None, root)
         text = convert.events(convert.probed(convert.bench_text(root / convert.BENCH)))
-        values = convert.run(chosen, work / "convert", root, text,
-                             ("delay_ns", "ivdd_ua") + kicks + convert.PROBES)
+        values = convert.run(chosen, convert_work, root, text,
+                             ("delay_ns", "ivdd_ua") + kicks + convert.PROBES, reuse=True)
     except (spice.SpiceError, convert.ConvertError) as error:
         raise PredictError(str(error)) from None
     offset_mv, residual_mv = study.totals(typical)

@@ -1,3 +1,4 @@
+import hashlib
 import math
 import os
 import re
@@ -146,25 +147,50 @@ def workers_available() -> int:
     return len(os.sched_getaffinity(0))
 
 
-def run_one(deck: Deck, work: Path, kit: str, ngspice: str) -> dict[str, float]:
+def fingerprint(text: str) -> str:
+    """The deck's text and the files it includes from outside the kit, whose files do not change."""
+    digest = hashlib.sha256(text.encode())
+    kit = os.environ.get("PDK_ROOT")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = Path(words[1].strip("'\""))
+            if kit and path.is_relative_to(kit):
+                continue
+            try:
+                digest.update(path.read_bytes())
+            except OSError:
+                digest.update(f"missing {path}".encode())
+    return digest.hexdigest()
+
+
+def run_one(deck: Deck, work: Path, kit: str, ngspice: str, reuse: bool = False) -> dict[str, float]:
     folder = work / deck.name
+    text = render(deck, kit)
+    done = folder / "deck.done"
+    output = folder / "deck.out"
+    # another check's run of the same deck, on the same netlists, is read instead of run again
+    if reuse and done.is_file() and output.is_file() and done.read_text() == fingerprint(text):
+        return parse(deck, output.read_text(), output)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(spinit(kit))
-    (folder / "deck.sp").write_text(render(deck, kit))
+    (folder / "deck.sp").write_text(text)
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL, env=environment)
-    output = folder / "deck.out"
     output.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SpiceError(f"deck {deck.name}: ngspice exited with {result.returncode} (see {output})")
-    return parse(deck, result.stdout + result.stderr, output)
+    values = parse(deck, result.stdout + result.stderr, output)
+    done.write_text(fingerprint(text))
+    return values
 
 
-def run(decks: list[Deck], work: Path, kit: str = "sky130A", workers: int | None = None) -> dict[str, dict[str, float]]:
+def run(decks: list[Deck], work: Path, kit: str = "sky130A", workers: int | None = None,
+        reuse: bool = False) -> dict[str, dict[str, float]]:
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise SpiceError("ngspice is not on PATH")
@@ -177,5 +203,5 @@ def run(decks: list[Deck], work: Path, kit: str = "sky130A", workers: int | None
 
     workers = workers or workers_available()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(lambda deck: run_one(deck, work, kit, ngspice), decks))
+        results = list(pool.map(lambda deck: run_one(deck, work, kit, ngspice, reuse), decks))
     return dict(zip(names, results))

@@ -44,14 +44,15 @@ FIGURES = {
 }
 
 
-def slice_op_values(work: Path, root: Path = Path("."), corners=CORNERS) -> dict[str, dict[str, float]]:
+def slice_op_values(work: Path, root: Path = Path("."), corners=CORNERS,
+                    reuse: bool = False) -> dict[str, dict[str, float]]:
     text = offset.bench_text(root / SLICE_OP)
     decks = []
     for name in corners:
         chosen = offset.point(name, VCM, None, root / offset.LIMITS)
         decks.append(spice.Deck(name=f"slice_op_{name}", title=f"* slice_op at {name}", section=chosen.section,
                                 body=offset.body(text, chosen, root), values=tuple(FIGURES), temp=chosen.temp))
-    return spice.run(decks, work)
+    return spice.run(decks, work, reuse=reuse)
 
 
 def slice_op(work: Path, root: Path = Path("."), corners=CORNERS) -> list[str]:

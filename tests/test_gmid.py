@@ -320,13 +320,7 @@ def test_unknown_corner_fails():
         gmid.Table.load(SMALL).lookup("ss_hot", 1, 10, 4)
 
 
-# committed tables
-
-def test_committed_tables_are_current(tmp_path):
-    written = gmid.write_tables(tmp_path / "data", tmp_path / "work", LIMITS)
-    for path in written:
-        assert path.read_bytes() == (gmid.DATA / path.name).read_bytes()
-
+# committed tables; make check-generated writes them again and fails on a difference
 
 def test_grid_is_the_tables_own():
     assert gmid.GRID_L == (0.15, 0.25, 0.5, 1, 2, 4, 8, 16, 20)

@@ -112,3 +112,36 @@ def test_pool_keeps_each_deck_in_its_own_folder(tmp_path):
         assert f"rbot mid 0 {bottom}" in (folder / "deck.sp").read_text()
         assert "set num_threads=1" in (folder / ".spiceinit").read_text().splitlines()
         assert f"v(mid) = {expected:.6e}" in (folder / "deck.out").read_text()
+
+
+# a run of another check read instead of run again
+
+def test_a_finished_run_of_the_same_deck_is_read_only_with_reuse(tmp_path):
+    first = spice.run([divider("shared")], tmp_path)["shared"]["v(mid)"]
+    assert first == pytest.approx(1.35)
+    output = tmp_path / "shared" / "deck.out"
+    # the stored output altered by hand shows which runs read it
+    output.write_text(output.read_text().replace("v(mid) = 1.35", "v(mid) = 1.25"))
+    assert spice.run([divider("shared")], tmp_path, reuse=True)["shared"]["v(mid)"] == pytest.approx(1.25)
+    assert spice.run([divider("shared")], tmp_path)["shared"]["v(mid)"] == pytest.approx(1.35)
+
+
+def test_a_changed_deck_or_included_file_runs_again(tmp_path):
+    included = tmp_path / "bottom.spice"
+    included.write_text(".param bottomr = 3k\n")
+    deck = divider("shared", bottom="{bottomr}", circuit=f".include {included}\n")
+    spice.run([deck], tmp_path / "work")
+    output = tmp_path / "work" / "shared" / "deck.out"
+    output.write_text(output.read_text().replace("v(mid) = 1.35", "v(mid) = 1.25"))
+    included.write_text(".param bottomr = 1k\n")
+    assert spice.run([deck], tmp_path / "work", reuse=True)["shared"]["v(mid)"] == pytest.approx(0.9)
+    assert spice.run([divider("shared", bottom="1k")], tmp_path / "work",
+                     reuse=True)["shared"]["v(mid)"] == pytest.approx(0.9)
+
+
+def test_a_failed_run_is_never_read(tmp_path):
+    with pytest.raises(SpiceError):
+        spice.run([divider("broken", control="frobnicate\n")], tmp_path)
+    assert not (tmp_path / "broken" / "deck.done").exists()
+    with pytest.raises(SpiceError):
+        spice.run([divider("broken", control="frobnicate\n")], tmp_path, reuse=True)
