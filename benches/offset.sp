@@ -79,9 +79,9 @@ destroy all
 * by the previous row's swing (DR-13); the auto-zero stores that difference, so its estimate is vos_mv less
 * the difference at COL, within 0.4 mV.
 * Each decision keeps the times from the end of the inputs' move of the bench of the fourth review: RST is
-* released 0.8 us later and OUT is read 1 us after that, since at ss_hot the trip point still drifts by
-* about 0.1 mV over the next microsecond. vos_mv has no auto-zero phase, so its inputs move at 0.1 us
-* and in 0.2 us; vres_mv's move from 1.2 to 2.2 us, after the microsecond of auto-zero, as before.
+* released 0.8 us later and OUT is read 1 us after that, since at ss_hot the trip point still drifts after
+* the move. vos_mv has no auto-zero phase, so its inputs move at 0.1 us and in 0.2 us; vres_mv's move from
+* 1.2 to 2.2 us, after the microsecond of auto-zero, as before.
 set vosfound = 0
 foreach pulse 0 1
   if $pulse = 0

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding of the design review of the architecture (DR-1 to DR-16) and every case of the second review of the plan (cases 1 to 5) has a row here. A row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the pending row that stands while the part it guards is not built. The issue column names the project issue that built the cover.
+Every finding of the design review of the architecture (DR-1 to DR-21) and every case of the second review of the plan (cases 1 to 5) has a row here. A row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the pending row that stands while the part it guards is not built. The issue column names the project issue that built the cover.
 
 Severity was judged by reading each finding:
 
@@ -45,7 +45,7 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - A bracket narrower than the offset clips every sample, and partial clipping shows a sigma of 4.4 mV as 3.8 mV.
      - high
      - A bracket of at least plus and minus 102.4 mV resolved to 0.05 mV in a fixed count of steps, with both ends checked first and no figure printed when they agree.
-     - benches/offset.sp checks both ends of a bracket of plus and minus 102.4 mV before 12 halvings to 0.05 mV, and prints no figure when the ends do not decide as the port table says. tests/test_offset.py raises COL through a copy of the bench by 101.5 mV (the trip point is found) and by 103.5 mV either way (no figure, so the run fails).
+     - benches/offset.sp and benches/convert.sp search on the grid of a bracket of plus and minus 102.4 mV in cells of 0.05 mV. A narrow bracket placed by an estimate is tried first, and where OUT does not decide its ends as the port table says, the search falls back to the full bracket's end on that side and prints no figure when that end does not decide as it should either (DR-18). tests/test_offset.py raises COL through a copy of the bench by 101.5 mV (the narrow bracket fails, and the trip point is found from the full bracket's end) and by 103.5 mV either way (no figure, so the run fails); tests/test_convert.py does the same to RAMP. In copies whose decisions come from stated trip points, both files check the no-figure messages at 103 mV either way.
      - 8
    * - DR-5
      - The falling decision was measured at 20 mV of overdrive, so a falling delay of 250 ns at 2 mV would pass.
@@ -81,8 +81,8 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - A 20% agreement on 30 samples fails about one seed in eight for an exact predictor.
      - low
      - The 20% agreement is held against 300 samples of ``make mc-long``, and each statistical check in CI uses a band set from its own sample count that still catches a factor of 2.
-     - ``make pair-mc`` uses three standard errors of a sample sigma (15% at 200 pairs), and tests/test_montecarlo.py checks that the band still fails a factor of 2. ``make fit`` holds its coefficients to three standard errors of the fit and its area ratios to three standard errors of two sample sigmas (9.5% at 1000 pairs each); tests/test_fit.py checks both bands just inside and just past each edge. ``make predict-check`` compares the predicted offset sigma of the slice with 200 samples of the offset bench in the same band, 15% (2.469 mV against 2.337 mV). ``make mc-long`` is not built yet (kotta:study:mc_long).
-     - 2 (pair-mc), 7 (fit), 13 (predict-check)
+     - ``make pair-mc`` uses three standard errors of a sample sigma (15% at 200 pairs), and tests/test_montecarlo.py checks that the band still fails a factor of 2. ``make fit`` holds its coefficients to three standard errors of the fit and its area ratios to three standard errors of two sample sigmas (9.5% at 1000 pairs each); tests/test_fit.py checks both bands just inside and just past each edge. ``make predict-check`` compares the predicted offset sigma of the slice with 60 samples of the offset bench in CI, in a band of 27.6% from that count, and ``make mc-long`` with 300 samples in a band of 12.3%, inside the 20% of the finding (2.435 mV against 2.337 mV, doc/sizing.rst). The 300 samples per signoff row that the architecture also gives ``make mc-long`` are not built yet (kotta:study:mc_long).
+     - 2 (pair-mc), 7 (fit), 13 (predict-check), 22 (60 samples in CI, mc-long)
    * - DR-11
      - A geometry command that exits non-zero on an off-centre pair makes the aabb_pattern fault fail its own build, which is no catch.
      - low
@@ -117,8 +117,38 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - One kit instance of several fingers draws 20 to 50% less nfet_01v8 offset than the same fingers as separate instances, so the schematic's Monte Carlo would read lower than the predictor.
      - medium
      - The sizes file and the netlists write one kit instance per finger (nf = 1), and whether Magic merges fingers is recorded once from an extracted multi-finger pair.
-     - ``kotta-sizer netlist --sizes`` writes each unit's fingers as separate instances of nf = 1 into the schematics, and ``kotta-sizer schematic-check`` in ``make check-generated`` fails an exported instance with nf other than 1 (tests/test_schematic_sizes.py). The predictor divides each pair's sigma by the root of its instance count, and ``make predict-check`` agrees with 200 schematic samples. No multi-finger pair is extracted yet, because no layout draws more than one finger per unit (kotta:size:split).
+     - ``kotta-sizer netlist --sizes`` writes each unit's fingers as separate instances of nf = 1 into the schematics, and ``kotta-sizer schematic-check`` in ``make check-generated`` fails an exported instance with nf other than 1 (tests/test_schematic_sizes.py). The predictor divides each pair's sigma by the root of its instance count, and ``make mc-long`` agrees with 300 schematic samples within 4.2%. No multi-finger pair is extracted yet, because no layout draws more than one finger per unit (kotta:size:split).
      - 13
+   * - DR-17
+     - CI took 39 min 21 s on two cores on the schematic, and the legal arrays with their rings hold about three times the kit instances, so the signoff run on the extracted slice could take about 66 min.
+     - low
+     - The extraction factor is measured now on the extracted input_pair, the offset and convert benches are made at least 2 times cheaper, and a projected table stands beside the measured one.
+     - ``make bench-cost`` times the offset bench on the slice with the input pair as drawn, without its dummies and as signoff extracts it, on one core, and projects the signoff run on the extracted slice from the cost of a kit instance and the extraction factor; doc/ci.rst gives both tables, each naming its run. tests/test_benchcost.py checks the count of kit instances, the runs of a signoff run from the specification, and the cost ratios' failures.
+     - 22
+   * - DR-18
+     - Twelve halvings of the 204.8 mV bracket and its two ends are 14 transients per figure, and interpolating Y1 - Y2 alone put one sample's trip point 0.186 mV from the searched one.
+     - low
+     - Every step stays an OUT decision. An estimate places a narrow bracket whose ends OUT proves, with the full bracket as the fallback, and decisions before the last four halvings step at most 20 ns.
+     - benches/offset.sp places a bracket of 64 cells for vos_mv by the auto-zero difference through the CDS divider, and of 16 cells for vres_mv by vos_mv less that difference; benches/convert.sp tries 64 cells about vcm. The last four halvings step at most 10 ns, and an end of the last cell proved at 20 ns is decided again at 10 ns. In copies whose decisions come from stated trip points, tests/test_offset.py and tests/test_convert.py check the narrow path (8 and 6 decisions for the offset bench, 8 for the convert bench), a coarse decision that differs and is decided again, and the fallback. ``make bench-cost`` measures both benches at least 2 times cheaper (doc/ci.rst).
+     - 22
+   * - DR-19
+     - The convert bench's 11 us row at steps of 2 ns is its floor, and fewer halvings of the trip search leave up to 0.2 mV of overdrive error, about 6 ns of delay.
+     - low
+     - The trip search keeps its resolution, and the follower search is made cheaper first.
+     - The follower search's cost was its resets, about ten operating points each: benches/convert.sp rewrites PD with alter and keeps its 24 halvings, so COL sits where it did. Its trip search keeps the 0.05 mV cell and the row keeps its steps of 2 ns; ``make bench-compare`` finds every delay of the 60 samples at vcm = 1.3 V equal to the bench of the fourth review (doc/ci.rst).
+     - 22
+   * - DR-20
+     - ``make predict-check`` ran 200 offset samples and ``make latch-check`` 100 in CI, where the specification asks for 20 to 60.
+     - low
+     - In CI each statistical check runs at most 60 samples with its band set from that count, and ``make mc-long`` runs the larger counts.
+     - kotta_sizer/predict.py and kotta_sizer/latch.py run 60 samples by default, in a band of three standard errors of a sample sigma (27.6% at 60), and tests/test_predict.py and tests/test_latch.py check that this band fails a factor of 2. ``make mc-long`` runs both at 300 samples, and doc/sizing.rst and cells/latch/README.md give its figures. The comparison of a chosen point with the hand sizing belongs to the search (kotta:size:comparator).
+     - 22
+   * - DR-21
+     - The auto-zero common mode left from the 0.7 V start is about twenty times larger at ss_hot than at ff_cold, and the latch kicks Z within the last halvings, so a shortcut proved at one corner misses what it changes.
+     - medium
+     - A cheaper bench is proved on every sample of the three corners at vcm = 1.3 V and on the halved_input_width runs, with its last four halvings at steps of at most 10 ns.
+     - ``make bench-compare`` runs the benches of the fourth review (benches/review4) and the new ones on the decks of the last ``make signoff``: the 90 offset samples and 60 convert samples at vcm = 1.3 V of the three corners, the 9 nominal offset runs and the 9 runs of halved_input_width, and judges every figure against its resolution and signoff/pending (data/bench_compare.csv, doc/ci.rst). A variant that read OUT 0.3 us after the release moved one ss_hot sample by two cells and was not kept, so the new offset bench keeps the old bench's times from the inputs' move to the read.
+     - 22
    * - Case 1
      - The offset and convert benches auto-zeroed and compared at one common mode, so the preamp's swing between the two phases was never tested.
      - high

@@ -66,7 +66,7 @@ A1                                           10.28 / 10.36  11.05 / 11.21  9.17 
 
 The predicted headroom errs low by 5%, because the body table raises the input pair's VGS a little more at fixed current than the kit does (doc/mismatch_fit.rst).
 
-``make predict-check`` also runs 200 Monte Carlo samples of the offset bench at tt and vcm = 0.95 V through the project's runner (seeds 1 to 200, auto-zero open). They gave an offset sigma of 2.469 mV at COL (mean -0.038 mV) against 2.337 mV predicted, a ratio of 1.057, inside the band of 0.850 to 1.150 that three standard errors of a sample sigma give at 200 samples (DR-10). That band fails a factor of 2. The 200 samples take about 70 s of the target's 98 s on 8 cores.
+``make predict-check`` also runs 60 Monte Carlo samples of the offset bench at tt and vcm = 0.95 V through the project's runner (seeds 1 to 60, auto-zero open), the most that the specification allows a statistical check in CI (DR-20). They gave an offset sigma of 2.669 mV at COL (mean -0.026 mV) against 2.337 mV predicted, a ratio of 1.142, inside the band of 0.724 to 1.276 that three standard errors of a sample sigma give at 60 samples; that band fails a factor of 2. ``make mc-long`` runs the same check at 300 samples (seeds 1 to 300): 2.435 mV (mean +0.036 mV), a ratio of 1.042, inside its band of 0.877 to 1.123 and the 20% of DR-10. The hand figures of the check are read from the runs of ``make slice-op`` and ``make convert-check`` where those were made on the same netlists, and run again where not.
 
 Kick over the row
 -----------------
@@ -106,13 +106,13 @@ The same 20 runs give the kick after RST's assertion. Its worst sample, 0.065 mV
 The latch's terms
 -----------------
 
-Each term of the latch is set beside its hand calculation and one simulation of ``make latch-check`` (benches/latch_op.sp, the latch behind a stand-in for the second stage, nominal devices and 100 samples of tt_mm).
+Each term of the latch is set beside its hand calculation and one simulation of ``make latch-check`` (benches/latch_op.sp, the latch behind a stand-in for the second stage, nominal devices, and 300 samples of tt_mm in ``make mc-long``; CI runs 60).
 
 ================================================ ========== ========== ===========
 figure at tt                                     predicted  by hand    simulated
 ================================================ ========== ========== ===========
 regeneration of Q - QB, 0.1 V to 0.9 V (ns)      0.443      0.412      0.262
-set gate's threshold sigma on Z (mV)             22.09      15.56      16.26
+set gate's threshold sigma on Z (mV)             22.09      15.56      16.44
 kick onto Z as the set node rises (mV)           86.5       65.5       75.1
 ================================================ ========== ========== ===========
 

@@ -283,14 +283,27 @@ def test_bench_runs_at_the_ends_of_the_input_range(tmp_path):
     assert all(0 < result["delay_ns"] < 200 for result in results.values())
 
 
+FOLLOWED = "* trip point: the RAMP level that OUT turns at"
+
+
+def run_followers(tmp_path, name, text):
+    """A copy that stops once both follower gate levels are found, printing whether COL reached them."""
+    assert FOLLOWED in text
+    root = copy_project(tmp_path / name, text.replace(FOLLOWED, "echo ok = $ok\nquit\n" + FOLLOWED))
+    chosen = convert.point("tt", 0.95, None, root)
+    return convert.run(chosen, tmp_path / name / "work", root, values=("ok",))["ok"]
+
+
 def test_column_just_within_and_just_past_one_millivolt(tmp_path):
-    run_copy(tmp_path, "plain", BENCH_TEXT)
+    assert run_followers(tmp_path, "plain", BENCH_TEXT) == 1
     reset_level = float(re.search(r"and ([\d.]+) V after reset", log_of(tmp_path, "plain")).group(1))
     # the follower moves COL by about 0.8 of its gate, so these ceilings leave COL 0.7 and 1.3 mV short
     assert "set phi = 3.3" in BENCH_TEXT
     inside = BENCH_TEXT.replace("set phi = 3.3", f"set phi = {reset_level - 0.0009:.6f}")
     past = BENCH_TEXT.replace("set phi = 3.3", f"set phi = {reset_level - 0.0016:.6f}")
-    assert run_copy(tmp_path, "inside", inside)["delay_ns"] > 0
+    assert run_followers(tmp_path, "inside", inside) == 1
+    assert "COL reaches no closer than" not in log_of(tmp_path, "inside")
+    # the whole bench past the millivolt, which must print no figure
     with pytest.raises(spice.SpiceError, match="printed no value for delay_ns"):
         run_copy(tmp_path, "past", past)
     assert "COL reaches no closer than" in log_of(tmp_path, "past")
@@ -325,3 +338,49 @@ def test_transparent_latch_turns_out_three_times(tmp_path):
     chosen = convert.point("tt", 0.95, None, root)
     found = convert.run(chosen, tmp_path / "transparent" / "work", root, values=("delay_ns", "transitions"))
     assert found["transitions"] == 3
+
+
+# the trip-point search alone, in a copy whose decisions come from stated trip points instead of transients:
+# OUT is high with RAMP - vcm above fine_mv when a decision steps at most 10 ns, above coarse_mv at 20 ns;
+# the copy stops before the row
+
+DECISION = "    tran 5n 4u 0 $tmax\n    let dd = v(out)[length(v(out)) - 1] gt $half\n"
+ROW = "  alter @vramp[pwl] = [ 0 0.6 2u 0.6 2.1u 0.58 3u 0.58 3.5u $lo20"
+
+
+def run_oracle(tmp_path, fine_mv, coarse_mv):
+    assert DECISION in BENCH_TEXT and ROW in BENCH_TEXT
+    text = BENCH_TEXT.replace(DECISION, f"""    if $fine = 1
+      let dd = $dv gt {fine_mv / 1000:.9g}
+    else
+      let dd = $dv gt {coarse_mv / 1000:.9g}
+    end
+""").replace(ROW, "  quit\n" + ROW)
+    root = copy_project(tmp_path / "oracle", text)
+    chosen = convert.point("tt", 0.95, None, root)
+    spice.run([convert.deck("convert", text, chosen, root, ())], tmp_path / "oracle" / "work")
+    log = log_of(tmp_path, "oracle")
+    found = re.search(r"trip point at RAMP - vcm of (\S+) mV", log)
+    counts = [int(count) for count in re.findall(r"in (\d+) decisions", log)]
+    return (float(found.group(1)) if found else None), counts, log
+
+
+def test_search_in_the_first_bracket_ends_in_the_trip_points_cell(tmp_path):
+    trip, counts, _ = run_oracle(tmp_path, 0.31, 0.31)
+    assert trip == 0.325 and counts == [8]
+
+
+def test_a_coarse_decision_that_differs_is_decided_again(tmp_path):
+    # at 20 ns the first bracket's high end decides the wrong way; the last cell's end that it proved is
+    # decided again at 10 ns, and the search finds the cell of the 10 ns trip point from the other side
+    trip, counts, _ = run_oracle(tmp_path, 1.57, 1.7)
+    assert trip == 1.575 and counts[0] > 20
+
+
+@pytest.mark.parametrize("trip_mv, message", [(-103.0, "RAMP below COL already decides OUT high"),
+                                              (103.0, "RAMP above COL does not decide OUT high")])
+def test_a_trip_point_past_the_full_bracket_prints_no_figure(tmp_path, trip_mv, message):
+    trip, _, log = run_oracle(tmp_path, trip_mv, trip_mv)
+    assert trip is None
+    # ngspice drops the comma of an echo
+    assert f"convert: {message} no figure" in log

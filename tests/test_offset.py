@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -291,3 +292,62 @@ def test_settling_probe_keeps_the_error_line_whole():
     text = ("* t\n.control\nalterparam ic1 = $raised1\nalterparam ic2 = $vaz2\nreset\ntran 0.1n 1u\n"
             'set azerr = "$&azd"\n.endc\n')
     assert 'tran 0.1n 1u\nset azerr = "$&azd"\necho az_error_mv = $azerr\n' in offset.settling(text)
+
+
+# the search alone, in a copy whose decisions come from stated trip points instead of transients: OUT is
+# high below fine_mv when a decision steps at most 10 ns, and below coarse_mv when it steps at most 20 ns
+
+DECISION = "      tran 5n $tend 0 $tmax\n      let dd = v(out)[length(v(out)) - 1] gt $vddh\n"
+
+
+def oracle(fine_mv, coarse_mv):
+    text = (ROOT / offset.BENCH).read_text()
+    assert DECISION in text
+    text = text.replace(DECISION, f"""      if $fine = 1
+        let dd = $dv lt {fine_mv / 1000:.9g}
+      else
+        let dd = $dv lt {coarse_mv / 1000:.9g}
+      end
+""")
+    for gate in ("1", "2"):
+        measured = f"meas tran azg{gate} find v(xdut.g{gate}) at=0.999u"
+        assert measured in text
+        text = text.replace(measured, f"let azg{gate} = 0")
+    return text
+
+
+def run_oracle(tmp_path, fine_mv, coarse_mv):
+    root = shifted_bench(tmp_path, 0.0)
+    (root / offset.BENCH).write_text(oracle(fine_mv, coarse_mv))
+    chosen = offset.point("tt", 0.95, None, root / offset.LIMITS)
+    deck = offset.deck("oracle", offset.bench_text(root / offset.BENCH), chosen, root, ())
+    spice.run([deck], tmp_path / "work")
+    log = (tmp_path / "work" / "oracle" / "deck.out").read_text()
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(vos_mv|vres_mv) = (\S+)$", log)}
+    counts = [int(count) for count in re.findall(r"in (\d+) decisions", log)]
+    return figures, counts, log
+
+
+def test_search_in_the_estimates_bracket_ends_in_the_trip_points_cell(tmp_path):
+    # the nominal slice's auto-zero difference is a fraction of a millivolt, so 0.31 mV lies in both brackets
+    figures, counts, _ = run_oracle(tmp_path, 0.31, 0.31)
+    assert figures == {"vos_mv": 0.325, "vres_mv": 0.325}
+    assert counts == [8, 6]
+
+
+def test_a_coarse_decision_that_differs_is_decided_again(tmp_path):
+    # at 20 ns the estimate's low end decides the wrong way, so the search leaves that bracket; the end of the
+    # last cell that the coarse decision proved is decided again at 10 ns, and the search finds the cell of
+    # the 10 ns trip point from the other side
+    figures, counts, _ = run_oracle(tmp_path, -1.52, -1.6)
+    assert figures["vos_mv"] == -1.525
+    assert counts[0] > 20
+
+
+@pytest.mark.parametrize("trip_mv, message", [(103.0, "both ends of the bracket decide OUT high"),
+                                              (-103.0, "the low end of the bracket does not decide OUT high")])
+def test_a_trip_point_past_the_full_bracket_prints_no_figure(tmp_path, trip_mv, message):
+    figures, _, log = run_oracle(tmp_path, trip_mv, trip_mv)
+    assert figures == {}
+    # ngspice drops the comma of an echo
+    assert f"vos_mv: {message} no figure" in log

@@ -8,7 +8,7 @@ from docutils.utils import SystemMessage
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "doc" / "design_review.rst"
 SEVERITIES = {"high", "medium", "low"}
-FINDINGS = [f"DR-{number}" for number in range(1, 17)] + [f"Case {number}" for number in range(1, 6)]
+FINDINGS = [f"DR-{number}" for number in range(1, 22)] + [f"Case {number}" for number in range(1, 6)]
 
 
 def review_rows(text: str) -> list[dict[str, str]]:
@@ -31,7 +31,7 @@ def review_rows(text: str) -> list[dict[str, str]]:
 def check_rows(rows: list[dict[str, str]]) -> None:
     findings = [row.get("Finding") for row in rows]
     if findings != FINDINGS:
-        raise ValueError(f"findings {findings} are not DR-1 to DR-16 and cases 1 to 5 in order")
+        raise ValueError(f"findings {findings} are not DR-1 to DR-21 and cases 1 to 5 in order")
     for row in rows:
         if row.get("Severity") not in SEVERITIES:
             raise ValueError(f"{row['Finding']} has severity {row.get('Severity')!r}")
@@ -42,7 +42,7 @@ def check_rows(rows: list[dict[str, str]]) -> None:
 def test_committed_table_renders_with_a_severity_in_every_row():
     rows = review_rows(TABLE.read_text())
     check_rows(rows)
-    assert len(rows) == 21
+    assert len(rows) == len(FINDINGS)
 
 
 def test_missing_table_file_fails(tmp_path):
@@ -65,7 +65,7 @@ def test_unknown_severity_fails():
 
 def test_missing_finding_fails():
     rows = review_rows(TABLE.read_text())
-    with pytest.raises(ValueError, match="not DR-1 to DR-16"):
+    with pytest.raises(ValueError, match="not DR-1 to DR-21"):
         check_rows(rows[:-1])
 
 

@@ -13,7 +13,7 @@ On a fresh clone, with python3.11, Magic, ngspice, xschem and the sky130A kit un
 | `make` | the main job: exports the slice's netlist from its schematic, writes the input pair's netlist and Magic script from sizes/input_pair.toml, runs Magic to write build/gds/input_pair.gds, and reads the device positions back from the GDS into build/geometry/input_pair.json |
 | `make test` | the tests: builds every netlist and layout, checks that the committed generated files are up to date, runs pytest, the wiring balance, the pair's Monte Carlo, the checks of the offset and convert benches, the slice's study deck and the pixel's span, prints signoff/pending and runs `signoff run signoff/comparator.toml` |
 
-CI runs .ci/run, which installs what the project uses and then runs `make test`.
+CI runs .ci/run, which installs what the project uses and then runs `make test`, printing the wall time of each step as it ends. doc/ci.rst gives the measured time of each step on two cores, the benches' cost, and the signoff run projected on the extracted slice.
 
 ## Sign-off
 
@@ -40,13 +40,16 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | `kotta-sizer offset-check` | `make offset-check` | compares the offset bench's trip point with a settled transfer, checks the sign of a planted threshold shift, and compares the auto-zero loop's settling with the switch's resistance and the gate capacitance by hand |
 | `kotta-sizer convert-check` | `make convert-check` | compares the convert bench's delay, the latch's regeneration, supply current and kick with hand calculations, counts OUT's transitions a second time and checks the decision's sense |
 | `kotta-sizer slice-op` | `make slice-op` | study deck: prints the slice's levels, currents, transconductances and capacitances at each corner and the offset budget by hand |
-| `kotta-sizer latch-check` | `make latch-check` | study deck of the latch alone: its threshold on Z and that threshold's sigma over 100 samples, its regeneration and its kick onto Z, against hand calculations |
+| `kotta-sizer latch-check` | `make latch-check` | study deck of the latch alone: its threshold on Z and that threshold's sigma over 60 samples, its regeneration and its kick onto Z, against hand calculations |
 | `kotta-sizer area-check` | `make area-check` | compares the area model with the drawn area of the three pair cells and prints the slice's area at its hand sizes and in legal patterns |
 | `kotta-sizer predict [SIZES] [--corner C]` | `make predict` | prints the slice's figures and constraints predicted from its sizes file, the worst of the three corners or one corner |
 | `kotta-sizer delay-fit` | `make delay-fit` | data/delay_correction.json, the worst convert delay of 20 samples at ss_hot over the predicted delay, and from the same runs data/kick_correction.json, the worst kick on COL after RST's assertion over the predicted kick onto Z |
-| `kotta-sizer predict-check` | `make predict-check` | compares the prediction at tt with the hand figures of `make slice-op` and `make convert-check` within 5%, its kick over the row with the convert bench's within 25%, and its offset sigma with 200 Monte Carlo samples of the offset bench |
+| `kotta-sizer predict-check` | `make predict-check` | compares the prediction at tt with the hand figures of `make slice-op` and `make convert-check` within 5%, reading those two targets' runs where they were made on the same netlists, its kick over the row with the convert bench's within 25%, and its offset sigma with 60 Monte Carlo samples of the offset bench |
+| | `make mc-long` | outside CI: `make predict-check` at 300 offset samples and `make latch-check` at 300 samples (DR-20) |
 | `kotta-sizer pixel-span` | `make pixel-span` | prints the 3T pixel's own column span at each corner and judges its shortfall to the input range against signoff/pending |
 | | `make ktc-sample` | prints the kT/C noise of one auto-zero switch onto a 100 fF capacitor |
+| `kotta-sizer bench-cost` | `make bench-cost` | prints the CPU time on one core of the offset, convert and slow-ramp benches, against the benches of the fourth review (benches/review4), the offset bench on the input pair as drawn, without its dummies and as extracted, and the signoff run projected on the extracted slice; a benchmark, not a gate |
+| `kotta-sizer bench-compare` | `make bench-compare` | data/bench_compare.csv, every figure of the offset and convert benches against those of the fourth review on the decks of the last `make signoff`, judged against signoff/pending |
 
 The committed files in cells/, layout/ and data/ are generated, and their first line (in data/pelgrom.json its generator key) names the generator. The files in sizes/ are written from the hand sizes until the sizing stage exists, and their first line says so. The schematics of the slice's own cells hold the topology, and their device sizes are written from sizes/comparator_slice.toml, so a size is changed in that file and not in xschem.
 
@@ -62,4 +65,4 @@ The committed files in cells/, layout/ and data/ are generated, and their first 
 | benches/ | ngspice decks and the rules of the testbenches |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | tests/ | pytest files, with cases/ written here and fixtures/ taken from elsewhere |
-| doc/ | design_review.rst, the design review table with a severity and cover for each finding; mismatch_fit.rst, the fit, the runner's benchmark and the gm/ID tables |
+| doc/ | design_review.rst, the design review table with a severity and cover for each finding; mismatch_fit.rst, the fit, the runner's benchmark and the gm/ID tables; sizing.rst, the predictor; ci.rst, CI's time and the benches' cost |

@@ -30,6 +30,6 @@ The latch is not auto-zeroed. Its threshold on Z is a systematic offset that rea
 
 `make convert-check` compares the latch's regeneration, the growth of Q - QB from 0.1 V to half the supply during the decision of the convert bench, with the hand figure of the cross-coupled pair: tau = sqrt(C_Q C_QB / (gm_1 gm_2)), where gm_1 and gm_2 are the sums of each inverter's two transconductances at the moment Q and QB cross and C_Q and C_QB the gates and drains on each node, times ln(0.9 V / 0.1 V).
 
-`make latch-check` runs the latch alone (benches/latch_op.sp), with Z driven through a resistance and capacitance that stand for the second stage's output at each corner. The set gate's threshold on Z is 0.635 V at tt, 0.639 V at ss_hot and 0.628 V at ff_cold, above Z's rest level of 0.569 V at tt, which is why RST is released only after RAMP has stepped below its auto-zero level. Over 100 samples of tt_mm its sigma is 16.26 mV against 15.56 mV by hand, where each device's threshold counts by its share of the set gate's transconductance (0.763 for MSN1, 0.237 for MSP2, with MSP1 degenerating MSP2). The two unit sigmas in quadrature, which the slice's offset budget takes as a bound, give 22.09 mV. As the set node rises, Z steps by 75.1 mV at tt against 65.5 mV from the set gate's overlaps. The regeneration is faster than the hand figure of the cross-coupled pair at every corner, and at ss_hot (0.319 ns against 0.564 ns) the ratio falls below its band of 0.6 to 1.6. The pair does not regenerate alone there: MSET holds QB near ground while MXP1 charges Q, and the two cross at about 0.17 V with the pair's nfets off. The miss is listed as kotta:miss:latch_regeneration.
+`make latch-check` runs the latch alone (benches/latch_op.sp), with Z driven through a resistance and capacitance that stand for the second stage's output at each corner. The set gate's threshold on Z is 0.635 V at tt, 0.639 V at ss_hot and 0.628 V at ff_cold, above Z's rest level of 0.569 V at tt, which is why RST is released only after RAMP has stepped below its auto-zero level. Over 300 samples of tt_mm (`make mc-long`) its sigma is 16.44 mV against 15.56 mV by hand, and over the 60 samples that CI runs 17.28 mV, where each device's threshold counts by its share of the set gate's transconductance (0.763 for MSN1, 0.237 for MSP2, with MSP1 degenerating MSP2). The two unit sigmas in quadrature, which the slice's offset budget takes as a bound, give 22.09 mV. As the set node rises, Z steps by 75.1 mV at tt against 65.5 mV from the set gate's overlaps. The regeneration is faster than the hand figure of the cross-coupled pair at every corner, and at ss_hot (0.319 ns against 0.564 ns) the ratio falls below its band of 0.6 to 1.6. The pair does not regenerate alone there: MSET holds QB near ground while MXP1 charges Q, and the two cross at about 0.17 V with the pair's nfets off. The miss is listed as kotta:miss:latch_regeneration.
 
 The deliberate test bug tests/faults/transparent_latch.patch takes the QB inverter's input from S instead of Q, so the pair holds nothing; signoff's fault check expects the slow-ramp row to catch it.
