@@ -99,13 +99,17 @@ def parse(text: str, figures: tuple[str, ...]) -> dict[str, float | None]:
     return found
 
 
-def run_deck(text: str, cells: Path, folder: Path, kit: str = "sky130A") -> str:
+def run_ngspice(text: str, folder: Path, core: int | None = None) -> tuple[str, float]:
+    """ngspice's output for one deck, and the CPU time (user and system) of its process; with a core, pinned
+    to it."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice.spinit(kit))
+    (folder / ".spiceinit").write_text(spice.spinit("sky130A"))
     (folder / "run.sp").write_text(text)
-    (folder / "cells.spice").write_text(cells.read_text())
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+    pinned = ["taskset", "-c", str(core)] if core is not None else []
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(pinned + ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
     if result.returncode != 0:
@@ -113,7 +117,14 @@ def run_deck(text: str, cells: Path, folder: Path, kit: str = "sky130A") -> str:
     for line in output.splitlines():
         if spice.ERROR.match(line):
             raise CostError(f"ngspice reported {line.strip()!r} (see {folder / 'run.log'})")
-    return output
+    return output, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def run_deck(text: str, cells: Path, folder: Path) -> str:
+    """One of signoff's decks with another bench, beside a copy of its cells."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(cells.read_text())
+    return run_ngspice(text, folder)[0]
 
 
 def differences(old: dict, new: dict, resolution: dict = RESOLUTION) -> list[str]:
@@ -200,23 +211,8 @@ def pinned_core() -> int:
 
 
 def cpu_seconds(text: str, folder: Path, core: int) -> float:
-    """The ngspice process's CPU time (user and system) for one deck, run alone on one core."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice.spinit("sky130A"))
-    (folder / "run.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["taskset", "-c", str(core), "ngspice", "-b", "run.sp"], cwd=folder,
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    if result.returncode != 0:
-        raise CostError(f"ngspice exited with {result.returncode} (see {folder / 'run.log'})")
-    for line in output.splitlines():
-        if spice.ERROR.match(line):
-            raise CostError(f"ngspice reported {line.strip()!r} (see {folder / 'run.log'})")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    """The ngspice process's CPU time for one deck, run alone on one core."""
+    return run_ngspice(text, folder, core)[1]
 
 
 def deck_text(bench_path: Path, chosen: testbench.Point, netlists, root: Path) -> str:

@@ -188,3 +188,11 @@ def test_ratio_and_least_fail_on_nothing():
         benchcost.ratio(0.0, 1.0)
     with pytest.raises(CostError):
         benchcost.least([])
+
+
+def test_a_deck_run_gives_its_output_and_cpu_time_and_a_broken_one_fails(tmp_path):
+    deck = "* divider\nvdd vdd 0 1.8\nrtop vdd mid 1k\nrbot mid 0 3k\n.control\nop\nprint v(mid)\n.endc\n.end\n"
+    output, cpu = benchcost.run_ngspice(deck, tmp_path / "plain", benchcost.pinned_core())
+    assert "v(mid) = 1.35" in output and cpu > 0
+    with pytest.raises(CostError, match="ngspice reported"):
+        benchcost.run_ngspice(deck.replace("op\n", "frobnicate\nop\n"), tmp_path / "broken")

@@ -62,7 +62,7 @@ The committed files in cells/, layout/ and data/ are generated, and their first 
 | sizes/ | sizes of each cell |
 | layout/ | generated Magic Tcl |
 | data/ | the generated mismatch fit and gm/ID tables |
-| benches/ | ngspice decks and the rules of the testbenches |
+| benches/ | ngspice decks and the rules of the testbenches; benches/review4 keeps the offset and convert benches of the fourth review for `make bench-cost` and `make bench-compare` |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | tests/ | pytest files, with cases/ written here and fixtures/ taken from elsewhere |
 | doc/ | design_review.rst, the design review table with a severity and cover for each finding; mismatch_fit.rst, the fit, the runner's benchmark and the gm/ID tables; sizing.rst, the predictor; ci.rst, CI's time and the benches' cost |
