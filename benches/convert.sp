@@ -46,7 +46,7 @@ set ok = 1
 set rowswing = 0.7
 
 * follower gate levels that put COL at 0.6 V during auto-zero and at vcm after reset, by bisection in
-* 24 operating points each; alter rewrites PD without a reset, which costs more than ten operating points
+* 24 operating points each; alter rewrites PD without a reset, which would read the circuit again
 op
 let vcmv = v(vcmref)
 set vcm = "$&vcmv"

@@ -8,13 +8,13 @@ benches/offset.sp makes VB from 0.5 uA through a diode-connected nfet_01v8 of on
 
 Each figure is searched on the grid of the full bracket of plus and minus 102.4 mV, in cells of 0.05 mV (DR-4, DR-18). An estimate places a narrow bracket first: for vos_mv the auto-zero difference of the gates referred to COL by the CDS divider (1.25 mV at COL per mV at the gates), within 1.6 mV; for vres_mv the vos_mv just found less that difference, since auto-zero stores it, within 0.4 mV. OUT must decide the narrow bracket's ends high and low. Where an end does not, the search falls back to the end of the full bracket on that side, which must decide as the port table says, or the run prints no figure and fails. Halvings then end at one cell, and the figure is its middle, which for a decision that turns once is the cell that twelve halvings of the full bracket find. The ends and the halvings of a bracket wider than 16 cells step at most 20 ns; the last four halvings step at most 10 ns, since with longer steps ngspice can settle the latch in either of its stable states, and an end of the last cell decided at 20 ns is decided again at 10 ns. A run prints how many decisions each search took: 8 for vos_mv and 6 for vres_mv when the narrow bracket holds, against 14 each in the bench of the fourth review.
 
-The times from the end of the inputs' move to the release and the read are those of the bench of the fourth review. At ss_hot the trip point still drifts after the move, so a decision read earlier gives another figure; a variant tried while this bench was built, which read OUT 0.3 us after the release, moved a sample's vos_mv by two cells, and it was not kept. benches/review4/offset.sp and benches/review4/convert.sp keep the benches as they were at the fourth review; signoff does not run them. `make bench-cost` times both versions of each bench on one core, and `make bench-compare` runs both on the decks of the last `make signoff` and compares every figure (doc/ci.rst).
+The times from the end of the inputs' move to the release and the read are those of the bench of the fourth review. At ss_hot the trip point still drifts after the move, so a decision read earlier gives another figure; a variant tried while this bench was built, which read OUT 0.3 us after the release, moved a sample's vos_mv beyond the resolution, and it was not kept. benches/review4/offset.sp and benches/review4/convert.sp keep the benches as they were at the fourth review; signoff does not run them. `make bench-cost` times both versions of each bench on one core, and `make bench-compare` runs both on the decks of the last `make signoff` and compares every figure (doc/ci.rst).
 
 `make offset-check` runs the bench through the project's runner with the header that signoff would give it, and checks the sign and scale of a planted threshold shift, the search against a settled transfer, and the auto-zero loop's settling against the switch's resistance and the gate capacitance by hand (cells/comparator_slice/README.md).
 
 ## Convert
 
-benches/convert.sp loads the slice's COL with the project's 3T pixel (cells/pixel_3t), the column source (cells/column_source) at 2 uA and 1 pF of wire. The slice has its own supply, and the pixel, the column source and the 0.5 uA that makes VB hang on another, so that ivdd_ua holds the slice alone. The pixel cannot put COL at vcm (DR-2), so its follower gate PD is driven by a bench source, and its select gate sits at vcm + 1.2 V or at the supply if that is higher. Two bisections of 24 operating points each find the follower gate levels that put COL at 0.6 V and at vcm, and the run prints no figure when COL ends more than 1 mV from either. PD's source is rewritten by alter before each operating point, without the reset that would cost about ten operating points. The bench prints both levels, and the select gate's level when it is above the supply. The preamp gates start 0.7 V above the auto-zero levels of the first bisection's operating point, as the previous row leaves them (DR-13).
+benches/convert.sp loads the slice's COL with the project's 3T pixel (cells/pixel_3t), the column source (cells/column_source) at 2 uA and 1 pF of wire. The slice has its own supply, and the pixel, the column source and the 0.5 uA that makes VB hang on another, so that ivdd_ua holds the slice alone. The pixel cannot put COL at vcm (DR-2), so its follower gate PD is driven by a bench source, and its select gate sits at vcm + 1.2 V or at the supply if that is higher. Two bisections of 24 operating points each find the follower gate levels that put COL at 0.6 V and at vcm, and the run prints no figure when COL ends more than 1 mV from either. PD's source is rewritten by alter before each operating point, without a reset, which would read the circuit again. The bench prints both levels, and the select gate's level when it is above the supply. The preamp gates start 0.7 V above the auto-zero levels of the first bisection's operating point, as the previous row leaves them (DR-13).
 
 The row is 11 us long. AZ is high for the first microsecond with COL and RAMP at 0.6 V, the pixel's signal level. The follower gate steps to its reset level at 1.5 us and COL rises to vcm. RAMP steps 20 mV below its auto-zero level at 2 us, and the latch's reset RST, high since the start, is released at 2.5 us (DR-12). The trip point is found first, as the level that RAMP must rise to from 3 to 3.5 us for OUT to be high at 4 us, on the grid of vcm plus and minus 102.4 mV in cells of 0.05 mV, as in the offset bench: the narrow bracket of plus and minus 1.6 mV about vcm, where the residual offset leaves the trip point, then the full bracket's end on a side where it does not hold, the same steps of at most 20 ns before the last four halvings and 10 ns for those, and no figure when the full bracket's ends do not decide as RAMP below and above COL do. In the row RAMP then rises to 20 mV below the trip point by 3.5 us, steps to 2 mV above it at 4 us, falls back to 20 mV below it from 6.5 to 8 us and rises to 50 mV above it by 9.5 us; RST is asserted again at 10.5 us. delay_ns is the time from the step to OUT's crossing of mid-supply, the slice's only decision in a row (DR-5, case 5). transitions counts OUT's crossings of mid-supply from the release of RST to its next assertion, and must be 1. ivdd_ua is the slice's supply current averaged over the whole row, with the latch's decision and both edges of its reset. kick_mv is the largest excursion of COL from its level just before each event, in the half microsecond after AZ falls, after RST is released, in the 2.5 us after the step and in the half microsecond after RST is asserted.
 
