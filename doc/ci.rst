@@ -57,7 +57,7 @@ offset      the same 108                                            az_error_mv 
 convert     60 samples at vcm = 1.3 V                               each figure  60        0
 =========== ======================================================= ============ ========= ============
 
-The one run a cell off is the fault halved_input_width at tt and vcm = 0.95 V, 23.525 mV before and 23.575 mV now, within the search's resolution of 0.05 mV. No run differs by more than its resolution, so no kotta:miss:bench_compare row stands. Over the 108 offset runs, vos_mv took 8 decisions in 83, 9 in 18 (an end decided again at 10 ns) and 13 or 14 in 7 (the fallback); vres_mv 6 in 97, 7 in 2, and 14 or 15 in the 9 runs of the fault, whose residual lies outside the narrow bracket. The convert bench took 8 decisions in 49 of its 60 runs, 9 in 7 and 21 in 4.
+The one run a cell off is the fault halved_input_width at tt and vcm = 0.95 V, 23.525 mV before and 23.575 mV now, within the search's resolution of 0.05 mV. No run differs by more than its resolution, so no kotta:miss:bench_compare row stands. Over the 108 offset runs, vos_mv took 8 decisions in 83, 9 in 18 (an end decided again at 10 ns) and 13 or 14 in 7 (the fallback); vres_mv 6 in 97, 7 in 2, and 14 or 15 in the 9 runs of the fault, whose residual lies outside the narrow bracket. The convert bench took 8 decisions in 49 of its 60 runs, 9 in 7 and 21 in 4. The estimates' constants, 1.25 mV at COL per mV at the gates and the widths of the narrow brackets, were set by reading the figures of a signoff run with the benches of the fourth review on these same seeds. They move the count of decisions and not the figure, since a bracket that does not hold falls back to the full one, so the counts above come from the seeds that the constants were read from.
 
 The extracted slice, projected
 ------------------------------
