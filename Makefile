@@ -127,9 +127,11 @@ predict-check: schematic venv
 	$(KOTTA) predict-check
 
 # outside CI: the project's own statistical checks at 300 samples (DR-20)
+MC_LONG := 300
+
 mc-long: schematic venv
-	$(KOTTA) predict-check --samples 300 --work build/mc_long/predict_check
-	$(KOTTA) latch-check --samples 300 --work build/mc_long/latch_check
+	$(KOTTA) predict-check --samples $(MC_LONG) --work build/mc_long/predict_check
+	$(KOTTA) latch-check --samples $(MC_LONG) --work build/mc_long/latch_check
 
 # a benchmark, not a gate: CPU time of the offset and convert benches against those of the fourth review
 # (benches/review4) on one core, and of the offset bench on the extracted input pair

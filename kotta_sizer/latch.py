@@ -10,9 +10,8 @@ from kotta_sizer.testbench import ROUNDING, Point
 DECK = Path("benches") / "latch_op.sp"
 NETLISTS = testbench.SLICE_NETLISTS[:1]
 CORNERS = ("tt", "ss_hot", "ff_cold")
-# at most 60 samples in CI (DR-20), and the 300 of make mc-long
+# at most 60 samples in CI (DR-20); make mc-long runs more
 SAMPLES = 60
-LONG_SAMPLES = 300
 PENDING = Path("signoff") / "pending"
 REGENERATION_MISS = "kotta:miss:latch_regeneration"
 SEED = 1

@@ -554,9 +554,8 @@ def fit_delay(path: Path, work: Path, root: Path = Path("."), samples: int = FIT
 
 CHECK_CORNER = "tt"
 CHECK_VCM = 0.95
-# at most 60 samples in CI (DR-20), and the 300 of make mc-long
+# at most 60 samples in CI (DR-20); make mc-long runs more
 CHECK_SAMPLES = 60
-LONG_SAMPLES = 300
 
 
 def offset_samples(work: Path, root: Path = Path("."), samples: int = CHECK_SAMPLES,
