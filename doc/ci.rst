@@ -46,7 +46,7 @@ Over the three corners the offset bench is 2.23 times cheaper and the convert be
 The same figures
 ----------------
 
-``make bench-compare`` runs the benches of the fourth review (benches/review4) and the present ones on signoff's own decks of the last ``make signoff``, with the same models, seeds and netlists, and writes every figure of both into data/bench_compare.csv. A figure is the same when the two differ by no more than its resolution: 0.05 mV for vos_mv and vres_mv, one step of the row (2 ns) for delay_ns, and the last printed digit for the figures that no search sets (az_error_mv, ivdd_ua, kick_mv and transitions). In this run every such figure came out equal in every printed digit. Its run at commit 22349e0 read the signoff run of that commit, made on this machine's 8 cores:
+``make bench-compare`` runs the benches of the fourth review (benches/review4) and the present ones on signoff's own decks of the last ``make signoff``, with the same models, seeds and netlists, and writes every figure of both into data/bench_compare.csv. signoff runs the convert bench on samples only, so its nominal runs take the header of the nominal offset run at the same point. A figure is the same when the two differ by no more than its resolution: 0.05 mV for vos_mv and vres_mv, one step of the row (2 ns) for delay_ns, and the last printed digit for the figures that no search sets (az_error_mv, ivdd_ua, kick_mv and transitions). In this run every such figure came out equal in every printed digit. Its run on this machine read the signoff run that ``make signoff`` made at commit 22349e0 (the benches there differ from the present ones in comments only, which signoff drops):
 
 =========== ======================================================= ============ ========= ============
 bench       runs                                                    figure       the same  one cell off
@@ -54,10 +54,10 @@ bench       runs                                                    figure      
 offset      90 samples at vcm = 1.3 V, 9 nominal, 9 of the fault    vos_mv       107       1
 offset      the same 108                                            vres_mv      108       0
 offset      the same 108                                            az_error_mv  108       0
-convert     60 samples at vcm = 1.3 V                               each figure  60        0
+convert     60 samples at vcm = 1.3 V, 9 nominal                    each figure  69        0
 =========== ======================================================= ============ ========= ============
 
-The one run a cell off is the fault halved_input_width at tt and vcm = 0.95 V, 23.525 mV before and 23.575 mV now, within the search's resolution of 0.05 mV. No run differs by more than its resolution, so no kotta:miss:bench_compare row stands. Over the 108 offset runs, vos_mv took 8 decisions in 83, 9 in 18 (an end decided again at 10 ns) and 13 or 14 in 7 (the fallback); vres_mv 6 in 97, 7 in 2, and 14 or 15 in the 9 runs of the fault, whose residual lies outside the narrow bracket. The convert bench took 8 decisions in 49 of its 60 runs, 9 in 7 and 21 in 4. The estimates' constants, 1.25 mV at COL per mV at the gates and the widths of the narrow brackets, were set by reading the figures of a signoff run with the benches of the fourth review on these same seeds. They move the count of decisions and not the figure, since a bracket that does not hold falls back to the full one, so the counts above come from the seeds that the constants were read from.
+The one run a cell off is the fault halved_input_width at tt and vcm = 0.95 V, 23.525 mV before and 23.575 mV now, within the search's resolution of 0.05 mV. No run differs by more than its resolution, so no kotta:miss:bench_compare row stands. Over the 108 offset runs, vos_mv took 8 decisions in 83, 9 in 18 (an end decided again at 10 ns) and 13 or 14 in 7 (the fallback); vres_mv 6 in 97, 7 in 2, and 14 or 15 in the 9 runs of the fault, whose residual lies outside the narrow bracket. The convert bench took 8 decisions in 54 of its 69 runs, 9 in 11 and 21 in 4. The estimates' constants, 1.25 mV at COL per mV at the gates and the widths of the narrow brackets, were set by reading the figures of a signoff run with the benches of the fourth review on these same seeds. They move the count of decisions and not the figure, since a bracket that does not hold falls back to the full one, so the counts above come from the seeds that the constants were read from.
 
 The extracted slice, projected
 ------------------------------

@@ -135,7 +135,7 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - The convert bench's 11 us row at steps of 2 ns is its floor, and fewer halvings of the trip search leave up to 0.2 mV of overdrive error, about 6 ns of delay.
      - low
      - The trip search keeps its resolution, and the follower search is made cheaper first.
-     - The follower search's cost was its resets, each of which reads the circuit again: benches/convert.sp rewrites PD with alter and keeps its 24 halvings, so COL sits where it did. Its trip search keeps the 0.05 mV cell and the row keeps its steps of 2 ns; ``make bench-compare`` finds every delay of the 60 samples at vcm = 1.3 V equal to the bench of the fourth review (doc/ci.rst).
+     - The follower search's cost was its resets, each of which reads the circuit again: benches/convert.sp rewrites PD with alter and keeps its 24 halvings, so COL sits where it did. Its trip search keeps the 0.05 mV cell and the row keeps its steps of 2 ns; ``make bench-compare`` finds every delay of its 69 convert runs equal to the bench of the fourth review (doc/ci.rst).
      - 22
    * - DR-20
      - ``make predict-check`` ran 200 offset samples and ``make latch-check`` 100 in CI, where the specification asks for 20 to 60.
@@ -147,7 +147,7 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - The auto-zero common mode left from the 0.7 V start is about twenty times larger at ss_hot than at ff_cold, and the latch kicks Z within the last halvings, so a shortcut proved at one corner misses what it changes.
      - medium
      - A cheaper bench is proved on every sample of the three corners at vcm = 1.3 V and on the halved_input_width runs, with its last four halvings at steps of at most 10 ns.
-     - ``make bench-compare`` runs the benches of the fourth review (benches/review4) and the new ones on the decks of the last ``make signoff``: the 90 offset samples and 60 convert samples at vcm = 1.3 V of the three corners, the 9 nominal offset runs and the 9 runs of halved_input_width, and judges every figure against its resolution and signoff/pending (data/bench_compare.csv, doc/ci.rst). A variant that read OUT 0.3 us after the release changed a sample's figures at ss_hot beyond the resolution while it was being built, and it was not kept: the offset bench keeps the old bench's times from the inputs' move to the read.
+     - ``make bench-compare`` runs the benches of the fourth review (benches/review4) and the new ones on the decks of the last ``make signoff``: the 90 offset samples and 60 convert samples at vcm = 1.3 V of the three corners, the 9 nominal runs of each bench and the 9 runs of halved_input_width, and judges every figure against its resolution and signoff/pending (data/bench_compare.csv, doc/ci.rst). A variant that read OUT 0.3 us after the release changed a sample's figures at ss_hot beyond the resolution while it was being built, and it was not kept: the offset bench keeps the old bench's times from the inputs' move to the read.
      - 22
    * - Case 1
      - The offset and convert benches auto-zeroed and compared at one common mode, so the preamp's swing between the two phases was never tested.

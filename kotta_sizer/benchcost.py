@@ -1,6 +1,7 @@
 """The offset and convert benches against those of the fourth review: their cost on one core, the figures
 of both on signoff's own decks, and the cost of a run on the extracted input_pair against its schematic."""
 import csv
+import itertools
 import math
 import os
 import resource
@@ -39,6 +40,11 @@ class Run:
     bench: str
     name: str
     folder: Path
+    # the cells that the deck includes, where they are not in its own folder
+    cells: Path | None = None
+
+    def cells_path(self) -> Path:
+        return self.cells or self.folder / "cells.spice"
 
 
 def bench_body(path: Path) -> str:
@@ -61,8 +67,9 @@ def header(run_sp: Path) -> str:
 
 
 def runs(signoff_run: Path) -> list[Run]:
-    """The DR-21 set from a signoff run folder: every sample at vcm 1.3 V of each bench, the nominal offset runs
-    at every corner and vcm, and the fault's offset runs."""
+    """The DR-21 set from a signoff run folder: every sample at vcm 1.3 V of each bench, the nominal runs at every
+    corner and vcm, and the fault's offset runs. signoff runs the convert bench on samples only, so its nominal
+    runs take the nominal offset run's header at the same point and the cells of a convert run."""
     spec = signoff_run / "spec"
     found = []
     for bench in BENCHES:
@@ -80,6 +87,9 @@ def runs(signoff_run: Path) -> list[Run]:
     for bench in BENCHES:
         if not any(run.bench == bench and "_sample_" in run.name for run in found):
             raise CostError(f"{signoff_run}: no {bench} samples at vcm {VCM} V")
+    convert_cells = next(run.folder for run in found if run.bench == "convert") / "cells.spice"
+    found += [Run("convert", run.name, run.folder, convert_cells) for run in list(found)
+              if run.bench == "offset" and "_sample_" not in run.name and not run.name.startswith(FAULT)]
     return found
 
 
@@ -150,7 +160,7 @@ def compare(signoff_run: Path, work: Path, out: Path, pending_path: Path, root: 
     def one(job):
         run, version = job
         text = header(run.folder / "run.sp") + bodies[(run.bench, version)]
-        output = run_deck(text, run.folder / "cells.spice", work / run.bench / run.name / version)
+        output = run_deck(text, run.cells_path(), work / run.bench / run.name / version)
         return parse(output, FIGURES[run.bench])
 
     jobs = [(run, version) for run in chosen for version in ("old", "new")]
@@ -249,9 +259,11 @@ def flat_instances(texts: list[str], top: str) -> int:
             elif words[0].lower() == ".ends":
                 current = None
             elif current is not None and words[0][0] in "xX":
-                plain = [word for word in words[1:] if "=" not in word]
-                named = words[1:1 + next((i for i, word in enumerate(words[1:]) if "=" in word), len(words) - 1)]
-                cells[current].append(named[-1] if named else plain[-1])
+                # nodes, then the model or cell, then its parameters
+                named = list(itertools.takewhile(lambda word: "=" not in word, words[1:]))
+                if not named:
+                    raise CostError(f"instance {words[0]} names no model or cell")
+                cells[current].append(named[-1])
     if top not in cells:
         raise CostError(f"no subcircuit {top}")
 

@@ -99,9 +99,16 @@ def signoff_run(tmp_path, fault=True):
 
 
 def test_runs_are_the_samples_at_vcm_1_3_the_nominal_offsets_and_the_fault(tmp_path):
-    found = [(run.bench, run.name) for run in benchcost.runs(signoff_run(tmp_path))]
-    assert found == [("offset", "tt_vcm_0.6"), ("offset", "tt_vcm_1.3"), ("offset", "tt_vcm_1.3_sample_1"),
-                     ("convert", "tt_vcm_1.3_sample_2"), ("offset", f"{benchcost.FAULT}_ss_hot_vcm_0.6")]
+    run = signoff_run(tmp_path)
+    found = benchcost.runs(run)
+    assert [(one.bench, one.name) for one in found] == [
+        ("offset", "tt_vcm_0.6"), ("offset", "tt_vcm_1.3"), ("offset", "tt_vcm_1.3_sample_1"),
+        ("convert", "tt_vcm_1.3_sample_2"), ("offset", f"{benchcost.FAULT}_ss_hot_vcm_0.6"),
+        ("convert", "tt_vcm_0.6"), ("convert", "tt_vcm_1.3")]
+    # the convert bench's nominal runs: the nominal offset run's header, a convert run's cells
+    nominal = found[-1]
+    assert nominal.folder == run / "spec" / "offset" / "tt_vcm_1.3"
+    assert nominal.cells_path() == run / "spec" / "convert" / "tt_vcm_1.3_sample_2" / "cells.spice"
 
 
 def test_runs_fail_without_the_fault_or_a_bench(tmp_path):
