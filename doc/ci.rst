@@ -25,7 +25,7 @@ The fourth review measured 39 min 21 s for .ci/run on two cores at its own commi
 The benches on one core
 -----------------------
 
-``make bench-cost`` runs each bench alone on one core, at vcm = 1.3 V on the Monte Carlo sample of seed 1 at each corner, twice, and prints the lesser CPU time of the ngspice process. The figures below are from its run on core 5 at commit c3b8117, while the other cores ran CI; a run differs from the next by up to about 10% on this machine, which is why each bench is timed twice and the lesser time kept.
+``make bench-cost`` runs each bench alone on one core, at vcm = 1.3 V on the Monte Carlo sample of seed 1 at each corner, twice, and prints the lesser CPU time of the ngspice process. The figures below are from its run on core 5 at commit c3b8117, while cores 0 and 1 ran CI; a run differs from the next by up to about 10% on this machine, which is why each bench is timed twice and the lesser time kept.
 
 ========== ========== =================== ======= ==============
 bench      corner     fourth review (s)   now (s) times cheaper
