@@ -18,14 +18,14 @@ signoff run                          40 min     1212 s            598 s
 whole                                60 min     33 min 36 s       17 min 10 s
 ==================================== ========== ================= =================
 
-Everything outside the signoff run took 7 min 12 s at c3b8117, against 15 min allowed. Of the build, ``kotta-sizer fit`` takes about 175 s: it rebuilds data/pelgrom.json from 1000 pairs at each of 16 geometries of both devices, so that ``make check-generated`` can fail on a difference. The project's own checks fell because ``make predict-check`` runs 60 offset samples where it ran 200 (274 s to 33 s), ``make latch-check`` 60 samples where it ran 100 (134 s to 80 s), and ``make predict-check`` reads the runs of ``make slice-op`` and ``make convert-check`` instead of running the same decks again. The signoff run fell with the benches' cost.
+Everything outside the signoff run took 7 min 12 s at c3b8117, against 15 min allowed. Most of the build is ``kotta-sizer fit``, which rebuilds data/pelgrom.json from 1000 pairs at each of 16 geometries of both devices so that ``make check-generated`` can fail on a difference; it is kept. The project's own checks fell because ``make predict-check`` runs 60 offset samples where it ran 200 (274 s to 33 s), ``make latch-check`` 60 samples where it ran 100 (134 s to 80 s), and ``make predict-check`` reads the runs of ``make slice-op`` and ``make convert-check`` instead of running the same decks again. The signoff run fell with the benches' cost.
 
 The fourth review measured 39 min 21 s for .ci/run on two cores at its own commit, with 22 min in the signoff run.
 
 The benches on one core
 -----------------------
 
-``make bench-cost`` runs each bench alone on one core, at vcm = 1.3 V on the Monte Carlo sample of seed 1 at each corner, twice, and prints the lesser CPU time of the ngspice process. The figures below are from its run on core 5 at commit c3b8117, while cores 0 and 1 ran CI; a run differs from the next by up to about 10% on this machine, which is why each bench is timed twice and the lesser time kept.
+``make bench-cost`` runs each bench alone on one core, at vcm = 1.3 V on the Monte Carlo sample of seed 1 at each corner, twice, and prints the lesser CPU time of the ngspice process. The figures below are from its run on core 5 at commit c3b8117, while cores 0 and 1 ran CI; between runs of ``make bench-cost`` on this machine a bench's time differed by up to about 10%, which is why each bench is timed twice and the lesser time kept.
 
 ========== ========== =================== ======= ==============
 bench      corner     fourth review (s)   now (s) times cheaper
