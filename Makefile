@@ -9,7 +9,7 @@ CELLS := input_pair input_pair_abba input_pair_cc4x4
 
 .SECONDEXPANSION:
 
-.PHONY: mc-long bench-cost bench-compare schematic offset-check convert-check area-check latch-check predict delay-fit predict-check slice-op pixel-span ktc-sample balance pair-mc fit fit-check gmid bench-fit strong-probe all venv netlist layout positions check-generated pytest pending signoff test clean
+.PHONY: rules document-cases mc-long bench-cost bench-compare schematic offset-check convert-check area-check latch-check predict delay-fit predict-check slice-op pixel-span ktc-sample balance pair-mc fit fit-check gmid bench-fit strong-probe all venv netlist layout positions check-generated pytest pending signoff test clean
 
 all: netlist layout positions
 
@@ -43,13 +43,35 @@ cells/%.spice: sizes/$$(notdir $$*).toml $(SOURCES) $(VENV)/installed
 
 layout: $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
-build/gds/%.gds: sizes/%.toml $(SOURCES) $(VENV)/installed
-	$(KOTTA) layout --cell $*
+# Magic draws from the committed script, so a patch to the script alone reaches the GDS
+layout/%.tcl: sizes/%.toml $(SOURCES) | $(VENV)/installed
+	$(KOTTA) layout --cell $* --script-only
+
+build/gds/%.gds: layout/%.tcl | $(VENV)/installed
+	$(KOTTA) layout --cell $* --from-script
 
 positions: $(foreach cell,$(CELLS),build/geometry/$(cell).json)
 
 build/geometry/%.json: build/gds/%.gds
 	$(KOTTA) geometry --cell $*
+
+# every built cell with a matched array, judged by the matching rules
+rules: positions
+	@status=0; for cell in $(CELLS); do $(KOTTA) rules build/geometry/$$cell.json || status=1; done; exit $$status
+
+# the reference documents' cases, each drawn by the layout writer from tests/cases/geometry; the
+# four A units against one B unit must be reported off-centre, so its judge must exit 1
+DOCUMENT_CASES := doc_cc2x2 doc_abba doc_four_to_one
+
+build/cases/%.json: tests/cases/geometry/%.toml $(SOURCES) | $(VENV)/installed
+	$(KOTTA) layout --sizes $< --tcl build/cases/$*.tcl --gds build/cases/$*.gds
+	$(KOTTA) geometry --cell $* --gds build/cases/$*.gds --out $@
+
+document-cases: $(foreach case,$(DOCUMENT_CASES),build/cases/$(case).json)
+	$(KOTTA) rules build/cases/doc_cc2x2.json --sizes tests/cases/geometry/doc_cc2x2.toml
+	$(KOTTA) rules build/cases/doc_abba.json --sizes tests/cases/geometry/doc_abba.toml
+	$(KOTTA) rules build/cases/doc_four_to_one.json --sizes tests/cases/geometry/doc_four_to_one.toml; \
+		test $$? -eq 1
 
 # threshold mismatch of both devices from the kit's tt_mm Monte Carlo, into data/pelgrom.json
 fit: venv
@@ -163,7 +185,7 @@ signoff: all
 
 # the README's test command: each step in turn, with its wall time; make predict-check reads the runs of
 # make slice-op and make convert-check
-STEPS := all check-generated pytest fit-check balance pair-mc offset-check convert-check slice-op latch-check area-check predict predict-check pixel-span pending signoff
+STEPS := all check-generated pytest rules document-cases fit-check balance pair-mc offset-check convert-check slice-op latch-check area-check predict predict-check pixel-span pending signoff
 
 test:
 	@for step in $(STEPS); do \

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from kotta_sizer import balance, bench, convert, fit, geometry, gmid, latch, layout, mismatch, montecarlo, netlist, offset, patterns, predict, schematic, sizes, spice, study
-from kotta_sizer import area, benchcost, rules, testbench
+from kotta_sizer import area, benchcost, matching, rules, testbench
 
 
 def cell_sizes(cell: str) -> sizes.Sizes:
@@ -29,17 +29,35 @@ def run_schematic_check(args):
 
 
 def run_layout(args):
-    chosen = cell_sizes(args.cell)
-    tcl = Path("layout") / f"{args.cell}.tcl"
-    layout.write(chosen, tcl)
+    chosen = sizes.load(args.sizes) if args.sizes else cell_sizes(args.cell)
+    tcl = Path(args.tcl or Path("layout") / f"{chosen.cell}.tcl")
+    gds = Path(args.gds or Path("build") / "gds" / f"{chosen.cell}.gds")
+    if not args.from_script:
+        layout.write(chosen, tcl)
     if not args.script_only:
-        layout.magic_run(tcl, Path("build") / "gds" / f"{args.cell}.gds", chosen.kit)
+        layout.magic_run(tcl, gds, chosen.kit)
 
 
 def run_geometry(args):
     gds = Path(args.gds or Path("build") / "gds" / f"{args.cell}.gds")
-    record = geometry.write(gds, Path("build") / "geometry" / f"{args.cell}.json", args.cell)
-    print(f"{args.cell}: {len(record['devices'])} devices written to build/geometry/{args.cell}.json")
+    out = Path(args.out or Path("build") / "geometry" / f"{args.cell}.json")
+    record = geometry.write(gds, out, args.cell)
+    print(f"{args.cell}: {len(record['devices'])} devices written to {out.as_posix()}")
+
+
+def run_rules(args):
+    record = matching.read(args.positions)
+    path = Path(args.sizes or Path("sizes") / f"{record['cell']}.toml")
+    try:
+        chosen = sizes.read(path)
+    except sizes.SizesError as error:
+        raise matching.MatchingError(str(error)) from None
+    lines = matching.judge(record, chosen)
+    for line in lines:
+        print(line)
+    broken = sum(1 for line in lines if line.held is False)
+    print(f"{record['cell']}: {broken} of {sum(1 for line in lines if line.held is not None)} rules broken")
+    return 1 if broken else 0
 
 
 def run_pattern(args):
@@ -213,13 +231,25 @@ def main(argv=None) -> int:
 
     command = commands.add_parser("layout", help="write layout/CELL.tcl and build/gds/CELL.gds")
     command.add_argument("--cell", default="input_pair")
-    command.add_argument("--script-only", action="store_true", help="write the Tcl without running Magic")
+    command.add_argument("--sizes", help="a pair cell's sizes file, default sizes/CELL.toml")
+    command.add_argument("--tcl", help="default layout/CELL.tcl")
+    command.add_argument("--gds", help="default build/gds/CELL.gds")
+    drawn = command.add_mutually_exclusive_group()
+    drawn.add_argument("--script-only", action="store_true", help="write the Tcl without running Magic")
+    drawn.add_argument("--from-script", action="store_true", help="run Magic on the Tcl as it stands")
     command.set_defaults(run=run_layout)
 
     command = commands.add_parser("geometry", help="write the device positions of a built GDS to build/geometry/CELL.json")
     command.add_argument("--cell", default="input_pair")
     command.add_argument("--gds", help="default build/gds/CELL.gds")
+    command.add_argument("--out", help="default build/geometry/CELL.json")
     command.set_defaults(run=run_geometry)
+
+    command = commands.add_parser("rules", help="judge every matched array of a position file against the matching "
+                                                "rules; exit 1 on a broken rule, 2 when it cannot judge")
+    command.add_argument("positions", help="a position file written by kotta-sizer geometry")
+    command.add_argument("--sizes", help="default sizes/CELL.toml of the position file's cell")
+    command.set_defaults(run=run_rules)
 
     command = commands.add_parser("pattern", help="print a unit map with its dummy ring")
     command.add_argument("name")
@@ -338,7 +368,10 @@ def main(argv=None) -> int:
 
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        return args.run(args) or 0
+    except matching.MatchingError as error:
+        print(f"kotta-sizer: cannot judge: {error}", file=sys.stderr)
+        return 2
     except (sizes.SizesError, patterns.PatternError, layout.LayoutError, balance.BalanceError,
             montecarlo.MonteCarloError, geometry.GeometryError, mismatch.MismatchError,
             spice.SpiceError, spice.KitError, gmid.GmidError, predict.PredictError, offset.OffsetError,

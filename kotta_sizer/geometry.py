@@ -69,19 +69,22 @@ def extract(gds: Path, cell: str | None = None) -> dict:
         kind = device.device_class().name.lower()
         nets = {terminal.name: device.net_for_terminal(terminal.id())
                 for terminal in device.device_class().terminal_definitions()}
-        trans = device.trans
-        x, y = trans.disp.x, trans.disp.y
+        x, y = device.trans.disp.x, device.trans.disp.y
         length = device.parameter("L")
 
-        # the diffusion on each side of the gate, along the channel
-        rotation = round(trans.angle) % 360
-        along_x = rotation in (0, 180)
-        sides = []
-        for sign in (-1, 1):
-            offset = sign * (length / 2 + PROBE)
-            point = db.DPoint(x + offset, y) if along_x else db.DPoint(x, y + offset)
-            net = extractor.probe_net(channels[kind], point)
-            sides.append(net.expanded_name() if net else None)
+        # the channel runs along whichever axis has diffusion on both sides of the gate; a flat
+        # layout keeps no instance transform, so a mirror shows only as swapped source and drain
+        rotation, sides = None, [None, None]
+        for angle in (0, 90):
+            found = []
+            for sign in (-1, 1):
+                offset = sign * (length / 2 + PROBE)
+                point = db.DPoint(x + offset, y) if angle == 0 else db.DPoint(x, y + offset)
+                net = extractor.probe_net(channels[kind], point)
+                found.append(net.expanded_name() if net else None)
+            if all(found):
+                rotation, sides = angle, found
+                break
 
         devices.append({
             "kind": kind,
@@ -92,7 +95,6 @@ def extract(gds: Path, cell: str | None = None) -> dict:
             "w": round(device.parameter("W"), 4),
             "l": round(length, 4),
             "rotation": rotation,
-            "mirrored": bool(trans.is_mirror()),
         })
     devices.sort(key=lambda item: (item["y"], item["x"]))
     return {"cell": top.name, "layout": gds.as_posix(), "devices": devices}

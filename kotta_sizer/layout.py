@@ -97,7 +97,8 @@ def plan(sizes: Sizes) -> list[Placed]:
     shape = geometry(sizes)
     names = dict(zip("AB", sizes.names))
     placed = []
-    for unit in patterns.unit_map(sizes.pattern):
+    units = patterns.custom(list(sizes.rows)) if sizes.rows else patterns.unit_map(sizes.pattern)
+    for unit in units:
         x = unit.column * shape["pitch_x"]
         y = unit.row * shape["pitch_y"]
         if unit.device == patterns.DUMMY:

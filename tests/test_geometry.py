@@ -42,7 +42,7 @@ def test_sizes_read_back(built):
 def test_active_units_share_orientation(built):
     _, devices = built
     active = [device for device in devices if device["gate"] != "VSS"]
-    assert {(device["rotation"], device["mirrored"], device["source_drain"][0]) for device in active} == {(0, False, "S")}
+    assert {(device["rotation"], device["source_drain"][0]) for device in active} == {(0, "S")}
 
 
 def test_centroids_coincide(built):
@@ -64,6 +64,29 @@ def test_writer_reports_a_layout_with_a_dummy_missing(tmp_path):
     devices = geometry.extract(gds)["devices"]
     assert len(devices) == len(layout.plan(sizes)) - 1
     assert not any(device["x"] == 0 and device["y"] == 0.155 for device in devices)
+
+
+def test_channel_along_y_is_rotated(tmp_path):
+    import klayout.db as db
+
+    drawn = db.Layout()
+    top = drawn.create_cell("turned")
+
+    def paint(layer, box):
+        top.shapes(drawn.layer(*geometry.LAYERS[layer])).insert(db.DBox(*box))
+
+    # one gate across a diffusion that runs along x, one across a diffusion that runs along y
+    paint("diff", (0, 0, 3, 2))
+    paint("poly", (1, -0.3, 2, 2.3))
+    paint("diff", (10, 0, 12, 3))
+    paint("poly", (9.7, 1, 12.3, 2))
+    paint("nsdm", (-0.2, -0.2, 12.2, 3.2))
+    drawn.write(str(tmp_path / "turned.gds"))
+
+    found = geometry.extract(tmp_path / "turned.gds")["devices"]
+    assert [(device["x"], device["rotation"], device["w"], device["l"]) for device in found] == [
+        (1.5, 0, 2.0, 1.0), (11.0, 90, 2.0, 1.0)]
+    assert all(None not in device["source_drain"] for device in found)
 
 
 def test_missing_layout_fails(tmp_path):

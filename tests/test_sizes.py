@@ -165,3 +165,46 @@ def test_committed_slice_lists_the_hand_sizes_that_cannot_form_their_patterns():
     found = unformable(read(ROOT / "sizes" / "comparator_slice.toml"))
     assert [array_key(array) for array, _ in found] == [
         "load_pair_MP1_MP2", "load_pair_MN1_MN2", "second_stage_MQ1_MQ2", "second_stage_ML1_ML2"]
+
+
+# custom unit maps
+
+CUSTOM = ARRAY | {"pattern": "custom", "rows": ["AAAAB"]}
+
+
+def test_custom_rows_set_each_devices_count(tmp_path):
+    path = sizes_file(tmp_path, devices=(DEVICE | {"multiplier": 4}, SECOND | {"multiplier": 1}), capacitors=(),
+                      arrays=(CUSTOM,))
+    array = read(path).arrays[0]
+    assert array.core == ["AAAAB"]
+    assert unformable(read(path)) == []
+    assert load(path).rows == ("AAAAB",)
+
+
+@pytest.mark.parametrize("first, second", [(4, 2), (3, 1)])
+def test_custom_rows_against_the_multiplier(tmp_path, first, second):
+    path = sizes_file(tmp_path, devices=(DEVICE | {"multiplier": first}, SECOND | {"multiplier": second}),
+                      arrays=(CUSTOM,))
+    with pytest.raises(SizesError, match="rows place .* units of M[12]"):
+        read(path)
+
+
+@pytest.mark.parametrize("rows, message", [(["AAXAB"], "rows hold X"), (["AAB", "AB"], "unequal length"),
+                                           ([], "needs rows"), ("AAAAB", "needs rows")])
+def test_garbled_custom_rows(tmp_path, rows, message):
+    path = sizes_file(tmp_path, devices=(DEVICE | {"multiplier": 4}, SECOND | {"multiplier": 1}),
+                      arrays=(CUSTOM | {"rows": rows},))
+    with pytest.raises(SizesError, match=message):
+        read(path)
+
+
+def test_rows_only_with_a_custom_pattern(tmp_path):
+    with pytest.raises(SizesError, match="rows are given only with pattern = 'custom'"):
+        read(sizes_file(tmp_path, arrays=(ARRAY | {"rows": ["ABBA"]},)))
+
+
+def test_custom_rows_still_match_the_units_size(tmp_path):
+    path = sizes_file(tmp_path, devices=(DEVICE | {"multiplier": 4}, SECOND | {"multiplier": 1, "l": 2.0}),
+                      arrays=(CUSTOM,))
+    with pytest.raises(SizesError, match="not matched"):
+        read(path)

@@ -1,0 +1,438 @@
+import json
+import math
+import statistics
+from dataclasses import dataclass
+from fractions import Fraction
+from itertools import combinations
+from pathlib import Path
+
+from kotta_sizer.sizes import Array, Device, SizesFile
+
+# the kit's manufacturing grid, in the nm of the GDS database unit
+GRID_NM = 5
+KINDS = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
+FIELDS = {"kind": str, "gate": str, "source_drain": list, "x": (int, float), "y": (int, float),
+          "w": (int, float), "l": (int, float)}
+
+
+class MatchingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Unit:
+    number: int
+    kind: str
+    gate: str
+    sides: tuple
+    x: int
+    y: int
+    w: int
+    l: int
+    rotation: int | None
+
+    @property
+    def place(self) -> str:
+        return f"({self.x / 1000:.3f}, {self.y / 1000:.3f}) um"
+
+
+@dataclass(frozen=True)
+class Line:
+    rule: str
+    array: str
+    held: bool | None
+    text: str
+
+    def __str__(self):
+        verdict = {True: "pass", False: "FAIL", None: "info"}[self.held]
+        return f"{verdict} {self.rule} {self.array}: {self.text}"
+
+
+def _nm(value: float) -> int:
+    return round(value * 1000)
+
+
+def _um(value) -> str:
+    return f"{float(value) / 1000:.3f}"
+
+
+# reading
+
+def read(path: str | Path) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise MatchingError(f"{path}: position file not found; make positions writes it")
+    text = path.read_text()
+    if not text.strip():
+        raise MatchingError(f"{path}: position file is empty")
+    try:
+        record = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise MatchingError(f"{path}: position file is not readable as JSON ({error})") from None
+    if not isinstance(record, dict) or not isinstance(record.get("cell"), str) \
+            or not isinstance(record.get("devices"), list):
+        raise MatchingError(f"{path}: position file holds no cell name and devices list")
+    return record
+
+
+def units(record: dict) -> list[Unit]:
+    found = []
+    for number, entry in enumerate(record["devices"], start=1):
+        where = f"device {number} of {record['cell']}"
+        if not isinstance(entry, dict):
+            raise MatchingError(f"{where} is not a table")
+        for key, kind in FIELDS.items():
+            if key not in entry:
+                raise MatchingError(f"{where}: missing key {key!r}")
+            if isinstance(entry[key], bool) or not isinstance(entry[key], kind):
+                raise MatchingError(f"{where}: {key} = {entry[key]!r} is of the wrong type")
+        sides = entry["source_drain"]
+        if len(sides) != 2 or not all(side is None or isinstance(side, str) for side in sides):
+            raise MatchingError(f"{where}: source_drain must name the nets on both sides of the gate")
+        rotation = entry.get("rotation")
+        if rotation not in (0, 90, None):
+            raise MatchingError(f"{where}: rotation = {rotation!r} is neither 0 nor 90")
+        if entry["kind"] not in KINDS.values():
+            raise MatchingError(f"{where}: kind {entry['kind']!r} is neither nfet nor pfet")
+        found.append(Unit(number, entry["kind"], entry["gate"], tuple(sides), _nm(entry["x"]), _nm(entry["y"]),
+                          _nm(entry["w"]), _nm(entry["l"]), rotation))
+    return found
+
+
+# which unit is which
+
+def _is_unit_of(unit: Unit, device: Device) -> bool:
+    return (unit.kind == KINDS[device.model] and unit.gate == device.nets["g"]
+            and sorted(side or "" for side in unit.sides) == sorted((device.nets["d"], device.nets["s"])))
+
+
+def _assign(found: list[Unit], devices: list[Device]) -> dict:
+    owners = {}
+    gates = {(KINDS[device.model], device.nets["g"]): device for device in devices}
+    for unit in found:
+        owner = next((device for device in devices if _is_unit_of(unit, device)), None)
+        if owner is None and (unit.kind, unit.gate) in gates:
+            device = gates[(unit.kind, unit.gate)]
+            raise MatchingError(f"unit at {unit.place} has the gate of {device.name} ({unit.gate}) but source and "
+                                f"drain on {unit.sides[0]} and {unit.sides[1]}")
+        if owner is not None:
+            owners[unit.number] = owner.name
+    return owners
+
+
+# the grid of an array
+
+@dataclass
+class Grid:
+    rotation: int
+    columns: list[float]
+    rows: list[float]
+    places: dict
+
+
+def _lines(values: list[int], gap: int) -> list[float]:
+    ordered = sorted(values)
+    groups = [[ordered[0]]]
+    for value in ordered[1:]:
+        if value - groups[-1][-1] > gap:
+            groups.append([])
+        groups[-1].append(value)
+    return [sum(group) / len(group) for group in groups]
+
+
+def _nearest(value: float, lines: list[float]) -> int:
+    return min(range(len(lines)), key=lambda index: abs(lines[index] - value))
+
+
+def _grid(active: list[Unit]) -> Grid:
+    rotation = active[0].rotation
+    sample = active[0]
+    size_x, size_y = (sample.l, sample.w) if rotation == 0 else (sample.w, sample.l)
+    columns = _lines([unit.x for unit in active], size_x // 2)
+    rows = _lines([unit.y for unit in active], size_y // 2)
+    places = {}
+    for unit in active:
+        place = (_nearest(unit.y, rows), _nearest(unit.x, columns))
+        if place in places:
+            raise MatchingError(f"units at {places[place].place} and {unit.place} share one place of the grid")
+        places[place] = unit
+    return Grid(rotation, columns, rows, places)
+
+
+def _size(unit: Unit, axis: str, rotation: int) -> int:
+    # rotation 0 puts the channel length along x
+    return unit.l if (axis == "x") == (rotation == 0) else unit.w
+
+
+def _gap(first: Unit, second: Unit, axis: str, grid: Grid) -> int:
+    distance = abs(second.x - first.x) if axis == "x" else abs(second.y - first.y)
+    return distance - (_size(first, axis, grid.rotation) + _size(second, axis, grid.rotation)) / 2
+
+
+def _internal_gaps(grid: Grid) -> dict:
+    gaps = {}
+    for axis, step in (("x", (0, 1)), ("y", (1, 0))):
+        found = [_gap(unit, grid.places[(row + step[0], column + step[1])], axis, grid)
+                 for (row, column), unit in grid.places.items()
+                 if (row + step[0], column + step[1]) in grid.places]
+        gaps[axis] = statistics.median(found) if found else None
+    return gaps
+
+
+# rules
+
+def _centroid(members: list[Unit]) -> tuple[Fraction, Fraction]:
+    count = len(members)
+    return (Fraction(sum(unit.x for unit in members), count), Fraction(sum(unit.y for unit in members), count))
+
+
+def centroids(name: str, active: dict) -> Line:
+    points = {device: _centroid(members) for device, members in active.items()}
+    worst, apart = None, None
+    for first, second in combinations(points, 2):
+        dx = points[second][0] - points[first][0]
+        dy = points[second][1] - points[first][1]
+        if apart is None or math.hypot(dx, dy) > math.hypot(*apart):
+            worst, apart = (first, second), (dx, dy)
+    first, second = worst
+    dx, dy = apart
+    where = ", ".join(f"{device} at ({_um(x)}, {_um(y)}) um" for device, (x, y) in points.items())
+    if abs(dx) <= GRID_NM and abs(dy) <= GRID_NM:
+        return Line("centroids", name, True, f"{where}; they coincide within one grid step ({GRID_NM} nm)")
+    return Line("centroids", name, False,
+                f"off-centre, {second} lies {_um(dx)} um in x and {_um(dy)} um in y from {first} "
+                f"(distance {_um(math.hypot(dx, dy))} um); {where}")
+
+
+def one_dimensional(name: str, array: Array, active: dict, grid: Grid) -> Line:
+    if array.pattern != "ABBA":
+        return Line("one-dimensional", name, None, f"not judged, {array.pattern} is not the one-row ABBA")
+    axis = "x" if len(grid.columns) > 1 else "y"
+    first, second = (active[device] for device in array.devices)
+    if len(first) != 2 or len(second) != 2 or min(len(grid.rows), len(grid.columns)) != 1:
+        return Line("one-dimensional", name, False, f"ABBA needs one row of two units each, found "
+                                                    f"{len(first)} and {len(second)} in {len(grid.rows)} rows")
+    outer = sum(getattr(unit, axis) for unit in first)
+    inner = sum(getattr(unit, axis) for unit in second)
+    sums = f"{axis}1 + {axis}4 = {_um(outer)} um, {axis}2 + {axis}3 = {_um(inner)} um"
+    if abs(outer - inner) <= GRID_NM:
+        return Line("one-dimensional", name, True, f"{sums}, equal within one grid step")
+    return Line("one-dimensional", name, False, f"{sums}, {_um(abs(outer - inner))} um apart")
+
+
+def orientation(name: str, active: dict, nets: dict) -> Line:
+    def facing(device, unit):
+        return unit.rotation, "source" if unit.sides[0] == nets[device]["s"] else "drain"
+
+    every = [(device, unit) for device, members in active.items() for unit in members]
+    counts = {}
+    for device, unit in every:
+        counts[facing(device, unit)] = counts.get(facing(device, unit), 0) + 1
+    rotation, order = max(counts, key=counts.get)
+
+    problems = []
+    for device, unit in every:
+        turned, first = facing(device, unit)
+        if turned != rotation:
+            problems.append(f"{device} at {unit.place} is rotated, its channel runs along "
+                            f"{'x' if turned == 0 else 'y'} against {'x' if rotation == 0 else 'y'}")
+        elif first != order:
+            problems.append(f"{device} at {unit.place} is mirrored, with its {first} first against the {order} "
+                            f"first of the others")
+    if problems:
+        return Line("orientation", name, False, "; ".join(problems))
+    return Line("orientation", name, True,
+                f"{len(every)} units with the channel along {'x' if rotation == 0 else 'y'} and the {order} first")
+
+
+def moments(name: str, active: dict) -> Line:
+    every = [unit for members in active.values() for unit in members]
+    centre_x = sum(unit.x for unit in every) / len(every) / 1000
+    centre_y = sum(unit.y for unit in every) / len(every) / 1000
+    parts = []
+    for device, members in active.items():
+        dxs = [unit.x / 1000 - centre_x for unit in members]
+        dys = [unit.y / 1000 - centre_y for unit in members]
+        count = len(members)
+        parts.append(f"{device} xx {sum(d * d for d in dxs) / count:.3f} yy {sum(d * d for d in dys) / count:.3f} "
+                     f"xy {sum(a * b for a, b in zip(dxs, dys)) / count:.3f}")
+    return Line("moments", name, None, "second moments about the array's centre in um2, " + ", ".join(parts))
+
+
+@dataclass
+class Ring:
+    dummies: dict
+    missing: list
+
+
+def _ring_places(grid: Grid) -> list[tuple[int, int]]:
+    rows, columns = len(grid.rows), len(grid.columns)
+    return [(row, column) for row in range(-1, rows + 1) for column in range(-1, columns + 1)
+            if row in (-1, rows) or column in (-1, columns)]
+
+
+def _find_ring(grid: Grid, gaps: dict, candidates: list[Unit], kind: str) -> Ring:
+    sample = next(iter(grid.places.values()))
+    size = {axis: _size(sample, axis, grid.rotation) for axis in ("x", "y")}
+
+    def position(index: int, lines: list[float], axis: str) -> tuple[float, float]:
+        # nominal centre and the window to search, past the array's last line on that side
+        if 0 <= index < len(lines):
+            return lines[index], size[axis] / 2
+        pitch = (size[axis] + gaps[axis]) if gaps[axis] is not None else None
+        edge = lines[0] if index < 0 else lines[-1]
+        sign = -1 if index < 0 else 1
+        if pitch is None:
+            return edge + sign * 1.5 * size[axis], 1.5 * size[axis]
+        return edge + sign * pitch, pitch / 2
+
+    dummies, missing = {}, []
+    for place in _ring_places(grid):
+        row, column = place
+        x, window_x = position(column, grid.columns, "x")
+        y, window_y = position(row, grid.rows, "y")
+        near = [unit for unit in candidates
+                if unit.kind == kind and abs(unit.x - x) < window_x and abs(unit.y - y) < window_y]
+        if near:
+            dummies[place] = min(near, key=lambda unit: math.hypot(unit.x - x, unit.y - y))
+        else:
+            missing.append((place, x, y))
+    return Ring(dummies, missing)
+
+
+def _place_name(place: tuple[int, int]) -> str:
+    # counted from 0 at the ring's lower left corner
+    return f"row {place[0] + 1} column {place[1] + 1}"
+
+
+def dummy_ring(name: str, array: Array, grid: Grid, ring: Ring, end_l: int | None) -> Line:
+    sample = next(iter(grid.places.values()))
+    gaps = _internal_gaps(grid)
+    problems = []
+    for place, x, y in ring.missing:
+        problems.append(f"dummy ring incomplete, no dummy at {_place_name(place)} "
+                        f"near ({_um(x)}, {_um(y)}) um")
+
+    # the ends of the channel length are the ring's first and last column, or row when L runs along y
+    rows, columns = len(grid.rows), len(grid.columns)
+    for place, unit in sorted(ring.dummies.items()):
+        row, column = place
+        at_end = column in (-1, columns) if grid.rotation == 0 else row in (-1, rows)
+        allowed = {sample.l} | ({end_l} if end_l is not None and at_end else set())
+        label = f"dummy at {_place_name(place)} {unit.place}"
+        if unit.rotation != sample.rotation:
+            problems.append(f"{label} is rotated, its channel runs along "
+                            f"{'another axis' if unit.rotation is None else ('x' if unit.rotation == 0 else 'y')}")
+        if unit.w != sample.w:
+            problems.append(f"{label} has W {_um(unit.w)} um against {_um(sample.w)} um")
+        if unit.l not in allowed:
+            problems.append(f"{label} has L {_um(unit.l)} um where {' or '.join(_um(value) for value in sorted(allowed))}"
+                            f" um is allowed")
+
+    # every neighbouring pair with a dummy in it, at the spacing found inside the array; along an axis
+    # with one line of units there is none inside, so the ring's own spacings must agree instead
+    everything = {**grid.places, **ring.dummies}
+    pairs = []
+    for place, unit in sorted(everything.items()):
+        for axis, (step_row, step_column) in (("x", (0, 1)), ("y", (1, 0))):
+            other_place = (place[0] + step_row, place[1] + step_column)
+            if other_place not in everything or (place in grid.places and other_place in grid.places):
+                continue
+            other = everything[other_place]
+            across = abs(other.y - unit.y) if axis == "x" else abs(other.x - unit.x)
+            dummy = other_place if other_place in ring.dummies else place
+            pairs.append((dummy, axis, _gap(unit, other, axis, grid), across))
+    reference = dict(gaps)
+    for axis in ("x", "y"):
+        found = [gap for _, along, gap, _ in pairs if along == axis]
+        if reference[axis] is None and found:
+            reference[axis] = statistics.median(found)
+
+    worst, deviation = None, -1
+    for dummy, axis, gap, across in pairs:
+        if across > GRID_NM:
+            problems.append(f"dummy at {_place_name(dummy)} is {_um(across)} um out of line with its neighbour "
+                            f"along {axis}")
+        off = abs(gap - reference[axis])
+        if off > deviation:
+            worst, deviation = (dummy, axis), off
+        if off > GRID_NM:
+            problems.append(f"dummy at {_place_name(dummy)} is off pitch, {_um(gap)} um edge to edge along {axis} "
+                            f"against {_um(reference[axis])} um {'inside the array' if gaps[axis] is not None else 'elsewhere in the ring'}")
+
+    if problems:
+        return Line("dummy-ring", name, False, "; ".join(problems))
+    spacing = ", ".join(f"{_um(reference[axis])} um along {axis}"
+                        + ("" if gaps[axis] is not None else " (one line of units, so held equal on both sides)")
+                        for axis in ("x", "y") if reference[axis] is not None)
+    found = f"{len(ring.dummies)} dummies, edge to edge {spacing}"
+    if worst is not None:
+        found += f", largest deviation {_um(deviation)} um at {_place_name(worst[0])} along {worst[1]}"
+    return Line("dummy-ring", name, True, found)
+
+
+def dummy_ties(name: str, ring: Ring, rail: str) -> Line:
+    problems = []
+    for place, unit in sorted(ring.dummies.items()):
+        wrong = [f"{terminal} on {net}" for terminal, net in
+                 (("gate", unit.gate), ("source", unit.sides[0]), ("drain", unit.sides[1])) if net != rail]
+        if wrong:
+            problems.append(f"dummy at {unit.place} has its {', '.join(wrong)}, not {rail}")
+    if not ring.dummies:
+        return Line("dummy-ties", name, False, "no dummy found to judge")
+    if problems:
+        return Line("dummy-ties", name, False, "; ".join(problems))
+    return Line("dummy-ties", name, True, f"{len(ring.dummies)} dummies with gate, source and drain on {rail}")
+
+
+# the judge
+
+def judge(record: dict, chosen: SizesFile) -> list[Line]:
+    cell = record["cell"]
+    arrays = [array for array in chosen.arrays if array.cell == cell or cell == chosen.cell]
+    if not arrays:
+        raise MatchingError(f"{chosen.source} names no matched array in cell {cell}")
+    cells = {array.cell for array in arrays} | {cell}
+    devices = [device for device in chosen.devices if device.cell in cells]
+    found = units(record)
+    owners = _assign(found, devices)
+    candidates = [unit for unit in found if unit.number not in owners]
+
+    lines, claimed = [], set(owners)
+    for array in arrays:
+        name = f"{array.cell} {' '.join(array.devices)}"
+        members = {device: [unit for unit in found if owners.get(unit.number) == device] for device in array.devices}
+        if not any(members.values()):
+            raise MatchingError(f"array {name} of {chosen.source} is absent from the layout of {cell}")
+        for device, held in members.items():
+            expected = chosen.device(array.cell, device)
+            count = expected.multiplier * expected.fingers
+            if len(held) != count:
+                raise MatchingError(f"{device} of {array.cell} has {len(held)} units in the layout against "
+                                    f"{count} in {chosen.source}")
+        active = [unit for held in members.values() for unit in held]
+        lost = [unit for unit in active if unit.rotation is None]
+        if lost:
+            raise MatchingError(f"unit of {name} at {lost[0].place} has no diffusion on both sides of its gate")
+
+        grid = _grid(active)
+        first = chosen.device(array.cell, array.devices[0])
+        ring = _find_ring(grid, _internal_gaps(grid), candidates, KINDS[first.model])
+        claimed |= {unit.number for unit in ring.dummies.values()}
+        end_l = _nm(array.end_l) if array.end_l is not None else None
+        nets = {device: chosen.device(array.cell, device).nets for device in array.devices}
+        lines += [
+            centroids(name, members),
+            one_dimensional(name, array, members, grid),
+            dummy_ring(name, array, grid, ring, end_l),
+            dummy_ties(name, ring, first.nets["b"]),
+            orientation(name, members, nets),
+            moments(name, members),
+        ]
+
+    stray = [unit for unit in found if unit.number not in claimed]
+    if stray:
+        unit = stray[0]
+        raise MatchingError(f"unit at {unit.place} ({unit.kind}, gate on {unit.gate}) belongs to no array "
+                            f"and to no device of {chosen.source}")
+    return lines
