@@ -69,8 +69,8 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - Under a large gradient, cc2x2 and a checkerboard leave 0.7 to 3.7 mV of second-order offset because the two devices' second moments differ.
      - medium
      - cc4x4 is drawn as rows ABBA, BAAB, BAAB, ABBA. The gradient bench prints the odd part as dvos_mv and the even part beside it, and the geometry checker reports second moments.
-     - tests/test_patterns.py checks that cc4x4 has equal second moments and that cc2x2 does not along its diagonal. The gradient bench is not built yet (comparator:spec:gradient_offset).
-     - 2 (pattern maps only)
+     - tests/test_patterns.py checks that cc4x4 has equal second moments and that cc2x2 does not along its diagonal. ``kotta-sizer rules`` prints each device's second moments read from the built GDS (``make rules``, doc/geometry.rst), where input_pair's cc2x2 shows xy moments of -3.300 and 3.300 um² and input_pair_cc4x4's are equal; tests/test_matching.py checks that the line is printed and gates nothing. The gradient bench is not built yet (comparator:spec:gradient_offset).
+     - 2 (pattern maps), 23 (moments from the GDS)
    * - DR-9
      - Sizing with delay and kickback found by simulation needs about 600 convert runs, 13 to 29 min on two cores.
      - low
@@ -87,8 +87,8 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - A geometry command that exits non-zero on an off-centre pair makes the aabb_pattern fault fail its own build, which is no catch.
      - low
      - The geometry writer exits 0 once it has read the GDS, and a separate rule judge exits 1 on a broken rule.
-     - tests/test_geometry.py reads a layout with one dummy deleted and expects one device fewer, not an error. The rule judge and the fault are not built yet (kotta:geometry:centroids, kotta:fault:aabb_pattern).
-     - 2 (writer only)
+     - tests/test_geometry.py reads a layout with one dummy deleted and expects one device fewer, not an error. ``kotta-sizer rules`` is the separate judge, which exits 1 on a broken rule and 2 when it cannot judge (tests/test_matching.py, test_command_exit_codes). The deleted_dummy fault's build rebuilds the position file with the writer and its command, ``make rules``, fails with "dummy ring incomplete" in signoff's faults check. The aabb_pattern fault is not built yet (kotta:fault:aabb_pattern).
+     - 2 (writer), 23 (judge, deleted_dummy)
    * - DR-12
      - A one-shot latch reset while AZ is high is released at the preamp's balance, with the residual offset deciding before the pixel's reset level arrives, and the same reset would close the loop in the offset bench.
      - high

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kotta_sizer import cli, geometry, layout, matching, sizes
+from kotta_sizer import cli, geometry, layout, matching, patterns, sizes
 from repository import ROOT, cell_sizes
 
 CASES = ROOT / "tests" / "cases" / "geometry"
@@ -69,6 +69,17 @@ def test_pair_cells_keep_every_rule(positions, cell):
     lines = judged(positions[cell])
     assert [rule for rule, line in lines.items() if line.held is False] == []
     assert lines["moments"].held is None
+
+
+@pytest.mark.parametrize("cell, pattern", [("input_pair", "cc2x2"), ("input_pair_abba", "ABBA")])
+def test_moments_from_the_layout_against_the_map(positions, cell, pattern):
+    text = judged(positions[cell])["moments"].text
+    shape = layout.geometry(cell_sizes(cell))
+    units = patterns.unit_map(pattern)
+    for device, letter in (("M1", "A"), ("M2", "B")):
+        found = re.search(rf"{device} xx ([-0-9.]+) yy ([-0-9.]+) xy ([-0-9.]+)", text).groups()
+        expected = patterns.second_moments(units, letter, shape["pitch_x"], shape["pitch_y"])
+        assert [float(value) for value in found] == pytest.approx(expected, abs=0.001)
 
 
 def test_two_by_two_case_centres_both_devices(positions):

@@ -11,7 +11,7 @@ On a fresh clone, with python3.11, Magic, ngspice, xschem and the sky130A kit un
 | command | what it does |
 |---|---|
 | `make` | the main job: exports the slice's netlist from its schematic, writes the input pair's netlist and Magic script from sizes/input_pair.toml, runs Magic to write build/gds/input_pair.gds, and reads the device positions back from the GDS into build/geometry/input_pair.json |
-| `make test` | the tests: builds every netlist and layout, checks that the committed generated files are up to date, runs pytest, the wiring balance, the pair's Monte Carlo, the checks of the offset and convert benches, the slice's study deck and the pixel's span, prints signoff/pending and runs `signoff run signoff/comparator.toml` |
+| `make test` | the tests: builds every netlist and layout, checks that the committed generated files are up to date, runs pytest, the matching rules on the pair cells and the documents' centroid cases, the wiring balance, the pair's Monte Carlo, the checks of the offset and convert benches, the slice's study deck and the pixel's span, prints signoff/pending and runs `signoff run signoff/comparator.toml` |
 
 CI runs .ci/run, which installs what the project uses and then runs `make test`, printing the wall time of each step as it ends. doc/ci.rst gives the measured time of each step on two cores, the benches' cost, and the signoff run projected on the extracted slice.
 
@@ -27,8 +27,10 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | `kotta-sizer netlist --sizes sizes/comparator_slice.toml` | `make check-generated` | writes W, L, nf and mult (W, L and MF of the capacitor) of every device in sizes/comparator_slice.toml into the schematics of the slice's own cells, adding or removing one kit instance per finger as the count requires |
 | | `make schematic` | cells/CELL/CELL.spice of comparator_slice, pixel_3t and column_source, exported by xschem from their schematics |
 | `kotta-sizer schematic-check` | `make check-generated` | compares the exported cells/comparator_slice/comparator_slice.spice with sizes/comparator_slice.toml instance by instance, checks the input pair against sizes/input_pair.toml, and judges each array whose unit count cannot form its pattern against its kotta:pattern row in signoff/pending |
-| `kotta-sizer layout --cell CELL` | `make layout` | layout/CELL.tcl, build/gds/CELL.gds |
-| `kotta-sizer geometry --cell CELL` | `make positions` | build/geometry/CELL.json, each device's gate centre, W, L, rotation and source-drain order, read from the GDS with KLayout |
+| `kotta-sizer layout --cell CELL` | `make layout` | layout/CELL.tcl from sizes/CELL.toml (`--script-only`), and build/gds/CELL.gds drawn by Magic from that script (`--from-script`) |
+| `kotta-sizer geometry --cell CELL` | `make positions` | build/geometry/CELL.json, each device's gate centre, W, L, the axis of its channel and its source-drain order, read from the GDS with KLayout |
+| `kotta-sizer rules POSITIONS` | `make rules` | judges every matched array of a position file against the matching rules of doc/geometry.rst (centroids, ABBA sums, dummy ring and ties, orientation, second moments); exits 1 on a broken rule and 2 when it cannot judge |
+| | `make document-cases` | draws the reference documents' three centroid cases from tests/cases/geometry into build/cases and judges them |
 | `kotta-sizer pattern NAME` | | prints a unit map (ABBA, cc2x2, cc4x4) with its dummy ring |
 | `kotta-sizer balance --cell CELL` | `make balance` | compares the wiring capacitance of the two halves in the netlist that `signoff extract` writes |
 | `kotta-sizer pair-mc --cell CELL` | `make pair-mc` | runs the pair in the kit's Monte Carlo and compares its offset sigma with the prediction |
@@ -65,4 +67,4 @@ The committed files in cells/, layout/ and data/ are generated, and their first 
 | benches/ | ngspice decks and the rules of the testbenches; benches/review4 keeps the offset and convert benches of the fourth review for `make bench-cost` and `make bench-compare` |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | tests/ | pytest files, with cases/ written here and fixtures/ taken from elsewhere |
-| doc/ | design_review.rst, the design review table with a severity and cover for each finding; mismatch_fit.rst, the fit, the runner's benchmark and the gm/ID tables; sizing.rst, the predictor; ci.rst, CI's time and the benches' cost |
+| doc/ | design_review.rst, the design review table with a severity and cover for each finding; mismatch_fit.rst, the fit, the runner's benchmark and the gm/ID tables; sizing.rst, the predictor; geometry.rst, the position file and the matching rules; ci.rst, CI's time and the benches' cost |
