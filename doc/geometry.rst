@@ -51,7 +51,7 @@ All distances are compared in whole nm (the GDS database unit) against one step 
      - for an ABBA array, x1 + x4 equals x2 + x3 within 5 nm, both sums printed. Other patterns are printed as not judged.
      - both sums and their difference
    * - dummy-ring
-     - a dummy stands at every place of the ring, of the units' kind, W and rotation, and of their L, or of the sizes file's end_l at the two ends of the channel length when the ring is short_ends. Each gate edge of a dummy lies from its neighbour's at the edge-to-edge spacing found between the active units, within 5 nm, and in line with it within 5 nm. Along an axis with one line of active units there is no spacing inside the array, so the ring's spacings along that axis must agree with each other instead.
+     - a dummy stands at every place of the ring, of the units' kind, W and rotation, and of their L, or of the sizes file's end_l at the two ends of the channel length when the ring is short_ends. Each gate edge of a dummy lies from its neighbour's at the edge-to-edge spacing found between the active units, within 5 nm, and in line with it within 5 nm. Along an axis with one line of active units there is no spacing inside the array, so a unit counts as the ring there only when its gate edge lies within 3 um of the array's, and the ring's spacings along that axis must agree with each other.
      - dummy ring incomplete, with the place; off pitch, rotated, or W or L other than allowed, with the figures
    * - dummy-ties
      - the gate, source and drain of every dummy are on the array's body net (VSS for nfet_01v8, VDD for pfet_01v8)
@@ -122,7 +122,7 @@ tests/faults/deleted_dummy.patch removes the dummy at row 1, column 0 of the inp
 
    FAIL dummy-ring input_pair M1 M2: dummy ring incomplete, no dummy at row 1 column 0 near (0.000, 6.155) um
 
-signoff's faults check plants the patch in a copy of the project and expects this message from ``make rules``, which passes on the clean project. DRC, LVS and the extracted netlist are expected to stay clean under this fault. ``signoff run signoff/comparator.toml --only drc,lvs,pex``, run in a copy of the project at 189fc93 after applying the patch and running ``make build/geometry/input_pair.json``, passed all three on the three pair cells. In its LVS, netgen compared two devices on each side, because it removed the dummies and merged the units of M1 and of M2.
+signoff's faults check plants the patch in a copy of the project and expects this message from ``make rules``, which passes on the clean project. DRC, LVS and the extracted netlist are expected to stay clean under this fault. ``signoff run signoff/comparator.toml --only drc,lvs,pex``, run in a copy of the project at be36b00 after applying the patch and running ``make build/geometry/input_pair.json``, passed all three on the three pair cells. Magic extracted 15 devices from the patched input_pair, and netgen compared two devices on each side, because it removed the dummies and merged the units of M1 and of M2.
 
 Limits
 ------

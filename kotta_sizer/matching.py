@@ -10,6 +10,9 @@ from kotta_sizer.sizes import Array, Device, SizesFile
 
 # the kit's manufacturing grid, in the nm of the GDS database unit
 GRID_NM = 5
+# along an axis with one line of units there is no spacing inside the array to hold a dummy to, so a
+# unit counts as the ring there when its gate edge lies within this of the array's
+RING_REACH_NM = 3000
 KINDS = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
 FIELDS = {"kind": str, "gate": str, "source_drain": list, "x": (int, float), "y": (int, float),
           "w": (int, float), "l": (int, float)}
@@ -108,16 +111,21 @@ def _is_unit_of(unit: Unit, device: Device) -> bool:
 
 def _assign(found: list[Unit], devices: list[Device]) -> dict:
     owners = {}
-    gates = {(KINDS[device.model], device.nets["g"]): device for device in devices}
     for unit in found:
         owner = next((device for device in devices if _is_unit_of(unit, device)), None)
-        if owner is None and (unit.kind, unit.gate) in gates:
-            device = gates[(unit.kind, unit.gate)]
-            raise MatchingError(f"unit at {unit.place} has the gate of {device.name} ({unit.gate}) but source and "
-                                f"drain on {unit.sides[0]} and {unit.sides[1]}")
         if owner is not None:
             owners[unit.number] = owner.name
     return owners
+
+
+def _stray(unit: Unit, devices: list[Device], source: Path) -> MatchingError:
+    gated = next((device for device in devices
+                  if (KINDS[device.model], device.nets["g"]) == (unit.kind, unit.gate)), None)
+    if gated is not None:
+        return MatchingError(f"unit at {unit.place} has the gate of {gated.name} ({unit.gate}) but source and drain "
+                             f"on {unit.sides[0]} and {unit.sides[1]}, and stands at no place of a dummy ring")
+    return MatchingError(f"unit at {unit.place} ({unit.kind}, gate on {unit.gate}) belongs to no array "
+                         f"and to no device of {source}")
 
 
 # the grid of an array
@@ -208,6 +216,8 @@ def one_dimensional(name: str, array: Array, active: dict, grid: Grid) -> Line:
     if array.pattern != "ABBA":
         return Line("one-dimensional", name, None, f"not judged, {array.pattern} is not the one-row ABBA")
     axis = "x" if len(grid.columns) > 1 else "y"
+    if len(array.devices) != 2:
+        return Line("one-dimensional", name, False, f"ABBA places two devices, not {len(array.devices)}")
     first, second = (active[device] for device in array.devices)
     if len(first) != 2 or len(second) != 2 or min(len(grid.rows), len(grid.columns)) != 1:
         return Line("one-dimensional", name, False, f"ABBA needs one row of two units each, found "
@@ -279,11 +289,11 @@ def _find_ring(grid: Grid, gaps: dict, candidates: list[Unit], kind: str) -> Rin
         # nominal centre and the window to search, past the array's last line on that side
         if 0 <= index < len(lines):
             return lines[index], size[axis] / 2
-        pitch = (size[axis] + gaps[axis]) if gaps[axis] is not None else None
         edge = lines[0] if index < 0 else lines[-1]
         sign = -1 if index < 0 else 1
-        if pitch is None:
-            return edge + sign * 1.5 * size[axis], 1.5 * size[axis]
+        if gaps[axis] is None:
+            return edge + sign * (size[axis] + RING_REACH_NM / 2), RING_REACH_NM / 2
+        pitch = size[axis] + gaps[axis]
         return edge + sign * pitch, pitch / 2
 
     dummies, missing = {}, []
@@ -432,7 +442,5 @@ def judge(record: dict, chosen: SizesFile) -> list[Line]:
 
     stray = [unit for unit in found if unit.number not in claimed]
     if stray:
-        unit = stray[0]
-        raise MatchingError(f"unit at {unit.place} ({unit.kind}, gate on {unit.gate}) belongs to no array "
-                            f"and to no device of {chosen.source}")
+        raise _stray(stray[0], devices, chosen.source)
     return lines

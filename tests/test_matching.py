@@ -156,6 +156,28 @@ def test_dummy_pitch_one_step_passes_two_fail(positions, axis, place, steps, hel
         assert "off pitch" in line.text
 
 
+@pytest.mark.parametrize("steps, held", [(1, True), (2, False)])
+def test_one_row_ring_held_equal_on_both_sides(positions, steps, held):
+    record = copy.deepcopy(positions["doc_abba"])
+    top = max(device["y"] for device in record["devices"])
+    dummy = next(device for device in record["devices"] if device["y"] == top)
+    dummy["y"] = round(top + steps * STEP, 4)
+    line = judged(record)["dummy-ring"]
+    assert line.held is held
+    if not held:
+        assert "against 2.000 um elsewhere in the ring" in line.text
+
+
+def test_one_row_ring_beyond_reach(positions):
+    record = copy.deepcopy(positions["doc_abba"])
+    top = max(device["y"] for device in record["devices"])
+    for device in record["devices"]:
+        if device["y"] == top:
+            device["y"] = round(top + 1.2, 4)
+    with pytest.raises(matching.MatchingError, match="belongs to no array"):
+        judged(record)
+
+
 # broken rules, each with its own message
 
 def test_deleted_dummy_in_the_layout(tmp_path):
@@ -203,6 +225,21 @@ def test_dummy_on_the_wrong_rail(positions, terminal):
     line = judged(record)["dummy-ties"]
     assert not line.held
     assert f"dummy at (0.000, 6.155) um has its {terminal} on VDD, not VSS" in line.text
+
+
+def test_dummy_on_a_signal_net(positions):
+    record = copy.deepcopy(positions["input_pair"])
+    unit_at(record, 0.0, 6.155)["gate"] = "G1"
+    line = judged(record)["dummy-ties"]
+    assert not line.held
+    assert "dummy at (0.000, 6.155) um has its gate on G1, not VSS" in line.text
+
+
+def test_unit_with_a_devices_gate_outside_the_ring(positions):
+    record = copy.deepcopy(positions["input_pair"])
+    record["devices"].append({**record["devices"][0], "x": 40.0, "gate": "G1", "source_drain": ["S", "D2"]})
+    with pytest.raises(matching.MatchingError, match=r"has the gate of M1 \(G1\) but source and drain on S and D2"):
+        judged(record)
 
 
 def test_dummy_of_another_width(positions):
