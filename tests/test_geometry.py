@@ -3,26 +3,15 @@ from pathlib import Path
 import pytest
 
 from kotta_sizer import cli, geometry, layout
-from repository import CELLS, cell_sizes
+from repository import CELLS, cell_sizes, drawn_layout
 
 GATES = {"M1": "G1", "M2": "G2", "dummy": "VSS"}
-
-
-def build(sizes, folder, drop=None):
-    text = layout.script(sizes)
-    if drop:
-        text = "\n".join(line for line in text.splitlines() if f" {drop} " not in line)
-    tcl = folder / f"{sizes.cell}.tcl"
-    tcl.write_text(text)
-    gds = folder / f"{sizes.cell}.gds"
-    layout.magic_run(tcl, gds, sizes.kit)
-    return gds
 
 
 @pytest.fixture(scope="module", params=CELLS)
 def built(request, tmp_path_factory):
     sizes = cell_sizes(request.param)
-    gds = build(sizes, tmp_path_factory.mktemp(request.param))
+    gds = drawn_layout(sizes, tmp_path_factory.mktemp(request.param))
     return sizes, geometry.extract(gds)["devices"]
 
 
@@ -60,7 +49,7 @@ def test_centroids_coincide(built):
 
 def test_writer_reports_a_layout_with_a_dummy_missing(tmp_path):
     sizes = cell_sizes("input_pair")
-    gds = build(sizes, tmp_path, drop="DUM_r0c0")
+    gds = drawn_layout(sizes, tmp_path, drop="DUM_r0c0")
     devices = geometry.extract(gds)["devices"]
     assert len(devices) == len(layout.plan(sizes)) - 1
     assert not any(device["x"] == 0 and device["y"] == 0.155 for device in devices)

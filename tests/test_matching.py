@@ -7,21 +7,14 @@ from pathlib import Path
 import pytest
 
 from kotta_sizer import cli, geometry, layout, matching, patterns, sizes
-from repository import ROOT, cell_sizes
+from repository import ROOT, cell_sizes, drawn_layout
 
 CASES = ROOT / "tests" / "cases" / "geometry"
 STEP = 0.005
 
 
 def draw(chosen, folder, drop=None):
-    text = layout.script(chosen)
-    if drop:
-        text = "\n".join(line for line in text.splitlines() if f" {drop} " not in line)
-    tcl = folder / f"{chosen.cell}.tcl"
-    tcl.write_text(text)
-    gds = folder / f"{chosen.cell}.gds"
-    layout.magic_run(tcl, gds, chosen.kit)
-    return geometry.extract(gds)
+    return geometry.extract(drawn_layout(chosen, folder, drop))
 
 
 @pytest.fixture(scope="module")
@@ -340,22 +333,13 @@ def test_missing_position_file(tmp_path):
         matching.read(tmp_path / "absent.json")
 
 
-def test_empty_position_file(tmp_path):
-    (tmp_path / "empty.json").write_text("\n")
-    with pytest.raises(matching.MatchingError, match="position file is empty"):
-        matching.read(tmp_path / "empty.json")
-
-
-def test_garbled_position_file(tmp_path):
-    (tmp_path / "garbled.json").write_text('{"cell": "input_pair", "devices": [')
-    with pytest.raises(matching.MatchingError, match="not readable as JSON"):
-        matching.read(tmp_path / "garbled.json")
-
-
-def test_position_file_without_devices(tmp_path):
-    (tmp_path / "bare.json").write_text('{"cell": "input_pair"}')
-    with pytest.raises(matching.MatchingError, match="no cell name and devices list"):
-        matching.read(tmp_path / "bare.json")
+@pytest.mark.parametrize("text, message", [("\n", "position file is empty"),
+                                           ('{"cell": "input_pair", "devices": [', "not readable as JSON"),
+                                           ('{"cell": "input_pair"}', "no cell name and devices list")])
+def test_unreadable_position_file(tmp_path, text, message):
+    (tmp_path / "positions.json").write_text(text)
+    with pytest.raises(matching.MatchingError, match=message):
+        matching.read(tmp_path / "positions.json")
 
 
 def test_device_without_a_position(positions):
