@@ -114,7 +114,7 @@ def _assign(found: list[Unit], devices: list[Device]) -> dict:
     for unit in found:
         owner = next((device for device in devices if _is_unit_of(unit, device)), None)
         if owner is not None:
-            owners[unit.number] = owner.name
+            owners[unit.number] = (owner.cell, owner.name)
     return owners
 
 
@@ -315,7 +315,7 @@ def _place_name(place: tuple[int, int]) -> str:
     return f"row {place[0] + 1} column {place[1] + 1}"
 
 
-def dummy_ring(name: str, array: Array, grid: Grid, ring: Ring, end_l: int | None) -> Line:
+def dummy_ring(name: str, grid: Grid, ring: Ring, end_l: int | None) -> Line:
     sample = next(iter(grid.places.values()))
     gaps = _internal_gaps(grid)
     problems = []
@@ -411,7 +411,8 @@ def judge(record: dict, chosen: SizesFile) -> list[Line]:
     lines, claimed = [], set(owners)
     for array in arrays:
         name = f"{array.cell} {' '.join(array.devices)}"
-        members = {device: [unit for unit in found if owners.get(unit.number) == device] for device in array.devices}
+        members = {device: [unit for unit in found if owners.get(unit.number) == (array.cell, device)]
+                   for device in array.devices}
         if not any(members.values()):
             raise MatchingError(f"array {name} of {chosen.source} is absent from the layout of {cell}")
         for device, held in members.items():
@@ -434,7 +435,7 @@ def judge(record: dict, chosen: SizesFile) -> list[Line]:
         lines += [
             centroids(name, members),
             one_dimensional(name, array, members, grid),
-            dummy_ring(name, array, grid, ring, end_l),
+            dummy_ring(name, grid, ring, end_l),
             dummy_ties(name, ring, first.nets["b"]),
             orientation(name, members, nets),
             moments(name, members),

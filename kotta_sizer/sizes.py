@@ -69,10 +69,6 @@ class Array:
     end_l: float | None
     rows: tuple[str, ...] | None = None
 
-    @property
-    def core(self) -> list[str]:
-        return list(self.rows) if self.rows else patterns.PATTERNS[self.pattern]
-
 
 @dataclass(frozen=True)
 class SizesFile:

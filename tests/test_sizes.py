@@ -176,7 +176,7 @@ def test_custom_rows_set_each_devices_count(tmp_path):
     path = sizes_file(tmp_path, devices=(DEVICE | {"multiplier": 4}, SECOND | {"multiplier": 1}), capacitors=(),
                       arrays=(CUSTOM,))
     array = read(path).arrays[0]
-    assert array.core == ["AAAAB"]
+    assert (array.pattern, array.rows) == ("custom", ("AAAAB",))
     assert unformable(read(path)) == []
     assert load(path).rows == ("AAAAB",)
 
