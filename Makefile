@@ -9,7 +9,7 @@ CELLS := input_pair input_pair_abba input_pair_cc4x4
 
 .SECONDEXPANSION:
 
-.PHONY: rules document-cases mc-long bench-cost bench-compare schematic offset-check convert-check area-check latch-check predict delay-fit predict-check slice-op pixel-span ktc-sample balance pair-mc fit fit-check gmid bench-fit strong-probe all venv netlist layout positions check-generated pytest pending signoff test clean
+.PHONY: size compare-hand rules document-cases mc-long bench-cost bench-compare schematic offset-check convert-check area-check latch-check predict delay-fit predict-check slice-op pixel-span ktc-sample balance pair-mc fit fit-check gmid bench-fit strong-probe all venv netlist layout positions check-generated pytest pending signoff test clean
 
 all: netlist layout positions
 
@@ -136,11 +136,23 @@ area-check: layout schematic venv
 latch-check: schematic venv
 	$(KOTTA) latch-check
 
+# outside CI: the search of the slice's sizes from its hand sizing, writing sizes/comparator_slice.toml,
+# sizes/input_pair.toml, data/front_comparator_slice.csv and build/front.png; make check-generated then writes
+# the schematics and netlists from the sizes
+size: venv
+	$(KOTTA) size
+
+# outside CI: the chosen sizes against the hand sizing over 200 common Monte Carlo seeds
+COMPARE_SAMPLES := 200
+
+compare-hand: schematic venv
+	$(KOTTA) compare-hand --samples $(COMPARE_SAMPLES)
+
 # the slice's figures predicted from its sizes file, worst of the three corners
 predict: schematic venv
 	$(KOTTA) predict sizes/comparator_slice.toml
 
-# the predictor's delay correction from the convert bench's worst sample at ss_hot, into data/
+# the predictor's delay correction from the convert bench's worst sample at ss_hot on the hand sizing, into data/
 delay-fit: schematic venv
 	$(KOTTA) delay-fit
 
@@ -154,6 +166,7 @@ MC_LONG := 300
 mc-long: schematic venv
 	$(KOTTA) predict-check --samples $(MC_LONG) --work build/mc_long/predict_check
 	$(KOTTA) latch-check --samples $(MC_LONG) --work build/mc_long/latch_check
+	$(KOTTA) compare-hand --samples $(COMPARE_SAMPLES) --work build/mc_long/compare_hand
 
 # a benchmark, not a gate: CPU time of the offset and convert benches against those of the fourth review
 # (benches/review4) on one core, and of the offset bench on the extracted input pair

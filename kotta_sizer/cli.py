@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from kotta_sizer import balance, bench, convert, fit, geometry, gmid, latch, layout, mismatch, montecarlo, netlist, offset, patterns, predict, schematic, sizes, spice, study
-from kotta_sizer import area, benchcost, matching, rules, testbench
+from kotta_sizer import area, benchcost, matching, rules, size, testbench
 
 
 def cell_sizes(cell: str) -> sizes.Sizes:
@@ -182,9 +182,59 @@ def run_predict_check(args):
     kicks = {name: predict.figure(figures, name) for name in ("kick_mv",) + predict.KICK_EVENTS}
     for line in predict.judge_kick(kicks, hand):
         print(f"{predict.CHECK_CORNER}, vcm {predict.CHECK_VCM:g} V: {line}")
+    print(f"predict-check: {args.samples} operating points and {args.samples} offset runs of Monte Carlo at "
+          f"{predict.CHECK_CORNER}", flush=True)
+    currents = predict.load_spread(Path(args.work) / "load", samples=args.samples)
+    print(f"{predict.CHECK_CORNER}: " + predict.judge_spread(currents, predict.figure(figures, "load_sigma_ua")))
     measured = predict.offset_samples(Path(args.work) / "offset", samples=args.samples)
     print(f"{predict.CHECK_CORNER}, vcm {predict.CHECK_VCM:g} V: "
           + predict.judge_offset(measured, predict.figure(figures, "offset_sigma_mv")))
+
+
+def run_size(args):
+    hand_path = Path(args.hand)
+    hand = sizes.read(hand_path)
+    settings = size.Settings(seed=args.seed, population=args.population, generations=args.generations,
+                             refine=args.refine, trials=args.trials, candidates=args.candidates, samples=args.samples,
+                             workers=args.workers or spice.workers_available())
+    evaluator = size.Evaluator(hand)
+    outcome = size.run(evaluator, settings, Path(args.work))
+    Path(args.front).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.front).write_text(size.front_text(outcome, settings, hand_path))
+    size.plot(outcome, Path(args.plot))
+    for line in size.report(outcome, size.limits()):
+        print(line)
+    print(f"front written to {args.front}, plot to {args.plot}")
+    if outcome.chosen is None:
+        raise size.SizeError("no point of the front met the rule and its simulation; sizes not written")
+    line = size.sizes_line(settings, hand_path)
+    Path(args.out).write_text(sizes.render(outcome.chosen.sizes, line))
+    Path(args.pair_out).write_text(sizes.render(sizes.cell_file(outcome.chosen.sizes, "input_pair"), line))
+    print(f"sizes written to {args.out} and {args.pair_out}")
+
+
+def run_compare_hand(args):
+    hand = sizes.read(args.hand)
+    chosen = sizes.read(args.sizes)
+    evaluator = size.Evaluator(hand)
+    work = Path(args.work)
+    sides = {}
+    for name, entry, predicted in (("hand", hand, size.hand_figures(evaluator)),
+                                   ("chosen", chosen, evaluator.figures(chosen))):
+        print(f"compare-hand: {name} sizes, {args.samples} offset runs and one convert run at tt", flush=True)
+        sides[name] = size.simulated_side(entry, predicted, work / name, args.samples)
+    for name, side in sides.items():
+        print(f"{name}: predicted offset sigma {side.predicted['offset_sigma_mv']:.3f} mV (worst corner), "
+              f"Monte Carlo {side.offset_mv:.3f} mV (mean {side.offset_mean_mv:+.3f} mV, {args.samples} seeds at "
+              f"tt, vcm 0.95 V); area {side.predicted['area_um2']:.1f} um2; supply current "
+              f"{side.predicted['supply_current_ua']:.3f} uA predicted, {side.current_ua:.3f} uA simulated at tt; "
+              f"delay {side.predicted['delay_ns']:.1f} ns predicted at the worst corner, {side.delay_ns:.1f} ns "
+              f"simulated at tt")
+    lines, failures = size.judge_dominance(sides["hand"], sides["chosen"])
+    for line in lines:
+        print(line)
+    if failures:
+        raise size.SizeError("; ".join(failures))
 
 
 def run_bench_cost(args):
@@ -338,8 +388,8 @@ def main(argv=None) -> int:
     command.set_defaults(run=run_predict)
 
     command = commands.add_parser("delay-fit", help="the delay correction and the reset kick's transfer from Monte "
-                                                    "Carlo at ss_hot")
-    command.add_argument("--sizes", default="sizes/comparator_slice.toml")
+                                                    "Carlo at ss_hot, on the hand sizing that kotta-sizer size starts from")
+    command.add_argument("--sizes", default="sizes/comparator_slice_hand.toml", help="default %(default)s")
     command.add_argument("--samples", type=int, default=predict.FIT_SAMPLES)
     command.add_argument("--work", default="build/delay_fit")
     command.add_argument("--out", default=str(predict.CORRECTION))
@@ -351,6 +401,38 @@ def main(argv=None) -> int:
     command.add_argument("--samples", type=int, default=predict.CHECK_SAMPLES)
     command.add_argument("--work", default="build/predict_check")
     command.set_defaults(run=run_predict_check)
+
+    command = commands.add_parser("size", help="search the slice's sizes for the front of offset, area and current, "
+                                               "choose a point, split its arrays and write its sizes file")
+    command.add_argument("--hand", default="sizes/comparator_slice_hand.toml", help="the hand sizing, the search's "
+                         "start and the point to beat (default %(default)s)")
+    command.add_argument("--out", default="sizes/comparator_slice.toml", help="default %(default)s")
+    command.add_argument("--pair-out", default="sizes/input_pair.toml", help="default %(default)s")
+    command.add_argument("--front", default="data/front_comparator_slice.csv", help="default %(default)s")
+    command.add_argument("--plot", default="build/front.png", help="default %(default)s")
+    command.add_argument("--work", default="build/size", help="default %(default)s")
+    command.add_argument("--seed", type=int, default=1, help="seed of NSGA-II and Optuna (default %(default)s)")
+    command.add_argument("--population", type=int, default=size.Settings.population, help="default %(default)s")
+    command.add_argument("--generations", type=int, default=size.Settings.generations, help="default %(default)s")
+    command.add_argument("--refine", type=int, default=size.Settings.refine, help="generations of the second "
+                         "search, within the rule (default %(default)s)")
+    command.add_argument("--trials", type=int, default=size.Settings.trials, help="Optuna trials per point "
+                                                                                  "(default %(default)s)")
+    command.add_argument("--candidates", type=int, default=size.Settings.candidates, help="points split and "
+                         "simulated at most (default %(default)s)")
+    command.add_argument("--samples", type=int, default=size.Settings.samples, help="convert runs per simulated "
+                                                                                    "point (default %(default)s)")
+    command.add_argument("--workers", type=int, help="default: the cores this process may use")
+    command.set_defaults(run=run_size)
+
+    command = commands.add_parser("compare-hand", help="the chosen sizes against the hand sizing: offset sigma over "
+                                                       "common Monte Carlo seeds, area and supply current")
+    command.add_argument("--hand", default="sizes/comparator_slice_hand.toml", help="default %(default)s")
+    command.add_argument("--sizes", default="sizes/comparator_slice.toml", help="default %(default)s")
+    command.add_argument("--samples", type=int, default=size.COMPARE_SAMPLES, help="offset runs of each sizing, "
+                                                                                  "seeds 1 upwards (default %(default)s)")
+    command.add_argument("--work", default="build/compare_hand", help="default %(default)s")
+    command.set_defaults(run=run_compare_hand)
 
     command = commands.add_parser("bench-cost", help="a benchmark: CPU time of the offset and convert benches against "
                                                     "those of the fourth review, and the extraction factor")
@@ -376,7 +458,7 @@ def main(argv=None) -> int:
             montecarlo.MonteCarloError, geometry.GeometryError, mismatch.MismatchError,
             spice.SpiceError, spice.KitError, gmid.GmidError, predict.PredictError, offset.OffsetError,
             convert.ConvertError, testbench.BenchError, latch.LatchError, schematic.SchematicError, area.AreaError,
-            rules.RuleError, benchcost.CostError) as error:
+            rules.RuleError, benchcost.CostError, size.SizeError) as error:
         print(f"kotta-sizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,8 +3,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from kotta_sizer import pending, spice, testbench
-from kotta_sizer.testbench import CDS_F, COLUMN_F, DEVICE, LIMITS, ROUNDING, Point
+from kotta_sizer import pending, sizes, spice, testbench
+from kotta_sizer.testbench import COLUMN_F, DEVICE, LIMITS, ROUNDING, Point
 
 BENCH = Path("benches") / "convert.sp"
 NETLISTS = testbench.COLUMN_NETLISTS
@@ -43,46 +43,63 @@ def body(text: str, chosen: Point, root: Path, netlists=NETLISTS) -> str:
 
 # copies of the bench
 
+# each probe reads one device of the slice, summed over the kit instances that draw it
 OPERATING_POINT = {
-    "gm_m1": ("xpair.xm1_r1c2", "nfet_01v8", "gm"),
-    "cgg_m1": ("xpair.xm1_r1c2", "nfet_01v8", "cgg"),
-    "gm_mn": ("xload.xmn1", "nfet_01v8", "gm"),
-    "cgg_mn": ("xload.xmn1", "nfet_01v8", "cgg"),
-    "gm_mq": ("xstage.xmq1", "nfet_01v8", "gm"),
-    "cgg_mq": ("xstage.xmq1", "nfet_01v8", "cgg"),
-    "gm_ml": ("xstage.xml1", "pfet_01v8", "gm"),
-    "cgg_ml": ("xstage.xml1", "pfet_01v8", "cgg"),
-    "cgd_ms1": ("xms1", "nfet_01v8", "cgdo"),
-    "cgd_ms1p": ("xms1p", "pfet_01v8", "cgdo"),
+    "gm_m1": ("input_pair", "M1", "gm"),
+    "cgg_m1": ("input_pair", "M1", "cgg"),
+    "gm_mn": ("load_pair", "MN1", "gm"),
+    "cgg_mn": ("load_pair", "MN1", "cgg"),
+    "gm_mq": ("second_stage", "MQ1", "gm"),
+    "cgg_mq": ("second_stage", "MQ1", "cgg"),
+    "gm_ml": ("second_stage", "ML1", "gm"),
+    "cgg_ml": ("second_stage", "ML1", "cgg"),
+    "cgd_ms1": ("comparator_slice", "MS1", "cgdo"),
+    "cgd_ms1p": ("comparator_slice", "MS1P", "cgdo"),
+    "capbd_mq": ("second_stage", "MQ1", "capbd"),
+    "capbd_ml": ("second_stage", "ML1", "capbd"),
 }
 # ngspice's cgg leaves out the gate overlaps, which the hand figures add back
 OVERLAPS = ("cgso", "cgdo", "cgbo")
-GATES = {"m1": ("xpair.xm1_r1c2", "nfet_01v8"), "mn": ("xload.xmn1", "nfet_01v8"),
-         "mq": ("xstage.xmq1", "nfet_01v8"), "ml": ("xstage.xml1", "pfet_01v8")}
-OPERATING_POINT |= {f"{overlap}_{name}": (path, model, overlap) for name, (path, model) in GATES.items()
+GATES = {"m1": ("input_pair", "M1"), "mn": ("load_pair", "MN1"), "mq": ("second_stage", "MQ1"),
+         "ml": ("second_stage", "ML1")}
+OPERATING_POINT |= {f"{overlap}_{name}": (cell, device, overlap) for name, (cell, device) in GATES.items()
                     for overlap in OVERLAPS}
 # the set gate's gates while Z rests with RST low, before the step, where MSP1 holds SP at VDD
 SLEW_AT = "3.9u"
-SLEW = {f"{parameter}_{name}": (path, model, parameter)
-        for name, (path, model) in {"msn1": ("xlatch.xmsn1", "nfet_01v8"), "msp2": ("xlatch.xmsp2", "pfet_01v8")}.items()
-        for parameter in ("cgg",) + OVERLAPS}
+SLEW = {f"{parameter}_{name}": ("latch", device, parameter)
+        for name, device in {"msn1": "MSN1", "msp2": "MSP2"}.items() for parameter in ("cgg",) + OVERLAPS}
 # every branch from the slice's supply: the sources and the folded load, bias, the second stage's mirror,
 # the latch's pull-ups and the AZ inverter
-BRANCHES = [f"xload.xmp{side}_{unit}" for side in "12" for unit in range(3)] + [
-    "xbias.xmpb", "xbias.xmpc", "xstage.xml1", "xstage.xml2", "xlatch.xmsp1", "xlatch.xmxp1", "xlatch.xmxp2",
-    "xlatch.xmop", "xmazp"]
+BRANCHES = (("load_pair", "MP1"), ("load_pair", "MP2"), ("bias", "MPB"), ("bias", "MPC"), ("second_stage", "ML1"),
+            ("second_stage", "ML2"), ("latch", "MSP1"), ("latch", "MXP1"), ("latch", "MXP2"), ("latch", "MOP"),
+            ("comparator_slice", "MAZP"))
 # the latch's cross-coupled inverters at the moment Q and QB cross: MXN1 and MXP1 drive Q, MXN2 and MXP2
 # drive QB; each node's capacitance is the gates that it drives and the drains on it
 LATCH = {
-    "gm_xn1": ("xlatch.xmxn1", "nfet_01v8", "gm"), "gm_xp1": ("xlatch.xmxp1", "pfet_01v8", "gm"),
-    "gm_xn2": ("xlatch.xmxn2", "nfet_01v8", "gm"), "gm_xp2": ("xlatch.xmxp2", "pfet_01v8", "gm"),
-    "cgg_xn1": ("xlatch.xmxn1", "nfet_01v8", "cgg"), "cgg_xp1": ("xlatch.xmxp1", "pfet_01v8", "cgg"),
-    "cgg_xn2": ("xlatch.xmxn2", "nfet_01v8", "cgg"), "cgg_xp2": ("xlatch.xmxp2", "pfet_01v8", "cgg"),
-    "cgg_on": ("xlatch.xmon", "nfet_01v8", "cgg"), "cgg_op": ("xlatch.xmop", "pfet_01v8", "cgg"),
-    "cbd_xn1": ("xlatch.xmxn1", "nfet_01v8", "capbd"), "cbd_xp1": ("xlatch.xmxp1", "pfet_01v8", "capbd"),
-    "cbd_xn2": ("xlatch.xmxn2", "nfet_01v8", "capbd"), "cbd_xp2": ("xlatch.xmxp2", "pfet_01v8", "capbd"),
-    "cbd_rst": ("xlatch.xmrst", "nfet_01v8", "capbd"), "cbd_set": ("xlatch.xmset", "nfet_01v8", "capbd"),
+    "gm_xn1": ("latch", "MXN1", "gm"), "gm_xp1": ("latch", "MXP1", "gm"),
+    "gm_xn2": ("latch", "MXN2", "gm"), "gm_xp2": ("latch", "MXP2", "gm"),
+    "cgg_xn1": ("latch", "MXN1", "cgg"), "cgg_xp1": ("latch", "MXP1", "cgg"),
+    "cgg_xn2": ("latch", "MXN2", "cgg"), "cgg_xp2": ("latch", "MXP2", "cgg"),
+    "cgg_on": ("latch", "MON", "cgg"), "cgg_op": ("latch", "MOP", "cgg"),
+    "cbd_xn1": ("latch", "MXN1", "capbd"), "cbd_xp1": ("latch", "MXP1", "capbd"),
+    "cbd_xn2": ("latch", "MXN2", "capbd"), "cbd_xp2": ("latch", "MXP2", "capbd"),
+    "cbd_rst": ("latch", "MRST", "capbd"), "cbd_set": ("latch", "MSET", "capbd"),
 }
+
+
+def cds_f(root: Path = Path(".")) -> float:
+    """The CDS capacitor of the slice's sizes file."""
+    try:
+        return testbench.capacitor_f(sizes.read(root / testbench.SIZES))
+    except (sizes.SizesError, testbench.BenchError) as error:
+        raise ConvertError(str(error)) from None
+
+
+def probes(specs: dict, root: Path = Path(".")) -> dict[str, testbench.Probe]:
+    with testbench.raised_as(ConvertError):
+        return {name: testbench.probe(cell, device, parameter, root) for name, (cell, device, parameter) in specs.items()}
+
+
 Q_NODE = ("cgg_xn2", "cgg_xp2", "cbd_xn1", "cbd_xp1", "cbd_rst")
 QB_NODE = ("cgg_xn1", "cgg_xp1", "cgg_on", "cgg_op", "cbd_xn2", "cbd_xp2", "cbd_set")
 # Q - QB grows from the handed-over level to half the supply
@@ -93,13 +110,14 @@ SENSE_AT = ("3.99u", "6.49u", "7.99u", "10.49u", "10.99u")
 SENSE_EXPECTED = (False, True, True, True, False)
 # the compare phase: from the release of RST to its next assertion
 COMPARE = (2.51e-6, 10.5e-6)
-PROBES = ("chk_k0", "chk_half", "chk_branches_ua", "chk_t_handed", "chk_t_rail", "chk_t_balance",
+PROBES = ("chk_k0", "chk_half", "chk_branches_ua", "chk_t_handed", "chk_t_rail", "chk_t_balance", "chk_z_rest",
+          "chk_z_trip",
           "transitions") + tuple(f"chk_o{index}" for index in range(1, len(SENSE_AT) + 1)) + tuple(
     f"op_{name}" for name in OPERATING_POINT) + tuple(f"latch_{name}" for name in LATCH) + tuple(
     f"slew_{name}" for name in SLEW)
 
 
-def probed(text: str) -> str:
+def probed(text: str, root: Path = Path(".")) -> str:
     """A copy of the bench whose row steps finer and also prints OUT at five moments of the row, the kick
     at the end of auto-zero and the latch's regeneration, writes OUT's waveform, and prints the values of
     the hand calculations at the auto-zero operating point after the row."""
@@ -107,27 +125,31 @@ def probed(text: str) -> str:
     row = "  tran 1n 11u 0 2n\n"
     if anchor not in text or row not in text:
         raise ConvertError("the bench prints no delay_ns line, or runs no row, to probe")
-    saves = " ".join(DEVICE.format(path=path, model=model, parameter=parameter)
-                     for path, model, parameter in (LATCH | SLEW).values())
+    latch, slew, operating = probes(LATCH, root), probes(SLEW, root), probes(OPERATING_POINT, root)
+    saves = " ".join(DEVICE.format(path=path, model=found.model, parameter=found.parameter)
+                     for found in (latch | slew).values() for path in found.paths)
     # the latch switches within a nanosecond, so the probe's row steps at most 0.1 ns where the bench's steps 2 ns
     text = text.replace(row, f"  save all {saves}\n  tran 0.05n 11u 0 0.1n\n")
     lines = ["  echo chk_k0 = $&k0", "  echo chk_half = $half", f"  wrdata {WAVEFORM} v(out)"]
     for index, at in enumerate(SENSE_AT, start=1):
         lines += [f"  meas tran out{index} find v(out) at={at}", f"  echo chk_o{index} = $&out{index}"]
-    for name, (path, model, parameter) in SLEW.items():
-        lines += [f"  let sv_{name} = abs({DEVICE.format(path=path, model=model, parameter=parameter)})",
-                  f"  meas tran slew_{name} find sv_{name} at={SLEW_AT}"]
+    for name, found in slew.items():
+        lines += [f"  let sv_{name} = {found.expression()}", f"  meas tran slew_{name} find sv_{name} at={SLEW_AT}"]
+    # Z before the step, and where it stands when the set node has risen to half the supply
+    lines += ["  meas tran chk_z_rest find v(xdut.z) at=3.99u",
+              "  meas tran ts when v(xdut.xlatch.s)=$half rise=1 from=4u to=6.5u",
+              "  meas tran chk_z_trip find v(xdut.z) at=$&ts"]
     lines += ["  let qd = v(xdut.xlatch.q) - v(xdut.xlatch.qb)",
               "  meas tran chk_t_balance when qd=0 rise=1 from=4u to=6.5u",
               f"  meas tran chk_t_handed when qd={HANDED_V:g} rise=1 from=4u to=6.5u",
               "  meas tran chk_t_rail when qd=$half rise=1 from=4u to=6.5u",
               '  set tbal = "$&chk_t_balance"']
-    for name, (path, model, parameter) in LATCH.items():
-        lines += [f"  let lv_{name} = abs({DEVICE.format(path=path, model=model, parameter=parameter)})",
-                  f"  meas tran latch_{name} find lv_{name} at=$tbal"]
+    for name, found in latch.items():
+        lines += [f"  let lv_{name} = {found.expression()}", f"  meas tran latch_{name} find lv_{name} at=$tbal"]
     lines += ["  destroy all", "  op"]
-    lines += testbench.device_echoes(OPERATING_POINT, indent="  ")
-    terms = " + ".join(f"abs({DEVICE.format(path=path, model='pfet_01v8', parameter='id')})" for path in BRANCHES)
+    lines += testbench.device_echoes(operating, indent="  ")
+    branches = probes({f"{cell}.{device}": (cell, device, "id") for cell, device in BRANCHES}, root)
+    terms = " + ".join(found.expression() for found in branches.values())
     lines += [f"  let branches = 1e6 * ({terms})", "  echo chk_branches_ua = $&branches"]
     end = text.index(anchor)
     tail = text.index("\nend\n.endc", end)
@@ -193,28 +215,34 @@ def regeneration(values: dict[str, float]) -> tuple[float, float]:
     return tau, tau * math.log(half / HANDED_V)
 
 
-def predict(values: dict[str, float], vdd: float) -> Prediction:
+def predict(values: dict[str, float], vdd: float, cds_f: float) -> Prediction:
     """Delay from the stage time constants and the latch's regeneration, current from the branches, kick
     from the switches' charge."""
     def gate(name):
         return values[f"op_cgg_{name}"] + sum(values[f"op_{overlap}_{name}"] for overlap in OVERLAPS)
 
-    gm_m1 = 2 * values["op_gm_m1"]
-    cp = 2 * gate("m1")
-    divider = CDS_F / (CDS_F + cp)
+    gm_m1 = values["op_gm_m1"]
+    cp = gate("m1")
+    divider = cds_f / (cds_f + cp)
     gain = gm_m1 / values["op_gm_mn"]
     # Y1 - Y2 settles from the 20 mV step's level to the 2 mV one with the diode loads' time constant
     tau_y = (gate("mn") + gate("mq")) / values["op_gm_mn"]
     after = 0.002 * divider * gain
     before = 0.020 * divider * gain
     first = tau_y * math.log((before + after) / after)
-    # then the mirror's pole, and Z slewing a quarter of the supply onto the latch's set gate, whose
-    # gates are taken with RST low, as during the compare
+    # then the mirror's pole, and Z slewing from where the steered stage held it to where the set node
+    # rises, with the set gate's gates taken with RST low, as during the compare, and MQ1's and ML1's drains
     mirror = 2 * gate("ml") / values["op_gm_ml"]
     missing = [name for name in SLEW if f"slew_{name}" not in values]
     if missing:
         raise ConvertError(f"no slew_{missing[0]} in the convert run")
-    slew = sum(values[f"slew_{name}"] for name in SLEW) * (vdd / 4) / (values["op_gm_mq"] * after)
+    z_node = (sum(values[f"slew_{name}"] for name in SLEW) + values["op_capbd_mq"] + values["op_capbd_ml"]
+              + values["op_cgdo_mq"] + values["op_cgdo_ml"])
+    travel = values["chk_z_rest"] - values["chk_z_trip"]
+    if not travel > 0:
+        raise ConvertError(f"Z stands at {values['chk_z_rest']:.3f} V before the step and {values['chk_z_trip']:.3f} V "
+                           f"when the set node rises, so it does not fall to the set gate's trip")
+    slew = z_node * travel / (values["op_gm_mq"] * after)
     _, regenerate = regeneration(values)
     delay = 1e9 * (first + mirror + slew + regenerate)
 
@@ -222,7 +250,7 @@ def predict(values: dict[str, float], vdd: float) -> Prediction:
     # the pfet's back; the column's pixel cannot follow within that delay, so the difference of the two
     # overlaps counts, and C1 passes its share to the column
     overlap = values["op_cgd_ms1"] - values["op_cgd_ms1p"]
-    charge = abs(overlap) * vdd * CDS_F / (CDS_F + cp)
+    charge = abs(overlap) * vdd * cds_f / (cds_f + cp)
     kick = 1000 * charge / COLUMN_F
     return Prediction(delay, values["chk_branches_ua"], kick, 1e9 * regenerate)
 
@@ -295,9 +323,9 @@ def judge_sense(levels: list[float], half: float) -> str:
 def check(corner: str, vcm: float, work: Path, root: Path = Path(".")) -> list[str]:
     chosen = point(corner, vcm, None, root)
     # with the row's events, so that make predict-check reads this run instead of running it again
-    text = events(probed(bench_text(root / BENCH)))
+    text = events(probed(bench_text(root / BENCH), root))
     values = run(chosen, work, root, text, ("delay_ns", "ivdd_ua", "kick_mv") + PROBES)
-    found = predict(values, chosen.vdd)
+    found = predict(values, chosen.vdd, cds_f(root))
     lines = [f"{corner}, vcm {vcm:g} V, nominal: delay_ns {values['delay_ns']:.3f}, ivdd_ua "
              f"{values['ivdd_ua']:.3f}, kick_mv {values['kick_mv']:.4f}, transitions {values['transitions']:g}"]
     lines.append(judge_sense([values[f"chk_o{index}"] for index in range(1, len(SENSE_AT) + 1)], values["chk_half"]))

@@ -15,7 +15,7 @@ DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 # the kit bins nfet_01v8 and pfet_01v8 only up to L = 20.2 um and ngspice finds no model for a
 # longer device, so the grid ends at 20 um
 GRID_L = (0.15, 0.25, 0.5, 1, 2, 4, 8, 16, 20)
-GRID_W = (0.42, 1, 4)
+GRID_W = (0.42, 1, 4, 8)
 VDS = 0.9
 STEP = 0.02
 SWEEP_FILE = "sweep.txt"

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from kotta_sizer import convert, mismatch, montecarlo, offset, pending, spice, study, testbench
+from kotta_sizer import convert, gmid, mismatch, montecarlo, offset, pending, predict, sizes, spice, study, testbench
 from kotta_sizer.testbench import ROUNDING, Point
 
 DECK = Path("benches") / "latch_op.sp"
@@ -31,16 +31,9 @@ class LatchError(RuntimeError):
 
 # the stand-in for the second stage, from the slice's auto-zero operating point
 
-STAGE = {
-    "gds_mq1": ("xstage.xmq1", "nfet_01v8", "gds"),
-    "cdd_mq1": ("xstage.xmq1", "nfet_01v8", "cdd"),
-    "capbd_mq1": ("xstage.xmq1", "nfet_01v8", "capbd"),
-    "cgdo_mq1": ("xstage.xmq1", "nfet_01v8", "cgdo"),
-    "gds_ml1": ("xstage.xml1", "pfet_01v8", "gds"),
-    "cdd_ml1": ("xstage.xml1", "pfet_01v8", "cdd"),
-    "capbd_ml1": ("xstage.xml1", "pfet_01v8", "capbd"),
-    "cgdo_ml1": ("xstage.xml1", "pfet_01v8", "cgdo"),
-}
+# each probe summed over the device's kit instances
+STAGE = {f"{parameter}_{short}": ("second_stage", device, parameter)
+         for short, device in (("mq1", "MQ1"), ("ml1", "ML1")) for parameter in ("gds", "cdd", "capbd", "cgdo")}
 STAGE_VALUES = ("z_v",) + tuple(f"op_{name}" for name in STAGE)
 
 
@@ -51,14 +44,17 @@ class StandIn:
     z_v: float
 
 
-def stage_text(text: str) -> str:
+def stage_text(text: str, root: Path = Path(".")) -> str:
     """The slice's study deck cut after its auto-zero operating point, printing the second stage's output
     conductance and the capacitance of its drains on Z."""
     start = text.find(".control")
     cut = text.find("\ndestroy all", start)
     if start < 0 or cut < 0:
         raise LatchError(f"{study.SLICE_OP} has no operating point followed by destroy all to cut after")
-    return text[:cut] + "\n" + "\n".join(testbench.device_echoes(STAGE)) + "\n.endc\n"
+    with testbench.raised_as(LatchError):
+        probes = {name: testbench.probe(cell, device, parameter, root)
+                  for name, (cell, device, parameter) in STAGE.items()}
+    return text[:cut] + "\n" + "\n".join(testbench.device_echoes(probes)) + "\n.endc\n"
 
 
 def stand_in(values: dict[str, float]) -> StandIn:
@@ -71,7 +67,7 @@ def stand_in(values: dict[str, float]) -> StandIn:
 
 
 def stand_ins(corners, work: Path, root: Path = Path(".")) -> dict[str, StandIn]:
-    text = stage_text(offset.bench_text(root / study.SLICE_OP))
+    text = stage_text(study.deck_text(root), root)
     decks = []
     for name in corners:
         chosen = offset.point(name, study.VCM, None, root / offset.LIMITS)
@@ -124,16 +120,21 @@ def run(decks: list[spice.Deck], work: Path) -> dict[str, dict[str, float]]:
 
 # hand calculations
 
-def unit_sigmas(fit: Path = mismatch.FIT) -> dict[str, float]:
-    """Each set gate device's own threshold sigma (mV) from the fit, at its size in the schematic."""
-    # MSP1 is drawn as MSP2
-    sizes = {"msn1": study.SIZES["MSN1"], "msp1": study.SIZES["MSP2"], "msp2": study.SIZES["MSP2"]}
-    return {device: mismatch.unit_sigma_mv(model, w, l, fit) for device, (model, w, l, _) in sizes.items()}
+def unit_sigmas(root: Path = Path("."), fit: Path = mismatch.FIT) -> dict[str, float]:
+    """Each set gate device's own threshold sigma (mV) from the fit, at its size in the sizes file."""
+    try:
+        chosen = sizes.read(root / testbench.SIZES)
+        devices = {name: chosen.device("latch", name.upper()) for name in SET_GATE}
+    except sizes.SizesError as error:
+        raise LatchError(str(error)) from None
+    return {name: mismatch.unit_sigma_mv(device.model, device.w_finger, device.l, fit)
+            for name, device in devices.items()}
 
 
-def readme_bound_mv(fit: Path = mismatch.FIT) -> float:
+def readme_bound_mv(root: Path = Path("."), fit: Path = mismatch.FIT) -> float:
     """The slice README's bound: MSN1's and MSP2's unit sigmas added in quadrature."""
-    return math.hypot(study.unit_mv("MSN1", fit), study.unit_mv("MSP2", fit))
+    found = unit_sigmas(root, fit)
+    return math.hypot(found["msn1"], found["msp2"])
 
 
 def set_gate(values: dict[str, float]) -> dict[str, float]:
@@ -237,6 +238,22 @@ def corner_line(what: str, measured: dict[str, float], predicted: dict[str, floa
     return f"{what}: worst corner {parts[0]}; " + "; ".join(parts[1:]) + f"; band {band[0]:g} to {band[1]:g}"
 
 
+# the set gate's trip from the tables, as kotta-sizer predict takes it; the band fails a factor of 2
+
+TRIP_BAND = (0.9, 1.1)
+
+
+def trip_levels(corners, root: Path = Path(".")) -> dict[str, float]:
+    try:
+        chosen = sizes.read(root / testbench.SIZES)
+        supplies = predict.corner_supplies(root / offset.LIMITS)
+        tables = predict.Tables()
+        return {name: predict.set_gate_trip(tables, name, predict.role(chosen, "set_n"), predict.role(chosen, "set_p"),
+                                            supplies[name]) for name in corners}
+    except (sizes.SizesError, predict.PredictError, gmid.GmidError) as error:
+        raise LatchError(str(error)) from None
+
+
 # the check
 
 def check(work: Path, root: Path = Path("."), corners=CORNERS, samples: int = SAMPLES,
@@ -265,10 +282,12 @@ def check(work: Path, root: Path = Path("."), corners=CORNERS, samples: int = SA
                      f"Z at {standing[name].z_v:.3f} V at auto-zero; C_Z with MSN1's and MSP2's gates at the "
                      f"threshold {c_z * 1e15:.3f} fF, R C_Z {1e9 * standing[name].r_ohm * c_z:.1f} ns against "
                      f"S's rise of {nominal[name]['kick_s_rise_ns']:.2f} ns in the kick's window")
-    lines.append("set gate's threshold on Z, nominal (V): " + ", ".join(
-        f"{name} {nominal[name]['threshold_v']:.4f}" for name in corners) + " (no hand figure)")
+    trips = trip_levels(corners, root)
+    lines.append(corner_line("set gate's threshold on Z, nominal (V), against the level where MSN1 sinks what MSP2 "
+                             "sources in the gm/ID tables", {name: nominal[name]["threshold_v"] for name in corners},
+                             trips, TRIP_BAND, failures))
 
-    sigmas = unit_sigmas()
+    sigmas = unit_sigmas(root)
     weights = threshold_weights(nominal[typical])
     gate = set_gate(nominal[typical])
     lines.append(f"set gate at its threshold at {typical}: gm_MSN1 {1e6 * gate['gm_n']:.3f} uS, gm_MSP2 "
@@ -287,7 +306,7 @@ def check(work: Path, root: Path = Path("."), corners=CORNERS, samples: int = SA
     lines.append(f"{what}: {measured:.3f} measured over {samples} samples of {points[0].section} (seeds {seeds[0]} to "
                  f"{seeds[-1]}, mean {sum(spread) / samples:.1f} mV against {1000 * nominal[typical]['threshold_v']:.1f} "
                  f"nominal) against {predicted:.3f} by hand, ratio {ratio:.3f}{verdict}; band {low:.3f} to {high:.3f}")
-    bound = readme_bound_mv()
+    bound = readme_bound_mv(root)
     lines.append(f"the slice README's bound, MSN1's and MSP2's unit sigmas in quadrature: {bound:.3f} mV, "
                  f"{measured / bound:.3f} of it measured")
 

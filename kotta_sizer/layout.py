@@ -9,6 +9,7 @@ from kotta_sizer.sizes import Sizes
 from kotta_sizer.spice import kit_root
 
 GRID = 0.005
+SIZE_GRID = 2 * GRID
 RING_WIDTH = rules.choice("ring_width")
 RING_GAP = rules.choice("ring_gap")
 TRACK_HALF = rules.choice("track_half")
@@ -76,6 +77,11 @@ def geometry(sizes: Sizes) -> dict:
         raise LayoutError(f"{sizes.source}: the array layout is drawn for nfet_01v8 only")
     if sizes.l < 0.5 or sizes.w_finger < 2.0:
         raise LayoutError(f"{sizes.source}: the array layout needs L of 0.5 um and W of 2 um at least")
+    # each unit is placed by its half-widths, which must fall on the 5 nm grid
+    for name, value in (("W", sizes.w_finger), ("L", sizes.l)):
+        if abs(value / SIZE_GRID - round(value / SIZE_GRID)) > 1e-6:
+            raise LayoutError(f"{sizes.source}: {name} = {value:g} um is not a multiple of {SIZE_GRID:g} um, so its "
+                              f"half falls off the {GRID * 1000:g} nm grid")
 
     w, l = sizes.w_finger, sizes.l
     extension = rules.generator("diff_extension")

@@ -4,15 +4,15 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from kotta_sizer import pending, spice, testbench
+from kotta_sizer import pending, sizes, spice, testbench
 from kotta_sizer.testbench import LIMITS, ROUNDING, Point, device_echoes
 
 BENCH = Path("benches") / "offset.sp"
 NETLISTS = testbench.SLICE_NETLISTS
 PENDING = Path("signoff") / "pending"
 PREAMP_MISS = "kotta:miss:offset_preamp_crossing"
-# the two units of M1, the input device on the COL side
-M1_UNITS = ("xm1_r1c2", "xm1_r2c1")
+# M1, the input device on the COL side
+M1 = ("input_pair", "M1")
 
 
 class OffsetError(RuntimeError):
@@ -34,14 +34,17 @@ def body(text: str, chosen: Point, root: Path, netlists=NETLISTS) -> str:
         return testbench.body(text, chosen, root, netlists)
 
 
-def planted(text: str, shift_mv: float) -> str:
+def planted(text: str, shift_mv: float, root: Path = Path(".")) -> str:
     """A copy of the bench in which M1's units sit shift_mv higher in threshold, from the start and after every
     reset."""
     if shift_mv == 0:
         return text
+    with testbench.raised_as(OffsetError):
+        paths, model = testbench.units(*M1, root)
     lines = []
-    for unit in M1_UNITS:
-        vector = f"@m.xdut.xpair.{unit}.msky130_fd_pr__nfet_01v8[delvto]"
+    for path in paths:
+        vector = testbench.DEVICE.format(path=path, model=model, parameter="delvto")
+        unit = path.rsplit(".", 1)[-1]
         lines.append(f"let plant_{unit} = {vector}")
         lines.append(f"alter {vector} = plant_{unit} + {shift_mv / 1000:.6g}")
     count = len(re.findall(r"(?m)^\s*reset\s*$", text))
@@ -111,7 +114,7 @@ def search(chosen: Point, work: Path, root: Path = Path("."), shifts_mv=(0.0,)) 
     """vos_mv of the bench at one point, once for each planted threshold shift of M1."""
     text = bench_text(root / BENCH)
     single = text.replace("foreach pulse 0 1", "foreach pulse 0")
-    decks = [deck(f"search_{i}", planted(single, shift), chosen, root, ("vos_mv",))
+    decks = [deck(f"search_{i}", planted(single, shift, root), chosen, root, ("vos_mv",))
              for i, shift in enumerate(shifts_mv)]
     results = spice.run(decks, work)
     return {shift: results[f"search_{i}"]["vos_mv"] for i, shift in enumerate(shifts_mv)}
@@ -125,7 +128,7 @@ def settled_transfer(chosen: Point, work: Path, points_mv: list[float], root: Pa
     for start in range(0, len(points_mv), chunk):
         part = points_mv[start:start + chunk]
         names = tuple(f"p{i}_{kind}" for i in range(len(part)) for kind in "yo")
-        decks.append(deck(f"transfer_{start // chunk}", planted(transfer(text, part), shift_mv), chosen, root, names))
+        decks.append(deck(f"transfer_{start // chunk}", planted(transfer(text, part), shift_mv, root), chosen, root, names))
     results = spice.run(decks, work)
     preamp, out = [], []
     for one in decks:
@@ -213,14 +216,15 @@ def check(corner: str, vcm: float, seed: int, work: Path, root: Path = Path(".")
 # the gate error at the end of auto-zero (DR-13), against the switch's on-resistance and the gate
 # capacitance by hand
 
+# each probe summed over the device's kit instances
 SETTLING_POINT = {
-    "gds_ms1": ("xms1", "nfet_01v8", "gds"),
-    "gds_ms1p": ("xms1p", "pfet_01v8", "gds"),
-    "gm_m1": ("xpair.xm1_r1c2", "nfet_01v8", "gm"),
-    "cgg_m1": ("xpair.xm1_r1c2", "nfet_01v8", "cgg"),
-    "gm_mn": ("xload.xmn1", "nfet_01v8", "gm"),
-    "cgg_mn": ("xload.xmn1", "nfet_01v8", "cgg"),
-    "cgg_mq": ("xstage.xmq1", "nfet_01v8", "cgg"),
+    "gds_ms1": ("comparator_slice", "MS1", "gds"),
+    "gds_ms1p": ("comparator_slice", "MS1P", "gds"),
+    "gm_m1": ("input_pair", "M1", "gm"),
+    "cgg_m1": ("input_pair", "M1", "cgg"),
+    "gm_mn": ("load_pair", "MN1", "gm"),
+    "cgg_mn": ("load_pair", "MN1", "cgg"),
+    "cgg_mq": ("second_stage", "MQ1", "cgg"),
 }
 # the corners of DR-13: the switch conducts least at ss_hot
 SETTLING_CORNERS = ["tt", "ss_hot", "ff_cold"]
@@ -233,7 +237,7 @@ SETTLING_PROBES = ("chk_t_from", "chk_t_to", "az_error_mv") + tuple(f"op_{name}"
 SETTLING_BAND = (0.6, 1.6)
 
 
-def settling(text: str) -> str:
+def settling(text: str, root: Path = Path(".")) -> str:
     """A copy of the bench that stops after its auto-zero transient, started with G1 10 mV above its
     auto-zero level, and prints when the gate difference falls through 5 and 0.5 mV, the error left at
     the end of auto-zero from the bench's own start, and the auto-zero operating point."""
@@ -260,7 +264,10 @@ def settling(text: str) -> str:
         "reset",
         "op",
     ]
-    lines += device_echoes(SETTLING_POINT)
+    with testbench.raised_as(OffsetError):
+        probes = {name: testbench.probe(cell, device, parameter, root)
+                  for name, (cell, device, parameter) in SETTLING_POINT.items()}
+    lines += device_echoes(probes)
     return text[:start] + "\n" + "\n".join(lines) + text[end:]
 
 
@@ -296,9 +303,9 @@ def predict_settling(values: dict[str, float], cds_f: float) -> Settling:
     conductance = values["op_gds_ms1"] + values["op_gds_ms1p"]
     if not conductance > 0:
         raise OffsetError("the switch conducts nothing at the auto-zero operating point")
-    gm1 = 2 * values["op_gm_m1"]
+    gm1 = values["op_gm_m1"]
     gmn = values["op_gm_mn"]
-    gate = cds_f + 2 * values["op_cgg_m1"]
+    gate = cds_f + values["op_cgg_m1"]
     out = values["op_cgg_mn"] + values["op_cgg_mq"]
     measured = (values["chk_t_to"] - values["chk_t_from"]) / math.log(SETTLING_FROM_MV / SETTLING_TO_MV)
     return Settling(1e9 * measured, 1e9 * loop_time_constant(conductance, gate, out, gm1, gmn), 1 / conductance,
@@ -338,7 +345,7 @@ def judge_settling(found: Settling, az_ns: float, az_error_mv: float, swing_mv: 
 
 
 def settling_check(corners: list[str], vcm: float, work: Path, root: Path = Path(".")) -> list[str]:
-    text = settling(bench_text(root / BENCH))
+    text = settling(bench_text(root / BENCH), root)
     swing = re.search(r"(?m)^set rowswing = ([\d.]+)\s*$", text)
     if not swing:
         raise OffsetError("the bench sets no rowswing")
@@ -349,10 +356,14 @@ def settling_check(corners: list[str], vcm: float, work: Path, root: Path = Path
     decks = [deck(f"settling_{name}", text, point(name, vcm, None, root / LIMITS), root, SETTLING_PROBES)
              for name in corners]
     results = spice.run(decks, work)
+    try:
+        capacitor = testbench.capacitor_f(sizes.read(root / testbench.SIZES))
+    except (sizes.SizesError, testbench.BenchError) as error:
+        raise OffsetError(str(error)) from None
     lines = []
     for name in corners:
         values = results[f"settling_{name}"]
-        found = predict_settling(values, testbench.CDS_F)
+        found = predict_settling(values, capacitor)
         lines.append(f"{name}, vcm {vcm:g} V: " + judge_settling(found, 1000 * float(phase.group(1)), values["az_error_mv"],
                                                                 1000 * float(swing.group(1))))
     return lines

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kotta_sizer import area, convert, gmid, mismatch, montecarlo, sizes, spice, study, testbench
+from kotta_sizer import area, convert, gmid, mismatch, montecarlo, sizes, spice, stage, study, testbench
 # the module's name is taken by offset() below
 from kotta_sizer import offset as offset_bench
 
@@ -156,11 +156,8 @@ def role(chosen: sizes.SizesFile, name: str) -> sizes.Device:
 
 
 def cds_f(chosen: sizes.SizesFile) -> float:
-    for capacitor in chosen.capacitors:
-        if (capacitor.cell, capacitor.name) == CDS:
-            sides = (capacitor.w + testbench.MIM_GROWTH_UM) * (capacitor.l + testbench.MIM_GROWTH_UM)
-            return testbench.MIM_F_PER_UM2 * sides * capacitor.multiplier
-    raise PredictError(f"{chosen.source}: no capacitor {CDS[1]} in {CDS[0]}")
+    with testbench.raised_as(PredictError):
+        return testbench.capacitor_f(chosen, *CDS)
 
 
 # one corner
@@ -214,6 +211,10 @@ def operating_point(chosen: sizes.SizesFile, corner: str, vdd: float, tables: Ta
     found["z_v"] = vdd - found["mirror"]["vgs"]
     found["set_n_rest"] = tables.at_vgs(corner, role(chosen, "set_n"), found["z_v"])
     found["set_p_rest"] = tables.at_vgs(corner, role(chosen, "set_p"), vdd - found["z_v"])
+    found["trip_v"] = set_gate_trip(tables, corner, role(chosen, "set_n"), role(chosen, "set_p"), vdd)
+    # before the step the steered stage holds Z at VDD, where MSP2 is off; it stays off for most of Z's fall
+    found["set_n_start"] = tables.at_vgs(corner, role(chosen, "set_n"), vdd)
+    found["set_p_start"] = tables.at_vgs(corner, role(chosen, "set_p"), 0.0)
 
     # the latch's set gate and its pair at half the supply
     for name in ("set_n", "set_p", "cross_n1", "cross_p1", "cross_n2", "cross_p2", "out_n", "out_p", "reset", "set"):
@@ -289,17 +290,19 @@ def corner_figures(chosen: sizes.SizesFile, corner: str, vdd: float, tables: Tab
     # every branch from VDD at the auto-zero point
     current = 2 * op["source"]["id"] + op["bias_n1"]["id"] + op["bias_n2"]["id"] + op["stage_tail"]["id"]
 
-    # delay: Y1 - Y2 settles through the diode loads, then the mirror's pole, Z slewing a quarter of the
-    # supply onto the set gate, and the pair's regeneration from 0.1 V to half the supply
-    a1 = parts["a1"]
-    after = OVERDRIVE_V * divider * a1
-    before = STEP_BEFORE_V * divider * a1
-    tau_y = (op["load"]["cgg"] + op["stage"]["cgg"]) / op["load"]["gm"]
-    first = tau_y * math.log((before + after) / after)
-    mirror = 2 * op["mirror"]["cgg"] / op["mirror"]["gm"]
-    slew = (op["set_n_rest"]["cgg"] + op["set_p_rest"]["cgg"]) * (vdd / 4) / (op["stage"]["gm"] * after)
+    # the diode loads carry the difference of the sources' and the tail's currents, so the mirrors'
+    # mismatch moves their current far more in proportion; the delay is taken at the worse end of 3 sigma
     regeneration = latch_regeneration(op, vdd)
-    delay = 1e9 * (first + mirror + slew + regeneration)
+    spread = load_sigma_a(chosen, op, reference, fit)
+    delays = {}
+    for shift in (-LOAD_SIGMAS, 0, LOAD_SIGMAS):
+        current_load = op["load"]["id"] + shift * spread
+        if not current_load > 0:
+            raise PredictError(f"at {corner}, the diode loads' {1e6 * op['load']['id']:.3g} uA less {LOAD_SIGMAS} "
+                               f"times its mismatch spread of {1e6 * spread:.3g} uA leaves them no current")
+        load = op["load"] if shift == 0 else tables.diode(corner, role(chosen, "load"), current_load)
+        delays[shift] = delay_s(op, load, divider, vdd) + regeneration
+    delay = 1e9 * max(delays.values())
 
     # AZ's fall: the nfet's overlap charge leaves G1, the pfet's returns one inverter later
     level = op["load"]["vgs"]
@@ -310,11 +313,14 @@ def corner_figures(chosen: sizes.SizesFile, corner: str, vdd: float, tables: Tab
     kicks = {"kick_az_mv": column_kick_mv(abs(overlap) * vdd, op["input"]["cgg"], capacitor)}
 
     # RAMP's step to 2 mV past the trip point lifts G2, the pair's common source follows half of it less
-    # the body effect, and M1's gate-source capacitance hands that move to G1. The fold node follows only
-    # as fast as the cascode charges it, after COL has peaked, so M1's gate-drain overlap is left out.
+    # the body effect, and M1's gate-source capacitance hands that move to G1. M1 then carries less, so the
+    # fold node X1 rises by that current over the cascode's transconductance, and M1's gate-drain overlap
+    # hands that rise to G1 as well.
     step = (STEP_BEFORE_V + OVERDRIVE_V) * divider
     source = step / (2 * (1 + body_factor(tables, corner, role(chosen, "input"), op["input"]["vs"])))
-    kicks["kick_decision_mv"] = column_kick_mv(op["input"]["cgs"] * source, op["input"]["cgg"], capacitor)
+    fold = op["input"]["gm"] * source / op["cascode"]["gm"]
+    charge = op["input"]["cgs"] * source + op["input"]["cgd"] * fold
+    kicks["kick_decision_mv"] = column_kick_mv(charge, op["input"]["cgg"], capacitor)
 
     # RST's assertion swings the set node S onto Z, and Z reaches COL through the second stage in triode,
     # the fold node and M1, which no hand model here follows: the transfer is fitted (make delay-fit)
@@ -335,25 +341,37 @@ def corner_figures(chosen: sizes.SizesFile, corner: str, vdd: float, tables: Tab
     vds = op["fold_v"] - top["vs"]
     vdsat = 2 / op["input"]["gm_id"]
 
+    # the mirrors at the auto-zero point: the sources below the fold, the tails under the pairs' sources
+    mirrors = {
+        "source_headroom_v": vdd - op["fold_v"] - 2 / op["source"]["gm_id"],
+        "tail_headroom_v": op["input"]["vs"] - 2 / op["tail"]["gm_id"],
+        "stage_tail_headroom_v": op["stage"]["vs"] - 2 / op["stage_tail"]["gm_id"],
+    }
+
     figures = Figures(corner)
     figures.values.update({
         "offset_sigma_mv": gates / divider,
         "residual_sigma_mv": residual / divider,
         "supply_current_ua": 1e6 * current,
         "delay_uncorrected_ns": delay,
+        "delay_nominal_ns": 1e9 * delays[0],
+        "load_sigma_ua": 1e6 * spread,
         "delay_ns": factor * delay,
         "kick_mv": max(kicks.values()),
         **kicks,
         "regeneration_ns": 1e9 * regeneration,
         "latch_kick_mv": latch_kick,
+        "set_gate_trip_v": op["trip_v"],
         "latch_offset_mv": math.hypot(*(unit_sigma(role(chosen, name), fit) for name in ("set_n", "set_p"))),
-        "preamp_gain": a1,
+        "preamp_gain": parts["a1"],
         "stage_gain": parts["a2"],
         "divider": divider,
         "gate_az_v": level,
         "pair_vds_v": vds,
         "pair_vdsat_v": vdsat,
         "headroom_v": vds - vdsat,
+        **mirrors,
+        "mirror_headroom_v": min(mirrors.values()),
         "switch_kohm": 1e-3 / conductance,
         "az_time_constant_ns": tau,
         "az_time_constants": reference.az_ns / tau,
@@ -367,15 +385,74 @@ def unit_sigma(device: sizes.Device, fit: Path) -> float:
         device.fingers * device.multiplier)
 
 
+LOAD_SIGMAS = 3
+
+
+def delay_s(op: dict, load: dict, divider: float, vdd: float) -> float:
+    """Y1 - Y2 settling through the diode loads from the 20 mV step's level to the 2 mV one, the mirror's pole,
+    and Z slewing onto the set gate; the latch's regeneration is added by the caller.
+
+    Before the step the steered second stage holds Z at VDD, so Z slews from there to the set gate's trip."""
+    a1 = op["input"]["gm"] / load["gm"]
+    after = OVERDRIVE_V * divider * a1
+    before = STEP_BEFORE_V * divider * a1
+    tau_y = (load["cgg"] + op["stage"]["cgg"]) / load["gm"]
+    first = tau_y * math.log((before + after) / after)
+    mirror = 2 * op["mirror"]["cgg"] / op["mirror"]["gm"]
+    slew = z_node_f(op, start=True) * (vdd - op["trip_v"]) / (op["stage"]["gm"] * after)
+    return first + mirror + slew
+
+
+def load_sigma_a(chosen: sizes.SizesFile, op: dict, reference: Bench, fit: Path = mismatch.FIT) -> float:
+    """The sigma of one diode load's current from the threshold mismatch of the mirrors that set it.
+
+    MN carries MP's current less half the tail's. MP mirrors MPB, which carries MB1's current, and MB1 and the
+    tail MT mirror the reference XREF; a threshold shift dV moves a mirror's current by gm/ID times dV. XREF's
+    own shift moves MB1 and MT together, so it enters once with both weights."""
+    def volts(device: sizes.Device) -> float:
+        return 1e-3 * mismatch.unit_sigma_mv(device.model, device.w_finger, device.l, fit) / math.sqrt(
+            device.fingers * device.multiplier)
+
+    xref = sizes.Device("bench", "XREF", NFET, {}, reference.reference_w, reference.reference_l, 1, 1)
+    source, half = op["source"]["id"], op["tail"]["id"] / 2
+    g_bias, g_source, g_tail = op["bias_n1"]["gm_id"], op["source"]["gm_id"], op["tail"]["gm_id"]
+    variance = ((source * g_bias - half * g_tail) * volts(xref)) ** 2
+    variance += (source * g_bias * volts(role(chosen, "bias_n1"))) ** 2
+    variance += (source * g_source) ** 2 * (volts(role(chosen, "bias_p")) ** 2 + volts(role(chosen, "source")) ** 2)
+    variance += (half * g_tail * volts(role(chosen, "tail"))) ** 2
+    return math.sqrt(variance)
+
+
+def z_node_f(op: dict, start: bool = False) -> float:
+    """Z's capacitance: the set gate's gates, at Z's level at rest or, with start, at VDD where Z's fall to the
+    trip begins, and MQ1's and ML1's drains with their gate overlaps."""
+    gates = ("set_n_start", "set_p_start") if start else ("set_n_rest", "set_p_rest")
+    return (sum(op[name]["cgg"] for name in gates) + op["stage"]["cgd"] + op["mirror"]["cgd"]
+            + op["stage"]["cdb"] + op["mirror"]["cdb"])
+
+
 def latch_kick_mv(op: dict, vdd: float) -> float:
     """The step on Z as the set node S swings the supply through MSN1's and MSP2's gate-drain overlaps.
 
-    Z holds the set gate's gates and MQ1's and ML1's drains, and the second stage's output resistance is
-    taken as too slow to restore Z within S's rise."""
+    The second stage's output resistance is taken as too slow to restore Z within S's rise."""
     overlap = op["set_n"]["cgd"] + op["set_p"]["cgd"]
-    node = (op["set_n_rest"]["cgg"] + op["set_p_rest"]["cgg"] + op["stage"]["cgd"] + op["mirror"]["cgd"]
-            + op["stage"]["cdb"] + op["mirror"]["cdb"])
-    return 1000 * vdd * overlap / node
+    return 1000 * vdd * overlap / z_node_f(op)
+
+
+TRIP_STEPS = 24
+
+
+def set_gate_trip(tables: "Tables", corner: str, pull_down: sizes.Device, pull_up: sizes.Device,
+                  vdd: float) -> float:
+    """The level of Z at which the set gate's nfet sinks what its pfet sources with S at half the supply,
+    by bisection over the supply. MSP1 is on with RST low and is left out."""
+    low, high = 0.0, vdd
+    for _ in range(TRIP_STEPS):
+        middle = (low + high) / 2
+        sink = tables.at_vgs(corner, pull_down, middle, vds=vdd / 2)["id"]
+        source = tables.at_vgs(corner, pull_up, vdd - middle, vds=vdd / 2)["id"]
+        low, high = (low, middle) if sink > source else (middle, high)
+    return (low + high) / 2
 
 
 def latch_regeneration(op: dict, vdd: float) -> float:
@@ -399,14 +476,16 @@ def latch_regeneration(op: dict, vdd: float) -> float:
 # the worse end of each figure
 WORST = {
     "offset_sigma_mv": max, "residual_sigma_mv": max, "supply_current_ua": max, "delay_ns": max,
-    "delay_uncorrected_ns": max, "kick_mv": max, "kick_az_mv": max, "kick_decision_mv": max, "kick_reset_mv": max,
+    "delay_uncorrected_ns": max, "delay_nominal_ns": max, "load_sigma_ua": max, "kick_mv": max, "kick_az_mv": max, "kick_decision_mv": max, "kick_reset_mv": max,
     "regeneration_ns": max, "latch_kick_mv": max, "latch_offset_mv": max,
-    "headroom_v": min, "az_time_constants": min,
+    "headroom_v": min, "mirror_headroom_v": min, "set_gate_trip_v": min, "az_time_constants": min,
 }
 SHOWN = ("offset_sigma_mv", "residual_sigma_mv", "supply_current_ua", "delay_ns", "delay_uncorrected_ns",
+         "delay_nominal_ns", "load_sigma_ua",
          "kick_mv", "kick_az_mv", "kick_decision_mv", "kick_reset_mv", "regeneration_ns", "latch_kick_mv",
-         "latch_offset_mv", "preamp_gain", "stage_gain", "divider", "gate_az_v",
-         "pair_vds_v", "pair_vdsat_v", "headroom_v", "switch_kohm", "az_time_constant_ns", "az_time_constants",
+         "latch_offset_mv", "set_gate_trip_v", "preamp_gain", "stage_gain", "divider", "gate_az_v",
+         "pair_vds_v", "pair_vdsat_v", "headroom_v", "source_headroom_v", "tail_headroom_v",
+         "stage_tail_headroom_v", "mirror_headroom_v", "switch_kohm", "az_time_constant_ns", "az_time_constants",
          "az_time_constants_needed")
 
 
@@ -502,12 +581,14 @@ def fit_convert(path: Path, work: Path, root: Path = Path("."), samples: int = F
     chosen = sizes.read(root / path)
     supplies = corner_supplies(root / "signoff" / "comparator.limits.toml")
     try:
-        text = convert.events(convert.bench_text(root / convert.BENCH))
-        decks = [convert.deck(f"delay_{seed}", text, convert.point(FIT_CORNER, FIT_VCM, seed, root), root,
+        # the sizes are simulated on netlists of their own, so the fit does not follow the committed slice
+        staged = stage.stage(chosen, work / "root", root)
+        text = convert.events(convert.bench_text(staged / convert.BENCH))
+        decks = [convert.deck(f"delay_{seed}", text, convert.point(FIT_CORNER, FIT_VCM, seed, staged), staged,
                               ("delay_ns",) + tuple(convert.EVENTS))
                  for seed in range(FIRST_SEED, FIRST_SEED + samples)]
-        results = spice.run(decks, work)
-    except (spice.SpiceError, convert.ConvertError) as error:
+        results = spice.run(decks, work / "runs")
+    except (spice.SpiceError, convert.ConvertError, stage.StageError, sizes.SizesError) as error:
         raise PredictError(str(error)) from None
     delays = [results[deck.name]["delay_ns"] for deck in decks]
     resets = [results[deck.name]["kick_reset_mv"] for deck in decks]
@@ -592,6 +673,34 @@ def judge_offset(measured: list[float], predicted_mv: float) -> str:
     return words
 
 
+def load_spread(work: Path, root: Path = Path("."), samples: int = CHECK_SAMPLES) -> list[float]:
+    """MN1's current over seeds 1 to samples at tt, at the slice's auto-zero operating point."""
+    try:
+        return study.load_currents(work, root, CHECK_CORNER, range(FIRST_SEED, FIRST_SEED + samples))
+    except (spice.SpiceError, offset_bench.OffsetError) as error:
+        raise PredictError(str(error)) from None
+
+
+def judge_spread(measured_ua: list[float], predicted_ua: float) -> str:
+    """The diode load's current sigma over Monte Carlo against the mirrors' prediction, in a band set from the
+    sample count."""
+    count = len(measured_ua)
+    if count < 2:
+        raise PredictError(f"{count} load currents cannot give a sigma")
+    sigma = montecarlo.sigma(measured_ua)
+    band = montecarlo.band(count)
+    words = (f"diode load's current sigma over {count} samples {sigma:.4f} uA (mean {sum(measured_ua) / count:.4f} "
+             f"uA) against {predicted_ua:.4f} uA predicted from the mirrors' mismatch, a ratio of "
+             f"{sigma / predicted_ua:.3f}, band {1 - band:.3f} to {1 + band:.3f} from the sample count")
+    try:
+        agreed = montecarlo.agrees(sigma, predicted_ua, count)
+    except montecarlo.MonteCarloError as error:
+        raise PredictError(f"{words}: {error}") from None
+    if not agreed:
+        raise PredictError(words + ", outside")
+    return words
+
+
 def figure(lines: list[str], name: str) -> float:
     for line in lines:
         words = line.split(" = ")
@@ -606,7 +715,7 @@ SLICE_WORK = Path("build") / "slice_op"
 CONVERT_WORK = Path("build") / "convert_check"
 
 HAND_BAND = 0.05
-HAND_FIGURES = ("offset_sigma_mv", "residual_sigma_mv", "supply_current_ua", "delay_uncorrected_ns")
+HAND_FIGURES = ("offset_sigma_mv", "residual_sigma_mv", "supply_current_ua", "delay_nominal_ns")
 
 
 def hand_figures(slice_work: Path = SLICE_WORK, convert_work: Path = CONVERT_WORK,
@@ -619,15 +728,16 @@ def hand_figures(slice_work: Path = SLICE_WORK, convert_work: Path = CONVERT_WOR
     try:
         typical = study.slice_op_values(slice_work, root, (CHECK_CORNER,), reuse=True)[f"slice_op_{CHECK_CORNER}"]
         chosen = convert.point(CHECK_CORNER, CHECK_VCM, None, root)
-        text = convert.events(convert.probed(convert.bench_text(root / convert.BENCH)))
+        text = convert.events(convert.probed(convert.bench_text(root / convert.BENCH), root))
         values = convert.run(chosen, convert_work, root, text,
                              ("delay_ns", "ivdd_ua") + kicks + convert.PROBES, reuse=True)
-    except (spice.SpiceError, convert.ConvertError) as error:
+        devices, capacitor = study.device_sizes(root), study.cds_f(root)
+    except (spice.SpiceError, convert.ConvertError, offset_bench.OffsetError) as error:
         raise PredictError(str(error)) from None
-    offset_mv, residual_mv = study.totals(typical)
-    found = convert.predict(values, chosen.vdd)
+    offset_mv, residual_mv = study.totals(typical, devices, capacitor)
+    found = convert.predict(values, chosen.vdd, capacitor)
     return {"offset_sigma_mv": offset_mv, "residual_sigma_mv": residual_mv,
-            "supply_current_ua": typical["slice_supply_ua"], "delay_uncorrected_ns": found.delay_ns,
+            "supply_current_ua": typical["slice_supply_ua"], "delay_nominal_ns": found.delay_ns,
             "kick_mv": found.kick_mv, "regeneration_ns": found.regeneration_ns,
             **{f"bench_{name}": values[name] for name in kicks}}
 

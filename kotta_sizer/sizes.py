@@ -337,3 +337,49 @@ def load(path: str | Path) -> Sizes:
     first, second = (sizes.device(array.cell, name) for name in array.devices)
     return Sizes(sizes.cell, sizes.kit, array.pattern, first.model, first.w_finger, first.l, first.fingers,
                  first.multiplier, sizes.source, (first.nets, second.nets), (first.name, second.name), array.rows)
+
+
+# writing
+
+def _value(value) -> str:
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, float):
+        return repr(round(value, 6))
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {_value(item)}" for key, item in value.items()) + "}"
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(_value(item) for item in value) + "]"
+    return str(value)
+
+
+def render(sizes: SizesFile, first_line: str) -> str:
+    """The text of a sizes file, read back by read() as the same entries."""
+    if not first_line.startswith(ORIGINS):
+        raise SizesError(f"a sizes file's first line starts with one of {', '.join(ORIGINS)}, not {first_line!r}")
+    lines = [first_line, f"cell = {_value(sizes.cell)}", f"kit = {_value(sizes.kit)}"]
+    for device in sizes.devices:
+        lines += ["", "[[device]]"] + [f"{key} = {_value(getattr(device, key))}" for key in
+                                       ("cell", "name", "model", "nets", "w_finger", "l", "fingers", "multiplier")]
+    for capacitor in sizes.capacitors:
+        lines += ["", "[[capacitor]]"] + [f"{key} = {_value(getattr(capacitor, key))}" for key in
+                                          ("cell", "name", "model", "nets", "w", "l", "multiplier")]
+    for array in sizes.arrays:
+        lines += ["", "[[array]]", f"cell = {_value(array.cell)}", f"devices = {_value(array.devices)}",
+                  f"pattern = {_value(array.pattern)}"]
+        if array.rows:
+            lines.append(f"rows = {_value(array.rows)}")
+        lines.append(f"ring = {_value(array.ring)}")
+        if array.end_l is not None:
+            lines.append(f"end_l = {_value(array.end_l)}")
+    return "\n".join(lines) + "\n"
+
+
+def cell_file(sizes: SizesFile, cell: str) -> SizesFile:
+    """The entries of one own cell as a sizes file of that cell, as the pair cells keep theirs."""
+    devices = tuple(device for device in sizes.devices if device.cell == cell)
+    if not devices:
+        raise SizesError(f"{sizes.source}: no device in cell {cell}")
+    return SizesFile(cell, sizes.kit, sizes.origin, devices,
+                     tuple(capacitor for capacitor in sizes.capacitors if capacitor.cell == cell),
+                     tuple(array for array in sizes.arrays if array.cell == cell), sizes.source)

@@ -1,10 +1,9 @@
 """Study decks of the slice: figures that the README quotes, printed by a make target and judged by none."""
+import math
+import re
 from pathlib import Path
 
-import math
-
-from kotta_sizer import mismatch, offset, spice
-from kotta_sizer.testbench import CDS_F
+from kotta_sizer import mismatch, offset, sizes, spice, testbench
 
 SLICE_OP = Path("benches") / "slice_op.sp"
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -25,34 +24,72 @@ FIGURES = {
     "switch_nfet_alone_kohm": "auto-zero nfet alone (kOhm)",
     "switch_kohm": "auto-zero transmission gate (kOhm)",
     "preamp_tail_ua": "preamp tail MT (uA)",
-    "m1_ua": "M1, two units (uA)",
-    "mp_ua": "source MP1, three units (uA)",
+    "m1_ua": "M1 (uA)",
+    "mp_ua": "source MP1 (uA)",
     "mn_ua": "diode load MN1 (uA)",
     "bias_ua": "bias branches MPB and MPC (uA)",
     "stage_ua": "second stage (uA)",
     "slice_supply_ua": "slice's supply current (uA)",
-    "gm_m1_us": "gm of M1, two units (uS)",
-    "gm_mp_us": "gm of MP1, three units (uS)",
+    "gm_m1_us": "gm of M1 (uS)",
+    "gm_mp_us": "gm of MP1 (uS)",
     "gm_mn_us": "gm of MN1 (uS)",
     "gm_mq_us": "gm of MQ1 (uS)",
     "gm_ml_us": "gm of ML1 (uS)",
     "preamp_gain": "preamp gain A1 = gm_M1 / gm_MN",
     "stage_gain": "second stage gain A2 = gm_MQ / (gds_MQ + gds_ML)",
-    "cgg_m1_unit_ff": "gate capacitance of one unit of M1 (fF)",
+    "cgg_m1_ff": "gate capacitance of M1 (fF)",
     "c_y_ff": "capacitance on Y1: MN1's and MQ1's gates (fF)",
     "c_zm_ff": "capacitance on ZM: ML1's and ML2's gates (fF)",
 }
 
 
+PLACEHOLDER = re.compile(r"\{\{(sum|unit) (\w+)\.(\w+) (\w+)\}\}")
+
+
+def expand(text: str, root: Path = Path(".")) -> str:
+    """The deck with each placeholder filled in from the sizes file: a sum of a parameter's magnitude over a
+    device's kit instances, or the value at its first instance."""
+    def filled(match):
+        kind, cell, device, parameter = match.groups()
+        with testbench.raised_as(offset.OffsetError):
+            found = testbench.probe(cell, device, parameter, root)
+        if kind == "sum":
+            return found.expression()
+        return testbench.DEVICE.format(path=found.paths[0], model=found.model, parameter=parameter)
+
+    expanded = PLACEHOLDER.sub(filled, text)
+    if "{{" in expanded:
+        line = next(line for line in expanded.splitlines() if "{{" in line)
+        raise offset.OffsetError(f"a placeholder the runner cannot read: {line.strip()!r}")
+    return expanded
+
+
+def deck_text(root: Path = Path(".")) -> str:
+    return expand(offset.bench_text(root / SLICE_OP), root)
+
+
 def slice_op_values(work: Path, root: Path = Path("."), corners=CORNERS,
                     reuse: bool = False) -> dict[str, dict[str, float]]:
-    text = offset.bench_text(root / SLICE_OP)
+    text = deck_text(root)
     decks = []
     for name in corners:
         chosen = offset.point(name, VCM, None, root / offset.LIMITS)
         decks.append(spice.Deck(name=f"slice_op_{name}", title=f"* slice_op at {name}", section=chosen.section,
                                 body=offset.body(text, chosen, root), values=tuple(FIGURES), temp=chosen.temp))
     return spice.run(decks, work, reuse=reuse)
+
+
+def load_currents(work: Path, root: Path = Path("."), corner: str = "tt", seeds=range(1, 61)) -> list[float]:
+    """The diode load MN1's current in uA at the auto-zero operating point of each Monte Carlo seed."""
+    text = deck_text(root)
+    decks = []
+    for seed in seeds:
+        chosen = offset.point(corner, VCM, seed, root / offset.LIMITS)
+        decks.append(spice.Deck(name=f"slice_op_{corner}_{seed}", title=f"* slice_op at {corner}, seed {seed}",
+                                section=chosen.section, body=offset.body(text, chosen, root), values=("mn_ua",),
+                                seed=seed, temp=chosen.temp))
+    results = spice.run(decks, work)
+    return [results[deck.name]["mn_ua"] for deck in decks]
 
 
 def slice_op(work: Path, root: Path = Path("."), corners=CORNERS) -> list[str]:
@@ -64,69 +101,84 @@ def slice_op(work: Path, root: Path = Path("."), corners=CORNERS) -> list[str]:
     for figure, words in FIGURES.items():
         lines.append(f"{words:<{width}}  " + "  ".join(f"{results[f'slice_op_{name}'][figure]:8.4g}" for name in corners))
     lines.append(f"offset sigma by hand at {corners[0]}, from data/pelgrom.json and the operating point above:")
-    return lines + budget_lines(typical)
+    return lines + budget_lines(typical, device_sizes(root), cds_f(root))
+
+
+def cds_f(root: Path = Path(".")) -> float:
+    try:
+        return testbench.capacitor_f(sizes.read(root / testbench.SIZES))
+    except (sizes.SizesError, testbench.BenchError) as error:
+        raise offset.OffsetError(str(error)) from None
 
 
 # the offset budget by hand at tt: each device's sigma from data/pelgrom.json at the sizes of the
-# schematics (model, W, L, units in parallel), referred to the preamp gates by the operating point
-NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
-SIZES = {
-    "M1": (NFET, 4.0, 1.0, 2), "MP1": (PFET, 2.0, 8.0, 3), "MN1": (NFET, 0.42, 16.0, 1),
-    "MQ1": (NFET, 2.0, 2.0, 1), "ML1": (PFET, 2.0, 4.0, 1),
-    "MSN1": (NFET, 1.0, 0.15, 1), "MSP2": (PFET, 0.42, 1.0, 1),
-}
+# schematics, referred to the preamp gates by the operating point
+BUDGET = {"M1": "input_pair", "MP1": "load_pair", "MN1": "load_pair", "MQ1": "second_stage", "ML1": "second_stage",
+          "MSN1": "latch", "MSP2": "latch"}
 
 
-def pair_mv(name: str, fit=mismatch.FIT) -> float:
-    model, w, l, units = SIZES[name]
-    return mismatch.pair_sigma_mv(model, w, l, units, fit)
+def device_sizes(root: Path = Path(".")) -> dict[str, sizes.Device]:
+    try:
+        chosen = sizes.read(root / testbench.SIZES)
+        return {name: chosen.device(cell, name) for name, cell in BUDGET.items()}
+    except sizes.SizesError as error:
+        raise offset.OffsetError(str(error)) from None
 
 
-def unit_mv(name: str, fit=mismatch.FIT) -> float:
-    model, w, l, units = SIZES[name]
-    return mismatch.unit_sigma_mv(model, w, l, fit) / math.sqrt(units)
+def pair_mv(device: sizes.Device, fit=mismatch.FIT) -> float:
+    return mismatch.pair_sigma_mv(device.model, device.w_finger, device.l, device.fingers * device.multiplier, fit)
 
 
-def budget(v: dict[str, float], fit=mismatch.FIT) -> list[tuple[str, float, float]]:
+def unit_mv(device: sizes.Device, fit=mismatch.FIT) -> float:
+    return mismatch.unit_sigma_mv(device.model, device.w_finger, device.l, fit) / math.sqrt(
+        device.fingers * device.multiplier)
+
+
+def budget(v: dict[str, float], devices: dict[str, sizes.Device], fit=mismatch.FIT) -> list[tuple[str, float, float]]:
     """Rows of (part, sigma of its own threshold difference in mV, the same at the preamp gates in mV).
 
     The latch has no matched pair: its set gate trips where Z crosses a threshold that moves with
     MSN1's and MSP2's own thresholds, each by at most its whole shift, so the two unit sigmas are
     added in quadrature as a bound and divided by the gains of the second stage and the preamp."""
     a1, a2 = v["preamp_gain"], v["stage_gain"]
-    stage = math.hypot(pair_mv("MQ1", fit), pair_mv("ML1", fit) * v["gm_ml_us"] / v["gm_mq_us"])
-    latch = math.hypot(unit_mv("MSN1", fit), unit_mv("MSP2", fit))
+    pair = {name: pair_mv(device, fit) for name, device in devices.items()}
+    stage = math.hypot(pair["MQ1"], pair["ML1"] * v["gm_ml_us"] / v["gm_mq_us"])
+    latch = math.hypot(unit_mv(devices["MSN1"], fit), unit_mv(devices["MSP2"], fit))
     return [
-        ("M1, M2", pair_mv("M1", fit), pair_mv("M1", fit)),
-        ("MP1, MP2", pair_mv("MP1", fit), pair_mv("MP1", fit) * v["gm_mp_us"] / v["gm_m1_us"]),
-        ("MN1, MN2", pair_mv("MN1", fit), pair_mv("MN1", fit) * v["gm_mn_us"] / v["gm_m1_us"]),
+        ("M1, M2", pair["M1"], pair["M1"]),
+        ("MP1, MP2", pair["MP1"], pair["MP1"] * v["gm_mp_us"] / v["gm_m1_us"]),
+        ("MN1, MN2", pair["MN1"], pair["MN1"] * v["gm_mn_us"] / v["gm_m1_us"]),
         ("second stage", stage, stage / a1),
         ("latch set gate", latch, latch / (a1 * a2)),
     ]
 
 
-def divider(v: dict[str, float]) -> float:
-    """COL's share on the gates: C / (C + Cp), with Cp the gates of M1's two units."""
-    return CDS_F / (CDS_F + 2e-15 * v["cgg_m1_unit_ff"])
+def divider(v: dict[str, float], cds_f: float) -> float:
+    """COL's share on the gates: C / (C + Cp), with Cp the gates of M1."""
+    return cds_f / (cds_f + 1e-15 * v["cgg_m1_ff"])
 
 
-def totals(v: dict[str, float], fit=mismatch.FIT) -> tuple[float, float]:
-    """The budget's offset sigma at COL, without auto-zero and after it, in mV."""
-    rows = budget(v, fit)
-    share = divider(v)
+def sums(rows, gain: float) -> tuple[float, float]:
+    """The budget's offset sigma at the gates, without auto-zero and after it, in mV."""
     total = math.sqrt(sum(gate ** 2 for _, _, gate in rows))
     preamp = math.sqrt(sum(gate ** 2 for _, _, gate in rows[:3]))
-    after = math.sqrt((preamp / (1 + v["preamp_gain"])) ** 2 + sum(gate ** 2 for _, _, gate in rows[3:]))
+    after = math.sqrt((preamp / (1 + gain)) ** 2 + sum(gate ** 2 for _, _, gate in rows[3:]))
+    return total, after
+
+
+def totals(v: dict[str, float], devices: dict[str, sizes.Device], cds_f: float,
+           fit=mismatch.FIT) -> tuple[float, float]:
+    """The budget's offset sigma at COL, without auto-zero and after it, in mV."""
+    share = divider(v, cds_f)
+    total, after = sums(budget(v, devices, fit), v["preamp_gain"])
     return total / share, after / share
 
 
-def budget_lines(v: dict[str, float], fit=mismatch.FIT) -> list[str]:
-    rows = budget(v, fit)
-    share = divider(v)
+def budget_lines(v: dict[str, float], devices: dict[str, sizes.Device], cds_f: float, fit=mismatch.FIT) -> list[str]:
+    rows = budget(v, devices, fit)
+    share = divider(v, cds_f)
     lines = [f"{part}: {own:.3f} mV, {gate:.3f} mV at the gates, {gate / share:.3f} mV at COL" for part, own, gate in rows]
-    total = math.sqrt(sum(gate ** 2 for _, _, gate in rows))
-    preamp = math.sqrt(sum(gate ** 2 for _, _, gate in rows[:3]))
-    after = math.sqrt((preamp / (1 + v["preamp_gain"])) ** 2 + sum(gate ** 2 for _, _, gate in rows[3:]))
+    total, after = sums(rows, v["preamp_gain"])
     lines.append(f"total: {total:.3f} mV at the gates, {total / share:.3f} mV at COL (divider {share:.3f})")
     lines.append(f"after auto-zero, the preamp's share divided by 1 + A1: {after:.3f} mV at the gates, "
                  f"{after / share:.3f} mV at COL")

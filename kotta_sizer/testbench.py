@@ -4,7 +4,7 @@ from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
-from kotta_sizer import gmid
+from kotta_sizer import gmid, layout, sizes
 
 LIMITS = Path("signoff") / "comparator.limits.toml"
 SLICE_NETLISTS = (Path("cells") / "comparator_slice" / "comparator_slice.spice",
@@ -17,12 +17,18 @@ COLUMN_F = 1e-12
 # cap_mim_m3_1: 2 fF/um2 over the drawn sides, each grown by 0.15 um (sw_cap_mim_ca, sw_cap_mim_dw)
 MIM_F_PER_UM2 = 2e-15
 MIM_GROWTH_UM = 0.15
-CDS_F = MIM_F_PER_UM2 * (10 + MIM_GROWTH_UM) ** 2
+CDS = ("cds_cap", "C1")
 
 # figures are read as printed, so a limit is met to within rounding of the last bit
 ROUNDING = 1e-9
 
 DEVICE = "@m.xdut.{path}.msky130_fd_pr__{model}[{parameter}]"
+
+# the slice's sizes, and where its schematic places each own cell
+SIZES = Path("sizes") / "comparator_slice.toml"
+PAIR_SIZES = Path("sizes") / "input_pair.toml"
+PLACED = {"comparator_slice": "", "input_pair": "xpair", "load_pair": "xload", "second_stage": "xstage",
+          "bias": "xbias", "latch": "xlatch"}
 
 
 class BenchError(RuntimeError):
@@ -85,9 +91,57 @@ def body(text: str, chosen: Point, root: Path, netlists=SLICE_NETLISTS) -> str:
 
 
 def device_echoes(points: dict, indent: str = "") -> list[str]:
-    """Control lines that print each named device parameter at the current operating point."""
+    """Control lines that print each named probe at the current operating point."""
     lines = []
-    for name, (path, model, parameter) in points.items():
-        lines += [f"{indent}let {name} = abs({DEVICE.format(path=path, model=model, parameter=parameter)})",
-                  f"{indent}echo op_{name} = $&{name}"]
+    for name, found in points.items():
+        lines += [f"{indent}let {name} = {found.expression()}", f"{indent}echo op_{name} = $&{name}"]
     return lines
+
+
+# a device's kit instances in the slice
+
+@dataclass(frozen=True)
+class Probe:
+    """A parameter of one device, summed over the kit instances that draw it."""
+    paths: tuple[str, ...]
+    model: str
+    parameter: str
+
+    def expression(self) -> str:
+        terms = [f"abs({DEVICE.format(path=path, model=self.model, parameter=self.parameter)})" for path in self.paths]
+        return terms[0] if len(terms) == 1 else "(" + " + ".join(terms) + ")"
+
+
+def units(cell: str, name: str, root: Path = Path(".")) -> tuple[tuple[str, ...], str]:
+    """The paths of a device's kit instances below the slice's instance, and its model without the kit's
+    prefix. The pair cell's instances are named by the layout's places, every other cell's by the sizes file."""
+    if cell not in PLACED:
+        raise BenchError(f"the slice places no cell {cell!r}; it places {', '.join(PLACED)}")
+    try:
+        if cell == "input_pair":
+            pair = sizes.load(root / PAIR_SIZES)
+            if name not in pair.names:
+                raise BenchError(f"{root / PAIR_SIZES}: no device {name}")
+            names = [unit.name for unit in layout.plan(pair) if unit.device == name]
+            model = pair.model
+        else:
+            device = sizes.read(root / SIZES).device(cell, name)
+            names, model = device.instances, device.model
+    except (sizes.SizesError, layout.LayoutError) as error:
+        raise BenchError(str(error)) from None
+    prefix = f"{PLACED[cell]}." if PLACED[cell] else ""
+    return tuple(f"{prefix}x{unit.lower()}" for unit in names), model.removeprefix("sky130_fd_pr__")
+
+
+def probe(cell: str, name: str, parameter: str, root: Path = Path(".")) -> Probe:
+    paths, model = units(cell, name, root)
+    return Probe(paths, model, parameter)
+
+
+def capacitor_f(chosen: sizes.SizesFile, cell: str = CDS[0], name: str = CDS[1]) -> float:
+    """A MIM capacitor's capacitance from its drawn sides in a sizes file."""
+    for capacitor in chosen.capacitors:
+        if (capacitor.cell, capacitor.name) == (cell, name):
+            sides = (capacitor.w + MIM_GROWTH_UM) * (capacitor.l + MIM_GROWTH_UM)
+            return MIM_F_PER_UM2 * sides * capacitor.multiplier
+    raise BenchError(f"{chosen.source}: no capacitor {name} in {cell}")

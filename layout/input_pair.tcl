@@ -5,311 +5,311 @@ load input_pair -silent
 cellname delete (UNNAMED)
 
 # units
-box -0.79um -2.285um -0.79um -2.285um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r0c0 w 4 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-box 1.41um -2.285um 1.41um -2.285um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r0c1 w 4 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-box 3.61um -2.285um 3.61um -2.285um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r0c2 w 4 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-box 5.81um -2.285um 5.81um -2.285um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r0c3 w 4 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-box -0.79um 3.715um -0.79um 3.715um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r1c0 w 4 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-box 1.41um 3.715um 1.41um 3.715um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 M2_r1c1 w 4 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-box 3.61um 3.715um 3.61um 3.715um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 M1_r1c2 w 4 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-box 5.81um 3.715um 5.81um 3.715um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r1c3 w 4 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-box -0.79um 9.715um -0.79um 9.715um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r2c0 w 4 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-box 1.41um 9.715um 1.41um 9.715um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 M1_r2c1 w 4 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-box 3.61um 9.715um 3.61um 9.715um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 M2_r2c2 w 4 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-box 5.81um 9.715um 5.81um 9.715um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r2c3 w 4 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-box -0.79um 15.715um -0.79um 15.715um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r3c0 w 4 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-box 1.41um 15.715um 1.41um 15.715um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r3c1 w 4 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-box 3.61um 15.715um 3.61um 15.715um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r3c2 w 4 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-box 5.81um 15.715um 5.81um 15.715um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r3c3 w 4 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+box -0.77um -3.195um -0.77um -3.195um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r0c0 w 5.82 l 0.96 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+box 1.39um -3.195um 1.39um -3.195um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r0c1 w 5.82 l 0.96 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+box 3.55um -3.195um 3.55um -3.195um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r0c2 w 5.82 l 0.96 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+box 5.71um -3.195um 5.71um -3.195um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r0c3 w 5.82 l 0.96 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+box -0.77um 4.625um -0.77um 4.625um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r1c0 w 5.82 l 0.96 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+box 1.39um 4.625um 1.39um 4.625um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 M2_r1c1 w 5.82 l 0.96 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+box 3.55um 4.625um 3.55um 4.625um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 M1_r1c2 w 5.82 l 0.96 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+box 5.71um 4.625um 5.71um 4.625um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r1c3 w 5.82 l 0.96 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+box -0.77um 12.445um -0.77um 12.445um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r2c0 w 5.82 l 0.96 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+box 1.39um 12.445um 1.39um 12.445um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 M1_r2c1 w 5.82 l 0.96 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+box 3.55um 12.445um 3.55um 12.445um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 M2_r2c2 w 5.82 l 0.96 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+box 5.71um 12.445um 5.71um 12.445um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r2c3 w 5.82 l 0.96 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+box -0.77um 20.265um -0.77um 20.265um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r3c0 w 5.82 l 0.96 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+box 1.39um 20.265um 1.39um 20.265um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r3c1 w 5.82 l 0.96 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+box 3.55um 20.265um 3.55um 20.265um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r3c2 w 5.82 l 0.96 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+box 5.71um 20.265um 5.71um 20.265um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_r3c3 w 5.82 l 0.96 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 
 # substrate tap ring
-box -1.99um -3.485um 8.59um -2.885um
+box -1.97um -4.395um 8.45um -3.795um
 paint psd
-box -1.97um -3.465um 8.57um -2.905um
+box -1.95um -4.375um 8.43um -3.815um
 paint li
-box -1.97um -3.465um 8.57um -2.905um
+box -1.95um -4.375um 8.43um -3.815um
 paint m1
-box -1.99um 20.885um 8.59um 21.485um
+box -1.97um 27.255um 8.45um 27.855um
 paint psd
-box -1.97um 20.905um 8.57um 21.465um
+box -1.95um 27.275um 8.43um 27.835um
 paint li
-box -1.97um 20.905um 8.57um 21.465um
+box -1.95um 27.275um 8.43um 27.835um
 paint m1
-box -1.99um -3.485um -1.39um 21.485um
+box -1.97um -4.395um -1.37um 27.855um
 paint psd
-box -1.97um -3.465um -1.41um 21.465um
+box -1.95um -4.375um -1.39um 27.835um
 paint li
-box -1.97um -3.465um -1.41um 21.465um
+box -1.95um -4.375um -1.39um 27.835um
 paint m1
-box 7.99um -3.485um 8.59um 21.485um
+box 7.85um -4.395um 8.45um 27.855um
 paint psd
-box 8.01um -3.465um 8.57um 21.465um
+box 7.87um -4.375um 8.43um 27.835um
 paint li
-box 8.01um -3.465um 8.57um 21.465um
+box 7.87um -4.375um 8.43um 27.835um
 paint m1
-box -1.86um -3.355um 8.46um -3.015um
+box -1.84um -4.265um 8.32um -3.925um
 paint psc
-box -1.86um -3.355um 8.46um -3.015um
+box -1.84um -4.265um 8.32um -3.925um
 paint mcon
-box -1.86um 21.015um 8.46um 21.355um
+box -1.84um 27.385um 8.32um 27.725um
 paint psc
-box -1.86um 21.015um 8.46um 21.355um
+box -1.84um 27.385um 8.32um 27.725um
 paint mcon
-box -1.86um -3.355um -1.52um 21.355um
+box -1.84um -4.265um -1.5um 27.725um
 paint psc
-box -1.86um -3.355um -1.52um 21.355um
+box -1.84um -4.265um -1.5um 27.725um
 paint mcon
-box 8.12um -3.355um 8.46um 21.355um
+box 7.98um -4.265um 8.32um 27.725um
 paint psc
-box 8.12um -3.355um 8.46um 21.355um
+box 7.98um -4.265um 8.32um 27.725um
 paint mcon
 
 # dummies tied to VSS
-box -0.76um -2.235um 0.76um -1.845um
+box -0.74um -3.145um 0.74um -2.755um
 paint m1
-box 1.44um -2.235um 2.96um -1.845um
+box 1.42um -3.145um 2.9um -2.755um
 paint m1
-box 3.64um -2.235um 5.16um -1.845um
+box 3.58um -3.145um 5.06um -2.755um
 paint m1
-box 5.84um -2.235um 7.36um -1.845um
+box 5.74um -3.145um 7.22um -2.755um
 paint m1
-box -1.69um -2.235um 8.29um -1.845um
+box -1.67um -3.145um 8.15um -2.755um
 paint m1
-box -0.76um 3.765um 0.76um 4.155um
+box -0.74um 4.675um 0.74um 5.065um
 paint m1
-box 5.84um 3.765um 7.36um 4.155um
+box 5.74um 4.675um 7.22um 5.065um
 paint m1
-box -1.69um 3.765um 0um 4.155um
+box -1.67um 4.675um 0um 5.065um
 paint m1
-box 6.6um 3.765um 8.29um 4.155um
+box 6.48um 4.675um 8.15um 5.065um
 paint m1
-box -0.76um 9.765um 0.76um 10.155um
+box -0.74um 12.495um 0.74um 12.885um
 paint m1
-box 5.84um 9.765um 7.36um 10.155um
+box 5.74um 12.495um 7.22um 12.885um
 paint m1
-box -1.69um 9.765um 0um 10.155um
+box -1.67um 12.495um 0um 12.885um
 paint m1
-box 6.6um 9.765um 8.29um 10.155um
+box 6.48um 12.495um 8.15um 12.885um
 paint m1
-box -0.76um 15.765um 0.76um 16.155um
+box -0.74um 20.315um 0.74um 20.705um
 paint m1
-box 1.44um 15.765um 2.96um 16.155um
+box 1.42um 20.315um 2.9um 20.705um
 paint m1
-box 3.64um 15.765um 5.16um 16.155um
+box 3.58um 20.315um 5.06um 20.705um
 paint m1
-box 5.84um 15.765um 7.36um 16.155um
+box 5.74um 20.315um 7.22um 20.705um
 paint m1
-box -1.69um 15.765um 8.29um 16.155um
+box -1.67um 20.315um 8.15um 20.705um
 paint m1
 
 # tracks
-box -0.65um 7.095um 7.25um 7.415um
+box -0.65um 8.915um 7.13um 9.235um
 paint m2
-box -0.65um 5.995um 7.25um 6.315um
+box -0.65um 7.815um 7.13um 8.135um
 paint m2
-box -0.65um 4.895um 7.25um 5.215um
+box -0.65um 6.715um 7.13um 7.035um
 paint m2
-box -0.65um 3.445um 7.25um 3.765um
+box -0.65um 4.355um 7.13um 4.675um
 paint m2
-box -0.65um 2.945um 7.25um 3.265um
+box -0.65um 3.855um 7.13um 4.175um
 paint m2
-box -0.65um 13.095um 7.25um 13.415um
+box -0.65um 16.735um 7.13um 17.055um
 paint m2
-box -0.65um 11.995um 7.25um 12.315um
+box -0.65um 15.635um 7.13um 15.955um
 paint m2
-box -0.65um 10.895um 7.25um 11.215um
+box -0.65um 14.535um 7.13um 14.855um
 paint m2
-box -0.65um 9.445um 7.25um 9.765um
+box -0.65um 12.175um 7.13um 12.495um
 paint m2
-box -0.65um 8.945um 7.25um 9.265um
+box -0.65um 11.675um 7.13um 11.995um
 paint m2
 
 # shields
-box -1.69um 2.03um 8.29um 2.33um
+box -1.67um 2.485um 8.15um 2.785um
 paint m2
-box -1.79um 2.05um -1.47um 2.31um
+box -1.77um 2.505um -1.45um 2.765um
 paint m1
-box -1.76um 2.02um -1.5um 2.34um
+box -1.74um 2.475um -1.48um 2.795um
 paint m2
-box -1.76um 2.05um -1.5um 2.31um
+box -1.74um 2.505um -1.48um 2.765um
 paint via1
-box 8.07um 2.05um 8.39um 2.31um
+box 7.93um 2.505um 8.25um 2.765um
 paint m1
-box 8.1um 2.02um 8.36um 2.34um
+box 7.96um 2.475um 8.22um 2.795um
 paint m2
-box 8.1um 2.05um 8.36um 2.31um
+box 7.96um 2.505um 8.22um 2.765um
 paint via1
-box -1.69um 8.03um 8.29um 8.33um
+box -1.67um 10.305um 8.15um 10.605um
 paint m2
-box -1.79um 8.05um -1.47um 8.31um
+box -1.77um 10.325um -1.45um 10.585um
 paint m1
-box -1.76um 8.02um -1.5um 8.34um
+box -1.74um 10.295um -1.48um 10.615um
 paint m2
-box -1.76um 8.05um -1.5um 8.31um
+box -1.74um 10.325um -1.48um 10.585um
 paint via1
-box 8.07um 8.05um 8.39um 8.31um
+box 7.93um 10.325um 8.25um 10.585um
 paint m1
-box 8.1um 8.02um 8.36um 8.34um
+box 7.96um 10.295um 8.22um 10.615um
 paint m2
-box 8.1um 8.05um 8.36um 8.31um
+box 7.96um 10.325um 8.22um 10.585um
 paint via1
-box -1.69um 14.03um 8.29um 14.33um
+box -1.67um 18.125um 8.15um 18.425um
 paint m2
-box -1.79um 14.05um -1.47um 14.31um
+box -1.77um 18.145um -1.45um 18.405um
 paint m1
-box -1.76um 14.02um -1.5um 14.34um
+box -1.74um 18.115um -1.48um 18.435um
 paint m2
-box -1.76um 14.05um -1.5um 14.31um
+box -1.74um 18.145um -1.48um 18.405um
 paint via1
-box 8.07um 14.05um 8.39um 14.31um
+box 7.93um 18.145um 8.25um 18.405um
 paint m1
-box 8.1um 14.02um 8.36um 14.34um
+box 7.96um 18.115um 8.22um 18.435um
 paint m2
-box 8.1um 14.05um 8.36um 14.31um
+box 7.96um 18.145um 8.22um 18.405um
 paint via1
 
 # unit terminals
-box 1.395um 6.025um 1.715um 6.285um
+box 1.375um 7.845um 1.695um 8.105um
 paint m1
-box 1.425um 5.995um 1.685um 6.315um
+box 1.405um 7.815um 1.665um 8.135um
 paint m2
-box 1.425um 6.025um 1.685um 6.285um
+box 1.405um 7.845um 1.665um 8.105um
 paint via1
-box 2.685um 4.925um 3.005um 5.185um
+box 2.625um 6.745um 2.945um 7.005um
 paint m1
-box 2.715um 4.895um 2.975um 5.215um
+box 2.655um 6.715um 2.915um 7.035um
 paint m2
-box 2.715um 4.925um 2.975um 5.185um
+box 2.655um 6.745um 2.915um 7.005um
 paint via1
-box 2.04um 2.805um 2.36um 3.995um
+box 2um 3.715um 2.32um 4.905um
 paint m1
-box 2.04um 2.975um 2.36um 3.235um
+box 2um 3.885um 2.32um 4.145um
 paint m1
-box 2.07um 2.945um 2.33um 3.265um
+box 2.03um 3.855um 2.29um 4.175um
 paint m2
-box 2.07um 2.975um 2.33um 3.235um
+box 2.03um 3.885um 2.29um 4.145um
 paint via1
-box 3.595um 6.025um 3.915um 6.285um
+box 3.535um 7.845um 3.855um 8.105um
 paint m1
-box 3.625um 5.995um 3.885um 6.315um
+box 3.565um 7.815um 3.825um 8.135um
 paint m2
-box 3.625um 6.025um 3.885um 6.285um
+box 3.565um 7.845um 3.825um 8.105um
 paint via1
-box 4.885um 7.125um 5.205um 7.385um
+box 4.785um 8.945um 5.105um 9.205um
 paint m1
-box 4.915um 7.095um 5.175um 7.415um
+box 4.815um 8.915um 5.075um 9.235um
 paint m2
-box 4.915um 7.125um 5.175um 7.385um
+box 4.815um 8.945um 5.075um 9.205um
 paint via1
-box 4.24um 2.805um 4.56um 3.995um
+box 4.16um 3.715um 4.48um 4.905um
 paint m1
-box 4.24um 3.475um 4.56um 3.735um
+box 4.16um 4.385um 4.48um 4.645um
 paint m1
-box 4.27um 3.445um 4.53um 3.765um
+box 4.19um 4.355um 4.45um 4.675um
 paint m2
-box 4.27um 3.475um 4.53um 3.735um
+box 4.19um 4.385um 4.45um 4.645um
 paint via1
-box 1.395um 12.025um 1.715um 12.285um
+box 1.375um 15.665um 1.695um 15.925um
 paint m1
-box 1.425um 11.995um 1.685um 12.315um
+box 1.405um 15.635um 1.665um 15.955um
 paint m2
-box 1.425um 12.025um 1.685um 12.285um
+box 1.405um 15.665um 1.665um 15.925um
 paint via1
-box 2.685um 10.925um 3.005um 11.185um
+box 2.625um 14.565um 2.945um 14.825um
 paint m1
-box 2.715um 10.895um 2.975um 11.215um
+box 2.655um 14.535um 2.915um 14.855um
 paint m2
-box 2.715um 10.925um 2.975um 11.185um
+box 2.655um 14.565um 2.915um 14.825um
 paint via1
-box 2.04um 8.805um 2.36um 9.995um
+box 2um 11.535um 2.32um 12.725um
 paint m1
-box 2.04um 8.975um 2.36um 9.235um
+box 2um 11.705um 2.32um 11.965um
 paint m1
-box 2.07um 8.945um 2.33um 9.265um
+box 2.03um 11.675um 2.29um 11.995um
 paint m2
-box 2.07um 8.975um 2.33um 9.235um
+box 2.03um 11.705um 2.29um 11.965um
 paint via1
-box 3.595um 12.025um 3.915um 12.285um
+box 3.535um 15.665um 3.855um 15.925um
 paint m1
-box 3.625um 11.995um 3.885um 12.315um
+box 3.565um 15.635um 3.825um 15.955um
 paint m2
-box 3.625um 12.025um 3.885um 12.285um
+box 3.565um 15.665um 3.825um 15.925um
 paint via1
-box 4.885um 13.125um 5.205um 13.385um
+box 4.785um 16.765um 5.105um 17.025um
 paint m1
-box 4.915um 13.095um 5.175um 13.415um
+box 4.815um 16.735um 5.075um 17.055um
 paint m2
-box 4.915um 13.125um 5.175um 13.385um
+box 4.815um 16.765um 5.075um 17.025um
 paint via1
-box 4.24um 8.805um 4.56um 9.995um
+box 4.16um 11.535um 4.48um 12.725um
 paint m1
-box 4.24um 9.475um 4.56um 9.735um
+box 4.16um 12.205um 4.48um 12.465um
 paint m1
-box 4.27um 9.445um 4.53um 9.765um
+box 4.19um 12.175um 4.45um 12.495um
 paint m2
-box 4.27um 9.475um 4.53um 9.735um
+box 4.19um 12.205um 4.45um 12.465um
 paint via1
 
 # links between rows
-box -0.55um 2.805um -0.15um 13.555um
+box -0.55um 3.715um -0.15um 17.195um
 paint m3
-box -0.49um 7.115um -0.21um 7.395um
+box -0.49um 8.935um -0.21um 9.215um
 paint via2
-box -0.49um 10.915um -0.21um 11.195um
+box -0.49um 14.555um -0.21um 14.835um
 paint via2
-box 0.15um 2.805um 0.55um 13.555um
+box 0.15um 3.715um 0.55um 17.195um
 paint m3
-box 0.21um 3.465um 0.49um 3.745um
+box 0.21um 4.375um 0.49um 4.655um
 paint via2
-box 0.21um 8.965um 0.49um 9.245um
+box 0.21um 11.695um 0.49um 11.975um
 paint via2
-box 3.1um 2.805um 3.5um 13.555um
+box 3.04um 3.715um 3.44um 17.195um
 paint m3
-box 3.16um 6.015um 3.44um 6.295um
+box 3.1um 7.835um 3.38um 8.115um
 paint via2
-box 3.16um 12.015um 3.44um 12.295um
+box 3.1um 15.655um 3.38um 15.935um
 paint via2
-box 6.05um 2.805um 6.45um 13.555um
+box 5.93um 3.715um 6.33um 17.195um
 paint m3
-box 6.11um 2.965um 6.39um 3.245um
+box 5.99um 3.875um 6.27um 4.155um
 paint via2
-box 6.11um 9.465um 6.39um 9.745um
+box 5.99um 12.195um 6.27um 12.475um
 paint via2
-box 6.75um 2.805um 7.15um 13.555um
+box 6.63um 3.715um 7.03um 17.195um
 paint m3
-box 6.81um 4.915um 7.09um 5.195um
+box 6.69um 6.735um 6.97um 7.015um
 paint via2
-box 6.81um 13.115um 7.09um 13.395um
+box 6.69um 16.755um 6.97um 17.035um
 paint via2
 
 # ports
-box -0.35um 9.155um -0.35um 9.155um
+box -0.35um 11.885um -0.35um 11.885um
 label D1 c m3
-box 0.35um 6.355um 0.35um 6.355um
+box 0.35um 8.175um 0.35um 8.175um
 label G1 c m3
-box 3.3um 9.155um 3.3um 9.155um
+box 3.24um 11.885um 3.24um 11.885um
 label S c m3
-box 6.25um 6.355um 6.25um 6.355um
+box 6.13um 8.175um 6.13um 8.175um
 label G2 c m3
-box 6.95um 9.155um 6.95um 9.155um
+box 6.83um 11.885um 6.83um 11.885um
 label D2 c m3
-box -1.93um 9um -1.93um 9um
+box -1.91um 11.73um -1.91um 11.73um
 label VSS c m1
 
 select top cell

@@ -1,7 +1,7 @@
 import pytest
 
 from kotta_sizer import area, rules
-from kotta_sizer.sizes import read, unformable
+from kotta_sizer.sizes import cell_file, read, unformable
 from repository import ROOT
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -85,7 +85,7 @@ def test_input_pair_by_hand():
     width = 4 * length + 3 * rules.choice("unit_gap") + 2 * margin
     height = 4 * breadth + 3 * rules.choice("row_channel") + 2 * margin
 
-    predicted = area.pair_footprint(read(ROOT / "sizes" / "input_pair.toml"))
+    predicted = area.pair_footprint(cell_file(read(ROOT / "sizes" / "comparator_slice_hand.toml"), "input_pair"))
     assert predicted.width == pytest.approx(width)
     assert predicted.height == pytest.approx(height)
     assert predicted.area == pytest.approx(10.83 * 25.22)
@@ -98,7 +98,7 @@ def test_group_footprint_takes_the_tallest_unit():
 
 
 def test_area_report_counts_a_repeated_cell():
-    hand = read(ROOT / "sizes" / "comparator_slice.toml")
+    hand = read(ROOT / "sizes" / "comparator_slice_hand.toml")
     copies = area.instance_counts(ROOT / area.SLICE_NETLIST, hand)
     strip_width, area_limit = area.strip_limits(ROOT / area.LIMITS)
     lines = area.report(area.slice_area(hand, copies, strip_width), area_limit)

@@ -120,11 +120,13 @@ LATCH = {"latch_gm_xn1": 0.0, "latch_gm_xp1": 20e-6, "latch_gm_xn2": 0.0, "latch
          "latch_cgg_on": 0.3e-15, "latch_cgg_op": 0.9e-15, "latch_cbd_xn1": 0.25e-15, "latch_cbd_xp1": 0.2e-15,
          "latch_cbd_xn2": 0.25e-15, "latch_cbd_xp2": 0.2e-15, "latch_cbd_rst": 0.25e-15,
          "latch_cbd_set": 0.25e-15}
-VALUES = {"op_gm_m1": 11e-6, "op_cgg_m1": 17e-15, "op_gm_mn": 2.1e-6, "op_cgg_mn": 39e-15,
+# each op_ figure is the whole device's, summed over its kit instances
+VALUES = {"op_gm_m1": 22e-6, "op_cgg_m1": 34e-15, "op_gm_mn": 2.1e-6, "op_cgg_mn": 39e-15,
           "op_gm_mq": 16.7e-6, "op_cgg_mq": 20.5e-15, "op_gm_ml": 7.6e-6, "op_cgg_ml": 41e-15,
-          "op_cgd_ms1": 0.16e-15, "op_cgd_ms1p": 0.03e-15, "chk_branches_ua": 6.0, "chk_half": 0.9, **LATCH}
-# overlaps of 0.5, 1, 0.2 and 0.3 fF on M1, MN, MQ and ML, and the set gate's 2.4 fF in parts
-VALUES |= {f"op_{overlap}_{name}": share for name, total in (("m1", 0.5e-15), ("mn", 1e-15), ("mq", 0.2e-15),
+          "op_cgd_ms1": 0.16e-15, "op_cgd_ms1p": 0.03e-15, "op_capbd_mq": 1.0e-15, "op_capbd_ml": 0.5e-15,
+          "chk_branches_ua": 6.0, "chk_half": 0.9, "chk_z_rest": 1.79, "chk_z_trip": 0.64, **LATCH}
+# overlaps of 1, 1, 0.2 and 0.3 fF on M1, MN, MQ and ML, and the set gate's 2.4 fF in parts
+VALUES |= {f"op_{overlap}_{name}": share for name, total in (("m1", 1e-15), ("mn", 1e-15), ("mq", 0.2e-15),
                                                               ("ml", 0.3e-15))
            for overlap, share in zip(convert.OVERLAPS, (total / 2, total / 2, 0.0))}
 VALUES |= {"slew_cgg_msn1": 1.0e-15, "slew_cgso_msn1": 0.2e-15, "slew_cgdo_msn1": 0.2e-15, "slew_cgbo_msn1": 0.0,
@@ -148,13 +150,19 @@ def test_regeneration_needs_every_value_and_a_live_pair():
         convert.regeneration(dict(VALUES, chk_half=0.1))
 
 
+CDS_F = 206e-15
+
+
 def test_prediction_by_hand():
-    found = convert.predict(VALUES, 1.8)
-    divider = convert.CDS_F / (convert.CDS_F + 35e-15)
+    found = convert.predict(VALUES, 1.8, CDS_F)
+    divider = CDS_F / (CDS_F + 35e-15)
     tau = (40e-15 + 20.7e-15) / 2.1e-6
     after = 0.002 * divider * 22e-6 / 2.1e-6
     _, grow = convert.regeneration(VALUES)
-    expected = tau * 2.3979 + 82.6e-15 / 7.6e-6 + 2.4e-15 * 0.45 / (16.7e-6 * after) + grow
+    # Z holds the set gate's 2.4 fF, MQ1's and ML1's drains of 1 and 0.5 fF and their overlaps of 0.1 and 0.15 fF,
+    # and falls by 1.15 V
+    z_node = (2.4 + 1.0 + 0.5 + 0.1 + 0.15) * 1e-15
+    expected = tau * 2.3979 + 82.6e-15 / 7.6e-6 + z_node * 1.15 / (16.7e-6 * after) + grow
     assert found.delay_ns == pytest.approx(1e9 * expected, rel=1e-3)
     assert found.regeneration_ns == pytest.approx(1e9 * grow, rel=1e-9)
     assert found.kick_mv == pytest.approx(1000 * 0.13e-15 * 1.8 * divider / 1e-12, rel=1e-6)
@@ -163,17 +171,23 @@ def test_prediction_by_hand():
 
 def test_kick_follows_the_larger_overlap_in_either_order():
     swapped = dict(VALUES, op_cgd_ms1=0.03e-15, op_cgd_ms1p=0.16e-15)
-    assert convert.predict(swapped, 1.8).kick_mv == pytest.approx(convert.predict(VALUES, 1.8).kick_mv, rel=1e-9)
+    assert convert.predict(swapped, 1.8, CDS_F).kick_mv == pytest.approx(convert.predict(VALUES, 1.8, CDS_F).kick_mv,
+                                                                         rel=1e-9)
 
 
 def test_prediction_without_the_set_gate_fails():
     with pytest.raises(ConvertError, match="no slew_cgg_msp2"):
-        convert.predict({k: v for k, v in VALUES.items() if k != "slew_cgg_msp2"}, 1.8)
+        convert.predict({k: v for k, v in VALUES.items() if k != "slew_cgg_msp2"}, 1.8, CDS_F)
+
+
+def test_z_that_does_not_fall_to_the_trip_fails():
+    with pytest.raises(ConvertError, match="does not fall"):
+        convert.predict(dict(VALUES, chk_z_trip=1.8), 1.8, CDS_F)
 
 
 def test_slower_diode_loads_give_a_longer_delay():
     slow = dict(VALUES, op_cgg_mn=2 * VALUES["op_cgg_mn"], op_cgg_mq=2 * VALUES["op_cgg_mq"])
-    assert convert.predict(slow, 1.8).delay_ns > 1.6 * convert.predict(VALUES, 1.8).delay_ns
+    assert convert.predict(slow, 1.8, CDS_F).delay_ns > 1.3 * convert.predict(VALUES, 1.8, CDS_F).delay_ns
 
 
 # the pixel's span

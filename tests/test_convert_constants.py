@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from kotta_sizer import convert, spice
+from kotta_sizer import convert, sizes, spice, testbench
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -23,8 +23,10 @@ def test_cds_capacitor_as_the_kit_simulates_it(tmp_path):
     deck = spice.Deck("cds", "* one cap_mim_m3_1 of 10 x 10 um", "tt", body, ("cds",), temp=27)
     simulated = spice.run([deck], tmp_path)["cds"]["cds"]
 
+    capacitor = sizes.Capacitor("cds_cap", "C1", "sky130_fd_pr__cap_mim_m3_1", {}, 10.0, 10.0, 1)
+    chosen = sizes.SizesFile("comparator_slice", "sky130A", "", (), (capacitor,), (), tmp_path / "sizes.toml")
     # in fF, since approx's default absolute tolerance of 1e-12 would swallow any error in farads
-    assert 1e15 * convert.CDS_F == pytest.approx(1e15 * simulated, rel=1e-3)
+    assert 1e15 * testbench.capacitor_f(chosen) == pytest.approx(1e15 * simulated, rel=1e-3)
 
 
 # the pixel's span

@@ -119,7 +119,7 @@ def test_body_decks_bias_the_bulk_against_the_source():
     for deck in (nfet, pfet):
         assert "dc vsb 0 1.2 0.05" in deck.body
     grid = [(width, length) for width in gmid.GRID_W for length in gmid.GRID_L]
-    assert len(grid) == 27
+    assert len(grid) == 36
     for index, (width, length) in enumerate(grid):
         assert f"xn{index + 1} d g 0 b {NFET} w={width:g} l={length:g} nf=1" in nfet.body
         assert f"xp{index + 1} d g s b {PFET} w={width:g} l={length:g} nf=1" in pfet.body
@@ -324,7 +324,7 @@ def test_unknown_corner_fails():
 
 def test_grid_is_the_tables_own():
     assert gmid.GRID_L == (0.15, 0.25, 0.5, 1, 2, 4, 8, 16, 20)
-    assert gmid.GRID_W == (0.42, 1, 4)
+    assert gmid.GRID_W == (0.42, 1, 4, 8)
     assert fit.GRID_L == (0.5, 1, 2, 4)
 
 
@@ -360,10 +360,10 @@ def test_committed_table_fails_outside_its_lengths(device, l_um):
 
 @pytest.mark.parametrize("device", [NFET, PFET])
 @pytest.mark.parametrize("w_um, message", [
-    (0.3, "W = 0.3 um per finger is outside the 0.42 to 4 um of corner tt$"),
-    (0.419, "W = 0.419 um per finger is outside the 0.42 to 4 um of corner tt$"),
-    (4.01, "W = 4.01 um per finger is outside the 0.42 to 4 um of corner tt; draw the device as fingers of at most 4"),
-    (8, "W = 8 um per finger is outside the 0.42 to 4 um of corner tt; draw the device as fingers of at most 4 um"),
+    (0.3, "W = 0.3 um per finger is outside the 0.42 to 8 um of corner tt$"),
+    (0.419, "W = 0.419 um per finger is outside the 0.42 to 8 um of corner tt$"),
+    (8.01, "W = 8.01 um per finger is outside the 0.42 to 8 um of corner tt; draw the device as fingers of at most 8"),
+    (16, "W = 16 um per finger is outside the 0.42 to 8 um of corner tt; draw the device as fingers of at most 8 um"),
 ])
 def test_committed_table_fails_outside_its_widths(device, w_um, message):
     table = gmid.load_device(device)

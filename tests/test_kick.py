@@ -97,7 +97,8 @@ def test_body_factor_is_the_threshold_slope(tables):
     device = sizes.read(SLICE).device("input_pair", "M1")
     table = tables.fets[device.model]
     vsb = 0.4
-    expected = (table.shift("tt", 4.0, 1.0, 0.45) - table.shift("tt", 4.0, 1.0, 0.35)) / 0.1
+    expected = (table.shift("tt", device.w_finger, device.l, 0.45)
+                - table.shift("tt", device.w_finger, device.l, 0.35)) / 0.1
     assert predict.body_factor(tables, "tt", device, vsb) == pytest.approx(expected, rel=1e-12)
     # the kit's nfet_01v8 at a few hundred mV of source bias
     assert 0.1 < expected < 0.4
@@ -116,7 +117,10 @@ def test_decision_kick_by_hand_from_the_operating_point(tables):
     gate = op["input"]["cgg"]
     eta = predict.body_factor(tables, "tt", chosen.device("input_pair", "M1"), op["input"]["vs"])
     source = 0.022 * capacitor / (capacitor + gate) / (2 * (1 + eta))
-    expected = 1000 * op["input"]["cgs"] * source * capacitor / (capacitor * 1e-12 + gate * (capacitor + 1e-12))
+    # M1 gives up gm times the source's rise, and the cascode lifts X1 by that current over its gm
+    fold = op["input"]["gm"] * source / op["cascode"]["gm"]
+    charge = op["input"]["cgs"] * source + op["input"]["cgd"] * fold
+    expected = 1000 * charge * capacitor / (capacitor * 1e-12 + gate * (capacitor + 1e-12))
     assert typical(tables, 1.0)["kick_decision_mv"] == pytest.approx(expected, rel=1e-9)
 
 

@@ -158,9 +158,9 @@ def test_threshold_without_transconductance_fails():
 
 def test_readme_bound():
     # cells/comparator_slice/README.md quotes 22.094 mV
-    assert latch.readme_bound_mv() == pytest.approx(22.094, abs=5e-4)
-    sigmas = latch.unit_sigmas()
-    assert math.hypot(sigmas["msn1"], sigmas["msp2"]) == pytest.approx(latch.readme_bound_mv())
+    assert latch.readme_bound_mv(ROOT) == pytest.approx(22.094, abs=5e-4)
+    sigmas = latch.unit_sigmas(ROOT)
+    assert math.hypot(sigmas["msn1"], sigmas["msp2"]) == pytest.approx(latch.readme_bound_mv(ROOT))
     assert sigmas["msp1"] == sigmas["msp2"]
 
 
@@ -211,7 +211,7 @@ def test_set_gate_sizes_are_the_schematics():
     assert drawn == copied
     assert len(drawn) == 3
     for device, (model, w, l) in drawn.items():
-        assert latch.unit_sigmas()[device] == pytest.approx(mismatch.unit_sigma_mv(model, w, l))
+        assert latch.unit_sigmas(ROOT)[device] == pytest.approx(mismatch.unit_sigma_mv(model, w, l))
 
 
 def test_deck_takes_the_stand_in_after_its_title():

@@ -79,7 +79,14 @@ def test_refused(changes):
         layout.script(replace(cell_sizes("input_pair"), **changes))
 
 
-@pytest.mark.parametrize("changes", [{"l": 0.5}, {"w_finger": 2.0}, {"l": 0.5, "w_finger": 2.0}])
+@pytest.mark.parametrize("changes, name", [({"w_finger": 7.675}, "W = 7.675"), ({"l": 0.935}, "L = 0.935")])
+def test_a_size_whose_half_is_off_the_grid_is_refused(changes, name):
+    # a unit of W 7.675 um was placed 2.5 nm off the grid, and the top row's dummies lost their ties to VSS
+    with pytest.raises(layout.LayoutError, match=f"{name} um is not a multiple of 0.01 um"):
+        layout.script(replace(cell_sizes("input_pair"), **changes))
+
+
+@pytest.mark.parametrize("changes", [{"l": 0.5}, {"w_finger": 2.0}, {"l": 0.5, "w_finger": 2.0}, {"w_finger": 7.68}])
 def test_at_limit_drawn(changes):
     assert "magic::gencell" in layout.script(replace(cell_sizes("input_pair"), **changes))
 

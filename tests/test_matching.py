@@ -10,6 +10,8 @@ from kotta_sizer import cli, geometry, layout, matching, patterns, sizes
 from repository import ROOT, cell_sizes, drawn_layout
 
 CASES = ROOT / "tests" / "cases" / "geometry"
+# the hand sizing's input pair, drawn here whatever the committed sizes are
+PAIR = CASES / "hand_input_pair.toml"
 STEP = 0.005
 
 
@@ -20,13 +22,15 @@ def draw(chosen, folder, drop=None):
 @pytest.fixture(scope="module")
 def positions(tmp_path_factory):
     folder = tmp_path_factory.mktemp("positions")
-    drawn = {cell: draw(cell_sizes(cell), folder) for cell in ("input_pair", "input_pair_abba")}
+    drawn = {"input_pair": draw(sizes.load(PAIR), folder), "input_pair_abba": draw(cell_sizes("input_pair_abba"), folder)}
     for case in ("doc_cc2x2", "doc_abba", "doc_four_to_one"):
         drawn[case] = draw(sizes.load(CASES / f"{case}.toml"), folder)
     return drawn
 
 
 def sizes_of(name):
+    if name == "input_pair":
+        return sizes.read(PAIR)
     path = CASES / f"{name}.toml" if name.startswith("doc_") else ROOT / "sizes" / f"{name}.toml"
     return sizes.read(path)
 
@@ -67,7 +71,7 @@ def test_pair_cells_keep_every_rule(positions, cell):
 @pytest.mark.parametrize("cell, pattern", [("input_pair", "cc2x2"), ("input_pair_abba", "ABBA")])
 def test_moments_from_the_layout_against_the_map(positions, cell, pattern):
     text = judged(positions[cell])["moments"].text
-    shape = layout.geometry(cell_sizes(cell))
+    shape = layout.geometry(sizes.load(PAIR) if cell == "input_pair" else cell_sizes(cell))
     units = patterns.unit_map(pattern)
     for device, letter in (("M1", "A"), ("M2", "B")):
         found = re.search(rf"{device} xx ([-0-9.]+) yy ([-0-9.]+) xy ([-0-9.]+)", text).groups()
@@ -174,7 +178,7 @@ def test_one_row_ring_beyond_reach(positions):
 # broken rules, each with its own message
 
 def test_deleted_dummy_in_the_layout(tmp_path):
-    record = draw(cell_sizes("input_pair"), tmp_path, drop="DUM_r1c0")
+    record = draw(sizes.load(PAIR), tmp_path, drop="DUM_r1c0")
     line = judged(record)["dummy-ring"]
     assert not line.held
     assert "dummy ring incomplete, no dummy at row 1 column 0" in line.text
@@ -255,7 +259,7 @@ def short_end(record, x, toward):
 
 
 def short_ends_sizes(tmp_path):
-    text = (ROOT / "sizes" / "input_pair.toml").read_text().replace('ring = "full"', 'ring = "short_ends"\nend_l = 0.5')
+    text = PAIR.read_text().replace('ring = "full"', 'ring = "short_ends"\nend_l = 0.5')
     path = tmp_path / "input_pair.toml"
     path.write_text(text)
     return sizes.read(path)
@@ -380,10 +384,10 @@ def write(tmp_path, record):
 
 def test_command_exit_codes(positions, tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
-    assert cli.main(["rules", str(write(tmp_path, positions["input_pair"]))]) == 0
+    assert cli.main(["rules", str(write(tmp_path, positions["input_pair"])), "--sizes", str(PAIR)]) == 0
     broken = copy.deepcopy(positions["input_pair"])
     broken["devices"].remove(unit_at(broken, 0.0, 6.155))
-    assert cli.main(["rules", str(write(tmp_path, broken))]) == 1
+    assert cli.main(["rules", str(write(tmp_path, broken)), "--sizes", str(PAIR)]) == 1
     assert "dummy ring incomplete" in capsys.readouterr().out
     assert cli.main(["rules", str(tmp_path / "absent.json")]) == 2
     assert cli.main(["rules", str(write(tmp_path, positions["input_pair"])), "--sizes", str(tmp_path / "none.toml")]) == 2

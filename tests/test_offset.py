@@ -208,8 +208,9 @@ def test_missing_pending_list_fails(tmp_path):
 
 # the gate settling of auto-zero against the switch's resistance and the gate capacitance by hand
 
+# each op_ figure is the whole device's, summed over its kit instances
 SETTLING = {"chk_t_from": 10e-9, "chk_t_to": 10e-9 + 9e-9 * 2.302585093, "op_gds_ms1": 5e-6, "op_gds_ms1p": 20e-6,
-            "op_gm_m1": 11e-6, "op_cgg_m1": 17e-15, "op_gm_mn": 2.1e-6, "op_cgg_mn": 45e-15, "op_cgg_mq": 20e-15}
+            "op_gm_m1": 22e-6, "op_cgg_m1": 34e-15, "op_gm_mn": 2.1e-6, "op_cgg_mn": 45e-15, "op_cgg_mq": 20e-15}
 
 
 def test_settling_by_hand():

@@ -1,14 +1,16 @@
 import json
 import math
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from kotta_sizer import gmid, montecarlo, predict, sizes, spice
+from kotta_sizer import gmid, mismatch, montecarlo, predict, sizes, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 SLICE = ROOT / "sizes" / "comparator_slice.toml"
+HAND_SIZES = ROOT / "sizes" / "comparator_slice_hand.toml"
 
 
 def figures(corner: str, **changes) -> predict.Figures:
@@ -168,8 +170,10 @@ def changed(path: Path, tmp_path: Path, old: str, new: str) -> Path:
 def test_committed_sizes_print_every_figure():
     lines = predict.run(SLICE, root=ROOT)
     for name in ("offset_sigma_mv", "residual_sigma_mv", "supply_current_ua", "delay_ns", "kick_mv", "area_um2",
-                 "headroom_v", "az_time_constants", "unformable_arrays"):
+                 "headroom_v", "mirror_headroom_v", "az_time_constants", "set_gate_trip_v"):
         assert predict.figure(lines, name) > 0
+    assert predict.figure(lines, "unformable_arrays") == 0
+    assert predict.figure(predict.run(HAND_SIZES, root=ROOT), "unformable_arrays") == 4
 
 
 def test_worst_corner_of_the_slice_is_one_of_its_corners(tables):
@@ -188,10 +192,10 @@ def test_worst_corner_of_the_slice_is_one_of_its_corners(tables):
      'nets = {d = "VBC", g = "VBC", s = "VDD", b = "VDD"}\nw_finger = 0.42\nl = 24.0', "L = 24 um is outside"),
     ('name = "MT"\nmodel = "sky130_fd_pr__nfet_01v8"\nnets = {d = "S", g = "VB", s = "VSS", b = "VSS"}\n'
      'w_finger = 2.0', 'name = "MT"\nmodel = "sky130_fd_pr__nfet_01v8"\n'
-     'nets = {d = "S", g = "VB", s = "VSS", b = "VSS"}\nw_finger = 8.0', "W = 8 um per finger"),
+     'nets = {d = "S", g = "VB", s = "VSS", b = "VSS"}\nw_finger = 12.0', "W = 12 um per finger"),
 ])
 def test_a_unit_outside_the_tables_fails(tmp_path, tables, old, new, words):
-    path = changed(SLICE, tmp_path, old, new)
+    path = changed(HAND_SIZES, tmp_path, old, new)
     with pytest.raises(gmid.GmidError, match=words):
         predict.run(path, "tt", root=ROOT, tables=tables)
 
@@ -242,7 +246,7 @@ def test_missing_fit_fails(tmp_path, tables):
 
 def test_starved_load_fails(tmp_path, tables):
     # a tail far wider than the sources mirror takes more than they give
-    path = changed(SLICE, tmp_path, 'name = "MT"\nmodel = "sky130_fd_pr__nfet_01v8"\n'
+    path = changed(HAND_SIZES, tmp_path, 'name = "MT"\nmodel = "sky130_fd_pr__nfet_01v8"\n'
                    'nets = {d = "S", g = "VB", s = "VSS", b = "VSS"}\nw_finger = 2.0\nl = 2.0\nfingers = 1\n'
                    'multiplier = 4', 'name = "MT"\nmodel = "sky130_fd_pr__nfet_01v8"\n'
                    'nets = {d = "S", g = "VB", s = "VSS", b = "VSS"}\nw_finger = 2.0\nl = 2.0\nfingers = 1\n'
@@ -271,16 +275,17 @@ def test_latch_regeneration_by_hand():
 def typical_figures(tables):
     vdd = predict.corner_supplies(ROOT / "signoff" / "comparator.limits.toml")["tt"]
     reference = predict.bench(ROOT / predict.OFFSET_BENCH)
-    chosen = sizes.read(SLICE)
+    chosen = sizes.read(HAND_SIZES)
     op = predict.operating_point(chosen, "tt", vdd, tables, reference)
     return op, vdd, predict.corner_figures(chosen, "tt", vdd, tables, reference, 1.0, reset_transfer=1.0).values
 
 
-def test_typical_corner_of_the_committed_sizes(tables):
+def test_typical_corner_of_the_hand_sizes(tables):
     _, _, values = typical_figures(tables)
     assert values["preamp_gain"] == pytest.approx(10.28, abs=0.005)
     assert values["residual_sigma_mv"] == pytest.approx(0.400, abs=5e-4)
-    assert values["delay_uncorrected_ns"] == pytest.approx(85.41, abs=0.005)
+    assert values["delay_nominal_ns"] == pytest.approx(100.00, abs=0.005)
+    assert values["delay_uncorrected_ns"] == pytest.approx(111.91, abs=0.005)
 
 
 def test_regeneration_figure_is_the_latch_regeneration(tables):
@@ -297,7 +302,7 @@ def fit_with_a_stub(monkeypatch, tmp_path, tables, samples):
         return {deck.name: {"delay_ns": 130.0, "kick_reset_mv": 0.05} for deck in decks}
 
     monkeypatch.setattr(spice, "run", fake)
-    found = predict.fit_delay(SLICE.relative_to(ROOT), tmp_path, root=ROOT, samples=samples, tables=tables)
+    found = predict.fit_delay(HAND_SIZES.relative_to(ROOT), tmp_path, root=ROOT, samples=samples, tables=tables)
     return found, built
 
 
@@ -307,6 +312,61 @@ def test_delay_fit_builds_a_deck_per_seed(monkeypatch, tmp_path, tables):
     assert found["seeds"] == [1, 2]
 
 
-def test_delay_fit_records_the_committed_prediction(monkeypatch, tmp_path, tables):
+def test_delay_fit_records_the_hand_sizings_prediction(monkeypatch, tmp_path, tables):
     found, _ = fit_with_a_stub(monkeypatch, tmp_path, tables, 2)
     assert found["predicted_ns"] == predict.correction(ROOT / predict.CORRECTION)["predicted_ns"]
+
+
+# the load current's spread, the set gate's trip and the delay's terms
+
+def test_load_sigma_by_hand():
+    # every mirror device of one unit of 1 um2 whose threshold sigma is a, and gm/ID of 10, 8 and 20 per volt
+    op = {"source": {"id": 2e-6, "gm_id": 8.0}, "tail": {"id": 3e-6, "gm_id": 20.0}, "bias_n1": {"gm_id": 10.0}}
+    nfet = sizes.Device("bias", "MB1", predict.NFET, {}, 2.0, 2.0, 1, 1)
+    pfet = sizes.Device("bias", "MPB", predict.PFET, {}, 2.0, 2.0, 1, 1)
+    chosen = sizes.SizesFile("comparator_slice", "sky130A", "", (
+        nfet, pfet, replace(pfet, cell="load_pair", name="MP1"), replace(nfet, cell="comparator_slice", name="MT")),
+        (), (), Path("sizes.toml"))
+    reference = predict.Bench(0.5e-6, 2.0, 2.0, 1000.0, 0.7)
+    n = 1e-3 * mismatch.unit_sigma_mv(predict.NFET, 2.0, 2.0)
+    p = 1e-3 * mismatch.unit_sigma_mv(predict.PFET, 2.0, 2.0)
+    # XREF moves MB1 and MT together: 2 uA x 10 against 1.5 uA x 20 per volt
+    expected = math.sqrt(((2e-6 * 10 - 1.5e-6 * 20) * n) ** 2 + (2e-6 * 10 * n) ** 2
+                         + (2e-6 * 8) ** 2 * 2 * p ** 2 + (1.5e-6 * 20 * n) ** 2)
+    assert predict.load_sigma_a(chosen, op, reference) == pytest.approx(expected, rel=1e-12)
+
+
+def test_the_set_gates_trip_rises_with_a_stronger_pull_up(tables):
+    hand = sizes.read(HAND_SIZES)
+    pull_down, pull_up = hand.device("latch", "MSN1"), hand.device("latch", "MSP2")
+    trip = predict.set_gate_trip(tables, "tt", pull_down, pull_up, 1.8)
+    stronger = predict.set_gate_trip(tables, "tt", pull_down, replace(pull_up, w_finger=4.0, l=0.15), 1.8)
+    assert 0.3 < trip < stronger < 1.5
+
+
+def test_the_spread_judge_edges():
+    spread = [-1.0, 1.0] * 100
+    sigma, band = montecarlo.sigma(spread), montecarlo.band(200)
+    for sense in (1, -1):
+        predict.judge_spread(spread, sigma / (1 + sense * 0.99 * band))
+        with pytest.raises(predict.PredictError, match="outside"):
+            predict.judge_spread(spread, sigma / (1 + sense * 1.01 * band))
+
+
+@pytest.mark.parametrize("predicted_factor", [0.5, 2.0])
+def test_the_spread_judge_fails_a_factor_of_two(predicted_factor):
+    spread = [-1.0, 1.0] * (predict.CHECK_SAMPLES // 2)
+    with pytest.raises(predict.PredictError, match="outside"):
+        predict.judge_spread(spread, montecarlo.sigma(spread) * predicted_factor)
+
+
+def test_the_spread_judge_needs_two_samples():
+    with pytest.raises(predict.PredictError, match="cannot give a sigma"):
+        predict.judge_spread([0.5], 0.1)
+
+
+def test_the_delay_is_taken_at_the_worse_end_of_the_loads_spread(tables):
+    values = predict.corner_figures(sizes.read(HAND_SIZES), "ss_hot", 1.8, tables,
+                                    predict.bench(ROOT / predict.OFFSET_BENCH), 1.0, reset_transfer=1.0).values
+    assert values["delay_uncorrected_ns"] > values["delay_nominal_ns"]
+    assert values["load_sigma_ua"] > 0

@@ -5,12 +5,13 @@ from pathlib import Path
 
 import pytest
 
-from kotta_sizer import schematic
+from kotta_sizer import schematic, stage
 from kotta_sizer.cli import main
 from kotta_sizer.sizes import read
 from repository import ROOT, pending_file
 
 SLICE = "cells/comparator_slice/comparator_slice.spice"
+HAND = ROOT / "sizes" / "comparator_slice_hand.toml"
 UNFORMABLE = ["load_pair_MP1_MP2", "load_pair_MN1_MN2", "second_stage_MQ1_MQ2", "second_stage_ML1_ML2"]
 ROWS = {"kotta:pattern:cc4x4": "load_pair_MP1_MP2 in 3 units", "kotta:pattern:abba": "load_pair_MN1_MN2 in 1 unit",
         "kotta:pattern:cc2x2": "second_stage_MQ1_MQ2 and second_stage_ML1_ML2 in 1 unit"}
@@ -22,11 +23,19 @@ def pattern_rows(folder: Path, rows: dict) -> Path:
     return path
 
 
+@pytest.fixture(scope="module")
+def base(tmp_path_factory):
+    """The hand sizing written into copies of the schematics and exported, whose arrays cannot all form
+    their patterns."""
+    return stage.stage(read(HAND), tmp_path_factory.mktemp("hand") / "root", ROOT)
+
+
 @pytest.fixture
-def tree(tmp_path):
+def tree(tmp_path, base):
     for folder in ("cells", "sizes"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    shutil.copy(ROOT / "xschemrc", tmp_path / "xschemrc")
+        shutil.copytree(base / folder, tmp_path / folder)
+    shutil.copytree(base / "cells", tmp_path / "baseline")
+    shutil.copy(base / "xschemrc", tmp_path / "xschemrc")
     return tmp_path
 
 
@@ -57,12 +66,13 @@ def export(tree: Path, cell: str) -> Path:
     return tree / "build" / "xschem" / f"{cell}.spice"
 
 
-def check(tree: Path, netlist: Path, pending: Path = ROOT / "signoff" / "pending"):
+def check(tree: Path, netlist: Path, pending: Path | None = None):
+    pending = pending or pattern_rows(tree, ROWS)
     return schematic.check(read(tree / "sizes" / "comparator_slice.toml"), netlist, pending, tree / "cells")
 
 
 def changed_lines(tree: Path, cell: str) -> list[tuple[str, str]]:
-    before = (ROOT / "cells" / cell / f"{cell}.sch").read_text().splitlines()
+    before = (tree / "baseline" / cell / f"{cell}.sch").read_text().splitlines()
     after = (tree / "cells" / cell / f"{cell}.sch").read_text().splitlines()
     assert len(before) == len(after)
     return [(old, new) for old, new in zip(before, after) if old != new]
@@ -75,12 +85,12 @@ def instances(tree: Path, cell: str) -> list[str]:
 
 # the writer
 
-def test_committed_sizes_leave_every_schematic_byte_identical(tree, monkeypatch, capsys):
+def test_written_sizes_leave_every_schematic_byte_identical(tree, monkeypatch, capsys):
     monkeypatch.chdir(tree)
     assert main(["netlist", "--sizes", "sizes/comparator_slice.toml"]) == 0
     assert capsys.readouterr().out.splitlines()[0] == "cells/comparator_slice/comparator_slice.sch: unchanged"
-    for path in sorted((ROOT / "cells").glob("*/*.sch")):
-        assert (tree / path.relative_to(ROOT)).read_bytes() == path.read_bytes(), path.name
+    for path in sorted((tree / "baseline").glob("*/*.sch")):
+        assert (tree / "cells" / path.relative_to(tree / "baseline")).read_bytes() == path.read_bytes(), path.name
 
 
 def test_a_new_w_changes_exactly_that_instance(tree):
@@ -90,8 +100,7 @@ def test_a_new_w_changes_exactly_that_instance(tree):
         ("C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}",
          "C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=2 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}")]
     for cell in ("comparator_slice", "load_pair", "second_stage", "latch", "cds_cap"):
-        path = Path("cells") / cell / f"{cell}.sch"
-        assert (tree / path).read_text() == (ROOT / path).read_text()
+        assert (tree / "cells" / cell / f"{cell}.sch").read_text() == (tree / "baseline" / cell / f"{cell}.sch").read_text()
 
 
 def test_the_capacitor_takes_w_l_and_mf(tree):
@@ -134,7 +143,7 @@ def test_a_lowered_count_removes_instances_with_their_labels(tree):
     resize(tree, "second_stage", "MT2", multiplier=1)
     write(tree)
     for cell, names in (("comparator_slice", ["MT_0", "MT_1"]), ("second_stage", ["MT2"])):
-        before = (ROOT / "cells" / cell / f"{cell}.sch").read_text().splitlines()
+        before = (tree / "baseline" / cell / f"{cell}.sch").read_text().splitlines()
         after = (tree / "cells" / cell / f"{cell}.sch").read_text().splitlines()
         assert [name for name in instances(tree, cell) if name.startswith("MT")] == names
         assert len(before) - len(after) == 5 * (4 - len(names))
@@ -173,8 +182,8 @@ def test_an_input_pair_that_disagrees_with_its_own_sizes_file_fails(tree):
     resize(tree, "input_pair", "M2", l=2.0)
     with pytest.raises(schematic.SchematicError, match="device M1 of input_pair differs from .*input_pair.toml in l"):
         write(tree)
-    assert all((tree / path.relative_to(ROOT)).read_bytes() == path.read_bytes()
-               for path in (ROOT / "cells").glob("*/*.sch"))
+    assert all((tree / "cells" / path.relative_to(tree / "baseline")).read_bytes() == path.read_bytes()
+               for path in (tree / "baseline").glob("*/*.sch"))
 
 
 def test_a_model_that_differs_from_the_drawing_fails(tree):
@@ -186,7 +195,7 @@ def test_a_model_that_differs_from_the_drawing_fails(tree):
 # the check of the exported netlist
 
 def edited(tree: Path, old: str, new: str) -> Path:
-    text = (ROOT / SLICE).read_text()
+    text = (tree / SLICE).read_text()
     assert text.count(old) == 1, old
     path = tree / "slice.spice"
     path.write_text(text.replace(old, new))
@@ -198,7 +207,13 @@ def test_committed_export_agrees(monkeypatch, capsys):
     assert main(["schematic-check"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "cds_cap: 1 kit instance agrees with sizes/comparator_slice.toml" in lines
-    assert "input_pair: agrees with sizes/input_pair.toml" in lines
+    assert lines[-1] == "input_pair: agrees with sizes/input_pair.toml"
+    assert not any("cannot form" in line for line in lines)
+
+
+def test_the_hand_sizings_export_lists_its_unformable_arrays(tree):
+    lines, failures = check(tree, tree / SLICE)
+    assert failures == []
     assert lines[-4:] == [f"{key} cannot form its pattern: {reason}, listed on kotta:pattern:{row}" for key, reason, row in (
         ("load_pair_MP1_MP2", "3 units per device, and cc4x4 needs 8", "cc4x4"),
         ("load_pair_MN1_MN2", "1 unit per device, and ABBA needs 2", "abba"),
@@ -245,20 +260,20 @@ def test_an_unread_line_or_a_missing_netlist_fails(tree):
 # unformable arrays against the pending list
 
 def test_the_committed_rows_pass(tree):
-    _, failures = check(tree, ROOT / SLICE, pattern_rows(tree, ROWS))
+    _, failures = check(tree, tree / SLICE, pattern_rows(tree, ROWS))
     assert failures == []
 
 
 def test_an_unformable_array_with_no_row_fails(tree):
     rows = {key: reason for key, reason in ROWS.items() if key != "kotta:pattern:cc4x4"}
-    _, failures = check(tree, ROOT / SLICE, pattern_rows(tree, rows))
+    _, failures = check(tree, tree / SLICE, pattern_rows(tree, rows))
     assert failures == ["load_pair_MP1_MP2 cannot form its pattern (3 units per device, and cc4x4 needs 8), "
                         "and kotta:pattern:cc4x4 is not listed"]
 
 
 def test_a_row_that_does_not_name_the_array_fails(tree):
     rows = dict(ROWS, **{"kotta:pattern:cc2x2": "second_stage_MQ1_MQ2 in 1 unit, second_stage_ML1_ML2x"})
-    _, failures = check(tree, ROOT / SLICE, pattern_rows(tree, rows))
+    _, failures = check(tree, tree / SLICE, pattern_rows(tree, rows))
     assert failures == ["second_stage_ML1_ML2 cannot form its pattern (1 unit per device, and cc2x2 needs 2), "
                         "and kotta:pattern:cc2x2 does not name it"]
 
@@ -271,12 +286,12 @@ def test_a_row_of_a_formed_pattern_fails(tree):
     kept = text.split("[[array]]")
     text = "[[array]]".join(part for part in kept if "second_stage" not in part.split("\n", 3)[1])
     (tree / "sizes" / "comparator_slice.toml").write_text(text)
-    _, failures = check(tree, ROOT / SLICE, path)
+    _, failures = check(tree, tree / SLICE, path)
     assert len(failures) == 1 and "kotta:pattern:cc2x2 is listed" in failures[0] and "remove the row" in failures[0]
 
 
 def test_a_row_of_another_kind_is_left_alone(tree):
-    _, failures = check(tree, ROOT / SLICE, pattern_rows(tree, dict(ROWS, **{"kotta:pattern:dummy_ring": "x"})))
+    _, failures = check(tree, tree / SLICE, pattern_rows(tree, dict(ROWS, **{"kotta:pattern:dummy_ring": "x"})))
     assert failures == []
 
 

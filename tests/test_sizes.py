@@ -161,10 +161,14 @@ def test_a_pair_cell_refuses_an_unformable_array(tmp_path):
         load(sizes_file(tmp_path, devices=devices, capacitors=()))
 
 
-def test_committed_slice_lists_the_hand_sizes_that_cannot_form_their_patterns():
-    found = unformable(read(ROOT / "sizes" / "comparator_slice.toml"))
+def test_the_hand_sizes_list_the_arrays_that_cannot_form_their_patterns():
+    found = unformable(read(ROOT / "sizes" / "comparator_slice_hand.toml"))
     assert [array_key(array) for array, _ in found] == [
         "load_pair_MP1_MP2", "load_pair_MN1_MN2", "second_stage_MQ1_MQ2", "second_stage_ML1_ML2"]
+
+
+def test_the_committed_slice_forms_every_pattern():
+    assert unformable(read(ROOT / "sizes" / "comparator_slice.toml")) == []
 
 
 # custom unit maps

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from kotta_sizer import offset, spice, study
+from kotta_sizer import offset, sizes, spice, study
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -48,47 +48,70 @@ def test_missing_deck_fails(tmp_path):
 def test_budget_sizes_are_the_schematics():
     text = (ROOT / "cells" / "comparator_slice" / "comparator_slice.spice").read_text()
     pair = (ROOT / "cells" / "input_pair" / "input_pair.spice").read_text()
-    for name, (model, w, l, units) in study.SIZES.items():
+    for name, device in study.device_sizes(ROOT).items():
         source = pair if name == "M1" else text
         lines = [line for line in source.splitlines() if line.upper().startswith(f"X{name.upper()}")
                  and (line.upper()[len(name) + 1] in " _")]
-        assert len(lines) == units, name
+        assert len(lines) == device.fingers * device.multiplier, name
         for line in lines:
-            assert model in line
-            sizes = dict(word.lower().split("=", 1) for word in line.split() if word.lower()[:2] in ("w=", "l="))
-            assert (float(sizes["w"]), float(sizes["l"])) == (w, l), name
+            assert device.model in line
+            found = dict(word.lower().split("=", 1) for word in line.split() if word.lower()[:2] in ("w=", "l="))
+            assert (float(found["w"]), float(found["l"])) == (device.w_finger, device.l), name
+
+
+# the hand sizes of the slice's README: M1 two units of nfet 4/1, MP three of pfet 2/8, MN one of nfet 0.42/16,
+# MQ one of nfet 2/2, ML one of pfet 2/4, and the set gate's MSN1 nfet 1/0.15 and MSP2 pfet 0.42/1
+NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
+HAND = {name: sizes.Device("", name, model, {}, w, l, 1, units) for name, (model, w, l, units) in {
+    "M1": (NFET, 4.0, 1.0, 2), "MP1": (PFET, 2.0, 8.0, 3), "MN1": (NFET, 0.42, 16.0, 1),
+    "MQ1": (NFET, 2.0, 2.0, 1), "ML1": (PFET, 2.0, 4.0, 1), "MSN1": (NFET, 1.0, 0.15, 1),
+    "MSP2": (PFET, 0.42, 1.0, 1)}.items()}
+# the 10 x 10 um cap_mim_m3_1 of the hand sizes
+CDS_F = 2e-15 * 10.15 ** 2
+BUDGET = {"preamp_gain": 10.0, "stage_gain": 100.0, "gm_m1_us": 20.0, "gm_mp_us": 10.0, "gm_mn_us": 2.0,
+          "gm_mq_us": 16.0, "gm_ml_us": 8.0, "cgg_m1_ff": 34.0}
 
 
 def test_budget_by_hand():
-    v = {"preamp_gain": 10.0, "stage_gain": 100.0, "gm_m1_us": 20.0, "gm_mp_us": 10.0, "gm_mn_us": 2.0,
-         "gm_mq_us": 16.0, "gm_ml_us": 8.0, "cgg_m1_unit_ff": 17.0}
-    rows = {part: gate for part, _, gate in study.budget(v)}
-    assert rows["M1, M2"] == pytest.approx(study.pair_mv("M1"))
-    assert rows["MP1, MP2"] == pytest.approx(study.pair_mv("MP1") / 2)
-    assert rows["MN1, MN2"] == pytest.approx(study.pair_mv("MN1") / 10)
-    stage = (study.pair_mv("MQ1") ** 2 + (study.pair_mv("ML1") / 2) ** 2) ** 0.5
+    rows = {part: gate for part, _, gate in study.budget(BUDGET, HAND)}
+    pair = {name: study.pair_mv(device) for name, device in HAND.items()}
+    assert rows["M1, M2"] == pytest.approx(pair["M1"])
+    assert rows["MP1, MP2"] == pytest.approx(pair["MP1"] / 2)
+    assert rows["MN1, MN2"] == pytest.approx(pair["MN1"] / 10)
+    stage = (pair["MQ1"] ** 2 + (pair["ML1"] / 2) ** 2) ** 0.5
     assert rows["second stage"] == pytest.approx(stage / 10)
-    assert rows["latch set gate"] == pytest.approx((study.unit_mv("MSN1") ** 2 + study.unit_mv("MSP2") ** 2) ** 0.5 / 1000)
+    latch = (study.unit_mv(HAND["MSN1"]) ** 2 + study.unit_mv(HAND["MSP2"]) ** 2) ** 0.5
+    assert rows["latch set gate"] == pytest.approx(latch / 1000)
     # a second stage of half the gain doubles the latch's share
-    half = {part: gate for part, _, gate in study.budget(dict(v, stage_gain=50.0))}
+    half = {part: gate for part, _, gate in study.budget(dict(BUDGET, stage_gain=50.0), HAND)}
     assert half["latch set gate"] == pytest.approx(2 * rows["latch set gate"])
 
 
 def test_budget_fails_on_a_missing_fit(tmp_path):
-    v = {"preamp_gain": 10.0, "stage_gain": 100.0, "gm_m1_us": 20.0, "gm_mp_us": 10.0, "gm_mn_us": 2.0,
-         "gm_mq_us": 16.0, "gm_ml_us": 8.0, "cgg_m1_unit_ff": 17.0}
     from kotta_sizer import mismatch
     with pytest.raises(mismatch.MismatchError):
-        study.budget(v, tmp_path / "none.json")
-
-
-BUDGET = {"preamp_gain": 10.0, "stage_gain": 100.0, "gm_m1_us": 20.0, "gm_mp_us": 10.0, "gm_mn_us": 2.0,
-          "gm_mq_us": 16.0, "gm_ml_us": 8.0, "cgg_m1_unit_ff": 17.0}
+        study.budget(BUDGET, HAND, tmp_path / "none.json")
 
 
 def test_budget_total_at_col():
-    assert study.totals(BUDGET)[0] == pytest.approx(2.285, abs=5e-4)
+    assert study.totals(BUDGET, HAND, CDS_F)[0] == pytest.approx(2.285, abs=5e-4)
 
 
 def test_last_budget_line_gives_the_residual_at_col():
-    assert study.budget_lines(BUDGET)[-1].endswith(": 0.350 mV at the gates, 0.408 mV at COL")
+    assert study.budget_lines(BUDGET, HAND, CDS_F)[-1].endswith(": 0.350 mV at the gates, 0.408 mV at COL")
+
+
+def test_placeholders_are_filled_from_the_sizes_file():
+    text = study.expand("let a = {{sum load_pair.MP1 gm}}\nlet b = {{unit second_stage.MT2 vdsat}}\n", ROOT)
+    chosen = sizes.read(ROOT / "sizes" / "comparator_slice.toml")
+    count = chosen.device("load_pair", "MP1").fingers * chosen.device("load_pair", "MP1").multiplier
+    assert text.count("@m.xdut.xload.xmp1") == count
+    assert "let b = @m.xdut.xstage.xmt2_0.msky130_fd_pr__nfet_01v8[vdsat]" in text
+
+
+@pytest.mark.parametrize("text, message", [("{{sum load_pair.MZ9 gm}}", "no device MZ9"),
+                                           ("{{sum nowhere.M1 gm}}", "places no cell"),
+                                           ("{{sum load_pair.MP1}}", "cannot read")])
+def test_a_placeholder_that_names_nothing_fails(text, message):
+    with pytest.raises(offset.OffsetError, match=message):
+        study.expand(text, ROOT)

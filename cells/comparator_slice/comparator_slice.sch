@@ -41,6 +41,16 @@ C {lab_pin.sym} 1260 -30 0 0 {name=l25 lab=S}
 C {lab_pin.sym} 1220 0 0 0 {name=l26 lab=VB}
 C {lab_pin.sym} 1260 30 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1260 0 0 0 {name=l28 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MT_4 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=l54 lab=S}
+C {lab_pin.sym} 2380 0 0 0 {name=l55 lab=VB}
+C {lab_pin.sym} 2420 30 0 0 {name=l56 lab=VSS}
+C {lab_pin.sym} 2420 0 0 0 {name=l57 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 0 0 0 {name=MT_5 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 -30 0 0 {name=l58 lab=S}
+C {lab_pin.sym} 2540 0 0 0 {name=l59 lab=VB}
+C {lab_pin.sym} 2580 30 0 0 {name=l60 lab=VSS}
+C {lab_pin.sym} 2580 0 0 0 {name=l61 lab=VSS}
 C {input_pair/input_pair.sym} 1400 300 0 0 {name=xpair}
 C {lab_pin.sym} 1320 250 0 0 {name=l29 lab=X1}
 C {lab_pin.sym} 1320 270 0 0 {name=l30 lab=X2}

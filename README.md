@@ -2,7 +2,7 @@
 
 kotta-sizer sizes and lays out matched analog blocks on SkyWater SKY130 (sky130A under PDK_ROOT). It treats input-referred offset, area and supply current as one problem, choosing transistor sizes, the M x F x W_finger split and the placement pattern together from the kit's own mismatch models. It is proved on the comparator slice of a single-slope column ADC for an image-sensor readout, where the comparator's offset sets the column fixed-pattern noise.
 
-The first cell built is the comparator's input pair, drawn in a common-centroid pattern with a dummy ring and signed off in DRC, LVS and extraction. The mismatch coefficients are fitted to the kit's own Monte Carlo and the gm/ID tables are written for the corners of the specification (doc/mismatch_fit.rst). The whole slice is drawn as an xschem schematic (cells/comparator_slice): CDS capacitors, a folded-cascode preamp auto-zeroed through transmission gates, a gain stage and a one-shot latch (cells/latch), with the 3T pixel and the column source as its neighbours. signoff measures its offset, delay, current, kickback and auto-zero rows and the count of OUT's transitions on that schematic with benches/offset.sp, benches/convert.sp and benches/slow_ramp.sp at every corner and common mode. Its layout, the other benches and the sizing stage are listed as open items in signoff/pending.
+The first cell built is the comparator's input pair, drawn in a common-centroid pattern with a dummy ring and signed off in DRC, LVS and extraction. The mismatch coefficients are fitted to the kit's own Monte Carlo and the gm/ID tables are written for the corners of the specification (doc/mismatch_fit.rst). The whole slice is drawn as an xschem schematic (cells/comparator_slice): CDS capacitors, a folded-cascode preamp auto-zeroed through transmission gates, a gain stage and a one-shot latch (cells/latch), with the 3T pixel and the column source as its neighbours. `kotta-sizer size` chooses the slice's sizes, the split of each matched array into units and fingers and its pattern from the front of predicted offset, area and supply current, starting from the hand sizing in sizes/comparator_slice_hand.toml (doc/sizing.rst). signoff measures its offset, delay, current, kickback and auto-zero rows and the count of OUT's transitions on that schematic with benches/offset.sp, benches/convert.sp and benches/slow_ramp.sp at every corner and common mode. Its layout and the other benches are listed as open items in signoff/pending.
 
 ## Set-up
 
@@ -45,15 +45,17 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | `kotta-sizer latch-check` | `make latch-check` | study deck of the latch alone: its threshold on Z and that threshold's sigma over 60 samples, its regeneration and its kick onto Z, against hand calculations |
 | `kotta-sizer area-check` | `make area-check` | compares the area model with the drawn area of the three pair cells and prints the slice's area at its hand sizes and in legal patterns |
 | `kotta-sizer predict [SIZES] [--corner C]` | `make predict` | prints the slice's figures and constraints predicted from its sizes file, the worst of the three corners or one corner |
-| `kotta-sizer delay-fit` | `make delay-fit` | data/delay_correction.json, the worst convert delay of 20 samples at ss_hot over the predicted delay, and from the same runs data/kick_correction.json, the worst kick on COL after RST's assertion over the predicted kick onto Z |
-| `kotta-sizer predict-check` | `make predict-check` | compares the prediction at tt with the hand figures of `make slice-op` and `make convert-check` within 5%, reading those two targets' runs where they were made on the same netlists, its kick over the row with the convert bench's within 25%, and its offset sigma with 60 Monte Carlo samples of the offset bench |
-| | `make mc-long` | outside CI: `make predict-check` at 300 offset samples and `make latch-check` at 300 samples (DR-20) |
+| `kotta-sizer size` | `make size` | outside CI: searches the slice's sizes from sizes/comparator_slice_hand.toml with NSGA-II, splits the arrays of the best points with Optuna, simulates them at ss_hot, and writes sizes/comparator_slice.toml, sizes/input_pair.toml, data/front_comparator_slice.csv and build/front.png |
+| `kotta-sizer compare-hand` | `make compare-hand` | outside CI: the chosen sizes against the hand sizing, offset sigma over 200 common Monte Carlo seeds, area and supply current; exits 1 unless the chosen sizes dominate |
+| `kotta-sizer delay-fit` | `make delay-fit` | data/delay_correction.json, the worst convert delay of 20 samples at ss_hot on the hand sizing over its predicted delay, and from the same runs data/kick_correction.json, the worst kick on COL after RST's assertion over the predicted kick onto Z |
+| `kotta-sizer predict-check` | `make predict-check` | compares the prediction at tt with the hand figures of `make slice-op` and `make convert-check` within 5%, reading those two targets' runs where they were made on the same netlists, its kick over the row with the convert bench's within 25%, the diode load's current sigma and the offset sigma with 60 Monte Carlo samples each |
+| | `make mc-long` | outside CI: `make predict-check` and `make latch-check` at 300 samples (DR-20) and `make compare-hand` at 200 |
 | `kotta-sizer pixel-span` | `make pixel-span` | prints the 3T pixel's own column span at each corner and judges its shortfall to the input range against signoff/pending |
 | | `make ktc-sample` | prints the kT/C noise of one auto-zero switch onto a 100 fF capacitor |
 | `kotta-sizer bench-cost` | `make bench-cost` | prints the CPU time on one core of the offset, convert and slow-ramp benches, against the benches of the fourth review (benches/review4), the offset bench on the input pair as drawn, without its dummies and as extracted, and the signoff run projected on the extracted slice; a benchmark, not a gate |
 | `kotta-sizer bench-compare` | `make bench-compare` | data/bench_compare.csv, every figure of the offset and convert benches against those of the fourth review on the decks of the last `make signoff`, judged against signoff/pending |
 
-The committed files in cells/, layout/ and data/ are generated, and their first line (in data/pelgrom.json its generator key) names the generator. The files in sizes/ are written from the hand sizes until the sizing stage exists, and their first line says so. The schematics of the slice's own cells hold the topology, and their device sizes are written from sizes/comparator_slice.toml, so a size is changed in that file and not in xschem.
+The committed files in cells/, layout/ and data/ are generated, and their first line (in data/pelgrom.json its generator key) names the generator. sizes/comparator_slice.toml and sizes/input_pair.toml are written by `make size`, whose run is too long for CI, and their first line gives its seeds and counts; `make check-generated` writes the schematics, netlists and layout scripts from them. sizes/comparator_slice_hand.toml and the pair variants are hand-written. The schematics of the slice's own cells hold the topology, and their device sizes are written from sizes/comparator_slice.toml, so a size is changed in that file and not in xschem.
 
 ## Layout of the repository
 
@@ -67,4 +69,4 @@ The committed files in cells/, layout/ and data/ are generated, and their first 
 | benches/ | ngspice decks and the rules of the testbenches; benches/review4 keeps the offset and convert benches of the fourth review for `make bench-cost` and `make bench-compare` |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | tests/ | pytest files, with cases/ written here and fixtures/ taken from elsewhere |
-| doc/ | design_review.rst, the design review table with a severity and cover for each finding; mismatch_fit.rst, the fit, the runner's benchmark and the gm/ID tables; sizing.rst, the predictor; geometry.rst, the position file and the matching rules; ci.rst, CI's time and the benches' cost |
+| doc/ | design_review.rst, the design review table with a severity and cover for each finding; mismatch_fit.rst, the fit, the runner's benchmark and the gm/ID tables; sizing.rst, the predictor and the search of the sizes; geometry.rst, the position file and the matching rules; ci.rst, CI's time and the benches' cost |
