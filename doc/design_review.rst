@@ -75,8 +75,8 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - Sizing with delay and kickback found by simulation needs about 600 convert runs, 13 to 29 min on two cores.
      - low
      - Delay and kickback are predicted from the gm/ID tables and the CDS divider, and only the chosen point is simulated.
-     - ``kotta-sizer predict`` predicts offset, residual, current, delay, kick, area and the search's constraints from sizes/comparator_slice.toml in well under a second, with no simulation (doc/sizing.rst). ``make predict-check`` holds its offset, residual, current and delay within 5% of the README's hand figures at tt, and its kick over the row within 25% of the convert bench's at tt and vcm = 0.95 V (0.1858 against 0.2026 mV), with AZ's fall and RAMP's step by hand and RST's assertion through a transfer fitted by ``make delay-fit``. tests/test_predict.py and tests/test_kick.py cover its inputs, its worst-corner choice and the kick's band. The search itself is not built yet (kotta:size:comparator).
-     - 13
+     - ``kotta-sizer predict`` predicts offset, residual, current, delay, kick, area and the search's constraints from sizes/comparator_slice.toml in well under a second, with no simulation (doc/sizing.rst). ``make predict-check`` holds its offset, residual, current and delay within 5% of the README's hand figures at tt, and its kick over the row within 25% of the convert bench's at tt and vcm = 0.95 V (0.1858 against 0.2026 mV), with AZ's fall and RAMP's step by hand and RST's assertion through a transfer fitted by ``make delay-fit``. tests/test_predict.py and tests/test_kick.py cover its inputs, its worst-corner choice and the kick's band. ``kotta-sizer size`` (``make size``) searches with the predictor alone and simulates only the points it may choose: 20 convert samples at ss_hot for each, one of them at the chosen sizes (doc/sizing.rst). tests/test_size.py runs a short search twice in CI and checks that it repeats exactly and meets its limits.
+     - 13, 14 (search)
    * - DR-10
      - A 20% agreement on 30 samples fails about one seed in eight for an exact predictor.
      - low
@@ -105,19 +105,19 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - The stage time constants give 81 ns where the schematic gives 108 ns nominal and 136 ns for the worst sample at ss_hot, so a search held to 200 ns by the hand delay could choose a point that simulates near 330 ns.
      - high
      - The predictor carries a delay correction fitted from the worst sample at ss_hot and holds the corrected delay to the row with a margin. The latch's terms are calculated by hand and simulated once.
-     - ``make delay-fit`` (in ``make check-generated``) writes data/delay_correction.json from 20 convert samples at ss_hot and vcm = 1.3 V: 138.5 ns worst against 101.2 ns predicted, a factor of 1.369. ``make predict-check`` holds the uncorrected delay within 5% of ``make convert-check``'s hand figure (85.41 against 83.6 ns at tt). ``make latch-check`` sets the latch's regeneration, threshold sigma and kick beside their hand figures over a simulation at three corners, and its regeneration at ss_hot, below its band, is listed as kotta:miss:latch_regeneration. The margin and the simulation of the best front points belong to the search (kotta:size:comparator).
-     - 13
+     - ``make delay-fit`` (in ``make check-generated``) writes data/delay_correction.json from 20 convert samples at ss_hot and vcm = 1.3 V: 138.5 ns worst against 101.2 ns predicted, a factor of 1.369. ``make delay-fit`` now fits on the hand sizing, staged in a folder of its own, against the delay with the diode loads' current at three sigma of the mirrors' mismatch: 138.5 ns against 127.8 ns, a factor of 1.084. ``make predict-check`` holds the nominal delay within 5% of ``make convert-check``'s hand figure (103.8 against 102.8 ns at tt at the chosen sizes) and the loads' current sigma against 60 Monte Carlo operating points. ``make latch-check`` sets the latch's regeneration, threshold sigma, trip and kick beside their hand figures over a simulation at three corners, and its regeneration at ss_hot, below its band, is listed as kotta:miss:latch_regeneration. ``kotta-sizer size`` holds the corrected delay to 165 ns, 17.5% under the row, and accepts a point only when 20 samples at ss_hot stay within 180 ns; at the chosen sizes they gave 176.5 ns against 153.8 ns corrected, and the signoff run's worst was 180.5 ns (doc/sizing.rst).
+     - 13, 14 (margin, simulation of the best points)
    * - DR-15
      - MP has three units per device and MN, MQ and ML one each, so none can be drawn in a pattern, and legal long-L loads with rings take most of the 3000 um2.
      - high
      - Every matched array has a unit count that forms its pattern, the ring may use shorter dummies at the L ends of long units, the area model uses only legal forms, and the legal hand topology's area is reported before the first layout.
-     - sizes/comparator_slice.toml states each array's pattern and ring. ``kotta-sizer predict`` and ``kotta-sizer schematic-check`` report the four unformable arrays, each listed as a kotta:pattern row, and the check fails on a missing or stale row (tests/test_schematic_sizes.py, tests/test_sizes.py). The area model (``make area-check``) matches the three drawn pair cells and puts the hand topology in legal patterns at 3500 um2, with MP 14.05 um and MN 11.69 um wide, over the strip (doc/sizing.rst). MN's legal form needs L = 32 um, beyond the kit's models. The resizing is the search's (kotta:size:split).
-     - 13
+     - sizes/comparator_slice.toml states each array's pattern and ring. ``kotta-sizer predict`` and ``kotta-sizer schematic-check`` report the four unformable arrays, each listed as a kotta:pattern row, and the check fails on a missing or stale row (tests/test_schematic_sizes.py, tests/test_sizes.py). The area model (``make area-check``) matches the three drawn pair cells and puts the hand topology in legal patterns at 3500 um2, with MP 14.05 um and MN 11.69 um wide, over the strip (doc/sizing.rst). ``kotta-sizer size`` offers only splits whose unit count forms the pattern, and the chosen sizes form every pattern (cc2x2 for all five arrays, 2564 um2 by the area model, every array within the strip); their kotta:pattern rows are gone and tests/test_sizes.py holds the committed slice to it.
+     - 13, 14 (resizing)
    * - DR-16
      - One kit instance of several fingers draws 20 to 50% less nfet_01v8 offset than the same fingers as separate instances, so the schematic's Monte Carlo would read lower than the predictor.
      - medium
      - The sizes file and the netlists write one kit instance per finger (nf = 1), and whether Magic merges fingers is recorded once from an extracted multi-finger pair.
-     - ``kotta-sizer netlist --sizes`` writes each unit's fingers as separate instances of nf = 1 into the schematics, and ``kotta-sizer schematic-check`` in ``make check-generated`` fails an exported instance with nf other than 1 (tests/test_schematic_sizes.py). The predictor divides each pair's sigma by the root of its instance count, and ``make mc-long`` agrees with 300 schematic samples within 4.2%. No multi-finger pair is extracted yet, because no layout draws more than one finger per unit (kotta:size:split).
+     - ``kotta-sizer netlist --sizes`` writes each unit's fingers as separate instances of nf = 1 into the schematics, and ``kotta-sizer schematic-check`` in ``make check-generated`` fails an exported instance with nf other than 1 (tests/test_schematic_sizes.py). The predictor divides each pair's sigma by the root of its instance count, and ``make mc-long`` agrees with 300 schematic samples within 4.2%. The chosen sizes draw MP's units in two fingers, each a kit instance of its own. No multi-finger pair is extracted yet, because no layout draws more than one finger per unit; the record belongs to load_pair's layout (kotta:cell:preamp).
      - 13
    * - DR-17
      - CI took 39 min 21 s on two cores on the schematic, and the legal arrays with their rings hold about three times the kit instances, so the signoff run on the extracted slice could take about 66 min.
@@ -141,8 +141,8 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - ``make predict-check`` ran 200 offset samples and ``make latch-check`` 100 in CI, where the specification asks for 20 to 60.
      - low
      - In CI each statistical check runs at most 60 samples with its band set from that count, and ``make mc-long`` runs the larger counts.
-     - kotta_sizer/predict.py and kotta_sizer/latch.py run 60 samples by default, in a band of three standard errors of a sample sigma (27.6% at 60), and tests/test_predict.py and tests/test_latch.py check that this band fails a factor of 2. ``make mc-long`` runs both at 300 samples, and doc/sizing.rst and cells/latch/README.md give its figures. The comparison of a chosen point with the hand sizing belongs to the search (kotta:size:comparator).
-     - 22
+     - kotta_sizer/predict.py and kotta_sizer/latch.py run 60 samples by default, in a band of three standard errors of a sample sigma (27.6% at 60), and tests/test_predict.py and tests/test_latch.py check that this band fails a factor of 2. ``make mc-long`` runs both at 300 samples, and doc/sizing.rst and cells/latch/README.md give its figures. ``make compare-hand``, also in ``make mc-long``, compares the chosen sizes with the hand sizing over 200 common seeds (1.939 against 2.469 mV, doc/sizing.rst).
+     - 22, 14 (compare-hand)
    * - DR-21
      - The auto-zero common mode left from the 0.7 V start is about twenty times larger at ss_hot than at ff_cold, and the latch kicks Z within the last halvings, so a shortcut proved at one corner misses what it changes.
      - medium

@@ -118,9 +118,9 @@ By hand, the four A units stand at pitches 1 to 4 of the ring's grid and B at pi
 The deleted_dummy fault
 -----------------------
 
-tests/faults/deleted_dummy.patch removes the dummy at row 1, column 0 of the input pair's ring (beside M2, at one end of its channel length) from layout/input_pair.tcl. Its build draws the GDS from the patched script and writes the position file again, and ``make rules`` then prints::
+tests/faults/deleted_dummy.patch removes the dummy at row 1, column 0 of the input pair's ring (beside M2, at one end of its channel length) from layout/input_pair.tcl. Its build draws the GDS from the patched script and writes the position file again, and ``make rules`` then prints, in the signoff run of 2026-12-26 at the chosen sizes::
 
-   FAIL dummy-ring input_pair M1 M2: dummy ring incomplete, no dummy at row 1 column 0 near (0.000, 6.155) um
+   FAIL dummy-ring input_pair M1 M2: dummy ring incomplete, no dummy at row 1 column 0 near (0.000, 7.975) um
 
 signoff's faults check plants the patch in a copy of the project and expects this message from ``make rules``, which passes on the clean project. DRC, LVS and the extracted netlist are expected to stay clean under this fault. ``signoff run signoff/comparator.toml --only drc,lvs,pex``, run in a copy of the project at be36b00 after applying the patch and running ``make build/geometry/input_pair.json``, passed all three on the three pair cells. Magic extracted 15 devices from the patched input_pair, and netgen compared two devices on each side, because it removed the dummies and merged the units of M1 and of M2.
 

@@ -31,31 +31,31 @@ The preamp gates therefore rise after auto-zero. Only the gate-to-bulk and gate-
 
 ## Circuit
 
-The levels, headroom, switch resistances, branch currents, tail currents, transconductances, gains and capacitances quoted in this section and under First sizes are printed by `make slice-op` (benches/slice_op.sp, a study deck run at tt, ss_hot and ff_cold with nominal devices, at the auto-zero operating point and after COL and RAMP rise to 1.3 V). The other figures name the command that prints them.
+The slice runs on the sizes that `kotta-sizer size` chose from its front of predicted offset, area and current (sizes/comparator_slice.toml, doc/sizing.rst), and the table gives them. The search started from a hand calculation, kept in sizes/comparator_slice_hand.toml and described under Hand sizing. The levels, headroom, switch resistances, branch currents, tail currents, transconductances, gains and capacitances quoted in this section are printed by `make slice-op` (benches/slice_op.sp, a study deck run at tt, ss_hot and ff_cold with nominal devices, at the auto-zero operating point and after COL and RAMP rise to 1.3 V) on 2026-12-26. The other figures name the command that prints them.
 
 | cell | devices (W/L in um) | role |
 |---|---|---|
 | cds_cap | cap_mim_m3_1, 10 x 10 | C1 from COL to G1 and C2 from RAMP to G2, top plate on the gate |
-| input_pair | M1, M2, each two units of nfet 4/1 in cc2x2 (cells/input_pair) | preamp input pair, G1 on M1 |
-| (in the slice) | MT, four units of nfet 2/2 | preamp tail, 1.9 uA from VB |
+| input_pair | M1, M2, each two units of nfet 5.82/0.96 in cc2x2 (cells/input_pair) | preamp input pair, G1 on M1 |
+| (in the slice) | MT, six units of nfet 2/2 | preamp tail, 2.8 uA from VB |
 | (in the slice) | MS1, MS2, nfet 0.42/0.15, with MS1P, MS2P, pfet 0.42/0.15 | auto-zero transmission gates, G1 to Y1 and G2 to Y2 |
 | (in the slice) | MAZN, nfet 0.42/0.15; MAZP, pfet 0.42/0.15 | inverter from AZ to AZB for the pfets of the transmission gates |
-| load_pair | MP1, MP2, three units of pfet 2/8 each; MC1, MC2, pfet 2/0.5; MN1, MN2, nfet 0.42/16 | folded load: PMOS sources of 1.5 uA, PMOS cascodes, NMOS diode loads of 0.5 uA |
-| bias | MB1, MB2, nfet 2/2; MPB, pfet 2/8; MPC, pfet 0.42/6 | VBP for the sources and VBC for the cascodes, 0.5 uA each |
-| second_stage | MQ1, MQ2, nfet 2/2; ML1, ML2, pfet 2/4; MT2, four units of nfet 2/2 | differential to single-ended stage of 1.9 uA onto Z |
+| load_pair | MP1, MP2, each two units of two fingers of pfet 0.89/7.13 in cc2x2; MC1, MC2, pfet 2/0.5; MN1, MN2, each two units of nfet 0.42/12.39 in cc2x2 | folded load: PMOS sources of 1.8 uA, PMOS cascodes, NMOS diode loads of 0.4 uA |
+| bias | MB1, nfet 2/2.29; MPB, one unit of MP; MB2, nfet 2/3.19; MPC, pfet 0.42/9.02 | VBP for the sources and VBC for the cascodes, 0.8 uA together |
+| second_stage | MQ1, MQ2, each two units of nfet 0.97/2.25 in cc2x2; ML1, ML2, each two units of pfet 0.73/3.95 in cc2x2; MT2, three units of nfet 2/2 | differential to single-ended stage of 1.4 uA onto Z |
 | latch | set gate MSN1, MSN2, MSP1, MSP2; MSET; MRST; cross-coupled MXN1, MXP1, MXN2, MXP2; output MON, MOP (cells/latch) | one-shot latch from Z to OUT with its reset RST |
 
-While AZ is high, each side of the preamp is a unity-gain loop from its gate to its output, so each gate settles at its own output level and the difference between the two stores the preamp's offset on the CDS capacitors. The gates sit at the VGS of the diode loads MN, 0.981 V at tt, 1.047 V at ss_hot and 0.923 V at ff_cold.
+While AZ is high, each side of the preamp is a unity-gain loop from its gate to its output, so each gate settles at its own output level and the difference between the two stores the preamp's offset on the CDS capacitors. The gates sit at the VGS of the diode loads MN, 0.775 V at tt, 0.790 V at ss_hot and 0.770 V at ff_cold.
 
-The preamp is folded because the gates rise after auto-zero. In a stage whose gates are auto-zeroed to its own drains, the input pair's VDS after a gate rise of ΔV is its VGS minus ΔV, which is negative for the 0.66 V rise at vcm = 1.3 V. The fold holds the input pair's drains at X = VBC plus the cascode's VSG (1.472 V at tt), whatever the gates do, so the pair keeps 0.556 V of VDS at the highest gate level at tt, 0.410 V at ss_hot and 0.706 V at ff_cold. A PMOS mirror load does not help either, because pfet_01v8's threshold is near 1.0 V and its diode would put the drains at 0.6 to 0.8 V. The second stage's tail has the least headroom, 0.212 V of VDS at ff_cold against its saturation voltage of 0.058 V.
+The preamp is folded because the gates rise after auto-zero. In a stage whose gates are auto-zeroed to its own drains, the input pair's VDS after a gate rise of ΔV is its VGS minus ΔV, which is negative for the 0.66 V rise at vcm = 1.3 V. The fold holds the input pair's drains at X = VBC plus the cascode's VSG (1.434 V at tt), whatever the gates do, so the pair keeps 0.702 V of VDS at the highest gate level at tt, 0.591 V at ss_hot and 0.809 V at ff_cold. A PMOS mirror load does not help either, because pfet_01v8's threshold is near 1.0 V and its diode would put the drains at 0.6 to 0.8 V. The second stage's tail has the least headroom, 0.095 V of VDS at ff_cold against its saturation voltage of 0.058 V.
 
-The auto-zero switches are transmission gates, because an nfet alone barely conducts at the gate level (DR-13). At ss_hot the nfet passes 1.047 V with 0.753 V of gate drive against a threshold of 0.961 V (body effect included), and alone it is 2.19 MOhm; at tt it is 202 kOhm. The pfet beside it has 1.047 V of source-gate drive against 0.808 V of threshold, so the transmission gate is 38.3 kOhm at ss_hot, 40.3 kOhm at tt and 31.1 kOhm at ff_cold. The transmission gates add a pfet on each side and one inverter for both, four minimum devices. They were chosen over an nfet_01v8_lvt switch or a lower auto-zero level because the pfet conducts best where the nfet conducts least, at a high gate level and at the slow corner, and because the auto-zero level is the diode loads' VGS, which cannot be lowered without lowering their headroom. `make offset-check` starts the auto-zero loop with G1 10 mV above its level and compares the gate difference's settling time constant with the two-node loop of the switch's resistance, the gate capacitance C_G (C1 and M1's gates) and the output capacitance by hand: 9.13 ns measured against 11.02 ns by hand at tt (R_on 40.3 kOhm, C_G 239.5 fF, A1 10.36), 12.02 against 12.58 ns at ss_hot and 8.33 against 9.99 ns at ff_cold, within the check's band of 0.6 to 1.6. The 1 us of auto-zero are about 80 of those time constants.
+The auto-zero switches are transmission gates, because an nfet alone barely conducts at the gate level of the hand sizing (DR-13). There, at ss_hot, the nfet passed 1.047 V with 0.753 V of gate drive against a threshold of 0.961 V (body effect included), and alone it was 2.19 MOhm. At the chosen sizes the gates sit 0.26 V lower, so the nfet has 1.010 V of gate drive against 0.932 V of threshold at ss_hot and is 23.9 kOhm alone. The pfet beside it has 0.790 V of source-gate drive against 0.842 V of threshold, so the transmission gate is 22.2 kOhm at ss_hot, 10.9 kOhm at tt and 6.6 kOhm at ff_cold. The transmission gates add a pfet on each side and one inverter for both, four minimum devices. They were chosen over an nfet_01v8_lvt switch or a lower auto-zero level because the pfet conducts best where the nfet conducts least, at a high gate level and at the slow corner, and because the auto-zero level is the diode loads' VGS, which cannot be lowered without lowering their headroom. `make offset-check` starts the auto-zero loop with G1 10 mV above its level and compares the gate difference's settling time constant with the two-node loop of the switch's resistance, the gate capacitance C_G (C1 and M1's gates) and the output capacitance by hand: 9.95 ns measured against 9.03 ns by hand at tt (R_on 10.9 kOhm, C_G 254.0 fF, A1 10.08), 8.04 against 9.72 ns at ss_hot and 9.75 against 8.00 ns at ff_cold, within the check's band of 0.6 to 1.6. The 1 us of auto-zero are more than 100 of those time constants.
 
 A rise of RAMP lifts G2, so M2 takes more of the tail, MC2 and MN2 carry less, Y2 falls and Y1 rises. MQ1 then pulls Z down through the latch's set gate threshold, the latch sets, and OUT goes high until the next reset.
 
-## First sizes
+## Hand sizing
 
-The sizes are a hand calculation. They stand in sizes/comparator_slice.toml, one entry per device with its net map, and `kotta-sizer netlist --sizes` writes them into the schematics, one kit instance per finger, and `kotta-sizer predict` predicts the slice's figures from that file (doc/sizing.rst). The bias units carry 0.5 uA each, so the tail gives 0.97 uA to each input device (0.969 uA at tt), each source MP gives 1.479 uA, and each diode load MN carries the difference, 0.510 uA. The transconductances at tt are 22.14 uS for M1's two units, 11.33 uS for MP's three, 2.137 uS for MN, 16.67 uS for MQ and 7.577 uS for ML. The preamp's gain is A1 = gm_M1 / gm_MN = 10.36 at tt (11.21 at ss_hot, 9.21 at ff_cold), and the second stage's gain A2 = gm_MQ / (gds_MQ + gds_ML) is 109.5 at tt (92.4 at ss_hot, 120.8 at ff_cold).
+The search of `kotta-sizer size` starts from a hand calculation, which stands in sizes/comparator_slice_hand.toml, one entry per device with its net map. Four of its arrays cannot form their patterns (doc/sizing.rst, Sizes file), and the chosen sizes beat it in offset, area and current over 200 common Monte Carlo seeds (doc/sizing.rst, The chosen sizes). The figures of this section are those of the hand sizing, printed on 2026-12-25 when the slice ran on it, with the hand calculation of the delay as it was then. On that day the signoff run on the schematic gave the hand sizing an offset sigma of 2.656 mV, a delay of 136.5 ns, a supply current of 6.789 uA and a kickback of 0.219 mV at their worst corners. The bias units carry 0.5 uA each, so the tail gives 0.97 uA to each input device (0.969 uA at tt), each source MP gives 1.479 uA, and each diode load MN carries the difference, 0.510 uA. The transconductances at tt are 22.14 uS for M1's two units, 11.33 uS for MP's three, 2.137 uS for MN, 16.67 uS for MQ and 7.577 uS for ML. The preamp's gain is A1 = gm_M1 / gm_MN = 10.36 at tt (11.21 at ss_hot, 9.21 at ff_cold), and the second stage's gain A2 = gm_MQ / (gds_MQ + gds_ML) is 109.5 at tt (92.4 at ss_hot, 120.8 at ff_cold).
 
 The offset of each device pair is taken from data/pelgrom.json (`make fit`) at the unit's own W and L, referred to the preamp gates through the ratio of transconductances, and to COL through the CDS divider. `make slice-op` prints the table at tt.
 
@@ -78,45 +78,45 @@ The delay at 2 mV overdrive is estimated from the stage time constants. At COL, 
 
 ## Offset on the schematic
 
-benches/offset.sp finds vos_mv with the auto-zero loop open and vres_mv after a full auto-zero phase, both as V(COL) - V(RAMP) at the trip point, and az_error_mv, the gate difference left at the end of auto-zero (benches/README.md). Every decision starts from a reset latch, released with AZ low. The figures below are from `signoff run signoff/comparator.toml` in `make test` on 2026-12-25 (build/signoff/comparator/spec/values.csv), 30 samples of the kit's mismatch at each corner and common mode, on the schematic.
+benches/offset.sp finds vos_mv with the auto-zero loop open and vres_mv after a full auto-zero phase, both as V(COL) - V(RAMP) at the trip point, and az_error_mv, the gate difference left at the end of auto-zero (benches/README.md). Every decision starts from a reset latch, released with AZ low. The figures below are from `signoff run signoff/comparator.toml` in `make test` on 2026-12-26 (build/signoff/comparator/spec/values.csv), 30 samples of the kit's mismatch at each corner and common mode, on the schematic at the chosen sizes.
 
-| corner | vcm (V) | offset sigma (mV) | mean plus and minus 3 sigma (mV) | nominal offset (mV) | residual sigma (mV) | largest gate error at the end of AZ (mV) |
-|---|---|---|---|---|---|---|
-| tt | 0.6 | 2.578 | -7.680, +7.790 | +0.075 | 0.370 | 0.0015 |
-| tt | 0.95 | 2.575 | -7.673, +7.777 | +0.075 | 0.353 | 0.0015 |
-| tt | 1.3 | 2.565 | -7.643, +7.746 | +0.075 | 0.346 | 0.0015 |
-| ss_hot | 0.6 | 2.535 | -7.615, +7.595 | +0.025 | 0.342 | 0.0073 |
-| ss_hot | 0.95 | 2.527 | -7.588, +7.574 | +0.025 | 0.322 | 0.0073 |
-| ss_hot | 1.3 | 2.523 | -7.557, +7.581 | +0.025 | 0.315 | 0.0073 |
-| ff_cold | 0.6 | 2.656 | -7.846, +8.093 | +0.125 | 0.432 | 0.0004 |
-| ff_cold | 0.95 | 2.648 | -7.826, +8.063 | +0.125 | 0.408 | 0.0004 |
-| ff_cold | 1.3 | 2.634 | -7.793, +8.010 | +0.125 | 0.398 | 0.0004 |
+| corner | vcm (V) | offset sigma (mV) | mean plus and minus 3 sigma (mV) | nominal offset (mV) | residual sigma (mV) |
+|---|---|---|---|---|---|
+| tt | 0.6 | 1.889 | -4.807, +6.524 | +0.025 | 0.465 |
+| tt | 0.95 | 1.870 | -4.762, +6.456 | -0.025 | 0.414 |
+| tt | 1.3 | 1.851 | -4.701, +6.404 | -0.025 | 0.383 |
+| ss_hot | 0.6 | 1.826 | -4.681, +6.271 | -0.025 | 0.417 |
+| ss_hot | 0.95 | 1.805 | -4.620, +6.210 | -0.025 | 0.375 |
+| ss_hot | 1.3 | 1.794 | -4.590, +6.176 | -0.025 | 0.351 |
+| ff_cold | 0.6 | 1.996 | -5.045, +6.929 | +0.075 | 0.541 |
+| ff_cold | 0.95 | 1.964 | -4.967, +6.817 | +0.025 | 0.473 |
+| ff_cold | 1.3 | 1.949 | -4.934, +6.757 | +0.025 | 0.436 |
 
-The worst corner for the offset rows is ff_cold at vcm = 0.6 V, with a sigma of 2.656 mV, within 15% of the hand calculation's 2.32 mV, and a residual of 0.432 mV, within 10% of its 0.394 mV. The samples have the same seeds at every corner, which is why the sigmas differ so little between corners. All binding rows, the project's az_error row (0.08 mV at the gates, 0.093 mV at COL) and the 0.5 mV stretch row of the residual offset are met on the schematic. They stay on signoff/pending until the extracted slice meets them.
+The worst corner for the offset rows is ff_cold at vcm = 0.6 V, with a sigma of 1.996 mV against the 2.130 mV that the search predicted for its worst corner. The samples have the same seeds at every corner, which is why the sigmas differ so little between corners, and their mean lies 0.8 to 0.9 mV above the nominal offset at every point, so the mean plus and minus 3 sigma leans positive (the 200 seeds of `make compare-hand` give a mean of +0.40 mV at tt, doc/sizing.rst). All binding rows and the project's az_error row (0.08 mV at the gates, 0.093 mV at COL) are met on the schematic, and the residual offset misses its 0.5 mV stretch row at ff_cold and vcm = 0.6 V (kotta:stretch:residual_offset). They stay on signoff/pending until the extracted slice meets them.
 
-The gates' difference settles in about 80 of its own time constants, so what is left at the end of auto-zero most likely comes from their common mode, which settles through the diode loads alone and far more slowly, through the devices' mismatch. The previous row's 0.7 V leaves at most 0.0073 mV of gate difference (ss_hot, vcm = 1.3 V), against 0.08 mV. `make offset-check` prints the common mode's time constant by hand, (C_G + C_Y) / gm_MN: 140 ns at tt and 169 ns at ss_hot, where 0.7 V of common mode would leave 1.88 mV at the end of auto-zero, while the difference's own time constant is 12 ns.
+The gates' difference settles in more than 100 of its own time constants, so what is left at the end of auto-zero most likely comes from their common mode, which settles through the diode loads alone and far more slowly, through the devices' mismatch. The previous row's 0.7 V leaves at most 0.0013 mV of gate difference (ss_hot), against 0.08 mV. `make offset-check` prints the common mode's time constant by hand, (C_G + C_Y) / gm_MN: 105 ns at tt and 124 ns at ss_hot, while the difference's own time constant is under 10 ns.
 
-`make offset-check` compares the bench with a second simulation at tt and vcm = 0.95 V. A threshold shift of plus and minus 3 mV planted on both units of M1 moves vos_mv from +0.075 mV to +3.675 and -3.575 mV, so the sign follows the COL side and the scale is 1.208 mV at COL per mV at the gates, against the divider's 1.182. With the +3 mV shift, a settled transfer (one transient per point, auto-zero open, the latch released after the inputs settle and read at the end) puts OUT's crossing of mid-supply +0.050 mV from the searched trip point, and the preamp output Y1 - Y2 crosses zero -0.051 mV from it, both within the 0.1 mV that the check allows. For the mismatch sample of seed 1, OUT's crossing lies -0.050 mV from the trip point, while the preamp output crosses -0.186 mV away, which adds the second stage's own mismatch divided by A1.
+`make offset-check` compares the bench with a second simulation at tt and vcm = 0.95 V. A threshold shift of plus and minus 3 mV planted on both units of M1 moves vos_mv from -0.025 mV to +3.925 and -3.925 mV, so the sign follows the COL side and the scale is 1.308 mV at COL per mV at the gates, against the divider's 1.261 at tt (C1 of 206 fF over M1's 53.7 fF). With the +3 mV shift, a settled transfer (one transient per point, auto-zero open, the latch released after the inputs settle and read at the end) puts OUT's crossing of mid-supply +0.050 mV from the searched trip point, and the preamp output Y1 - Y2 crosses zero +0.021 mV from it, both within the 0.1 mV that the check allows. For the mismatch sample of seed 1, OUT's crossing lies -0.050 mV from the trip point, while the preamp output crosses +0.113 mV away, which adds the second stage's own mismatch divided by A1.
 
 The fault halved_input_width (tests/faults/halved_input_width.patch) draws M1 at half its width, and signoff's fault check catches it on spec:offset_systematic.
 
 ## Delay, current, kickback and transitions on the schematic
 
-benches/convert.sp runs one row with the 3T pixel (cells/pixel_3t) and the column source (cells/column_source) on COL, with 1 pF of wire (benches/README.md). The figures below are from the same `signoff run`, 20 samples of the kit's mismatch at each corner and common mode, on the schematic. Each entry gives the least and the greatest of the 20 samples.
+benches/convert.sp runs one row with the 3T pixel (cells/pixel_3t) and the column source (cells/column_source) on COL, with 1 pF of wire (benches/README.md). The figures below are from the same `signoff run`, 20 samples of the kit's mismatch at each corner and common mode, on the schematic at the chosen sizes. Each entry gives the least and the greatest of the 20 samples.
 
 | corner | vcm (V) | delay (ns) | supply current (uA) | kickback (mV) | transitions |
 |---|---|---|---|---|---|
-| tt | 0.6 | 102.5 to 120.5 | 5.00 to 6.78 | 0.186 to 0.197 | 1 in every sample |
-| tt | 0.95 | 102.5 to 120.5 | 4.95 to 6.77 | 0.194 to 0.207 | 1 in every sample |
-| tt | 1.3 | 104.4 to 124.5 | 4.93 to 6.75 | 0.201 to 0.218 | 1 in every sample |
-| ss_hot | 0.6 | 120.5 to 136.0 | 5.27 to 6.77 | 0.193 to 0.211 | 1 in every sample |
-| ss_hot | 0.95 | 118.5 to 135.3 | 5.16 to 6.76 | 0.199 to 0.210 | 1 in every sample |
-| ss_hot | 1.3 | 120.5 to 136.5 | 5.11 to 6.75 | 0.206 to 0.219 | 1 in every sample |
-| ff_cold | 0.6 | 86.5 to 108.5 | 4.73 to 6.79 | 0.181 to 0.193 | 1 in every sample |
-| ff_cold | 0.95 | 86.5 to 108.5 | 4.71 to 6.76 | 0.190 to 0.204 | 1 in every sample |
-| ff_cold | 1.3 | 88.5 to 113.3 | 4.70 to 6.68 | 0.196 to 0.215 | 1 in every sample |
+| tt | 0.6 | 106.5 to 122.5 | 5.08 to 6.06 | 0.252 to 0.293 | 1 in every sample |
+| tt | 0.95 | 108.5 to 138.5 | 5.07 to 6.03 | 0.275 to 0.403 | 1 in every sample |
+| tt | 1.3 | 112.5 to 170.5 | 5.04 to 5.99 | 0.293 to 0.581 | 1 in every sample |
+| ss_hot | 0.6 | 119.7 to 136.5 | 5.15 to 6.00 | 0.263 to 0.306 | 1 in every sample |
+| ss_hot | 0.95 | 120.5 to 150.5 | 5.14 to 5.98 | 0.287 to 0.397 | 1 in every sample |
+| ss_hot | 1.3 | 124.5 to 180.5 | 5.12 to 5.95 | 0.308 to 0.533 | 1 in every sample |
+| ff_cold | 0.6 | 92.5 to 108.5 | 4.98 to 6.13 | 0.238 to 0.272 | 1 in every sample |
+| ff_cold | 0.95 | 94.5 to 128.5 | 4.97 to 6.09 | 0.262 to 0.404 | 1 in every sample |
+| ff_cold | 1.3 | 98.5 to 154.6 | 4.93 to 6.05 | 0.280 to 0.615 | 1 in every sample |
 
-The worst delay is 136.5 ns at ss_hot and vcm = 1.3 V against 200 ns, the worst current 6.79 uA at ff_cold and vcm = 0.6 V against 10 uA, and the worst kickback 0.219 mV at ss_hot and vcm = 1.3 V against 5 mV. OUT turned exactly once in every row. The supply current includes the latch's decision and both edges of its reset, and the kickback windows include the release of RST, the decision and the assertion of RST. The row steps at most 2 ns, and OUT's edge falls within one step, so delay_ns is read to about a nanosecond.
+The worst delay is 180.5 ns at ss_hot and vcm = 1.3 V against 200 ns, the worst current 6.13 uA at ff_cold and vcm = 0.6 V against 10 uA, and the worst kickback 0.615 mV at ff_cold and vcm = 1.3 V against 5 mV. The delay and the kick spread most at vcm = 1.3 V, where a few samples stand far above the rest, and the delay keeps a tenth of its row for the layout. OUT turned exactly once in every row. The supply current includes the latch's decision and both edges of its reset, and the kickback windows include the release of RST, the decision and the assertion of RST. The row steps at most 2 ns, and OUT's edge falls within one step, so delay_ns is read to about a nanosecond.
 
 benches/slow_ramp.sp gives exactly one transition at every corner and vcm in the same run, with RAMP rising by 1 mV in 6 us through the trip point and 300 uV rms of noise on it. The deliberate test bug transparent_latch (tests/faults/transparent_latch.patch) takes away the latch's hold, and signoff's fault check catches it on slow_ramp_transitions.
 
@@ -124,13 +124,13 @@ benches/slow_ramp.sp gives exactly one transition at every corner and vcm in the
 
 | figure | measured | by hand | ratio | band |
 |---|---|---|---|---|
-| delay (ns) | 109.4 | 83.6 | 1.308 | 0.7 to 1.5 |
-| latch regeneration of Q - QB from 0.1 V to half the supply (ns) | 0.262 | 0.400 | 0.655 | 0.6 to 1.6 |
-| supply current over the row (uA) | 5.758 | 5.862 | 0.982 | 0.9 to 1.1 |
-| kick at the end of auto-zero (mV) | 0.1181 | 0.110 | 1.071 | 0.7 to 1.4 |
+| delay (ns) | 114.2 | 102.8 | 1.111 | 0.7 to 1.5 |
+| latch regeneration of Q - QB from 0.1 V to half the supply (ns) | 0.261 | 0.406 | 0.643 | 0.6 to 1.6 |
+| supply current over the row (uA) | 5.587 | 5.825 | 0.959 | 0.9 to 1.1 |
+| kick at the end of auto-zero (mV) | 0.1219 | 0.1033 | 1.180 | 0.7 to 1.4 |
 | transitions of OUT | 1 | 1, counted again from OUT's waveform | | equal |
 
-OUT is low before the step, high after it, still high with RAMP back 20 mV below the trip point, and low after the reset, as the port table says. The latch's regeneration is faster than the cross-coupled pair alone, because MSET keeps pulling QB down while the pair regenerates. The supply current over the row is compared with the sum of the slice's branch currents at the auto-zero operating point. The kick when AZ falls is the difference of the two switches' gate overlaps (the nfet's charge leaves G1 when AZ falls, and the pfet's returns one inverter delay later, before the pixel can follow) times 1.8 V, passed through C1 onto the 1 pF of the column. The kick at the decision is larger. It comes from RAMP's step, which lifts G2 and the pair's common source, and M1's gate-source capacitance hands the source's move to G1 and through C1 to COL. `make predict-check` sets each event of the row, predicted, beside the convert bench's (doc/sizing.rst, Kick over the row).
+OUT is low before the step, high after it, still high with RAMP back 20 mV below the trip point, and low after the reset, as the port table says. The latch's regeneration is faster than the cross-coupled pair alone, because MSET keeps pulling QB down while the pair regenerates. The supply current over the row is compared with the sum of the slice's branch currents at the auto-zero operating point. The kick when AZ falls is the difference of the two switches' gate overlaps (the nfet's charge leaves G1 when AZ falls, and the pfet's returns one inverter delay later, before the pixel can follow) times 1.8 V, passed through C1 onto the 1 pF of the column. The hand delay takes Y1 - Y2's settling through the diode loads, the mirror's pole, and Z's fall from VDD to the set gate's trip over Z's whole node (doc/sizing.rst, Predictor). The kick at the decision is larger. It comes from RAMP's step, which lifts G2 and the pair's common source, so M1's gate-source capacitance hands the source's move to G1, and the fold node's rise reaches G1 through M1's gate-drain overlap. `make predict-check` sets each event of the row, predicted, beside the convert bench's (doc/sizing.rst, Kick over the row).
 
 ## Abutment
 

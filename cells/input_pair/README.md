@@ -19,11 +19,11 @@ Every unit is a magic::gencell call with one finger, the gate contact at the bot
 
 | cell | pattern | units per device | W x L per unit (um) | outline (um) | signed off |
 |---|---|---|---|---|---|
-| input_pair | cc2x2 | 2 | 4 x 1 | 10.83 x 25.22 | drc, lvs, pex |
+| input_pair | cc2x2 | 2 | 5.82 x 0.96 | 10.67 x 32.50 | drc, lvs, pex |
 | input_pair_abba | ABBA | 2 | 4 x 1 | 15.23 x 19.22 | drc, lvs, pex |
 | input_pair_cc4x4 | cc4x4 | 8 | 2 x 1 | 15.23 x 25.22 | drc, lvs, pex |
 
-input_pair is the array that the slice will use. input_pair_abba is the same pair drawn as ABBA, and input_pair_cc4x4 draws each device as eight units of 2 um by 1 um. Both are signed off so that every pattern of the tool is proven in layout. Both are wider than the 12 um column pitch, so the slice cannot place them side by side as drawn. The outlines were read from the GDS that `make layout` wrote on 2026-12-25.
+input_pair is the array that the slice uses, at the sizes that `kotta-sizer size` chose (doc/sizing.rst); W and L are multiples of 10 nm, because the writer places each unit by its half-widths. input_pair_abba and input_pair_cc4x4 keep the hand sizing's units of 4 um by 1 um: the first draws the pair as ABBA, and the second draws each device as eight units of 2 um by 1 um. Both are signed off so that every pattern of the tool is proven in layout. Both are wider than the 12 um column pitch, so the slice cannot place them side by side as drawn. The outlines were read from the GDS that `make layout` wrote on 2026-12-26.
 
 ## Wiring balance
 
@@ -31,15 +31,15 @@ The preamp gates rise after auto-zero (cells/comparator_slice/README.md), so a d
 
 | cell | worst difference | figure |
 |---|---|---|
-| input_pair | G1-S against G2-S | 0.020 fF |
+| input_pair | G1-S against G2-S | 0.031 fF |
 | input_pair_cc4x4 | G1-S against G2-S | 0.018 fF |
 | input_pair_abba | D1-VSS against D2-VSS | 0.950 fF, listed as kotta:miss:balance_input_pair_abba |
 
-The figures are from `make balance` on 2026-12-25. ABBA has a single row, so its drain tracks cannot swap places, and D1 lies nearer the shield than D2. Its gate totals still agree within 0.001 fF. With alternating tracks and shields but each link spanning only its own tracks, input_pair showed 0.875 fF for D1-G1 against 1.183 fF for D2-G2, because the D2 link was 4.4 um longer than the D1 link.
+The figures are from `make balance` on 2026-12-26, input_pair at the chosen sizes. ABBA has a single row, so its drain tracks cannot swap places, and D1 lies nearer the shield than D2. Its gate totals still agree within 0.001 fF. With alternating tracks and shields but each link spanning only its own tracks, input_pair showed 0.875 fF for D1-G1 against 1.183 fF for D2-G2, because the D2 link was 4.4 um longer than the D1 link.
 
-## First sizes
+## Hand sizing
 
-The sizes are a hand calculation until `kotta-sizer size` writes this file. The kit draws the threshold mismatch of nfet_01v8 per instance and multiplies the whole threshold shift by a factor of W and L (design review DR-1):
+The search of `kotta-sizer size` started from two units of nfet 4/1 per device, a hand calculation that this section keeps with its figures of 2026-12-25; the chosen units are 5.82/0.96, and `make pair-mc` gives them 1.516 mV over 200 pairs (seeds 1 to 5) against 1.512 mV predicted on 2026-12-26. The kit draws the threshold mismatch of nfet_01v8 per instance and multiplies the whole threshold shift by a factor of W and L (design review DR-1):
 
 g(W, L) = (0.008·8/L + 0.992)(0.035·7/W + 0.965)(0.001·56/(W·L) + 0.999)
 
