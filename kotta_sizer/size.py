@@ -492,9 +492,10 @@ def rule(hand_values: dict[str, float], area_limit: float) -> Rule:
                 min(AREA_SHARE * area_limit, hand_values["area_um2"]))
 
 
-def eligible(front: list[Entry], chosen_rule: Rule) -> list[Entry]:
-    """The front points that the rule admits, least area first."""
-    found = [entry for entry in front if entry.values is not None and not chosen_rule.reasons(entry.values)]
+def eligible(front: list[Entry], chosen_rule: Rule, chosen_limits: tuple[Limit, ...] = ()) -> list[Entry]:
+    """The front points that meet every limit and that the rule admits, least area first."""
+    found = [entry for entry in front if entry.values is not None and not chosen_rule.reasons(entry.values)
+             and not broken(entry.values, chosen_limits)]
     return sorted(found, key=lambda entry: (entry.values["area_um2"], entry.values["offset_sigma_mv"],
                                             entry.values["supply_current_ua"]))
 
@@ -688,7 +689,7 @@ def run(evaluator: Evaluator, settings: Settings, work: Path, root: Path = Path(
     refined = search(evaluator, chosen_limits + chosen_rule.limits(), settings.seed, settings.population,
                      settings.refine, settings.workers, progress, [entry.point for entry in nearest])
     candidates, chosen = [], None
-    for index, entry in enumerate(eligible(refined, chosen_rule)[:settings.candidates]):
+    for index, entry in enumerate(eligible(refined, chosen_rule, chosen_limits)[:settings.candidates]):
         progress(f"size: point {index + 1} of at most {settings.candidates}: split study of {settings.trials} trials")
         try:
             splits_found, values = split_study(evaluator, entry.point, chosen_limits, chosen_rule.offset_mv,

@@ -166,6 +166,16 @@ def test_equal_areas_take_the_lower_offset_first_in_both_orders(order):
     assert size.eligible([points[index] for index in order], size.Rule(2.0, 6.0, 2700.0))[0] is points[1]
 
 
+@pytest.mark.parametrize("figure", [limit.figure for limit in size.limits(LIMITS)])
+def test_a_front_point_just_past_any_limit_is_never_admitted(figure):
+    chosen_limits = size.limits(LIMITS)
+    limit = {limit.figure: limit for limit in chosen_limits}[figure]
+    step = 1e-6 if limit.sense == "max" else -1e-6
+    inside = size.Entry({}, values(**{figure: limit.bound}))
+    past = size.Entry({}, values(**{figure: limit.bound + step}))
+    assert size.eligible([past, inside], size.Rule(4.0, 10.0, 3000.0), chosen_limits) == [inside]
+
+
 def test_a_point_that_was_not_predicted_is_never_admitted():
     assert size.eligible([size.Entry({}, None, "outside the tables")], size.Rule(2.0, 6.0, 2700.0)) == []
 
