@@ -114,7 +114,7 @@ The chosen sizes dominate the hand sizing. Their mean offset over the 200 seeds 
 Speed
 -----
 
-SPEED_PLACEHOLDER
+The predictor makes 14.9 evaluations per second on one core, each the three corners and the area of one point (the hand sizing's, 20 times, at the start of the run below). ``taskset -c 0,1 kotta-sizer size`` with the output paths moved to build/size_2core took 13 min 39 s on two cores on 2026-12-26, with 1552 s of CPU: 12,000 points of the two searches, 60 Optuna trials and 20 convert runs. The files it wrote were identical to the committed ones, which a run on eight cores had written, so the count of workers does not change the result. CI runs no full search; tests/test_size.py runs two searches of 12 points for 4 generations from the committed sizes, checks that they agree point for point and that every point meets its limits, and runs the split study twice.
 
 Sizes file
 ----------

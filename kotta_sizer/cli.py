@@ -197,23 +197,32 @@ def run_size(args):
     settings = size.Settings(seed=args.seed, population=args.population, generations=args.generations,
                              refine=args.refine, trials=args.trials, candidates=args.candidates, samples=args.samples,
                              workers=args.workers or spice.workers_available())
+    settings.check()
     evaluator = size.Evaluator(hand)
     outcome = size.run(evaluator, settings, Path(args.work))
-    Path(args.front).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.front).write_text(size.front_text(outcome, settings, hand_path))
-    size.plot(outcome, Path(args.plot))
+    try:
+        Path(args.front).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.front).write_text(size.front_text(outcome, settings, hand_path))
+        size.plot(outcome, Path(args.plot))
+    except OSError as error:
+        raise size.SizeError(f"cannot write the front: {error.strerror or error} ({error.filename})") from None
     for line in size.report(outcome, size.limits()):
         print(line)
     print(f"front written to {args.front}, plot to {args.plot}")
     if outcome.chosen is None:
         raise size.SizeError("no point of the front met the rule and its simulation; sizes not written")
     line = size.sizes_line(settings, hand_path)
-    Path(args.out).write_text(sizes.render(outcome.chosen.sizes, line))
-    Path(args.pair_out).write_text(sizes.render(sizes.cell_file(outcome.chosen.sizes, "input_pair"), line))
+    try:
+        Path(args.out).write_text(sizes.render(outcome.chosen.sizes, line))
+        Path(args.pair_out).write_text(sizes.render(sizes.cell_file(outcome.chosen.sizes, "input_pair"), line))
+    except OSError as error:
+        raise size.SizeError(f"cannot write the sizes: {error.strerror or error} ({error.filename})") from None
     print(f"sizes written to {args.out} and {args.pair_out}")
 
 
 def run_compare_hand(args):
+    if args.samples < 2:
+        raise size.SizeError(f"--samples {args.samples}: a sigma needs two samples at least")
     hand = sizes.read(args.hand)
     chosen = sizes.read(args.sizes)
     evaluator = size.Evaluator(hand)
@@ -404,11 +413,11 @@ def main(argv=None) -> int:
 
     command = commands.add_parser("size", help="search the slice's sizes for the front of offset, area and current, "
                                                "choose a point, split its arrays and write its sizes file")
-    command.add_argument("--hand", default="sizes/comparator_slice_hand.toml", help="the hand sizing, the search's "
-                         "start and the point to beat (default %(default)s)")
-    command.add_argument("--out", default="sizes/comparator_slice.toml", help="default %(default)s")
+    command.add_argument("--hand", default=str(size.HAND), help="the hand sizing, the search's start and the point "
+                                                                 "to beat (default %(default)s)")
+    command.add_argument("--out", default=str(size.CHOSEN), help="default %(default)s")
     command.add_argument("--pair-out", default="sizes/input_pair.toml", help="default %(default)s")
-    command.add_argument("--front", default="data/front_comparator_slice.csv", help="default %(default)s")
+    command.add_argument("--front", default=str(size.FRONT), help="default %(default)s")
     command.add_argument("--plot", default="build/front.png", help="default %(default)s")
     command.add_argument("--work", default="build/size", help="default %(default)s")
     command.add_argument("--seed", type=int, default=1, help="seed of NSGA-II and Optuna (default %(default)s)")
@@ -427,8 +436,8 @@ def main(argv=None) -> int:
 
     command = commands.add_parser("compare-hand", help="the chosen sizes against the hand sizing: offset sigma over "
                                                        "common Monte Carlo seeds, area and supply current")
-    command.add_argument("--hand", default="sizes/comparator_slice_hand.toml", help="default %(default)s")
-    command.add_argument("--sizes", default="sizes/comparator_slice.toml", help="default %(default)s")
+    command.add_argument("--hand", default=str(size.HAND), help="default %(default)s")
+    command.add_argument("--sizes", default=str(size.CHOSEN), help="default %(default)s")
     command.add_argument("--samples", type=int, default=size.COMPARE_SAMPLES, help="offset runs of each sizing, "
                                                                                   "seeds 1 upwards (default %(default)s)")
     command.add_argument("--work", default="build/compare_hand", help="default %(default)s")

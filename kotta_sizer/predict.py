@@ -654,23 +654,28 @@ def offset_samples(work: Path, root: Path = Path("."), samples: int = CHECK_SAMP
     return [results[deck.name]["vos_mv"] for deck in decks]
 
 
-def judge_offset(measured: list[float], predicted_mv: float) -> str:
+def judge_sigma(measured: list[float], predicted: float, what: str, unit: str, digits: int, basis: str) -> str:
+    """A Monte Carlo sigma against its prediction, in a band of three standard errors set from the sample count."""
     count = len(measured)
     if count < 2:
-        raise PredictError(f"{count} offset samples cannot give a sigma")
+        raise PredictError(f"{count} samples of the {what} cannot give a sigma")
     sigma = montecarlo.sigma(measured)
     band = montecarlo.band(count)
     mean = sum(measured) / count
-    words = (f"offset sigma at COL over {count} samples {sigma:.3f} mV (mean {mean:+.3f} mV) against "
-             f"{predicted_mv:.3f} mV predicted, a ratio of {sigma / predicted_mv:.3f}, band "
+    words = (f"{what} sigma over {count} samples {sigma:.{digits}f} {unit} (mean {mean:+.{digits}f} {unit}) against "
+             f"{predicted:.{digits}f} {unit} {basis}, a ratio of {sigma / predicted:.3f}, band "
              f"{1 - band:.3f} to {1 + band:.3f} from the sample count")
     try:
-        agreed = montecarlo.agrees(sigma, predicted_mv, count)
+        agreed = montecarlo.agrees(sigma, predicted, count)
     except montecarlo.MonteCarloError as error:
         raise PredictError(f"{words}: {error}") from None
     if not agreed:
         raise PredictError(words + ", outside")
     return words
+
+
+def judge_offset(measured: list[float], predicted_mv: float) -> str:
+    return judge_sigma(measured, predicted_mv, "offset at COL", "mV", 3, "predicted")
 
 
 def load_spread(work: Path, root: Path = Path("."), samples: int = CHECK_SAMPLES) -> list[float]:
@@ -682,23 +687,8 @@ def load_spread(work: Path, root: Path = Path("."), samples: int = CHECK_SAMPLES
 
 
 def judge_spread(measured_ua: list[float], predicted_ua: float) -> str:
-    """The diode load's current sigma over Monte Carlo against the mirrors' prediction, in a band set from the
-    sample count."""
-    count = len(measured_ua)
-    if count < 2:
-        raise PredictError(f"{count} load currents cannot give a sigma")
-    sigma = montecarlo.sigma(measured_ua)
-    band = montecarlo.band(count)
-    words = (f"diode load's current sigma over {count} samples {sigma:.4f} uA (mean {sum(measured_ua) / count:.4f} "
-             f"uA) against {predicted_ua:.4f} uA predicted from the mirrors' mismatch, a ratio of "
-             f"{sigma / predicted_ua:.3f}, band {1 - band:.3f} to {1 + band:.3f} from the sample count")
-    try:
-        agreed = montecarlo.agrees(sigma, predicted_ua, count)
-    except montecarlo.MonteCarloError as error:
-        raise PredictError(f"{words}: {error}") from None
-    if not agreed:
-        raise PredictError(words + ", outside")
-    return words
+    return judge_sigma(measured_ua, predicted_ua, "diode load's current", "uA", 4,
+                       "predicted from the mirrors' mismatch")
 
 
 def figure(lines: list[str], name: str) -> float:

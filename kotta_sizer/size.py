@@ -18,8 +18,9 @@ FRONT = Path("data") / "front_comparator_slice.csv"
 
 # the reference of the benches mirrored by every tail, one unit of the same size
 REFERENCE_W, REFERENCE_L = 2.0, 2.0
-# the gm/ID tables span these widths per finger
+# the gm/ID tables reach this W per finger
 MAX_W = 8.0
+# one finger, or an even count of them
 FINGERS = (1, 2, 4)
 # dummies of this L at the ends of a ring around units at least END_FACTOR times as long
 END_L = 0.5
@@ -166,7 +167,7 @@ def with_split(device: sizes.Device, split: Split) -> sizes.Device:
 
 
 def sized(hand: sizes.SizesFile, point: dict[str, float], chosen: dict | None = None,
-          limit: float | None = None, origin: str | None = None) -> sizes.SizesFile:
+          limit: float | None = None) -> sizes.SizesFile:
     """The hand sizes with every searched device set from a point. Each array takes its split from
     chosen where given, else the least-area split."""
     if limit is None:
@@ -204,7 +205,7 @@ def sized(hand: sizes.SizesFile, point: dict[str, float], chosen: dict | None = 
         kept.append(array if split is None else
                     replace(array, pattern=split.pattern, ring=split.ring, end_l=split.end_l, rows=None))
     return replace(hand, devices=tuple(devices[(device.cell, device.name)] for device in hand.devices),
-                   arrays=tuple(kept), origin=origin or hand.origin)
+                   arrays=tuple(kept))
 
 
 # predicted figures of a sizes file
@@ -262,8 +263,10 @@ def gradient(path: Path = LIMITS) -> tuple[float, float]:
     """The stated threshold gradient in V/um, from the parameters of the specification's corners."""
     try:
         corners = tomllib.loads(Path(path).read_text()).get("corner", [])
-    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
-        raise SizeError(f"{path}: specification not readable ({error})") from None
+    except OSError as error:
+        raise SizeError(f"{path}: specification not readable ({error.strerror or error})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{path}: specification not readable as TOML ({error})") from None
     for corner in corners:
         params = corner.get("params", {}) if isinstance(corner, dict) else {}
         if "gradient_x" in params and "gradient_y" in params:
@@ -295,6 +298,8 @@ def spec_rows(path: Path = LIMITS) -> dict[str, dict]:
         data = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise SizeError(f"{path}: specification not found") from None
+    except OSError as error:
+        raise SizeError(f"{path}: specification not readable ({error.strerror or error})") from None
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"{path}: not readable as TOML ({error})") from None
     return {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
@@ -624,6 +629,14 @@ class Settings:
     samples: int = 20
     workers: int = 1
 
+    def check(self):
+        """Refuses counts that no run can use, before anything runs."""
+        for name, least in (("population", 2), ("generations", 1), ("refine", 1), ("trials", 1), ("candidates", 1),
+                            ("samples", 1), ("workers", 1)):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, int) or value < least:
+                raise SizeError(f"{name} = {value!r} is not a whole number of at least {least}")
+
     def words(self) -> str:
         return (f"NSGA-II seed {self.seed}, population {self.population}, {self.generations} generations and "
                 f"{self.refine} within the rule; "
@@ -673,6 +686,7 @@ def report_progress(line: str):
 
 def run(evaluator: Evaluator, settings: Settings, work: Path, root: Path = Path("."),
         progress=report_progress) -> Outcome:
+    settings.check()
     chosen_limits = limits(root / LIMITS)
     rate = evaluation_rate(evaluator)
     progress(f"size: the predictor makes {rate:.1f} evaluations per second on one core")

@@ -303,7 +303,10 @@ def test_the_committed_sizes_name_their_search_and_form_every_pattern():
 # the command
 
 @pytest.mark.parametrize("argv, words", [(["size", "--hand", "none.toml"], "not found"),
-                                         (["compare-hand", "--hand", "none.toml"], "not found")])
+                                         (["compare-hand", "--hand", "none.toml"], "not found"),
+                                         (["size", "--trials", "0"], "trials = 0"),
+                                         (["size", "--population", "1"], "population = 1"),
+                                         (["compare-hand", "--samples", "1"], "two samples")])
 def test_a_missing_hand_sizing_fails_in_one_line(capsys, argv, words):
     assert cli.main(argv) == 1
     error = capsys.readouterr().err.strip()
