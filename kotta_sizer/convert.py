@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from kotta_sizer import pending, sizes, spice, testbench
+from kotta_sizer import pending, spice, testbench
 from kotta_sizer.testbench import COLUMN_F, DEVICE, LIMITS, ROUNDING, Point
 
 BENCH = Path("benches") / "convert.sp"
@@ -88,16 +88,13 @@ LATCH = {
 
 
 def cds_f(root: Path = Path(".")) -> float:
-    """The CDS capacitor of the slice's sizes file."""
-    try:
-        return testbench.capacitor_f(sizes.read(root / testbench.SIZES))
-    except (sizes.SizesError, testbench.BenchError) as error:
-        raise ConvertError(str(error)) from None
+    with testbench.raised_as(ConvertError):
+        return testbench.cds_f(root)
 
 
 def probes(specs: dict, root: Path = Path(".")) -> dict[str, testbench.Probe]:
     with testbench.raised_as(ConvertError):
-        return {name: testbench.probe(cell, device, parameter, root) for name, (cell, device, parameter) in specs.items()}
+        return testbench.probes(specs, root)
 
 
 Q_NODE = ("cgg_xn2", "cgg_xp2", "cbd_xn1", "cbd_xp1", "cbd_rst")

@@ -52,8 +52,7 @@ def stage_text(text: str, root: Path = Path(".")) -> str:
     if start < 0 or cut < 0:
         raise LatchError(f"{study.SLICE_OP} has no operating point followed by destroy all to cut after")
     with testbench.raised_as(LatchError):
-        probes = {name: testbench.probe(cell, device, parameter, root)
-                  for name, (cell, device, parameter) in STAGE.items()}
+        probes = testbench.probes(STAGE, root)
     return text[:cut] + "\n" + "\n".join(testbench.device_echoes(probes)) + "\n.endc\n"
 
 

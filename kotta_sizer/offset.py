@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from kotta_sizer import pending, sizes, spice, testbench
+from kotta_sizer import pending, spice, testbench
 from kotta_sizer.testbench import LIMITS, ROUNDING, Point, device_echoes
 
 BENCH = Path("benches") / "offset.sp"
@@ -265,9 +265,7 @@ def settling(text: str, root: Path = Path(".")) -> str:
         "op",
     ]
     with testbench.raised_as(OffsetError):
-        probes = {name: testbench.probe(cell, device, parameter, root)
-                  for name, (cell, device, parameter) in SETTLING_POINT.items()}
-    lines += device_echoes(probes)
+        lines += device_echoes(testbench.probes(SETTLING_POINT, root))
     return text[:start] + "\n" + "\n".join(lines) + text[end:]
 
 
@@ -356,10 +354,8 @@ def settling_check(corners: list[str], vcm: float, work: Path, root: Path = Path
     decks = [deck(f"settling_{name}", text, point(name, vcm, None, root / LIMITS), root, SETTLING_PROBES)
              for name in corners]
     results = spice.run(decks, work)
-    try:
-        capacitor = testbench.capacitor_f(sizes.read(root / testbench.SIZES))
-    except (sizes.SizesError, testbench.BenchError) as error:
-        raise OffsetError(str(error)) from None
+    with testbench.raised_as(OffsetError):
+        capacitor = testbench.cds_f(root)
     lines = []
     for name in corners:
         values = results[f"settling_{name}"]

@@ -390,9 +390,10 @@ LOAD_SIGMAS = 3
 
 def delay_s(op: dict, load: dict, divider: float, vdd: float) -> float:
     """Y1 - Y2 settling through the diode loads from the 20 mV step's level to the 2 mV one, the mirror's pole,
-    and Z slewing onto the set gate; the latch's regeneration is added by the caller.
+    and Z's fall onto the set gate; the latch's regeneration is added by the caller.
 
-    Before the step the steered second stage holds Z at VDD, so Z slews from there to the set gate's trip."""
+    Before the step the steered second stage holds Z at VDD, so Z falls from there to the set gate's trip,
+    driven by gm_MQ times the preamp's output at the overdrive."""
     a1 = op["input"]["gm"] / load["gm"]
     after = OVERDRIVE_V * divider * a1
     before = STEP_BEFORE_V * divider * a1
@@ -476,7 +477,8 @@ def latch_regeneration(op: dict, vdd: float) -> float:
 # the worse end of each figure
 WORST = {
     "offset_sigma_mv": max, "residual_sigma_mv": max, "supply_current_ua": max, "delay_ns": max,
-    "delay_uncorrected_ns": max, "delay_nominal_ns": max, "load_sigma_ua": max, "kick_mv": max, "kick_az_mv": max, "kick_decision_mv": max, "kick_reset_mv": max,
+    "delay_uncorrected_ns": max, "delay_nominal_ns": max, "load_sigma_ua": max, "kick_mv": max, "kick_az_mv": max,
+    "kick_decision_mv": max, "kick_reset_mv": max,
     "regeneration_ns": max, "latch_kick_mv": max, "latch_offset_mv": max,
     "headroom_v": min, "mirror_headroom_v": min, "set_gate_trip_v": min, "az_time_constants": min,
 }
@@ -658,11 +660,11 @@ def judge_sigma(measured: list[float], predicted: float, what: str, unit: str, d
     """A Monte Carlo sigma against its prediction, in a band of three standard errors set from the sample count."""
     count = len(measured)
     if count < 2:
-        raise PredictError(f"{count} samples of the {what} cannot give a sigma")
+        raise PredictError(f"{count} samples cannot give a sigma, the {what}")
     sigma = montecarlo.sigma(measured)
     band = montecarlo.band(count)
     mean = sum(measured) / count
-    words = (f"{what} sigma over {count} samples {sigma:.{digits}f} {unit} (mean {mean:+.{digits}f} {unit}) against "
+    words = (f"{what} over {count} samples {sigma:.{digits}f} {unit} (mean {mean:+.{digits}f} {unit}) against "
              f"{predicted:.{digits}f} {unit} {basis}, a ratio of {sigma / predicted:.3f}, band "
              f"{1 - band:.3f} to {1 + band:.3f} from the sample count")
     try:
@@ -675,7 +677,7 @@ def judge_sigma(measured: list[float], predicted: float, what: str, unit: str, d
 
 
 def judge_offset(measured: list[float], predicted_mv: float) -> str:
-    return judge_sigma(measured, predicted_mv, "offset at COL", "mV", 3, "predicted")
+    return judge_sigma(measured, predicted_mv, "offset sigma at COL", "mV", 3, "predicted")
 
 
 def load_spread(work: Path, root: Path = Path("."), samples: int = CHECK_SAMPLES) -> list[float]:
@@ -687,7 +689,7 @@ def load_spread(work: Path, root: Path = Path("."), samples: int = CHECK_SAMPLES
 
 
 def judge_spread(measured_ua: list[float], predicted_ua: float) -> str:
-    return judge_sigma(measured_ua, predicted_ua, "diode load's current", "uA", 4,
+    return judge_sigma(measured_ua, predicted_ua, "diode load's current sigma", "uA", 4,
                        "predicted from the mirrors' mismatch")
 
 

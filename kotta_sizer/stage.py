@@ -4,7 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from kotta_sizer import netlist, schematic, sizes
+from kotta_sizer import layout, netlist, schematic, sizes
 
 SLICE = "comparator_slice"
 PAIR = "input_pair"
@@ -44,9 +44,12 @@ def stage(chosen: sizes.SizesFile, folder: Path, root: Path = Path("."), first_l
     slice_path.write_text(sizes.render(chosen, line))
     pair_path.write_text(sizes.render(sizes.cell_file(chosen, PAIR), line))
 
-    staged = sizes.read(slice_path)
-    schematic.write(staged, folder / "cells")
-    netlist.write(sizes.load(pair_path), folder / "cells" / PAIR / f"{PAIR}.spice")
+    try:
+        staged = sizes.read(slice_path)
+        schematic.write(staged, folder / "cells")
+        netlist.write(sizes.load(pair_path), folder / "cells" / PAIR / f"{PAIR}.spice")
+    except (sizes.SizesError, schematic.SchematicError, layout.LayoutError) as error:
+        raise StageError(f"{folder}: {error}") from None
     result = subprocess.run(["make", "--no-print-directory", "-f", str(root / "Makefile"), "schematic"],
                             cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if result.returncode != 0:

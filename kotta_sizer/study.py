@@ -105,10 +105,8 @@ def slice_op(work: Path, root: Path = Path("."), corners=CORNERS) -> list[str]:
 
 
 def cds_f(root: Path = Path(".")) -> float:
-    try:
-        return testbench.capacitor_f(sizes.read(root / testbench.SIZES))
-    except (sizes.SizesError, testbench.BenchError) as error:
-        raise offset.OffsetError(str(error)) from None
+    with testbench.raised_as(offset.OffsetError):
+        return testbench.cds_f(root)
 
 
 # the offset budget by hand at tt: each device's sigma from data/pelgrom.json at the sizes of the

@@ -138,6 +138,11 @@ def probe(cell: str, name: str, parameter: str, root: Path = Path(".")) -> Probe
     return Probe(paths, model, parameter)
 
 
+def probes(specs: dict, root: Path = Path(".")) -> dict[str, Probe]:
+    """Each named (cell, device, parameter) as a probe of the slice."""
+    return {name: probe(cell, device, parameter, root) for name, (cell, device, parameter) in specs.items()}
+
+
 def capacitor_f(chosen: sizes.SizesFile, cell: str = CDS[0], name: str = CDS[1]) -> float:
     """A MIM capacitor's capacitance from its drawn sides in a sizes file."""
     for capacitor in chosen.capacitors:
@@ -145,3 +150,11 @@ def capacitor_f(chosen: sizes.SizesFile, cell: str = CDS[0], name: str = CDS[1])
             sides = (capacitor.w + MIM_GROWTH_UM) * (capacitor.l + MIM_GROWTH_UM)
             return MIM_F_PER_UM2 * sides * capacitor.multiplier
     raise BenchError(f"{chosen.source}: no capacitor {name} in {cell}")
+
+
+def cds_f(root: Path = Path(".")) -> float:
+    """The CDS capacitor of the slice's sizes file."""
+    try:
+        return capacitor_f(sizes.read(root / SIZES))
+    except sizes.SizesError as error:
+        raise BenchError(str(error)) from None
