@@ -311,3 +311,10 @@ def test_a_missing_hand_sizing_fails_in_one_line(capsys, argv, words):
     assert cli.main(argv) == 1
     error = capsys.readouterr().err.strip()
     assert words in error and "\n" not in error
+
+
+def test_a_garbled_hand_sizing_fails_in_one_line(tmp_path, capsys):
+    (tmp_path / "hand.toml").write_text("# hand-written\n[[device]\n")
+    assert cli.main(["size", "--hand", str(tmp_path / "hand.toml")]) == 1
+    error = capsys.readouterr().err.strip()
+    assert "not readable as TOML" in error and "\n" not in error
