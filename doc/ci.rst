@@ -6,17 +6,19 @@ CI and the cost of the benches
 Measured on two cores
 ---------------------
 
-Both runs are on this machine (8 cores, 23 GB), pinned to two cores with ``taskset -c 0,1``, in a fresh clone with an empty HOME. The run before is commit 19f49ec, the last of issue 21, with each target of ``make test`` run and timed in turn, as ``make test`` now does itself; the run after is .ci/run on commit c3b8117, which printed the times below. A step of the architecture's table holds these targets: build is ``make all`` and ``make check-generated`` (netlists, layouts, geometry, the fit, the gm/ID tables and the delay correction); pytest and the project's own checks are ``make pytest`` to ``make pending``.
+Every run is on this machine (8 cores, 23 GB), pinned to two cores with ``taskset -c 0,1``, in a fresh clone with an empty HOME. The first is commit 19f49ec, the last of issue 21, with each target of ``make test`` run and timed in turn, as ``make test`` now does itself; the others are .ci/run on commit c3b8117 and, at the sizes of ``kotta-sizer size``, on e4be6bc, which printed the times below. A step of the architecture's table holds these targets: build is ``make all`` and ``make check-generated`` (netlists, layouts, geometry, the fit, the gm/ID tables and the delay correction); pytest and the project's own checks are ``make pytest`` to ``make pending``.
 
-==================================== ========== ================= =================
-step                                 budget     19f49ec           c3b8117
-==================================== ========== ================= =================
-install (``make venv``)              3 min      26 s              26 s
-build                                4 min      236 s             202 s
-pytest and the project's own checks  8 min      541 s             204 s
-signoff run                          40 min     1212 s            598 s
-whole                                60 min     33 min 36 s       17 min 10 s
-==================================== ========== ================= =================
+==================================== ========== ================= ================= =================
+step                                 budget     19f49ec           c3b8117           e4be6bc
+==================================== ========== ================= ================= =================
+install (``make venv``)              3 min      26 s              26 s              50 s
+build                                4 min      236 s             202 s             217 s
+pytest and the project's own checks  8 min      541 s             204 s             351 s
+signoff run                          40 min     1212 s            598 s             477 s
+whole                                60 min     33 min 36 s       17 min 10 s       18 min 15 s
+==================================== ========== ================= ================= =================
+
+At e4be6bc pytest took 103 s, of which the short search of tests/test_size.py is the largest new part, ``make predict-check`` 63 s with its 60 Monte Carlo operating points of the diode load's current, and ``make latch-check`` 96 s. The full search of ``make size`` is not part of CI (13 min 39 s on two cores, doc/sizing.rst).
 
 Everything outside the signoff run took 7 min 12 s at c3b8117, against 15 min allowed. Most of the build is ``kotta-sizer fit``, which rebuilds data/pelgrom.json from 1000 pairs at each of 16 geometries of both devices so that ``make check-generated`` can fail on a difference; it is kept. The project's own checks fell because ``make predict-check`` runs 60 offset samples where it ran 200 (274 s to 33 s), ``make latch-check`` 60 samples where it ran 100 (134 s to 80 s), and ``make predict-check`` reads the runs of ``make slice-op`` and ``make convert-check`` instead of running the same decks again. The signoff run fell with the benches' cost.
 
