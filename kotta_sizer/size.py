@@ -393,10 +393,13 @@ def hand_variables(hand: sizes.SizesFile) -> dict[str, float]:
     return found
 
 
-def hand_point(hand: sizes.SizesFile) -> list[float]:
-    """The hand sizing as a point of the search, each variable held inside its bounds."""
-    found = hand_variables(hand)
+def bounded(found: dict[str, float]) -> list[float]:
+    """A point as a vector of the search, each variable held inside its bounds."""
     return [min(max(found[variable.name], variable.low), variable.high) for variable in VARIABLES]
+
+
+def hand_point(hand: sizes.SizesFile) -> list[float]:
+    return bounded(hand_variables(hand))
 
 
 def search(evaluator: Evaluator, chosen_limits: tuple[Limit, ...], seed: int, population: int, generations: int,
@@ -450,7 +453,7 @@ def search(evaluator: Evaluator, chosen_limits: tuple[Limit, ...], seed: int, po
                        zip(VARIABLES, row)] for row in np.random.default_rng(seed).random((population, len(VARIABLES)))])
     start[0] = hand_point(evaluator.hand)
     for index, point in enumerate(list(starts)[:population - 1], start=1):
-        start[index] = [point[variable.name] for variable in VARIABLES]
+        start[index] = bounded(point)
     try:
         result = minimize(Slice(), NSGA2(pop_size=population, sampling=start), ("n_gen", generations), seed=seed,
                           callback=Report(), verbose=False)
