@@ -123,7 +123,9 @@ The file lists every device of the slice's own cells (input_pair, the slice's ta
 
 A device of M units of F fingers is drawn as M x F kit instances of nf = 1, named NAME when there is one and NAME_0 upwards otherwise, because the kit scales nfet_01v8's threshold mismatch by a factor of each instance's W and L (DR-16). ``kotta-sizer netlist --sizes sizes/comparator_slice.toml`` writes W, L, nf = 1 and mult = 1 into those instances of the xschem schematics, adds or removes instances with their pin labels when a count changes, and leaves the topology to the schematic. ``make check-generated`` runs it, exports the netlists with xschem, and ``kotta-sizer schematic-check`` compares the export instance by instance (nodes, W, L, nf, mult and no instance left over) with the file. A diff in cells/ after the writer, or a disagreement in the check, fails CI. The benches' probes and the study decks name each device's kit instances from the sizes file (kotta_sizer/testbench.py), so they follow a change of count.
 
-Four arrays of the hand sizing cannot be drawn in their patterns (DR-15). ``kotta-sizer predict`` and ``kotta-sizer schematic-check`` print such an array, and the check fails unless it stands on signoff/pending as a kotta:pattern row, or when a row stands for an array that forms its pattern. The chosen sizes form every pattern, so those rows are gone.
+Four arrays of the hand sizing cannot be drawn in their patterns (DR-15). ``kotta-sizer predict`` and ``kotta-sizer schematic-check`` print such an array, and the check fails unless it stands on signoff/pending as a kotta:pattern row that names it, or when a row stands for an array that forms its pattern. The chosen sizes form every pattern, so those rows are gone.
+
+``kotta-sizer predict`` ends with a verdict on every constraint that the search holds, each with its limit and a pass or FAIL word: each array's pattern and its width against the strip inside the rails, the rows it predicts (offset sigma, current, corrected delay less the search's margin, kick, residual offset, gradient term, area) and the project's own limits (the pair's and the mirrors' headroom, the auto-zero time). It exits 1 when a broken constraint is not listed on signoff/pending: on its row of the specification (a row ending in * lists every item of its row), on the kotta:pattern row that names the array, on kotta:stretch:residual_offset, or on a kotta:miss:predict_FIGURE row of its own for the project's limits. On the chosen sizes all 20 hold (``make predict``). On the hand sizing seven break: its area and the widths of MP and MN stand on the comparator:spec:area* and width* rows, but the four unformable arrays are listed nowhere, so ``kotta-sizer predict sizes/comparator_slice_hand.toml`` exits 1.
 
 ========================  =======  =================  ======
 array of the hand sizing  pattern  units per device   needed

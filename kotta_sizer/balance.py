@@ -42,7 +42,10 @@ def couplings(path: Path) -> dict[tuple[str, str], float]:
     try:
         lines = Path(path).read_text().splitlines()
     except FileNotFoundError:
-        raise BalanceError(f"{path}: extracted netlist not found") from None
+        raise BalanceError(f"{path}: extracted netlist not found; `signoff extract signoff/comparator.toml "
+                           f"{Path(path).stem}` writes it (make balance)") from None
+    except OSError as error:
+        raise BalanceError(f"{path}: extracted netlist not readable ({error.strerror or error})") from None
 
     found: dict[tuple[str, str], float] = defaultdict(float)
     for number, line in enumerate(lines, 1):

@@ -1,10 +1,20 @@
 import argparse
 import json
+import os
 import sys
 from pathlib import Path
 
 from kotta_sizer import balance, bench, convert, fit, geometry, gmid, latch, layout, mismatch, montecarlo, netlist, offset, patterns, predict, schematic, sizes, spice, study
-from kotta_sizer import area, benchcost, matching, rules, size, testbench
+from kotta_sizer import area, benchcost, constraints, matching, pending, rules, size, testbench
+
+
+class UsageError(ValueError):
+    pass
+
+
+def at_least(value: int, least: int, option: str, why: str):
+    if value < least:
+        raise UsageError(f"{option} {value}: {why}")
 
 
 def cell_sizes(cell: str) -> sizes.Sizes:
@@ -80,6 +90,7 @@ def run_balance(args):
 
 
 def run_pair_mc(args):
+    at_least(args.samples, 2, "--samples", "a sigma needs two samples at least")
     chosen = cell_sizes(args.cell)
     netlist_path = Path("cells") / args.cell / f"{args.cell}.spice"
     if not netlist_path.is_file():
@@ -95,6 +106,8 @@ def run_pair_mc(args):
 
 
 def run_fit(args):
+    at_least(args.pairs, 2, "--pairs", "a sigma needs two pairs at least")
+    at_least(args.strong_pairs, 2, "--strong-pairs", "a sigma needs two pairs at least")
     record = fit.measure(args.kit, Path("build") / "fit", workers=args.workers, pairs=args.pairs,
                          strong_pairs=args.strong_pairs)
     data = fit.summarise(record, args.kit)
@@ -134,6 +147,7 @@ def run_strong_probe(args):
 
 
 def run_offset_check(args):
+    offset.point(args.corner, args.vcm, None)
     for line in offset.settling_check(offset.SETTLING_CORNERS, args.vcm, Path(args.work) / "settling"):
         print(line)
     for line in offset.check(args.corner, args.vcm, args.seed, Path(args.work)):
@@ -151,6 +165,7 @@ def run_convert_check(args):
 
 
 def run_latch_check(args):
+    at_least(args.samples, 2, "--samples", "a sigma needs two samples at least")
     lines, failures = latch.check(Path(args.work), samples=args.samples, seed=args.seed)
     for line in lines:
         print(line)
@@ -159,11 +174,19 @@ def run_latch_check(args):
 
 
 def run_predict(args):
-    for line in predict.run(Path(args.sizes), args.corner):
+    found = predict.predicted(Path(args.sizes), args.corner)
+    for line in predict.lines_of(found):
         print(line)
+    lines, unlisted = constraints.report(constraints.verdicts(found), constraints.pending_rows(Path(args.pending)))
+    for line in lines:
+        print(line)
+    if unlisted:
+        raise constraints.ConstraintError(f"{args.sizes}: {len(unlisted)} broken constraints not listed on "
+                                          f"{args.pending}: {', '.join(unlisted)}")
 
 
 def run_delay_fit(args):
+    at_least(args.samples, 1, "--samples", "the worst of no sample is undefined")
     record, kick = predict.fit_convert(Path(args.sizes), Path(args.work), samples=args.samples)
     Path(args.out).write_text(json.dumps(record, indent=1) + "\n")
     Path(args.kick_out).write_text(json.dumps(kick, indent=1) + "\n")
@@ -174,6 +197,7 @@ def run_delay_fit(args):
 
 
 def run_predict_check(args):
+    at_least(args.samples, 2, "--samples", "a sigma needs two samples at least")
     figures = predict.run(Path(args.sizes), predict.CHECK_CORNER)
     predicted = {name: predict.figure(figures, name) for name in predict.HAND_FIGURES}
     hand = predict.hand_figures()
@@ -247,6 +271,7 @@ def run_compare_hand(args):
 
 
 def run_bench_cost(args):
+    at_least(args.repeats, 1, "--repeats", "a cost needs one run at least")
     for line in benchcost.cost(Path(args.work), repeats=args.repeats):
         print(line)
 
@@ -270,6 +295,15 @@ def run_pixel_span(args):
         print(f"pixel_3t: {line}")
 
 
+def os_error(error: OSError) -> str:
+    """One line for an operating system's error on a path."""
+    where = error.filename if error.filename2 is None else f"{error.filename} to {error.filename2}"
+    reason = error.strerror or str(error)
+    if isinstance(error, FileExistsError) and error.filename and Path(error.filename).is_file():
+        reason = "a file stands where a folder must be made"
+    return f"{where}: {reason}" if where is not None else reason
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="kotta-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -277,19 +311,21 @@ def main(argv=None) -> int:
     command = commands.add_parser("netlist", help="write cells/CELL/CELL.spice from sizes/CELL.toml, or with --sizes "
                                                   "write a slice's sizes into its xschem schematics")
     chosen = command.add_mutually_exclusive_group()
-    chosen.add_argument("--cell", default="input_pair")
+    chosen.add_argument("--cell", default="input_pair", help="a pair cell with sizes/CELL.toml (default %(default)s)")
     chosen.add_argument("--sizes", help="a sizes file of every own cell, for example sizes/comparator_slice.toml")
     command.set_defaults(run=run_netlist)
 
     command = commands.add_parser("schematic-check", help="judge the netlist exported by make schematic against the "
                                                           "sizes file, and its unformable arrays against the pending list")
-    command.add_argument("--sizes", default="sizes/comparator_slice.toml")
-    command.add_argument("--netlist", default="cells/comparator_slice/comparator_slice.spice")
-    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--sizes", default="sizes/comparator_slice.toml",
+                         help="the slice's sizes file (default %(default)s)")
+    command.add_argument("--netlist", default="cells/comparator_slice/comparator_slice.spice",
+                         help="the netlist exported by make schematic (default %(default)s)")
+    command.add_argument("--pending", default="signoff/pending", help="the pending list (default %(default)s)")
     command.set_defaults(run=run_schematic_check)
 
     command = commands.add_parser("layout", help="write layout/CELL.tcl and build/gds/CELL.gds")
-    command.add_argument("--cell", default="input_pair")
+    command.add_argument("--cell", default="input_pair", help="a pair cell with sizes/CELL.toml (default %(default)s)")
     command.add_argument("--sizes", help="a pair cell's sizes file, default sizes/CELL.toml")
     command.add_argument("--tcl", help="default layout/CELL.tcl")
     command.add_argument("--gds", help="default build/gds/CELL.gds")
@@ -299,7 +335,7 @@ def main(argv=None) -> int:
     command.set_defaults(run=run_layout)
 
     command = commands.add_parser("geometry", help="write the device positions of a built GDS to build/geometry/CELL.json")
-    command.add_argument("--cell", default="input_pair")
+    command.add_argument("--cell", default="input_pair", help="the cell's name in the GDS (default %(default)s)")
     command.add_argument("--gds", help="default build/gds/CELL.gds")
     command.add_argument("--out", help="default build/geometry/CELL.json")
     command.set_defaults(run=run_geometry)
@@ -311,104 +347,117 @@ def main(argv=None) -> int:
     command.set_defaults(run=run_rules)
 
     command = commands.add_parser("pattern", help="print a unit map with its dummy ring")
-    command.add_argument("name")
+    command.add_argument("name", help=f"one of {', '.join(patterns.PATTERNS)}")
     command.set_defaults(run=run_pattern)
 
     command = commands.add_parser("balance", help="compare the two halves' wiring capacitance in an extracted netlist")
-    command.add_argument("--cell", default="input_pair")
+    command.add_argument("--cell", default="input_pair", help="a pair cell (default %(default)s)")
     command.add_argument("--netlist", help="default build/extracted/CELL.spice")
-    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--pending", default="signoff/pending", help="the pending list (default %(default)s)")
     command.set_defaults(run=run_balance)
 
     command = commands.add_parser("pair-mc", help="offset sigma of a pair in kit Monte Carlo against the prediction")
-    command.add_argument("--cell", default="input_pair")
-    command.add_argument("--samples", type=int, default=200)
-    command.add_argument("--seed", type=int, default=1)
+    command.add_argument("--cell", default="input_pair",
+                         help="a pair cell with sizes/CELL.toml and its netlist (default %(default)s)")
+    command.add_argument("--samples", type=int, default=200,
+                         help="Monte Carlo pairs, two at least (default %(default)s)")
+    command.add_argument("--seed", type=int, default=1, help="first seed (default %(default)s)")
     command.set_defaults(run=run_pair_mc)
 
     command = commands.add_parser("fit", help="fit the kit's threshold mismatch by Monte Carlo into data/pelgrom.json")
-    command.add_argument("--kit", default="sky130A")
-    command.add_argument("--pairs", type=int, default=fit.PAIRS)
-    command.add_argument("--strong-pairs", type=int, default=fit.STRONG_PAIRS)
+    command.add_argument("--kit", default="sky130A", help="kit under PDK_ROOT (default %(default)s)")
+    command.add_argument("--pairs", type=int, default=fit.PAIRS,
+                         help="pairs per geometry, two at least (default %(default)s)")
+    command.add_argument("--strong-pairs", type=int, default=fit.STRONG_PAIRS,
+                         help="pairs per geometry at the strong density, two at least (default %(default)s)")
     command.add_argument("--workers", type=int, help="default: the cores this process may use")
-    command.add_argument("--out", default="data/pelgrom.json")
-    command.add_argument("--plot", default="build/pelgrom.png")
-    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--out", default="data/pelgrom.json", help="default %(default)s")
+    command.add_argument("--plot", default="build/pelgrom.png", help="default %(default)s")
+    command.add_argument("--pending", default="signoff/pending", help="the pending list (default %(default)s)")
     command.set_defaults(run=run_fit)
 
     command = commands.add_parser("fit-check", help="judge a written fit against the pending list")
-    command.add_argument("--fit", default="data/pelgrom.json")
-    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--fit", default="data/pelgrom.json", help="default %(default)s")
+    command.add_argument("--pending", default="signoff/pending", help="the pending list (default %(default)s)")
     command.set_defaults(run=run_fit_check)
 
     command = commands.add_parser("gmid", help="write the gm/ID tables of both devices at the specification's corners")
-    command.add_argument("--limits", default="signoff/comparator.limits.toml")
-    command.add_argument("--out", default="data")
+    command.add_argument("--limits", default="signoff/comparator.limits.toml",
+                         help="the specification, whose corners are swept (default %(default)s)")
+    command.add_argument("--out", default="data", help="folder of the tables (default %(default)s)")
     command.add_argument("--workers", type=int, help="default: the cores this process may use")
     command.set_defaults(run=run_gmid)
 
     command = commands.add_parser("bench-fit", help="cost per pair of one ngspice run per pair with .lib against the runner")
-    command.add_argument("--kit", default="sky130A")
-    command.add_argument("--single", type=int, default=20, help="pairs run one per ngspice process")
-    command.add_argument("--pooled", type=int, default=1000, help="pairs run through the runner")
+    command.add_argument("--kit", default="sky130A", help="kit under PDK_ROOT (default %(default)s)")
+    command.add_argument("--single", type=int, default=20, help="pairs run one per ngspice process (default %(default)s)")
+    command.add_argument("--pooled", type=int, default=1000, help="pairs run through the runner (default %(default)s)")
     command.add_argument("--workers", type=int, help="default: the cores this process may use")
     command.set_defaults(run=run_bench_fit)
 
     command = commands.add_parser("strong-probe", help="the same seeds at the fit's two densities, pair by pair")
-    command.add_argument("--kit", default="sky130A")
+    command.add_argument("--kit", default="sky130A", help="kit under PDK_ROOT (default %(default)s)")
     command.add_argument("--workers", type=int, help="default: the cores this process may use")
     command.set_defaults(run=run_strong_probe)
 
     command = commands.add_parser("offset-check", help="the offset bench's trip point against a settled transfer, and its sign")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--vcm", type=float, default=0.95)
-    command.add_argument("--seed", type=int, default=1)
-    command.add_argument("--work", default="build/offset_check")
+    command.add_argument("--corner", default="tt", help="a corner of the specification (default %(default)s)")
+    command.add_argument("--vcm", type=float, default=0.95, help="common mode in V (default %(default)s)")
+    command.add_argument("--seed", type=int, default=1, help="Monte Carlo seed of the seeded run (default %(default)s)")
+    command.add_argument("--work", default="build/offset_check", help="run folder (default %(default)s)")
     command.set_defaults(run=run_offset_check)
 
     command = commands.add_parser("convert-check", help="the convert bench's figures against hand calculations, and its sense")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--vcm", type=float, default=0.95)
-    command.add_argument("--work", default="build/convert_check")
+    command.add_argument("--corner", default="tt", help="a corner of the specification (default %(default)s)")
+    command.add_argument("--vcm", type=float, default=0.95, help="common mode in V (default %(default)s)")
+    command.add_argument("--work", default="build/convert_check", help="run folder (default %(default)s)")
     command.set_defaults(run=run_convert_check)
 
     command = commands.add_parser("latch-check", help="study deck: the latch's threshold, its spread, regeneration and kick against hand calculations")
-    command.add_argument("--samples", type=int, default=latch.SAMPLES)
-    command.add_argument("--seed", type=int, default=latch.SEED, help="first seed, one more for each sample")
-    command.add_argument("--work", default="build/latch_check")
+    command.add_argument("--samples", type=int, default=latch.SAMPLES,
+                         help="Monte Carlo samples, two at least (default %(default)s)")
+    command.add_argument("--seed", type=int, default=latch.SEED, help="first seed, one more for each sample (default %(default)s)")
+    command.add_argument("--work", default="build/latch_check", help="run folder (default %(default)s)")
     command.set_defaults(run=run_latch_check)
 
     command = commands.add_parser("area-check", help="predicted area of the pair cells against their GDS, and the slice's area")
     command.set_defaults(run=run_area_check)
 
     command = commands.add_parser("slice-op", help="study deck: the slice's levels, currents, gm and capacitances at each corner")
-    command.add_argument("--work", default="build/slice_op")
+    command.add_argument("--work", default="build/slice_op", help="run folder (default %(default)s)")
     command.set_defaults(run=run_slice_op)
 
     command = commands.add_parser("pixel-span", help="the 3T pixel's own column span at each corner")
-    command.add_argument("--corners", default="tt,ss_hot,ff_cold")
-    command.add_argument("--work", default="build/pixel_span")
-    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--corners", default="tt,ss_hot,ff_cold",
+                         help="corners of the specification, comma-separated (default %(default)s)")
+    command.add_argument("--work", default="build/pixel_span", help="run folder (default %(default)s)")
+    command.add_argument("--pending", default="signoff/pending", help="the pending list (default %(default)s)")
     command.set_defaults(run=run_pixel_span)
 
     command = commands.add_parser("predict", help="the slice's figures predicted from its sizes file")
-    command.add_argument("sizes", nargs="?", default="sizes/comparator_slice.toml")
-    command.add_argument("--corner", default=None)
+    command.add_argument("sizes", nargs="?", default="sizes/comparator_slice.toml",
+                         help="the slice's sizes file (default %(default)s)")
+    command.add_argument("--corner", default=None, help="one corner of the specification (default: the worst of "
+                                                        "the three)")
+    command.add_argument("--pending", default="signoff/pending", help="default %(default)s")
     command.set_defaults(run=run_predict)
 
     command = commands.add_parser("delay-fit", help="the delay correction and the reset kick's transfer from Monte "
                                                     "Carlo at ss_hot, on the hand sizing that kotta-sizer size starts from")
     command.add_argument("--sizes", default="sizes/comparator_slice_hand.toml", help="default %(default)s")
-    command.add_argument("--samples", type=int, default=predict.FIT_SAMPLES)
-    command.add_argument("--work", default="build/delay_fit")
-    command.add_argument("--out", default=str(predict.CORRECTION))
-    command.add_argument("--kick-out", default=str(predict.KICK_CORRECTION))
+    command.add_argument("--samples", type=int, default=predict.FIT_SAMPLES,
+                         help="convert runs, one at least (default %(default)s)")
+    command.add_argument("--work", default="build/delay_fit", help="run folder (default %(default)s)")
+    command.add_argument("--out", default=str(predict.CORRECTION), help="default %(default)s")
+    command.add_argument("--kick-out", default=str(predict.KICK_CORRECTION), help="default %(default)s")
     command.set_defaults(run=run_delay_fit)
 
     command = commands.add_parser("predict-check", help="predicted offset sigma against Monte Carlo of the offset bench")
-    command.add_argument("--sizes", default="sizes/comparator_slice.toml")
-    command.add_argument("--samples", type=int, default=predict.CHECK_SAMPLES)
-    command.add_argument("--work", default="build/predict_check")
+    command.add_argument("--sizes", default="sizes/comparator_slice.toml",
+                         help="the slice's sizes file (default %(default)s)")
+    command.add_argument("--samples", type=int, default=predict.CHECK_SAMPLES,
+                         help="Monte Carlo samples of each check, two at least (default %(default)s)")
+    command.add_argument("--work", default="build/predict_check", help="run folder (default %(default)s)")
     command.set_defaults(run=run_predict_check)
 
     command = commands.add_parser("size", help="search the slice's sizes for the front of offset, area and current, "
@@ -445,29 +494,39 @@ def main(argv=None) -> int:
 
     command = commands.add_parser("bench-cost", help="a benchmark: CPU time of the offset and convert benches against "
                                                     "those of the fourth review, and the extraction factor")
-    command.add_argument("--repeats", type=int, default=2)
-    command.add_argument("--work", default="build/bench_cost")
+    command.add_argument("--repeats", type=int, default=2,
+                         help="runs of each bench, one at least (default %(default)s)")
+    command.add_argument("--work", default="build/bench_cost", help="run folder (default %(default)s)")
     command.set_defaults(run=run_bench_cost)
 
     command = commands.add_parser("bench-compare", help="figures of the offset and convert benches against those of "
                                                         "the fourth review, on a signoff run's own decks")
-    command.add_argument("--signoff-run", default="build/signoff/comparator")
-    command.add_argument("--work", default="build/bench_compare")
-    command.add_argument("--out", default=str(Path("data") / "bench_compare.csv"))
-    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--signoff-run", default="build/signoff/comparator",
+                         help="folder of a signoff run's decks (default %(default)s)")
+    command.add_argument("--work", default="build/bench_compare", help="run folder (default %(default)s)")
+    command.add_argument("--out", default=str(Path("data") / "bench_compare.csv"), help="default %(default)s")
+    command.add_argument("--pending", default="signoff/pending", help="the pending list (default %(default)s)")
     command.set_defaults(run=run_bench_compare)
 
     args = parser.parse_args(argv)
+    # subprocesses (ngspice, Magic, KLayout) read the kit's path from the environment as well
+    os.environ["PDK_ROOT"] = spice.pdk_root()
     try:
+        if getattr(args, "workers", None) is not None:
+            at_least(args.workers, 1, "--workers", "a run needs one worker at least")
         return args.run(args) or 0
     except matching.MatchingError as error:
         print(f"kotta-sizer: cannot judge: {error}", file=sys.stderr)
         return 2
+    except OSError as error:
+        print(f"kotta-sizer: {os_error(error)}", file=sys.stderr)
+        return 1
     except (sizes.SizesError, patterns.PatternError, layout.LayoutError, balance.BalanceError,
             montecarlo.MonteCarloError, geometry.GeometryError, mismatch.MismatchError,
             spice.SpiceError, spice.KitError, gmid.GmidError, predict.PredictError, offset.OffsetError,
             convert.ConvertError, testbench.BenchError, latch.LatchError, schematic.SchematicError, area.AreaError,
-            rules.RuleError, benchcost.CostError, size.SizeError) as error:
+            rules.RuleError, benchcost.CostError, size.SizeError, constraints.ConstraintError,
+            pending.PendingError, UsageError) as error:
         print(f"kotta-sizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -5,12 +5,26 @@ class PendingError(ValueError):
     pass
 
 
-def keys(path: Path) -> set[str]:
+def rows(path: Path) -> dict[str, str]:
+    """Each open item's key with its reason."""
     try:
-        rows = Path(path).read_text().splitlines()
+        lines = Path(path).read_text().splitlines()
     except FileNotFoundError:
         raise PendingError(f"{path}: pending list not found") from None
-    return {row.split()[0] for row in rows if row.strip() and not row.startswith("#")}
+    except OSError as error:
+        raise PendingError(f"{path}: pending list not readable ({error.strerror or error})") from None
+    except UnicodeDecodeError:
+        raise PendingError(f"{path}: pending list is not text") from None
+    found = {}
+    for line in lines:
+        words = line.split(maxsplit=1)
+        if words and not line.startswith("#"):
+            found[words[0]] = words[1] if len(words) > 1 else ""
+    return found
+
+
+def keys(path: Path) -> set[str]:
+    return set(rows(path))
 
 
 def judge(path: Path, key: str, met: bool) -> str | None:

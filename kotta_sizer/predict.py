@@ -27,6 +27,8 @@ MIRROR_PASSES = 6
 MAX_VSB = 1.2
 BODY_STEP = 0.05
 
+SLICE = "comparator_slice"
+
 # the slice's devices by role, as (cell, name)
 ROLES = {
     "input": ("input_pair", "M1"), "tail": ("comparator_slice", "MT"),
@@ -509,9 +511,23 @@ def corner_supplies(limits: Path) -> dict[str, float]:
         raise PredictError(str(error)) from None
 
 
-def run(path: Path, corner: str | None = None, root: Path = Path("."), tables: Tables | None = None,
-        limits: Path = Path("signoff") / "comparator.limits.toml") -> list[str]:
+@dataclass(frozen=True)
+class Prediction:
+    chosen: sizes.SizesFile
+    corner: str | None
+    values: dict[str, float]
+    where: dict[str, str] | None
+    shown: dict[str, float]
+    factor: float
+    transfer: float
+
+
+def predicted(path: Path, corner: str | None = None, root: Path = Path("."), tables: Tables | None = None,
+              limits: Path = Path("signoff") / "comparator.limits.toml") -> Prediction:
+    """The figures of a slice's sizes file at one corner, or the worse end of each over the three."""
     chosen = sizes.read(path)
+    if chosen.cell != SLICE:
+        raise PredictError(f"{path}: sizes of cell {chosen.cell}; the prediction takes a sizes file of {SLICE}")
     tables = tables or Tables()
     reference = bench(root / OFFSET_BENCH)
     factor = correction(root / CORRECTION)["factor"]
@@ -525,31 +541,47 @@ def run(path: Path, corner: str | None = None, root: Path = Path("."), tables: T
                for name in names]
 
     if corner:
-        values, where = figures[0].values, None
+        values, where = dict(figures[0].values), None
         shown = {name: values[name] for name in SHOWN}
     else:
         values, where = worst(figures)
-        shown = values
-    lines = [f"{name} = {value:.4g}" for name, value in shown.items()]
-    lines += area_lines(chosen, root)
-    if where:
-        lines.append("# worst corner: " + ", ".join(f"{name} {place}" for name, place in where.items()))
-    lines.append(f"# delay_ns is delay_uncorrected_ns times {factor:.4g} ({CORRECTION})")
-    lines.append(f"# kick_reset_mv is latch_kick_mv times {transfer:.4g} ({KICK_CORRECTION}); kick_mv is the largest "
-                 f"of kick_az_mv, kick_decision_mv and kick_reset_mv")
+        values["az_time_constants_needed"] = figures[0].values["az_time_constants_needed"]
+        shown = {name: values[name] for name in WORST}
+    return Prediction(chosen, corner, values, where, shown, factor, transfer)
+
+
+def run(path: Path, corner: str | None = None, root: Path = Path("."), tables: Tables | None = None,
+        limits: Path = Path("signoff") / "comparator.limits.toml") -> list[str]:
+    return lines_of(predicted(path, corner, root, tables, limits), root)
+
+
+def lines_of(found: Prediction, root: Path = Path(".")) -> list[str]:
+    lines = [f"{name} = {value:.4g}" for name, value in found.shown.items()]
+    lines += area_lines(found.chosen, root)
+    if found.where:
+        lines.append("# worst corner: " + ", ".join(f"{name} {place}" for name, place in found.where.items()))
+    lines.append(f"# delay_ns is delay_uncorrected_ns times {found.factor:.4g} ({CORRECTION})")
+    lines.append(f"# kick_reset_mv is latch_kick_mv times {found.transfer:.4g} ({KICK_CORRECTION}); kick_mv is the "
+                 f"largest of kick_az_mv, kick_decision_mv and kick_reset_mv")
     return lines
 
 
-def area_lines(chosen: sizes.SizesFile, root: Path = Path(".")) -> list[str]:
-    """The slice's area, drawn in legal patterns when its own arrays cannot form theirs (DR-15), and each
-    array's width across the strip."""
-    lines = []
+def drawn_area(chosen: sizes.SizesFile, root: Path = Path(".")) -> tuple[area.SliceArea, list]:
+    """The slice's area, drawn in legal patterns when its own arrays cannot form theirs (DR-15), and the
+    arrays that cannot, each with its reason."""
     problems = sizes.unformable(chosen)
-    for array, reason in problems:
-        lines.append(f"# {sizes.array_key(array)} cannot form its pattern: {reason}")
     drawn = area.legalise(chosen) if problems else chosen
     strip_width, _ = area.strip_limits(root / area.LIMITS)
     found = area.slice_area(drawn, area.instance_counts(root / area.SLICE_NETLIST, drawn), strip_width)
+    return found, problems
+
+
+def area_lines(chosen: sizes.SizesFile, root: Path = Path(".")) -> list[str]:
+    """The slice's area and each array's width across the strip."""
+    lines = []
+    found, problems = drawn_area(chosen, root)
+    for array, reason in problems:
+        lines.append(f"# {sizes.array_key(array)} cannot form its pattern: {reason}")
     lines.append(f"area_um2 = {found.area:.4g}")
     lines.append(f"width_um = {found.width:.4g}")
     if problems:

@@ -258,6 +258,10 @@ def read(path: str | Path) -> SizesFile:
         text = path.read_text()
     except FileNotFoundError:
         raise SizesError(f"{path}: sizes file not found") from None
+    except OSError as error:
+        raise SizesError(f"{path}: sizes file not readable ({error.strerror or error})") from None
+    except UnicodeDecodeError:
+        raise SizesError(f"{path}: sizes file is not text") from None
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

@@ -40,15 +40,22 @@ class Deck:
     extra: dict = field(default_factory=dict, compare=False)
 
 
+# the Makefile's default too
+PDK_ROOT_DEFAULT = "/opt/pdk"
+
+
+def pdk_root() -> str:
+    return os.environ.get("PDK_ROOT") or PDK_ROOT_DEFAULT
+
+
 def kit_root(kit: str) -> Path:
     if kit not in KITS:
         raise KitError(f"kit {kit!r} is not supported; kotta-sizer draws on {', '.join(KITS)}")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise KitError("PDK_ROOT is not set")
-    root = Path(pdk_root) / kit
+    where = pdk_root()
+    root = Path(where) / kit
     if not root.is_dir():
-        raise KitError(f"kit {kit!r} is not installed under {pdk_root}")
+        unset = "" if os.environ.get("PDK_ROOT") else " (PDK_ROOT is not set, so its default)"
+        raise KitError(f"kit {kit!r} is not installed under {where}{unset}")
     return root
 
 
@@ -150,7 +157,7 @@ def workers_available() -> int:
 def fingerprint(text: str) -> str:
     """The deck's text and the files it includes from outside the kit, whose files do not change."""
     digest = hashlib.sha256(text.encode())
-    kit = os.environ.get("PDK_ROOT")
+    kit = pdk_root()
     for line in text.splitlines():
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include":

@@ -6,11 +6,11 @@ The first cell built is the comparator's input pair, drawn in a common-centroid 
 
 ## Set-up
 
-On a fresh clone, with python3.11, Magic, ngspice, xschem and the sky130A kit under PDK_ROOT (default /opt/pdk), two commands do everything. Each makes the virtual environment under build/venv on its first run.
+On a fresh clone, with python3.11, Magic, ngspice, xschem and the sky130A kit under PDK_ROOT, two commands do everything. PDK_ROOT defaults to /opt/pdk, both in the Makefile and in kotta-sizer run directly. Each makes the virtual environment under build/venv on its first run.
 
 | command | what it does |
 |---|---|
-| `make` | the main job: exports the slice's netlist from its schematic, writes the input pair's netlist and Magic script from sizes/input_pair.toml, runs Magic to write build/gds/input_pair.gds, and reads the device positions back from the GDS into build/geometry/input_pair.json |
+| `make` | the main job: exports the netlists of comparator_slice, pixel_3t and column_source from their schematics, writes the netlist and Magic script of each pair cell (input_pair, input_pair_abba, input_pair_cc4x4) from sizes/CELL.toml, runs Magic to write build/gds/CELL.gds, and reads the device positions back from each GDS into build/geometry/CELL.json |
 | `make test` | the tests: builds every netlist and layout, checks that the committed generated files are up to date, runs pytest, the matching rules on the pair cells and the documents' centroid cases, the wiring balance, the pair's Monte Carlo, the checks of the offset and convert benches, the slice's study deck and the pixel's span, prints signoff/pending and runs `signoff run signoff/comparator.toml` |
 
 CI runs .ci/run, which installs what the project uses and then runs `make test`, printing the wall time of each step as it ends. doc/ci.rst gives the measured time of each step on two cores, the benches' cost, and the signoff run projected on the extracted slice.
@@ -24,7 +24,7 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | command | make target | writes |
 |---|---|---|
 | `kotta-sizer netlist --cell CELL` | `make netlist` | cells/CELL/CELL.spice |
-| `kotta-sizer netlist --sizes sizes/comparator_slice.toml` | `make check-generated` | writes W, L, nf and mult (W, L and MF of the capacitor) of every device in sizes/comparator_slice.toml into the schematics of the slice's own cells, adding or removing one kit instance per finger as the count requires |
+| `kotta-sizer netlist --sizes sizes/comparator_slice.toml` | `make check-generated` | writes W, L, nf and mult (W, L and MF of the capacitor) of every device in sizes/comparator_slice.toml into the schematics of the slice's own cells, adding or removing one kit instance per finger as the count requires; the input pair has no schematic of its own, so its sizes file (input_pair.toml) must stand beside the slice's |
 | | `make schematic` | cells/CELL/CELL.spice of comparator_slice, pixel_3t and column_source, exported by xschem from their schematics |
 | `kotta-sizer schematic-check` | `make check-generated` | compares the exported cells/comparator_slice/comparator_slice.spice with sizes/comparator_slice.toml instance by instance, checks the input pair against sizes/input_pair.toml, and judges each array whose unit count cannot form its pattern against its kotta:pattern row in signoff/pending |
 | `kotta-sizer layout --cell CELL` | `make layout` | layout/CELL.tcl from sizes/CELL.toml (`--script-only`), and build/gds/CELL.gds drawn by Magic from that script (`--from-script`) |
@@ -32,7 +32,7 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | `kotta-sizer rules POSITIONS` | `make rules` | judges every matched array of a position file against the matching rules of doc/geometry.rst (centroids, ABBA sums, dummy ring and ties, orientation, second moments); exits 1 on a broken rule and 2 when it cannot judge |
 | | `make document-cases` | draws the reference documents' three centroid cases from tests/cases/geometry into build/cases and judges them |
 | `kotta-sizer pattern NAME` | | prints a unit map (ABBA, cc2x2, cc4x4) with its dummy ring |
-| `kotta-sizer balance --cell CELL` | `make balance` | compares the wiring capacitance of the two halves in the netlist that `signoff extract` writes |
+| `kotta-sizer balance --cell CELL` | `make balance` | compares the wiring capacitance of the two halves in build/extracted/CELL.spice, which `signoff extract signoff/comparator.toml CELL` writes; `make balance` runs that first |
 | `kotta-sizer pair-mc --cell CELL` | `make pair-mc` | runs the pair in the kit's Monte Carlo and compares its offset sigma with the prediction |
 | `kotta-sizer fit` | `make fit` | data/pelgrom.json, the threshold-mismatch fit of nfet_01v8 and pfet_01v8 from the kit's tt_mm Monte Carlo, and build/pelgrom.png |
 | `kotta-sizer fit-check` | `make fit-check` | judges the committed fit against signoff/pending without simulating |
@@ -44,16 +44,21 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | `kotta-sizer slice-op` | `make slice-op` | study deck: prints the slice's levels, currents, transconductances and capacitances at each corner and the offset budget by hand |
 | `kotta-sizer latch-check` | `make latch-check` | study deck of the latch alone: its threshold on Z and that threshold's sigma over 60 samples, its regeneration and its kick onto Z, against hand calculations |
 | `kotta-sizer area-check` | `make area-check` | compares the area model with the drawn area of the three pair cells and prints the slice's area at its hand sizes and in legal patterns |
-| `kotta-sizer predict [SIZES] [--corner C]` | `make predict` | prints the slice's figures and constraints predicted from its sizes file, the worst of the three corners or one corner |
+| `kotta-sizer predict [SIZES] [--corner C]` | `make predict` | prints the slice's figures predicted from its sizes file (the slice's only, not a pair cell's), the worst of the three corners or one corner, then judges every constraint that `kotta-sizer size` holds (each array's pattern and width, the rows it predicts, the headrooms and the auto-zero time) with its limit and a pass or FAIL word; exits 1 when a broken constraint is not listed on signoff/pending |
 | `kotta-sizer size` | `make size` | outside CI: searches the slice's sizes from sizes/comparator_slice_hand.toml with NSGA-II, splits the arrays of the best points with Optuna, simulates them at ss_hot, and writes sizes/comparator_slice.toml, sizes/input_pair.toml, data/front_comparator_slice.csv and build/front.png |
 | `kotta-sizer compare-hand` | `make compare-hand` | outside CI: the chosen sizes against the hand sizing, offset sigma over 200 common Monte Carlo seeds, area and supply current; exits 1 unless the chosen sizes dominate |
 | `kotta-sizer delay-fit` | `make delay-fit` | data/delay_correction.json, the worst convert delay of 20 samples at ss_hot on the hand sizing over its predicted delay, and from the same runs data/kick_correction.json, the worst kick on COL after RST's assertion over the predicted kick onto Z |
 | `kotta-sizer predict-check` | `make predict-check` | compares the prediction at tt with the hand figures of `make slice-op` and `make convert-check` within 5%, reading those two targets' runs where they were made on the same netlists, its kick over the row with the convert bench's within 25%, the diode load's current sigma and the offset sigma with 60 Monte Carlo samples each |
+| | `make signoff` | `signoff run signoff/comparator.toml` on the main job's build |
+| | `make pending` | prints signoff/pending |
+| | `make clean` | removes build/, with the virtual environment |
 | | `make mc-long` | outside CI: `make predict-check` and `make latch-check` at 300 samples (DR-20) and `make compare-hand` at 200 |
 | `kotta-sizer pixel-span` | `make pixel-span` | prints the 3T pixel's own column span at each corner and judges its shortfall to the input range against signoff/pending |
 | | `make ktc-sample` | prints the kT/C noise of one auto-zero switch onto a 100 fF capacitor |
 | `kotta-sizer bench-cost` | `make bench-cost` | prints the CPU time on one core of the offset, convert and slow-ramp benches, against the benches of the fourth review (benches/review4), the offset bench on the input pair as drawn, without its dummies and as extracted, and the signoff run projected on the extracted slice; a benchmark, not a gate |
 | `kotta-sizer bench-compare` | `make bench-compare` | data/bench_compare.csv, every figure of the offset and convert benches against those of the fourth review on the decks of the last `make signoff`, judged against signoff/pending |
+
+On bad input, including an operating system's error on a path, a command prints one line starting with `kotta-sizer:` and exits 1; `kotta-sizer rules` exits 2 when it cannot judge. Each option's help (`kotta-sizer COMMAND --help`) gives its default.
 
 The committed files in cells/, layout/ and data/ are generated, and their first line (in data/pelgrom.json its generator key) names the generator. sizes/comparator_slice.toml and sizes/input_pair.toml are written by `make size`, whose run is too long for CI, and their first line gives its seeds and counts; `make check-generated` writes the schematics, netlists and layout scripts from them. sizes/comparator_slice_hand.toml and the pair variants are hand-written. The schematics of the slice's own cells hold the topology, and their device sizes are written from sizes/comparator_slice.toml, so a size is changed in that file and not in xschem.
 
