@@ -1,4 +1,6 @@
 import math
+import resource
+from types import SimpleNamespace
 
 import pytest
 
@@ -37,3 +39,21 @@ def test_scale_in_both_orders():
 def test_scale_fails_on_garbled_offsets(main, strong):
     with pytest.raises(spice.SpiceError):
         bench.pair_scale(main, strong)
+
+
+def test_a_lib_deck_run_gives_its_printed_value(tmp_path):
+    body = "vdd vdd 0 1.8\nrtop vdd mid 1k\nrbot mid 0 3k\n.control\nop\nprint v(mid)\n.endc"
+    deck = spice.Deck(name="divider", title="* divider", section="tt", body=body, values=("v(mid)",), seed=1)
+    assert bench.run_lib(deck, tmp_path, "sky130A") == {"v(mid)": pytest.approx(1.35)}
+
+
+def test_children_cpu_adds_user_and_system_time(monkeypatch):
+    asked = []
+
+    def usage(who):
+        asked.append(who)
+        return SimpleNamespace(ru_utime=2.0, ru_stime=1.0)
+
+    monkeypatch.setattr(resource, "getrusage", usage)
+    assert bench._children_cpu() == pytest.approx(3.0)
+    assert asked == [resource.RUSAGE_CHILDREN]

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from kotta_sizer import benchcost
+from kotta_sizer import benchcost, testbench
 from kotta_sizer.benchcost import CostError, Run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -203,3 +203,28 @@ def test_a_deck_run_gives_its_output_and_cpu_time_and_a_broken_one_fails(tmp_pat
     assert "v(mid) = 1.35" in output and cpu > 0
     with pytest.raises(CostError, match="ngspice reported"):
         benchcost.run_ngspice(deck.replace("op\n", "frobnicate\nop\n"), tmp_path / "broken")
+
+
+def stubbed_cost(monkeypatch, tmp_path):
+    # every deck at 1 s of CPU; the extracted pair is a copy of the schematic's
+    extracted = tmp_path / "input_pair.spice"
+    extracted.write_text((ROOT / "cells" / "input_pair" / "input_pair.spice").read_text())
+    monkeypatch.setattr(benchcost, "EXTRACTED_PAIR", extracted)
+    monkeypatch.setattr(benchcost, "cpu_seconds", lambda text, folder, core: 1.0)
+    return benchcost.cost(tmp_path / "work", root=ROOT)
+
+
+def test_cost_prints_the_mean_over_corners(monkeypatch, tmp_path):
+    lines = stubbed_cost(monkeypatch, tmp_path)
+    for bench in benchcost.BUILT:
+        line = next(line for line in lines if line.startswith(f"signoff {bench}: "))
+        assert " at 1.00 s: " in line
+
+
+def test_projection_counts_the_instances_beyond_the_schematic(monkeypatch, tmp_path):
+    lines = stubbed_cost(monkeypatch, tmp_path)
+    schematic = benchcost.flat_instances([(ROOT / path).read_text() for path in testbench.SLICE_NETLISTS],
+                                         "comparator_slice")
+    # the 128 kit instances of DR-17's legal arrays with their rings
+    projected = next(line for line in lines if line.startswith("projected factor of the extracted slice: "))
+    assert f"({128 - schematic} more instances at " in projected

@@ -754,3 +754,20 @@ def test_width_past_a_one_width_table_asks_for_fingers(tmp_path):
                     + "\n")
     with pytest.raises(gmid.GmidError, match="draw the device as fingers of at most 4 um"):
         gmid.Table.load(path).lookup("tt", 1, 10, 4.01)
+
+
+def test_sweep_rows_start_below_the_names(tmp_path):
+    path = tmp_path / gmid.SWEEP_FILE
+    path.write_text("a b\n1 2\n3 4\n")
+    sweep = gmid.read_sweep(path)
+    assert sweep["a"].tolist() == [1.0, 3.0]
+    assert sweep["b"].tolist() == [2.0, 4.0]
+
+
+def test_sweep_figures_are_per_um_of_width():
+    values = {"gm": 1e-5, "gds": 1e-7, "id": 1e-6, "cgg": 2e-15, "cgs": 1e-15, "cgso": 1e-15, "cgdo": 1e-15,
+              "cgbo": 1e-16, "capbd": 4e-15}
+    sweep = {gmid.vector(NFET, 0, name).lower(): np.array([value]) for name, value in values.items()}
+    found = gmid.figures(sweep, NFET, 0, 2.0)
+    assert found["cgd_w"].tolist() == pytest.approx([5e-16], abs=1e-21)
+    assert found["id_w"].tolist() == pytest.approx([5e-7], abs=1e-15)

@@ -392,3 +392,10 @@ def test_command_exit_codes(positions, tmp_path, monkeypatch, capsys):
     assert cli.main(["rules", str(tmp_path / "absent.json")]) == 2
     assert cli.main(["rules", str(write(tmp_path, positions["input_pair"])), "--sizes", str(tmp_path / "none.toml")]) == 2
     assert "cannot judge" in capsys.readouterr().err
+
+
+def test_abba_of_three_devices_fails():
+    array = sizes.Array("input_pair", ("M1", "M2", "M3"), "ABBA", "full", None)
+    grid = matching.Grid(0, [0.0, 1.0, 2.0, 3.0], [0.0], {})
+    assert matching.one_dimensional("input_pair", array, {}, grid) == matching.Line(
+        "one-dimensional", "input_pair", False, "ABBA places two devices, not 3")

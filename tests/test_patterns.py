@@ -127,3 +127,13 @@ def test_unequal_row_lengths():
 def test_device_without_units():
     with pytest.raises(PatternError):
         centroid(unit_map("ABBA"), "C", PITCH_X, PITCH_Y)
+
+
+def test_moments_apart_by_more_than_the_tolerance_differ():
+    # at a row pitch of 2.25e-9 the cross moments of A and B are 1.5e-9 apart
+    units = custom(["AAB", "BBA"])
+    first = second_moments(units, "A", 1.0, 2.25e-9)
+    second = second_moments(units, "B", 1.0, 2.25e-9)
+    assert abs(first[2] - second[2]) == pytest.approx(1.5e-9, abs=1e-15)
+    assert not moments_equal(units, 1.0, 2.25e-9)
+    assert moments_equal(units, 1.0, 2.25e-9, tolerance=2e-9)

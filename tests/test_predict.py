@@ -370,3 +370,12 @@ def test_the_delay_is_taken_at_the_worse_end_of_the_loads_spread(tables):
                                     predict.bench(ROOT / predict.OFFSET_BENCH), 1.0, reset_transfer=1.0).values
     assert values["delay_uncorrected_ns"] > values["delay_nominal_ns"]
     assert values["load_sigma_ua"] > 0
+
+
+def test_pair_headroom_of_the_committed_sizes_at_tt(tables):
+    # vdsat is taken as 2 / (gm/ID), the square law's overdrive
+    lines = predict.run(SLICE, "tt", root=ROOT, tables=tables)
+    vds, vdsat = predict.figure(lines, "pair_vds_v"), predict.figure(lines, "pair_vdsat_v")
+    assert vdsat == pytest.approx(0.0894, abs=5e-4)
+    assert predict.figure(lines, "headroom_v") == pytest.approx(0.586, abs=5e-4)
+    assert predict.figure(lines, "headroom_v") == pytest.approx(vds - vdsat, abs=2e-4)

@@ -115,3 +115,9 @@ def test_placeholders_are_filled_from_the_sizes_file():
 def test_a_placeholder_that_names_nothing_fails(text, message):
     with pytest.raises(offset.OffsetError, match=message):
         study.expand(text, ROOT)
+
+
+def test_slice_op_runs_with_the_inputs_at_the_top_of_the_range(tmp_path):
+    values = study.slice_op_values(tmp_path, ROOT, corners=("tt",))["slice_op_tt"]
+    assert ".param vdd=1.8 vcm=1.3" in (tmp_path / "slice_op_tt" / "deck.sp").read_text().splitlines()
+    assert values["pair_vds_v"] == pytest.approx(0.702, abs=0.005)
