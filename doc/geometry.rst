@@ -31,9 +31,13 @@ The flattened layout keeps no instance transforms, so a unit turned by 180 degre
 The judge
 ---------
 
-``kotta-sizer rules build/geometry/CELL.json`` reads the sizes file of the position file's cell (sizes/CELL.toml, or the file given by ``--sizes``) and judges each of its arrays. A unit belongs to a device of the sizes file when its kind, its gate net and its pair of source and drain nets are those of the device. Every other unit of the array's kind that stands at a place of the ring around the array's grid is taken as that array's dummy. The grid is found from the active units: units whose centres lie within half a unit of each other along an axis share a row or column. Places are counted from 0 at the lower left corner of the ring, as the layout writer names its units (DUM_r1c0 is row 1, column 0).
+``kotta-sizer rules build/geometry/CELL.json`` reads the sizes file of the position file's cell (sizes/CELL.toml, or the file given by ``--sizes``) and judges each of its arrays. A unit belongs to a device of the sizes file when its kind, its gate net and its pair of source and drain nets are those of the device. Every other unit of the array's kind that stands at a place of the ring around the array's grid is taken as that array's dummy. The grid is found from the active units: units whose centres lie within half of the device's W or L of each other along an axis share a row or column. Along an axis with more than one line of units, a place of the ring lies one pitch of the array beyond its outer line, and a unit stands at it when its centre lies less than half a pitch away. Places are counted from 0 at the lower left corner of the ring, as the layout writer names its units (DUM_r1c0 is row 1, column 0).
 
-The judge prints one line per rule and array, beginning with pass, FAIL or info, and a last line with the count of broken rules. It exits 0 when every rule holds, 1 when a rule is broken, and 2 when it cannot judge. It cannot judge a missing, empty or garbled position file, a sizes file that cannot be read, an array of the sizes file with no unit in the layout, a device whose unit count differs from its multiplier times its fingers, a unit with the gate of an array's device but other source and drain nets, and a unit that belongs to no array and to no device of the sizes file.
+The judge holds units and dummies to the size of the sizes file, never to one unit of the layout, so that a single odd unit is named by itself. A unit of the array's kind that stands at no place of the ring is a stray of the array when it lies within the ring's bounds. These reach to the window of one more place beyond the ring along an axis of several lines, and to the ring's own window along an axis of one line. A stray fails the dummy-ring rule, and so a dummy moved half a pitch out of its place is reported as a ring incomplete at that place, beside the stray unit and its distance from the place.
+
+When several items share one fault, such as twelve dummies of one wrong W, the line gives their count, the first three and the number of the others.
+
+The judge prints one line per rule and array, beginning with pass, FAIL or info, and a last line with the count of broken rules. It exits 0 when every rule holds, 1 when a rule is broken, and 2 when it cannot judge. It cannot judge a missing, empty or garbled position file, a sizes file that cannot be read, an array of the sizes file with no unit in the layout, a device whose unit count differs from its multiplier times its fingers, and a unit that belongs to no device of the sizes file and lies outside the bounds of every ring of its kind.
 
 All distances are compared in whole nm (the GDS database unit) against one step of the kit's 5 nm manufacturing grid.
 
@@ -50,9 +54,12 @@ All distances are compared in whole nm (the GDS database unit) against one step 
    * - one-dimensional
      - for an ABBA array, x1 + x4 equals x2 + x3 within 5 nm, both sums printed. Other patterns are printed as not judged.
      - both sums and their difference
+   * - unit-size
+     - the W and L of every active unit lie within 5 nm of those of its device in the sizes file
+     - each unit whose size differs from its device's, with its W or L and the device's
    * - dummy-ring
-     - a dummy stands at every place of the ring, of the units' kind, W and rotation, and of their L, or of the sizes file's end_l at the two ends of the channel length when the ring is short_ends. Each gate edge of a dummy lies from its neighbour's at the edge-to-edge spacing found between the active units, within 5 nm, and in line with it within 5 nm. Along an axis with one line of active units there is no spacing inside the array, so a unit counts as the ring there only when its gate edge lies within 3 um of the array's, and the ring's spacings along that axis must agree with each other.
-     - dummy ring incomplete, with the place; off pitch, rotated, or W or L other than allowed, with the figures
+     - a dummy stands at every place of the ring, of the units' kind and rotation. Its W lies within 5 nm of the device's in the sizes file, and its L within 5 nm of the device's, or of the sizes file's end_l at the two ends of the channel length when the ring is short_ends. No stray unit lies within the ring's bounds. Each gate edge of a dummy lies from its neighbour's at the edge-to-edge spacing found between the active units of the device's size, within 5 nm, and in line with it within 5 nm. Along an axis with one line of active units there is no spacing inside the array, so a unit counts as the ring there only when its gate edge lies within 3 um of the array's, and the ring's spacings along that axis must agree with each other.
+     - dummy ring incomplete, with the place; a stray unit, with its distance from the nearest place and that place's window; off pitch, rotated, or W or L other than allowed, with the figures
    * - dummy-ties
      - the gate, source and drain of every dummy are on the array's body net (VSS for nfet_01v8, VDD for pfet_01v8)
      - the terminal and the net it is on

@@ -1,7 +1,8 @@
 import json
 import math
 import statistics
-from dataclasses import dataclass
+from collections import Counter
+from dataclasses import dataclass, field
 from fractions import Fraction
 from itertools import combinations
 from pathlib import Path
@@ -13,6 +14,8 @@ GRID_NM = 5
 # along an axis with one line of units there is no spacing inside the array to hold a dummy to, so a
 # unit counts as the ring there when its gate edge lies within this of the array's
 RING_REACH_NM = 3000
+# a verdict names this many items of one fault and counts the rest
+SHOWN = 3
 KINDS = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
 FIELDS = {"kind": str, "gate": str, "source_drain": list, "x": (int, float), "y": (int, float),
           "w": (int, float), "l": (int, float)}
@@ -59,13 +62,41 @@ def _um(value) -> str:
     return f"{float(value) / 1000:.3f}"
 
 
+def _joined(names: list[str]) -> str:
+    return f"{', '.join(names[:-1])} and {names[-1]}" if len(names) > 1 else names[0]
+
+
+def _first(names: list[str]) -> str:
+    if len(names) > SHOWN:
+        return f"{', '.join(names[:SHOWN])} and {len(names) - SHOWN} more"
+    return _joined(names)
+
+
+def _told(faults: dict) -> str:
+    # faults maps the sentence for several items, with {count} and {names}, to the (name, sentence for
+    # one item) of each item, so that a fault shared by many takes one count and the first few names
+    sentences = []
+    for several, items in faults.items():
+        names = list(dict.fromkeys(name for name, _ in items))
+        if len(names) == 1:
+            sentences.append(items[0][1])
+        else:
+            sentences.append(several.format(count=len(names), names=_first(names)))
+    return "; ".join(sentences)
+
+
 # reading
 
 def read(path: str | Path) -> dict:
     path = Path(path)
-    if not path.is_file():
-        raise MatchingError(f"{path}: position file not found; make positions writes it")
-    text = path.read_text()
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MatchingError(f"{path}: position file not found; make positions writes it") from None
+    except OSError as error:
+        raise MatchingError(f"{path}: position file not readable ({error.strerror or error})") from None
+    except UnicodeDecodeError:
+        raise MatchingError(f"{path}: position file is not text") from None
     if not text.strip():
         raise MatchingError(f"{path}: position file is empty")
     try:
@@ -152,10 +183,9 @@ def _nearest(value: float, lines: list[float]) -> int:
     return min(range(len(lines)), key=lambda index: abs(lines[index] - value))
 
 
-def _grid(active: list[Unit]) -> Grid:
-    rotation = active[0].rotation
-    sample = active[0]
-    size_x, size_y = (sample.l, sample.w) if rotation == 0 else (sample.w, sample.l)
+def _grid(active: list[Unit], w: int, l: int) -> Grid:
+    rotation = Counter(unit.rotation for unit in active).most_common(1)[0][0]
+    size_x, size_y = (l, w) if rotation == 0 else (w, l)
     columns = _lines([unit.x for unit in active], size_x // 2)
     rows = _lines([unit.y for unit in active], size_y // 2)
     places = {}
@@ -172,19 +202,38 @@ def _size(unit: Unit, axis: str, rotation: int) -> int:
     return unit.l if (axis == "x") == (rotation == 0) else unit.w
 
 
+def _extent(w: int, l: int, axis: str, rotation: int) -> int:
+    return l if (axis == "x") == (rotation == 0) else w
+
+
 def _gap(first: Unit, second: Unit, axis: str, grid: Grid) -> int:
     distance = abs(second.x - first.x) if axis == "x" else abs(second.y - first.y)
     return distance - (_size(first, axis, grid.rotation) + _size(second, axis, grid.rotation)) / 2
 
 
-def _internal_gaps(grid: Grid) -> dict:
+def _neighbours(grid: Grid, axis: str, odd: set) -> list[tuple[Unit, Unit]]:
+    # a unit of another size than its device's would move the spacing found, so its pairs are left
+    # out unless no other pair is left along the axis
+    step_row, step_column = (0, 1) if axis == "x" else (1, 0)
+    pairs = [(unit, grid.places[(row + step_row, column + step_column)])
+             for (row, column), unit in grid.places.items() if (row + step_row, column + step_column) in grid.places]
+    return [pair for pair in pairs if not {pair[0].number, pair[1].number} & odd] or pairs
+
+
+def _internal_gaps(grid: Grid, odd: set = frozenset()) -> dict:
     gaps = {}
-    for axis, step in (("x", (0, 1)), ("y", (1, 0))):
-        found = [_gap(unit, grid.places[(row + step[0], column + step[1])], axis, grid)
-                 for (row, column), unit in grid.places.items()
-                 if (row + step[0], column + step[1]) in grid.places]
+    for axis in ("x", "y"):
+        found = [_gap(unit, other, axis, grid) for unit, other in _neighbours(grid, axis, odd)]
         gaps[axis] = statistics.median(found) if found else None
     return gaps
+
+
+def _pitches(grid: Grid, odd: set) -> dict:
+    pitches = {}
+    for axis in ("x", "y"):
+        found = [abs(getattr(other, axis) - getattr(unit, axis)) for unit, other in _neighbours(grid, axis, odd)]
+        pitches[axis] = statistics.median(found) if found else None
+    return pitches
 
 
 # rules
@@ -240,17 +289,20 @@ def orientation(name: str, active: dict, nets: dict) -> Line:
         counts[facing(device, unit)] = counts.get(facing(device, unit), 0) + 1
     rotation, order = max(counts, key=counts.get)
 
-    problems = []
+    faults = {}
     for device, unit in every:
         turned, first = facing(device, unit)
+        label = f"{device} at {unit.place}"
         if turned != rotation:
-            problems.append(f"{device} at {unit.place} is rotated, its channel runs along "
-                            f"{'x' if turned == 0 else 'y'} against {'x' if rotation == 0 else 'y'}")
+            fault = (f"rotated, its channel runs along {'x' if turned == 0 else 'y'} "
+                     f"against {'x' if rotation == 0 else 'y'}")
         elif first != order:
-            problems.append(f"{device} at {unit.place} is mirrored, with its {first} first against the {order} "
-                            f"first of the others")
-    if problems:
-        return Line("orientation", name, False, "; ".join(problems))
+            fault = f"mirrored, with its {first} first against the {order} first of the others"
+        else:
+            continue
+        faults.setdefault(f"{{count}} units, {{names}}, each is {fault}", []).append((label, f"{label} is {fault}"))
+    if faults:
+        return Line("orientation", name, False, _told(faults))
     return Line("orientation", name, True,
                 f"{len(every)} units with the channel along {'x' if rotation == 0 else 'y'} and the {order} first")
 
@@ -269,10 +321,34 @@ def moments(name: str, active: dict) -> Line:
     return Line("moments", name, None, "second moments about the array's centre in um2, " + ", ".join(parts))
 
 
+def unit_sizes(name: str, active: dict, w: int, l: int, source: Path) -> Line:
+    every = [(device, unit) for device, members in active.items() for unit in members]
+    devices = _joined(list(active))
+    size = f"W {_um(w)} um and L {_um(l)} um of {devices} in {source}"
+    faults = {}
+    for device, unit in every:
+        for quantity, found, wanted in (("W", unit.w, w), ("L", unit.l, l)):
+            if abs(found - wanted) > GRID_NM:
+                several = (f"{{count}} units, {{names}}, each has {quantity} {_um(found)} um against "
+                           f"{_um(wanted)} um, more than {GRID_NM} nm apart")
+                one = (f"{device} at {unit.place} has {quantity} {_um(found)} um against the {_um(wanted)} um of "
+                       f"{device}, more than {GRID_NM} nm apart")
+                faults.setdefault(several, []).append((f"{device} at {unit.place}", one))
+    if faults:
+        return Line("unit-size", name, False, _told(faults))
+    return Line("unit-size", name, True, f"{len(every)} units within {GRID_NM} nm of the {size}")
+
+
 @dataclass
 class Ring:
+    kind: str
     dummies: dict
     missing: list
+    # each place's nominal centre and the window searched around it
+    windows: dict = field(default_factory=dict)
+    bounds: dict = field(default_factory=dict)
+    # units of the array's kind within the bounds but at none of the places
+    strays: list = field(default_factory=list)
 
 
 def _ring_places(grid: Grid) -> list[tuple[int, int]]:
@@ -281,9 +357,8 @@ def _ring_places(grid: Grid) -> list[tuple[int, int]]:
             if row in (-1, rows) or column in (-1, columns)]
 
 
-def _find_ring(grid: Grid, gaps: dict, candidates: list[Unit], kind: str) -> Ring:
-    sample = next(iter(grid.places.values()))
-    size = {axis: _size(sample, axis, grid.rotation) for axis in ("x", "y")}
+def _find_ring(grid: Grid, pitches: dict, candidates: list[Unit], kind: str, w: int, l: int) -> Ring:
+    size = {axis: _extent(w, l, axis, grid.rotation) for axis in ("x", "y")}
 
     def position(index: int, lines: list[float], axis: str) -> tuple[float, float]:
         # nominal centre and the window to search, past the array's last line on that side
@@ -291,23 +366,37 @@ def _find_ring(grid: Grid, gaps: dict, candidates: list[Unit], kind: str) -> Rin
             return lines[index], size[axis] / 2
         edge = lines[0] if index < 0 else lines[-1]
         sign = -1 if index < 0 else 1
-        if gaps[axis] is None:
+        if pitches[axis] is None:
             return edge + sign * (size[axis] + RING_REACH_NM / 2), RING_REACH_NM / 2
-        pitch = size[axis] + gaps[axis]
-        return edge + sign * pitch, pitch / 2
+        return edge + sign * pitches[axis], pitches[axis] / 2
 
-    dummies, missing = {}, []
+    # a unit that stands in the ring or within one more place outside it, but at none of its places,
+    # is a stray of this array; along an axis of one line the ring's own window is the bound
+    bounds = {}
+    for axis, lines in (("x", grid.columns), ("y", grid.rows)):
+        if pitches[axis] is None:
+            reach = size[axis] + RING_REACH_NM
+        else:
+            reach = 2.5 * pitches[axis]
+        bounds[axis] = (lines[0] - reach, lines[-1] + reach)
+
+    dummies, missing, windows = {}, [], {}
     for place in _ring_places(grid):
         row, column = place
         x, window_x = position(column, grid.columns, "x")
         y, window_y = position(row, grid.rows, "y")
+        windows[place] = (x, y, window_x, window_y)
         near = [unit for unit in candidates
                 if unit.kind == kind and abs(unit.x - x) < window_x and abs(unit.y - y) < window_y]
         if near:
             dummies[place] = min(near, key=lambda unit: math.hypot(unit.x - x, unit.y - y))
         else:
             missing.append((place, x, y))
-    return Ring(dummies, missing)
+    return Ring(kind, dummies, missing, windows, bounds)
+
+
+def _inside(unit: Unit, bounds: dict) -> bool:
+    return all(low < getattr(unit, axis) < high for axis, (low, high) in bounds.items())
 
 
 def _place_name(place: tuple[int, int]) -> str:
@@ -315,32 +404,53 @@ def _place_name(place: tuple[int, int]) -> str:
     return f"row {place[0] + 1} column {place[1] + 1}"
 
 
-def dummy_ring(name: str, grid: Grid, ring: Ring, end_l: int | None) -> Line:
-    sample = next(iter(grid.places.values()))
-    gaps = _internal_gaps(grid)
-    problems = []
-    for place, x, y in ring.missing:
-        problems.append(f"dummy ring incomplete, no dummy at {_place_name(place)} "
-                        f"near ({_um(x)}, {_um(y)}) um")
+def dummy_ring(name: str, grid: Grid, ring: Ring, w: int, l: int, end_l: int | None, odd: set) -> Line:
+    gaps = _internal_gaps(grid, odd)
+    faults = {}
 
-    # the ends of the channel length are the ring's first and last column, or row when L runs along y
+    def fault(several: str, label: str, one: str):
+        faults.setdefault(several, []).append((label, one))
+
+    for place, x, y in ring.missing:
+        label = _place_name(place)
+        fault("dummy ring incomplete, no dummy at {count} places, {names}", label,
+              f"dummy ring incomplete, no dummy at {label} near ({_um(x)}, {_um(y)}) um")
+    for unit in ring.strays:
+        place, (x, y, window_x, window_y) = min(ring.windows.items(),
+                                                key=lambda item: math.hypot(unit.x - item[1][0], unit.y - item[1][1]))
+        beyond = [(f"{_um(abs(off))} um in {axis}", f"{_um(window)} um") for axis, off, window in
+                  (("x", unit.x - x, window_x), ("y", unit.y - y, window_y)) if abs(off) >= window]
+        if beyond:
+            where = (f"{' and '.join(off for off, _ in beyond)} from {_place_name(place)} "
+                     f"(window {' and '.join(window for _, window in beyond)})")
+        else:
+            where = f"beside the dummy at {_place_name(place)}"
+        fault("{count} stray units at {names}, each at no place of the ring", unit.place,
+              f"stray unit at {unit.place}, {where}")
+
+    # the ends of the channel length are the ring's first and last column, or row when L runs along y;
+    # each dummy is held to the device's size, not to a unit of the array that may itself be odd
     rows, columns = len(grid.rows), len(grid.columns)
     for place, unit in sorted(ring.dummies.items()):
         row, column = place
         at_end = column in (-1, columns) if grid.rotation == 0 else row in (-1, rows)
-        allowed = {sample.l} | ({end_l} if end_l is not None and at_end else set())
+        allowed = {l} | ({end_l} if end_l is not None and at_end else set())
         label = f"dummy at {_place_name(place)} {unit.place}"
-        if unit.rotation != sample.rotation:
-            problems.append(f"{label} is rotated, its channel runs along "
-                            f"{'another axis' if unit.rotation is None else ('x' if unit.rotation == 0 else 'y')}")
-        if unit.w != sample.w:
-            problems.append(f"{label} has W {_um(unit.w)} um against {_um(sample.w)} um")
-        if unit.l not in allowed:
-            problems.append(f"{label} has L {_um(unit.l)} um where {' or '.join(_um(value) for value in sorted(allowed))}"
-                            f" um is allowed")
+        if unit.rotation != grid.rotation:
+            along = "another axis" if unit.rotation is None else ("x" if unit.rotation == 0 else "y")
+            fault(f"{{count}} dummies at {{names}}, each is rotated, its channel runs along {along}",
+                  _place_name(place), f"{label} is rotated, its channel runs along {along}")
+        if abs(unit.w - w) > GRID_NM:
+            differs = f"W {_um(unit.w)} um against {_um(w)} um, more than {GRID_NM} nm apart"
+            fault(f"{{count}} dummies at {{names}}, each has {differs}", _place_name(place), f"{label} has {differs}")
+        if all(abs(unit.l - value) > GRID_NM for value in allowed):
+            where = " or ".join(_um(value) for value in sorted(allowed))
+            differs = f"L {_um(unit.l)} um where {where} um is allowed, more than {GRID_NM} nm apart"
+            fault(f"{{count}} dummies at {{names}}, each has {differs}", _place_name(place), f"{label} has {differs}")
 
     # every neighbouring pair with a dummy in it, at the spacing found inside the array; along an axis
-    # with one line of units there is none inside, so the ring's own spacings must agree instead
+    # with one line of units there is none inside, so the ring's own spacings must agree instead; a pair
+    # with an active unit of another size is left out, as that unit is reported by unit-size
     everything = {**grid.places, **ring.dummies}
     pairs = []
     for place, unit in sorted(everything.items()):
@@ -351,27 +461,32 @@ def dummy_ring(name: str, grid: Grid, ring: Ring, end_l: int | None) -> Line:
             other = everything[other_place]
             across = abs(other.y - unit.y) if axis == "x" else abs(other.x - unit.x)
             dummy = other_place if other_place in ring.dummies else place
-            pairs.append((dummy, axis, _gap(unit, other, axis, grid), across))
+            sized = not {unit.number, other.number} & odd
+            pairs.append((dummy, axis, _gap(unit, other, axis, grid), across, sized))
     reference = dict(gaps)
     for axis in ("x", "y"):
-        found = [gap for _, along, gap, _ in pairs if along == axis]
+        found = [gap for _, along, gap, _, sized in pairs if along == axis and sized]
         if reference[axis] is None and found:
             reference[axis] = statistics.median(found)
 
     worst, deviation = None, -1
-    for dummy, axis, gap, across in pairs:
+    for dummy, axis, gap, across, sized in pairs:
+        label = _place_name(dummy)
         if across > GRID_NM:
-            problems.append(f"dummy at {_place_name(dummy)} is {_um(across)} um out of line with its neighbour "
-                            f"along {axis}")
+            askew = f"{_um(across)} um out of line with its neighbour along {axis}"
+            fault(f"{{count}} dummies at {{names}}, each is {askew}", label, f"dummy at {label} is {askew}")
+        if not sized:
+            continue
         off = abs(gap - reference[axis])
         if off > deviation:
             worst, deviation = (dummy, axis), off
         if off > GRID_NM:
-            problems.append(f"dummy at {_place_name(dummy)} is off pitch, {_um(gap)} um edge to edge along {axis} "
-                            f"against {_um(reference[axis])} um {'inside the array' if gaps[axis] is not None else 'elsewhere in the ring'}")
+            held = "inside the array" if gaps[axis] is not None else "elsewhere in the ring"
+            apart = f"off pitch, {_um(gap)} um edge to edge along {axis} against {_um(reference[axis])} um {held}"
+            fault(f"{{count}} dummies at {{names}}, each is {apart}", label, f"dummy at {label} is {apart}")
 
-    if problems:
-        return Line("dummy-ring", name, False, "; ".join(problems))
+    if faults:
+        return Line("dummy-ring", name, False, _told(faults))
     spacing = ", ".join(f"{_um(reference[axis])} um along {axis}"
                         + ("" if gaps[axis] is not None else " (one line of units, so held equal on both sides)")
                         for axis in ("x", "y") if reference[axis] is not None)
@@ -382,16 +497,17 @@ def dummy_ring(name: str, grid: Grid, ring: Ring, end_l: int | None) -> Line:
 
 
 def dummy_ties(name: str, ring: Ring, rail: str) -> Line:
-    problems = []
+    faults = {}
     for place, unit in sorted(ring.dummies.items()):
-        wrong = [f"{terminal} on {net}" for terminal, net in
-                 (("gate", unit.gate), ("source", unit.sides[0]), ("drain", unit.sides[1])) if net != rail]
+        wrong = ", ".join(f"{terminal} on {net}" for terminal, net in
+                          (("gate", unit.gate), ("source", unit.sides[0]), ("drain", unit.sides[1])) if net != rail)
         if wrong:
-            problems.append(f"dummy at {unit.place} has its {', '.join(wrong)}, not {rail}")
+            faults.setdefault(f"{{count}} dummies at {{names}}, each has its {wrong}, not {rail}", []).append(
+                (unit.place, f"dummy at {unit.place} has its {wrong}, not {rail}"))
     if not ring.dummies:
         return Line("dummy-ties", name, False, "no dummy found to judge")
-    if problems:
-        return Line("dummy-ties", name, False, "; ".join(problems))
+    if faults:
+        return Line("dummy-ties", name, False, _told(faults))
     return Line("dummy-ties", name, True, f"{len(ring.dummies)} dummies with gate, source and drain on {rail}")
 
 
@@ -408,7 +524,8 @@ def judge(record: dict, chosen: SizesFile) -> list[Line]:
     owners = _assign(found, devices)
     candidates = [unit for unit in found if unit.number not in owners]
 
-    lines, claimed = [], set(owners)
+    # each array's units, grid and ring
+    judged, claimed = [], set(owners)
     for array in arrays:
         name = f"{array.cell} {' '.join(array.devices)}"
         members = {device: [unit for unit in found if owners.get(unit.number) == (array.cell, device)]
@@ -426,22 +543,35 @@ def judge(record: dict, chosen: SizesFile) -> list[Line]:
         if lost:
             raise MatchingError(f"unit of {name} at {lost[0].place} has no diffusion on both sides of its gate")
 
-        grid = _grid(active)
+        # sizes.read holds every device of an array to one size
         first = chosen.device(array.cell, array.devices[0])
-        ring = _find_ring(grid, _internal_gaps(grid), candidates, KINDS[first.model])
+        w, l = _nm(first.w_finger), _nm(first.l)
+        odd = {unit.number for unit in active if abs(unit.w - w) > GRID_NM or abs(unit.l - l) > GRID_NM}
+        grid = _grid(active, w, l)
+        ring = _find_ring(grid, _pitches(grid, odd), candidates, KINDS[first.model], w, l)
         claimed |= {unit.number for unit in ring.dummies.values()}
+        judged.append((array, name, members, first, w, l, odd, grid, ring))
+
+    # units left near a ring are that ring's strays, any other cannot be judged
+    for unit in found:
+        if unit.number in claimed:
+            continue
+        near = next((ring for *_, ring in judged if unit.kind == ring.kind and _inside(unit, ring.bounds)), None)
+        if near is None:
+            raise _stray(unit, devices, chosen.source)
+        near.strays.append(unit)
+
+    lines = []
+    for array, name, members, first, w, l, odd, grid, ring in judged:
         end_l = _nm(array.end_l) if array.end_l is not None else None
         nets = {device: chosen.device(array.cell, device).nets for device in array.devices}
         lines += [
             centroids(name, members),
             one_dimensional(name, array, members, grid),
-            dummy_ring(name, grid, ring, end_l),
+            unit_sizes(name, members, w, l, chosen.source),
+            dummy_ring(name, grid, ring, w, l, end_l, odd),
             dummy_ties(name, ring, first.nets["b"]),
             orientation(name, members, nets),
             moments(name, members),
         ]
-
-    stray = [unit for unit in found if unit.number not in claimed]
-    if stray:
-        raise _stray(stray[0], devices, chosen.source)
     return lines

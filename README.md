@@ -29,7 +29,7 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | `kotta-sizer schematic-check` | `make check-generated` | compares the exported cells/comparator_slice/comparator_slice.spice with sizes/comparator_slice.toml instance by instance, checks the input pair against sizes/input_pair.toml, and judges each array whose unit count cannot form its pattern against its kotta:pattern row in signoff/pending |
 | `kotta-sizer layout --cell CELL` | `make layout` | layout/CELL.tcl from sizes/CELL.toml (`--script-only`), and build/gds/CELL.gds drawn by Magic from that script (`--from-script`) |
 | `kotta-sizer geometry --cell CELL` | `make positions` | build/geometry/CELL.json, each device's gate centre, W, L, the axis of its channel and its source-drain order, read from the GDS with KLayout |
-| `kotta-sizer rules POSITIONS` | `make rules` | judges every matched array of a position file against the matching rules of doc/geometry.rst (centroids, ABBA sums, dummy ring and ties, orientation, second moments); exits 1 on a broken rule and 2 when it cannot judge |
+| `kotta-sizer rules POSITIONS` | `make rules` | judges every matched array of a position file against the matching rules of doc/geometry.rst (each unit's W and L against its device's, centroids, ABBA sums, dummy ring and ties, orientation, second moments); exits 1 on a broken rule and 2 when it cannot judge |
 | | `make document-cases` | draws the reference documents' three centroid cases from tests/cases/geometry into build/cases and judges them |
 | `kotta-sizer pattern NAME` | | prints a unit map (ABBA, cc2x2, cc4x4) with its dummy ring |
 | `kotta-sizer balance --cell CELL` | `make balance` | compares the wiring capacitance of the two halves in build/extracted/CELL.spice, which `signoff extract signoff/comparator.toml CELL` writes; `make balance` runs that first |
