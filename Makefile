@@ -60,7 +60,8 @@ rules: positions
 	@status=0; for cell in $(CELLS); do $(KOTTA) rules build/geometry/$$cell.json || status=1; done; exit $$status
 
 # the reference documents' cases, each drawn by the layout writer from tests/cases/geometry; the
-# four A units against one B unit must be reported off-centre, so its judge must exit 1
+# four A units against one B unit must be reported off-centre, so its judge must exit 1 with the
+# centroids as its one broken rule
 DOCUMENT_CASES := doc_cc2x2 doc_abba doc_four_to_one
 
 build/cases/%.json: tests/cases/geometry/%.toml $(SOURCES) | $(VENV)/installed
@@ -70,8 +71,17 @@ build/cases/%.json: tests/cases/geometry/%.toml $(SOURCES) | $(VENV)/installed
 document-cases: $(foreach case,$(DOCUMENT_CASES),build/cases/$(case).json)
 	$(KOTTA) rules build/cases/doc_cc2x2.json --sizes tests/cases/geometry/doc_cc2x2.toml
 	$(KOTTA) rules build/cases/doc_abba.json --sizes tests/cases/geometry/doc_abba.toml
-	$(KOTTA) rules build/cases/doc_four_to_one.json --sizes tests/cases/geometry/doc_four_to_one.toml; \
-		test $$? -eq 1
+	@$(KOTTA) rules build/cases/doc_four_to_one.json --sizes tests/cases/geometry/doc_four_to_one.toml \
+		> build/cases/doc_four_to_one.rules; status=$$?; cat build/cases/doc_four_to_one.rules; \
+	if [ $$status -eq 1 ] && [ "$$(grep -c '^FAIL' build/cases/doc_four_to_one.rules)" -eq 1 ] \
+		&& grep -q '^FAIL centroids .*: off-centre' build/cases/doc_four_to_one.rules; then \
+		echo "document-cases: doc_four_to_one: the FAIL of centroids above, off-centre, is the expected verdict:" \
+			"four A units against one B unit cannot share a centroid"; \
+	else \
+		echo "document-cases: doc_four_to_one exited with $$status, not 1 with the off-centre centroids as" \
+			"its one broken rule"; \
+		exit 1; \
+	fi
 
 # threshold mismatch of both devices from the kit's tt_mm Monte Carlo, into data/pelgrom.json
 fit: venv
@@ -210,8 +220,21 @@ test:
 clean:
 	rm -rf build
 
-# kT/C of the auto-zero switch onto one CDS capacitor, against sqrt(kT/C) = 222 uV at 85 C
+# kT/C of the auto-zero switch onto one CDS capacitor, against sqrt(kT/C) by hand at the deck's temperature and
+# capacitor (222 uV at 85 C onto 100 fF); ngspice's whole output stays in build/ktc/run.log
+KTC_LIBRARY = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+KTC_FIGURES := ^(ktc|vn_switch|vn_resistor)_uv
+KTC_ERRORS := error|no such command|is not available
+
 ktc-sample:
+	@test -f $(KTC_LIBRARY) || { echo "ktc-sample: no model library at $(KTC_LIBRARY) (PDK_ROOT=$(PDK_ROOT))"; exit 1; }
 	mkdir -p build/ktc
-	sed '1a .lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' benches/ktc_sample.sp > build/ktc/run.sp
-	cd build/ktc && ngspice -b run.sp 2>&1 | grep -E "^vn_(switch|resistor)_uv"
+	sed '1a .lib $(KTC_LIBRARY) tt' benches/ktc_sample.sp > build/ktc/run.sp
+	@cd build/ktc && ngspice -b run.sp > run.log 2>&1; status=$$?; \
+	figures=$$(grep -cE '$(KTC_FIGURES) = [0-9]' run.log); \
+	if [ $$status -ne 0 ] || [ $$figures -ne 3 ] || grep -qiE '$(KTC_ERRORS)' run.log; then \
+		grep -iE '$(KTC_ERRORS)' run.log; \
+		echo "ktc-sample: ngspice exited with $$status and printed $$figures of its 3 figures (see build/ktc/run.log)"; \
+		exit 1; \
+	fi; \
+	grep -E '$(KTC_FIGURES) = ' run.log

@@ -57,7 +57,8 @@ def fit_cost(kit: str, work: Path, single: int = 20, pooled: int = 1000, workers
     # the runner: decks of fit.PER_DECK pairs from the same first seed, on the pool
     decks = fit.plan(device, w, l, pooled, device.density, SEED, "pooled")
     cpu, start = _children_cpu(), time.perf_counter()
-    results = spice.run(decks, work / "pooled", kit=kit, workers=workers)
+    results = spice.run(decks, work / "pooled", kit=kit, workers=workers,
+                        what=f"bench-fit: {pooled} pairs in decks of {fit.PER_DECK} on the pool", every=spice.PROGRESS_EVERY)
     pooled_wall, pooled_cpu = time.perf_counter() - start, _children_cpu() - cpu
 
     # the first pair of each route has the same seed, so the two ways of loading the kit can be compared
@@ -93,7 +94,8 @@ def strong_probe(kit: str, work: Path, workers: int | None = None) -> list[str]:
             for label, density in (("main", device.density), ("strong", device.strong_density)):
                 name = f"{device.short}_{label}_w{w:g}_l{l:g}"
                 decks[(model, w, l, label)] = fit.pair_deck(device, w, l, PROBE_PAIRS, density, PROBE_SEED, name)
-    results = spice.run(list(decks.values()), work, kit=kit, workers=workers)
+    results = spice.run(list(decks.values()), work, kit=kit, workers=workers, what="strong-probe",
+                        labels={deck.name: deck.name for deck in decks.values()})
 
     def offsets(deck):
         printed = results[deck.name]

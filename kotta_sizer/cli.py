@@ -33,7 +33,7 @@ def run_netlist(args):
 def run_schematic_check(args):
     lines, failures = schematic.check(sizes.read(args.sizes), Path(args.netlist), Path(args.pending), Path("cells"))
     for line in lines:
-        print(line)
+        print(line, flush=True)
     if failures:
         raise schematic.SchematicError("\n".join(failures))
 
@@ -64,7 +64,7 @@ def run_rules(args):
         raise matching.MatchingError(str(error)) from None
     lines = matching.judge(record, chosen)
     for line in lines:
-        print(line)
+        print(line, flush=True)
     broken = sum(1 for line in lines if line.held is False)
     print(f"{record['cell']}: {broken} of {sum(1 for line in lines if line.held is not None)} rules broken")
     return 1 if broken else 0
@@ -115,7 +115,7 @@ def run_fit(args):
     fit.plot(data, Path(args.plot))
     lines, failures = fit.judge(data, Path(args.pending))
     for line in lines:
-        print(line)
+        print(line, flush=True)
     print(f"fit written to {args.out}, plot to {args.plot}")
     if failures:
         raise fit.FitError("; ".join(failures))
@@ -124,7 +124,7 @@ def run_fit(args):
 def run_fit_check(args):
     lines, failures = fit.judge(fit.load(Path(args.fit)), Path(args.pending))
     for line in lines:
-        print(line)
+        print(line, flush=True)
     if failures:
         raise fit.FitError("; ".join(failures))
 
@@ -138,37 +138,37 @@ def run_gmid(args):
 def run_bench_fit(args):
     for line in bench.fit_cost(args.kit, Path("build") / "bench_fit", single=args.single, pooled=args.pooled,
                                workers=args.workers):
-        print(line)
+        print(line, flush=True)
 
 
 def run_strong_probe(args):
     for line in bench.strong_probe(args.kit, Path("build") / "strong_probe", workers=args.workers):
-        print(line)
+        print(line, flush=True)
 
 
 def run_offset_check(args):
     offset.point(args.corner, args.vcm, None)
     for line in offset.settling_check(offset.SETTLING_CORNERS, args.vcm, Path(args.work) / "settling"):
-        print(line)
+        print(line, flush=True)
     for line in offset.check(args.corner, args.vcm, args.seed, Path(args.work)):
-        print(line)
+        print(line, flush=True)
 
 
 def run_slice_op(args):
     for line in study.slice_op(Path(args.work)):
-        print(line)
+        print(line, flush=True)
 
 
 def run_convert_check(args):
     for line in convert.check(args.corner, args.vcm, Path(args.work)):
-        print(line)
+        print(line, flush=True)
 
 
 def run_latch_check(args):
     at_least(args.samples, 2, "--samples", "a sigma needs two samples at least")
     lines, failures = latch.check(Path(args.work), samples=args.samples, seed=args.seed)
     for line in lines:
-        print(line)
+        print(line, flush=True)
     if failures:
         raise latch.LatchError("; ".join(failures))
 
@@ -176,10 +176,10 @@ def run_latch_check(args):
 def run_predict(args):
     found = predict.predicted(Path(args.sizes), args.corner)
     for line in predict.lines_of(found):
-        print(line)
+        print(line, flush=True)
     lines, unlisted = constraints.report(constraints.verdicts(found), constraints.pending_rows(Path(args.pending)))
     for line in lines:
-        print(line)
+        print(line, flush=True)
     if unlisted:
         raise constraints.ConstraintError(f"{args.sizes}: {len(unlisted)} broken constraints not listed on "
                                           f"{args.pending}: {', '.join(unlisted)}")
@@ -187,7 +187,8 @@ def run_predict(args):
 
 def run_delay_fit(args):
     at_least(args.samples, 1, "--samples", "the worst of no sample is undefined")
-    record, kick = predict.fit_convert(Path(args.sizes), Path(args.work), samples=args.samples)
+    record, kick = predict.fit_convert(Path(args.sizes), Path(args.work), samples=args.samples,
+                                       what=f"delay-fit: the convert bench at {predict.FIT_CORNER}, {args.samples} seeds")
     Path(args.out).write_text(json.dumps(record, indent=1) + "\n")
     Path(args.kick_out).write_text(json.dumps(kick, indent=1) + "\n")
     print(f"delay correction {record['factor']:.4f}: worst of {record['samples']} samples {record['worst_ns']:.1f} ns "
@@ -196,23 +197,32 @@ def run_delay_fit(args):
           f"{kick['worst_mv']:.4f} mV on COL against {kick['latch_kick_mv']:.1f} mV predicted on Z")
 
 
+def placed(where: str, line: str) -> str:
+    """The line with where after its pass word, or before it when it has none."""
+    verdict, _, rest = line.partition(" ")
+    return f"pass {where}: {rest}" if verdict == "pass" else f"{where}: {line}"
+
+
 def run_predict_check(args):
     at_least(args.samples, 2, "--samples", "a sigma needs two samples at least")
     figures = predict.run(Path(args.sizes), predict.CHECK_CORNER)
     predicted = {name: predict.figure(figures, name) for name in predict.HAND_FIGURES}
     hand = predict.hand_figures()
     for line in predict.judge_hand(predicted, hand):
-        print(f"{predict.CHECK_CORNER}: {line}")
+        print(placed(predict.CHECK_CORNER, line), flush=True)
     kicks = {name: predict.figure(figures, name) for name in ("kick_mv",) + predict.KICK_EVENTS}
     for line in predict.judge_kick(kicks, hand):
-        print(f"{predict.CHECK_CORNER}, vcm {predict.CHECK_VCM:g} V: {line}")
-    print(f"predict-check: {args.samples} operating points and {args.samples} offset runs of Monte Carlo at "
-          f"{predict.CHECK_CORNER}", flush=True)
-    currents = predict.load_spread(Path(args.work) / "load", samples=args.samples)
-    print(f"{predict.CHECK_CORNER}: " + predict.judge_spread(currents, predict.figure(figures, "load_sigma_ua")))
-    measured = predict.offset_samples(Path(args.work) / "offset", samples=args.samples)
-    print(f"{predict.CHECK_CORNER}, vcm {predict.CHECK_VCM:g} V: "
-          + predict.judge_offset(measured, predict.figure(figures, "offset_sigma_mv")))
+        print(placed(f"{predict.CHECK_CORNER}, vcm {predict.CHECK_VCM:g} V", line), flush=True)
+    currents = predict.load_spread(Path(args.work) / "load", samples=args.samples,
+                                   what=f"predict-check: the slice's operating point at {predict.CHECK_CORNER}, "
+                                        f"{args.samples} seeds")
+    print(placed(predict.CHECK_CORNER, predict.judge_spread(currents, predict.figure(figures, "load_sigma_ua"))),
+          flush=True)
+    measured = predict.offset_samples(Path(args.work) / "offset", samples=args.samples,
+                                      what=f"predict-check: the offset bench at {predict.CHECK_CORNER}, "
+                                           f"{args.samples} seeds")
+    print(placed(f"{predict.CHECK_CORNER}, vcm {predict.CHECK_VCM:g} V",
+                 predict.judge_offset(measured, predict.figure(figures, "offset_sigma_mv"))), flush=True)
 
 
 def run_size(args):
@@ -231,7 +241,7 @@ def run_size(args):
     except OSError as error:
         raise size.SizeError(f"cannot write the front: {error.strerror or error} ({error.filename})") from None
     for line in size.report(outcome, size.limits()):
-        print(line)
+        print(line, flush=True)
     print(f"front written to {args.front}, plot to {args.plot}")
     if outcome.chosen is None:
         raise size.SizeError("no point of the front met the rule and its simulation; sizes not written")
@@ -265,7 +275,7 @@ def run_compare_hand(args):
               f"simulated at tt")
     lines, failures = size.judge_dominance(sides["hand"], sides["chosen"])
     for line in lines:
-        print(line)
+        print(line, flush=True)
     if failures:
         raise size.SizeError("; ".join(failures))
 
@@ -273,18 +283,18 @@ def run_compare_hand(args):
 def run_bench_cost(args):
     at_least(args.repeats, 1, "--repeats", "a cost needs one run at least")
     for line in benchcost.cost(Path(args.work), repeats=args.repeats):
-        print(line)
+        print(line, flush=True)
 
 
 def run_bench_compare(args):
     for line in benchcost.compare(Path(args.signoff_run), Path(args.work), Path(args.out), Path(args.pending)):
-        print(line)
+        print(line, flush=True)
 
 
 def run_area_check(args):
     lines, failures = area.check()
     for line in lines:
-        print(line)
+        print(line, flush=True)
     if failures:
         raise area.AreaError("; ".join(failures))
 

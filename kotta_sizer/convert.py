@@ -296,11 +296,22 @@ def judge_count(printed: float, counted: int) -> str:
 def judge_ratio(measured: float, predicted: float, band: tuple[float, float], what: str) -> str:
     if not predicted > 0:
         raise ConvertError(f"{what}: the hand calculation gives {predicted:g}, not a positive figure")
+    if not math.isfinite(measured):
+        raise ConvertError(f"{what}: {measured:g} measured, not a number to judge")
     ratio = measured / predicted
+    words = f"{what}: {measured:.4g} measured against {predicted:.4g} by hand, a ratio of {ratio:.3f}"
     if not band[0] - ROUNDING <= ratio <= band[1] + ROUNDING:
-        raise ConvertError(f"{what}: {measured:.4g} measured against {predicted:.4g} by hand, a ratio of "
-                           f"{ratio:.3f} outside {band[0]:g} to {band[1]:g}")
-    return f"{what}: {measured:.4g} measured against {predicted:.4g} by hand, a ratio of {ratio:.3f}"
+        raise ConvertError(f"{words} outside {band[0]:g} to {band[1]:g}")
+    return f"{words} within {band[0]:g} to {band[1]:g}"
+
+
+def judged(failures: list[str], judge, *args) -> str:
+    """The judge's words behind pass, or its error behind FAIL and kept among the failures."""
+    try:
+        return f"pass {judge(*args)}"
+    except ConvertError as error:
+        failures.append(str(error))
+        return f"FAIL {error}"
 
 
 def judge_sense(levels: list[float], half: float) -> str:
@@ -317,24 +328,32 @@ def judge_sense(levels: list[float], half: float) -> str:
             "before the reset, and low after it")
 
 
-def check(corner: str, vcm: float, work: Path, root: Path = Path(".")) -> list[str]:
+def check(corner: str, vcm: float, work: Path, root: Path = Path(".")):
+    """Each line as it is judged, then an error naming every figure outside its band."""
     chosen = point(corner, vcm, None, root)
     # with the row's events, so that make predict-check reads this run instead of running it again
     text = events(probed(bench_text(root / BENCH), root))
-    values = run(chosen, work, root, text, ("delay_ns", "ivdd_ua", "kick_mv") + PROBES)
+    figures = ("delay_ns", "ivdd_ua", "kick_mv") + PROBES
+    what = f"convert-check: the convert bench at {corner}, vcm {vcm:g} V, probed"
+    values = spice.run([deck("convert", text, chosen, root, figures)], work, what=what)["convert"]
     found = predict(values, chosen.vdd, cds_f(root))
-    lines = [f"{corner}, vcm {vcm:g} V, nominal: delay_ns {values['delay_ns']:.3f}, ivdd_ua "
-             f"{values['ivdd_ua']:.3f}, kick_mv {values['kick_mv']:.4f}, transitions {values['transitions']:g}"]
-    lines.append(judge_sense([values[f"chk_o{index}"] for index in range(1, len(SENSE_AT) + 1)], values["chk_half"]))
+    yield (f"{corner}, vcm {vcm:g} V, nominal: delay_ns {values['delay_ns']:.3f}, ivdd_ua {values['ivdd_ua']:.3f}, "
+           f"kick_mv {values['kick_mv']:.4f}, transitions {values['transitions']:g}")
+
+    failures = []
+    yield judged(failures, judge_sense, [values[f"chk_o{index}"] for index in range(1, len(SENSE_AT) + 1)],
+                 values["chk_half"])
     times, levels = read_waveform(work / "convert" / WAVEFORM)
-    lines.append(judge_count(values["transitions"], count_transitions(times, levels, values["chk_half"])))
-    lines.append(judge_ratio(values["delay_ns"], found.delay_ns, DELAY_BAND, "delay (ns)"))
+    yield judged(failures, judge_count, values["transitions"], count_transitions(times, levels, values["chk_half"]))
+    yield judged(failures, judge_ratio, values["delay_ns"], found.delay_ns, DELAY_BAND, "delay (ns)")
     regenerated = 1e9 * (values["chk_t_rail"] - values["chk_t_handed"])
-    lines.append(judge_ratio(regenerated, found.regeneration_ns, REGENERATION_BAND,
-                             f"latch regeneration of Q - QB from {HANDED_V:g} V to half the supply (ns)"))
-    lines.append(judge_ratio(values["ivdd_ua"], found.ivdd_ua, CURRENT_BAND, "supply current over the row (uA)"))
-    lines.append(judge_ratio(values["chk_k0"], found.kick_mv, KICK_BAND, "kick at the end of auto-zero (mV)"))
-    return lines
+    yield judged(failures, judge_ratio, regenerated, found.regeneration_ns, REGENERATION_BAND,
+                 f"latch regeneration of Q - QB from {HANDED_V:g} V to half the supply (ns)")
+    yield judged(failures, judge_ratio, values["ivdd_ua"], found.ivdd_ua, CURRENT_BAND,
+                 "supply current over the row (uA)")
+    yield judged(failures, judge_ratio, values["chk_k0"], found.kick_mv, KICK_BAND, "kick at the end of auto-zero (mV)")
+    if failures:
+        raise ConvertError("; ".join(failures))
 
 
 # the pixel's own column span
@@ -367,7 +386,8 @@ echo col_full = $&v(col)
 
 
 def span(corners: list[str], work: Path, root: Path = Path(".")) -> dict[str, dict[str, float]]:
-    """COL with the photodiode at its reset level and 0.7 V below it, at each corner, with RST and SEL at vdd."""
+    """COL with the photodiode at its reset level and 0.7 V below it, at each corner, with RST and SEL at vdd,
+    with a line of progress for each corner."""
     decks = []
     for name in corners:
         chosen = point(name, INPUT_RANGE[0], None, root)
@@ -375,7 +395,8 @@ def span(corners: list[str], work: Path, root: Path = Path(".")) -> dict[str, di
         decks.append(spice.Deck(name=f"span_{name}", title=f"* pixel span at {name}", section=chosen.section,
                                 body=body(text, chosen, root, PIXEL_NETLISTS),
                                 values=("pd_reset", "col_reset", "col_full"), temp=chosen.temp))
-    results = spice.run(decks, work)
+    results = spice.run(decks, work, what="pixel-span: the pixel's column span",
+                        labels={f"span_{name}": name for name in corners})
     return {name: results[f"span_{name}"] for name in corners}
 
 

@@ -243,7 +243,8 @@ def measure(kit: str, work: Path, workers: int | None = None, pairs: int = PAIRS
             jobs[(model, w, l, "main")] = plan(device, w, l, pairs, device.density, device.seed_base + 80_001, "main")
 
     decks = [deck for group in jobs.values() for deck in group]
-    results = spice.run(decks, work, kit=kit, workers=workers)
+    results = spice.run(decks, work, kit=kit, workers=workers, what=f"fit: pairs of {kit}'s Monte Carlo in {len(decks)} decks",
+                        every=spice.PROGRESS_EVERY)
 
     record = {}
     for (model, w, l, label), group in jobs.items():

@@ -394,7 +394,7 @@ def write_tables(out_folder: str | Path, work_folder: str | Path, limits_path: s
     decks += [switch_deck(device, corner) for device in DEVICES for corner in chosen]
     decks += [body_deck(device, corner) for device in DEVICES for corner in chosen]
     try:
-        spice.run(decks, work, workers=workers)
+        spice.run(decks, work, workers=workers, what="gmid: the tables' sweeps", every=spice.PROGRESS_EVERY)
     except spice.SpiceError as error:
         raise GmidError(str(error)) from None
 

@@ -73,7 +73,8 @@ def stand_ins(corners, work: Path, root: Path = Path(".")) -> dict[str, StandIn]
         decks.append(spice.Deck(name=f"stage_{name}", title=f"* second stage output at {name}",
                                 section=chosen.section, body=offset.body(text, chosen, root),
                                 values=STAGE_VALUES, temp=chosen.temp))
-    results = spice.run(decks, work)
+    results = spice.run(decks, work, what="latch-check: the second stage for its stand-in",
+                        labels={f"stage_{name}": name for name in corners})
     return {name: stand_in(results[f"stage_{name}"]) for name in corners}
 
 
@@ -113,8 +114,10 @@ def parse(output: str, name: str = "latch", path: Path = Path("deck.out")) -> di
                    name)
 
 
-def run(decks: list[spice.Deck], work: Path) -> dict[str, dict[str, float]]:
-    return {name: checked(values, name) for name, values in spice.run(decks, work).items()}
+def run(decks: list[spice.Deck], work: Path, what: str, labels: dict[str, str] | None = None,
+        every: int | None = None) -> dict[str, dict[str, float]]:
+    return {name: checked(values, name)
+            for name, values in spice.run(decks, work, what=what, labels=labels, every=every).items()}
 
 
 # hand calculations
@@ -220,21 +223,26 @@ def worst(figures: dict[str, float]) -> str:
     return max(figures, key=lambda corner: figures[corner])
 
 
-def corner_line(what: str, measured: dict[str, float], predicted: dict[str, float], band, failures: list[str]) -> str:
-    """One figure at each corner against its hand figure, with the worst corner first."""
+def corner_line(what: str, measured: dict[str, float], predicted: dict[str, float], band, failures: list[str],
+                word: str = "FAIL") -> str:
+    """One figure at each corner against its hand figure, with the worst corner first, behind pass, or behind
+    word when a corner lies outside the band."""
     first = worst(measured)
     parts = []
+    count = len(failures)
     for corner in [first] + [name for name in measured if name != first]:
         try:
             ratio = judge_ratio(measured[corner], predicted[corner], band, f"{what} at {corner}")
-            verdict = ""
+            marker = ""
         except LatchError as error:
             failures.append(str(error))
             ratio = measured[corner] / predicted[corner] if predicted[corner] > 0 else math.nan
-            verdict = ", outside"
+            marker = ", outside"
         parts.append(f"{corner} {measured[corner]:.4g} measured against {predicted[corner]:.4g} by hand, ratio "
-                     f"{ratio:.3f}{verdict}")
-    return f"{what}: worst corner {parts[0]}; " + "; ".join(parts[1:]) + f"; band {band[0]:g} to {band[1]:g}"
+                     f"{ratio:.3f}{marker}")
+    verdict = "pass" if len(failures) == count else word
+    return (f"{verdict} {what}: worst corner {parts[0]}; " + "; ".join(parts[1:])
+            + f"; band {band[0]:g} to {band[1]:g}")
 
 
 # the set gate's trip from the tables, as kotta-sizer predict takes it; the band fails a factor of 2
@@ -268,9 +276,12 @@ def check(work: Path, root: Path = Path("."), corners=CORNERS, samples: int = SA
         decks.append(deck(f"latch_{name}", text, chosen, standing[name], root))
     seeds = list(range(seed, seed + samples))
     points = [offset.point(typical, study.VCM, number, root / offset.LIMITS) for number in seeds]
-    decks += [deck(f"latch_{typical}_seed_{one.seed}", text, one, standing[typical], root) for one in points]
-    results = run(decks, work / "latch")
+    spread_decks = [deck(f"latch_{typical}_seed_{one.seed}", text, one, standing[typical], root) for one in points]
+    results = run(decks, work / "latch", "latch-check: the latch deck, nominal",
+                  {one.name: name for one, name in zip(decks, corners)})
     nominal = {name: results[f"latch_{name}"] for name in corners}
+    results = run(spread_decks, work / "latch", f"latch-check: the threshold's spread at {points[0].section}, seeds "
+                  f"{seeds[0]} to {seeds[-1]}", every=spice.PROGRESS_EVERY)
     spread = [1000 * results[f"latch_{typical}_seed_{number}"]["threshold_v"] for number in seeds]
 
     lines, failures = [], []
@@ -298,26 +309,29 @@ def check(work: Path, root: Path = Path("."), corners=CORNERS, samples: int = SA
     what = f"set gate's threshold sigma on Z at {typical} (mV)"
     try:
         ratio = judge_sigma(measured, predicted, samples, what)
-        verdict = ""
+        verdict, outside = "pass", ""
     except LatchError as error:
         failures.append(str(error))
-        ratio, verdict = measured / predicted, ", outside"
-    lines.append(f"{what}: {measured:.3f} measured over {samples} samples of {points[0].section} (seeds {seeds[0]} to "
-                 f"{seeds[-1]}, mean {sum(spread) / samples:.1f} mV against {1000 * nominal[typical]['threshold_v']:.1f} "
-                 f"nominal) against {predicted:.3f} by hand, ratio {ratio:.3f}{verdict}; band {low:.3f} to {high:.3f}")
+        ratio, verdict, outside = measured / predicted, "FAIL", ", outside"
+    lines.append(f"{verdict} {what}: {measured:.3f} measured over {samples} samples of {points[0].section} (seeds "
+                 f"{seeds[0]} to {seeds[-1]}, mean {sum(spread) / samples:.1f} mV against "
+                 f"{1000 * nominal[typical]['threshold_v']:.1f} nominal) against {predicted:.3f} by hand, ratio "
+                 f"{ratio:.3f}{outside}; band {low:.3f} to {high:.3f}")
     bound = readme_bound_mv(root)
     lines.append(f"the slice README's bound, MSN1's and MSP2's unit sigmas in quadrature: {bound:.3f} mV, "
                  f"{measured / bound:.3f} of it measured")
 
+    # a corner outside the band is a miss for the pending list to judge on the next line
     missed = []
     lines.append(corner_line(f"latch regeneration of Q - QB from {convert.HANDED_V:g} V to half the supply (ns)",
                              {name: nominal[name]["regeneration_ns"] for name in corners},
-                             {name: regeneration_ns(nominal[name]) for name in corners}, RATIO_BAND, missed))
+                             {name: regeneration_ns(nominal[name]) for name in corners}, RATIO_BAND, missed, "miss"))
     try:
-        lines.append(pending.listed(root / PENDING, REGENERATION_MISS, "latch regeneration within its band at "
+        lines.append(pending.listed(root / PENDING, REGENERATION_MISS, "pass latch regeneration within its band at "
                                     "every corner", "; ".join(missed) or None))
     except pending.PendingError as error:
         failures.append(str(error))
+        lines.append(f"FAIL {error}")
     lines.append(corner_line("kick onto Z while S rises from a tenth to nine tenths of the supply (mV)",
                              {name: nominal[name]["kick_mv"] for name in corners},
                              {name: kick_mv(nominal[name], standing[name]) for name in corners}, RATIO_BAND,

@@ -53,11 +53,13 @@ def run(sizes: Sizes, netlist_path: Path, work: Path, samples: int = 200, seed: 
         current: float = 1e-6, per_deck: int = 40, workers: int | None = None) -> dict:
     # ngspice sets up subcircuit instances in worse than linear time, so the samples are
     # split over decks of per_deck pairs, each with its own fixed seed
-    decks = []
+    decks, labels = [], {}
     for index, start in enumerate(range(0, samples, per_deck)):
         count = min(per_deck, samples - start)
         decks.append(deck(sizes, netlist_path, count, seed + index, current, f"deck{index}"))
-    results = spice.run(decks, work, kit=sizes.kit, workers=workers)
+        labels[f"deck{index}"] = f"samples {start + 1} to {start + count} (seed {seed + index})"
+    results = spice.run(decks, work, kit=sizes.kit, workers=workers,
+                        what=f"pair-mc: {sizes.cell}, {samples} samples", labels=labels)
 
     values = []
     for item in decks:

@@ -110,26 +110,29 @@ def deck(name: str, text: str, chosen: Point, root: Path, values: tuple[str, ...
                       body=body(text, chosen, root), values=values, seed=chosen.seed, temp=chosen.temp)
 
 
-def search(chosen: Point, work: Path, root: Path = Path("."), shifts_mv=(0.0,)) -> dict[float, float]:
-    """vos_mv of the bench at one point, once for each planted threshold shift of M1."""
+def search(chosen: Point, work: Path, root: Path = Path("."), shifts_mv=(0.0,),
+           what: str | None = None) -> dict[float, float]:
+    """vos_mv of the bench at one point, once for each planted threshold shift of M1; with what, a line of
+    progress names the runs."""
     text = bench_text(root / BENCH)
     single = text.replace("foreach pulse 0 1", "foreach pulse 0")
     decks = [deck(f"search_{i}", planted(single, shift, root), chosen, root, ("vos_mv",))
              for i, shift in enumerate(shifts_mv)]
-    results = spice.run(decks, work)
+    results = spice.run(decks, work, what=what)
     return {shift: results[f"search_{i}"]["vos_mv"] for i, shift in enumerate(shifts_mv)}
 
 
 def settled_transfer(chosen: Point, work: Path, points_mv: list[float], root: Path = Path("."),
-                     shift_mv: float = 0.0, chunk: int = 6) -> tuple[list[float], list[float]]:
-    """Preamp output Y1 - Y2 (mV) and OUT - VDD/2 (V) at each COL - RAMP, in decks of a few points."""
+                     shift_mv: float = 0.0, chunk: int = 6, what: str | None = None) -> tuple[list[float], list[float]]:
+    """Preamp output Y1 - Y2 (mV) and OUT - VDD/2 (V) at each COL - RAMP, in decks of a few points; with
+    what, a line of progress names the runs."""
     text = bench_text(root / BENCH)
     decks = []
     for start in range(0, len(points_mv), chunk):
         part = points_mv[start:start + chunk]
         names = tuple(f"p{i}_{kind}" for i in range(len(part)) for kind in "yo")
         decks.append(deck(f"transfer_{start // chunk}", planted(transfer(text, part), shift_mv, root), chosen, root, names))
-    results = spice.run(decks, work)
+    results = spice.run(decks, work, what=what)
     preamp, out = [], []
     for one in decks:
         values = results[one.name]
@@ -161,12 +164,29 @@ def judge_sign(nominal: float, plus: float, minus: float, shift_mv: float, band=
     return gain
 
 
+def judge_gain(nominal: float, plus: float, minus: float, shift_mv: float, band=GAIN_BAND) -> str:
+    gain = judge_sign(nominal, plus, minus, shift_mv, band)
+    return (f"{gain:.3f} mV at COL per mV at the gate, within {band[0]:g} to {band[1]:g} from the CDS divider's "
+            f"hand calculation")
+
+
 def judge_agreement(searched: float, crossed: float, what: str, tolerance: float = AGREEMENT_MV) -> str:
+    if not (math.isfinite(searched) and math.isfinite(crossed)):
+        raise OffsetError(f"{what}: {crossed:g} mV crossed against {searched:g} mV searched, not two numbers to judge")
     difference = crossed - searched
+    words = f"{what} crosses at {crossed:+.3f} mV, {difference:+.3f} mV from the searched {searched:+.3f} mV"
     if not abs(difference) <= tolerance + ROUNDING:
-        raise OffsetError(f"{what} crosses at {crossed:+.3f} mV, {difference:+.3f} mV from the searched "
-                          f"{searched:+.3f} mV, more than {tolerance:g} mV")
-    return f"{what} crosses at {crossed:+.3f} mV, {difference:+.3f} mV from the searched {searched:+.3f} mV"
+        raise OffsetError(f"{words}, more than {tolerance:g} mV")
+    return f"{words}, within {tolerance:g} mV"
+
+
+def judged(failures: list[str], prefix: str, judge, *args) -> str:
+    """The judge's words behind pass, or its error behind FAIL and kept among the failures."""
+    try:
+        return f"pass {prefix}{judge(*args)}"
+    except OffsetError as error:
+        failures.append(f"{prefix}{error}")
+        return f"FAIL {prefix}{error}"
 
 
 def grid(centre: float, half_width: float = 0.6, step: float = 0.1) -> list[float]:
@@ -181,36 +201,48 @@ def judge_listed(met_line: str | None, error: OffsetError | None, pending_path: 
         raise OffsetError(str(failure)) from None
 
 
-def check(corner: str, vcm: float, seed: int, work: Path, root: Path = Path(".")) -> list[str]:
-    """Sign and scale by planted shifts on the nominal slice, then the settled transfer against the search."""
-    lines = []
+def check(corner: str, vcm: float, seed: int, work: Path, root: Path = Path(".")):
+    """Sign and scale by planted shifts on the nominal slice, then the settled transfer against the search:
+    each line as it is judged, then an error naming every figure outside its band or limit."""
+    failures = []
+    at = f"{corner}, vcm {vcm:g} V"
     nominal = point(corner, vcm, None, root / LIMITS)
-    found = search(nominal, work / "nominal", root, shifts_mv=(0.0, SHIFT_MV, -SHIFT_MV))
-    gain = judge_sign(found[0.0], found[SHIFT_MV], found[-SHIFT_MV], SHIFT_MV)
-    lines.append(f"{corner}, vcm {vcm:g} V, nominal: vos_mv {found[0.0]:+.3f}, with M1 {SHIFT_MV:+g} mV "
-                 f"{found[SHIFT_MV]:+.3f}, with {-SHIFT_MV:+g} mV {found[-SHIFT_MV]:+.3f}: "
-                 f"{gain:.3f} mV at COL per mV at the gate")
+    found = search(nominal, work / "nominal", root, shifts_mv=(0.0, SHIFT_MV, -SHIFT_MV),
+                   what=f"offset-check: trip point at {at}, nominal and with M1 {SHIFT_MV:+g} and {-SHIFT_MV:+g} mV")
+    yield judged(failures, f"{at}, nominal: vos_mv {found[0.0]:+.3f}, with M1 {SHIFT_MV:+g} mV {found[SHIFT_MV]:+.3f}, "
+                           f"with {-SHIFT_MV:+g} mV {found[-SHIFT_MV]:+.3f}: ",
+                 judge_gain, found[0.0], found[SHIFT_MV], found[-SHIFT_MV], SHIFT_MV)
 
-    for label, chosen, shift in (("nominal with M1 +3 mV", nominal, SHIFT_MV),
+    for label, chosen, shift in ((f"nominal with M1 {SHIFT_MV:+g} mV", nominal, SHIFT_MV),
                                  (f"seed {seed}", point(corner, vcm, seed, root / LIMITS), 0.0)):
         folder = work / label.replace(" ", "_").replace("+", "p")
-        searched = found[SHIFT_MV] if shift else search(chosen, folder / "search", root)[0.0]
+        searched = (found[SHIFT_MV] if shift else
+                    search(chosen, folder / "search", root, what=f"offset-check: trip point at {at}, {label}")[0.0])
         points = grid(searched)
-        preamp, out = settled_transfer(chosen, folder / "transfer", points, root, shift_mv=shift)
-        lines.append(f"{label}: " + judge_agreement(searched, crossing(points, out, falling=True),
-                                                    "OUT's settled transfer"))
+        preamp, out = settled_transfer(chosen, folder / "transfer", points, root, shift_mv=shift,
+                                       what=f"offset-check: settled transfer at {at}, {label}, {len(points)} points")
+        yield judged(failures, f"{label}: ", judge_agreement, searched, crossing(points, out, falling=True),
+                     "OUT's settled transfer")
         preamp_cross = crossing(points, preamp, falling=True)
         if shift:
             try:
-                met, error = judge_agreement(searched, preamp_cross, "the preamp output Y1 - Y2"), None
+                met, error = f"{label}: " + judge_agreement(searched, preamp_cross, "the preamp output Y1 - Y2"), None
             except OffsetError as failure:
-                met, error = None, failure
-            lines.append(f"{label}: " + judge_listed(met, error, root / PENDING, PREAMP_MISS))
+                met, error = None, OffsetError(f"{label}: {failure}")
+            # a listed miss keeps the pending list's own words, listed miss, in place of pass
+            try:
+                line = judge_listed(met, error, root / PENDING, PREAMP_MISS)
+                line = line if error else f"pass {line}"
+            except OffsetError as failure:
+                failures.append(str(failure))
+                line = f"FAIL {failure}"
+            yield line
         else:
             # with mismatch the second stage's own offset, divided by the preamp's gain, moves the trip point
-            lines.append(f"{label}: the preamp output Y1 - Y2 crosses zero at {preamp_cross:+.3f} mV, "
-                         f"{preamp_cross - searched:+.3f} mV from the searched trip point (not judged)")
-    return lines
+            yield (f"{label}: the preamp output Y1 - Y2 crosses zero at {preamp_cross:+.3f} mV, "
+                   f"{preamp_cross - searched:+.3f} mV from the searched trip point (not judged)")
+    if failures:
+        raise OffsetError("; ".join(failures))
 
 
 # the gate error at the end of auto-zero (DR-13), against the switch's on-resistance and the gate
@@ -329,20 +361,23 @@ def judge_settling(found: Settling, az_ns: float, az_error_mv: float, swing_mv: 
         raise OffsetError(f"the hand calculation gives {found.predicted_ns:g} and {found.common_ns:g} ns, not two "
                           f"positive time constants")
     ratio = found.measured_ns / found.predicted_ns
+    inside = band[0] - ROUNDING <= ratio <= band[1] + ROUNDING
     words = (f"gate settling time constant {found.measured_ns:.2f} ns measured against {found.predicted_ns:.2f} ns "
              f"by hand (R_on {found.ron_ohm / 1e3:.1f} kOhm, C_G {1e15 * found.gate_f:.1f} fF, A1 "
-             f"{found.gain:.2f}), a ratio of {ratio:.3f}; the {az_ns:g} ns of auto-zero are "
+             f"{found.gain:.2f}), a ratio of {ratio:.3f} {'within' if inside else 'outside'} {band[0]:g} to "
+             f"{band[1]:g}; the {az_ns:g} ns of auto-zero are "
              f"{az_ns / found.predicted_ns:.0f} such time constants, and the bench's auto-zero from G1 alone "
              f"{swing_mv:g} mV above its level leaves {az_error_mv:.4g} mV between the gates. Their common mode, "
              f"which the pair does not feed back, settles with (C_G + C_Y) / gm_MN = {found.common_ns:.0f} ns by "
              f"hand, so {swing_mv:g} mV of it would leave {swing_mv * math.exp(-az_ns / found.common_ns):.3g} mV "
              f"(not judged)")
-    if not band[0] - ROUNDING <= ratio <= band[1] + ROUNDING:
-        raise OffsetError(f"{words}, outside {band[0]:g} to {band[1]:g}")
+    if not inside:
+        raise OffsetError(words)
     return words
 
 
-def settling_check(corners: list[str], vcm: float, work: Path, root: Path = Path(".")) -> list[str]:
+def settling_check(corners: list[str], vcm: float, work: Path, root: Path = Path(".")):
+    """Each corner's line as it is judged, then an error naming every corner outside the band."""
     text = settling(bench_text(root / BENCH), root)
     swing = re.search(r"(?m)^set rowswing = ([\d.]+)\s*$", text)
     if not swing:
@@ -353,13 +388,15 @@ def settling_check(corners: list[str], vcm: float, work: Path, root: Path = Path
         raise OffsetError("the bench's AZ source has no auto-zero phase to read")
     decks = [deck(f"settling_{name}", text, point(name, vcm, None, root / LIMITS), root, SETTLING_PROBES)
              for name in corners]
-    results = spice.run(decks, work)
     with testbench.raised_as(OffsetError):
         capacitor = testbench.cds_f(root)
-    lines = []
+    results = spice.run(decks, work, what=f"offset-check: auto-zero settling at vcm {vcm:g} V",
+                        labels={f"settling_{name}": name for name in corners})
+    failures = []
     for name in corners:
         values = results[f"settling_{name}"]
         found = predict_settling(values, capacitor)
-        lines.append(f"{name}, vcm {vcm:g} V: " + judge_settling(found, 1000 * float(phase.group(1)), values["az_error_mv"],
-                                                                1000 * float(swing.group(1))))
-    return lines
+        yield judged(failures, f"{name}, vcm {vcm:g} V: ", judge_settling, found, 1000 * float(phase.group(1)),
+                     values["az_error_mv"], 1000 * float(swing.group(1)))
+    if failures:
+        raise OffsetError("; ".join(failures))

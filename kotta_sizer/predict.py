@@ -607,7 +607,7 @@ FIRST_SEED = 1
 
 
 def fit_convert(path: Path, work: Path, root: Path = Path("."), samples: int = FIT_SAMPLES,
-                tables: Tables | None = None) -> tuple[dict, dict]:
+                tables: Tables | None = None, what: str | None = None) -> tuple[dict, dict]:
     """From one set of convert runs at ss_hot: the ratio of the worst simulated delay to the predicted one,
     and the transfer of the latch's kick on Z to COL at RST's assertion, the worst sample over the hand kick."""
     if samples < 1:
@@ -621,7 +621,7 @@ def fit_convert(path: Path, work: Path, root: Path = Path("."), samples: int = F
         decks = [convert.deck(f"delay_{seed}", text, convert.point(FIT_CORNER, FIT_VCM, seed, staged), staged,
                               ("delay_ns",) + tuple(convert.EVENTS))
                  for seed in range(FIRST_SEED, FIRST_SEED + samples)]
-        results = spice.run(decks, work / "runs")
+        results = spice.run(decks, work / "runs", what=what, every=spice.PROGRESS_EVERY)
     except (spice.SpiceError, convert.ConvertError, stage.StageError, sizes.SizesError) as error:
         raise PredictError(str(error)) from None
     delays = [results[deck.name]["delay_ns"] for deck in decks]
@@ -674,7 +674,7 @@ CHECK_SAMPLES = 60
 
 
 def offset_samples(work: Path, root: Path = Path("."), samples: int = CHECK_SAMPLES,
-                   corner: str = CHECK_CORNER, vcm: float = CHECK_VCM) -> list[float]:
+                   corner: str = CHECK_CORNER, vcm: float = CHECK_VCM, what: str | None = None) -> list[float]:
     """vos_mv of the offset bench for seeds 1 to samples, with the auto-zero loop open."""
     text = offset_bench.bench_text(root / offset_bench.BENCH).replace("foreach pulse 0 1", "foreach pulse 0")
     decks = [offset_bench.deck(f"offset_{seed}", text,
@@ -682,7 +682,7 @@ def offset_samples(work: Path, root: Path = Path("."), samples: int = CHECK_SAMP
                                ("vos_mv",))
              for seed in range(FIRST_SEED, FIRST_SEED + samples)]
     try:
-        results = spice.run(decks, work)
+        results = spice.run(decks, work, what=what, every=spice.PROGRESS_EVERY)
     except spice.SpiceError as error:
         raise PredictError(str(error)) from None
     return [results[deck.name]["vos_mv"] for deck in decks]
@@ -705,17 +705,18 @@ def judge_sigma(measured: list[float], predicted: float, what: str, unit: str, d
         raise PredictError(f"{words}: {error}") from None
     if not agreed:
         raise PredictError(words + ", outside")
-    return words
+    return f"pass {words}"
 
 
 def judge_offset(measured: list[float], predicted_mv: float) -> str:
     return judge_sigma(measured, predicted_mv, "offset sigma at COL", "mV", 3, "predicted")
 
 
-def load_spread(work: Path, root: Path = Path("."), samples: int = CHECK_SAMPLES) -> list[float]:
+def load_spread(work: Path, root: Path = Path("."), samples: int = CHECK_SAMPLES,
+                what: str | None = None) -> list[float]:
     """MN1's current over seeds 1 to samples at tt, at the slice's auto-zero operating point."""
     try:
-        return study.load_currents(work, root, CHECK_CORNER, range(FIRST_SEED, FIRST_SEED + samples))
+        return study.load_currents(work, root, CHECK_CORNER, range(FIRST_SEED, FIRST_SEED + samples), what)
     except (spice.SpiceError, offset_bench.OffsetError) as error:
         raise PredictError(str(error)) from None
 
@@ -778,7 +779,7 @@ def judge_hand(predicted: dict[str, float], hand: dict[str, float], band: float 
         line = f"{name}: {predicted[name]:.4g} predicted against {hand[name]:.4g} by hand, a ratio of {ratio:.3f}"
         if abs(ratio - 1) > band:
             misses.append(f"{line}, more than {band:.0%} off")
-        lines.append(line)
+        lines.append(f"pass {line}, within {band:.0%}")
     if misses:
         raise PredictError("; ".join(misses))
     return lines
@@ -808,7 +809,9 @@ def judge_kick(predicted: dict[str, float], hand: dict[str, float], band: float 
             raise PredictError(f"the prediction gives {name} = {found!r}, not a figure")
         measured = bench(name)
         line = f"{name}: {found:.4g} mV predicted against {measured:.4g} mV by the convert bench"
-        lines.append(line + (f", a ratio of {found / measured:.3f}" if measured > 0 else ""))
+        line += f", a ratio of {found / measured:.3f}" if measured > 0 else ""
+        # only the kick over the row is judged; the events show where it comes from
+        lines.append(line if name == "kick_mv" else f"{line} (not judged)")
     lines.append(f"kick_release_mv: {bench('kick_release_mv'):.4g} mV by the convert bench, not predicted")
 
     if not hand["bench_kick_mv"] > 0:
@@ -816,4 +819,5 @@ def judge_kick(predicted: dict[str, float], hand: dict[str, float], band: float 
     ratio = predicted["kick_mv"] / hand["bench_kick_mv"]
     if not abs(ratio - 1) <= band + testbench.ROUNDING:
         raise PredictError(f"{lines[0]}, more than {band:.0%} off")
+    lines[0] = f"pass {lines[0]}, within {band:.0%}"
     return lines

@@ -4,7 +4,7 @@ import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -19,6 +19,9 @@ ERROR = re.compile(r"^\s*(error\b|.*\berror:|.*no such command|.*warning from ch
 
 KITS = ("sky130A",)
 
+
+# with a line of progress asked for and no labels, one line after each batch of this many runs
+PROGRESS_EVERY = 20
 
 class SpiceError(RuntimeError):
     pass
@@ -197,7 +200,10 @@ def run_one(deck: Deck, work: Path, kit: str, ngspice: str, reuse: bool = False)
 
 
 def run(decks: list[Deck], work: Path, kit: str = "sky130A", workers: int | None = None,
-        reuse: bool = False) -> dict[str, dict[str, float]]:
+        reuse: bool = False, what: str | None = None, labels: dict[str, str] | None = None,
+        every: int | None = None) -> dict[str, dict[str, float]]:
+    """Each deck's figures, by name. With what, lines of progress, flushed: one before the runs, then one as
+    each labelled deck ends or as each batch of every decks ends."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise SpiceError("ngspice is not on PATH")
@@ -205,10 +211,35 @@ def run(decks: list[Deck], work: Path, kit: str = "sky130A", workers: int | None
     shared = sorted({name for name in names if names.count(name) > 1})
     if shared:
         raise SpiceError(f"decks {', '.join(shared)}: two decks share a name, so they would share a folder")
+    if labels is not None and set(labels) != set(names):
+        raise SpiceError(f"{what}: the progress labels do not name the decks that run")
+    if every is not None and every < 1:
+        raise SpiceError(f"{what}: a line every {every} runs cannot be printed")
     for deck in decks:
         section_lines(kit, deck.section)
 
-    workers = workers or workers_available()
+    total = len(decks)
+    workers = min(workers or workers_available(), max(total, 1))
+    if what is not None:
+        runs = "1 ngspice run" if total == 1 else f"{total} ngspice runs, {workers} at a time"
+        print(f"{what}: {runs}", flush=True)
+
+    results = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(lambda deck: run_one(deck, work, kit, ngspice, reuse), decks))
-    return dict(zip(names, results))
+        futures = {pool.submit(run_one, deck, work, kit, ngspice, reuse): deck.name for deck in decks}
+        try:
+            for future in as_completed(futures):
+                results[futures[future]] = future.result()
+                done = len(results)
+                if what is None or total == 1:
+                    continue
+                if labels is not None:
+                    print(f"{what}: {labels[futures[future]]} done, {done} of {total}", flush=True)
+                elif every is not None and (done % every == 0 or done == total):
+                    print(f"{what}: {done} of {total} done", flush=True)
+        except BaseException:
+            # runs not yet started are dropped, so a failure is reported as soon as the runs under way end
+            for future in futures:
+                future.cancel()
+            raise
+    return {name: results[name] for name in names}

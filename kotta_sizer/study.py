@@ -68,18 +68,21 @@ def deck_text(root: Path = Path(".")) -> str:
     return expand(offset.bench_text(root / SLICE_OP), root)
 
 
-def slice_op_values(work: Path, root: Path = Path("."), corners=CORNERS,
-                    reuse: bool = False) -> dict[str, dict[str, float]]:
+def slice_op_values(work: Path, root: Path = Path("."), corners=CORNERS, reuse: bool = False,
+                    what: str | None = None) -> dict[str, dict[str, float]]:
+    """The deck's figures at each corner; with what, a line of progress for each corner."""
     text = deck_text(root)
     decks = []
     for name in corners:
         chosen = offset.point(name, VCM, None, root / offset.LIMITS)
         decks.append(spice.Deck(name=f"slice_op_{name}", title=f"* slice_op at {name}", section=chosen.section,
                                 body=offset.body(text, chosen, root), values=tuple(FIGURES), temp=chosen.temp))
-    return spice.run(decks, work, reuse=reuse)
+    return spice.run(decks, work, reuse=reuse, what=what,
+                     labels={f"slice_op_{name}": name for name in corners} if what else None)
 
 
-def load_currents(work: Path, root: Path = Path("."), corner: str = "tt", seeds=range(1, 61)) -> list[float]:
+def load_currents(work: Path, root: Path = Path("."), corner: str = "tt", seeds=range(1, 61),
+                  what: str | None = None) -> list[float]:
     """The diode load MN1's current in uA at the auto-zero operating point of each Monte Carlo seed."""
     text = deck_text(root)
     decks = []
@@ -88,13 +91,13 @@ def load_currents(work: Path, root: Path = Path("."), corner: str = "tt", seeds=
         decks.append(spice.Deck(name=f"slice_op_{corner}_{seed}", title=f"* slice_op at {corner}, seed {seed}",
                                 section=chosen.section, body=offset.body(text, chosen, root), values=("mn_ua",),
                                 seed=seed, temp=chosen.temp))
-    results = spice.run(decks, work)
+    results = spice.run(decks, work, what=what, every=spice.PROGRESS_EVERY)
     return [results[deck.name]["mn_ua"] for deck in decks]
 
 
 def slice_op(work: Path, root: Path = Path("."), corners=CORNERS) -> list[str]:
     """The slice's operating point at auto-zero and its levels after the inputs rise, at each corner."""
-    results = slice_op_values(work, root, corners)
+    results = slice_op_values(work, root, corners, what="slice-op: the slice's study deck")
     width = max(len(words) for words in FIGURES.values())
     typical = results[f"slice_op_{corners[0]}"]
     lines = [f"{'figure':<{width}}  " + "  ".join(f"{name:>8}" for name in corners)]

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from kotta_sizer import geometry, spice
-from kotta_sizer.cli import main, os_error
+from kotta_sizer.cli import main, os_error, placed
 
 
 def test_unknown_pattern(capsys):
@@ -186,3 +186,8 @@ def test_every_option_has_help(monkeypatch):
         for action in command._actions:
             if action.default not in (None, False, argparse.SUPPRESS) and action.dest != "help":
                 assert "%(default)s" in action.help or "default" in action.help, f"{name} {action.dest}"
+
+
+def test_a_pass_word_leads_the_placed_line():
+    assert placed("tt", "pass offset: 1.0") == "pass tt: offset: 1.0"
+    assert placed("tt", "kick_az_mv: 0.1 (not judged)") == "tt: kick_az_mv: 0.1 (not judged)"

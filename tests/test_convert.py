@@ -398,3 +398,47 @@ def test_a_trip_point_past_the_full_bracket_prints_no_figure(tmp_path, trip_mv, 
     assert trip is None
     # ngspice drops the comma of an echo
     assert f"convert: {message} no figure" in log
+
+
+# the lines of convert-check: a verdict word and the band on each judged line
+
+@pytest.mark.parametrize("band", BANDS)
+def test_line_at_each_edge_passes_and_names_its_band(band):
+    for edge in band:
+        failures = []
+        line = convert.judged(failures, convert.judge_ratio, edge * 3.0, 3.0, band, "x")
+        assert line == (f"pass x: {edge * 3.0:.4g} measured against 3 by hand, a ratio of {edge:.3f} within "
+                        f"{band[0]:g} to {band[1]:g}")
+        assert failures == []
+
+
+@pytest.mark.parametrize("band", BANDS)
+def test_line_just_past_each_edge_fails_and_names_its_band(band):
+    for ratio in (band[0] - 0.001, band[1] + 0.001):
+        failures = []
+        line = convert.judged(failures, convert.judge_ratio, ratio * 3.0, 3.0, band, "x")
+        assert line.startswith("FAIL x: ")
+        assert line.endswith(f"a ratio of {ratio:.3f} outside {band[0]:g} to {band[1]:g}")
+        assert failures == [line.removeprefix("FAIL ")]
+
+
+def test_garbled_measured_figure_fails():
+    for measured in (float("nan"), float("inf")):
+        with pytest.raises(ConvertError, match="not a number to judge"):
+            convert.judge_ratio(measured, 3.0, convert.DELAY_BAND, "x")
+
+
+def test_sense_and_count_lines_lead_with_their_verdict():
+    failures = []
+    assert convert.judged(failures, convert.judge_sense, [0.0, 1.8, 1.8, 1.8, 0.0], 0.9).startswith("pass OUT is low")
+    assert convert.judged(failures, convert.judge_sense, [0.0, 1.8, 1.8, 1.8], 0.9).startswith("FAIL 5 OUT levels")
+    assert convert.judged(failures, convert.judge_count, 1, 1).startswith("pass the bench prints 1 transitions")
+    assert convert.judged(failures, convert.judge_count, 1, 3).startswith("FAIL the bench prints 1 transitions")
+    assert len(failures) == 2
+
+
+def test_check_without_its_bench_fails_in_one_line(tmp_path):
+    (tmp_path / offset.LIMITS).parent.mkdir()
+    (tmp_path / offset.LIMITS).write_text((ROOT / offset.LIMITS).read_text())
+    with pytest.raises(ConvertError, match="no bench"):
+        list(convert.check("tt", 0.95, tmp_path / "work", tmp_path))

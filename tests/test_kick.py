@@ -32,7 +32,8 @@ def typical(tables, transfer):
 @pytest.mark.parametrize("total", [0.2 * 1.2499, 0.2 * 0.7501])
 def test_kick_just_within_the_band_passes(total):
     lines = predict.judge_kick(kicks(total), BENCH)
-    assert lines[0].startswith(f"kick_mv: {total:.4g} mV predicted against 0.2 mV by the convert bench")
+    assert lines[0].startswith(f"pass kick_mv: {total:.4g} mV predicted against 0.2 mV by the convert bench")
+    assert lines[0].endswith(", within 25%")
 
 
 @pytest.mark.parametrize("total", [0.2 * 1.2501, 0.2 * 0.7499])
@@ -49,8 +50,9 @@ def test_kick_of_half_or_twice_the_bench_fails():
 
 def test_every_event_is_printed_beside_its_window():
     lines = predict.judge_kick(kicks(0.19), BENCH)
-    assert [line.split(":")[0] for line in lines] == ["kick_mv", "kick_az_mv", "kick_decision_mv", "kick_reset_mv",
-                                                      "kick_release_mv"]
+    assert [line.split(":")[0] for line in lines] == ["pass kick_mv", "kick_az_mv", "kick_decision_mv",
+                                                      "kick_reset_mv", "kick_release_mv"]
+    assert all(line.endswith("(not judged)") for line in lines[1:4])
     assert "not predicted" in lines[-1]
 
 
@@ -170,7 +172,7 @@ def test_a_missing_transfer_fails(tmp_path):
 
 @pytest.mark.parametrize("resets", [[0.03, 0.07], [0.07, 0.03]])
 def test_fit_takes_the_worst_reset_kick_in_either_order(monkeypatch, tmp_path, tables, resets):
-    def fake(decks, work):
+    def fake(decks, work, **progress):
         return {deck.name: {"delay_ns": 130.0, "kick_reset_mv": kick} for deck, kick in zip(decks, resets)}
 
     monkeypatch.setattr(spice, "run", fake)
@@ -182,7 +184,7 @@ def test_fit_takes_the_worst_reset_kick_in_either_order(monkeypatch, tmp_path, t
 def test_fit_decks_print_every_window(monkeypatch, tmp_path, tables):
     built = []
 
-    def fake(decks, work):
+    def fake(decks, work, **progress):
         built.extend(decks)
         return {deck.name: {"delay_ns": 130.0, "kick_reset_mv": 0.05} for deck in decks}
 

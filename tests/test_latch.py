@@ -83,7 +83,8 @@ def test_no_corner_fails():
 def test_corner_line_puts_the_worst_first_and_collects_what_is_outside():
     failures = []
     line = latch.corner_line("x", {"tt": 1.0, "ss_hot": 2.0}, {"tt": 1.0, "ss_hot": 1.0}, latch.RATIO_BAND, failures)
-    assert line.startswith("x: worst corner ss_hot 2 measured against 1 by hand, ratio 2.000, outside; tt ")
+    assert line.startswith("FAIL x: worst corner ss_hot 2 measured against 1 by hand, ratio 2.000, outside; tt ")
+    assert line.endswith("; band 0.6 to 1.6")
     assert len(failures) == 1 and "ss_hot" in failures[0]
 
 
@@ -241,3 +242,36 @@ def test_check_with_too_few_samples_fails_before_simulating(tmp_path):
     with pytest.raises(LatchError, match="does not fail a factor of 2"):
         latch.check(tmp_path / "work", ROOT, samples=5)
     assert not (tmp_path / "work").exists()
+
+
+def test_corner_line_just_inside_each_edge_passes():
+    for ratio in (latch.TRIP_BAND[0] + 0.001, latch.TRIP_BAND[1] - 0.001):
+        failures = []
+        line = latch.corner_line("x", {"tt": ratio, "ss_hot": 1.0}, {"tt": 1.0, "ss_hot": 1.0}, latch.TRIP_BAND,
+                                 failures)
+        assert line.startswith("pass x: worst corner ") and line.endswith("; band 0.9 to 1.1")
+        assert "outside" not in line and failures == []
+
+
+def test_corner_line_just_past_each_edge_fails():
+    for ratio in (latch.TRIP_BAND[0] - 0.001, latch.TRIP_BAND[1] + 0.001):
+        failures = []
+        line = latch.corner_line("x", {"tt": ratio, "ss_hot": 1.0}, {"tt": 1.0, "ss_hot": 1.0}, latch.TRIP_BAND,
+                                 failures)
+        assert line.startswith("FAIL x: ")
+        assert f"tt {ratio:.4g} measured against 1 by hand, ratio {ratio:.3f}, outside" in line
+        assert len(failures) == 1
+
+
+def test_corner_line_of_a_listed_figure_says_miss():
+    missed = []
+    line = latch.corner_line("x", {"tt": 0.5}, {"tt": 1.0}, latch.RATIO_BAND, missed, "miss")
+    assert line.startswith("miss x: worst corner tt 0.5 measured against 1 by hand, ratio 0.500, outside")
+    assert len(missed) == 1
+
+
+def test_corner_line_without_a_hand_figure_fails():
+    failures = []
+    line = latch.corner_line("x", {"tt": 0.5}, {"tt": 0.0}, latch.RATIO_BAND, failures)
+    assert line.startswith("FAIL x: ") and "ratio nan, outside" in line
+    assert "not a positive figure" in failures[0]

@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -352,3 +353,60 @@ def test_a_trip_point_past_the_full_bracket_prints_no_figure(tmp_path, trip_mv, 
     assert figures == {}
     # ngspice drops the comma of an echo
     assert f"vos_mv: {message} no figure" in log
+
+
+# the lines of offset-check: a verdict word and the band or limit on each judged line
+
+@pytest.mark.parametrize("gain", offset.GAIN_BAND)
+def test_gain_line_at_each_edge_passes_and_names_its_band(gain):
+    failures = []
+    line = offset.judged(failures, "tt: ", offset.judge_gain, 0.0, 3 * gain, -3 * gain, 3.0)
+    assert line == (f"pass tt: {gain:.3f} mV at COL per mV at the gate, within 1 to 1.6 from the CDS divider's "
+                    f"hand calculation")
+    assert failures == []
+
+
+@pytest.mark.parametrize("gain", [offset.GAIN_BAND[0] - 0.001, offset.GAIN_BAND[1] + 0.001])
+def test_gain_line_just_past_each_edge_fails_and_names_its_band(gain):
+    failures = []
+    line = offset.judged(failures, "tt: ", offset.judge_gain, 0.0, 3 * gain, -3 * gain, 3.0)
+    assert line.startswith("FAIL tt: ") and "outside 1 to 1.6" in line
+    assert failures == [line.removeprefix("FAIL ")]
+
+
+@pytest.mark.parametrize("plus, minus", [(math.nan, -3.6), (3.6, math.nan)])
+def test_gain_line_of_a_garbled_search_fails(plus, minus):
+    failures = []
+    assert offset.judged(failures, "", offset.judge_gain, 0.0, plus, minus, 3.0).startswith("FAIL planted")
+    assert "does not follow" in failures[0]
+
+
+@pytest.mark.parametrize("difference, verdict", [(0.1, "pass"), (-0.1, "pass"), (0.1001, "FAIL"), (-0.1001, "FAIL")])
+def test_agreement_line_names_its_limit(difference, verdict):
+    failures = []
+    line = offset.judged(failures, "seed 1: ", offset.judge_agreement, 2.0, 2.0 + difference, "x")
+    assert line.startswith(f"{verdict} seed 1: x crosses at ")
+    assert line.endswith(", within 0.1 mV" if verdict == "pass" else ", more than 0.1 mV")
+    assert len(failures) == (verdict == "FAIL")
+
+
+def test_agreement_of_a_garbled_crossing_fails():
+    with pytest.raises(OffsetError, match="not two numbers"):
+        offset.judge_agreement(2.0, math.nan, "x")
+
+
+@pytest.mark.parametrize("ratio, verdict", [(offset.SETTLING_BAND[0], "pass"), (offset.SETTLING_BAND[1], "pass"),
+                                            (offset.SETTLING_BAND[0] - 0.001, "FAIL"),
+                                            (offset.SETTLING_BAND[1] + 0.001, "FAIL")])
+def test_settling_line_names_its_band_beside_the_ratio(ratio, verdict):
+    failures = []
+    line = offset.judged(failures, "tt, vcm 0.95 V: ", offset.judge_settling, settling_at(ratio), 1000.0, 1e-6, 700.0)
+    word = "within" if verdict == "pass" else "outside"
+    assert line.startswith(f"{verdict} tt, vcm 0.95 V: gate settling")
+    assert f"a ratio of {ratio:.3f} {word} 0.6 to 1.6; " in line
+    assert len(failures) == (verdict == "FAIL")
+
+
+def test_settling_check_without_its_bench_fails_in_one_line(tmp_path):
+    with pytest.raises(OffsetError, match="no bench"):
+        list(offset.settling_check(["tt"], 0.95, tmp_path / "work", tmp_path))

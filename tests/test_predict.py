@@ -137,7 +137,9 @@ HAND = {name: 10.0 for name in predict.HAND_FIGURES}
 @pytest.mark.parametrize("factor", [0.951, 1.049])
 def test_hand_judge_passes_just_inside(factor):
     predicted = dict(HAND, delay_uncorrected_ns=10.0 * factor)
-    assert len(predict.judge_hand(predicted, HAND)) == len(predict.HAND_FIGURES)
+    lines = predict.judge_hand(predicted, HAND)
+    assert len(lines) == len(predict.HAND_FIGURES)
+    assert all(line.startswith("pass ") and line.endswith(", within 5%") for line in lines)
 
 
 @pytest.mark.parametrize("factor", [0.949, 1.051])
@@ -297,7 +299,7 @@ def test_regeneration_figure_is_the_latch_regeneration(tables):
 def fit_with_a_stub(monkeypatch, tmp_path, tables, samples):
     built = []
 
-    def fake(decks, work):
+    def fake(decks, work, **progress):
         built.extend(decks)
         return {deck.name: {"delay_ns": 130.0, "kick_reset_mv": 0.05} for deck in decks}
 

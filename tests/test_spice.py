@@ -145,3 +145,52 @@ def test_a_failed_run_is_never_read(tmp_path):
     assert not (tmp_path / "broken" / "deck.done").exists()
     with pytest.raises(SpiceError):
         spice.run([divider("broken", control="frobnicate\n")], tmp_path, reuse=True)
+
+
+# lines of progress
+
+def half_divider(name, ratio):
+    body = f"v1 a 0 1\nr1 a b {1 - ratio:g}k\nr2 b 0 {ratio:g}k\n.control\nop\necho half = $&v(b)\n.endc"
+    return spice.Deck(name=name, title=f"* {name}", section="tt", body=body, values=("half",))
+
+
+def test_progress_names_each_labelled_run(tmp_path, capsys):
+    decks = [half_divider(f"d{index}", ratio) for index, ratio in enumerate((0.5, 0.25, 0.75))]
+    results = spice.run(decks, tmp_path, workers=2, what="check", labels={"d0": "tt", "d1": "ss_hot", "d2": "ff_cold"})
+    assert list(results) == ["d0", "d1", "d2"]
+    assert results["d1"]["half"] == pytest.approx(0.25)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "check: 3 ngspice runs, 2 at a time"
+    # the runs end in any order, so each corner is named once and the count rises
+    assert {line.split(" done")[0] for line in lines[1:]} == {"check: tt", "check: ss_hot", "check: ff_cold"}
+    assert [line.split(", ")[-1] for line in lines[1:]] == ["1 of 3", "2 of 3", "3 of 3"]
+
+
+def test_progress_every_batch_and_at_the_last(tmp_path, capsys):
+    decks = [half_divider(f"d{index}", 0.5) for index in range(5)]
+    spice.run(decks, tmp_path, workers=2, what="samples", every=2)
+    assert capsys.readouterr().out.splitlines() == ["samples: 5 ngspice runs, 2 at a time", "samples: 2 of 5 done",
+                                                    "samples: 4 of 5 done", "samples: 5 of 5 done"]
+
+
+def test_one_run_prints_one_line(tmp_path, capsys):
+    spice.run([half_divider("d0", 0.5)], tmp_path, what="one", labels={"d0": "tt"})
+    assert capsys.readouterr().out.splitlines() == ["one: 1 ngspice run"]
+
+
+def test_labels_that_miss_a_deck_or_no_batch_fail(tmp_path):
+    decks = [half_divider("d0", 0.5), half_divider("d1", 0.5)]
+    with pytest.raises(spice.SpiceError, match="do not name the decks"):
+        spice.run(decks, tmp_path, what="x", labels={"d0": "tt"})
+    with pytest.raises(spice.SpiceError, match="every 0 runs"):
+        spice.run(decks, tmp_path, what="x", every=0)
+    with pytest.raises(spice.SpiceError, match="share a name"):
+        spice.run([half_divider("d0", 0.5), half_divider("d0", 0.25)], tmp_path, what="x")
+    assert not tmp_path.joinpath("d0").exists()
+
+
+def test_a_run_that_fails_fails_the_runner(tmp_path):
+    broken = spice.Deck(name="broken", title="* broken", section="tt",
+                        body=".control\nop\necho half = 0.5\nfrobnicate\n.endc", values=("half",))
+    with pytest.raises(spice.SpiceError, match="deck broken"):
+        spice.run([half_divider("d0", 0.5), broken], tmp_path, what="x", every=1)

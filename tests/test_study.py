@@ -121,3 +121,10 @@ def test_slice_op_runs_with_the_inputs_at_the_top_of_the_range(tmp_path):
     values = study.slice_op_values(tmp_path, ROOT, corners=("tt",))["slice_op_tt"]
     assert ".param vdd=1.8 vcm=1.3" in (tmp_path / "slice_op_tt" / "deck.sp").read_text().splitlines()
     assert values["pair_vds_v"] == pytest.approx(0.702, abs=0.005)
+
+
+def test_slice_op_prints_a_line_for_each_corner(tmp_path, capsys):
+    study.slice_op_values(tmp_path, ROOT, corners=("tt", "ss_hot"), what="slice-op: the deck")
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("slice-op: the deck: 2 ngspice runs, ")
+    assert sorted(line.split(" done")[0] for line in lines[1:]) == ["slice-op: the deck: ss_hot", "slice-op: the deck: tt"]

@@ -30,7 +30,7 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | `kotta-sizer layout --cell CELL` | `make layout` | layout/CELL.tcl from sizes/CELL.toml (`--script-only`), and build/gds/CELL.gds drawn by Magic from that script (`--from-script`) |
 | `kotta-sizer geometry --cell CELL` | `make positions` | build/geometry/CELL.json, each device's gate centre, W, L, the axis of its channel and its source-drain order, read from the GDS with KLayout |
 | `kotta-sizer rules POSITIONS` | `make rules` | judges every matched array of a position file against the matching rules of doc/geometry.rst (each unit's W and L against its device's, centroids, ABBA sums, dummy ring and ties, orientation, second moments); exits 1 on a broken rule and 2 when it cannot judge |
-| | `make document-cases` | draws the reference documents' three centroid cases from tests/cases/geometry into build/cases and judges them |
+| | `make document-cases` | draws the reference documents' three centroid cases from tests/cases/geometry into build/cases and judges them; the four-to-one case prints one FAIL, its centroids off-centre, and the target says that this verdict is the expected one and fails on any other |
 | `kotta-sizer pattern NAME` | | prints a unit map (ABBA, cc2x2, cc4x4) with its dummy ring |
 | `kotta-sizer balance --cell CELL` | `make balance` | compares the wiring capacitance of the two halves in build/extracted/CELL.spice, which `signoff extract signoff/comparator.toml CELL` writes; `make balance` runs that first |
 | `kotta-sizer pair-mc --cell CELL` | `make pair-mc` | runs the pair in the kit's Monte Carlo and compares its offset sigma with the prediction |
@@ -39,8 +39,8 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | `kotta-sizer gmid` | `make gmid` | data/gmid_nfet_01v8.csv and data/gmid_pfet_01v8.csv at the specification's corners over L and W, data/body_*.csv (threshold against source-bulk bias) and data/switch_*.csv (on-conductance at VDS = 0 against the passed level) |
 | `kotta-sizer bench-fit` | `make bench-fit` | prints the cost a pair of one ngspice run per pair with `.lib` against the runner; a benchmark, not a gate |
 | `kotta-sizer strong-probe` | `make strong-probe` | prints the fit's two current densities compared pair by pair at one seed; a probe, not a gate |
-| `kotta-sizer offset-check` | `make offset-check` | compares the offset bench's trip point with a settled transfer, checks the sign of a planted threshold shift, and compares the auto-zero loop's settling with the switch's resistance and the gate capacitance by hand |
-| `kotta-sizer convert-check` | `make convert-check` | compares the convert bench's delay, the latch's regeneration, supply current and kick with hand calculations, counts OUT's transitions a second time and checks the decision's sense |
+| `kotta-sizer offset-check` | `make offset-check` | compares the offset bench's trip point with a settled transfer, checks the sign of a planted threshold shift, and compares the auto-zero loop's settling with the switch's resistance and the gate capacitance by hand; each judged line starts with pass or FAIL and names its band |
+| `kotta-sizer convert-check` | `make convert-check` | compares the convert bench's delay, the latch's regeneration, supply current and kick with hand calculations, counts OUT's transitions a second time and checks the decision's sense; each judged line starts with pass or FAIL and names its band |
 | `kotta-sizer slice-op` | `make slice-op` | study deck: prints the slice's levels, currents, transconductances and capacitances at each corner and the offset budget by hand |
 | `kotta-sizer latch-check` | `make latch-check` | study deck of the latch alone: its threshold on Z and that threshold's sigma over 60 samples, its regeneration and its kick onto Z, against hand calculations |
 | `kotta-sizer area-check` | `make area-check` | compares the area model with the drawn area of the three pair cells and prints the slice's area at its hand sizes and in legal patterns |
@@ -54,11 +54,11 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | | `make clean` | removes build/, with the virtual environment |
 | | `make mc-long` | outside CI: `make predict-check` and `make latch-check` at 300 samples (DR-20) and `make compare-hand` at 200 |
 | `kotta-sizer pixel-span` | `make pixel-span` | prints the 3T pixel's own column span at each corner and judges its shortfall to the input range against signoff/pending |
-| | `make ktc-sample` | prints the kT/C noise of one auto-zero switch onto a 100 fF capacitor |
+| | `make ktc-sample` | prints the kT/C noise of one auto-zero switch onto a 100 fF capacitor and of a 10 kOhm resistor onto the same, each beside sqrt(kT/C) by hand at the deck's 85 C with its ratio; ngspice's whole output stays in build/ktc/run.log, and a missing model library or an ngspice error is printed and fails the target |
 | `kotta-sizer bench-cost` | `make bench-cost` | prints the CPU time on one core of the offset, convert and slow-ramp benches, against the benches of the fourth review (benches/review4), the offset bench on the input pair as drawn, without its dummies and as extracted, and the signoff run projected on the extracted slice; a benchmark, not a gate |
 | `kotta-sizer bench-compare` | `make bench-compare` | data/bench_compare.csv, every figure of the offset and convert benches against those of the fourth review on the decks of the last `make signoff`, judged against signoff/pending |
 
-On bad input, including an operating system's error on a path, a command prints one line starting with `kotta-sizer:` and exits 1; `kotta-sizer rules` exits 2 when it cannot judge. Each option's help (`kotta-sizer COMMAND --help`) gives its default.
+On bad input, including an operating system's error on a path, a command prints one line starting with `kotta-sizer:` and exits 1; `kotta-sizer rules` exits 2 when it cannot judge. Each option's help (`kotta-sizer COMMAND --help`) gives its default. A command that runs ngspice prints, before its runs, what it runs and how many at a time, then a line as each corner or labelled run ends or after each 20 runs.
 
 The committed files in cells/, layout/ and data/ are generated, and their first line (in data/pelgrom.json its generator key) names the generator. sizes/comparator_slice.toml and sizes/input_pair.toml are written by `make size`, whose run is too long for CI, and their first line gives its seeds and counts; `make check-generated` writes the schematics, netlists and layout scripts from them. sizes/comparator_slice_hand.toml and the pair variants are hand-written. The schematics of the slice's own cells hold the topology, and their device sizes are written from sizes/comparator_slice.toml, so a size is changed in that file and not in xschem.
 
