@@ -7,6 +7,7 @@ from fractions import Fraction
 from itertools import combinations
 from pathlib import Path
 
+from kotta_sizer import files
 from kotta_sizer.sizes import Array, Device, SizesFile
 
 # the kit's manufacturing grid, in the nm of the GDS database unit
@@ -89,14 +90,7 @@ def _told(faults: dict) -> str:
 
 def read(path: str | Path) -> dict:
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MatchingError(f"{path}: position file not found; make positions writes it") from None
-    except OSError as error:
-        raise MatchingError(f"{path}: position file not readable ({error.strerror or error})") from None
-    except UnicodeDecodeError:
-        raise MatchingError(f"{path}: position file is not text") from None
+    text = files.read_text(path, "position file", MatchingError, "; make positions writes it")
     if not text.strip():
         raise MatchingError(f"{path}: position file is empty")
     try:

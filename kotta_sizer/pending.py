@@ -1,5 +1,7 @@
 from pathlib import Path
 
+from kotta_sizer import files
+
 
 class PendingError(ValueError):
     pass
@@ -7,14 +9,7 @@ class PendingError(ValueError):
 
 def rows(path: Path) -> dict[str, str]:
     """Each open item's key with its reason."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise PendingError(f"{path}: pending list not found") from None
-    except OSError as error:
-        raise PendingError(f"{path}: pending list not readable ({error.strerror or error})") from None
-    except UnicodeDecodeError:
-        raise PendingError(f"{path}: pending list is not text") from None
+    lines = files.read_text(path, "pending list", PendingError).splitlines()
     found = {}
     for line in lines:
         words = line.split(maxsplit=1)

@@ -3,7 +3,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from kotta_sizer import patterns
+from kotta_sizer import files, patterns
 from kotta_sizer.spice import KITS
 
 MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
@@ -254,14 +254,7 @@ def _rows(entry: dict, pattern: str, members: list[Device], where: str) -> tuple
 
 def read(path: str | Path) -> SizesFile:
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise SizesError(f"{path}: sizes file not found") from None
-    except OSError as error:
-        raise SizesError(f"{path}: sizes file not readable ({error.strerror or error})") from None
-    except UnicodeDecodeError:
-        raise SizesError(f"{path}: sizes file is not text") from None
+    text = files.read_text(path, "sizes file", SizesError)
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
