@@ -265,7 +265,8 @@ def run_compare_hand(args):
     for name, entry, predicted in (("hand", hand, size.hand_figures(evaluator)),
                                    ("chosen", chosen, evaluator.figures(chosen))):
         print(f"compare-hand: {name} sizes, {args.samples} offset runs and one convert run at tt", flush=True)
-        sides[name] = size.simulated_side(entry, predicted, work / name, args.samples)
+        sides[name] = size.simulated_side(entry, predicted, work / name, args.samples,
+                                          what=f"compare-hand: the offset bench on the {name} sizes at tt")
     for name, side in sides.items():
         print(f"{name}: predicted offset sigma {side.predicted['offset_sigma_mv']:.3f} mV (worst corner), "
               f"Monte Carlo {side.offset_mv:.3f} mV (mean {side.offset_mean_mv:+.3f} mV, {args.samples} seeds at "

@@ -850,12 +850,12 @@ class Side:
 
 
 def simulated_side(chosen: sizes.SizesFile, predicted: dict[str, float], folder: Path, samples: int,
-                   root: Path = Path(".")) -> Side:
+                   root: Path = Path("."), what: str | None = None) -> Side:
     """Offset sigma over seeds 1 to samples of the offset bench at tt and vcm = 0.95 V with the auto-zero loop
     open, and the convert bench's current and delay with nominal devices at tt and vcm = 0.95 V."""
     try:
         staged = stage.stage(chosen, folder / "root", root)
-        measured = predict.offset_samples(folder / "offset", staged, samples)
+        measured = predict.offset_samples(folder / "offset", staged, samples, what=what)
         row = convert.run(convert.point(predict.CHECK_CORNER, predict.CHECK_VCM, None, staged), folder / "convert",
                           staged)
     except (stage.StageError, convert.ConvertError) as error:
