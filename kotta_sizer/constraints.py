@@ -112,12 +112,7 @@ def report(verdicts: list[Verdict], rows: dict[str, str]) -> tuple[list[str], li
 def verdicts(found: predict.Prediction, root: Path = Path(".")) -> list[Verdict]:
     """Every constraint of the sizes file that the search holds, each pattern and each array's width."""
     drawn, problems = predict.drawn_area(found.chosen, root)
-    values = dict(found.values)
-    values["area_um2"] = drawn.area
-    values["arrays_over_width"] = sum(array.fit.over for array in drawn.arrays)
-    values["az_margin"] = values["az_time_constants"] - values["az_time_constants_needed"]
-    slope = size.gradient(root / size.LIMITS)
-    values["gradient_mv"] = max(size.first_order_mv(array, slope) for array in drawn.arrays)
+    values = size.drawn_figures(found.values, drawn, size.gradient(root / size.LIMITS))
     _, area_limit = area.strip_limits(root / area.LIMITS)
 
     limits = tuple(limit for limit in size.limits(root / size.LIMITS) if limit.figure != "arrays_over_width")

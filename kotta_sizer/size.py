@@ -250,13 +250,20 @@ class Evaluator:
         drawn = area.slice_area(chosen, self.copies, self.strip_width)
         if drawn.area is None:
             raise SizeError(f"{len(drawn.unformable)} arrays cannot form their pattern")
-        values["area_um2"] = drawn.area
-        values["width_um"] = drawn.width
-        values["arrays_over_width"] = sum(array.fit.over for array in drawn.arrays)
         values["az_time_constants_needed"] = found[0].values["az_time_constants_needed"]
-        values["az_margin"] = values["az_time_constants"] - values["az_time_constants_needed"]
-        values["gradient_mv"] = max(first_order_mv(array, self.gradient) for array in drawn.arrays)
-        return values
+        return drawn_figures(values, drawn, self.gradient)
+
+
+def drawn_figures(values: dict[str, float], drawn: area.SliceArea, slope: tuple[float, float]) -> dict[str, float]:
+    """The predicted figures with those that the limits also take from the drawn area: the area, the width,
+    the arrays over the strip, the auto-zero margin and the gradient's first-order offset."""
+    values = dict(values)
+    values["area_um2"] = drawn.area
+    values["width_um"] = drawn.width
+    values["arrays_over_width"] = sum(array.fit.over for array in drawn.arrays)
+    values["az_margin"] = values["az_time_constants"] - values["az_time_constants_needed"]
+    values["gradient_mv"] = max(first_order_mv(array, slope) for array in drawn.arrays)
+    return values
 
 
 def gradient(path: Path = LIMITS) -> tuple[float, float]:
