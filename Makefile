@@ -7,6 +7,9 @@ export PDK_ROOT ?= /opt/pdk
 
 CELLS := input_pair input_pair_abba input_pair_cc4x4
 
+# the slice's own cells, drawn by kotta-sizer cell from the slice's sizes and layout/cells.toml
+SLICE_CELLS := cds_cap load_pair second_stage bias latch tail az_switches
+
 .SECONDEXPANSION:
 
 .PHONY: size compare-hand rules document-cases mc-long bench-cost bench-compare schematic offset-check convert-check area-check latch-check predict delay-fit predict-check slice-op pixel-span ktc-sample balance pair-mc fit fit-check gmid bench-fit strong-probe all venv netlist layout positions check-generated pytest pending signoff test clean
@@ -41,7 +44,7 @@ SOURCES := $(wildcard kotta_sizer/*.py)
 cells/%.spice: sizes/$$(notdir $$*).toml $(SOURCES) $(VENV)/installed
 	$(KOTTA) netlist --cell $(notdir $*)
 
-layout: $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+layout: $(foreach cell,$(CELLS) $(SLICE_CELLS),build/gds/$(cell).gds) $(foreach cell,$(SLICE_CELLS),build/abstracts/$(cell).json)
 
 # Magic draws from the committed script, so a patch to the script alone reaches the GDS
 layout/%.tcl: sizes/%.toml $(SOURCES) | $(VENV)/installed
@@ -49,6 +52,15 @@ layout/%.tcl: sizes/%.toml $(SOURCES) | $(VENV)/installed
 
 build/gds/%.gds: layout/%.tcl | $(VENV)/installed
 	$(KOTTA) layout --cell $* --from-script
+
+# the script, the abstract and, for a cell that the slice's netlist holds at its top level, its schematic
+CELL_SOURCES := sizes/comparator_slice.toml layout/cells.toml signoff/comparator.limits.toml $(SOURCES)
+
+$(foreach cell,$(SLICE_CELLS),layout/$(cell).tcl build/abstracts/$(cell).json): $(CELL_SOURCES) | $(VENV)/installed
+	$(KOTTA) cell --name $(basename $(notdir $@)) --script-only
+
+$(foreach cell,$(SLICE_CELLS),build/gds/$(cell).gds): build/gds/%.gds: layout/%.tcl | $(VENV)/installed
+	$(KOTTA) cell --name $* --from-script
 
 positions: $(foreach cell,$(CELLS),build/geometry/$(cell).json)
 
@@ -108,6 +120,7 @@ check-generated: venv
 	for cell in $(CELLS); do \
 		$(KOTTA) netlist --cell $$cell && $(KOTTA) layout --cell $$cell --script-only || exit 1; \
 	done
+	for cell in $(SLICE_CELLS); do $(KOTTA) cell --name $$cell --script-only || exit 1; done
 	$(KOTTA) netlist --sizes sizes/comparator_slice.toml
 	rm -f $(foreach cell,$(SCHEMATICS),cells/$(cell)/$(cell).spice)
 	$(MAKE) schematic

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from kotta_sizer import balance, bench, convert, fit, geometry, gmid, latch, layout, mismatch, montecarlo, netlist, offset, patterns, predict, schematic, sizes, spice, study
-from kotta_sizer import area, benchcost, constraints, matching, pending, rules, size, testbench
+from kotta_sizer import area, benchcost, cells, constraints, matching, pending, rules, size, testbench
 
 
 class UsageError(ValueError):
@@ -46,6 +46,19 @@ def run_layout(args):
         layout.write(chosen, tcl)
     if not args.script_only:
         layout.magic_run(tcl, gds, chosen.kit)
+
+
+def run_cell(args):
+    tcl = Path(args.tcl or Path("layout") / f"{args.name}.tcl")
+    gds = Path(args.gds or Path("build") / "gds" / f"{args.name}.gds")
+    if not args.from_script:
+        found = cells.write(args.name, tcl, Path("build") / "abstracts" / f"{args.name}.json", Path(args.sizes),
+                            Path(args.floorplan))
+        print(f"{args.name}: {found.width:.2f} um wide, at most {cells.limit():g} um (the strip inside its rails), "
+              f"{found.outline[3] - found.outline[1]:.2f} um along the strip; {tcl.as_posix()} written")
+    if not args.script_only:
+        layout.magic_run(tcl, gds, "sky130A")
+        print(f"{args.name}: {gds.as_posix()} written by Magic")
 
 
 def run_geometry(args):
@@ -344,6 +357,18 @@ def main(argv=None) -> int:
     drawn.add_argument("--script-only", action="store_true", help="write the Tcl without running Magic")
     drawn.add_argument("--from-script", action="store_true", help="run Magic on the Tcl as it stands")
     command.set_defaults(run=run_layout)
+
+    command = commands.add_parser("cell", help="write layout/NAME.tcl, its abstract in build/abstracts and "
+                                               "build/gds/NAME.gds for one of the slice's own cells")
+    command.add_argument("--name", required=True, help="a cell of the floorplan")
+    command.add_argument("--sizes", default="sizes/comparator_slice.toml", help="default %(default)s")
+    command.add_argument("--floorplan", default="layout/cells.toml", help="default %(default)s")
+    command.add_argument("--tcl", help="default layout/NAME.tcl")
+    command.add_argument("--gds", help="default build/gds/NAME.gds")
+    drawn = command.add_mutually_exclusive_group()
+    drawn.add_argument("--script-only", action="store_true", help="write the Tcl and the abstract without running Magic")
+    drawn.add_argument("--from-script", action="store_true", help="run Magic on the Tcl as it stands")
+    command.set_defaults(run=run_cell)
 
     command = commands.add_parser("geometry", help="write the device positions of a built GDS to build/geometry/CELL.json")
     command.add_argument("--cell", default="input_pair", help="the cell's name in the GDS (default %(default)s)")

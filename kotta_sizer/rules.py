@@ -57,6 +57,14 @@ GENERATOR_RULES = {
     "gate_to_polycont_pfet": (0.32, "gate edge to the centre of the pfet poly contact"),
     "contact_size": (0.17, "contact width"),
     "poly_surround": (0.08, "poly around the poly contact"),
+    "stripe_width": (0.23, "metal 1 of a diffusion stripe or a gate pad"),
+    "gate_pad_bottom": (0.05, "outer edge of the poly to the gate pad's metal 1"),
+    "gate_pad_inset": (0.02, "gate pad's metal 1 inside each gate edge"),
+    "gate_pad_least": (0.29, "shortest gate pad along L"),
+    "pfet_well_side": (0.18, "pfet's own nwell beyond its diffusion along L and beyond its poly end"),
+    "pfet_well_bottom": (0.015, "pfet's own nwell below its gate pad's poly"),
+    "mim_plate_margin": (0.2, "bottom plate beyond the MIM capacitor on three sides"),
+    "mim_contact_strip": (1.46, "bottom plate's contact strip beyond that margin on the fourth side"),
 }
 
 # the layout's own choices
@@ -72,6 +80,10 @@ LAYOUT_CHOICES = {
     "link_half": (0.2, "half-width of a metal 3 link"),
     "link_offset": (0.35, "link beside the outer unit column"),
     "rail_width": (0.6, "VDD or VSS rail on a long edge of the slice"),
+    "stub_half": (0.13, "half-width of a metal 1 stub from a stripe to its track"),
+    "link_end": (0.35, "metal 3 link beyond its outermost via"),
+    "ring_via_pad": (0.4, "metal 2 pad of a via stack on a tap ring"),
+    "least_multi_finger_l": (0.5, "shortest L drawn with more than one finger to a unit"),
 }
 
 
