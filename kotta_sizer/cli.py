@@ -52,8 +52,8 @@ def run_cell(args):
     tcl = Path(args.tcl or Path("layout") / f"{args.name}.tcl")
     gds = Path(args.gds or Path("build") / "gds" / f"{args.name}.gds")
     if not args.from_script:
-        found = cells.write(args.name, tcl, Path("build") / "abstracts" / f"{args.name}.json", Path(args.sizes),
-                            Path(args.floorplan))
+        found = cells.write(args.name, tcl, Path(args.abstract or Path("build") / "abstracts" / f"{args.name}.json"),
+                            Path(args.sizes), Path(args.floorplan))
         print(f"{args.name}: {found.width:.2f} um wide, at most {cells.limit():g} um (the strip inside its rails), "
               f"{found.outline[3] - found.outline[1]:.2f} um along the strip; {tcl.as_posix()} written")
     if not args.script_only:
@@ -365,6 +365,7 @@ def main(argv=None) -> int:
     command.add_argument("--floorplan", default="layout/cells.toml", help="default %(default)s")
     command.add_argument("--tcl", help="default layout/NAME.tcl")
     command.add_argument("--gds", help="default build/gds/NAME.gds")
+    command.add_argument("--abstract", help="default build/abstracts/NAME.json")
     drawn = command.add_mutually_exclusive_group()
     drawn.add_argument("--script-only", action="store_true", help="write the Tcl and the abstract without running Magic")
     drawn.add_argument("--from-script", action="store_true", help="run Magic on the Tcl as it stands")
