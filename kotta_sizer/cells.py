@@ -386,15 +386,25 @@ def _check_stubs(unit: Unit, stubs: list[tuple[str, float, float, float, float]]
                                   f"under the {M1_SPACE:g} um of met1.2")
 
 
-def _route_rows(band: Band, gap: float):
-    """Rows stacked bottom up, each at least the unit gap above the last unit or track beneath it."""
-    previous_top = None
+def _route_rows(band: Band, gap: float, uniform: bool):
+    """Rows stacked bottom up, the unit gap clear of the units and tracks beneath. The rows of a matched
+    array keep one edge-to-edge spacing, so its dummy ring stands at the array's own spacing."""
+    planned = []
     for row in band.rows:
         for unit in row:
             unit.y = 0.0
         chosen = _assign(row) if any(unit.device for unit in row) else {}
-        bottom = min([0.0] + [y - TRACK_HALF for _, y in chosen.values()])
-        shift = 0.0 if previous_top is None else previous_top + gap - bottom
+        top = max(unit.shape.length for unit in row)
+        below = max([0.0] + [TRACK_HALF - y for _, y in chosen.values()])
+        above = max([0.0] + [y + TRACK_HALF - top for _, y in chosen.values()])
+        planned.append((row, chosen, top, below, above))
+    spacings = [gap + planned[index - 1][4] + planned[index][3] for index in range(1, len(planned))]
+    if uniform and spacings:
+        spacings = [max(spacings)] * len(spacings)
+
+    edge = 0.0
+    for number, (row, chosen, top, below, above) in enumerate(planned):
+        shift = edge if number == 0 else edge + spacings[number - 1]
         for unit in row:
             unit.y = snap(shift)
         chosen = {terminal: (net, snap(y + shift)) for terminal, (net, y) in chosen.items()}
@@ -416,8 +426,7 @@ def _route_rows(band: Band, gap: float):
                 track = tracks[(net, y)]
                 track.x0, track.x1 = min(track.x0, middle), max(track.x1, middle)
             _check_stubs(unit, stubs)
-        top = max(unit.y + unit.shape.length for unit in row)
-        previous_top = max([top] + [track.y + TRACK_HALF for track in tracks.values()])
+        edge = shift + top
 
 
 def _close_ring(band: Band):
@@ -539,7 +548,7 @@ def _bands(sizes: SizesFile, chosen: CellPlan, limit: float) -> list[Band]:
         if widest > _inner_room(limit, band.kind) + 1e-9:
             raise LayoutError(f"{chosen.name}: {band.name} would be {widest + limit - _inner_room(limit, band.kind):.2f} um "
                               f"wide with its tap ring, over the {limit:g} um inside the strip's rails")
-        _route_rows(band, _gap(band.kind))
+        _route_rows(band, _gap(band.kind), band.name.startswith("array"))
         _close_ring(band)
     return bands
 

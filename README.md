@@ -2,7 +2,7 @@
 
 kotta-sizer sizes and lays out matched analog blocks on SkyWater SKY130 (sky130A under PDK_ROOT). It treats input-referred offset, area and supply current as one problem, choosing transistor sizes, the M x F x W_finger split and the placement pattern together from the kit's own mismatch models. It is proved on the comparator slice of a single-slope column ADC for an image-sensor readout, where the comparator's offset sets the column fixed-pattern noise.
 
-The first cell built is the comparator's input pair, drawn in a common-centroid pattern with a dummy ring and signed off in DRC, LVS and extraction. The mismatch coefficients are fitted to the kit's own Monte Carlo and the gm/ID tables are written for the corners of the specification (doc/mismatch_fit.rst). The whole slice is drawn as an xschem schematic (cells/comparator_slice): CDS capacitors, a folded-cascode preamp auto-zeroed through transmission gates, a gain stage and a one-shot latch (cells/latch), with the 3T pixel and the column source as its neighbours. `kotta-sizer size` chooses the slice's sizes, the split of each matched array into units and fingers and its pattern from the front of predicted offset, area and supply current, starting from the hand sizing in sizes/comparator_slice_hand.toml (doc/sizing.rst). signoff measures its offset, delay, current, kickback and auto-zero rows and the count of OUT's transitions on that schematic with benches/offset.sp, benches/convert.sp and benches/slow_ramp.sp at every corner and common mode. Its layout and the other benches are listed as open items in signoff/pending.
+The first cell built is the comparator's input pair, drawn in a common-centroid pattern with a dummy ring and signed off in DRC, LVS and extraction. The slice's other own cells (the CDS capacitor, the load pairs, the second stage, the bias, the latch, the tail and the auto-zero switches) are drawn from the slice's sizes by `kotta-sizer cell` and signed off the same way, each as its own cell (doc/layout.rst). The mismatch coefficients are fitted to the kit's own Monte Carlo and the gm/ID tables are written for the corners of the specification (doc/mismatch_fit.rst). The whole slice is drawn as an xschem schematic (cells/comparator_slice): CDS capacitors, a folded-cascode preamp auto-zeroed through transmission gates, a gain stage and a one-shot latch (cells/latch), with the 3T pixel and the column source as its neighbours. `kotta-sizer size` chooses the slice's sizes, the split of each matched array into units and fingers and its pattern from the front of predicted offset, area and supply current, starting from the hand sizing in sizes/comparator_slice_hand.toml (doc/sizing.rst). signoff measures its offset, delay, current, kickback and auto-zero rows and the count of OUT's transitions on that schematic with benches/offset.sp, benches/convert.sp and benches/slow_ramp.sp at every corner and common mode. The slice's own layout, which places those cells in the strip, and the other benches are listed as open items in signoff/pending.
 
 ## Set-up
 
@@ -28,6 +28,7 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | | `make schematic` | cells/CELL/CELL.spice of comparator_slice, pixel_3t and column_source, exported by xschem from their schematics |
 | `kotta-sizer schematic-check` | `make check-generated` | compares the exported cells/comparator_slice/comparator_slice.spice with sizes/comparator_slice.toml instance by instance, checks the input pair against sizes/input_pair.toml, and judges each array whose unit count cannot form its pattern against its kotta:pattern row in signoff/pending |
 | `kotta-sizer layout --cell CELL` | `make layout` | layout/CELL.tcl from sizes/CELL.toml (`--script-only`), and build/gds/CELL.gds drawn by Magic from that script (`--from-script`) |
+| `kotta-sizer cell --name CELL` | `make layout` | one of the slice's own cells from sizes/comparator_slice.toml and the floorplan layout/cells.toml: layout/CELL.tcl and the abstract build/abstracts/CELL.json (`--script-only`), and build/gds/CELL.gds drawn by Magic (`--from-script`); prints the cell's width against the 11.4 um inside the rails and refuses a wider cell before Magic runs (doc/layout.rst) |
 | `kotta-sizer geometry --cell CELL` | `make positions` | build/geometry/CELL.json, each device's gate centre, W, L, the axis of its channel and its source-drain order, read from the GDS with KLayout |
 | `kotta-sizer rules POSITIONS` | `make rules` | judges every matched array of a position file against the matching rules of doc/geometry.rst (each unit's W and L against its device's, centroids, ABBA sums, dummy ring and ties, orientation, second moments); exits 1 on a broken rule and 2 when it cannot judge |
 | | `make document-cases` | draws the reference documents' three centroid cases from tests/cases/geometry into build/cases and judges them; the four-to-one case prints one FAIL, its centroids off-centre, and the target says that this verdict is the expected one and fails on any other |
@@ -60,7 +61,7 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 
 On bad input, including an operating system's error on a path, a command prints one line starting with `kotta-sizer:` and exits 1; `kotta-sizer rules` exits 2 when it cannot judge. Each option's help (`kotta-sizer COMMAND --help`) gives its default. A command that runs ngspice prints, before its runs, what it runs and how many at a time, then a line as each corner or labelled run ends or after each 20 runs.
 
-The committed files in cells/, layout/ and data/ are generated, and their first line (in data/pelgrom.json its generator key) names the generator. sizes/comparator_slice.toml and sizes/input_pair.toml are written by `make size`, whose run is too long for CI, and their first line gives its seeds and counts; `make check-generated` writes the schematics, netlists and layout scripts from them. sizes/comparator_slice_hand.toml and the pair variants are hand-written. The schematics of the slice's own cells hold the topology, and their device sizes are written from sizes/comparator_slice.toml, so a size is changed in that file and not in xschem.
+The committed files in cells/, layout/ and data/ are generated, and their first line (in data/pelgrom.json its generator key) names the generator, except layout/cells.toml, the hand-written floorplan of the slice's own cells. sizes/comparator_slice.toml and sizes/input_pair.toml are written by `make size`, whose run is too long for CI, and their first line gives its seeds and counts; `make check-generated` writes the schematics, netlists and layout scripts from them. sizes/comparator_slice_hand.toml and the pair variants are hand-written. The schematics of the slice's own cells hold the topology, and their device sizes are written from sizes/comparator_slice.toml, so a size is changed in that file and not in xschem.
 
 ## Layout of the repository
 
@@ -69,9 +70,9 @@ The committed files in cells/, layout/ and data/ are generated, and their first 
 | kotta_sizer/ | the Python package |
 | cells/ | one folder per cell, with its schematic and description |
 | sizes/ | sizes of each cell |
-| layout/ | generated Magic Tcl |
+| layout/ | generated Magic Tcl, and the hand-written floorplan cells.toml |
 | data/ | the generated mismatch fit and gm/ID tables |
 | benches/ | ngspice decks and the rules of the testbenches; benches/review4 keeps the offset and convert benches of the fourth review for `make bench-cost` and `make bench-compare` |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | tests/ | pytest files, with cases/ written here and fixtures/ taken from elsewhere |
-| doc/ | design_review.rst, the design review table with a severity and cover for each finding; mismatch_fit.rst, the fit, the runner's benchmark and the gm/ID tables; sizing.rst, the predictor and the search of the sizes; geometry.rst, the position file and the matching rules; ci.rst, CI's time and the benches' cost |
+| doc/ | design_review.rst, the design review table with a severity and cover for each finding; mismatch_fit.rst, the fit, the runner's benchmark and the gm/ID tables; sizing.rst, the predictor and the search of the sizes; geometry.rst, the position file and the matching rules; layout.rst, the slice's own cells; ci.rst, CI's time and the benches' cost |

@@ -1,6 +1,6 @@
 # bias
 
-The bias of the comparator preamp's folded load (cells/comparator_slice). Two nfet_01v8 sinks on VB, each one unit of the slice's tail, draw 0.5 uA through diode-connected pfet_01v8 devices and give VBP and VBC. The cell is drawn in xschem (bias.sch) and not laid out yet.
+The bias of the comparator preamp's folded load (cells/comparator_slice). Two nfet_01v8 sinks on VB, each one unit of the slice's tail, draw 0.5 uA through diode-connected pfet_01v8 devices and give VBP and VBC. The cell is drawn in xschem (bias.sch) and laid out by `kotta-sizer cell` from the slice's sizes, an nfet band and a pfet band with L along the strip (doc/layout.rst).
 
 | port | use |
 |---|---|

@@ -1,6 +1,6 @@
 # comparator_slice
 
-One column of the single-slope ADC: two CDS capacitors couple COL and RAMP onto the gates of a folded-cascode preamp, auto-zeroed through transmission gates, and a second stage drives a one-shot latch that makes the decision. The slice is drawn in xschem (comparator_slice.sch) over its own cells, and `make schematic` exports its SPICE netlist (comparator_slice.spice, generated, with the subcircuits of its own cells). In these xschem files every device pin carries a net label instead of a wire. The slice is not laid out yet. Every device is a kit device: nfet_01v8, pfet_01v8 and cap_mim_m3_1.
+One column of the single-slope ADC: two CDS capacitors couple COL and RAMP onto the gates of a folded-cascode preamp, auto-zeroed through transmission gates, and a second stage drives a one-shot latch that makes the decision. The slice is drawn in xschem (comparator_slice.sch) over its own cells, and `make schematic` exports its SPICE netlist (comparator_slice.spice, generated, with the subcircuits of its own cells). In these xschem files every device pin carries a net label instead of a wire. Its own cells are laid out and signed off one by one (doc/layout.rst), and the slice itself is not laid out yet. Every device is a kit device: nfet_01v8, pfet_01v8 and cap_mim_m3_1.
 
 ## Ports
 

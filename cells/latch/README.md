@@ -1,6 +1,6 @@
 # latch
 
-The one-shot latch of the comparator slice (cells/comparator_slice). It turns OUT high once the second stage's output Z falls through its set gate's threshold, holds OUT high whatever Z does after that, and returns OUT low only when RST is asserted. The cell is drawn in xschem (latch.sch) with kit devices only, nfet_01v8 and pfet_01v8, and is not laid out yet.
+The one-shot latch of the comparator slice (cells/comparator_slice). It turns OUT high once the second stage's output Z falls through its set gate's threshold, holds OUT high whatever Z does after that, and returns OUT low only when RST is asserted. The cell is drawn in xschem (latch.sch) with kit devices only, nfet_01v8 and pfet_01v8, and is laid out by `kotta-sizer cell` from the slice's sizes, an nfet band and a pfet band (doc/layout.rst).
 
 | port | direction | use |
 |---|---|---|

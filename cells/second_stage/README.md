@@ -1,6 +1,6 @@
 # second_stage
 
-The gain stage between the preamp and the latch of the comparator slice (cells/comparator_slice). An NMOS pair on the preamp outputs Y1 and Y2 with a PMOS mirror load turns the preamp's differential output into one node Z, which drives the set gate of the one-shot latch (cells/latch). The stage is continuous, with no clock. The cell is drawn in xschem (second_stage.sch) and not laid out yet.
+The gain stage between the preamp and the latch of the comparator slice (cells/comparator_slice). An NMOS pair on the preamp outputs Y1 and Y2 with a PMOS mirror load turns the preamp's differential output into one node Z, which drives the set gate of the one-shot latch (cells/latch). The stage is continuous, with no clock. The cell is drawn in xschem (second_stage.sch) and laid out by `kotta-sizer cell` from the slice's sizes, MQ and ML each in a cc2x2 array with a dummy ring (doc/layout.rst).
 
 | port | use |
 |---|---|
