@@ -117,8 +117,8 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - One kit instance of several fingers draws 20 to 50% less nfet_01v8 offset than the same fingers as separate instances, so the schematic's Monte Carlo would read lower than the predictor.
      - medium
      - The sizes file and the netlists write one kit instance per finger (nf = 1), and whether Magic merges fingers is recorded once from an extracted multi-finger pair.
-     - ``kotta-sizer netlist --sizes`` writes each unit's fingers as separate instances of nf = 1 into the schematics, and ``kotta-sizer schematic-check`` in ``make check-generated`` fails an exported instance with nf other than 1 (tests/test_schematic_sizes.py). The predictor divides each pair's sigma by the root of its instance count, and ``make mc-long`` agrees with 300 schematic samples within 4.2%. The chosen sizes draw MP's units in two fingers, each a kit instance of its own. No multi-finger pair is extracted yet, because no layout draws more than one finger per unit; the record belongs to load_pair's layout (kotta:cell:preamp).
-     - 13
+     - ``kotta-sizer netlist --sizes`` writes each unit's fingers as separate instances of nf = 1 into the schematics, and ``kotta-sizer schematic-check`` in ``make check-generated`` fails an exported instance with nf other than 1 (tests/test_schematic_sizes.py). The predictor divides each pair's sigma by the root of its instance count, and ``make mc-long`` agrees with 300 schematic samples within 4.2%. The chosen sizes draw MP's units in two fingers, each a kit instance of its own. ``signoff extract signoff/comparator.toml load_pair`` on the cell writer's load_pair, whose MP units are each one generator call of two fingers, gives every finger as its own device of W = 0.89 um and L = 7.13 um, four for MP1 and four for MP2: Magic does not merge the fingers, so the extraction, the schematic and the predictor follow one geometry (doc/layout.rst).
+     - 13, 15 (the extracted pair)
    * - DR-17
      - CI took 39 min 21 s on two cores on the schematic, and the legal arrays with their rings hold about three times the kit instances, so the signoff run on the extracted slice could take about 66 min.
      - low

@@ -10,7 +10,7 @@ Placement
 
 A cell is a stack of bands along the strip, a band channel (1.98 um, the area model's) apart. Each matched array of the sizes file is a band, in its pattern with its dummy ring, the pattern's columns across the strip and its rows along it. With a short_ends ring the dummies of the first and last rows, the L ends, have the ring's end_l. The rows of an array keep one edge-to-edge spacing, so the ring stands at the array's own spacing. The devices of a cell that are in no array form one band of nfets and one of pfets, their units placed in rows across the strip as they fit. The units of a band sit 0.62 um apart between diffusions and gates (a pfet's generator cell carries its own nwell, 0.18 um beyond it). Each band has a tap ring 0.6 um wide at 0.6 um from its units, a p tap on VSS around nfets and an n tap on VDD in an nwell around pfets. The bands are centred across the strip.
 
-A cell must fit inside the rails: 11.4 um, the specification's 12 um strip less one 0.6 um rail. The writer refuses a wider band or cell before any script is written, and names its width.
+A cell must fit inside the rails: 11.4 um, the specification's 12 um strip less one 0.6 um rail. A cell's outline takes in the nwell 0.18 um beyond a pfet ring and the implant that the GDS grows 0.125 um beyond a p tap ring, so it equals the bounding box of the drawn GDS. The writer refuses a wider band or cell before any script is written, and names its width.
 
 Routing
 -------
@@ -22,7 +22,7 @@ Every net, port or inner, is labelled on its metal 3 link in the top cell, so th
 The cells
 ---------
 
-These figures are printed by ``make layout`` and written to build/abstracts in this tree, on the sizes of sizes/comparator_slice.toml.
+These figures are printed by ``make layout`` and written to build/abstracts in this tree, on the sizes of sizes/comparator_slice.toml. ``signoff run`` reports the same areas as CELL.area_um2 from the GDS. With the input pair (10.67 by 32.50 um) the own cells take 2264.8 um2 for one copy each and 2388.1 um2 with the slice's second CDS capacitor, before the channels between them and the rails.
 
 .. list-table::
    :header-rows: 1
@@ -40,33 +40,33 @@ These figures are printed by ``make layout`` and written to build/abstracts in t
    * - load_pair
      - MP1/MP2 (cc2x2, two fingers to a unit), MN1/MN2 (cc2x2), MC1, MC2
      - 9.98
-     - 80.10
-     - 799.4
+     - 80.35
+     - 801.9
    * - second_stage
      - MQ1/MQ2 (cc2x2), ML1/ML2 (cc2x2), MT2
-     - 11.35
-     - 37.16
-     - 421.8
+     - 10.67
+     - 40.86
+     - 436.0
    * - bias
      - MB1, MB2, MPB, MPC
-     - 8.16
-     - 21.11
-     - 172.3
+     - 8.41
+     - 21.36
+     - 179.6
    * - latch
      - the twelve devices of cells/latch
-     - 10.41
-     - 16.46
-     - 171.3
+     - 10.66
+     - 16.71
+     - 178.1
    * - tail
      - MT
-     - 11.35
-     - 8.48
-     - 96.2
+     - 8.41
+     - 11.93
+     - 100.3
    * - az_switches
      - MS1, MS2, MS1P, MS2P, MAZN, MAZP
-     - 6.61
-     - 14.14
-     - 93.5
+     - 6.86
+     - 14.39
+     - 98.7
 
 load_pair, second_stage, bias, latch and cds_cap are checked against their subcircuits in the slice's netlist (cells/comparator_slice/comparator_slice.spice). tail and az_switches are groups of the slice's top-level devices, so their schematics are written by the cell writer from the same sizes. The whole slice's LVS compares the flattened layout, so it does not need these two as subcircuits of its schematic.
 

@@ -159,7 +159,7 @@ class Band:
     @property
     def outer(self) -> tuple[float, float, float, float]:
         x0, y0, x1, y1 = self.ring
-        grow = rules.kit("diff/tap.10") if self.kind == PFET else 0.0
+        grow = _beyond_ring(self.kind)
         return x0 - grow, y0 - grow, x1 + grow, y1 + grow
 
 
@@ -303,9 +303,13 @@ def _shelf_rows(units: list[Unit], room: float) -> list[list[Unit]]:
     return rows
 
 
+def _beyond_ring(kind: str) -> float:
+    # the nwell around a pfet ring, or the implant that the GDS grows around a p tap ring
+    return rules.kit("diff/tap.10") if kind == PFET else rules.kit("psd.5b")
+
+
 def _inner_room(limit: float, kind: str) -> float:
-    grow = rules.kit("diff/tap.10") if kind == PFET else 0.0
-    return limit - 2 * (_ring_gap(kind) + RING_WIDTH + grow)
+    return limit - 2 * (_ring_gap(kind) + RING_WIDTH + _beyond_ring(kind))
 
 
 # routing within a band

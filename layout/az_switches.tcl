@@ -5,62 +5,62 @@ load az_switches -silent
 cellname delete (UNNAMED)
 
 # devices MS1 MS2 MAZN: units
-box -2.105um 2.42um -2.105um 2.42um
+box -2.105um 2.545um -2.105um 2.545um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MS1 w 0.42 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MS1
 clockwise 270
 sideways
-box -0.495um 2.42um -0.495um 2.42um
+box -0.495um 2.545um -0.495um 2.545um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MS2 w 0.42 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MS2
 clockwise 270
 sideways
-box 1.115um 2.42um 1.115um 2.42um
+box 1.115um 2.545um 1.115um 2.545um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MAZN w 0.42 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MAZN
 clockwise 270
 sideways
 
 # devices MS1 MS2 MAZN: tap ring
-box -3.305um 0um 3.305um 0.6um
+box -3.305um 0.125um 3.305um 0.725um
 paint psd
-box -3.285um 0.02um 3.285um 0.58um
+box -3.285um 0.145um 3.285um 0.705um
 paint li
-box -3.285um 0.02um 3.285um 0.58um
+box -3.285um 0.145um 3.285um 0.705um
 paint m1
-box -3.305um 5.48um 3.305um 6.08um
+box -3.305um 5.605um 3.305um 6.205um
 paint psd
-box -3.285um 5.5um 3.285um 6.06um
+box -3.285um 5.625um 3.285um 6.185um
 paint li
-box -3.285um 5.5um 3.285um 6.06um
+box -3.285um 5.625um 3.285um 6.185um
 paint m1
-box -3.305um 0um -2.705um 6.08um
+box -3.305um 0.125um -2.705um 6.205um
 paint psd
-box -3.285um 0.02um -2.725um 6.06um
+box -3.285um 0.145um -2.725um 6.185um
 paint li
-box -3.285um 0.02um -2.725um 6.06um
+box -3.285um 0.145um -2.725um 6.185um
 paint m1
-box 2.705um 0um 3.305um 6.08um
+box 2.705um 0.125um 3.305um 6.205um
 paint psd
-box 2.725um 0.02um 3.285um 6.06um
+box 2.725um 0.145um 3.285um 6.185um
 paint li
-box 2.725um 0.02um 3.285um 6.06um
+box 2.725um 0.145um 3.285um 6.185um
 paint m1
-box -3.175um 0.13um 3.175um 0.47um
+box -3.175um 0.255um 3.175um 0.595um
 paint psc
-box -3.175um 0.13um 3.175um 0.47um
+box -3.175um 0.255um 3.175um 0.595um
 paint mcon
-box -3.175um 5.61um 3.175um 5.95um
+box -3.175um 5.735um 3.175um 6.075um
 paint psc
-box -3.175um 5.61um 3.175um 5.95um
+box -3.175um 5.735um 3.175um 6.075um
 paint mcon
-box -3.175um 0.13um -2.835um 5.95um
+box -3.175um 0.255um -2.835um 6.075um
 paint psc
-box -3.175um 0.13um -2.835um 5.95um
+box -3.175um 0.255um -2.835um 6.075um
 paint mcon
-box 2.835um 0.13um 3.175um 5.95um
+box 2.835um 0.255um 3.175um 6.075um
 paint psc
-box 2.835um 0.13um 3.175um 5.95um
+box 2.835um 0.255um 3.175um 6.075um
 paint mcon
 
 # devices MS1 MS2 MAZN: dummies tied to VSS
@@ -68,152 +68,152 @@ paint mcon
 # devices MS1 MS2 MAZN: gate pads joined along the fingers
 
 # devices MS1 MS2 MAZN: stubs and tracks
-box -1.585um 1.96um -1.325um 2.68um
+box -1.585um 2.085um -1.325um 2.805um
 paint m1
-box -1.585um 2.89um -1.325um 4.12um
+box -1.585um 3.015um -1.325um 4.245um
 paint m1
-box -2.055um 2.64um -1.825um 3.2um
+box -2.055um 2.765um -1.825um 3.325um
 paint m1
-box 0.025um 1.5um 0.285um 2.68um
+box 0.025um 1.625um 0.285um 2.805um
 paint m1
-box 0.025um 2.89um 0.285um 4.58um
+box 0.025um 3.015um 0.285um 4.705um
 paint m1
-box -0.445um 2.64um -0.215um 3.2um
+box -0.445um 2.765um -0.215um 3.325um
 paint m1
-box 1.635um 2.42um 1.895um 2.74um
+box 1.635um 2.545um 1.895um 2.865um
 paint m1
-box 1.635um 2.89um 1.895um 3.66um
+box 1.635um 3.015um 1.895um 3.785um
 paint m1
-box 1.165um 2.64um 1.395um 3.2um
+box 1.165um 2.765um 1.395um 3.325um
 paint m1
-box -1.405um 1.5um 0.455um 1.82um
+box -2.93um 1.625um 0.455um 1.945um
 paint m2
-box -1.755um 1.96um -0.105um 2.28um
+box -1.755um 2.085um -0.93um 2.405um
 paint m2
-box -2.805um 2.42um 2.065um 2.74um
+box -2.23um 2.545um 2.065um 2.865um
 paint m2
-box -2.24um 2.88um 1.58um 3.2um
+box -2.24um 3.005um 1.58um 3.325um
 paint m2
-box 0.695um 3.34um 2.065um 3.66um
+box -0.13um 3.465um 2.065um 3.785um
 paint m2
-box -1.755um 3.8um 1.995um 4.12um
+box -1.755um 3.925um 1.17um 4.245um
 paint m2
-box -0.145um 4.26um 2.695um 4.58um
+box -0.145um 4.385um 1.87um 4.705um
 paint m2
-box -1.585um 1.96um -1.325um 2.28um
+box -1.585um 2.085um -1.325um 2.405um
 paint m1
-box -1.615um 1.99um -1.295um 2.25um
+box -1.615um 2.115um -1.295um 2.375um
 paint m2
-box -1.585um 1.99um -1.325um 2.25um
+box -1.585um 2.115um -1.325um 2.375um
 paint via1
-box -1.585um 3.8um -1.325um 4.12um
+box -1.585um 3.925um -1.325um 4.245um
 paint m1
-box -1.615um 3.83um -1.295um 4.09um
+box -1.615um 3.955um -1.295um 4.215um
 paint m2
-box -1.585um 3.83um -1.325um 4.09um
+box -1.585um 3.955um -1.325um 4.215um
 paint via1
-box -2.07um 2.88um -1.81um 3.2um
+box -2.07um 3.005um -1.81um 3.325um
 paint m1
-box -2.1um 2.91um -1.78um 3.17um
+box -2.1um 3.035um -1.78um 3.295um
 paint m2
-box -2.07um 2.91um -1.81um 3.17um
+box -2.07um 3.035um -1.81um 3.295um
 paint via1
-box 0.025um 1.5um 0.285um 1.82um
+box 0.025um 1.625um 0.285um 1.945um
 paint m1
-box -0.005um 1.53um 0.315um 1.79um
+box -0.005um 1.655um 0.315um 1.915um
 paint m2
-box 0.025um 1.53um 0.285um 1.79um
+box 0.025um 1.655um 0.285um 1.915um
 paint via1
-box 0.025um 4.26um 0.285um 4.58um
+box 0.025um 4.385um 0.285um 4.705um
 paint m1
-box -0.005um 4.29um 0.315um 4.55um
+box -0.005um 4.415um 0.315um 4.675um
 paint m2
-box 0.025um 4.29um 0.285um 4.55um
+box 0.025um 4.415um 0.285um 4.675um
 paint via1
-box -0.46um 2.88um -0.2um 3.2um
+box -0.46um 3.005um -0.2um 3.325um
 paint m1
-box -0.49um 2.91um -0.17um 3.17um
+box -0.49um 3.035um -0.17um 3.295um
 paint m2
-box -0.46um 2.91um -0.2um 3.17um
+box -0.46um 3.035um -0.2um 3.295um
 paint via1
-box 1.635um 2.42um 1.895um 2.74um
+box 1.635um 2.545um 1.895um 2.865um
 paint m1
-box 1.605um 2.45um 1.925um 2.71um
+box 1.605um 2.575um 1.925um 2.835um
 paint m2
-box 1.635um 2.45um 1.895um 2.71um
+box 1.635um 2.575um 1.895um 2.835um
 paint via1
-box 1.635um 3.34um 1.895um 3.66um
+box 1.635um 3.465um 1.895um 3.785um
 paint m1
-box 1.605um 3.37um 1.925um 3.63um
+box 1.605um 3.495um 1.925um 3.755um
 paint m2
-box 1.635um 3.37um 1.895um 3.63um
+box 1.635um 3.495um 1.895um 3.755um
 paint via1
-box 1.15um 2.88um 1.41um 3.2um
+box 1.15um 3.005um 1.41um 3.325um
 paint m1
-box 1.12um 2.91um 1.44um 3.17um
+box 1.12um 3.035um 1.44um 3.295um
 paint m2
-box 1.15um 2.91um 1.41um 3.17um
+box 1.15um 3.035um 1.41um 3.295um
 paint via1
 
 # devices MS1P MS2P MAZP: units
-box -2.105um 10.48um -2.105um 10.48um
+box -2.105um 10.73um -2.105um 10.73um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 MS1P w 0.42 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MS1P
 clockwise 270
 sideways
-box -0.615um 10.48um -0.615um 10.48um
+box -0.615um 10.73um -0.615um 10.73um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 MS2P w 0.42 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MS2P
 clockwise 270
 sideways
-box 0.875um 10.48um 0.875um 10.48um
+box 0.875um 10.73um 0.875um 10.73um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 MAZP w 0.42 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MAZP
 clockwise 270
 sideways
 
 # devices MS1P MS2P MAZP: tap ring
-box -3.125um 8.24um 3.125um 8.84um
+box -3.125um 8.49um 3.125um 9.09um
 paint nsd
-box -3.105um 8.26um 3.105um 8.82um
+box -3.105um 8.51um 3.105um 9.07um
 paint li
-box -3.105um 8.26um 3.105um 8.82um
+box -3.105um 8.51um 3.105um 9.07um
 paint m1
-box -3.125um 13.36um 3.125um 13.96um
+box -3.125um 13.61um 3.125um 14.21um
 paint nsd
-box -3.105um 13.38um 3.105um 13.94um
+box -3.105um 13.63um 3.105um 14.19um
 paint li
-box -3.105um 13.38um 3.105um 13.94um
+box -3.105um 13.63um 3.105um 14.19um
 paint m1
-box -3.125um 8.24um -2.525um 13.96um
+box -3.125um 8.49um -2.525um 14.21um
 paint nsd
-box -3.105um 8.26um -2.545um 13.94um
+box -3.105um 8.51um -2.545um 14.19um
 paint li
-box -3.105um 8.26um -2.545um 13.94um
+box -3.105um 8.51um -2.545um 14.19um
 paint m1
-box 2.525um 8.24um 3.125um 13.96um
+box 2.525um 8.49um 3.125um 14.21um
 paint nsd
-box 2.545um 8.26um 3.105um 13.94um
+box 2.545um 8.51um 3.105um 14.19um
 paint li
-box 2.545um 8.26um 3.105um 13.94um
+box 2.545um 8.51um 3.105um 14.19um
 paint m1
-box -2.995um 8.37um 2.995um 8.71um
+box -2.995um 8.62um 2.995um 8.96um
 paint nsc
-box -2.995um 8.37um 2.995um 8.71um
+box -2.995um 8.62um 2.995um 8.96um
 paint mcon
-box -2.995um 13.49um 2.995um 13.83um
+box -2.995um 13.74um 2.995um 14.08um
 paint nsc
-box -2.995um 13.49um 2.995um 13.83um
+box -2.995um 13.74um 2.995um 14.08um
 paint mcon
-box -2.995um 8.37um -2.655um 13.83um
+box -2.995um 8.62um -2.655um 14.08um
 paint nsc
-box -2.995um 8.37um -2.655um 13.83um
+box -2.995um 8.62um -2.655um 14.08um
 paint mcon
-box 2.655um 8.37um 2.995um 13.83um
+box 2.655um 8.62um 2.995um 14.08um
 paint nsc
-box 2.655um 8.37um 2.995um 13.83um
+box 2.655um 8.62um 2.995um 14.08um
 paint mcon
-box -3.305um 8.06um 3.305um 14.14um
+box -3.305um 8.31um 3.305um 14.39um
 paint nwell
 
 # devices MS1P MS2P MAZP: dummies tied to VDD
@@ -221,195 +221,195 @@ paint nwell
 # devices MS1P MS2P MAZP: gate pads joined along the fingers
 
 # devices MS1P MS2P MAZP: stubs and tracks
-box -1.525um 10.02um -1.265um 10.92um
+box -1.525um 10.27um -1.265um 11.17um
 paint m1
-box -1.525um 11.13um -1.265um 12.18um
+box -1.525um 11.38um -1.265um 12.43um
 paint m1
-box -2.04um 10.88um -1.81um 11.72um
+box -2.04um 11.13um -1.81um 11.97um
 paint m1
-box -0.035um 9.56um 0.225um 10.92um
+box -0.035um 9.81um 0.225um 11.17um
 paint m1
-box -0.035um 11.13um 0.225um 12.64um
+box -0.035um 11.38um 0.225um 12.89um
 paint m1
-box -0.55um 10.88um -0.32um 11.72um
+box -0.55um 11.13um -0.32um 11.97um
 paint m1
-box 1.455um 10.48um 1.715um 10.92um
+box 1.455um 10.73um 1.715um 11.17um
 paint m1
-box 1.455um 11.13um 1.715um 11.72um
+box 1.455um 11.38um 1.715um 11.97um
 paint m1
-box 0.94um 10.88um 1.17um 11.26um
+box 0.94um 11.13um 1.17um 11.51um
 paint m1
-box -1.405um 9.56um 0.395um 9.88um
+box -2.93um 9.81um 0.395um 10.13um
 paint m2
-box -1.695um 10.02um -0.105um 10.34um
+box -1.695um 10.27um -0.93um 10.59um
 paint m2
-box -2.105um 10.48um 1.885um 10.8um
+box -2.23um 10.73um 1.885um 11.05um
 paint m2
-box -0.005um 10.94um 1.355um 11.26um
+box -0.83um 11.19um 1.355um 11.51um
 paint m2
-box -2.225um 11.4um 1.885um 11.72um
+box -2.225um 11.65um 1.885um 11.97um
 paint m2
-box -1.695um 11.86um 1.995um 12.18um
+box -1.695um 12.11um 1.17um 12.43um
 paint m2
-box -0.205um 12.32um 2.695um 12.64um
+box -0.205um 12.57um 1.87um 12.89um
 paint m2
-box -1.525um 10.02um -1.265um 10.34um
+box -1.525um 10.27um -1.265um 10.59um
 paint m1
-box -1.555um 10.05um -1.235um 10.31um
+box -1.555um 10.3um -1.235um 10.56um
 paint m2
-box -1.525um 10.05um -1.265um 10.31um
+box -1.525um 10.3um -1.265um 10.56um
 paint via1
-box -1.525um 11.86um -1.265um 12.18um
+box -1.525um 12.11um -1.265um 12.43um
 paint m1
-box -1.555um 11.89um -1.235um 12.15um
+box -1.555um 12.14um -1.235um 12.4um
 paint m2
-box -1.525um 11.89um -1.265um 12.15um
+box -1.525um 12.14um -1.265um 12.4um
 paint via1
-box -2.055um 11.4um -1.795um 11.72um
+box -2.055um 11.65um -1.795um 11.97um
 paint m1
-box -2.085um 11.43um -1.765um 11.69um
+box -2.085um 11.68um -1.765um 11.94um
 paint m2
-box -2.055um 11.43um -1.795um 11.69um
+box -2.055um 11.68um -1.795um 11.94um
 paint via1
-box -0.035um 9.56um 0.225um 9.88um
+box -0.035um 9.81um 0.225um 10.13um
 paint m1
-box -0.065um 9.59um 0.255um 9.85um
+box -0.065um 9.84um 0.255um 10.1um
 paint m2
-box -0.035um 9.59um 0.225um 9.85um
+box -0.035um 9.84um 0.225um 10.1um
 paint via1
-box -0.035um 12.32um 0.225um 12.64um
+box -0.035um 12.57um 0.225um 12.89um
 paint m1
-box -0.065um 12.35um 0.255um 12.61um
+box -0.065um 12.6um 0.255um 12.86um
 paint m2
-box -0.035um 12.35um 0.225um 12.61um
+box -0.035um 12.6um 0.225um 12.86um
 paint via1
-box -0.565um 11.4um -0.305um 11.72um
+box -0.565um 11.65um -0.305um 11.97um
 paint m1
-box -0.595um 11.43um -0.275um 11.69um
+box -0.595um 11.68um -0.275um 11.94um
 paint m2
-box -0.565um 11.43um -0.305um 11.69um
+box -0.565um 11.68um -0.305um 11.94um
 paint via1
-box 1.455um 10.48um 1.715um 10.8um
+box 1.455um 10.73um 1.715um 11.05um
 paint m1
-box 1.425um 10.51um 1.745um 10.77um
+box 1.425um 10.76um 1.745um 11.02um
 paint m2
-box 1.455um 10.51um 1.715um 10.77um
+box 1.455um 10.76um 1.715um 11.02um
 paint via1
-box 1.455um 11.4um 1.715um 11.72um
+box 1.455um 11.65um 1.715um 11.97um
 paint m1
-box 1.425um 11.43um 1.745um 11.69um
+box 1.425um 11.68um 1.745um 11.94um
 paint m2
-box 1.455um 11.43um 1.715um 11.69um
+box 1.455um 11.68um 1.715um 11.94um
 paint via1
-box 0.925um 10.94um 1.185um 11.26um
+box 0.925um 11.19um 1.185um 11.51um
 paint m1
-box 0.895um 10.97um 1.215um 11.23um
+box 0.895um 11.22um 1.215um 11.48um
 paint m2
-box 0.925um 10.97um 1.185um 11.23um
+box 0.925um 11.22um 1.185um 11.48um
 paint via1
 
 # links
-box -2.705um -0.05um -2.305um 6.13um
+box -2.13um 0.075um -1.73um 6.255um
 paint m3
-box -2.005um 8.19um -1.605um 14.01um
+box -2.13um 8.44um -1.73um 14.26um
 paint m3
-box -1.305um 1.31um -0.905um 10.07um
+box -2.83um 1.435um -2.43um 10.32um
 paint m3
-box -0.605um 1.77um -0.205um 10.53um
+box -1.43um 1.895um -1.03um 10.78um
 paint m3
-box 0.095um 2.69um 0.495um 11.45um
+box -0.73um 2.815um -0.33um 11.7um
 paint m3
-box 0.795um 3.15um 1.195um 11.91um
+box -0.03um 3.275um 0.37um 12.16um
 paint m3
-box 1.495um 3.61um 1.895um 12.37um
+box 0.67um 3.735um 1.07um 12.62um
 paint m3
-box 2.195um 4.07um 2.595um 12.83um
+box 1.37um 4.195um 1.77um 13.08um
 paint m3
-box -1.245um 1.52um -0.965um 1.8um
+box -2.77um 1.645um -2.49um 1.925um
 paint via2
-box -0.545um 1.98um -0.265um 2.26um
+box -1.37um 2.105um -1.09um 2.385um
 paint via2
-box -2.645um 2.44um -2.365um 2.72um
+box -2.07um 2.565um -1.79um 2.845um
 paint via2
-box 0.155um 2.9um 0.435um 3.18um
+box -0.67um 3.025um -0.39um 3.305um
 paint via2
-box 0.855um 3.36um 1.135um 3.64um
+box 0.03um 3.485um 0.31um 3.765um
 paint via2
-box 1.555um 3.82um 1.835um 4.1um
+box 0.73um 3.945um 1.01um 4.225um
 paint via2
-box 2.255um 4.28um 2.535um 4.56um
+box 1.43um 4.405um 1.71um 4.685um
 paint via2
-box -2.665um 0.17um -2.345um 0.43um
+box -2.09um 0.295um -1.77um 0.555um
 paint m1
-box -2.665um 0.17um -2.345um 0.43um
+box -2.09um 0.295um -1.77um 0.555um
 paint m2
-box -2.635um 0.17um -2.375um 0.43um
+box -2.06um 0.295um -1.8um 0.555um
 paint via1
-box -2.705um 0.1um -2.305um 0.5um
+box -2.13um 0.225um -1.73um 0.625um
 paint m2
-box -2.645um 0.16um -2.365um 0.44um
+box -2.07um 0.285um -1.79um 0.565um
 paint via2
-box -2.665um 5.65um -2.345um 5.91um
+box -2.09um 5.775um -1.77um 6.035um
 paint m1
-box -2.665um 5.65um -2.345um 5.91um
+box -2.09um 5.775um -1.77um 6.035um
 paint m2
-box -2.635um 5.65um -2.375um 5.91um
+box -2.06um 5.775um -1.8um 6.035um
 paint via1
-box -2.705um 5.58um -2.305um 5.98um
+box -2.13um 5.705um -1.73um 6.105um
 paint m2
-box -2.645um 5.64um -2.365um 5.92um
+box -2.07um 5.765um -1.79um 6.045um
 paint via2
-box -1.245um 9.58um -0.965um 9.86um
+box -2.77um 9.83um -2.49um 10.11um
 paint via2
-box -0.545um 10.04um -0.265um 10.32um
+box -1.37um 10.29um -1.09um 10.57um
 paint via2
-box -1.945um 10.5um -1.665um 10.78um
+box -2.07um 10.75um -1.79um 11.03um
 paint via2
-box 0.155um 10.96um 0.435um 11.24um
+box -0.67um 11.21um -0.39um 11.49um
 paint via2
-box 0.855um 11.42um 1.135um 11.7um
+box 0.03um 11.67um 0.31um 11.95um
 paint via2
-box 1.555um 11.88um 1.835um 12.16um
+box 0.73um 12.13um 1.01um 12.41um
 paint via2
-box 2.255um 12.34um 2.535um 12.62um
+box 1.43um 12.59um 1.71um 12.87um
 paint via2
-box -1.965um 8.41um -1.645um 8.67um
+box -2.09um 8.66um -1.77um 8.92um
 paint m1
-box -1.965um 8.41um -1.645um 8.67um
+box -2.09um 8.66um -1.77um 8.92um
 paint m2
-box -1.935um 8.41um -1.675um 8.67um
+box -2.06um 8.66um -1.8um 8.92um
 paint via1
-box -2.005um 8.34um -1.605um 8.74um
+box -2.13um 8.59um -1.73um 8.99um
 paint m2
-box -1.945um 8.4um -1.665um 8.68um
+box -2.07um 8.65um -1.79um 8.93um
 paint via2
-box -1.965um 13.53um -1.645um 13.79um
+box -2.09um 13.78um -1.77um 14.04um
 paint m1
-box -1.965um 13.53um -1.645um 13.79um
+box -2.09um 13.78um -1.77um 14.04um
 paint m2
-box -1.935um 13.53um -1.675um 13.79um
+box -2.06um 13.78um -1.8um 14.04um
 paint via1
-box -2.005um 13.46um -1.605um 13.86um
+box -2.13um 13.71um -1.73um 14.11um
 paint m2
-box -1.945um 13.52um -1.665um 13.8um
+box -2.07um 13.77um -1.79um 14.05um
 paint via2
 
 # ports and inner nets
-box -2.505um 3.04um -2.505um 3.04um
+box -1.93um 3.165um -1.93um 3.165um
 label VSS c m3
-box -1.805um 11.1um -1.805um 11.1um
+box -1.93um 11.35um -1.93um 11.35um
 label VDD c m3
-box -1.105um 5.69um -1.105um 5.69um
+box -2.63um 5.88um -2.63um 5.88um
 label Y2 c m3
-box -0.405um 6.15um -0.405um 6.15um
+box -1.23um 6.335um -1.23um 6.335um
 label Y1 c m3
-box 0.295um 7.07um 0.295um 7.07um
+box -0.53um 7.255um -0.53um 7.255um
 label AZ c m3
-box 0.995um 7.53um 0.995um 7.53um
+box 0.17um 7.72um 0.17um 7.72um
 label AZB c m3
-box 1.695um 7.99um 1.695um 7.99um
+box 0.87um 8.18um 0.87um 8.18um
 label G1 c m3
-box 2.395um 8.45um 2.395um 8.45um
+box 1.57um 8.635um 1.57um 8.635um
 label G2 c m3
 
 select top cell

@@ -5,57 +5,57 @@ load bias -silent
 cellname delete (UNNAMED)
 
 # devices MB1 MB2: units
-box -2.88um 1.5um -2.88um 1.5um
+box -2.88um 1.625um -2.88um 1.625um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MB1 w 2 l 2.29 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MB1
 clockwise 270
 sideways
-box 0.31um 1.5um 0.31um 1.5um
+box 0.31um 1.625um 0.31um 1.625um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MB2 w 2 l 3.19 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MB2
 clockwise 270
 sideways
 
 # devices MB1 MB2: tap ring
-box -4.08um 0um 4.08um 0.6um
+box -4.08um 0.125um 4.08um 0.725um
 paint psd
-box -4.06um 0.02um 4.06um 0.58um
+box -4.06um 0.145um 4.06um 0.705um
 paint li
-box -4.06um 0.02um 4.06um 0.58um
+box -4.06um 0.145um 4.06um 0.705um
 paint m1
-box -4.08um 5.87um 4.08um 6.47um
+box -4.08um 5.995um 4.08um 6.595um
 paint psd
-box -4.06um 5.89um 4.06um 6.45um
+box -4.06um 6.015um 4.06um 6.575um
 paint li
-box -4.06um 5.89um 4.06um 6.45um
+box -4.06um 6.015um 4.06um 6.575um
 paint m1
-box -4.08um 0um -3.48um 6.47um
+box -4.08um 0.125um -3.48um 6.595um
 paint psd
-box -4.06um 0.02um -3.5um 6.45um
+box -4.06um 0.145um -3.5um 6.575um
 paint li
-box -4.06um 0.02um -3.5um 6.45um
+box -4.06um 0.145um -3.5um 6.575um
 paint m1
-box 3.48um 0um 4.08um 6.47um
+box 3.48um 0.125um 4.08um 6.595um
 paint psd
-box 3.5um 0.02um 4.06um 6.45um
+box 3.5um 0.145um 4.06um 6.575um
 paint li
-box 3.5um 0.02um 4.06um 6.45um
+box 3.5um 0.145um 4.06um 6.575um
 paint m1
-box -3.95um 0.13um 3.95um 0.47um
+box -3.95um 0.255um 3.95um 0.595um
 paint psc
-box -3.95um 0.13um 3.95um 0.47um
+box -3.95um 0.255um 3.95um 0.595um
 paint mcon
-box -3.95um 6um 3.95um 6.34um
+box -3.95um 6.125um 3.95um 6.465um
 paint psc
-box -3.95um 6um 3.95um 6.34um
+box -3.95um 6.125um 3.95um 6.465um
 paint mcon
-box -3.95um 0.13um -3.61um 6.34um
+box -3.95um 0.255um -3.61um 6.465um
 paint psc
-box -3.95um 0.13um -3.61um 6.34um
+box -3.95um 0.255um -3.61um 6.465um
 paint mcon
-box 3.61um 0.13um 3.95um 6.34um
+box 3.61um 0.255um 3.95um 6.465um
 paint psc
-box 3.61um 0.13um 3.95um 6.34um
+box 3.61um 0.255um 3.95um 6.465um
 paint mcon
 
 # devices MB1 MB2: dummies tied to VSS
@@ -63,117 +63,117 @@ paint mcon
 # devices MB1 MB2: gate pads joined along the fingers
 
 # devices MB1 MB2: stubs and tracks
-box -1.57um 1.5um -1.31um 1.82um
+box -1.57um 1.625um -1.31um 1.945um
 paint m1
-box -1.57um 2.88um -1.31um 4.34um
+box -1.57um 3.005um -1.31um 4.465um
 paint m1
-box -2.83um 1.81um -2.6um 4.06um
+box -2.83um 1.935um -2.6um 4.185um
 paint m1
-box 1.62um 1.5um 1.88um 1.82um
+box 1.62um 1.625um 1.88um 1.945um
 paint m1
-box 1.62um 2.42um 1.88um 5.24um
+box 1.62um 2.545um 1.88um 5.365um
 paint m1
-box 0.36um 1.81um 0.59um 4.96um
+box 0.36um 1.935um 0.59um 5.085um
 paint m1
-box -3.58um 1.5um 2.05um 1.82um
+box -3.005um 1.625um 2.05um 1.945um
 paint m2
-box -3.015um 1.96um 0.775um 2.28um
+box -3.705um 2.085um 0.775um 2.405um
 paint m2
-box -2.18um 2.42um 2.05um 2.74um
+box -2.305um 2.545um 2.05um 2.865um
 paint m2
-box -1.74um 2.88um -0.18um 3.2um
+box -1.74um 3.005um -0.305um 3.325um
 paint m2
-box -1.57um 1.5um -1.31um 1.82um
+box -1.57um 1.625um -1.31um 1.945um
 paint m1
-box -1.6um 1.53um -1.28um 1.79um
+box -1.6um 1.655um -1.28um 1.915um
 paint m2
-box -1.57um 1.53um -1.31um 1.79um
+box -1.57um 1.655um -1.31um 1.915um
 paint via1
-box -1.57um 2.88um -1.31um 3.2um
+box -1.57um 3.005um -1.31um 3.325um
 paint m1
-box -1.6um 2.91um -1.28um 3.17um
+box -1.6um 3.035um -1.28um 3.295um
 paint m2
-box -1.57um 2.91um -1.31um 3.17um
+box -1.57um 3.035um -1.31um 3.295um
 paint via1
-box -2.845um 1.96um -2.585um 2.28um
+box -2.845um 2.085um -2.585um 2.405um
 paint m1
-box -2.875um 1.99um -2.555um 2.25um
+box -2.875um 2.115um -2.555um 2.375um
 paint m2
-box -2.845um 1.99um -2.585um 2.25um
+box -2.845um 2.115um -2.585um 2.375um
 paint via1
-box 1.62um 1.5um 1.88um 1.82um
+box 1.62um 1.625um 1.88um 1.945um
 paint m1
-box 1.59um 1.53um 1.91um 1.79um
+box 1.59um 1.655um 1.91um 1.915um
 paint m2
-box 1.62um 1.53um 1.88um 1.79um
+box 1.62um 1.655um 1.88um 1.915um
 paint via1
-box 1.62um 2.42um 1.88um 2.74um
+box 1.62um 2.545um 1.88um 2.865um
 paint m1
-box 1.59um 2.45um 1.91um 2.71um
+box 1.59um 2.575um 1.91um 2.835um
 paint m2
-box 1.62um 2.45um 1.88um 2.71um
+box 1.62um 2.575um 1.88um 2.835um
 paint via1
-box 0.345um 1.96um 0.605um 2.28um
+box 0.345um 2.085um 0.605um 2.405um
 paint m1
-box 0.315um 1.99um 0.635um 2.25um
+box 0.315um 2.115um 0.635um 2.375um
 paint m2
-box 0.345um 1.99um 0.605um 2.25um
+box 0.345um 2.115um 0.605um 2.375um
 paint via1
 
 # devices MPB MPC: units
-box -1.595um 9.95um -1.595um 9.95um
+box -1.595um 10.2um -1.595um 10.2um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 MPB w 0.89 l 7.13 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MPB
 clockwise 270
 sideways
-box 0.365um 9.95um 0.365um 9.95um
+box 0.365um 10.2um 0.365um 10.2um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 MPC w 0.42 l 9.02 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MPC
 clockwise 270
 sideways
 
 # devices MPB MPC: tap ring
-box -2.615um 8.63um 2.615um 9.23um
+box -2.615um 8.88um 2.615um 9.48um
 paint nsd
-box -2.595um 8.65um 2.595um 9.21um
+box -2.595um 8.9um 2.595um 9.46um
 paint li
-box -2.595um 8.65um 2.595um 9.21um
+box -2.595um 8.9um 2.595um 9.46um
 paint m1
-box -2.615um 20.33um 2.615um 20.93um
+box -2.615um 20.58um 2.615um 21.18um
 paint nsd
-box -2.595um 20.35um 2.595um 20.91um
+box -2.595um 20.6um 2.595um 21.16um
 paint li
-box -2.595um 20.35um 2.595um 20.91um
+box -2.595um 20.6um 2.595um 21.16um
 paint m1
-box -2.615um 8.63um -2.015um 20.93um
+box -2.615um 8.88um -2.015um 21.18um
 paint nsd
-box -2.595um 8.65um -2.035um 20.91um
+box -2.595um 8.9um -2.035um 21.16um
 paint li
-box -2.595um 8.65um -2.035um 20.91um
+box -2.595um 8.9um -2.035um 21.16um
 paint m1
-box 2.015um 8.63um 2.615um 20.93um
+box 2.015um 8.88um 2.615um 21.18um
 paint nsd
-box 2.035um 8.65um 2.595um 20.91um
+box 2.035um 8.9um 2.595um 21.16um
 paint li
-box 2.035um 8.65um 2.595um 20.91um
+box 2.035um 8.9um 2.595um 21.16um
 paint m1
-box -2.485um 8.76um 2.485um 9.1um
+box -2.485um 9.01um 2.485um 9.35um
 paint nsc
-box -2.485um 8.76um 2.485um 9.1um
+box -2.485um 9.01um 2.485um 9.35um
 paint mcon
-box -2.485um 20.46um 2.485um 20.8um
+box -2.485um 20.71um 2.485um 21.05um
 paint nsc
-box -2.485um 20.46um 2.485um 20.8um
+box -2.485um 20.71um 2.485um 21.05um
 paint mcon
-box -2.485um 8.76um -2.145um 20.8um
+box -2.485um 9.01um -2.145um 21.05um
 paint nsc
-box -2.485um 8.76um -2.145um 20.8um
+box -2.485um 9.01um -2.145um 21.05um
 paint mcon
-box 2.145um 8.76um 2.485um 20.8um
+box 2.145um 9.01um 2.485um 21.05um
 paint nsc
-box 2.145um 8.76um 2.485um 20.8um
+box 2.145um 9.01um 2.485um 21.05um
 paint mcon
-box -2.795um 8.45um 2.795um 21.11um
+box -2.795um 8.7um 2.795um 21.36um
 paint nwell
 
 # devices MPB MPC: dummies tied to VDD
@@ -181,137 +181,137 @@ paint nwell
 # devices MPB MPC: gate pads joined along the fingers
 
 # devices MPB MPC: stubs and tracks
-box -0.78um 9.95um -0.52um 10.39um
+box -0.78um 10.2um -0.52um 10.64um
 paint m1
-box -0.78um 11.33um -0.52um 17.81um
+box -0.78um 11.58um -0.52um 18.06um
 paint m1
-box -1.53um 10.44um -1.3um 17.53um
+box -1.53um 10.69um -1.3um 17.78um
 paint m1
-box 0.945um 9.95um 1.205um 10.39um
+box 0.945um 10.2um 1.205um 10.64um
 paint m1
-box 0.945um 10.87um 1.205um 19.7um
+box 0.945um 11.12um 1.205um 19.95um
 paint m1
-box 0.43um 10.44um 0.66um 19.42um
+box 0.43um 10.69um 0.66um 19.67um
 paint m1
-box -1.48um 9.95um 1.375um 10.27um
+box -1.605um 10.2um 1.375um 10.52um
 paint m2
-box -2.18um 10.87um 1.375um 11.19um
+box -2.305um 11.12um 1.375um 11.44um
 paint m2
-box -1.715um 11.33um -0.18um 11.65um
+box -1.715um 11.58um -0.305um 11.9um
 paint m2
-box -0.78um 9.95um -0.52um 10.27um
+box -0.78um 10.2um -0.52um 10.52um
 paint m1
-box -0.81um 9.98um -0.49um 10.24um
+box -0.81um 10.23um -0.49um 10.49um
 paint m2
-box -0.78um 9.98um -0.52um 10.24um
+box -0.78um 10.23um -0.52um 10.49um
 paint via1
-box -0.78um 11.33um -0.52um 11.65um
+box -0.78um 11.58um -0.52um 11.9um
 paint m1
-box -0.81um 11.36um -0.49um 11.62um
+box -0.81um 11.61um -0.49um 11.87um
 paint m2
-box -0.78um 11.36um -0.52um 11.62um
+box -0.78um 11.61um -0.52um 11.87um
 paint via1
-box -1.545um 11.33um -1.285um 11.65um
+box -1.545um 11.58um -1.285um 11.9um
 paint m1
-box -1.575um 11.36um -1.255um 11.62um
+box -1.575um 11.61um -1.255um 11.87um
 paint m2
-box -1.545um 11.36um -1.285um 11.62um
+box -1.545um 11.61um -1.285um 11.87um
 paint via1
-box 0.945um 9.95um 1.205um 10.27um
+box 0.945um 10.2um 1.205um 10.52um
 paint m1
-box 0.915um 9.98um 1.235um 10.24um
+box 0.915um 10.23um 1.235um 10.49um
 paint m2
-box 0.945um 9.98um 1.205um 10.24um
+box 0.945um 10.23um 1.205um 10.49um
 paint via1
-box 0.945um 10.87um 1.205um 11.19um
+box 0.945um 11.12um 1.205um 11.44um
 paint m1
-box 0.915um 10.9um 1.235um 11.16um
+box 0.915um 11.15um 1.235um 11.41um
 paint m2
-box 0.945um 10.9um 1.205um 11.16um
+box 0.945um 11.15um 1.205um 11.41um
 paint via1
-box 0.415um 10.87um 0.675um 11.19um
+box 0.415um 11.12um 0.675um 11.44um
 paint m1
-box 0.385um 10.9um 0.705um 11.16um
+box 0.385um 11.15um 0.705um 11.41um
 paint m2
-box 0.415um 10.9um 0.675um 11.16um
+box 0.415um 11.15um 0.675um 11.41um
 paint via1
 
 # links
-box -3.48um -0.05um -3.08um 6.52um
+box -2.905um 0.075um -2.505um 6.645um
 paint m3
-box -1.38um 8.58um -0.98um 20.98um
+box -1.505um 8.83um -1.105um 21.23um
 paint m3
-box -2.78um 1.77um -2.38um 2.47um
+box -3.605um 1.895um -3.205um 2.595um
 paint m3
-box -2.08um 2.23um -1.68um 11.38um
+box -2.205um 2.355um -1.805um 11.63um
 paint m3
-box -0.68um 2.69um -0.28um 11.84um
+box -0.805um 2.815um -0.405um 12.09um
 paint m3
-box -3.42um 1.52um -3.14um 1.8um
+box -2.845um 1.645um -2.565um 1.925um
 paint via2
-box -2.72um 1.98um -2.44um 2.26um
+box -3.545um 2.105um -3.265um 2.385um
 paint via2
-box -2.02um 2.44um -1.74um 2.72um
+box -2.145um 2.565um -1.865um 2.845um
 paint via2
-box -0.62um 2.9um -0.34um 3.18um
+box -0.745um 3.025um -0.465um 3.305um
 paint via2
-box -3.44um 0.17um -3.12um 0.43um
+box -2.865um 0.295um -2.545um 0.555um
 paint m1
-box -3.44um 0.17um -3.12um 0.43um
+box -2.865um 0.295um -2.545um 0.555um
 paint m2
-box -3.41um 0.17um -3.15um 0.43um
+box -2.835um 0.295um -2.575um 0.555um
 paint via1
-box -3.48um 0.1um -3.08um 0.5um
+box -2.905um 0.225um -2.505um 0.625um
 paint m2
-box -3.42um 0.16um -3.14um 0.44um
+box -2.845um 0.285um -2.565um 0.565um
 paint via2
-box -3.44um 6.04um -3.12um 6.3um
+box -2.865um 6.165um -2.545um 6.425um
 paint m1
-box -3.44um 6.04um -3.12um 6.3um
+box -2.865um 6.165um -2.545um 6.425um
 paint m2
-box -3.41um 6.04um -3.15um 6.3um
+box -2.835um 6.165um -2.575um 6.425um
 paint via1
-box -3.48um 5.97um -3.08um 6.37um
+box -2.905um 6.095um -2.505um 6.495um
 paint m2
-box -3.42um 6.03um -3.14um 6.31um
+box -2.845um 6.155um -2.565um 6.435um
 paint via2
-box -1.32um 9.97um -1.04um 10.25um
+box -1.445um 10.22um -1.165um 10.5um
 paint via2
-box -2.02um 10.89um -1.74um 11.17um
+box -2.145um 11.14um -1.865um 11.42um
 paint via2
-box -0.62um 11.35um -0.34um 11.63um
+box -0.745um 11.6um -0.465um 11.88um
 paint via2
-box -1.34um 8.8um -1.02um 9.06um
+box -1.465um 9.05um -1.145um 9.31um
 paint m1
-box -1.34um 8.8um -1.02um 9.06um
+box -1.465um 9.05um -1.145um 9.31um
 paint m2
-box -1.31um 8.8um -1.05um 9.06um
+box -1.435um 9.05um -1.175um 9.31um
 paint via1
-box -1.38um 8.73um -0.98um 9.13um
+box -1.505um 8.98um -1.105um 9.38um
 paint m2
-box -1.32um 8.79um -1.04um 9.07um
+box -1.445um 9.04um -1.165um 9.32um
 paint via2
-box -1.34um 20.5um -1.02um 20.76um
+box -1.465um 20.75um -1.145um 21.01um
 paint m1
-box -1.34um 20.5um -1.02um 20.76um
+box -1.465um 20.75um -1.145um 21.01um
 paint m2
-box -1.31um 20.5um -1.05um 20.76um
+box -1.435um 20.75um -1.175um 21.01um
 paint via1
-box -1.38um 20.43um -0.98um 20.83um
+box -1.505um 20.68um -1.105um 21.08um
 paint m2
-box -1.32um 20.49um -1.04um 20.77um
+box -1.445um 20.74um -1.165um 21.02um
 paint via2
 
 # ports and inner nets
-box -3.28um 3.235um -3.28um 3.235um
+box -2.705um 3.36um -2.705um 3.36um
 label VSS c m3
-box -1.18um 14.78um -1.18um 14.78um
+box -1.305um 15.03um -1.305um 15.03um
 label VDD c m3
-box -2.58um 2.12um -2.58um 2.12um
+box -3.405um 2.245um -3.405um 2.245um
 label VB c m3
-box -1.88um 6.805um -1.88um 6.805um
+box -2.005um 6.99um -2.005um 6.99um
 label VBC c m3
-box -0.48um 7.265um -0.48um 7.265um
+box -0.605um 7.45um -0.605um 7.45um
 label VBP c m3
 
 select top cell

@@ -5,82 +5,82 @@ load latch -silent
 cellname delete (UNNAMED)
 
 # devices MSN1 MSN2 MSET MRST MXN1 MXN2 MON: units
-box -4.005um 1.5um -4.005um 1.5um
+box -4.005um 1.625um -4.005um 1.625um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MSN1 w 1 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MSN1
 clockwise 270
 sideways
-box -1.815um 1.5um -1.815um 1.5um
+box -1.815um 1.625um -1.815um 1.625um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MSN2 w 0.42 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MSN2
 clockwise 270
 sideways
-box -0.205um 1.5um -0.205um 1.5um
+box -0.205um 1.625um -0.205um 1.625um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MSET w 0.42 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MSET
 clockwise 270
 sideways
-box 1.405um 1.5um 1.405um 1.5um
+box 1.405um 1.625um 1.405um 1.625um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MRST w 0.42 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MRST
 clockwise 270
 sideways
-box 3.015um 1.5um 3.015um 1.5um
+box 3.015um 1.625um 3.015um 1.625um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MXN1 w 0.42 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MXN1
 clockwise 270
 sideways
-box -4.005um 4.74um -4.005um 4.74um
+box -4.005um 4.865um -4.005um 4.865um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MXN2 w 0.42 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MXN2
 clockwise 270
 sideways
-box -2.395um 4.74um -2.395um 4.74um
+box -2.395um 4.865um -2.395um 4.865um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MON w 0.42 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MON
 clockwise 270
 sideways
 
 # devices MSN1 MSN2 MSET MRST MXN1 MXN2 MON: tap ring
-box -5.205um 0um 5.205um 0.6um
+box -5.205um 0.125um 5.205um 0.725um
 paint psd
-box -5.185um 0.02um 5.185um 0.58um
+box -5.185um 0.145um 5.185um 0.705um
 paint li
-box -5.185um 0.02um 5.185um 0.58um
+box -5.185um 0.145um 5.185um 0.705um
 paint m1
-box -5.205um 7.34um 5.205um 7.94um
+box -5.205um 7.465um 5.205um 8.065um
 paint psd
-box -5.185um 7.36um 5.185um 7.92um
+box -5.185um 7.485um 5.185um 8.045um
 paint li
-box -5.185um 7.36um 5.185um 7.92um
+box -5.185um 7.485um 5.185um 8.045um
 paint m1
-box -5.205um 0um -4.605um 7.94um
+box -5.205um 0.125um -4.605um 8.065um
 paint psd
-box -5.185um 0.02um -4.625um 7.92um
+box -5.185um 0.145um -4.625um 8.045um
 paint li
-box -5.185um 0.02um -4.625um 7.92um
+box -5.185um 0.145um -4.625um 8.045um
 paint m1
-box 4.605um 0um 5.205um 7.94um
+box 4.605um 0.125um 5.205um 8.065um
 paint psd
-box 4.625um 0.02um 5.185um 7.92um
+box 4.625um 0.145um 5.185um 8.045um
 paint li
-box 4.625um 0.02um 5.185um 7.92um
+box 4.625um 0.145um 5.185um 8.045um
 paint m1
-box -5.075um 0.13um 5.075um 0.47um
+box -5.075um 0.255um 5.075um 0.595um
 paint psc
-box -5.075um 0.13um 5.075um 0.47um
+box -5.075um 0.255um 5.075um 0.595um
 paint mcon
-box -5.075um 7.47um 5.075um 7.81um
+box -5.075um 7.595um 5.075um 7.935um
 paint psc
-box -5.075um 7.47um 5.075um 7.81um
+box -5.075um 7.595um 5.075um 7.935um
 paint mcon
-box -5.075um 0.13um -4.735um 7.81um
+box -5.075um 0.255um -4.735um 7.935um
 paint psc
-box -5.075um 0.13um -4.735um 7.81um
+box -5.075um 0.255um -4.735um 7.935um
 paint mcon
-box 4.735um 0.13um 5.075um 7.81um
+box 4.735um 0.255um 5.075um 7.935um
 paint psc
-box 4.735um 0.13um 5.075um 7.81um
+box 4.735um 0.255um 5.075um 7.935um
 paint mcon
 
 # devices MSN1 MSN2 MSET MRST MXN1 MXN2 MON: dummies tied to VSS
@@ -88,264 +88,264 @@ paint mcon
 # devices MSN1 MSN2 MSET MRST MXN1 MXN2 MON: gate pads joined along the fingers
 
 # devices MSN1 MSN2 MSET MRST MXN1 MXN2 MON: stubs and tracks
-box -3.195um 1.5um -2.935um 1.82um
+box -3.195um 1.625um -2.935um 1.945um
 paint m1
-box -3.195um 1.97um -2.935um 4.12um
+box -3.195um 2.095um -2.935um 4.245um
 paint m1
-box -3.955um 1.72um -3.725um 2.74um
+box -3.955um 1.845um -3.725um 2.865um
 paint m1
-box -1.295um 1.5um -1.035um 1.82um
+box -1.295um 1.625um -1.035um 1.945um
 paint m1
-box -1.295um 1.97um -1.035um 4.12um
+box -1.295um 2.095um -1.035um 4.245um
 paint m1
-box -1.765um 1.72um -1.535um 2.28um
+box -1.765um 1.845um -1.535um 2.405um
 paint m1
-box 0.315um 1.5um 0.575um 1.82um
+box 0.315um 1.625um 0.575um 1.945um
 paint m1
-box 0.315um 1.97um 0.575um 3.66um
+box 0.315um 2.095um 0.575um 3.785um
 paint m1
-box -0.155um 1.72um 0.075um 4.12um
+box -0.155um 1.845um 0.075um 4.245um
 paint m1
-box 1.925um 1.5um 2.185um 1.82um
+box 1.925um 1.625um 2.185um 1.945um
 paint m1
-box 1.925um 1.97um 2.185um 3.2um
+box 1.925um 2.095um 2.185um 3.325um
 paint m1
-box 1.455um 1.72um 1.685um 2.28um
+box 1.455um 1.845um 1.685um 2.405um
 paint m1
-box 3.535um 1.5um 3.795um 1.82um
+box 3.535um 1.625um 3.795um 1.945um
 paint m1
-box 3.535um 1.97um 3.795um 3.2um
+box 3.535um 2.095um 3.795um 3.325um
 paint m1
-box 3.065um 1.72um 3.295um 3.66um
+box 3.065um 1.845um 3.295um 3.785um
 paint m1
-box -3.485um 4.74um -3.225um 5.06um
+box -3.485um 4.865um -3.225um 5.185um
 paint m1
-box -3.485um 5.21um -3.225um 6.44um
+box -3.485um 5.335um -3.225um 6.565um
 paint m1
-box -3.955um 4.96um -3.725um 5.52um
+box -3.955um 5.085um -3.725um 5.645um
 paint m1
-box -1.875um 4.74um -1.615um 5.06um
+box -1.875um 4.865um -1.615um 5.185um
 paint m1
-box -1.875um 5.21um -1.615um 5.98um
+box -1.875um 5.335um -1.615um 6.105um
 paint m1
-box -2.345um 4.96um -2.115um 6.44um
+box -2.345um 5.085um -2.115um 6.565um
 paint m1
-box -4.705um 1.5um 3.965um 1.82um
+box -4.13um 1.625um 3.965um 1.945um
 paint m2
-box -3.305um 1.96um 1.87um 2.28um
+box -4.83um 2.085um 1.87um 2.405um
 paint m2
-box -4.14um 2.42um -2.005um 2.74um
+box -4.14um 2.545um -2.83um 2.865um
 paint m2
-box -1.905um 2.88um 3.965um 3.2um
+box -2.73um 3.005um 3.965um 3.325um
 paint m2
-box -1.205um 3.34um 3.48um 3.66um
+box -2.03um 3.465um 3.48um 3.785um
 paint m2
-box -3.365um 3.8um 0.26um 4.12um
+box -3.365um 3.925um 0.26um 4.245um
 paint m2
-box -4.705um 4.74um -1.445um 5.06um
+box -4.13um 4.865um -1.445um 5.185um
 paint m2
-box -4.14um 5.2um -1.305um 5.52um
+box -4.14um 5.325um -2.13um 5.645um
 paint m2
-box -2.045um 5.66um 0.795um 5.98um
+box -2.045um 5.785um -0.03um 6.105um
 paint m2
-box -3.655um 6.12um -0.605um 6.44um
+box -3.655um 6.245um -1.43um 6.565um
 paint m2
-box -3.195um 1.5um -2.935um 1.82um
+box -3.195um 1.625um -2.935um 1.945um
 paint m1
-box -3.225um 1.53um -2.905um 1.79um
+box -3.225um 1.655um -2.905um 1.915um
 paint m2
-box -3.195um 1.53um -2.935um 1.79um
+box -3.195um 1.655um -2.935um 1.915um
 paint via1
-box -3.195um 3.8um -2.935um 4.12um
+box -3.195um 3.925um -2.935um 4.245um
 paint m1
-box -3.225um 3.83um -2.905um 4.09um
+box -3.225um 3.955um -2.905um 4.215um
 paint m2
-box -3.195um 3.83um -2.935um 4.09um
+box -3.195um 3.955um -2.935um 4.215um
 paint via1
-box -3.97um 2.42um -3.71um 2.74um
+box -3.97um 2.545um -3.71um 2.865um
 paint m1
-box -4um 2.45um -3.68um 2.71um
+box -4um 2.575um -3.68um 2.835um
 paint m2
-box -3.97um 2.45um -3.71um 2.71um
+box -3.97um 2.575um -3.71um 2.835um
 paint via1
-box -1.295um 1.5um -1.035um 1.82um
+box -1.295um 1.625um -1.035um 1.945um
 paint m1
-box -1.325um 1.53um -1.005um 1.79um
+box -1.325um 1.655um -1.005um 1.915um
 paint m2
-box -1.295um 1.53um -1.035um 1.79um
+box -1.295um 1.655um -1.035um 1.915um
 paint via1
-box -1.295um 3.8um -1.035um 4.12um
+box -1.295um 3.925um -1.035um 4.245um
 paint m1
-box -1.325um 3.83um -1.005um 4.09um
+box -1.325um 3.955um -1.005um 4.215um
 paint m2
-box -1.295um 3.83um -1.035um 4.09um
+box -1.295um 3.955um -1.035um 4.215um
 paint via1
-box -1.78um 1.96um -1.52um 2.28um
+box -1.78um 2.085um -1.52um 2.405um
 paint m1
-box -1.81um 1.99um -1.49um 2.25um
+box -1.81um 2.115um -1.49um 2.375um
 paint m2
-box -1.78um 1.99um -1.52um 2.25um
+box -1.78um 2.115um -1.52um 2.375um
 paint via1
-box 0.315um 1.5um 0.575um 1.82um
+box 0.315um 1.625um 0.575um 1.945um
 paint m1
-box 0.285um 1.53um 0.605um 1.79um
+box 0.285um 1.655um 0.605um 1.915um
 paint m2
-box 0.315um 1.53um 0.575um 1.79um
+box 0.315um 1.655um 0.575um 1.915um
 paint via1
-box 0.315um 3.34um 0.575um 3.66um
+box 0.315um 3.465um 0.575um 3.785um
 paint m1
-box 0.285um 3.37um 0.605um 3.63um
+box 0.285um 3.495um 0.605um 3.755um
 paint m2
-box 0.315um 3.37um 0.575um 3.63um
+box 0.315um 3.495um 0.575um 3.755um
 paint via1
-box -0.17um 3.8um 0.09um 4.12um
+box -0.17um 3.925um 0.09um 4.245um
 paint m1
-box -0.2um 3.83um 0.12um 4.09um
+box -0.2um 3.955um 0.12um 4.215um
 paint m2
-box -0.17um 3.83um 0.09um 4.09um
+box -0.17um 3.955um 0.09um 4.215um
 paint via1
-box 1.925um 1.5um 2.185um 1.82um
+box 1.925um 1.625um 2.185um 1.945um
 paint m1
-box 1.895um 1.53um 2.215um 1.79um
+box 1.895um 1.655um 2.215um 1.915um
 paint m2
-box 1.925um 1.53um 2.185um 1.79um
+box 1.925um 1.655um 2.185um 1.915um
 paint via1
-box 1.925um 2.88um 2.185um 3.2um
+box 1.925um 3.005um 2.185um 3.325um
 paint m1
-box 1.895um 2.91um 2.215um 3.17um
+box 1.895um 3.035um 2.215um 3.295um
 paint m2
-box 1.925um 2.91um 2.185um 3.17um
+box 1.925um 3.035um 2.185um 3.295um
 paint via1
-box 1.44um 1.96um 1.7um 2.28um
+box 1.44um 2.085um 1.7um 2.405um
 paint m1
-box 1.41um 1.99um 1.73um 2.25um
+box 1.41um 2.115um 1.73um 2.375um
 paint m2
-box 1.44um 1.99um 1.7um 2.25um
+box 1.44um 2.115um 1.7um 2.375um
 paint via1
-box 3.535um 1.5um 3.795um 1.82um
+box 3.535um 1.625um 3.795um 1.945um
 paint m1
-box 3.505um 1.53um 3.825um 1.79um
+box 3.505um 1.655um 3.825um 1.915um
 paint m2
-box 3.535um 1.53um 3.795um 1.79um
+box 3.535um 1.655um 3.795um 1.915um
 paint via1
-box 3.535um 2.88um 3.795um 3.2um
+box 3.535um 3.005um 3.795um 3.325um
 paint m1
-box 3.505um 2.91um 3.825um 3.17um
+box 3.505um 3.035um 3.825um 3.295um
 paint m2
-box 3.535um 2.91um 3.795um 3.17um
+box 3.535um 3.035um 3.795um 3.295um
 paint via1
-box 3.05um 3.34um 3.31um 3.66um
+box 3.05um 3.465um 3.31um 3.785um
 paint m1
-box 3.02um 3.37um 3.34um 3.63um
+box 3.02um 3.495um 3.34um 3.755um
 paint m2
-box 3.05um 3.37um 3.31um 3.63um
+box 3.05um 3.495um 3.31um 3.755um
 paint via1
-box -3.485um 4.74um -3.225um 5.06um
+box -3.485um 4.865um -3.225um 5.185um
 paint m1
-box -3.515um 4.77um -3.195um 5.03um
+box -3.515um 4.895um -3.195um 5.155um
 paint m2
-box -3.485um 4.77um -3.225um 5.03um
+box -3.485um 4.895um -3.225um 5.155um
 paint via1
-box -3.485um 6.12um -3.225um 6.44um
+box -3.485um 6.245um -3.225um 6.565um
 paint m1
-box -3.515um 6.15um -3.195um 6.41um
+box -3.515um 6.275um -3.195um 6.535um
 paint m2
-box -3.485um 6.15um -3.225um 6.41um
+box -3.485um 6.275um -3.225um 6.535um
 paint via1
-box -3.97um 5.2um -3.71um 5.52um
+box -3.97um 5.325um -3.71um 5.645um
 paint m1
-box -4um 5.23um -3.68um 5.49um
+box -4um 5.355um -3.68um 5.615um
 paint m2
-box -3.97um 5.23um -3.71um 5.49um
+box -3.97um 5.355um -3.71um 5.615um
 paint via1
-box -1.875um 4.74um -1.615um 5.06um
+box -1.875um 4.865um -1.615um 5.185um
 paint m1
-box -1.905um 4.77um -1.585um 5.03um
+box -1.905um 4.895um -1.585um 5.155um
 paint m2
-box -1.875um 4.77um -1.615um 5.03um
+box -1.875um 4.895um -1.615um 5.155um
 paint via1
-box -1.875um 5.66um -1.615um 5.98um
+box -1.875um 5.785um -1.615um 6.105um
 paint m1
-box -1.905um 5.69um -1.585um 5.95um
+box -1.905um 5.815um -1.585um 6.075um
 paint m2
-box -1.875um 5.69um -1.615um 5.95um
+box -1.875um 5.815um -1.615um 6.075um
 paint via1
-box -2.36um 6.12um -2.1um 6.44um
+box -2.36um 6.245um -2.1um 6.565um
 paint m1
-box -2.39um 6.15um -2.07um 6.41um
+box -2.39um 6.275um -2.07um 6.535um
 paint m2
-box -2.36um 6.15um -2.1um 6.41um
+box -2.36um 6.275um -2.1um 6.535um
 paint via1
 
 # devices MSP1 MSP2 MXP1 MXP2 MOP: units
-box -3.805um 11.42um -3.805um 11.42um
+box -3.805um 11.67um -3.805um 11.67um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 MSP1 w 0.42 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MSP1
 clockwise 270
 sideways
-box -2.315um 11.42um -2.315um 11.42um
+box -2.315um 11.67um -2.315um 11.67um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 MSP2 w 0.42 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MSP2
 clockwise 270
 sideways
-box -0.825um 11.42um -0.825um 11.42um
+box -0.825um 11.67um -0.825um 11.67um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 MXP1 w 0.42 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MXP1
 clockwise 270
 sideways
-box 0.665um 11.42um 0.665um 11.42um
+box 0.665um 11.67um 0.665um 11.67um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 MXP2 w 0.42 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MXP2
 clockwise 270
 sideways
-box 2.155um 11.42um 2.155um 11.42um
+box 2.155um 11.67um 2.155um 11.67um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 MOP w 0.84 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MOP
 clockwise 270
 sideways
 
 # devices MSP1 MSP2 MXP1 MXP2 MOP: tap ring
-box -4.825um 10.1um 4.825um 10.7um
+box -4.825um 10.35um 4.825um 10.95um
 paint nsd
-box -4.805um 10.12um 4.805um 10.68um
+box -4.805um 10.37um 4.805um 10.93um
 paint li
-box -4.805um 10.12um 4.805um 10.68um
+box -4.805um 10.37um 4.805um 10.93um
 paint m1
-box -4.825um 15.68um 4.825um 16.28um
+box -4.825um 15.93um 4.825um 16.53um
 paint nsd
-box -4.805um 15.7um 4.805um 16.26um
+box -4.805um 15.95um 4.805um 16.51um
 paint li
-box -4.805um 15.7um 4.805um 16.26um
+box -4.805um 15.95um 4.805um 16.51um
 paint m1
-box -4.825um 10.1um -4.225um 16.28um
+box -4.825um 10.35um -4.225um 16.53um
 paint nsd
-box -4.805um 10.12um -4.245um 16.26um
+box -4.805um 10.37um -4.245um 16.51um
 paint li
-box -4.805um 10.12um -4.245um 16.26um
+box -4.805um 10.37um -4.245um 16.51um
 paint m1
-box 4.225um 10.1um 4.825um 16.28um
+box 4.225um 10.35um 4.825um 16.53um
 paint nsd
-box 4.245um 10.12um 4.805um 16.26um
+box 4.245um 10.37um 4.805um 16.51um
 paint li
-box 4.245um 10.12um 4.805um 16.26um
+box 4.245um 10.37um 4.805um 16.51um
 paint m1
-box -4.695um 10.23um 4.695um 10.57um
+box -4.695um 10.48um 4.695um 10.82um
 paint nsc
-box -4.695um 10.23um 4.695um 10.57um
+box -4.695um 10.48um 4.695um 10.82um
 paint mcon
-box -4.695um 15.81um 4.695um 16.15um
+box -4.695um 16.06um 4.695um 16.4um
 paint nsc
-box -4.695um 15.81um 4.695um 16.15um
+box -4.695um 16.06um 4.695um 16.4um
 paint mcon
-box -4.695um 10.23um -4.355um 16.15um
+box -4.695um 10.48um -4.355um 16.4um
 paint nsc
-box -4.695um 10.23um -4.355um 16.15um
+box -4.695um 10.48um -4.355um 16.4um
 paint mcon
-box 4.355um 10.23um 4.695um 16.15um
+box 4.355um 10.48um 4.695um 16.4um
 paint nsc
-box 4.355um 10.23um 4.695um 16.15um
+box 4.355um 10.48um 4.695um 16.4um
 paint mcon
-box -5.005um 9.92um 5.005um 16.46um
+box -5.005um 10.17um 5.005um 16.71um
 paint nwell
 
 # devices MSP1 MSP2 MXP1 MXP2 MOP: dummies tied to VDD
@@ -353,257 +353,257 @@ paint nwell
 # devices MSP1 MSP2 MXP1 MXP2 MOP: gate pads joined along the fingers
 
 # devices MSP1 MSP2 MXP1 MXP2 MOP: stubs and tracks
-box -3.225um 11.42um -2.965um 11.86um
+box -3.225um 11.67um -2.965um 12.11um
 paint m1
-box -3.225um 12.34um -2.965um 13.15um
+box -3.225um 12.59um -2.965um 13.4um
 paint m1
-box -3.74um 11.88um -3.51um 12.87um
+box -3.74um 12.13um -3.51um 13.12um
 paint m1
-box -1.735um 11.63um -1.475um 12.66um
+box -1.735um 11.88um -1.475um 12.91um
 paint m1
-box -1.735um 12.92um -1.475um 14.96um
+box -1.735um 13.17um -1.475um 15.21um
 paint m1
-box -2.25um 11.91um -2.02um 13.12um
+box -2.25um 12.16um -2.02um 13.37um
 paint m1
-box -0.245um 11.42um 0.015um 11.86um
+box -0.245um 11.67um 0.015um 12.11um
 paint m1
-box -0.245um 12.92um 0.015um 14.04um
+box -0.245um 13.17um 0.015um 14.29um
 paint m1
-box -0.76um 11.91um -0.53um 14.5um
+box -0.76um 12.16um -0.53um 14.75um
 paint m1
-box 1.245um 11.42um 1.505um 11.86um
+box 1.245um 11.67um 1.505um 12.11um
 paint m1
-box 1.245um 12.92um 1.505um 14.5um
+box 1.245um 13.17um 1.505um 14.75um
 paint m1
-box 0.73um 11.91um 0.96um 14.04um
+box 0.73um 12.16um 0.96um 14.29um
 paint m1
-box 2.945um 11.42um 3.205um 11.86um
+box 2.945um 11.67um 3.205um 12.11um
 paint m1
-box 2.945um 12.07um 3.205um 13.58um
+box 2.945um 12.32um 3.205um 13.83um
 paint m1
-box 2.22um 11.82um 2.45um 14.5um
+box 2.22um 12.07um 2.45um 14.75um
 paint m1
-box -4.005um 11.42um 3.375um 11.74um
+box -4.13um 11.67um 3.375um 11.99um
 paint m2
-box -3.925um 11.88um -2.705um 12.2um
+box -4.83um 12.13um -3.325um 12.45um
 paint m2
-box -4.705um 12.34um -1.305um 12.66um
+box -3.395um 12.59um 0.67um 12.91um
 paint m2
-box -2.605um 12.8um -1.835um 13.12um
+box -3.43um 13.05um -1.835um 13.37um
 paint m2
-box 0.195um 13.26um 3.375um 13.58um
+box -0.63um 13.51um 3.375um 13.83um
 paint m2
-box -1.905um 13.72um 1.145um 14.04um
+box -2.73um 13.97um 1.145um 14.29um
 paint m2
-box -1.205um 14.18um 2.635um 14.5um
+box -2.03um 14.43um 2.635um 14.75um
 paint m2
-box -1.905um 14.64um 0.095um 14.96um
+box -1.905um 14.89um -0.73um 15.21um
 paint m2
-box -3.225um 11.42um -2.965um 11.74um
+box -3.225um 11.67um -2.965um 11.99um
 paint m1
-box -3.255um 11.45um -2.935um 11.71um
+box -3.255um 11.7um -2.935um 11.96um
 paint m2
-box -3.225um 11.45um -2.965um 11.71um
+box -3.225um 11.7um -2.965um 11.96um
 paint via1
-box -3.225um 12.34um -2.965um 12.66um
+box -3.225um 12.59um -2.965um 12.91um
 paint m1
-box -3.255um 12.37um -2.935um 12.63um
+box -3.255um 12.62um -2.935um 12.88um
 paint m2
-box -3.225um 12.37um -2.965um 12.63um
+box -3.225um 12.62um -2.965um 12.88um
 paint via1
-box -3.755um 11.88um -3.495um 12.2um
+box -3.755um 12.13um -3.495um 12.45um
 paint m1
-box -3.785um 11.91um -3.465um 12.17um
+box -3.785um 12.16um -3.465um 12.42um
 paint m2
-box -3.755um 11.91um -3.495um 12.17um
+box -3.755um 12.16um -3.495um 12.42um
 paint via1
-box -1.735um 12.34um -1.475um 12.66um
+box -1.735um 12.59um -1.475um 12.91um
 paint m1
-box -1.765um 12.37um -1.445um 12.63um
+box -1.765um 12.62um -1.445um 12.88um
 paint m2
-box -1.735um 12.37um -1.475um 12.63um
+box -1.735um 12.62um -1.475um 12.88um
 paint via1
-box -1.735um 14.64um -1.475um 14.96um
+box -1.735um 14.89um -1.475um 15.21um
 paint m1
-box -1.765um 14.67um -1.445um 14.93um
+box -1.765um 14.92um -1.445um 15.18um
 paint m2
-box -1.735um 14.67um -1.475um 14.93um
+box -1.735um 14.92um -1.475um 15.18um
 paint via1
-box -2.265um 12.8um -2.005um 13.12um
+box -2.265um 13.05um -2.005um 13.37um
 paint m1
-box -2.295um 12.83um -1.975um 13.09um
+box -2.295um 13.08um -1.975um 13.34um
 paint m2
-box -2.265um 12.83um -2.005um 13.09um
+box -2.265um 13.08um -2.005um 13.34um
 paint via1
-box -0.245um 11.42um 0.015um 11.74um
+box -0.245um 11.67um 0.015um 11.99um
 paint m1
-box -0.275um 11.45um 0.045um 11.71um
+box -0.275um 11.7um 0.045um 11.96um
 paint m2
-box -0.245um 11.45um 0.015um 11.71um
+box -0.245um 11.7um 0.015um 11.96um
 paint via1
-box -0.245um 13.72um 0.015um 14.04um
+box -0.245um 13.97um 0.015um 14.29um
 paint m1
-box -0.275um 13.75um 0.045um 14.01um
+box -0.275um 14um 0.045um 14.26um
 paint m2
-box -0.245um 13.75um 0.015um 14.01um
+box -0.245um 14um 0.015um 14.26um
 paint via1
-box -0.775um 14.18um -0.515um 14.5um
+box -0.775um 14.43um -0.515um 14.75um
 paint m1
-box -0.805um 14.21um -0.485um 14.47um
+box -0.805um 14.46um -0.485um 14.72um
 paint m2
-box -0.775um 14.21um -0.515um 14.47um
+box -0.775um 14.46um -0.515um 14.72um
 paint via1
-box 1.245um 11.42um 1.505um 11.74um
+box 1.245um 11.67um 1.505um 11.99um
 paint m1
-box 1.215um 11.45um 1.535um 11.71um
+box 1.215um 11.7um 1.535um 11.96um
 paint m2
-box 1.245um 11.45um 1.505um 11.71um
+box 1.245um 11.7um 1.505um 11.96um
 paint via1
-box 1.245um 14.18um 1.505um 14.5um
+box 1.245um 14.43um 1.505um 14.75um
 paint m1
-box 1.215um 14.21um 1.535um 14.47um
+box 1.215um 14.46um 1.535um 14.72um
 paint m2
-box 1.245um 14.21um 1.505um 14.47um
+box 1.245um 14.46um 1.505um 14.72um
 paint via1
-box 0.715um 13.72um 0.975um 14.04um
+box 0.715um 13.97um 0.975um 14.29um
 paint m1
-box 0.685um 13.75um 1.005um 14.01um
+box 0.685um 14um 1.005um 14.26um
 paint m2
-box 0.715um 13.75um 0.975um 14.01um
+box 0.715um 14um 0.975um 14.26um
 paint via1
-box 2.945um 11.42um 3.205um 11.74um
+box 2.945um 11.67um 3.205um 11.99um
 paint m1
-box 2.915um 11.45um 3.235um 11.71um
+box 2.915um 11.7um 3.235um 11.96um
 paint m2
-box 2.945um 11.45um 3.205um 11.71um
+box 2.945um 11.7um 3.205um 11.96um
 paint via1
-box 2.945um 13.26um 3.205um 13.58um
+box 2.945um 13.51um 3.205um 13.83um
 paint m1
-box 2.915um 13.29um 3.235um 13.55um
+box 2.915um 13.54um 3.235um 13.8um
 paint m2
-box 2.945um 13.29um 3.205um 13.55um
+box 2.945um 13.54um 3.205um 13.8um
 paint via1
-box 2.205um 14.18um 2.465um 14.5um
+box 2.205um 14.43um 2.465um 14.75um
 paint m1
-box 2.175um 14.21um 2.495um 14.47um
+box 2.175um 14.46um 2.495um 14.72um
 paint m2
-box 2.205um 14.21um 2.465um 14.47um
+box 2.205um 14.46um 2.465um 14.72um
 paint via1
 
 # links
-box -4.605um -0.05um -4.205um 7.99um
+box -4.03um 0.075um -3.63um 8.115um
 paint m3
-box -3.905um 10.05um -3.505um 16.33um
+box -4.03um 10.3um -3.63um 16.58um
 paint m3
-box -3.205um 1.77um -2.805um 12.39um
+box -4.73um 1.895um -4.33um 12.64um
 paint m3
-box -2.505um 2.23um -2.105um 13.31um
+box -3.33um 2.355um -2.93um 13.56um
 paint m3
-box -1.805um 2.69um -1.405um 14.23um
+box -2.63um 2.815um -2.23um 14.48um
 paint m3
-box -1.105um 3.15um -0.705um 14.69um
+box -1.93um 3.275um -1.53um 14.94um
 paint m3
-box -0.405um 3.61um -0.005um 15.15um
+box -1.23um 3.735um -0.83um 15.4um
 paint m3
-box 0.295um 5.47um 0.695um 13.77um
+box -0.53um 5.595um -0.13um 14.02um
 paint m3
-box -4.605um 12.15um -4.205um 12.85um
+box 0.17um 12.4um 0.57um 13.1um
 paint m3
-box -4.545um 1.52um -4.265um 1.8um
+box -3.97um 1.645um -3.69um 1.925um
 paint via2
-box -3.145um 1.98um -2.865um 2.26um
+box -4.67um 2.105um -4.39um 2.385um
 paint via2
-box -2.445um 2.44um -2.165um 2.72um
+box -3.27um 2.565um -2.99um 2.845um
 paint via2
-box -1.745um 2.9um -1.465um 3.18um
+box -2.57um 3.025um -2.29um 3.305um
 paint via2
-box -1.045um 3.36um -0.765um 3.64um
+box -1.87um 3.485um -1.59um 3.765um
 paint via2
-box -0.345um 3.82um -0.065um 4.1um
+box -1.17um 3.945um -0.89um 4.225um
 paint via2
-box -4.545um 4.76um -4.265um 5.04um
+box -3.97um 4.885um -3.69um 5.165um
 paint via2
-box -1.745um 5.22um -1.465um 5.5um
+box -2.57um 5.345um -2.29um 5.625um
 paint via2
-box 0.355um 5.68um 0.635um 5.96um
+box -0.47um 5.805um -0.19um 6.085um
 paint via2
-box -1.045um 6.14um -0.765um 6.42um
+box -1.87um 6.265um -1.59um 6.545um
 paint via2
-box -4.565um 0.17um -4.245um 0.43um
+box -3.99um 0.295um -3.67um 0.555um
 paint m1
-box -4.565um 0.17um -4.245um 0.43um
+box -3.99um 0.295um -3.67um 0.555um
 paint m2
-box -4.535um 0.17um -4.275um 0.43um
+box -3.96um 0.295um -3.7um 0.555um
 paint via1
-box -4.605um 0.1um -4.205um 0.5um
+box -4.03um 0.225um -3.63um 0.625um
 paint m2
-box -4.545um 0.16um -4.265um 0.44um
+box -3.97um 0.285um -3.69um 0.565um
 paint via2
-box -4.565um 7.51um -4.245um 7.77um
+box -3.99um 7.635um -3.67um 7.895um
 paint m1
-box -4.565um 7.51um -4.245um 7.77um
+box -3.99um 7.635um -3.67um 7.895um
 paint m2
-box -4.535um 7.51um -4.275um 7.77um
+box -3.96um 7.635um -3.7um 7.895um
 paint via1
-box -4.605um 7.44um -4.205um 7.84um
+box -4.03um 7.565um -3.63um 7.965um
 paint m2
-box -4.545um 7.5um -4.265um 7.78um
+box -3.97um 7.625um -3.69um 7.905um
 paint via2
-box -3.845um 11.44um -3.565um 11.72um
+box -3.97um 11.69um -3.69um 11.97um
 paint via2
-box -3.145um 11.9um -2.865um 12.18um
+box -4.67um 12.15um -4.39um 12.43um
 paint via2
-box -4.545um 12.36um -4.265um 12.64um
+box 0.23um 12.61um 0.51um 12.89um
 paint via2
-box -2.445um 12.82um -2.165um 13.1um
+box -3.27um 13.07um -2.99um 13.35um
 paint via2
-box 0.355um 13.28um 0.635um 13.56um
+box -0.47um 13.53um -0.19um 13.81um
 paint via2
-box -1.745um 13.74um -1.465um 14.02um
+box -2.57um 13.99um -2.29um 14.27um
 paint via2
-box -1.045um 14.2um -0.765um 14.48um
+box -1.87um 14.45um -1.59um 14.73um
 paint via2
-box -0.345um 14.66um -0.065um 14.94um
+box -1.17um 14.91um -0.89um 15.19um
 paint via2
-box -3.865um 10.27um -3.545um 10.53um
+box -3.99um 10.52um -3.67um 10.78um
 paint m1
-box -3.865um 10.27um -3.545um 10.53um
+box -3.99um 10.52um -3.67um 10.78um
 paint m2
-box -3.835um 10.27um -3.575um 10.53um
+box -3.96um 10.52um -3.7um 10.78um
 paint via1
-box -3.905um 10.2um -3.505um 10.6um
+box -4.03um 10.45um -3.63um 10.85um
 paint m2
-box -3.845um 10.26um -3.565um 10.54um
+box -3.97um 10.51um -3.69um 10.79um
 paint via2
-box -3.865um 15.85um -3.545um 16.11um
+box -3.99um 16.1um -3.67um 16.36um
 paint m1
-box -3.865um 15.85um -3.545um 16.11um
+box -3.99um 16.1um -3.67um 16.36um
 paint m2
-box -3.835um 15.85um -3.575um 16.11um
+box -3.96um 16.1um -3.7um 16.36um
 paint via1
-box -3.905um 15.78um -3.505um 16.18um
+box -4.03um 16.03um -3.63um 16.43um
 paint m2
-box -3.845um 15.84um -3.565um 16.12um
+box -3.97um 16.09um -3.69um 16.37um
 paint via2
 
 # ports and inner nets
-box -4.405um 3.97um -4.405um 3.97um
+box -3.83um 4.095um -3.83um 4.095um
 label VSS c m3
-box -3.705um 13.19um -3.705um 13.19um
+box -3.83um 13.44um -3.83um 13.44um
 label VDD c m3
-box -3.005um 7.08um -3.005um 7.08um
+box -4.53um 7.27um -4.53um 7.27um
 label RST c m3
-box -2.305um 7.77um -2.305um 7.77um
+box -3.13um 7.96um -3.13um 7.96um
 label Z c m3
-box -1.605um 8.46um -1.605um 8.46um
+box -2.43um 8.65um -2.43um 8.65um
 label Q c m3
-box -0.905um 8.92um -0.905um 8.92um
+box -1.73um 9.11um -1.73um 9.11um
 label QB c m3
-box -0.205um 9.38um -0.205um 9.38um
+box -1.03um 9.57um -1.03um 9.57um
 label S c m3
-box 0.495um 9.62um 0.495um 9.62um
+box -0.33um 9.805um -0.33um 9.805um
 label OUT c m3
-box -4.405um 12.5um -4.405um 12.5um
+box 0.37um 12.75um 0.37um 12.75um
 label SP c m3
 
 select top cell

@@ -317,321 +317,321 @@ box 0.18um 19.93um 0.44um 20.19um
 paint via1
 
 # array MN1 MN2: units
-box -2.91um 41.8um -2.91um 41.8um
+box -2.91um 41.925um -2.91um 41.925um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MN1_MN2_r0c0 w 0.42 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MN1_MN2_r0c0
 clockwise 270
 sideways
-box -1.3um 41.8um -1.3um 41.8um
+box -1.3um 41.925um -1.3um 41.925um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MN1_MN2_r0c1 w 0.42 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MN1_MN2_r0c1
 clockwise 270
 sideways
-box 0.31um 41.8um 0.31um 41.8um
+box 0.31um 41.925um 0.31um 41.925um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MN1_MN2_r0c2 w 0.42 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MN1_MN2_r0c2
 clockwise 270
 sideways
-box 1.92um 41.8um 1.92um 41.8um
+box 1.92um 41.925um 1.92um 41.925um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MN1_MN2_r0c3 w 0.42 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MN1_MN2_r0c3
 clockwise 270
 sideways
-box -2.91um 43.5um -2.91um 43.5um
+box -2.91um 43.625um -2.91um 43.625um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MN1_MN2_r1c0 w 0.42 l 12.39 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MN1_MN2_r1c0
 clockwise 270
 sideways
-box -1.3um 43.5um -1.3um 43.5um
+box -1.3um 43.625um -1.3um 43.625um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MN2_r1c1 w 0.42 l 12.39 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MN2_r1c1
 clockwise 270
 sideways
-box 0.31um 43.5um 0.31um 43.5um
+box 0.31um 43.625um 0.31um 43.625um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MN1_r1c2 w 0.42 l 12.39 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MN1_r1c2
 clockwise 270
 sideways
-box 1.92um 43.5um 1.92um 43.5um
+box 1.92um 43.625um 1.92um 43.625um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MN1_MN2_r1c3 w 0.42 l 12.39 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MN1_MN2_r1c3
 clockwise 270
 sideways
-box -2.91um 57.09um -2.91um 57.09um
+box -2.91um 57.215um -2.91um 57.215um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MN1_MN2_r2c0 w 0.42 l 12.39 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MN1_MN2_r2c0
 clockwise 270
 sideways
-box -1.3um 57.09um -1.3um 57.09um
+box -1.3um 57.215um -1.3um 57.215um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MN1_r2c1 w 0.42 l 12.39 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MN1_r2c1
 clockwise 270
 sideways
-box 0.31um 57.09um 0.31um 57.09um
+box 0.31um 57.215um 0.31um 57.215um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MN2_r2c2 w 0.42 l 12.39 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MN2_r2c2
 clockwise 270
 sideways
-box 1.92um 57.09um 1.92um 57.09um
+box 1.92um 57.215um 1.92um 57.215um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MN1_MN2_r2c3 w 0.42 l 12.39 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MN1_MN2_r2c3
 clockwise 270
 sideways
-box -2.91um 70.68um -2.91um 70.68um
+box -2.91um 70.805um -2.91um 70.805um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MN1_MN2_r3c0 w 0.42 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MN1_MN2_r3c0
 clockwise 270
 sideways
-box -1.3um 70.68um -1.3um 70.68um
+box -1.3um 70.805um -1.3um 70.805um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MN1_MN2_r3c1 w 0.42 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MN1_MN2_r3c1
 clockwise 270
 sideways
-box 0.31um 70.68um 0.31um 70.68um
+box 0.31um 70.805um 0.31um 70.805um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MN1_MN2_r3c2 w 0.42 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MN1_MN2_r3c2
 clockwise 270
 sideways
-box 1.92um 70.68um 1.92um 70.68um
+box 1.92um 70.805um 1.92um 70.805um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MN1_MN2_r3c3 w 0.42 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MN1_MN2_r3c3
 clockwise 270
 sideways
 
 # array MN1 MN2: tap ring
-box -4.11um 40.6um 4.11um 41.2um
+box -4.11um 40.725um 4.11um 41.325um
 paint psd
-box -4.09um 40.62um 4.09um 41.18um
+box -4.09um 40.745um 4.09um 41.305um
 paint li
-box -4.09um 40.62um 4.09um 41.18um
+box -4.09um 40.745um 4.09um 41.305um
 paint m1
-box -4.11um 72.36um 4.11um 72.96um
+box -4.11um 72.485um 4.11um 73.085um
 paint psd
-box -4.09um 72.38um 4.09um 72.94um
+box -4.09um 72.505um 4.09um 73.065um
 paint li
-box -4.09um 72.38um 4.09um 72.94um
+box -4.09um 72.505um 4.09um 73.065um
 paint m1
-box -4.11um 40.6um -3.51um 72.96um
+box -4.11um 40.725um -3.51um 73.085um
 paint psd
-box -4.09um 40.62um -3.53um 72.94um
+box -4.09um 40.745um -3.53um 73.065um
 paint li
-box -4.09um 40.62um -3.53um 72.94um
+box -4.09um 40.745um -3.53um 73.065um
 paint m1
-box 3.51um 40.6um 4.11um 72.96um
+box 3.51um 40.725um 4.11um 73.085um
 paint psd
-box 3.53um 40.62um 4.09um 72.94um
+box 3.53um 40.745um 4.09um 73.065um
 paint li
-box 3.53um 40.62um 4.09um 72.94um
+box 3.53um 40.745um 4.09um 73.065um
 paint m1
-box -3.98um 40.73um 3.98um 41.07um
+box -3.98um 40.855um 3.98um 41.195um
 paint psc
-box -3.98um 40.73um 3.98um 41.07um
+box -3.98um 40.855um 3.98um 41.195um
 paint mcon
-box -3.98um 72.49um 3.98um 72.83um
+box -3.98um 72.615um 3.98um 72.955um
 paint psc
-box -3.98um 72.49um 3.98um 72.83um
+box -3.98um 72.615um 3.98um 72.955um
 paint mcon
-box -3.98um 40.73um -3.64um 72.83um
+box -3.98um 40.855um -3.64um 72.955um
 paint psc
-box -3.98um 40.73um -3.64um 72.83um
+box -3.98um 40.855um -3.64um 72.955um
 paint mcon
-box 3.64um 40.73um 3.98um 72.83um
+box 3.64um 40.855um 3.98um 72.955um
 paint psc
-box 3.64um 40.73um 3.98um 72.83um
+box 3.64um 40.855um 3.98um 72.955um
 paint mcon
 
 # array MN1 MN2: dummies tied to VSS
-box -3.81um 41.8um -1.92um 42.88um
+box -3.81um 41.925um -1.92um 43.005um
 paint m1
-box -1.3um 40.9um -0.31um 42.88um
+box -1.3um 41.025um -0.31um 43.005um
 paint m1
-box 0.31um 40.9um 1.3um 42.88um
+box 0.31um 41.025um 1.3um 43.005um
 paint m1
-box 1.92um 41.8um 3.81um 42.88um
+box 1.92um 41.925um 3.81um 43.005um
 paint m1
-box -3.81um 43.5um -1.92um 56.47um
+box -3.81um 43.625um -1.92um 56.595um
 paint m1
-box 1.92um 43.5um 3.81um 56.47um
+box 1.92um 43.625um 3.81um 56.595um
 paint m1
-box -3.81um 57.09um -1.92um 70.06um
+box -3.81um 57.215um -1.92um 70.185um
 paint m1
-box 1.92um 57.09um 3.81um 70.06um
+box 1.92um 57.215um 3.81um 70.185um
 paint m1
-box -3.81um 70.68um -1.92um 71.76um
+box -3.81um 70.805um -1.92um 71.885um
 paint m1
-box -1.3um 70.68um -0.31um 72.66um
+box -1.3um 70.805um -0.31um 72.785um
 paint m1
-box 0.31um 70.68um 1.3um 72.66um
+box 0.31um 70.805um 1.3um 72.785um
 paint m1
-box 1.92um 70.68um 3.81um 71.76um
+box 1.92um 70.805um 3.81um 71.885um
 paint m1
 
 # array MN1 MN2: gate pads joined along the fingers
 
 # array MN1 MN2: stubs and tracks
-box -0.78um 43.5um -0.52um 43.82um
+box -0.78um 43.625um -0.52um 43.945um
 paint m1
-box -0.78um 44.42um -0.52um 56.44um
+box -0.78um 44.545um -0.52um 56.565um
 paint m1
-box -1.25um 43.81um -1.02um 56.16um
+box -1.25um 43.935um -1.02um 56.285um
 paint m1
-box 0.83um 43.5um 1.09um 43.82um
+box 0.83um 43.625um 1.09um 43.945um
 paint m1
-box 0.83um 43.96um 1.09um 56.44um
+box 0.83um 44.085um 1.09um 56.565um
 paint m1
-box 0.36um 43.81um 0.59um 56.16um
+box 0.36um 43.935um 0.59um 56.285um
 paint m1
-box -0.78um 57.09um -0.52um 57.41um
+box -0.78um 57.215um -0.52um 57.535um
 paint m1
-box -0.78um 57.55um -0.52um 70.03um
+box -0.78um 57.675um -0.52um 70.155um
 paint m1
-box -1.25um 57.4um -1.02um 69.75um
+box -1.25um 57.525um -1.02um 69.875um
 paint m1
-box 0.83um 57.09um 1.09um 57.41um
+box 0.83um 57.215um 1.09um 57.535um
 paint m1
-box 0.83um 58.01um 1.09um 70.03um
+box 0.83um 58.135um 1.09um 70.155um
 paint m1
-box 0.36um 57.4um 0.59um 69.75um
+box 0.36um 57.525um 0.59um 69.875um
 paint m1
-box -2.39um 43.5um 1.26um 43.82um
+box -2.39um 43.625um 1.26um 43.945um
 paint m2
-box -4.49um 43.96um 1.26um 44.28um
+box -4.49um 44.085um 1.26um 44.405um
 paint m2
-box -1.435um 44.42um -0.35um 44.74um
+box -1.435um 44.545um -0.35um 44.865um
 paint m2
-box -2.39um 57.09um 1.26um 57.41um
+box -2.39um 57.215um 1.26um 57.535um
 paint m2
-box -4.49um 57.55um -0.35um 57.87um
+box -4.49um 57.675um -0.35um 57.995um
 paint m2
-box -0.99um 58.01um 1.26um 58.33um
+box -0.99um 58.135um 1.26um 58.455um
 paint m2
-box -0.78um 43.5um -0.52um 43.82um
+box -0.78um 43.625um -0.52um 43.945um
 paint m1
-box -0.81um 43.53um -0.49um 43.79um
+box -0.81um 43.655um -0.49um 43.915um
 paint m2
-box -0.78um 43.53um -0.52um 43.79um
+box -0.78um 43.655um -0.52um 43.915um
 paint via1
-box -0.78um 44.42um -0.52um 44.74um
+box -0.78um 44.545um -0.52um 44.865um
 paint m1
-box -0.81um 44.45um -0.49um 44.71um
+box -0.81um 44.575um -0.49um 44.835um
 paint m2
-box -0.78um 44.45um -0.52um 44.71um
+box -0.78um 44.575um -0.52um 44.835um
 paint via1
-box -1.265um 44.42um -1.005um 44.74um
+box -1.265um 44.545um -1.005um 44.865um
 paint m1
-box -1.295um 44.45um -0.975um 44.71um
+box -1.295um 44.575um -0.975um 44.835um
 paint m2
-box -1.265um 44.45um -1.005um 44.71um
+box -1.265um 44.575um -1.005um 44.835um
 paint via1
-box 0.83um 43.5um 1.09um 43.82um
+box 0.83um 43.625um 1.09um 43.945um
 paint m1
-box 0.8um 43.53um 1.12um 43.79um
+box 0.8um 43.655um 1.12um 43.915um
 paint m2
-box 0.83um 43.53um 1.09um 43.79um
+box 0.83um 43.655um 1.09um 43.915um
 paint via1
-box 0.83um 43.96um 1.09um 44.28um
+box 0.83um 44.085um 1.09um 44.405um
 paint m1
-box 0.8um 43.99um 1.12um 44.25um
+box 0.8um 44.115um 1.12um 44.375um
 paint m2
-box 0.83um 43.99um 1.09um 44.25um
+box 0.83um 44.115um 1.09um 44.375um
 paint via1
-box 0.345um 43.96um 0.605um 44.28um
+box 0.345um 44.085um 0.605um 44.405um
 paint m1
-box 0.315um 43.99um 0.635um 44.25um
+box 0.315um 44.115um 0.635um 44.375um
 paint m2
-box 0.345um 43.99um 0.605um 44.25um
+box 0.345um 44.115um 0.605um 44.375um
 paint via1
-box -0.78um 57.09um -0.52um 57.41um
+box -0.78um 57.215um -0.52um 57.535um
 paint m1
-box -0.81um 57.12um -0.49um 57.38um
+box -0.81um 57.245um -0.49um 57.505um
 paint m2
-box -0.78um 57.12um -0.52um 57.38um
+box -0.78um 57.245um -0.52um 57.505um
 paint via1
-box -0.78um 57.55um -0.52um 57.87um
+box -0.78um 57.675um -0.52um 57.995um
 paint m1
-box -0.81um 57.58um -0.49um 57.84um
+box -0.81um 57.705um -0.49um 57.965um
 paint m2
-box -0.78um 57.58um -0.52um 57.84um
+box -0.78um 57.705um -0.52um 57.965um
 paint via1
-box -1.265um 57.55um -1.005um 57.87um
+box -1.265um 57.675um -1.005um 57.995um
 paint m1
-box -1.295um 57.58um -0.975um 57.84um
+box -1.295um 57.705um -0.975um 57.965um
 paint m2
-box -1.265um 57.58um -1.005um 57.84um
+box -1.265um 57.705um -1.005um 57.965um
 paint via1
-box 0.83um 57.09um 1.09um 57.41um
+box 0.83um 57.215um 1.09um 57.535um
 paint m1
-box 0.8um 57.12um 1.12um 57.38um
+box 0.8um 57.245um 1.12um 57.505um
 paint m2
-box 0.83um 57.12um 1.09um 57.38um
+box 0.83um 57.245um 1.09um 57.505um
 paint via1
-box 0.83um 58.01um 1.09um 58.33um
+box 0.83um 58.135um 1.09um 58.455um
 paint m1
-box 0.8um 58.04um 1.12um 58.3um
+box 0.8um 58.165um 1.12um 58.425um
 paint m2
-box 0.83um 58.04um 1.09um 58.3um
+box 0.83um 58.165um 1.09um 58.425um
 paint via1
-box 0.345um 58.01um 0.605um 58.33um
+box 0.345um 58.135um 0.605um 58.455um
 paint m1
-box 0.315um 58.04um 0.635um 58.3um
+box 0.315um 58.165um 0.635um 58.425um
 paint m2
-box 0.345um 58.04um 0.605um 58.3um
+box 0.345um 58.165um 0.605um 58.425um
 paint via1
 
 # devices MC1 MC2: units
-box -2.94um 76.44um -2.94um 76.44um
+box -2.94um 76.69um -2.94um 76.69um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 MC1 w 2 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MC1
 clockwise 270
 sideways
-box 0.13um 76.44um 0.13um 76.44um
+box 0.13um 76.69um 0.13um 76.69um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 MC2 w 2 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MC2
 clockwise 270
 sideways
 
 # devices MC1 MC2: tap ring
-box -3.96um 75.12um 3.96um 75.72um
+box -3.96um 75.37um 3.96um 75.97um
 paint nsd
-box -3.94um 75.14um 3.94um 75.7um
+box -3.94um 75.39um 3.94um 75.95um
 paint li
-box -3.94um 75.14um 3.94um 75.7um
+box -3.94um 75.39um 3.94um 75.95um
 paint m1
-box -3.96um 79.32um 3.96um 79.92um
+box -3.96um 79.57um 3.96um 80.17um
 paint nsd
-box -3.94um 79.34um 3.94um 79.9um
+box -3.94um 79.59um 3.94um 80.15um
 paint li
-box -3.94um 79.34um 3.94um 79.9um
+box -3.94um 79.59um 3.94um 80.15um
 paint m1
-box -3.96um 75.12um -3.36um 79.92um
+box -3.96um 75.37um -3.36um 80.17um
 paint nsd
-box -3.94um 75.14um -3.38um 79.9um
+box -3.94um 75.39um -3.38um 80.15um
 paint li
-box -3.94um 75.14um -3.38um 79.9um
+box -3.94um 75.39um -3.38um 80.15um
 paint m1
-box 3.36um 75.12um 3.96um 79.92um
+box 3.36um 75.37um 3.96um 80.17um
 paint nsd
-box 3.38um 75.14um 3.94um 79.9um
+box 3.38um 75.39um 3.94um 80.15um
 paint li
-box 3.38um 75.14um 3.94um 79.9um
+box 3.38um 75.39um 3.94um 80.15um
 paint m1
-box -3.83um 75.25um 3.83um 75.59um
+box -3.83um 75.5um 3.83um 75.84um
 paint nsc
-box -3.83um 75.25um 3.83um 75.59um
+box -3.83um 75.5um 3.83um 75.84um
 paint mcon
-box -3.83um 79.45um 3.83um 79.79um
+box -3.83um 79.7um 3.83um 80.04um
 paint nsc
-box -3.83um 79.45um 3.83um 79.79um
+box -3.83um 79.7um 3.83um 80.04um
 paint mcon
-box -3.83um 75.25um -3.49um 79.79um
+box -3.83um 75.5um -3.49um 80.04um
 paint nsc
-box -3.83um 75.25um -3.49um 79.79um
+box -3.83um 75.5um -3.49um 80.04um
 paint mcon
-box 3.49um 75.25um 3.83um 79.79um
+box 3.49um 75.5um 3.83um 80.04um
 paint nsc
-box 3.49um 75.25um 3.83um 79.79um
+box 3.49um 75.5um 3.83um 80.04um
 paint mcon
-box -4.14um 74.94um 4.14um 80.1um
+box -4.14um 75.19um 4.14um 80.35um
 paint nwell
 
 # devices MC1 MC2: dummies tied to VDD
@@ -639,81 +639,81 @@ paint nwell
 # devices MC1 MC2: gate pads joined along the fingers
 
 # devices MC1 MC2: stubs and tracks
-box -1.57um 76.44um -1.31um 76.88um
+box -1.57um 76.69um -1.31um 77.13um
 paint m1
-box -1.57um 77.44um -1.31um 78.14um
+box -1.57um 77.69um -1.31um 78.39um
 paint m1
-box -2.875um 76.93um -2.645um 77.68um
+box -2.875um 77.18um -2.645um 77.93um
 paint m1
-box 1.5um 76.65um 1.76um 77.22um
+box 1.5um 76.9um 1.76um 77.47um
 paint m1
-box 1.5um 77.44um 1.76um 78.6um
+box 1.5um 77.69um 1.76um 78.85um
 paint m1
-box 0.195um 76.93um 0.425um 77.68um
+box 0.195um 77.18um 0.425um 77.93um
 paint m1
-box -3.79um 76.44um -1.14um 76.76um
+box -3.79um 76.69um -1.14um 77.01um
 paint m2
-box -1.69um 76.9um 1.93um 77.22um
+box -1.69um 77.15um 1.93um 77.47um
 paint m2
-box -3.06um 77.36um 0.61um 77.68um
+box -3.06um 77.61um 0.61um 77.93um
 paint m2
-box -4.49um 77.82um -1.14um 78.14um
+box -4.49um 78.07um -1.14um 78.39um
 paint m2
-box -0.99um 78.28um 1.93um 78.6um
+box -0.99um 78.53um 1.93um 78.85um
 paint m2
-box -1.57um 76.44um -1.31um 76.76um
+box -1.57um 76.69um -1.31um 77.01um
 paint m1
-box -1.6um 76.47um -1.28um 76.73um
+box -1.6um 76.72um -1.28um 76.98um
 paint m2
-box -1.57um 76.47um -1.31um 76.73um
+box -1.57um 76.72um -1.31um 76.98um
 paint via1
-box -1.57um 77.82um -1.31um 78.14um
+box -1.57um 78.07um -1.31um 78.39um
 paint m1
-box -1.6um 77.85um -1.28um 78.11um
+box -1.6um 78.1um -1.28um 78.36um
 paint m2
-box -1.57um 77.85um -1.31um 78.11um
+box -1.57um 78.1um -1.31um 78.36um
 paint via1
-box -2.89um 77.36um -2.63um 77.68um
+box -2.89um 77.61um -2.63um 77.93um
 paint m1
-box -2.92um 77.39um -2.6um 77.65um
+box -2.92um 77.64um -2.6um 77.9um
 paint m2
-box -2.89um 77.39um -2.63um 77.65um
+box -2.89um 77.64um -2.63um 77.9um
 paint via1
-box 1.5um 76.9um 1.76um 77.22um
+box 1.5um 77.15um 1.76um 77.47um
 paint m1
-box 1.47um 76.93um 1.79um 77.19um
+box 1.47um 77.18um 1.79um 77.44um
 paint m2
-box 1.5um 76.93um 1.76um 77.19um
+box 1.5um 77.18um 1.76um 77.44um
 paint via1
-box 1.5um 78.28um 1.76um 78.6um
+box 1.5um 78.53um 1.76um 78.85um
 paint m1
-box 1.47um 78.31um 1.79um 78.57um
+box 1.47um 78.56um 1.79um 78.82um
 paint m2
-box 1.5um 78.31um 1.76um 78.57um
+box 1.5um 78.56um 1.76um 78.82um
 paint via1
-box 0.18um 77.36um 0.44um 77.68um
+box 0.18um 77.61um 0.44um 77.93um
 paint m1
-box 0.15um 77.39um 0.47um 77.65um
+box 0.15um 77.64um 0.47um 77.9um
 paint m2
-box 0.18um 77.39um 0.44um 77.65um
+box 0.18um 77.64um 0.44um 77.9um
 paint via1
 
 # links
-box -2.99um 0.13um -2.59um 79.97um
+box -2.99um 0.13um -2.59um 80.22um
 paint m3
-box -2.29um 40.55um -1.89um 73.01um
+box -2.29um 40.675um -1.89um 73.135um
 paint m3
 box -4.39um 3.96um -3.99um 20.41um
 paint m3
-box -3.69um 4.42um -3.29um 76.95um
+box -3.69um 4.42um -3.29um 77.2um
 paint m3
-box -1.59um 4.88um -1.19um 77.41um
+box -1.59um 4.88um -1.19um 77.66um
 paint m3
-box -4.39um 43.77um -3.99um 78.33um
+box -4.39um 43.895um -3.99um 78.58um
 paint m3
-box -0.89um 44.23um -0.49um 78.79um
+box -0.89um 44.355um -0.49um 79.04um
 paint m3
-box -2.29um 77.17um -1.89um 77.87um
+box -2.29um 77.42um -1.89um 78.12um
 paint m3
 box -2.93um 3.71um -2.65um 3.99um
 paint via2
@@ -755,85 +755,85 @@ box -2.99um 37.94um -2.59um 38.34um
 paint m2
 box -2.93um 38um -2.65um 38.28um
 paint via2
-box -2.23um 43.52um -1.95um 43.8um
+box -2.23um 43.645um -1.95um 43.925um
 paint via2
-box -4.33um 43.98um -4.05um 44.26um
+box -4.33um 44.105um -4.05um 44.385um
 paint via2
-box -0.83um 44.44um -0.55um 44.72um
+box -0.83um 44.565um -0.55um 44.845um
 paint via2
-box -2.23um 57.11um -1.95um 57.39um
+box -2.23um 57.235um -1.95um 57.515um
 paint via2
-box -4.33um 57.57um -4.05um 57.85um
+box -4.33um 57.695um -4.05um 57.975um
 paint via2
-box -0.83um 58.03um -0.55um 58.31um
+box -0.83um 58.155um -0.55um 58.435um
 paint via2
-box -2.25um 40.77um -1.93um 41.03um
+box -2.25um 40.895um -1.93um 41.155um
 paint m1
-box -2.25um 40.77um -1.93um 41.03um
+box -2.25um 40.895um -1.93um 41.155um
 paint m2
-box -2.22um 40.77um -1.96um 41.03um
+box -2.22um 40.895um -1.96um 41.155um
 paint via1
-box -2.29um 40.7um -1.89um 41.1um
+box -2.29um 40.825um -1.89um 41.225um
 paint m2
-box -2.23um 40.76um -1.95um 41.04um
+box -2.23um 40.885um -1.95um 41.165um
 paint via2
-box -2.25um 72.53um -1.93um 72.79um
+box -2.25um 72.655um -1.93um 72.915um
 paint m1
-box -2.25um 72.53um -1.93um 72.79um
+box -2.25um 72.655um -1.93um 72.915um
 paint m2
-box -2.22um 72.53um -1.96um 72.79um
+box -2.22um 72.655um -1.96um 72.915um
 paint via1
-box -2.29um 72.46um -1.89um 72.86um
+box -2.29um 72.585um -1.89um 72.985um
 paint m2
-box -2.23um 72.52um -1.95um 72.8um
+box -2.23um 72.645um -1.95um 72.925um
 paint via2
-box -3.63um 76.46um -3.35um 76.74um
+box -3.63um 76.71um -3.35um 76.99um
 paint via2
-box -1.53um 76.92um -1.25um 77.2um
+box -1.53um 77.17um -1.25um 77.45um
 paint via2
-box -2.23um 77.38um -1.95um 77.66um
+box -2.23um 77.63um -1.95um 77.91um
 paint via2
-box -4.33um 77.84um -4.05um 78.12um
+box -4.33um 78.09um -4.05um 78.37um
 paint via2
-box -0.83um 78.3um -0.55um 78.58um
+box -0.83um 78.55um -0.55um 78.83um
 paint via2
-box -2.95um 75.29um -2.63um 75.55um
+box -2.95um 75.54um -2.63um 75.8um
 paint m1
-box -2.95um 75.29um -2.63um 75.55um
+box -2.95um 75.54um -2.63um 75.8um
 paint m2
-box -2.92um 75.29um -2.66um 75.55um
+box -2.92um 75.54um -2.66um 75.8um
 paint via1
-box -2.99um 75.22um -2.59um 75.62um
+box -2.99um 75.47um -2.59um 75.87um
 paint m2
-box -2.93um 75.28um -2.65um 75.56um
+box -2.93um 75.53um -2.65um 75.81um
 paint via2
-box -2.95um 79.49um -2.63um 79.75um
+box -2.95um 79.74um -2.63um 80um
 paint m1
-box -2.95um 79.49um -2.63um 79.75um
+box -2.95um 79.74um -2.63um 80um
 paint m2
-box -2.92um 79.49um -2.66um 79.75um
+box -2.92um 79.74um -2.66um 80um
 paint via1
-box -2.99um 79.42um -2.59um 79.82um
+box -2.99um 79.67um -2.59um 80.07um
 paint m2
-box -2.93um 79.48um -2.65um 79.76um
+box -2.93um 79.73um -2.65um 80.01um
 paint via2
 
 # ports and inner nets
-box -2.79um 40.05um -2.79um 40.05um
+box -2.79um 40.175um -2.79um 40.175um
 label VDD c m3
-box -2.09um 56.78um -2.09um 56.78um
+box -2.09um 56.905um -2.09um 56.905um
 label VSS c m3
 box -4.19um 12.185um -4.19um 12.185um
 label VBP c m3
-box -3.49um 40.685um -3.49um 40.685um
+box -3.49um 40.81um -3.49um 40.81um
 label X1 c m3
-box -1.39um 41.145um -1.39um 41.145um
+box -1.39um 41.27um -1.39um 41.27um
 label X2 c m3
-box -4.19um 61.05um -4.19um 61.05um
+box -4.19um 61.24um -4.19um 61.24um
 label Y1 c m3
-box -0.69um 61.51um -0.69um 61.51um
+box -0.69um 61.7um -0.69um 61.7um
 label Y2 c m3
-box -2.09um 77.52um -2.09um 77.52um
+box -2.09um 77.77um -2.09um 77.77um
 label VBC c m3
 
 select top cell

@@ -5,596 +5,596 @@ load second_stage -silent
 cellname delete (UNNAMED)
 
 # array MQ1 MQ2: units
-box -4.01um 1.2um -4.01um 1.2um
+box -4.01um 1.325um -4.01um 1.325um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MQ1_MQ2_r0c0 w 0.97 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MQ1_MQ2_r0c0
 clockwise 270
 sideways
-box -1.85um 1.2um -1.85um 1.2um
+box -1.85um 1.325um -1.85um 1.325um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MQ1_MQ2_r0c1 w 0.97 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MQ1_MQ2_r0c1
 clockwise 270
 sideways
-box 0.31um 1.2um 0.31um 1.2um
+box 0.31um 1.325um 0.31um 1.325um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MQ1_MQ2_r0c2 w 0.97 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MQ1_MQ2_r0c2
 clockwise 270
 sideways
-box 2.47um 1.2um 2.47um 1.2um
+box 2.47um 1.325um 2.47um 1.325um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MQ1_MQ2_r0c3 w 0.97 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MQ1_MQ2_r0c3
 clockwise 270
 sideways
-box -4.01um 2.9um -4.01um 2.9um
+box -4.01um 3.025um -4.01um 3.025um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MQ1_MQ2_r1c0 w 0.97 l 2.25 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MQ1_MQ2_r1c0
 clockwise 270
 sideways
-box -1.85um 2.9um -1.85um 2.9um
+box -1.85um 3.025um -1.85um 3.025um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MQ2_r1c1 w 0.97 l 2.25 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MQ2_r1c1
 clockwise 270
 sideways
-box 0.31um 2.9um 0.31um 2.9um
+box 0.31um 3.025um 0.31um 3.025um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MQ1_r1c2 w 0.97 l 2.25 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MQ1_r1c2
 clockwise 270
 sideways
-box 2.47um 2.9um 2.47um 2.9um
+box 2.47um 3.025um 2.47um 3.025um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MQ1_MQ2_r1c3 w 0.97 l 2.25 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MQ1_MQ2_r1c3
 clockwise 270
 sideways
-box -4.01um 6.35um -4.01um 6.35um
+box -4.01um 6.475um -4.01um 6.475um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MQ1_MQ2_r2c0 w 0.97 l 2.25 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MQ1_MQ2_r2c0
 clockwise 270
 sideways
-box -1.85um 6.35um -1.85um 6.35um
+box -1.85um 6.475um -1.85um 6.475um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MQ1_r2c1 w 0.97 l 2.25 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MQ1_r2c1
 clockwise 270
 sideways
-box 0.31um 6.35um 0.31um 6.35um
+box 0.31um 6.475um 0.31um 6.475um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MQ2_r2c2 w 0.97 l 2.25 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MQ2_r2c2
 clockwise 270
 sideways
-box 2.47um 6.35um 2.47um 6.35um
+box 2.47um 6.475um 2.47um 6.475um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MQ1_MQ2_r2c3 w 0.97 l 2.25 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MQ1_MQ2_r2c3
 clockwise 270
 sideways
-box -4.01um 9.8um -4.01um 9.8um
+box -4.01um 9.925um -4.01um 9.925um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MQ1_MQ2_r3c0 w 0.97 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MQ1_MQ2_r3c0
 clockwise 270
 sideways
-box -1.85um 9.8um -1.85um 9.8um
+box -1.85um 9.925um -1.85um 9.925um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MQ1_MQ2_r3c1 w 0.97 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MQ1_MQ2_r3c1
 clockwise 270
 sideways
-box 0.31um 9.8um 0.31um 9.8um
+box 0.31um 9.925um 0.31um 9.925um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MQ1_MQ2_r3c2 w 0.97 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MQ1_MQ2_r3c2
 clockwise 270
 sideways
-box 2.47um 9.8um 2.47um 9.8um
+box 2.47um 9.925um 2.47um 9.925um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 DUM_MQ1_MQ2_r3c3 w 0.97 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_MQ1_MQ2_r3c3
 clockwise 270
 sideways
 
 # array MQ1 MQ2: tap ring
-box -5.21um 0um 5.21um 0.6um
+box -5.21um 0.125um 5.21um 0.725um
 paint psd
-box -5.19um 0.02um 5.19um 0.58um
+box -5.19um 0.145um 5.19um 0.705um
 paint li
-box -5.19um 0.02um 5.19um 0.58um
+box -5.19um 0.145um 5.19um 0.705um
 paint m1
-box -5.21um 11.48um 5.21um 12.08um
+box -5.21um 11.605um 5.21um 12.205um
 paint psd
-box -5.19um 11.5um 5.19um 12.06um
+box -5.19um 11.625um 5.19um 12.185um
 paint li
-box -5.19um 11.5um 5.19um 12.06um
+box -5.19um 11.625um 5.19um 12.185um
 paint m1
-box -5.21um 0um -4.61um 12.08um
+box -5.21um 0.125um -4.61um 12.205um
 paint psd
-box -5.19um 0.02um -4.63um 12.06um
+box -5.19um 0.145um -4.63um 12.185um
 paint li
-box -5.19um 0.02um -4.63um 12.06um
+box -5.19um 0.145um -4.63um 12.185um
 paint m1
-box 4.61um 0um 5.21um 12.08um
+box 4.61um 0.125um 5.21um 12.205um
 paint psd
-box 4.63um 0.02um 5.19um 12.06um
+box 4.63um 0.145um 5.19um 12.185um
 paint li
-box 4.63um 0.02um 5.19um 12.06um
+box 4.63um 0.145um 5.19um 12.185um
 paint m1
-box -5.08um 0.13um 5.08um 0.47um
+box -5.08um 0.255um 5.08um 0.595um
 paint psc
-box -5.08um 0.13um 5.08um 0.47um
+box -5.08um 0.255um 5.08um 0.595um
 paint mcon
-box -5.08um 11.61um 5.08um 11.95um
+box -5.08um 11.735um 5.08um 12.075um
 paint psc
-box -5.08um 11.61um 5.08um 11.95um
+box -5.08um 11.735um 5.08um 12.075um
 paint mcon
-box -5.08um 0.13um -4.74um 11.95um
+box -5.08um 0.255um -4.74um 12.075um
 paint psc
-box -5.08um 0.13um -4.74um 11.95um
+box -5.08um 0.255um -4.74um 12.075um
 paint mcon
-box 4.74um 0.13um 5.08um 11.95um
+box 4.74um 0.255um 5.08um 12.075um
 paint psc
-box 4.74um 0.13um 5.08um 11.95um
+box 4.74um 0.255um 5.08um 12.075um
 paint mcon
 
 # array MQ1 MQ2: dummies tied to VSS
-box -4.91um 1.2um -2.47um 2.28um
+box -4.91um 1.325um -2.47um 2.405um
 paint m1
-box -1.85um 0.3um -0.31um 2.28um
+box -1.85um 0.425um -0.31um 2.405um
 paint m1
-box 0.31um 0.3um 1.85um 2.28um
+box 0.31um 0.425um 1.85um 2.405um
 paint m1
-box 2.47um 1.2um 4.91um 2.28um
+box 2.47um 1.325um 4.91um 2.405um
 paint m1
-box -4.91um 2.9um -2.47um 5.73um
+box -4.91um 3.025um -2.47um 5.855um
 paint m1
-box 2.47um 2.9um 4.91um 5.73um
+box 2.47um 3.025um 4.91um 5.855um
 paint m1
-box -4.91um 6.35um -2.47um 9.18um
+box -4.91um 6.475um -2.47um 9.305um
 paint m1
-box 2.47um 6.35um 4.91um 9.18um
+box 2.47um 6.475um 4.91um 9.305um
 paint m1
-box -4.91um 9.8um -2.47um 10.88um
+box -4.91um 9.925um -2.47um 11.005um
 paint m1
-box -1.85um 9.8um -0.31um 11.78um
+box -1.85um 9.925um -0.31um 11.905um
 paint m1
-box 0.31um 9.8um 1.85um 11.78um
+box 0.31um 9.925um 1.85um 11.905um
 paint m1
-box 2.47um 9.8um 4.91um 10.88um
+box 2.47um 9.925um 4.91um 11.005um
 paint m1
 
 # array MQ1 MQ2: gate pads joined along the fingers
 
 # array MQ1 MQ2: stubs and tracks
-box -1.055um 2.9um -0.795um 3.22um
+box -1.055um 3.025um -0.795um 3.345um
 paint m1
-box -1.055um 4.74um -0.795um 5.7um
+box -1.055um 4.865um -0.795um 5.825um
 paint m1
-box -1.8um 3.21um -1.57um 5.42um
+box -1.8um 3.335um -1.57um 5.545um
 paint m1
-box 1.105um 2.9um 1.365um 3.22um
+box 1.105um 3.025um 1.365um 3.345um
 paint m1
-box 1.105um 4.28um 1.365um 5.7um
+box 1.105um 4.405um 1.365um 5.825um
 paint m1
-box 0.36um 3.21um 0.59um 5.42um
+box 0.36um 3.335um 0.59um 5.545um
 paint m1
-box -1.055um 6.35um -0.795um 6.67um
+box -1.055um 6.475um -0.795um 6.795um
 paint m1
-box -1.055um 7.73um -0.795um 9.15um
+box -1.055um 7.855um -0.795um 9.275um
 paint m1
-box -1.8um 6.66um -1.57um 8.87um
+box -1.8um 6.785um -1.57um 8.995um
 paint m1
-box 1.105um 6.35um 1.365um 6.67um
+box 1.105um 6.475um 1.365um 6.795um
 paint m1
-box 1.105um 8.19um 1.365um 9.15um
+box 1.105um 8.315um 1.365um 9.275um
 paint m1
-box 0.36um 6.66um 0.59um 8.87um
+box 0.36um 6.785um 0.59um 8.995um
 paint m1
-box -5.175um 2.9um 1.535um 3.22um
+box -4.835um 3.025um 1.535um 3.345um
 paint m2
-box -3.775um 3.36um 0.775um 3.68um
+box -4.135um 3.485um 0.775um 3.805um
 paint m2
-box -3.075um 3.82um -1.385um 4.14um
+box -2.735um 3.945um -1.385um 4.265um
 paint m2
-box -2.375um 4.28um 1.535um 4.6um
+box -2.035um 4.405um 1.535um 4.725um
 paint m2
-box -1.675um 4.74um -0.625um 5.06um
+box -1.335um 4.865um -0.625um 5.185um
 paint m2
-box -5.175um 6.35um 1.535um 6.67um
+box -4.835um 6.475um 1.535um 6.795um
 paint m2
-box -3.775um 6.81um -1.385um 7.13um
+box -4.135um 6.935um -1.385um 7.255um
 paint m2
-box -3.075um 7.27um 0.775um 7.59um
+box -2.735um 7.395um 0.775um 7.715um
 paint m2
-box -2.375um 7.73um -0.625um 8.05um
+box -2.035um 7.855um -0.625um 8.175um
 paint m2
-box -1.675um 8.19um 1.535um 8.51um
+box -1.335um 8.315um 1.535um 8.635um
 paint m2
-box -1.055um 2.9um -0.795um 3.22um
+box -1.055um 3.025um -0.795um 3.345um
 paint m1
-box -1.085um 2.93um -0.765um 3.19um
+box -1.085um 3.055um -0.765um 3.315um
 paint m2
-box -1.055um 2.93um -0.795um 3.19um
+box -1.055um 3.055um -0.795um 3.315um
 paint via1
-box -1.055um 4.74um -0.795um 5.06um
+box -1.055um 4.865um -0.795um 5.185um
 paint m1
-box -1.085um 4.77um -0.765um 5.03um
+box -1.085um 4.895um -0.765um 5.155um
 paint m2
-box -1.055um 4.77um -0.795um 5.03um
+box -1.055um 4.895um -0.795um 5.155um
 paint via1
-box -1.815um 3.82um -1.555um 4.14um
+box -1.815um 3.945um -1.555um 4.265um
 paint m1
-box -1.845um 3.85um -1.525um 4.11um
+box -1.845um 3.975um -1.525um 4.235um
 paint m2
-box -1.815um 3.85um -1.555um 4.11um
+box -1.815um 3.975um -1.555um 4.235um
 paint via1
-box 1.105um 2.9um 1.365um 3.22um
+box 1.105um 3.025um 1.365um 3.345um
 paint m1
-box 1.075um 2.93um 1.395um 3.19um
+box 1.075um 3.055um 1.395um 3.315um
 paint m2
-box 1.105um 2.93um 1.365um 3.19um
+box 1.105um 3.055um 1.365um 3.315um
 paint via1
-box 1.105um 4.28um 1.365um 4.6um
+box 1.105um 4.405um 1.365um 4.725um
 paint m1
-box 1.075um 4.31um 1.395um 4.57um
+box 1.075um 4.435um 1.395um 4.695um
 paint m2
-box 1.105um 4.31um 1.365um 4.57um
+box 1.105um 4.435um 1.365um 4.695um
 paint via1
-box 0.345um 3.36um 0.605um 3.68um
+box 0.345um 3.485um 0.605um 3.805um
 paint m1
-box 0.315um 3.39um 0.635um 3.65um
+box 0.315um 3.515um 0.635um 3.775um
 paint m2
-box 0.345um 3.39um 0.605um 3.65um
+box 0.345um 3.515um 0.605um 3.775um
 paint via1
-box -1.055um 6.35um -0.795um 6.67um
+box -1.055um 6.475um -0.795um 6.795um
 paint m1
-box -1.085um 6.38um -0.765um 6.64um
+box -1.085um 6.505um -0.765um 6.765um
 paint m2
-box -1.055um 6.38um -0.795um 6.64um
+box -1.055um 6.505um -0.795um 6.765um
 paint via1
-box -1.055um 7.73um -0.795um 8.05um
+box -1.055um 7.855um -0.795um 8.175um
 paint m1
-box -1.085um 7.76um -0.765um 8.02um
+box -1.085um 7.885um -0.765um 8.145um
 paint m2
-box -1.055um 7.76um -0.795um 8.02um
+box -1.055um 7.885um -0.795um 8.145um
 paint via1
-box -1.815um 6.81um -1.555um 7.13um
+box -1.815um 6.935um -1.555um 7.255um
 paint m1
-box -1.845um 6.84um -1.525um 7.1um
+box -1.845um 6.965um -1.525um 7.225um
 paint m2
-box -1.815um 6.84um -1.555um 7.1um
+box -1.815um 6.965um -1.555um 7.225um
 paint via1
-box 1.105um 6.35um 1.365um 6.67um
+box 1.105um 6.475um 1.365um 6.795um
 paint m1
-box 1.075um 6.38um 1.395um 6.64um
+box 1.075um 6.505um 1.395um 6.765um
 paint m2
-box 1.105um 6.38um 1.365um 6.64um
+box 1.105um 6.505um 1.365um 6.765um
 paint via1
-box 1.105um 8.19um 1.365um 8.51um
+box 1.105um 8.315um 1.365um 8.635um
 paint m1
-box 1.075um 8.22um 1.395um 8.48um
+box 1.075um 8.345um 1.395um 8.605um
 paint m2
-box 1.105um 8.22um 1.365um 8.48um
+box 1.105um 8.345um 1.365um 8.605um
 paint via1
-box 0.345um 7.27um 0.605um 7.59um
+box 0.345um 7.395um 0.605um 7.715um
 paint m1
-box 0.315um 7.3um 0.635um 7.56um
+box 0.315um 7.425um 0.635um 7.685um
 paint m2
-box 0.345um 7.3um 0.605um 7.56um
+box 0.345um 7.425um 0.605um 7.685um
 paint via1
 
 # array ML1 ML2: units
-box -3.47um 15.26um -3.47um 15.26um
+box -3.47um 15.51um -3.47um 15.51um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 DUM_ML1_ML2_r0c0 w 0.73 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_ML1_ML2_r0c0
 clockwise 270
 sideways
-box -1.67um 15.26um -1.67um 15.26um
+box -1.67um 15.51um -1.67um 15.51um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 DUM_ML1_ML2_r0c1 w 0.73 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_ML1_ML2_r0c1
 clockwise 270
 sideways
-box 0.13um 15.26um 0.13um 15.26um
+box 0.13um 15.51um 0.13um 15.51um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 DUM_ML1_ML2_r0c2 w 0.73 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_ML1_ML2_r0c2
 clockwise 270
 sideways
-box 1.93um 15.26um 1.93um 15.26um
+box 1.93um 15.51um 1.93um 15.51um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 DUM_ML1_ML2_r0c3 w 0.73 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_ML1_ML2_r0c3
 clockwise 270
 sideways
-box -3.47um 16.96um -3.47um 16.96um
+box -3.47um 17.21um -3.47um 17.21um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 DUM_ML1_ML2_r1c0 w 0.73 l 3.95 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_ML1_ML2_r1c0
 clockwise 270
 sideways
-box -1.67um 16.96um -1.67um 16.96um
+box -1.67um 17.21um -1.67um 17.21um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 ML2_r1c1 w 0.73 l 3.95 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell ML2_r1c1
 clockwise 270
 sideways
-box 0.13um 16.96um 0.13um 16.96um
+box 0.13um 17.21um 0.13um 17.21um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 ML1_r1c2 w 0.73 l 3.95 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell ML1_r1c2
 clockwise 270
 sideways
-box 1.93um 16.96um 1.93um 16.96um
+box 1.93um 17.21um 1.93um 17.21um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 DUM_ML1_ML2_r1c3 w 0.73 l 3.95 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_ML1_ML2_r1c3
 clockwise 270
 sideways
-box -3.47um 22.11um -3.47um 22.11um
+box -3.47um 22.36um -3.47um 22.36um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 DUM_ML1_ML2_r2c0 w 0.73 l 3.95 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_ML1_ML2_r2c0
 clockwise 270
 sideways
-box -1.67um 22.11um -1.67um 22.11um
+box -1.67um 22.36um -1.67um 22.36um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 ML1_r2c1 w 0.73 l 3.95 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell ML1_r2c1
 clockwise 270
 sideways
-box 0.13um 22.11um 0.13um 22.11um
+box 0.13um 22.36um 0.13um 22.36um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 ML2_r2c2 w 0.73 l 3.95 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell ML2_r2c2
 clockwise 270
 sideways
-box 1.93um 22.11um 1.93um 22.11um
+box 1.93um 22.36um 1.93um 22.36um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 DUM_ML1_ML2_r2c3 w 0.73 l 3.95 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_ML1_ML2_r2c3
 clockwise 270
 sideways
-box -3.47um 27.26um -3.47um 27.26um
+box -3.47um 27.51um -3.47um 27.51um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 DUM_ML1_ML2_r3c0 w 0.73 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_ML1_ML2_r3c0
 clockwise 270
 sideways
-box -1.67um 27.26um -1.67um 27.26um
+box -1.67um 27.51um -1.67um 27.51um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 DUM_ML1_ML2_r3c1 w 0.73 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_ML1_ML2_r3c1
 clockwise 270
 sideways
-box 0.13um 27.26um 0.13um 27.26um
+box 0.13um 27.51um 0.13um 27.51um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 DUM_ML1_ML2_r3c2 w 0.73 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_ML1_ML2_r3c2
 clockwise 270
 sideways
-box 1.93um 27.26um 1.93um 27.26um
+box 1.93um 27.51um 1.93um 27.51um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 DUM_ML1_ML2_r3c3 w 0.73 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell DUM_ML1_ML2_r3c3
 clockwise 270
 sideways
 
 # array ML1 ML2: tap ring
-box -4.49um 14.24um 4.49um 14.84um
+box -4.49um 14.49um 4.49um 15.09um
 paint nsd
-box -4.47um 14.26um 4.47um 14.82um
+box -4.47um 14.51um 4.47um 15.07um
 paint li
-box -4.47um 14.26um 4.47um 14.82um
+box -4.47um 14.51um 4.47um 15.07um
 paint m1
-box -4.49um 29.12um 4.49um 29.72um
+box -4.49um 29.37um 4.49um 29.97um
 paint nsd
-box -4.47um 29.14um 4.47um 29.7um
+box -4.47um 29.39um 4.47um 29.95um
 paint li
-box -4.47um 29.14um 4.47um 29.7um
+box -4.47um 29.39um 4.47um 29.95um
 paint m1
-box -4.49um 14.24um -3.89um 29.72um
+box -4.49um 14.49um -3.89um 29.97um
 paint nsd
-box -4.47um 14.26um -3.91um 29.7um
+box -4.47um 14.51um -3.91um 29.95um
 paint li
-box -4.47um 14.26um -3.91um 29.7um
+box -4.47um 14.51um -3.91um 29.95um
 paint m1
-box 3.89um 14.24um 4.49um 29.72um
+box 3.89um 14.49um 4.49um 29.97um
 paint nsd
-box 3.91um 14.26um 4.47um 29.7um
+box 3.91um 14.51um 4.47um 29.95um
 paint li
-box 3.91um 14.26um 4.47um 29.7um
+box 3.91um 14.51um 4.47um 29.95um
 paint m1
-box -4.36um 14.37um 4.36um 14.71um
+box -4.36um 14.62um 4.36um 14.96um
 paint nsc
-box -4.36um 14.37um 4.36um 14.71um
+box -4.36um 14.62um 4.36um 14.96um
 paint mcon
-box -4.36um 29.25um 4.36um 29.59um
+box -4.36um 29.5um 4.36um 29.84um
 paint nsc
-box -4.36um 29.25um 4.36um 29.59um
+box -4.36um 29.5um 4.36um 29.84um
 paint mcon
-box -4.36um 14.37um -4.02um 29.59um
+box -4.36um 14.62um -4.02um 29.84um
 paint nsc
-box -4.36um 14.37um -4.02um 29.59um
+box -4.36um 14.62um -4.02um 29.84um
 paint mcon
-box 4.02um 14.37um 4.36um 29.59um
+box 4.02um 14.62um 4.36um 29.84um
 paint nsc
-box 4.02um 14.37um 4.36um 29.59um
+box 4.02um 14.62um 4.36um 29.84um
 paint mcon
-box -4.67um 14.06um 4.67um 29.9um
+box -4.67um 14.31um 4.67um 30.15um
 paint nwell
 
 # array ML1 ML2: dummies tied to VDD
-box -4.19um 15.26um -1.93um 16.7um
+box -4.19um 15.51um -1.93um 16.95um
 paint m1
-box -1.67um 14.54um -0.13um 16.7um
+box -1.67um 14.79um -0.13um 16.95um
 paint m1
-box 0.13um 14.54um 1.67um 16.7um
+box 0.13um 14.79um 1.67um 16.95um
 paint m1
-box 1.93um 15.26um 4.19um 16.7um
+box 1.93um 15.51um 4.19um 16.95um
 paint m1
-box -4.19um 16.96um -1.93um 21.85um
+box -4.19um 17.21um -1.93um 22.1um
 paint m1
-box 1.93um 16.96um 4.19um 21.85um
+box 1.93um 17.21um 4.19um 22.1um
 paint m1
-box -4.19um 22.11um -1.93um 27um
+box -4.19um 22.36um -1.93um 27.25um
 paint m1
-box 1.93um 22.11um 4.19um 27um
+box 1.93um 22.36um 4.19um 27.25um
 paint m1
-box -4.19um 27.26um -1.93um 28.7um
+box -4.19um 27.51um -1.93um 28.95um
 paint m1
-box -1.67um 27.26um -0.13um 29.42um
+box -1.67um 27.51um -0.13um 29.67um
 paint m1
-box 0.13um 27.26um 1.67um 29.42um
+box 0.13um 27.51um 1.67um 29.67um
 paint m1
-box 1.93um 27.26um 4.19um 28.7um
+box 1.93um 27.51um 4.19um 28.95um
 paint m1
 
 # array ML1 ML2: gate pads joined along the fingers
 
 # array ML1 ML2: stubs and tracks
-box -0.935um 16.96um -0.675um 17.4um
+box -0.935um 17.21um -0.675um 17.65um
 paint m1
-box -0.935um 18.34um -0.675um 21.64um
+box -0.935um 18.59um -0.675um 21.89um
 paint m1
-box -1.605um 17.45um -1.375um 21.36um
+box -1.605um 17.7um -1.375um 21.61um
 paint m1
-box 0.865um 16.96um 1.125um 17.4um
+box 0.865um 17.21um 1.125um 17.65um
 paint m1
-box 0.865um 17.88um 1.125um 21.64um
+box 0.865um 18.13um 1.125um 21.89um
 paint m1
-box 0.195um 17.45um 0.425um 21.36um
+box 0.195um 17.7um 0.425um 21.61um
 paint m1
-box -0.935um 22.11um -0.675um 22.55um
+box -0.935um 22.36um -0.675um 22.8um
 paint m1
-box -0.935um 23.03um -0.675um 26.79um
+box -0.935um 23.28um -0.675um 27.04um
 paint m1
-box -1.605um 22.6um -1.375um 26.51um
+box -1.605um 22.85um -1.375um 26.76um
 paint m1
-box 0.865um 22.11um 1.125um 22.55um
+box 0.865um 22.36um 1.125um 22.8um
 paint m1
-box 0.865um 23.49um 1.125um 26.79um
+box 0.865um 23.74um 1.125um 27.04um
 paint m1
-box 0.195um 22.6um 0.425um 26.51um
+box 0.195um 22.85um 0.425um 26.76um
 paint m1
-box -3.775um 16.96um 1.295um 17.28um
+box -2.735um 17.21um 1.295um 17.53um
 paint m2
-box -2.375um 17.88um 1.295um 18.2um
+box -2.035um 18.13um 1.295um 18.45um
 paint m2
-box -1.79um 18.34um 0.61um 18.66um
+box -1.79um 18.59um 0.61um 18.91um
 paint m2
-box -3.775um 22.11um 1.295um 22.43um
+box -2.735um 22.36um 1.295um 22.68um
 paint m2
-box -2.375um 23.03um -0.505um 23.35um
+box -2.035um 23.28um -0.505um 23.6um
 paint m2
-box -1.79um 23.49um 1.295um 23.81um
+box -1.79um 23.74um 1.295um 24.06um
 paint m2
-box -0.935um 16.96um -0.675um 17.28um
+box -0.935um 17.21um -0.675um 17.53um
 paint m1
-box -0.965um 16.99um -0.645um 17.25um
+box -0.965um 17.24um -0.645um 17.5um
 paint m2
-box -0.935um 16.99um -0.675um 17.25um
+box -0.935um 17.24um -0.675um 17.5um
 paint via1
-box -0.935um 18.34um -0.675um 18.66um
+box -0.935um 18.59um -0.675um 18.91um
 paint m1
-box -0.965um 18.37um -0.645um 18.63um
+box -0.965um 18.62um -0.645um 18.88um
 paint m2
-box -0.935um 18.37um -0.675um 18.63um
+box -0.935um 18.62um -0.675um 18.88um
 paint via1
-box -1.62um 18.34um -1.36um 18.66um
+box -1.62um 18.59um -1.36um 18.91um
 paint m1
-box -1.65um 18.37um -1.33um 18.63um
+box -1.65um 18.62um -1.33um 18.88um
 paint m2
-box -1.62um 18.37um -1.36um 18.63um
+box -1.62um 18.62um -1.36um 18.88um
 paint via1
-box 0.865um 16.96um 1.125um 17.28um
+box 0.865um 17.21um 1.125um 17.53um
 paint m1
-box 0.835um 16.99um 1.155um 17.25um
+box 0.835um 17.24um 1.155um 17.5um
 paint m2
-box 0.865um 16.99um 1.125um 17.25um
+box 0.865um 17.24um 1.125um 17.5um
 paint via1
-box 0.865um 17.88um 1.125um 18.2um
+box 0.865um 18.13um 1.125um 18.45um
 paint m1
-box 0.835um 17.91um 1.155um 18.17um
+box 0.835um 18.16um 1.155um 18.42um
 paint m2
-box 0.865um 17.91um 1.125um 18.17um
+box 0.865um 18.16um 1.125um 18.42um
 paint via1
-box 0.18um 18.34um 0.44um 18.66um
+box 0.18um 18.59um 0.44um 18.91um
 paint m1
-box 0.15um 18.37um 0.47um 18.63um
+box 0.15um 18.62um 0.47um 18.88um
 paint m2
-box 0.18um 18.37um 0.44um 18.63um
+box 0.18um 18.62um 0.44um 18.88um
 paint via1
-box -0.935um 22.11um -0.675um 22.43um
+box -0.935um 22.36um -0.675um 22.68um
 paint m1
-box -0.965um 22.14um -0.645um 22.4um
+box -0.965um 22.39um -0.645um 22.65um
 paint m2
-box -0.935um 22.14um -0.675um 22.4um
+box -0.935um 22.39um -0.675um 22.65um
 paint via1
-box -0.935um 23.03um -0.675um 23.35um
+box -0.935um 23.28um -0.675um 23.6um
 paint m1
-box -0.965um 23.06um -0.645um 23.32um
+box -0.965um 23.31um -0.645um 23.57um
 paint m2
-box -0.935um 23.06um -0.675um 23.32um
+box -0.935um 23.31um -0.675um 23.57um
 paint via1
-box -1.62um 23.49um -1.36um 23.81um
+box -1.62um 23.74um -1.36um 24.06um
 paint m1
-box -1.65um 23.52um -1.33um 23.78um
+box -1.65um 23.77um -1.33um 24.03um
 paint m2
-box -1.62um 23.52um -1.36um 23.78um
+box -1.62um 23.77um -1.36um 24.03um
 paint via1
-box 0.865um 22.11um 1.125um 22.43um
+box 0.865um 22.36um 1.125um 22.68um
 paint m1
-box 0.835um 22.14um 1.155um 22.4um
+box 0.835um 22.39um 1.155um 22.65um
 paint m2
-box 0.865um 22.14um 1.125um 22.4um
+box 0.865um 22.39um 1.125um 22.65um
 paint via1
-box 0.865um 23.49um 1.125um 23.81um
+box 0.865um 23.74um 1.125um 24.06um
 paint m1
-box 0.835um 23.52um 1.155um 23.78um
+box 0.835um 23.77um 1.155um 24.03um
 paint m2
-box 0.865um 23.52um 1.125um 23.78um
+box 0.865um 23.77um 1.125um 24.03um
 paint via1
-box 0.18um 23.49um 0.44um 23.81um
+box 0.18um 23.74um 0.44um 24.06um
 paint m1
-box 0.15um 23.52um 0.47um 23.78um
+box 0.15um 23.77um 0.47um 24.03um
 paint m2
-box 0.18um 23.52um 0.44um 23.78um
+box 0.18um 23.77um 0.44um 24.03um
 paint via1
 
 # devices MT2: units
-box -4.475um 33.38um -4.475um 33.38um
+box -2.88um 33.755um -2.88um 33.755um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MT2_0 w 2 l 2 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MT2_0
 clockwise 270
 sideways
-box -1.285um 33.38um -1.285um 33.38um
+box 0.31um 33.755um 0.31um 33.755um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MT2_1 w 2 l 2 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MT2_1
 clockwise 270
 sideways
-box 1.905um 33.38um 1.905um 33.38um
+box -2.88um 36.955um -2.88um 36.955um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MT2_2 w 2 l 2 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MT2_2
 clockwise 270
 sideways
 
 # devices MT2: tap ring
-box -5.675um 31.88um 5.675um 32.48um
+box -4.08um 32.255um 4.08um 32.855um
 paint psd
-box -5.655um 31.9um 5.655um 32.46um
+box -4.06um 32.275um 4.06um 32.835um
 paint li
-box -5.655um 31.9um 5.655um 32.46um
+box -4.06um 32.275um 4.06um 32.835um
 paint m1
-box -5.675um 36.56um 5.675um 37.16um
+box -4.08um 40.135um 4.08um 40.735um
 paint psd
-box -5.655um 36.58um 5.655um 37.14um
+box -4.06um 40.155um 4.06um 40.715um
 paint li
-box -5.655um 36.58um 5.655um 37.14um
+box -4.06um 40.155um 4.06um 40.715um
 paint m1
-box -5.675um 31.88um -5.075um 37.16um
+box -4.08um 32.255um -3.48um 40.735um
 paint psd
-box -5.655um 31.9um -5.095um 37.14um
+box -4.06um 32.275um -3.5um 40.715um
 paint li
-box -5.655um 31.9um -5.095um 37.14um
+box -4.06um 32.275um -3.5um 40.715um
 paint m1
-box 5.075um 31.88um 5.675um 37.16um
+box 3.48um 32.255um 4.08um 40.735um
 paint psd
-box 5.095um 31.9um 5.655um 37.14um
+box 3.5um 32.275um 4.06um 40.715um
 paint li
-box 5.095um 31.9um 5.655um 37.14um
+box 3.5um 32.275um 4.06um 40.715um
 paint m1
-box -5.545um 32.01um 5.545um 32.35um
+box -3.95um 32.385um 3.95um 32.725um
 paint psc
-box -5.545um 32.01um 5.545um 32.35um
+box -3.95um 32.385um 3.95um 32.725um
 paint mcon
-box -5.545um 36.69um 5.545um 37.03um
+box -3.95um 40.265um 3.95um 40.605um
 paint psc
-box -5.545um 36.69um 5.545um 37.03um
+box -3.95um 40.265um 3.95um 40.605um
 paint mcon
-box -5.545um 32.01um -5.205um 37.03um
+box -3.95um 32.385um -3.61um 40.605um
 paint psc
-box -5.545um 32.01um -5.205um 37.03um
+box -3.95um 32.385um -3.61um 40.605um
 paint mcon
-box 5.205um 32.01um 5.545um 37.03um
+box 3.61um 32.385um 3.95um 40.605um
 paint psc
-box 5.205um 32.01um 5.545um 37.03um
+box 3.61um 32.385um 3.95um 40.605um
 paint mcon
 
 # devices MT2: dummies tied to VSS
@@ -602,217 +602,229 @@ paint mcon
 # devices MT2: gate pads joined along the fingers
 
 # devices MT2: stubs and tracks
-box -3.165um 33.38um -2.905um 33.7um
+box -1.57um 33.755um -1.31um 34.075um
 paint m1
-box -3.165um 34.3um -2.905um 35.93um
+box -1.57um 34.675um -1.31um 36.305um
 paint m1
-box -4.425um 33.69um -4.195um 35.65um
+box -2.83um 34.065um -2.6um 36.025um
 paint m1
-box 0.025um 33.38um 0.285um 33.7um
+box 1.62um 33.755um 1.88um 34.075um
 paint m1
-box 0.025um 34.3um 0.285um 35.93um
+box 1.62um 34.675um 1.88um 36.305um
 paint m1
-box -1.235um 33.69um -1.005um 35.65um
+box 0.36um 34.065um 0.59um 36.025um
 paint m1
-box 3.215um 33.38um 3.475um 33.7um
+box -1.57um 36.955um -1.31um 37.275um
 paint m1
-box 3.215um 34.3um 3.475um 35.93um
+box -1.57um 37.875um -1.31um 39.505um
 paint m1
-box 1.955um 33.69um 2.185um 35.65um
+box -2.83um 37.265um -2.6um 39.225um
 paint m1
-box -4.475um 33.38um 3.645um 33.7um
+box -3.435um 33.755um 2.05um 34.075um
 paint m2
-box -4.61um 33.84um 2.37um 34.16um
+box -4.135um 34.215um 0.775um 34.535um
 paint m2
-box -5.175um 34.3um 3.645um 34.62um
+box -4.835um 34.675um 2.05um 34.995um
 paint m2
-box -3.165um 33.38um -2.905um 33.7um
+box -3.435um 36.955um -1.14um 37.275um
+paint m2
+box -4.135um 37.415um -2.415um 37.735um
+paint m2
+box -4.835um 37.875um -1.14um 38.195um
+paint m2
+box -1.57um 33.755um -1.31um 34.075um
 paint m1
-box -3.195um 33.41um -2.875um 33.67um
+box -1.6um 33.785um -1.28um 34.045um
 paint m2
-box -3.165um 33.41um -2.905um 33.67um
+box -1.57um 33.785um -1.31um 34.045um
 paint via1
-box -3.165um 34.3um -2.905um 34.62um
+box -1.57um 34.675um -1.31um 34.995um
 paint m1
-box -3.195um 34.33um -2.875um 34.59um
+box -1.6um 34.705um -1.28um 34.965um
 paint m2
-box -3.165um 34.33um -2.905um 34.59um
+box -1.57um 34.705um -1.31um 34.965um
 paint via1
-box -4.44um 33.84um -4.18um 34.16um
+box -2.845um 34.215um -2.585um 34.535um
 paint m1
-box -4.47um 33.87um -4.15um 34.13um
+box -2.875um 34.245um -2.555um 34.505um
 paint m2
-box -4.44um 33.87um -4.18um 34.13um
+box -2.845um 34.245um -2.585um 34.505um
 paint via1
-box 0.025um 33.38um 0.285um 33.7um
+box 1.62um 33.755um 1.88um 34.075um
 paint m1
-box -0.005um 33.41um 0.315um 33.67um
+box 1.59um 33.785um 1.91um 34.045um
 paint m2
-box 0.025um 33.41um 0.285um 33.67um
+box 1.62um 33.785um 1.88um 34.045um
 paint via1
-box 0.025um 34.3um 0.285um 34.62um
+box 1.62um 34.675um 1.88um 34.995um
 paint m1
-box -0.005um 34.33um 0.315um 34.59um
+box 1.59um 34.705um 1.91um 34.965um
 paint m2
-box 0.025um 34.33um 0.285um 34.59um
+box 1.62um 34.705um 1.88um 34.965um
 paint via1
-box -1.25um 33.84um -0.99um 34.16um
+box 0.345um 34.215um 0.605um 34.535um
 paint m1
-box -1.28um 33.87um -0.96um 34.13um
+box 0.315um 34.245um 0.635um 34.505um
 paint m2
-box -1.25um 33.87um -0.99um 34.13um
+box 0.345um 34.245um 0.605um 34.505um
 paint via1
-box 3.215um 33.38um 3.475um 33.7um
+box -1.57um 36.955um -1.31um 37.275um
 paint m1
-box 3.185um 33.41um 3.505um 33.67um
+box -1.6um 36.985um -1.28um 37.245um
 paint m2
-box 3.215um 33.41um 3.475um 33.67um
+box -1.57um 36.985um -1.31um 37.245um
 paint via1
-box 3.215um 34.3um 3.475um 34.62um
+box -1.57um 37.875um -1.31um 38.195um
 paint m1
-box 3.185um 34.33um 3.505um 34.59um
+box -1.6um 37.905um -1.28um 38.165um
 paint m2
-box 3.215um 34.33um 3.475um 34.59um
+box -1.57um 37.905um -1.31um 38.165um
 paint via1
-box 1.94um 33.84um 2.2um 34.16um
+box -2.845um 37.415um -2.585um 37.735um
 paint m1
-box 1.91um 33.87um 2.23um 34.13um
+box -2.875um 37.445um -2.555um 37.705um
 paint m2
-box 1.94um 33.87um 2.2um 34.13um
+box -2.845um 37.445um -2.585um 37.705um
 paint via1
 
 # links
-box -4.375um -0.05um -3.975um 37.21um
+box -3.335um 0.075um -2.935um 40.785um
 paint m3
-box -3.675um 14.19um -3.275um 29.77um
+box -2.635um 14.44um -2.235um 30.02um
 paint m3
-box -5.075um 2.71um -4.675um 34.81um
+box -4.735um 2.835um -4.335um 38.385um
 paint m3
-box -3.675um 3.17um -3.275um 7.32um
+box -4.035um 3.295um -3.635um 7.445um
 paint m3
-box -2.975um 3.63um -2.575um 7.78um
+box -2.635um 3.755um -2.235um 7.905um
 paint m3
-box -2.275um 4.09um -1.875um 23.54um
+box -1.935um 4.215um -1.535um 23.79um
 paint m3
-box -1.575um 4.55um -1.175um 24um
+box -1.235um 4.675um -0.835um 24.25um
 paint m3
-box -3.675um 33.65um -3.275um 34.35um
+box -4.035um 34.025um -3.635um 37.925um
 paint m3
-box -5.015um 2.92um -4.735um 3.2um
+box -4.675um 3.045um -4.395um 3.325um
 paint via2
-box -3.615um 3.38um -3.335um 3.66um
+box -3.975um 3.505um -3.695um 3.785um
 paint via2
-box -2.915um 3.84um -2.635um 4.12um
+box -2.575um 3.965um -2.295um 4.245um
 paint via2
-box -2.215um 4.3um -1.935um 4.58um
+box -1.875um 4.425um -1.595um 4.705um
 paint via2
-box -1.515um 4.76um -1.235um 5.04um
+box -1.175um 4.885um -0.895um 5.165um
 paint via2
-box -5.015um 6.37um -4.735um 6.65um
+box -4.675um 6.495um -4.395um 6.775um
 paint via2
-box -3.615um 6.83um -3.335um 7.11um
+box -3.975um 6.955um -3.695um 7.235um
 paint via2
-box -2.915um 7.29um -2.635um 7.57um
+box -2.575um 7.415um -2.295um 7.695um
 paint via2
-box -2.215um 7.75um -1.935um 8.03um
+box -1.875um 7.875um -1.595um 8.155um
 paint via2
-box -1.515um 8.21um -1.235um 8.49um
+box -1.175um 8.335um -0.895um 8.615um
 paint via2
-box -4.335um 0.17um -4.015um 0.43um
+box -3.295um 0.295um -2.975um 0.555um
 paint m1
-box -4.335um 0.17um -4.015um 0.43um
+box -3.295um 0.295um -2.975um 0.555um
 paint m2
-box -4.305um 0.17um -4.045um 0.43um
+box -3.265um 0.295um -3.005um 0.555um
 paint via1
-box -4.375um 0.1um -3.975um 0.5um
+box -3.335um 0.225um -2.935um 0.625um
 paint m2
-box -4.315um 0.16um -4.035um 0.44um
+box -3.275um 0.285um -2.995um 0.565um
 paint via2
-box -4.335um 11.65um -4.015um 11.91um
+box -3.295um 11.775um -2.975um 12.035um
 paint m1
-box -4.335um 11.65um -4.015um 11.91um
+box -3.295um 11.775um -2.975um 12.035um
 paint m2
-box -4.305um 11.65um -4.045um 11.91um
+box -3.265um 11.775um -3.005um 12.035um
 paint via1
-box -4.375um 11.58um -3.975um 11.98um
+box -3.335um 11.705um -2.935um 12.105um
 paint m2
-box -4.315um 11.64um -4.035um 11.92um
+box -3.275um 11.765um -2.995um 12.045um
 paint via2
-box -3.615um 16.98um -3.335um 17.26um
+box -2.575um 17.23um -2.295um 17.51um
 paint via2
-box -2.215um 17.9um -1.935um 18.18um
+box -1.875um 18.15um -1.595um 18.43um
 paint via2
-box -1.515um 18.36um -1.235um 18.64um
+box -1.175um 18.61um -0.895um 18.89um
 paint via2
-box -3.615um 22.13um -3.335um 22.41um
+box -2.575um 22.38um -2.295um 22.66um
 paint via2
-box -2.215um 23.05um -1.935um 23.33um
+box -1.875um 23.3um -1.595um 23.58um
 paint via2
-box -1.515um 23.51um -1.235um 23.79um
+box -1.175um 23.76um -0.895um 24.04um
 paint via2
-box -3.635um 14.41um -3.315um 14.67um
+box -2.595um 14.66um -2.275um 14.92um
 paint m1
-box -3.635um 14.41um -3.315um 14.67um
+box -2.595um 14.66um -2.275um 14.92um
 paint m2
-box -3.605um 14.41um -3.345um 14.67um
+box -2.565um 14.66um -2.305um 14.92um
 paint via1
-box -3.675um 14.34um -3.275um 14.74um
+box -2.635um 14.59um -2.235um 14.99um
 paint m2
-box -3.615um 14.4um -3.335um 14.68um
+box -2.575um 14.65um -2.295um 14.93um
 paint via2
-box -3.635um 29.29um -3.315um 29.55um
+box -2.595um 29.54um -2.275um 29.8um
 paint m1
-box -3.635um 29.29um -3.315um 29.55um
+box -2.595um 29.54um -2.275um 29.8um
 paint m2
-box -3.605um 29.29um -3.345um 29.55um
+box -2.565um 29.54um -2.305um 29.8um
 paint via1
-box -3.675um 29.22um -3.275um 29.62um
+box -2.635um 29.47um -2.235um 29.87um
 paint m2
-box -3.615um 29.28um -3.335um 29.56um
+box -2.575um 29.53um -2.295um 29.81um
 paint via2
-box -4.315um 33.4um -4.035um 33.68um
+box -3.275um 33.775um -2.995um 34.055um
 paint via2
-box -3.615um 33.86um -3.335um 34.14um
+box -3.975um 34.235um -3.695um 34.515um
 paint via2
-box -5.015um 34.32um -4.735um 34.6um
+box -4.675um 34.695um -4.395um 34.975um
 paint via2
-box -4.335um 32.05um -4.015um 32.31um
+box -3.275um 36.975um -2.995um 37.255um
+paint via2
+box -3.975um 37.435um -3.695um 37.715um
+paint via2
+box -4.675um 37.895um -4.395um 38.175um
+paint via2
+box -3.295um 32.425um -2.975um 32.685um
 paint m1
-box -4.335um 32.05um -4.015um 32.31um
+box -3.295um 32.425um -2.975um 32.685um
 paint m2
-box -4.305um 32.05um -4.045um 32.31um
+box -3.265um 32.425um -3.005um 32.685um
 paint via1
-box -4.375um 31.98um -3.975um 32.38um
+box -3.335um 32.355um -2.935um 32.755um
 paint m2
-box -4.315um 32.04um -4.035um 32.32um
+box -3.275um 32.415um -2.995um 32.695um
 paint via2
-box -4.335um 36.73um -4.015um 36.99um
+box -3.295um 40.305um -2.975um 40.565um
 paint m1
-box -4.335um 36.73um -4.015um 36.99um
+box -3.295um 40.305um -2.975um 40.565um
 paint m2
-box -4.305um 36.73um -4.045um 36.99um
+box -3.265um 40.305um -3.005um 40.565um
 paint via1
-box -4.375um 36.66um -3.975um 37.06um
+box -3.335um 40.235um -2.935um 40.635um
 paint m2
-box -4.315um 36.72um -4.035um 37um
+box -3.275um 40.295um -2.995um 40.575um
 paint via2
 
 # ports and inner nets
-box -4.175um 18.58um -4.175um 18.58um
+box -3.135um 20.43um -3.135um 20.43um
 label VSS c m3
-box -3.475um 21.98um -3.475um 21.98um
+box -2.435um 22.23um -2.435um 22.23um
 label VDD c m3
-box -4.875um 18.76um -4.875um 18.76um
+box -4.535um 20.61um -4.535um 20.61um
 label S2 c m3
-box -3.475um 5.245um -3.475um 5.245um
+box -3.835um 5.37um -3.835um 5.37um
 label Y1 c m3
-box -2.775um 5.705um -2.775um 5.705um
+box -2.435um 5.83um -2.435um 5.83um
 label Y2 c m3
-box -2.075um 13.815um -2.075um 13.815um
+box -1.735um 14um -1.735um 14um
 label Z c m3
-box -1.375um 14.275um -1.375um 14.275um
+box -1.035um 14.46um -1.035um 14.46um
 label ZM c m3
-box -3.475um 34um -3.475um 34um
+box -3.835um 35.975um -3.835um 35.975um
 label VB c m3
 
 select top cell

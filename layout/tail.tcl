@@ -5,77 +5,77 @@ load tail -silent
 cellname delete (UNNAMED)
 
 # devices MT: units
-box -4.475um 1.5um -4.475um 1.5um
+box -2.88um 1.625um -2.88um 1.625um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MT_0 w 2 l 2 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MT_0
 clockwise 270
 sideways
-box -1.285um 1.5um -1.285um 1.5um
+box 0.31um 1.625um 0.31um 1.625um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MT_1 w 2 l 2 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MT_1
 clockwise 270
 sideways
-box 1.905um 1.5um 1.905um 1.5um
+box -2.88um 4.825um -2.88um 4.825um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MT_2 w 2 l 2 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MT_2
 clockwise 270
 sideways
-box -4.475um 4.7um -4.475um 4.7um
+box 0.31um 4.825um 0.31um 4.825um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MT_3 w 2 l 2 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MT_3
 clockwise 270
 sideways
-box -1.285um 4.7um -1.285um 4.7um
+box -2.88um 8.025um -2.88um 8.025um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MT_4 w 2 l 2 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MT_4
 clockwise 270
 sideways
-box 1.905um 4.7um 1.905um 4.7um
+box 0.31um 8.025um 0.31um 8.025um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 MT_5 w 2 l 2 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
 select cell MT_5
 clockwise 270
 sideways
 
 # devices MT: tap ring
-box -5.675um 0um 5.675um 0.6um
+box -4.08um 0.125um 4.08um 0.725um
 paint psd
-box -5.655um 0.02um 5.655um 0.58um
+box -4.06um 0.145um 4.06um 0.705um
 paint li
-box -5.655um 0.02um 5.655um 0.58um
+box -4.06um 0.145um 4.06um 0.705um
 paint m1
-box -5.675um 7.88um 5.675um 8.48um
+box -4.08um 11.205um 4.08um 11.805um
 paint psd
-box -5.655um 7.9um 5.655um 8.46um
+box -4.06um 11.225um 4.06um 11.785um
 paint li
-box -5.655um 7.9um 5.655um 8.46um
+box -4.06um 11.225um 4.06um 11.785um
 paint m1
-box -5.675um 0um -5.075um 8.48um
+box -4.08um 0.125um -3.48um 11.805um
 paint psd
-box -5.655um 0.02um -5.095um 8.46um
+box -4.06um 0.145um -3.5um 11.785um
 paint li
-box -5.655um 0.02um -5.095um 8.46um
+box -4.06um 0.145um -3.5um 11.785um
 paint m1
-box 5.075um 0um 5.675um 8.48um
+box 3.48um 0.125um 4.08um 11.805um
 paint psd
-box 5.095um 0.02um 5.655um 8.46um
+box 3.5um 0.145um 4.06um 11.785um
 paint li
-box 5.095um 0.02um 5.655um 8.46um
+box 3.5um 0.145um 4.06um 11.785um
 paint m1
-box -5.545um 0.13um 5.545um 0.47um
+box -3.95um 0.255um 3.95um 0.595um
 paint psc
-box -5.545um 0.13um 5.545um 0.47um
+box -3.95um 0.255um 3.95um 0.595um
 paint mcon
-box -5.545um 8.01um 5.545um 8.35um
+box -3.95um 11.335um 3.95um 11.675um
 paint psc
-box -5.545um 8.01um 5.545um 8.35um
+box -3.95um 11.335um 3.95um 11.675um
 paint mcon
-box -5.545um 0.13um -5.205um 8.35um
+box -3.95um 0.255um -3.61um 11.675um
 paint psc
-box -5.545um 0.13um -5.205um 8.35um
+box -3.95um 0.255um -3.61um 11.675um
 paint mcon
-box 5.205um 0.13um 5.545um 8.35um
+box 3.61um 0.255um 3.95um 11.675um
 paint psc
-box 5.205um 0.13um 5.545um 8.35um
+box 3.61um 0.255um 3.95um 11.675um
 paint mcon
 
 # devices MT: dummies tied to VSS
@@ -83,209 +83,221 @@ paint mcon
 # devices MT: gate pads joined along the fingers
 
 # devices MT: stubs and tracks
-box -3.165um 1.5um -2.905um 1.82um
+box -1.57um 1.625um -1.31um 1.945um
 paint m1
-box -3.165um 2.42um -2.905um 4.05um
+box -1.57um 2.545um -1.31um 4.175um
 paint m1
-box -4.425um 1.81um -4.195um 3.77um
+box -2.83um 1.935um -2.6um 3.895um
 paint m1
-box 0.025um 1.5um 0.285um 1.82um
+box 1.62um 1.625um 1.88um 1.945um
 paint m1
-box 0.025um 2.42um 0.285um 4.05um
+box 1.62um 2.545um 1.88um 4.175um
 paint m1
-box -1.235um 1.81um -1.005um 3.77um
+box 0.36um 1.935um 0.59um 3.895um
 paint m1
-box 3.215um 1.5um 3.475um 1.82um
+box -1.57um 4.825um -1.31um 5.145um
 paint m1
-box 3.215um 2.42um 3.475um 4.05um
+box -1.57um 5.745um -1.31um 7.375um
 paint m1
-box 1.955um 1.81um 2.185um 3.77um
+box -2.83um 5.135um -2.6um 7.095um
 paint m1
-box -3.165um 4.7um -2.905um 5.02um
+box 1.62um 4.825um 1.88um 5.145um
 paint m1
-box -3.165um 5.62um -2.905um 7.25um
+box 1.62um 5.745um 1.88um 7.375um
 paint m1
-box -4.425um 5.01um -4.195um 6.97um
+box 0.36um 5.135um 0.59um 7.095um
 paint m1
-box 0.025um 4.7um 0.285um 5.02um
+box -1.57um 8.025um -1.31um 8.345um
 paint m1
-box 0.025um 5.62um 0.285um 7.25um
+box -1.57um 8.945um -1.31um 10.575um
 paint m1
-box -1.235um 5.01um -1.005um 6.97um
+box -2.83um 8.335um -2.6um 10.295um
 paint m1
-box 3.215um 4.7um 3.475um 5.02um
+box 1.62um 8.025um 1.88um 8.345um
 paint m1
-box 3.215um 5.62um 3.475um 7.25um
+box 1.62um 8.945um 1.88um 10.575um
 paint m1
-box 1.955um 5.01um 2.185um 6.97um
+box 0.36um 8.335um 0.59um 10.295um
 paint m1
-box -5.175um 1.5um 3.645um 1.82um
+box -3.005um 1.625um 2.05um 1.945um
 paint m2
-box -4.61um 1.96um 2.37um 2.28um
+box -3.705um 2.085um 0.775um 2.405um
 paint m2
-box -3.775um 2.42um 3.645um 2.74um
+box -2.305um 2.545um 2.05um 2.865um
 paint m2
-box -5.175um 4.7um 3.645um 5.02um
+box -3.005um 4.825um 2.05um 5.145um
 paint m2
-box -4.61um 5.16um 2.37um 5.48um
+box -3.705um 5.285um 0.775um 5.605um
 paint m2
-box -3.775um 5.62um 3.645um 5.94um
+box -2.305um 5.745um 2.05um 6.065um
 paint m2
-box -3.165um 1.5um -2.905um 1.82um
+box -3.005um 8.025um 2.05um 8.345um
+paint m2
+box -3.705um 8.485um 0.775um 8.805um
+paint m2
+box -2.305um 8.945um 2.05um 9.265um
+paint m2
+box -1.57um 1.625um -1.31um 1.945um
 paint m1
-box -3.195um 1.53um -2.875um 1.79um
+box -1.6um 1.655um -1.28um 1.915um
 paint m2
-box -3.165um 1.53um -2.905um 1.79um
+box -1.57um 1.655um -1.31um 1.915um
 paint via1
-box -3.165um 2.42um -2.905um 2.74um
+box -1.57um 2.545um -1.31um 2.865um
 paint m1
-box -3.195um 2.45um -2.875um 2.71um
+box -1.6um 2.575um -1.28um 2.835um
 paint m2
-box -3.165um 2.45um -2.905um 2.71um
+box -1.57um 2.575um -1.31um 2.835um
 paint via1
-box -4.44um 1.96um -4.18um 2.28um
+box -2.845um 2.085um -2.585um 2.405um
 paint m1
-box -4.47um 1.99um -4.15um 2.25um
+box -2.875um 2.115um -2.555um 2.375um
 paint m2
-box -4.44um 1.99um -4.18um 2.25um
+box -2.845um 2.115um -2.585um 2.375um
 paint via1
-box 0.025um 1.5um 0.285um 1.82um
+box 1.62um 1.625um 1.88um 1.945um
 paint m1
-box -0.005um 1.53um 0.315um 1.79um
+box 1.59um 1.655um 1.91um 1.915um
 paint m2
-box 0.025um 1.53um 0.285um 1.79um
+box 1.62um 1.655um 1.88um 1.915um
 paint via1
-box 0.025um 2.42um 0.285um 2.74um
+box 1.62um 2.545um 1.88um 2.865um
 paint m1
-box -0.005um 2.45um 0.315um 2.71um
+box 1.59um 2.575um 1.91um 2.835um
 paint m2
-box 0.025um 2.45um 0.285um 2.71um
+box 1.62um 2.575um 1.88um 2.835um
 paint via1
-box -1.25um 1.96um -0.99um 2.28um
+box 0.345um 2.085um 0.605um 2.405um
 paint m1
-box -1.28um 1.99um -0.96um 2.25um
+box 0.315um 2.115um 0.635um 2.375um
 paint m2
-box -1.25um 1.99um -0.99um 2.25um
+box 0.345um 2.115um 0.605um 2.375um
 paint via1
-box 3.215um 1.5um 3.475um 1.82um
+box -1.57um 4.825um -1.31um 5.145um
 paint m1
-box 3.185um 1.53um 3.505um 1.79um
+box -1.6um 4.855um -1.28um 5.115um
 paint m2
-box 3.215um 1.53um 3.475um 1.79um
+box -1.57um 4.855um -1.31um 5.115um
 paint via1
-box 3.215um 2.42um 3.475um 2.74um
+box -1.57um 5.745um -1.31um 6.065um
 paint m1
-box 3.185um 2.45um 3.505um 2.71um
+box -1.6um 5.775um -1.28um 6.035um
 paint m2
-box 3.215um 2.45um 3.475um 2.71um
+box -1.57um 5.775um -1.31um 6.035um
 paint via1
-box 1.94um 1.96um 2.2um 2.28um
+box -2.845um 5.285um -2.585um 5.605um
 paint m1
-box 1.91um 1.99um 2.23um 2.25um
+box -2.875um 5.315um -2.555um 5.575um
 paint m2
-box 1.94um 1.99um 2.2um 2.25um
+box -2.845um 5.315um -2.585um 5.575um
 paint via1
-box -3.165um 4.7um -2.905um 5.02um
+box 1.62um 4.825um 1.88um 5.145um
 paint m1
-box -3.195um 4.73um -2.875um 4.99um
+box 1.59um 4.855um 1.91um 5.115um
 paint m2
-box -3.165um 4.73um -2.905um 4.99um
+box 1.62um 4.855um 1.88um 5.115um
 paint via1
-box -3.165um 5.62um -2.905um 5.94um
+box 1.62um 5.745um 1.88um 6.065um
 paint m1
-box -3.195um 5.65um -2.875um 5.91um
+box 1.59um 5.775um 1.91um 6.035um
 paint m2
-box -3.165um 5.65um -2.905um 5.91um
+box 1.62um 5.775um 1.88um 6.035um
 paint via1
-box -4.44um 5.16um -4.18um 5.48um
+box 0.345um 5.285um 0.605um 5.605um
 paint m1
-box -4.47um 5.19um -4.15um 5.45um
+box 0.315um 5.315um 0.635um 5.575um
 paint m2
-box -4.44um 5.19um -4.18um 5.45um
+box 0.345um 5.315um 0.605um 5.575um
 paint via1
-box 0.025um 4.7um 0.285um 5.02um
+box -1.57um 8.025um -1.31um 8.345um
 paint m1
-box -0.005um 4.73um 0.315um 4.99um
+box -1.6um 8.055um -1.28um 8.315um
 paint m2
-box 0.025um 4.73um 0.285um 4.99um
+box -1.57um 8.055um -1.31um 8.315um
 paint via1
-box 0.025um 5.62um 0.285um 5.94um
+box -1.57um 8.945um -1.31um 9.265um
 paint m1
-box -0.005um 5.65um 0.315um 5.91um
+box -1.6um 8.975um -1.28um 9.235um
 paint m2
-box 0.025um 5.65um 0.285um 5.91um
+box -1.57um 8.975um -1.31um 9.235um
 paint via1
-box -1.25um 5.16um -0.99um 5.48um
+box -2.845um 8.485um -2.585um 8.805um
 paint m1
-box -1.28um 5.19um -0.96um 5.45um
+box -2.875um 8.515um -2.555um 8.775um
 paint m2
-box -1.25um 5.19um -0.99um 5.45um
+box -2.845um 8.515um -2.585um 8.775um
 paint via1
-box 3.215um 4.7um 3.475um 5.02um
+box 1.62um 8.025um 1.88um 8.345um
 paint m1
-box 3.185um 4.73um 3.505um 4.99um
+box 1.59um 8.055um 1.91um 8.315um
 paint m2
-box 3.215um 4.73um 3.475um 4.99um
+box 1.62um 8.055um 1.88um 8.315um
 paint via1
-box 3.215um 5.62um 3.475um 5.94um
+box 1.62um 8.945um 1.88um 9.265um
 paint m1
-box 3.185um 5.65um 3.505um 5.91um
+box 1.59um 8.975um 1.91um 9.235um
 paint m2
-box 3.215um 5.65um 3.475um 5.91um
+box 1.62um 8.975um 1.88um 9.235um
 paint via1
-box 1.94um 5.16um 2.2um 5.48um
+box 0.345um 8.485um 0.605um 8.805um
 paint m1
-box 1.91um 5.19um 2.23um 5.45um
+box 0.315um 8.515um 0.635um 8.775um
 paint m2
-box 1.94um 5.19um 2.2um 5.45um
+box 0.345um 8.515um 0.605um 8.775um
 paint via1
 
 # links
-box -5.075um -0.05um -4.675um 8.53um
+box -2.905um 0.075um -2.505um 11.855um
 paint m3
-box -4.375um 1.77um -3.975um 5.67um
+box -3.605um 1.895um -3.205um 8.995um
 paint m3
-box -3.675um 2.23um -3.275um 6.13um
+box -2.205um 2.355um -1.805um 9.455um
 paint m3
-box -5.015um 1.52um -4.735um 1.8um
+box -2.845um 1.645um -2.565um 1.925um
 paint via2
-box -4.315um 1.98um -4.035um 2.26um
+box -3.545um 2.105um -3.265um 2.385um
 paint via2
-box -3.615um 2.44um -3.335um 2.72um
+box -2.145um 2.565um -1.865um 2.845um
 paint via2
-box -5.015um 4.72um -4.735um 5um
+box -2.845um 4.845um -2.565um 5.125um
 paint via2
-box -4.315um 5.18um -4.035um 5.46um
+box -3.545um 5.305um -3.265um 5.585um
 paint via2
-box -3.615um 5.64um -3.335um 5.92um
+box -2.145um 5.765um -1.865um 6.045um
 paint via2
-box -5.035um 0.17um -4.715um 0.43um
+box -2.845um 8.045um -2.565um 8.325um
+paint via2
+box -3.545um 8.505um -3.265um 8.785um
+paint via2
+box -2.145um 8.965um -1.865um 9.245um
+paint via2
+box -2.865um 0.295um -2.545um 0.555um
 paint m1
-box -5.035um 0.17um -4.715um 0.43um
+box -2.865um 0.295um -2.545um 0.555um
 paint m2
-box -5.005um 0.17um -4.745um 0.43um
+box -2.835um 0.295um -2.575um 0.555um
 paint via1
-box -5.075um 0.1um -4.675um 0.5um
+box -2.905um 0.225um -2.505um 0.625um
 paint m2
-box -5.015um 0.16um -4.735um 0.44um
+box -2.845um 0.285um -2.565um 0.565um
 paint via2
-box -5.035um 8.05um -4.715um 8.31um
+box -2.865um 11.375um -2.545um 11.635um
 paint m1
-box -5.035um 8.05um -4.715um 8.31um
+box -2.865um 11.375um -2.545um 11.635um
 paint m2
-box -5.005um 8.05um -4.745um 8.31um
+box -2.835um 11.375um -2.575um 11.635um
 paint via1
-box -5.075um 7.98um -4.675um 8.38um
+box -2.905um 11.305um -2.505um 11.705um
 paint m2
-box -5.015um 8.04um -4.735um 8.32um
+box -2.845um 11.365um -2.565um 11.645um
 paint via2
 
 # ports and inner nets
-box -4.875um 4.24um -4.875um 4.24um
+box -2.705um 5.965um -2.705um 5.965um
 label VSS c m3
-box -4.175um 3.72um -4.175um 3.72um
+box -3.405um 5.445um -3.405um 5.445um
 label VB c m3
-box -3.475um 4.18um -3.475um 4.18um
+box -2.005um 5.905um -2.005um 5.905um
 label S c m3
 
 select top cell

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from kotta_sizer import cells, geometry, layout, patterns
+from kotta_sizer import area, cells, geometry, layout, patterns
 from kotta_sizer.cli import main
 from kotta_sizer.sizes import read
 from repository import ROOT
@@ -51,6 +51,9 @@ def test_drawn_fingers_sit_in_their_units(tmp_path):
     tcl, gds = tmp_path / "patterns.tcl", tmp_path / "patterns.gds"
     tcl.write_text(cells.script(found))
     layout.magic_run(tcl, gds, "sky130A")
+    drawn = area.drawn(gds, "patterns")
+    x0, y0, x1, y1 = found.outline
+    assert (drawn.width, drawn.height) == (pytest.approx(x1 - x0, abs=0.006), pytest.approx(y1 - y0, abs=0.006))
     devices = [device for device in geometry.extract(gds, "patterns")["devices"] if device["gate"] not in ("VSS", "VDD")]
     units = [unit for band in found.bands for unit in band.units if unit.device]
     assert len(devices) == 2 * len(units)
@@ -95,7 +98,7 @@ def test_generated_schematic_holds_each_finger():
 
 # refusals
 
-@pytest.mark.parametrize("case, width", [("wide_over", 11.42), ("wide_track_over", 12.46)])
+@pytest.mark.parametrize("case, width", [("wide_over", 11.43), ("wide_track_over", 12.47)])
 def test_a_cell_over_the_strip_is_refused_before_magic(case, width, tmp_path, monkeypatch, capsys):
     def no_magic(*args):
         raise AssertionError("magic ran")
@@ -111,7 +114,7 @@ def test_a_cell_over_the_strip_is_refused_before_magic(case, width, tmp_path, mo
 
 
 def test_a_cell_just_inside_the_strip_is_drawn():
-    assert case_plan("wide", "wide_fits").width == pytest.approx(11.38)
+    assert case_plan("wide", "wide_fits").width == pytest.approx(11.39)
 
 
 def test_a_sizes_entry_with_a_missing_field_fails(tmp_path, capsys):
@@ -138,7 +141,7 @@ def test_a_missing_floorplan_fails(tmp_path, capsys):
 
 def test_a_device_off_the_grid_is_refused(tmp_path):
     broken = tmp_path / "grid.toml"
-    broken.write_text((CASES / "wide_fits.toml").read_text().replace("w_finger = 1.21", "w_finger = 1.215"))
+    broken.write_text((CASES / "wide_fits.toml").read_text().replace("w_finger = 1.15", "w_finger = 1.155"))
     with pytest.raises(layout.LayoutError, match="off the 10 nm grid"):
         cells.plan(read(broken), cells.cell_plan("wide", FLOORPLAN), LIMIT)
 
@@ -146,7 +149,7 @@ def test_a_device_off_the_grid_is_refused(tmp_path):
 def test_the_abstract_names_outline_and_pins(tmp_path):
     found = case_plan("wide", "wide_fits")
     record = cells.abstract(found)
-    assert record["width_um"] == pytest.approx(11.38)
+    assert record["width_um"] == pytest.approx(11.39)
     for net, shapes in record["pins"].items():
         layer, x0, y0, x1, y1 = shapes[0]
         assert layer == "m3" and x0 < x1 and y0 < y1

@@ -1,4 +1,4 @@
-# hand-written test case: a cc2x2 array of W 1.22 um for the cell writer's width check
+# hand-written test case: a cc2x2 array of W 1.16 um for the cell writer's width check
 cell = "wide"
 kit = "sky130A"
 
@@ -7,7 +7,7 @@ cell = "wide"
 name = "M1"
 model = "sky130_fd_pr__nfet_01v8"
 nets = {d = "D1", g = "G1", s = "S", b = "VSS"}
-w_finger = 1.22
+w_finger = 1.16
 l = 1.0
 fingers = 1
 multiplier = 2
@@ -17,7 +17,7 @@ cell = "wide"
 name = "M2"
 model = "sky130_fd_pr__nfet_01v8"
 nets = {d = "D2", g = "G2", s = "S", b = "VSS"}
-w_finger = 1.22
+w_finger = 1.16
 l = 1.0
 fingers = 1
 multiplier = 2
