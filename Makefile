@@ -131,12 +131,13 @@ check-generated: venv
 	git diff --exit-code -- cells layout data
 	test -z "$$(git status --porcelain -- cells layout data)"
 
-# wiring balance of the two halves, on the netlist that signoff extracts
+# the slice's own cells that hold a matched array, read from the cell line that follows each [[array]]
+ARRAY_CELLS := $(filter $(SLICE_CELLS),$(sort $(shell sed -n '/^\[\[array\]\]/{n;s/^cell = "\(.*\)"$$/\1/p}' sizes/comparator_slice.toml)))
+
+# wiring balance of the two halves of each matched array, on the netlists that signoff extracts
 balance: layout
-	for cell in $(CELLS); do \
-		signoff extract signoff/comparator.toml $$cell > /dev/null || exit 1; \
-		$(KOTTA) balance --cell $$cell || exit 1; \
-	done
+	signoff extract signoff/comparator.toml $(CELLS) $(ARRAY_CELLS) > /dev/null
+	@status=0; for cell in $(CELLS) $(ARRAY_CELLS); do $(KOTTA) balance --cell $$cell || status=1; done; exit $$status
 
 # offset sigma of the input pair in the kit's Monte Carlo, against the hand calculation
 pair-mc: netlist
@@ -150,7 +151,8 @@ offset-check: netlist venv
 convert-check: netlist venv
 	$(KOTTA) convert-check
 
-# the area model against the drawn pair cells, and the slice's area at its hand and legal sizes
+# the area model against the drawn pair cells and each of the slice's own cells, and the slice's area at its
+# hand and legal sizes
 area-check: layout schematic venv
 	$(KOTTA) area-check
 

@@ -410,8 +410,13 @@ def _size(device: Device) -> str:
     return f"{device.units} x {_short(device.model)} {device.w_finger:g}/{device.l:g}{fingers}"
 
 
-def _box(footprint: Footprint) -> str:
+def box_text(footprint: Footprint) -> str:
     return f"{footprint.width:.2f} x {footprint.height:.2f} um, {footprint.area:.1f} um2"
+
+
+def verdict(ratio: float, passed: bool) -> str:
+    band = f"{1 - TOLERANCE:.3f} to {1 + TOLERANCE:.3f}"
+    return f"ratio {ratio:.3f}, " + (f"pass within {band}" if passed else f"FAIL outside {band}")
 
 
 def report(found: SliceArea, area_limit: float) -> list[str]:
@@ -423,7 +428,7 @@ def report(found: SliceArea, area_limit: float) -> list[str]:
             continue
         fit = array.fit
         judged = f"over {found.limit:g} um" if fit.over else f"fits {found.limit:g} um"
-        lines.append(f"{head}, {array.ring} ring: L along {fit.along}, {_box(fit.footprint)}, "
+        lines.append(f"{head}, {array.ring} ring: L along {fit.along}, {box_text(fit.footprint)}, "
                      f"width {fit.footprint.width:.2f} um {judged}")
     for cell in found.cells:
         if not cell.bands:
@@ -434,7 +439,7 @@ def report(found: SliceArea, area_limit: float) -> list[str]:
         for band in cell.bands:
             if band.name.startswith("devices"):
                 judged = "over" if band.over else "fits"
-                lines.append(f"    {band.name}: {_box(band.footprint)}, {judged} {found.limit:g} um")
+                lines.append(f"    {band.name}: {box_text(band.footprint)}, {judged} {found.limit:g} um")
     if found.area is None:
         rest = sum(cell.area for cell in found.cells)
         lines.append(f"  total: not predicted while {len(found.unformable)} arrays cannot form their pattern; "
@@ -454,13 +459,12 @@ def check(root: Path = Path(".")) -> tuple[list[str], list[str]]:
         try:
             found = drawn(root / "build" / "gds" / f"{cell}.gds", cell)
         except AreaError as error:
-            lines.append(f"{cell}: predicted {_box(predicted)}, {error}")
+            lines.append(f"{cell}: predicted {box_text(predicted)}, {error}")
             failures.append(str(error))
             continue
         ratio = predicted.area / found.area
         passed = agrees(predicted.area, found.area)
-        lines.append(f"{cell}: predicted {_box(predicted)}, drawn {_box(found)}, ratio {ratio:.3f}"
-                     f"{'' if passed else f', more than {TOLERANCE:.0%} off'}")
+        lines.append(f"{cell}: predicted {box_text(predicted)}, drawn {box_text(found)}, {verdict(ratio, passed)}")
         if not passed:
             failures.append(f"{cell}: predicted area is {ratio:.3f} of the drawn area")
 
@@ -473,4 +477,3 @@ def check(root: Path = Path(".")) -> tuple[list[str], list[str]]:
         lines += ["", f"{chosen.cell}, {label} of {source}, strip {strip_width:g} um less {rail:g} um of rails:"]
         lines += report(slice_area(chosen, copies, strip_width), area_limit)
     return lines, failures
-

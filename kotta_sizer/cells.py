@@ -390,14 +390,36 @@ def _check_stubs(unit: Unit, stubs: list[tuple[str, float, float, float, float]]
                                   f"under the {M1_SPACE:g} um of met1.2")
 
 
-def _route_rows(band: Band, gap: float, uniform: bool):
+def _swap_halves(chosen: dict, halves: dict[str, str]) -> dict:
+    """The two halves' tracks trade heights, so that over two rows each half has the other's neighbours."""
+    heights: dict[str, list[float]] = {}
+    for net, y in chosen.values():
+        heights.setdefault(net, [])
+        if y not in heights[net]:
+            heights[net].append(y)
+    moved = {}
+    for first, second in halves.items():
+        one, other = sorted(heights.get(first, [])), sorted(heights.get(second, []))
+        if one and len(one) == len(other):
+            moved.update({(first, a): b for a, b in zip(one, other)})
+            moved.update({(second, b): a for a, b in zip(one, other)})
+    return {terminal: (net, moved.get((net, y), y)) for terminal, (net, y) in chosen.items()}
+
+
+def _route_rows(band: Band, gap: float, uniform: bool, halves: dict[str, str]):
     """Rows stacked bottom up, the unit gap clear of the units and tracks beneath. The rows of a matched
-    array keep one edge-to-edge spacing, so its dummy ring stands at the array's own spacing."""
+    array keep one edge-to-edge spacing, so its dummy ring stands at the array's own spacing, and its
+    halves trade track heights from one active row to the next."""
     planned = []
+    active = 0
     for row in band.rows:
         for unit in row:
             unit.y = 0.0
         chosen = _assign(row) if any(unit.device for unit in row) else {}
+        if chosen and uniform:
+            if active % 2:
+                chosen = _swap_halves(chosen, halves)
+            active += 1
         top = max(unit.shape.length for unit in row)
         below = max([0.0] + [TRACK_HALF - y for _, y in chosen.values()])
         above = max([0.0] + [y + TRACK_HALF - top for _, y in chosen.values()])
@@ -456,7 +478,11 @@ def _move(band: Band, dx: float, dy: float):
 
 # links between the tracks, one metal 3 line for each net
 
-def _links(bands: list[Band], ports: list[str], outline: tuple[float, float, float, float]) -> dict:
+def _links(bands: list[Band], ports: list[str], outline: tuple[float, float, float, float],
+           halves: dict[str, str]) -> dict:
+    """One metal 3 link for each net. The slots stand symmetric about the cell's centre line: the rails and
+    shared nets take the middle ones, and the two halves of a matched array take mirrored slots, so that each
+    half's link crosses what its partner's crosses."""
     spans: dict[str, list[float]] = {}
     for band in bands:
         for track in band.tracks:
@@ -476,35 +502,66 @@ def _links(bands: list[Band], ports: list[str], outline: tuple[float, float, flo
             raise LayoutError(f"port {port} has no terminal in the cell")
 
     x0, _, x1, _ = outline
-    slots = [snap(x0 + RING_WIDTH + LINK_HALF + index * LINK_PITCH)
-             for index in range(int((x1 - x0 - 2 * RING_WIDTH - 2 * LINK_HALF) / LINK_PITCH + 1e-9) + 1)]
+    centre = (x0 + x1) / 2
+    count = int((x1 - x0 - 2 * RING_WIDTH - 2 * LINK_HALF) / LINK_PITCH + 1e-9) + 1
+    slots = [snap(centre + (index - (count - 1) / 2) * LINK_PITCH) for index in range(count)]
     used: dict[float, list[tuple[float, float]]] = {slot: [] for slot in slots}
+    end = rules.choice("link_end")
 
-    def free(slot, low, high):
-        return all(high + LINK_HALF + rules.kit("met3.2") <= other_low - LINK_HALF or
-                   low - LINK_HALF - rules.kit("met3.2") >= other_high + LINK_HALF
+    def reach(net):
+        low, high = spans[net]
+        return low - end, high + end
+
+    def free(slot, net):
+        low, high = reach(net)
+        return all(high + rules.kit("met3.2") <= other_low or low - rules.kit("met3.2") >= other_high
                    for other_low, other_high in used[slot])
 
+    def allowed(slot, net):
+        if net not in rings:
+            return True
+        left = max(band.ring[0] for band in rings[net]) + RING_WIDTH
+        right = min(band.ring[2] for band in rings[net]) - RING_WIDTH
+        return left <= slot - LINK_HALF and slot + LINK_HALF <= right
+
+    def take(slot, net):
+        used[slot].append(reach(net))
+        links[net] = (slot, *(snap(value) for value in reach(net)))
+
     links = {}
-    # the rails first, where every ring of theirs lies beneath them
-    order = sorted(spans, key=lambda net: (net not in rings, spans[net][0], net))
-    end = rules.choice("link_end")
-    for net in order:
-        low, high = spans[net]
-        low, high = low - end, high + end
-        candidates = slots
-        if net in rings:
-            left = max(band.ring[0] for band in rings[net]) + RING_WIDTH
-            right = min(band.ring[2] for band in rings[net]) - RING_WIDTH
-            candidates = [slot for slot in slots if left <= slot - LINK_HALF and slot + LINK_HALF <= right]
-        for slot in candidates:
-            if free(slot, low, high):
-                used[slot].append((low, high))
-                links[net] = (slot, snap(low), snap(high))
+    middle_first = sorted(slots, key=lambda slot: (abs(slot - centre), slot))
+    paired = {net: partner for net, partner in halves.items() if net in spans and partner in spans}
+    shared = sorted((net for net in spans if net not in paired and net not in paired.values()),
+                    key=lambda net: (net not in rings, spans[net][0], net))
+    for net in shared:
+        slot = next((slot for slot in middle_first if allowed(slot, net) and free(slot, net)), None)
+        if slot is None:
+            raise LayoutError(f"no room across the cell for the metal 3 link of net {net}")
+        take(slot, net)
+    for first, second in sorted(paired.items()):
+        for slot in middle_first:
+            image = snap(2 * centre - slot)
+            if slot < centre and image in used and free(slot, first) and free(image, second):
+                take(slot, first)
+                take(image, second)
                 break
         else:
-            raise LayoutError(f"no room across the cell for the metal 3 link of net {net}")
+            raise LayoutError(f"no room across the cell for mirrored links of nets {first} and {second}")
     return links
+
+
+def _halves(sizes: SizesFile, cell: str) -> dict[str, str]:
+    """The nets that differ terminal by terminal between the two devices of each array of the cell."""
+    found: dict[str, str] = {}
+    for array in sizes.arrays:
+        if array.cell != cell or len(array.devices) != 2:
+            continue
+        first, second = (sizes.device(cell, name).nets for name in array.devices)
+        for terminal in ("d", "g", "s"):
+            one, other = first[terminal], second[terminal]
+            if one != other and one not in found and other not in found and one not in found.values():
+                found[one] = other
+    return found
 
 
 # the cells
@@ -552,7 +609,7 @@ def _bands(sizes: SizesFile, chosen: CellPlan, limit: float) -> list[Band]:
         if widest > _inner_room(limit, band.kind) + 1e-9:
             raise LayoutError(f"{chosen.name}: {band.name} would be {widest + limit - _inner_room(limit, band.kind):.2f} um "
                               f"wide with its tap ring, over the {limit:g} um inside the strip's rails")
-        _route_rows(band, _gap(band.kind), band.name.startswith("array"))
+        _route_rows(band, _gap(band.kind), band.name.startswith("array"), _halves(sizes, cell))
         _close_ring(band)
     return bands
 
@@ -576,7 +633,7 @@ def plan(sizes: SizesFile, chosen: CellPlan, limit: float) -> Plan:
     width = x1 - x0
     if width > limit + 1e-9:
         raise LayoutError(f"{chosen.name}: {width:.2f} um wide, over the {limit:g} um inside the strip's rails")
-    links = _links(bands, list(chosen.ports), outline)
+    links = _links(bands, list(chosen.ports), outline, _halves(sizes, chosen.sizes_cell))
     for band in bands:
         for track in band.tracks:
             x = links[track.net][0]

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from kotta_sizer import balance, bench, convert, fit, geometry, gmid, latch, layout, mismatch, montecarlo, netlist, offset, patterns, predict, schematic, sizes, spice, study
-from kotta_sizer import area, benchcost, cells, constraints, matching, pending, rules, size, testbench
+from kotta_sizer import area, benchcost, cell_area, cells, constraints, matching, pending, rules, size, testbench
 
 
 class UsageError(ValueError):
@@ -88,18 +88,27 @@ def run_pattern(args):
         print(" ".join(row))
 
 
+def balance_sizes(cell: str) -> Path:
+    own = Path("sizes") / f"{cell}.toml"
+    return own if own.is_file() else Path("sizes") / "comparator_slice.toml"
+
+
 def run_balance(args):
+    chosen = sizes.read(args.sizes or balance_sizes(args.cell))
     netlist_path = Path(args.netlist or Path("build") / "extracted" / f"{args.cell}.spice")
-    passed, lines = balance.judge(netlist_path)
-    for line in lines:
-        print(f"{args.cell}: {line}")
-    listed = balance.listed_miss(Path(args.pending), args.cell)
-    if passed and listed:
-        raise balance.BalanceError(f"{args.cell} is balanced but listed as kotta:miss:balance_{args.cell}: remove the row")
-    if not passed and not listed:
-        raise balance.BalanceError(f"{args.cell}: the two halves' wiring is unbalanced")
-    if not passed:
-        print(f"{args.cell}: listed miss kotta:miss:balance_{args.cell}")
+    rows = balance.listed_rows(Path(args.pending))
+    verdicts = balance.judge_cell(netlist_path, chosen, args.cell)
+
+    for verdict in verdicts:
+        for line in verdict.lines:
+            print(f"{args.cell} {verdict.name}: {line}")
+        listed = [key for key in verdict.accepted if key in rows]
+        if listed and not verdict.passed:
+            print(f"{args.cell} {verdict.name}: listed miss {listed[0]}, {verdict.worst.delta_ff:.3f} fF "
+                  f"(limit {verdict.limit_ff} fF)")
+    problems = balance.pending_problems(verdicts, rows)
+    if problems:
+        raise balance.BalanceError("\n".join(problems))
 
 
 def run_pair_mc(args):
@@ -309,6 +318,10 @@ def run_area_check(args):
     lines, failures = area.check()
     for line in lines:
         print(line, flush=True)
+    lines, cell_failures = cell_area.check(pending_path=Path(args.pending))
+    for line in lines:
+        print(line, flush=True)
+    failures += cell_failures
     if failures:
         raise area.AreaError("; ".join(failures))
 
@@ -387,8 +400,12 @@ def main(argv=None) -> int:
     command.add_argument("name", help=f"one of {', '.join(patterns.PATTERNS)}")
     command.set_defaults(run=run_pattern)
 
-    command = commands.add_parser("balance", help="compare the two halves' wiring capacitance in an extracted netlist")
-    command.add_argument("--cell", default="input_pair", help="a pair cell (default %(default)s)")
+    command = commands.add_parser("balance", help="compare the wiring capacitance of the two halves of each matched "
+                                                  "array in an extracted netlist")
+    command.add_argument("--cell", default="input_pair",
+                         help="a laid-out cell with a matched array of two devices (default %(default)s)")
+    command.add_argument("--sizes", help="default sizes/CELL.toml, or sizes/comparator_slice.toml for a cell "
+                                         "without its own file")
     command.add_argument("--netlist", help="default build/extracted/CELL.spice")
     command.add_argument("--pending", default="signoff/pending", help="the pending list (default %(default)s)")
     command.set_defaults(run=run_balance)
@@ -457,7 +474,9 @@ def main(argv=None) -> int:
     command.add_argument("--work", default="build/latch_check", help="run folder (default %(default)s)")
     command.set_defaults(run=run_latch_check)
 
-    command = commands.add_parser("area-check", help="predicted area of the pair cells against their GDS, and the slice's area")
+    command = commands.add_parser("area-check", help="predicted area of the pair cells and of the slice's own cells "
+                                                     "against their GDS, and the slice's area")
+    command.add_argument("--pending", default="signoff/pending", help="the pending list (default %(default)s)")
     command.set_defaults(run=run_area_check)
 
     command = commands.add_parser("slice-op", help="study deck: the slice's levels, currents, gm and capacitances at each corner")

@@ -7,11 +7,13 @@ from fractions import Fraction
 from itertools import combinations
 from pathlib import Path
 
-from kotta_sizer import files
+from kotta_sizer import files, rules
 from kotta_sizer.sizes import Array, Device, SizesFile
 
 # the kit's manufacturing grid, in the nm of the GDS database unit
 GRID_NM = 5
+# the fingers of one unit stand this far apart edge to edge, sharing the diffusion stripe between them
+FINGER_GAP_NM = round(2 * rules.generator("gate_to_diffcont") * 1000)
 # along an axis with one line of units there is no spacing inside the array to hold a dummy to, so a
 # unit counts as the ring there when its gate edge lies within this of the array's
 RING_REACH_NM = 3000
@@ -26,8 +28,14 @@ class MatchingError(ValueError):
     pass
 
 
+class _Placed:
+    @property
+    def place(self) -> str:
+        return f"({self.x / 1000:.3f}, {self.y / 1000:.3f}) um"
+
+
 @dataclass(frozen=True)
-class Unit:
+class Finger(_Placed):
     number: int
     kind: str
     gate: str
@@ -38,9 +46,22 @@ class Unit:
     l: int
     rotation: int | None
 
-    @property
-    def place(self) -> str:
-        return f"({self.x / 1000:.3f}, {self.y / 1000:.3f}) um"
+
+@dataclass(frozen=True)
+class Unit(_Placed):
+    number: int
+    kind: str
+    gate: str
+    # the nets along the channel from its lower end, one more than the fingers
+    sides: tuple
+    # the mean of the fingers' centres
+    x: float
+    y: float
+    # the outline, across the channel the widest finger and along it from the first gate edge to the last
+    w: float
+    l: float
+    rotation: int | None
+    fingers: tuple
 
 
 @dataclass(frozen=True)
@@ -103,7 +124,7 @@ def read(path: str | Path) -> dict:
     return record
 
 
-def units(record: dict) -> list[Unit]:
+def transistors(record: dict) -> list[Finger]:
     found = []
     for number, entry in enumerate(record["devices"], start=1):
         where = f"device {number} of {record['cell']}"
@@ -122,16 +143,82 @@ def units(record: dict) -> list[Unit]:
             raise MatchingError(f"{where}: rotation = {rotation!r} is neither 0 nor 90")
         if entry["kind"] not in KINDS.values():
             raise MatchingError(f"{where}: kind {entry['kind']!r} is neither nfet nor pfet")
-        found.append(Unit(number, entry["kind"], entry["gate"], tuple(sides), _nm(entry["x"]), _nm(entry["y"]),
-                          _nm(entry["w"]), _nm(entry["l"]), rotation))
+        found.append(Finger(number, entry["kind"], entry["gate"], tuple(sides), _nm(entry["x"]), _nm(entry["y"]),
+                            _nm(entry["w"]), _nm(entry["l"]), rotation))
     return found
+
+
+# fingers into units
+
+def _along(finger: Finger) -> tuple[int, int]:
+    # the centre along the channel and across it; rotation 0 puts the channel along x
+    return (finger.x, finger.y) if finger.rotation == 0 else (finger.y, finger.x)
+
+
+def _follows(first: Finger, second: Finger) -> bool:
+    alike = (first.kind, first.gate, first.rotation) == (second.kind, second.gate, second.rotation)
+    if not alike or first.rotation is None:
+        return False
+    (start, across), (end, beside) = _along(first), _along(second)
+    gap = end - start - (first.l + second.l) / 2
+    return (abs(beside - across) <= GRID_NM and abs(gap - FINGER_GAP_NM) <= GRID_NM
+            and first.sides[1] is not None and first.sides[1] == second.sides[0])
+
+
+def _mean(values: list[int]) -> float:
+    total, count = sum(values), len(values)
+    return total // count if total % count == 0 else total / count
+
+
+def _unit(chain: list[Finger]) -> Unit:
+    first, last = chain[0], chain[-1]
+    if len(chain) == 1:
+        return Unit(first.number, first.kind, first.gate, first.sides, first.x, first.y, first.w, first.l,
+                    first.rotation, (first,))
+    sides = (first.sides[0],) + tuple(finger.sides[1] for finger in chain)
+    length = _along(last)[0] - _along(first)[0] + (first.l + last.l) / 2
+    return Unit(first.number, first.kind, first.gate, sides, _mean([finger.x for finger in chain]),
+                _mean([finger.y for finger in chain]), max(finger.w for finger in chain), length, first.rotation,
+                tuple(chain))
+
+
+def units(found: list[Finger]) -> list[Unit]:
+    # a finger and the next one along its channel with the same gate, at the shared stripe's gap and with the
+    # same net on that stripe, are two fingers of one unit
+    ordered = sorted(found, key=lambda finger: (_along(finger)[0], finger.number))
+    following, taken = {}, set()
+    for finger in ordered:
+        after = [other for other in ordered if other.number not in taken and _follows(finger, other)]
+        if after:
+            chosen = min(after, key=lambda other: abs(_along(other)[1] - _along(finger)[1]))
+            following[finger.number] = chosen
+            taken.add(chosen.number)
+
+    grouped = []
+    for finger in found:
+        if finger.number in taken:
+            continue
+        chain = [finger]
+        while chain[-1].number in following:
+            chain.append(following[chain[-1].number])
+        grouped.append(_unit(chain))
+    return grouped
+
+
+def _count(number: int, noun: str) -> str:
+    return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
+
+
+def _sequence(roles: tuple) -> str:
+    return "-".join(roles)
 
 
 # which unit is which
 
 def _is_unit_of(unit: Unit, device: Device) -> bool:
+    terminals = sorted((device.nets["d"], device.nets["s"]))
     return (unit.kind == KINDS[device.model] and unit.gate == device.nets["g"]
-            and sorted(side or "" for side in unit.sides) == sorted((device.nets["d"], device.nets["s"])))
+            and all(sorted(side or "" for side in finger.sides) == terminals for finger in unit.fingers))
 
 
 def _assign(found: list[Unit], devices: list[Device]) -> dict:
@@ -146,6 +233,10 @@ def _assign(found: list[Unit], devices: list[Device]) -> dict:
 def _stray(unit: Unit, devices: list[Device], source: Path) -> MatchingError:
     gated = next((device for device in devices
                   if (KINDS[device.model], device.nets["g"]) == (unit.kind, unit.gate)), None)
+    if gated is not None and len(unit.fingers) > 1:
+        return MatchingError(f"unit at {unit.place} has the gate of {gated.name} ({unit.gate}) but diffusions on "
+                             f"{_joined([str(side) for side in unit.sides])} along its channel, and stands at no "
+                             f"place of a dummy ring")
     if gated is not None:
         return MatchingError(f"unit at {unit.place} has the gate of {gated.name} ({unit.gate}) but source and drain "
                              f"on {unit.sides[0]} and {unit.sides[1]}, and stands at no place of a dummy ring")
@@ -234,7 +325,8 @@ def _pitches(grid: Grid, odd: set) -> dict:
 
 def _centroid(members: list[Unit]) -> tuple[Fraction, Fraction]:
     count = len(members)
-    return (Fraction(sum(unit.x for unit in members), count), Fraction(sum(unit.y for unit in members), count))
+    return (Fraction(sum(Fraction(unit.x) for unit in members), count),
+            Fraction(sum(Fraction(unit.y) for unit in members), count))
 
 
 def centroids(name: str, active: dict) -> Line:
@@ -275,7 +367,7 @@ def one_dimensional(name: str, array: Array, active: dict, grid: Grid) -> Line:
 
 def orientation(name: str, active: dict, nets: dict) -> Line:
     def facing(device, unit):
-        return unit.rotation, "source" if unit.sides[0] == nets[device]["s"] else "drain"
+        return unit.rotation, tuple("source" if side == nets[device]["s"] else "drain" for side in unit.sides)
 
     every = [(device, unit) for device, members in active.items() for unit in members]
     counts = {}
@@ -290,15 +382,19 @@ def orientation(name: str, active: dict, nets: dict) -> Line:
         if turned != rotation:
             fault = (f"rotated, its channel runs along {'x' if turned == 0 else 'y'} "
                      f"against {'x' if rotation == 0 else 'y'}")
+        elif first != order and len(first) == 2:
+            fault = f"mirrored, with its {first[0]} first against the {order[0]} first of the others"
         elif first != order:
-            fault = f"mirrored, with its {first} first against the {order} first of the others"
+            fault = f"drawn {_sequence(first)} along its channel against the {_sequence(order)} of the others"
         else:
             continue
         faults.setdefault(f"{{count}} units, {{names}}, each is {fault}", []).append((label, f"{label} is {fault}"))
     if faults:
         return Line("orientation", name, False, _told(faults))
-    return Line("orientation", name, True,
-                f"{len(every)} units with the channel along {'x' if rotation == 0 else 'y'} and the {order} first")
+    along = f"{len(every)} units with the channel along {'x' if rotation == 0 else 'y'}"
+    if len(order) == 2:
+        return Line("orientation", name, True, f"{along} and the {order[0]} first")
+    return Line("orientation", name, True, f"{along}, each {_sequence(order)} along it")
 
 
 def moments(name: str, active: dict) -> Line:
@@ -319,18 +415,25 @@ def unit_sizes(name: str, active: dict, w: int, l: int, source: Path) -> Line:
     every = [(device, unit) for device, members in active.items() for unit in members]
     devices = _joined(list(active))
     size = f"W {_um(w)} um and L {_um(l)} um of {devices} in {source}"
+    single = all(len(unit.fingers) == 1 for _, unit in every)
+    noun = "units" if single else "fingers"
     faults = {}
     for device, unit in every:
-        for quantity, found, wanted in (("W", unit.w, w), ("L", unit.l, l)):
-            if abs(found - wanted) > GRID_NM:
-                several = (f"{{count}} units, {{names}}, each has {quantity} {_um(found)} um against "
-                           f"{_um(wanted)} um, more than {GRID_NM} nm apart")
-                one = (f"{device} at {unit.place} has {quantity} {_um(found)} um against the {_um(wanted)} um of "
-                       f"{device}, more than {GRID_NM} nm apart")
-                faults.setdefault(several, []).append((f"{device} at {unit.place}", one))
+        for finger in unit.fingers:
+            label = f"{device} at {finger.place}" if single else f"{device} finger at {finger.place}"
+            for quantity, found, wanted in (("W", finger.w, w), ("L", finger.l, l)):
+                if abs(found - wanted) > GRID_NM:
+                    several = (f"{{count}} {noun}, {{names}}, each has {quantity} {_um(found)} um against "
+                               f"{_um(wanted)} um, more than {GRID_NM} nm apart")
+                    one = (f"{label} has {quantity} {_um(found)} um against the {_um(wanted)} um of "
+                           f"{device}, more than {GRID_NM} nm apart")
+                    faults.setdefault(several, []).append((label, one))
     if faults:
         return Line("unit-size", name, False, _told(faults))
-    return Line("unit-size", name, True, f"{len(every)} units within {GRID_NM} nm of the {size}")
+    if single:
+        return Line("unit-size", name, True, f"{len(every)} units within {GRID_NM} nm of the {size}")
+    counted = sum(len(unit.fingers) for _, unit in every)
+    return Line("unit-size", name, True, f"{counted} fingers of {len(every)} units within {GRID_NM} nm of the {size}")
 
 
 @dataclass
@@ -398,7 +501,8 @@ def _place_name(place: tuple[int, int]) -> str:
     return f"row {place[0] + 1} column {place[1] + 1}"
 
 
-def dummy_ring(name: str, grid: Grid, ring: Ring, w: int, l: int, end_l: int | None, odd: set) -> Line:
+def dummy_ring(name: str, grid: Grid, ring: Ring, w: int, l: int, end_l: int | None, odd: set,
+               fingers: int) -> Line:
     gaps = _internal_gaps(grid, odd)
     faults = {}
 
@@ -434,13 +538,19 @@ def dummy_ring(name: str, grid: Grid, ring: Ring, w: int, l: int, end_l: int | N
             along = "another axis" if unit.rotation is None else ("x" if unit.rotation == 0 else "y")
             fault(f"{{count}} dummies at {{names}}, each is rotated, its channel runs along {along}",
                   _place_name(place), f"{label} is rotated, its channel runs along {along}")
-        if abs(unit.w - w) > GRID_NM:
-            differs = f"W {_um(unit.w)} um against {_um(w)} um, more than {GRID_NM} nm apart"
+        if len(unit.fingers) != fingers:
+            differs = f"{_count(len(unit.fingers), 'finger')} against the {fingers} of each unit"
             fault(f"{{count}} dummies at {{names}}, each has {differs}", _place_name(place), f"{label} has {differs}")
-        if all(abs(unit.l - value) > GRID_NM for value in allowed):
-            where = " or ".join(_um(value) for value in sorted(allowed))
-            differs = f"L {_um(unit.l)} um where {where} um is allowed, more than {GRID_NM} nm apart"
-            fault(f"{{count}} dummies at {{names}}, each has {differs}", _place_name(place), f"{label} has {differs}")
+        for finger in unit.fingers:
+            if abs(finger.w - w) > GRID_NM:
+                differs = f"W {_um(finger.w)} um against {_um(w)} um, more than {GRID_NM} nm apart"
+                fault(f"{{count}} dummies at {{names}}, each has {differs}", _place_name(place),
+                      f"{label} has {differs}")
+            if all(abs(finger.l - value) > GRID_NM for value in allowed):
+                where = " or ".join(_um(value) for value in sorted(allowed))
+                differs = f"L {_um(finger.l)} um where {where} um is allowed, more than {GRID_NM} nm apart"
+                fault(f"{{count}} dummies at {{names}}, each has {differs}", _place_name(place),
+                      f"{label} has {differs}")
 
     # every neighbouring pair with a dummy in it, at the spacing found inside the array; along an axis
     # with one line of units there is none inside, so the ring's own spacings must agree instead; a pair
@@ -493,8 +603,10 @@ def dummy_ring(name: str, grid: Grid, ring: Ring, w: int, l: int, end_l: int | N
 def dummy_ties(name: str, ring: Ring, rail: str) -> Line:
     faults = {}
     for place, unit in sorted(ring.dummies.items()):
-        wrong = ", ".join(f"{terminal} on {net}" for terminal, net in
-                          (("gate", unit.gate), ("source", unit.sides[0]), ("drain", unit.sides[1])) if net != rail)
+        # a dummy's diffusions are named source and drain in turn from the lower end of its channel
+        terminals = [("gate", unit.gate)] + [("source" if index % 2 == 0 else "drain", net)
+                                              for index, net in enumerate(unit.sides)]
+        wrong = ", ".join(dict.fromkeys(f"{terminal} on {net}" for terminal, net in terminals if net != rail))
         if wrong:
             faults.setdefault(f"{{count}} dummies at {{names}}, each has its {wrong}, not {rail}", []).append(
                 (unit.place, f"dummy at {unit.place} has its {wrong}, not {rail}"))
@@ -514,7 +626,7 @@ def judge(record: dict, chosen: SizesFile) -> list[Line]:
         raise MatchingError(f"{chosen.source} names no matched array in cell {cell}")
     cells = {array.cell for array in arrays} | {cell}
     devices = [device for device in chosen.devices if device.cell in cells]
-    found = units(record)
+    found = units(transistors(record))
     owners = _assign(found, devices)
     candidates = [unit for unit in found if unit.number not in owners]
 
@@ -526,23 +638,31 @@ def judge(record: dict, chosen: SizesFile) -> list[Line]:
                    for device in array.devices}
         if not any(members.values()):
             raise MatchingError(f"array {name} of {chosen.source} is absent from the layout of {cell}")
-        for device, held in members.items():
-            expected = chosen.device(array.cell, device)
-            count = expected.multiplier * expected.fingers
-            if len(held) != count:
-                raise MatchingError(f"{device} of {array.cell} has {len(held)} units in the layout against "
-                                    f"{count} in {chosen.source}")
         active = [unit for held in members.values() for unit in held]
         lost = [unit for unit in active if unit.rotation is None]
         if lost:
             raise MatchingError(f"unit of {name} at {lost[0].place} has no diffusion on both sides of its gate")
+        for device, held in members.items():
+            expected = chosen.device(array.cell, device)
+            wrong = [unit for unit in held if len(unit.fingers) != expected.fingers]
+            if wrong:
+                shown = _first([f"{_count(len(unit.fingers), 'finger')} at {unit.place}" for unit in wrong])
+                raise MatchingError(f"{device} of {array.cell} has {'a unit' if len(wrong) == 1 else 'units'} of "
+                                    f"{shown} in the layout against the {expected.fingers} of each unit in "
+                                    f"{chosen.source} (fingers of one unit stand {_um(FINGER_GAP_NM)} um apart "
+                                    f"along the channel, sharing the diffusion between their gates)")
+            if len(held) != expected.units:
+                raise MatchingError(f"{device} of {array.cell} has {len(held)} units in the layout against "
+                                    f"{expected.units} in {chosen.source}")
 
-        # sizes.read holds every device of an array to one size
+        # sizes.read holds every device of an array to one size; the grid and ring take the unit's outline
         first = chosen.device(array.cell, array.devices[0])
         w, l = _nm(first.w_finger), _nm(first.l)
-        odd = {unit.number for unit in active if abs(unit.w - w) > GRID_NM or abs(unit.l - l) > GRID_NM}
-        grid = _grid(active, w, l)
-        ring = _find_ring(grid, _pitches(grid, odd), candidates, KINDS[first.model], w, l)
+        length = first.fingers * l + (first.fingers - 1) * FINGER_GAP_NM
+        odd = {unit.number for unit in active
+               if any(abs(finger.w - w) > GRID_NM or abs(finger.l - l) > GRID_NM for finger in unit.fingers)}
+        grid = _grid(active, w, length)
+        ring = _find_ring(grid, _pitches(grid, odd), candidates, KINDS[first.model], w, length)
         claimed |= {unit.number for unit in ring.dummies.values()}
         judged.append((array, name, members, first, w, l, odd, grid, ring))
 
@@ -563,7 +683,7 @@ def judge(record: dict, chosen: SizesFile) -> list[Line]:
             centroids(name, members),
             one_dimensional(name, array, members, grid),
             unit_sizes(name, members, w, l, chosen.source),
-            dummy_ring(name, grid, ring, w, l, end_l, odd),
+            dummy_ring(name, grid, ring, w, l, end_l, odd, first.fingers),
             dummy_ties(name, ring, first.nets["b"]),
             orientation(name, members, nets),
             moments(name, members),

@@ -86,19 +86,19 @@ box 1.635um 3.015um 1.895um 3.785um
 paint m1
 box 1.165um 2.765um 1.395um 3.325um
 paint m1
-box -2.93um 1.625um 0.455um 1.945um
+box -0.145um 1.625um 0.65um 1.945um
 paint m2
-box -1.755um 2.085um -0.93um 2.405um
+box -1.755um 2.085um -0.75um 2.405um
 paint m2
-box -2.23um 2.545um 2.065um 2.865um
+box -0.65um 2.545um 2.065um 2.865um
 paint m2
 box -2.24um 3.005um 1.58um 3.325um
 paint m2
-box -0.13um 3.465um 2.065um 3.785um
+box -2.05um 3.465um 2.065um 3.785um
 paint m2
-box -1.755um 3.925um 1.17um 4.245um
+box -1.755um 3.925um 2.05um 4.245um
 paint m2
-box -0.145um 4.385um 1.87um 4.705um
+box -2.75um 4.385um 0.455um 4.705um
 paint m2
 box -1.585um 2.085um -1.325um 2.405um
 paint m1
@@ -239,19 +239,19 @@ box 1.455um 11.38um 1.715um 11.97um
 paint m1
 box 0.94um 11.13um 1.17um 11.51um
 paint m1
-box -2.93um 9.81um 0.395um 10.13um
+box -0.205um 9.81um 0.65um 10.13um
 paint m2
-box -1.695um 10.27um -0.93um 10.59um
+box -1.695um 10.27um -0.75um 10.59um
 paint m2
-box -2.23um 10.73um 1.885um 11.05um
+box -0.65um 10.73um 1.885um 11.05um
 paint m2
-box -0.83um 11.19um 1.355um 11.51um
+box 0.75um 11.19um 1.355um 11.51um
 paint m2
 box -2.225um 11.65um 1.885um 11.97um
 paint m2
-box -1.695um 12.11um 1.17um 12.43um
+box -1.695um 12.11um 2.05um 12.43um
 paint m2
-box -0.205um 12.57um 1.87um 12.89um
+box -2.75um 12.57um 0.395um 12.89um
 paint m2
 box -1.525um 10.27um -1.265um 10.59um
 paint m1
@@ -309,107 +309,107 @@ box 0.925um 11.22um 1.185um 11.48um
 paint via1
 
 # links
-box -2.13um 0.075um -1.73um 6.255um
+box -0.55um 0.075um -0.15um 6.255um
 paint m3
-box -2.13um 8.44um -1.73um 14.26um
+box -0.55um 8.44um -0.15um 14.26um
 paint m3
-box -2.83um 1.435um -2.43um 10.32um
+box 0.15um 1.435um 0.55um 10.32um
 paint m3
-box -1.43um 1.895um -1.03um 10.78um
+box -1.25um 1.895um -0.85um 10.78um
 paint m3
-box -0.73um 2.815um -0.33um 11.7um
+box 0.85um 2.815um 1.25um 11.7um
 paint m3
-box -0.03um 3.275um 0.37um 12.16um
+box -1.95um 3.275um -1.55um 12.16um
 paint m3
-box 0.67um 3.735um 1.07um 12.62um
+box 1.55um 3.735um 1.95um 12.62um
 paint m3
-box 1.37um 4.195um 1.77um 13.08um
+box -2.65um 4.195um -2.25um 13.08um
 paint m3
-box -2.77um 1.645um -2.49um 1.925um
+box 0.21um 1.645um 0.49um 1.925um
 paint via2
-box -1.37um 2.105um -1.09um 2.385um
+box -1.19um 2.105um -0.91um 2.385um
 paint via2
-box -2.07um 2.565um -1.79um 2.845um
+box -0.49um 2.565um -0.21um 2.845um
 paint via2
-box -0.67um 3.025um -0.39um 3.305um
+box 0.91um 3.025um 1.19um 3.305um
 paint via2
-box 0.03um 3.485um 0.31um 3.765um
+box -1.89um 3.485um -1.61um 3.765um
 paint via2
-box 0.73um 3.945um 1.01um 4.225um
+box 1.61um 3.945um 1.89um 4.225um
 paint via2
-box 1.43um 4.405um 1.71um 4.685um
+box -2.59um 4.405um -2.31um 4.685um
 paint via2
-box -2.09um 0.295um -1.77um 0.555um
+box -0.51um 0.295um -0.19um 0.555um
 paint m1
-box -2.09um 0.295um -1.77um 0.555um
+box -0.51um 0.295um -0.19um 0.555um
 paint m2
-box -2.06um 0.295um -1.8um 0.555um
+box -0.48um 0.295um -0.22um 0.555um
 paint via1
-box -2.13um 0.225um -1.73um 0.625um
+box -0.55um 0.225um -0.15um 0.625um
 paint m2
-box -2.07um 0.285um -1.79um 0.565um
+box -0.49um 0.285um -0.21um 0.565um
 paint via2
-box -2.09um 5.775um -1.77um 6.035um
+box -0.51um 5.775um -0.19um 6.035um
 paint m1
-box -2.09um 5.775um -1.77um 6.035um
+box -0.51um 5.775um -0.19um 6.035um
 paint m2
-box -2.06um 5.775um -1.8um 6.035um
+box -0.48um 5.775um -0.22um 6.035um
 paint via1
-box -2.13um 5.705um -1.73um 6.105um
+box -0.55um 5.705um -0.15um 6.105um
 paint m2
-box -2.07um 5.765um -1.79um 6.045um
+box -0.49um 5.765um -0.21um 6.045um
 paint via2
-box -2.77um 9.83um -2.49um 10.11um
+box 0.21um 9.83um 0.49um 10.11um
 paint via2
-box -1.37um 10.29um -1.09um 10.57um
+box -1.19um 10.29um -0.91um 10.57um
 paint via2
-box -2.07um 10.75um -1.79um 11.03um
+box -0.49um 10.75um -0.21um 11.03um
 paint via2
-box -0.67um 11.21um -0.39um 11.49um
+box 0.91um 11.21um 1.19um 11.49um
 paint via2
-box 0.03um 11.67um 0.31um 11.95um
+box -1.89um 11.67um -1.61um 11.95um
 paint via2
-box 0.73um 12.13um 1.01um 12.41um
+box 1.61um 12.13um 1.89um 12.41um
 paint via2
-box 1.43um 12.59um 1.71um 12.87um
+box -2.59um 12.59um -2.31um 12.87um
 paint via2
-box -2.09um 8.66um -1.77um 8.92um
+box -0.51um 8.66um -0.19um 8.92um
 paint m1
-box -2.09um 8.66um -1.77um 8.92um
+box -0.51um 8.66um -0.19um 8.92um
 paint m2
-box -2.06um 8.66um -1.8um 8.92um
+box -0.48um 8.66um -0.22um 8.92um
 paint via1
-box -2.13um 8.59um -1.73um 8.99um
+box -0.55um 8.59um -0.15um 8.99um
 paint m2
-box -2.07um 8.65um -1.79um 8.93um
+box -0.49um 8.65um -0.21um 8.93um
 paint via2
-box -2.09um 13.78um -1.77um 14.04um
+box -0.51um 13.78um -0.19um 14.04um
 paint m1
-box -2.09um 13.78um -1.77um 14.04um
+box -0.51um 13.78um -0.19um 14.04um
 paint m2
-box -2.06um 13.78um -1.8um 14.04um
+box -0.48um 13.78um -0.22um 14.04um
 paint via1
-box -2.13um 13.71um -1.73um 14.11um
+box -0.55um 13.71um -0.15um 14.11um
 paint m2
-box -2.07um 13.77um -1.79um 14.05um
+box -0.49um 13.77um -0.21um 14.05um
 paint via2
 
 # ports and inner nets
-box -1.93um 3.165um -1.93um 3.165um
+box -0.35um 3.165um -0.35um 3.165um
 label VSS c m3
-box -1.93um 11.35um -1.93um 11.35um
+box -0.35um 11.35um -0.35um 11.35um
 label VDD c m3
-box -2.63um 5.88um -2.63um 5.88um
+box 0.35um 5.88um 0.35um 5.88um
 label Y2 c m3
-box -1.23um 6.335um -1.23um 6.335um
+box -1.05um 6.335um -1.05um 6.335um
 label Y1 c m3
-box -0.53um 7.255um -0.53um 7.255um
+box 1.05um 7.255um 1.05um 7.255um
 label AZ c m3
-box 0.17um 7.72um 0.17um 7.72um
+box -1.75um 7.72um -1.75um 7.72um
 label AZB c m3
-box 0.87um 8.18um 0.87um 8.18um
+box 1.75um 8.18um 1.75um 8.18um
 label G1 c m3
-box 1.57um 8.635um 1.57um 8.635um
+box -2.45um 8.635um -2.45um 8.635um
 label G2 c m3
 
 select top cell

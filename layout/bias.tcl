@@ -75,13 +75,13 @@ box 1.62um 2.545um 1.88um 5.365um
 paint m1
 box 0.36um 1.935um 0.59um 5.085um
 paint m1
-box -3.005um 1.625um 2.05um 1.945um
+box -1.74um 1.625um 2.05um 1.945um
 paint m2
-box -3.705um 2.085um 0.775um 2.405um
+box -3.015um 2.085um 0.775um 2.405um
 paint m2
-box -2.305um 2.545um 2.05um 2.865um
+box -1.35um 2.545um 2.05um 2.865um
 paint m2
-box -1.74um 3.005um -0.305um 3.325um
+box -1.74um 3.005um 1.35um 3.325um
 paint m2
 box -1.57um 1.625um -1.31um 1.945um
 paint m1
@@ -193,11 +193,11 @@ box 0.945um 11.12um 1.205um 19.95um
 paint m1
 box 0.43um 10.69um 0.66um 19.67um
 paint m1
-box -1.605um 10.2um 1.375um 10.52um
+box -0.95um 10.2um 1.375um 10.52um
 paint m2
-box -2.305um 11.12um 1.375um 11.44um
+box -1.35um 11.12um 1.375um 11.44um
 paint m2
-box -1.715um 11.58um -0.305um 11.9um
+box -1.715um 11.58um 1.35um 11.9um
 paint m2
 box -0.78um 10.2um -0.52um 10.52um
 paint m1
@@ -237,81 +237,81 @@ box 0.415um 11.15um 0.675um 11.41um
 paint via1
 
 # links
-box -2.905um 0.075um -2.505um 6.645um
+box -0.55um 0.075um -0.15um 6.645um
 paint m3
-box -1.505um 8.83um -1.105um 21.23um
+box -0.55um 8.83um -0.15um 21.23um
 paint m3
-box -3.605um 1.895um -3.205um 2.595um
+box 0.15um 1.895um 0.55um 2.595um
 paint m3
-box -2.205um 2.355um -1.805um 11.63um
+box -1.25um 2.355um -0.85um 11.63um
 paint m3
-box -0.805um 2.815um -0.405um 12.09um
+box 0.85um 2.815um 1.25um 12.09um
 paint m3
-box -2.845um 1.645um -2.565um 1.925um
+box -0.49um 1.645um -0.21um 1.925um
 paint via2
-box -3.545um 2.105um -3.265um 2.385um
+box 0.21um 2.105um 0.49um 2.385um
 paint via2
-box -2.145um 2.565um -1.865um 2.845um
+box -1.19um 2.565um -0.91um 2.845um
 paint via2
-box -0.745um 3.025um -0.465um 3.305um
+box 0.91um 3.025um 1.19um 3.305um
 paint via2
-box -2.865um 0.295um -2.545um 0.555um
+box -0.51um 0.295um -0.19um 0.555um
 paint m1
-box -2.865um 0.295um -2.545um 0.555um
+box -0.51um 0.295um -0.19um 0.555um
 paint m2
-box -2.835um 0.295um -2.575um 0.555um
+box -0.48um 0.295um -0.22um 0.555um
 paint via1
-box -2.905um 0.225um -2.505um 0.625um
+box -0.55um 0.225um -0.15um 0.625um
 paint m2
-box -2.845um 0.285um -2.565um 0.565um
+box -0.49um 0.285um -0.21um 0.565um
 paint via2
-box -2.865um 6.165um -2.545um 6.425um
+box -0.51um 6.165um -0.19um 6.425um
 paint m1
-box -2.865um 6.165um -2.545um 6.425um
+box -0.51um 6.165um -0.19um 6.425um
 paint m2
-box -2.835um 6.165um -2.575um 6.425um
+box -0.48um 6.165um -0.22um 6.425um
 paint via1
-box -2.905um 6.095um -2.505um 6.495um
+box -0.55um 6.095um -0.15um 6.495um
 paint m2
-box -2.845um 6.155um -2.565um 6.435um
+box -0.49um 6.155um -0.21um 6.435um
 paint via2
-box -1.445um 10.22um -1.165um 10.5um
+box -0.49um 10.22um -0.21um 10.5um
 paint via2
-box -2.145um 11.14um -1.865um 11.42um
+box -1.19um 11.14um -0.91um 11.42um
 paint via2
-box -0.745um 11.6um -0.465um 11.88um
+box 0.91um 11.6um 1.19um 11.88um
 paint via2
-box -1.465um 9.05um -1.145um 9.31um
+box -0.51um 9.05um -0.19um 9.31um
 paint m1
-box -1.465um 9.05um -1.145um 9.31um
+box -0.51um 9.05um -0.19um 9.31um
 paint m2
-box -1.435um 9.05um -1.175um 9.31um
+box -0.48um 9.05um -0.22um 9.31um
 paint via1
-box -1.505um 8.98um -1.105um 9.38um
+box -0.55um 8.98um -0.15um 9.38um
 paint m2
-box -1.445um 9.04um -1.165um 9.32um
+box -0.49um 9.04um -0.21um 9.32um
 paint via2
-box -1.465um 20.75um -1.145um 21.01um
+box -0.51um 20.75um -0.19um 21.01um
 paint m1
-box -1.465um 20.75um -1.145um 21.01um
+box -0.51um 20.75um -0.19um 21.01um
 paint m2
-box -1.435um 20.75um -1.175um 21.01um
+box -0.48um 20.75um -0.22um 21.01um
 paint via1
-box -1.505um 20.68um -1.105um 21.08um
+box -0.55um 20.68um -0.15um 21.08um
 paint m2
-box -1.445um 20.74um -1.165um 21.02um
+box -0.49um 20.74um -0.21um 21.02um
 paint via2
 
 # ports and inner nets
-box -2.705um 3.36um -2.705um 3.36um
+box -0.35um 3.36um -0.35um 3.36um
 label VSS c m3
-box -1.305um 15.03um -1.305um 15.03um
+box -0.35um 15.03um -0.35um 15.03um
 label VDD c m3
-box -3.405um 2.245um -3.405um 2.245um
+box 0.35um 2.245um 0.35um 2.245um
 label VB c m3
-box -2.005um 6.99um -2.005um 6.99um
+box -1.05um 6.99um -1.05um 6.99um
 label VBC c m3
-box -0.605um 7.45um -0.605um 7.45um
+box 1.05um 7.45um 1.05um 7.45um
 label VBP c m3
 
 select top cell

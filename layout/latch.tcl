@@ -130,25 +130,25 @@ box -1.875um 5.335um -1.615um 6.105um
 paint m1
 box -2.345um 5.085um -2.115um 6.565um
 paint m1
-box -4.13um 1.625um 3.965um 1.945um
+box -3.365um 1.625um 3.965um 1.945um
 paint m2
-box -4.83um 2.085um 1.87um 2.405um
+box -1.95um 2.085um 1.87um 2.405um
 paint m2
-box -4.14um 2.545um -2.83um 2.865um
+box -4.14um 2.545um 1um 2.865um
 paint m2
-box -2.73um 3.005um 3.965um 3.325um
+box -1.7um 3.005um 3.965um 3.325um
 paint m2
-box -2.03um 3.465um 3.48um 3.785um
+box 0.145um 3.465um 3.48um 3.785um
 paint m2
 box -3.365um 3.925um 0.26um 4.245um
 paint m2
-box -4.13um 4.865um -1.445um 5.185um
+box -3.655um 4.865um 0.3um 5.185um
 paint m2
-box -4.14um 5.325um -2.13um 5.645um
+box -4.14um 5.325um -1.1um 5.645um
 paint m2
-box -2.045um 5.785um -0.03um 6.105um
+box -2.045um 5.785um 2.4um 6.105um
 paint m2
-box -3.655um 6.245um -1.43um 6.565um
+box -3.655um 6.245um 1.7um 6.565um
 paint m2
 box -3.195um 1.625um -2.935um 1.945um
 paint m1
@@ -383,21 +383,21 @@ box 2.945um 12.32um 3.205um 13.83um
 paint m1
 box 2.22um 12.07um 2.45um 14.75um
 paint m1
-box -4.13um 11.67um 3.375um 11.99um
+box -3.395um 11.67um 3.375um 11.99um
 paint m2
-box -4.83um 12.13um -3.325um 12.45um
+box -3.925um 12.13um -0.4um 12.45um
 paint m2
-box -3.395um 12.59um 0.67um 12.91um
+box -3.395um 12.59um -1.305um 12.91um
 paint m2
-box -3.43um 13.05um -1.835um 13.37um
+box -2.435um 13.05um 1um 13.37um
 paint m2
-box -0.63um 13.51um 3.375um 13.83um
+box 1.8um 13.51um 3.375um 13.83um
 paint m2
-box -2.73um 13.97um 1.145um 14.29um
+box -1.7um 13.97um 1.145um 14.29um
 paint m2
-box -2.03um 14.43um 2.635um 14.75um
+box -0.945um 14.43um 2.635um 14.75um
 paint m2
-box -1.905um 14.89um -0.73um 15.21um
+box -2.4um 14.89um -1.305um 15.21um
 paint m2
 box -3.225um 11.67um -2.965um 11.99um
 paint m1
@@ -491,119 +491,119 @@ box 2.205um 14.46um 2.465um 14.72um
 paint via1
 
 # links
-box -4.03um 0.075um -3.63um 8.115um
+box -0.2um 0.075um 0.2um 8.115um
 paint m3
-box -4.03um 10.3um -3.63um 16.58um
+box -0.2um 10.3um 0.2um 16.58um
 paint m3
-box -4.73um 1.895um -4.33um 12.64um
+box -0.9um 1.895um -0.5um 12.64um
 paint m3
-box -3.33um 2.355um -2.93um 13.56um
+box 0.5um 2.355um 0.9um 13.56um
 paint m3
-box -2.63um 2.815um -2.23um 14.48um
+box -1.6um 2.815um -1.2um 14.48um
 paint m3
-box -1.93um 3.275um -1.53um 14.94um
+box 1.2um 3.275um 1.6um 14.94um
 paint m3
-box -1.23um 3.735um -0.83um 15.4um
+box -2.3um 3.735um -1.9um 15.4um
 paint m3
-box -0.53um 5.595um -0.13um 14.02um
+box 1.9um 5.595um 2.3um 14.02um
 paint m3
-box 0.17um 12.4um 0.57um 13.1um
+box -3um 12.4um -2.6um 13.1um
 paint m3
-box -3.97um 1.645um -3.69um 1.925um
+box -0.14um 1.645um 0.14um 1.925um
 paint via2
-box -4.67um 2.105um -4.39um 2.385um
+box -0.84um 2.105um -0.56um 2.385um
 paint via2
-box -3.27um 2.565um -2.99um 2.845um
+box 0.56um 2.565um 0.84um 2.845um
 paint via2
-box -2.57um 3.025um -2.29um 3.305um
+box -1.54um 3.025um -1.26um 3.305um
 paint via2
-box -1.87um 3.485um -1.59um 3.765um
+box 1.26um 3.485um 1.54um 3.765um
 paint via2
-box -1.17um 3.945um -0.89um 4.225um
+box -2.24um 3.945um -1.96um 4.225um
 paint via2
-box -3.97um 4.885um -3.69um 5.165um
+box -0.14um 4.885um 0.14um 5.165um
 paint via2
-box -2.57um 5.345um -2.29um 5.625um
+box -1.54um 5.345um -1.26um 5.625um
 paint via2
-box -0.47um 5.805um -0.19um 6.085um
+box 1.96um 5.805um 2.24um 6.085um
 paint via2
-box -1.87um 6.265um -1.59um 6.545um
+box 1.26um 6.265um 1.54um 6.545um
 paint via2
-box -3.99um 0.295um -3.67um 0.555um
+box -0.16um 0.295um 0.16um 0.555um
 paint m1
-box -3.99um 0.295um -3.67um 0.555um
+box -0.16um 0.295um 0.16um 0.555um
 paint m2
-box -3.96um 0.295um -3.7um 0.555um
+box -0.13um 0.295um 0.13um 0.555um
 paint via1
-box -4.03um 0.225um -3.63um 0.625um
+box -0.2um 0.225um 0.2um 0.625um
 paint m2
-box -3.97um 0.285um -3.69um 0.565um
+box -0.14um 0.285um 0.14um 0.565um
 paint via2
-box -3.99um 7.635um -3.67um 7.895um
+box -0.16um 7.635um 0.16um 7.895um
 paint m1
-box -3.99um 7.635um -3.67um 7.895um
+box -0.16um 7.635um 0.16um 7.895um
 paint m2
-box -3.96um 7.635um -3.7um 7.895um
+box -0.13um 7.635um 0.13um 7.895um
 paint via1
-box -4.03um 7.565um -3.63um 7.965um
+box -0.2um 7.565um 0.2um 7.965um
 paint m2
-box -3.97um 7.625um -3.69um 7.905um
+box -0.14um 7.625um 0.14um 7.905um
 paint via2
-box -3.97um 11.69um -3.69um 11.97um
+box -0.14um 11.69um 0.14um 11.97um
 paint via2
-box -4.67um 12.15um -4.39um 12.43um
+box -0.84um 12.15um -0.56um 12.43um
 paint via2
-box 0.23um 12.61um 0.51um 12.89um
+box -2.94um 12.61um -2.66um 12.89um
 paint via2
-box -3.27um 13.07um -2.99um 13.35um
+box 0.56um 13.07um 0.84um 13.35um
 paint via2
-box -0.47um 13.53um -0.19um 13.81um
+box 1.96um 13.53um 2.24um 13.81um
 paint via2
-box -2.57um 13.99um -2.29um 14.27um
+box -1.54um 13.99um -1.26um 14.27um
 paint via2
-box -1.87um 14.45um -1.59um 14.73um
+box 1.26um 14.45um 1.54um 14.73um
 paint via2
-box -1.17um 14.91um -0.89um 15.19um
+box -2.24um 14.91um -1.96um 15.19um
 paint via2
-box -3.99um 10.52um -3.67um 10.78um
+box -0.16um 10.52um 0.16um 10.78um
 paint m1
-box -3.99um 10.52um -3.67um 10.78um
+box -0.16um 10.52um 0.16um 10.78um
 paint m2
-box -3.96um 10.52um -3.7um 10.78um
+box -0.13um 10.52um 0.13um 10.78um
 paint via1
-box -4.03um 10.45um -3.63um 10.85um
+box -0.2um 10.45um 0.2um 10.85um
 paint m2
-box -3.97um 10.51um -3.69um 10.79um
+box -0.14um 10.51um 0.14um 10.79um
 paint via2
-box -3.99um 16.1um -3.67um 16.36um
+box -0.16um 16.1um 0.16um 16.36um
 paint m1
-box -3.99um 16.1um -3.67um 16.36um
+box -0.16um 16.1um 0.16um 16.36um
 paint m2
-box -3.96um 16.1um -3.7um 16.36um
+box -0.13um 16.1um 0.13um 16.36um
 paint via1
-box -4.03um 16.03um -3.63um 16.43um
+box -0.2um 16.03um 0.2um 16.43um
 paint m2
-box -3.97um 16.09um -3.69um 16.37um
+box -0.14um 16.09um 0.14um 16.37um
 paint via2
 
 # ports and inner nets
-box -3.83um 4.095um -3.83um 4.095um
+box 0um 4.095um 0um 4.095um
 label VSS c m3
-box -3.83um 13.44um -3.83um 13.44um
+box 0um 13.44um 0um 13.44um
 label VDD c m3
-box -4.53um 7.27um -4.53um 7.27um
+box -0.7um 7.27um -0.7um 7.27um
 label RST c m3
-box -3.13um 7.96um -3.13um 7.96um
+box 0.7um 7.96um 0.7um 7.96um
 label Z c m3
-box -2.43um 8.65um -2.43um 8.65um
+box -1.4um 8.65um -1.4um 8.65um
 label Q c m3
-box -1.73um 9.11um -1.73um 9.11um
+box 1.4um 9.11um 1.4um 9.11um
 label QB c m3
-box -1.03um 9.57um -1.03um 9.57um
+box -2.1um 9.57um -2.1um 9.57um
 label S c m3
-box -0.33um 9.805um -0.33um 9.805um
+box 2.1um 9.805um 2.1um 9.805um
 label OUT c m3
-box 0.37um 12.75um 0.37um 12.75um
+box -2.8um 12.75um -2.8um 12.75um
 label SP c m3
 
 select top cell

@@ -185,7 +185,7 @@ box 0.195um 4.15um 0.425um 18.69um
 paint m1
 box -1.015um 19.44um -0.755um 19.88um
 paint m1
-box -1.015um 20.36um -0.755um 27.3um
+box -1.015um 20.82um -0.755um 27.3um
 paint m1
 box -1.015um 27.72um -0.755um 34.72um
 paint m1
@@ -193,31 +193,31 @@ box -1.765um 19.9um -1.535um 34.44um
 paint m1
 box 0.945um 19.44um 1.205um 19.88um
 paint m1
-box 0.945um 20.82um 1.205um 27.3um
+box 0.945um 20.36um 1.205um 27.3um
 paint m1
 box 0.945um 27.72um 1.205um 34.72um
 paint m1
 box 0.195um 19.9um 0.425um 34.44um
 paint m1
-box -3.09um 3.69um 1.375um 4.01um
+box -1.185um 3.69um 1.375um 4.01um
 paint m2
-box -4.49um 4.15um 0.61um 4.47um
+box -1.95um 4.15um 0.65um 4.47um
 paint m2
-box -3.79um 4.61um 1.375um 4.93um
+box -1.35um 4.61um 1.375um 4.93um
 paint m2
-box -1.69um 5.07um -0.585um 5.39um
+box -1.185um 5.07um 1.35um 5.39um
 paint m2
-box -3.09um 11.97um 1.375um 12.29um
+box -1.185um 11.97um 1.375um 12.29um
 paint m2
-box -3.09um 19.44um 1.375um 19.76um
+box -1.185um 19.44um 1.375um 19.76um
 paint m2
-box -4.49um 19.9um 0.61um 20.22um
+box -1.95um 19.9um 0.65um 20.22um
 paint m2
-box -3.79um 20.36um -0.585um 20.68um
+box 0.75um 20.36um 1.375um 20.68um
 paint m2
-box -1.69um 20.82um 1.375um 21.14um
+box -1.35um 20.82um -0.585um 21.14um
 paint m2
-box -3.09um 27.72um 1.375um 28.04um
+box -1.185um 27.72um 1.375um 28.04um
 paint m2
 box -1.015um 3.69um -0.755um 4.01um
 paint m1
@@ -273,11 +273,11 @@ box -1.045um 19.47um -0.725um 19.73um
 paint m2
 box -1.015um 19.47um -0.755um 19.73um
 paint via1
-box -1.015um 20.36um -0.755um 20.68um
+box -1.015um 20.82um -0.755um 21.14um
 paint m1
-box -1.045um 20.39um -0.725um 20.65um
+box -1.045um 20.85um -0.725um 21.11um
 paint m2
-box -1.015um 20.39um -0.755um 20.65um
+box -1.015um 20.85um -0.755um 21.11um
 paint via1
 box -1.015um 27.72um -0.755um 28.04um
 paint m1
@@ -297,11 +297,11 @@ box 0.915um 19.47um 1.235um 19.73um
 paint m2
 box 0.945um 19.47um 1.205um 19.73um
 paint via1
-box 0.945um 20.82um 1.205um 21.14um
+box 0.945um 20.36um 1.205um 20.68um
 paint m1
-box 0.915um 20.85um 1.235um 21.11um
+box 0.915um 20.39um 1.235um 20.65um
 paint m2
-box 0.945um 20.85um 1.205um 21.11um
+box 0.945um 20.39um 1.205um 20.65um
 paint via1
 box 0.945um 27.72um 1.205um 28.04um
 paint m1
@@ -483,27 +483,27 @@ box 0.36um 43.935um 0.59um 56.285um
 paint m1
 box -0.78um 57.215um -0.52um 57.535um
 paint m1
-box -0.78um 57.675um -0.52um 70.155um
+box -0.78um 58.135um -0.52um 70.155um
 paint m1
 box -1.25um 57.525um -1.02um 69.875um
 paint m1
 box 0.83um 57.215um 1.09um 57.535um
 paint m1
-box 0.83um 58.135um 1.09um 70.155um
+box 0.83um 57.675um 1.09um 70.155um
 paint m1
 box 0.36um 57.525um 0.59um 69.875um
 paint m1
-box -2.39um 43.625um 1.26um 43.945um
+box -0.95um 43.625um 1.26um 43.945um
 paint m2
-box -4.49um 44.085um 1.26um 44.405um
+box -2.05um 44.085um 1.26um 44.405um
 paint m2
-box -1.435um 44.545um -0.35um 44.865um
+box -1.435um 44.545um 2.05um 44.865um
 paint m2
-box -2.39um 57.215um 1.26um 57.535um
+box -0.95um 57.215um 1.26um 57.535um
 paint m2
-box -4.49um 57.675um -0.35um 57.995um
+box 0.175um 57.675um 2.05um 57.995um
 paint m2
-box -0.99um 58.135um 1.26um 58.455um
+box -2.05um 58.135um -0.35um 58.455um
 paint m2
 box -0.78um 43.625um -0.52um 43.945um
 paint m1
@@ -547,17 +547,17 @@ box -0.81um 57.245um -0.49um 57.505um
 paint m2
 box -0.78um 57.245um -0.52um 57.505um
 paint via1
-box -0.78um 57.675um -0.52um 57.995um
+box -0.78um 58.135um -0.52um 58.455um
 paint m1
-box -0.81um 57.705um -0.49um 57.965um
+box -0.81um 58.165um -0.49um 58.425um
 paint m2
-box -0.78um 57.705um -0.52um 57.965um
+box -0.78um 58.165um -0.52um 58.425um
 paint via1
-box -1.265um 57.675um -1.005um 57.995um
+box -1.265um 58.135um -1.005um 58.455um
 paint m1
-box -1.295um 57.705um -0.975um 57.965um
+box -1.295um 58.165um -0.975um 58.425um
 paint m2
-box -1.265um 57.705um -1.005um 57.965um
+box -1.265um 58.165um -1.005um 58.425um
 paint via1
 box 0.83um 57.215um 1.09um 57.535um
 paint m1
@@ -565,17 +565,17 @@ box 0.8um 57.245um 1.12um 57.505um
 paint m2
 box 0.83um 57.245um 1.09um 57.505um
 paint via1
-box 0.83um 58.135um 1.09um 58.455um
+box 0.83um 57.675um 1.09um 57.995um
 paint m1
-box 0.8um 58.165um 1.12um 58.425um
+box 0.8um 57.705um 1.12um 57.965um
 paint m2
-box 0.83um 58.165um 1.09um 58.425um
+box 0.83um 57.705um 1.09um 57.965um
 paint via1
-box 0.345um 58.135um 0.605um 58.455um
+box 0.345um 57.675um 0.605um 57.995um
 paint m1
-box 0.315um 58.165um 0.635um 58.425um
+box 0.315um 57.705um 0.635um 57.965um
 paint m2
-box 0.345um 58.165um 0.605um 58.425um
+box 0.345um 57.705um 0.605um 57.965um
 paint via1
 
 # devices MC1 MC2: units
@@ -651,15 +651,15 @@ box 1.5um 77.69um 1.76um 78.85um
 paint m1
 box 0.195um 77.18um 0.425um 77.93um
 paint m1
-box -3.79um 76.69um -1.14um 77.01um
+box -1.74um 76.69um -0.75um 77.01um
 paint m2
-box -1.69um 77.15um 1.93um 77.47um
+box 0.75um 77.15um 1.93um 77.47um
 paint m2
-box -3.06um 77.61um 0.61um 77.93um
+box -3.06um 77.61um 0.65um 77.93um
 paint m2
-box -4.49um 78.07um -1.14um 78.39um
+box -2.05um 78.07um -1.14um 78.39um
 paint m2
-box -0.99um 78.53um 1.93um 78.85um
+box 1.33um 78.53um 2.05um 78.85um
 paint m2
 box -1.57um 76.69um -1.31um 77.01um
 paint m1
@@ -699,141 +699,141 @@ box 0.18um 77.64um 0.44um 77.9um
 paint via1
 
 # links
-box -2.99um 0.13um -2.59um 80.22um
+box -0.55um 0.13um -0.15um 80.22um
 paint m3
-box -2.29um 40.675um -1.89um 73.135um
+box 0.15um 40.675um 0.55um 73.135um
 paint m3
-box -4.39um 3.96um -3.99um 20.41um
+box 0.15um 3.96um 0.55um 20.41um
 paint m3
-box -3.69um 4.42um -3.29um 77.2um
+box 0.15um 77.42um 0.55um 78.12um
 paint m3
-box -1.59um 4.88um -1.19um 77.66um
+box -1.25um 4.42um -0.85um 77.2um
 paint m3
-box -4.39um 43.895um -3.99um 78.58um
+box 0.85um 4.88um 1.25um 77.66um
 paint m3
-box -0.89um 44.355um -0.49um 79.04um
+box -1.95um 43.895um -1.55um 78.58um
 paint m3
-box -2.29um 77.42um -1.89um 78.12um
+box 1.55um 44.355um 1.95um 79.04um
 paint m3
-box -2.93um 3.71um -2.65um 3.99um
+box -0.49um 3.71um -0.21um 3.99um
 paint via2
-box -4.33um 4.17um -4.05um 4.45um
+box 0.21um 4.17um 0.49um 4.45um
 paint via2
-box -3.63um 4.63um -3.35um 4.91um
+box -1.19um 4.63um -0.91um 4.91um
 paint via2
-box -1.53um 5.09um -1.25um 5.37um
+box 0.91um 5.09um 1.19um 5.37um
 paint via2
-box -2.93um 11.99um -2.65um 12.27um
+box -0.49um 11.99um -0.21um 12.27um
 paint via2
-box -2.93um 19.46um -2.65um 19.74um
+box -0.49um 19.46um -0.21um 19.74um
 paint via2
-box -4.33um 19.92um -4.05um 20.2um
+box 0.21um 19.92um 0.49um 20.2um
 paint via2
-box -3.63um 20.38um -3.35um 20.66um
+box 0.91um 20.38um 1.19um 20.66um
 paint via2
-box -1.53um 20.84um -1.25um 21.12um
+box -1.19um 20.84um -0.91um 21.12um
 paint via2
-box -2.93um 27.74um -2.65um 28.02um
+box -0.49um 27.74um -0.21um 28.02um
 paint via2
-box -2.95um 0.35um -2.63um 0.61um
+box -0.51um 0.35um -0.19um 0.61um
 paint m1
-box -2.95um 0.35um -2.63um 0.61um
+box -0.51um 0.35um -0.19um 0.61um
 paint m2
-box -2.92um 0.35um -2.66um 0.61um
+box -0.48um 0.35um -0.22um 0.61um
 paint via1
-box -2.99um 0.28um -2.59um 0.68um
+box -0.55um 0.28um -0.15um 0.68um
 paint m2
-box -2.93um 0.34um -2.65um 0.62um
+box -0.49um 0.34um -0.21um 0.62um
 paint via2
-box -2.95um 38.01um -2.63um 38.27um
+box -0.51um 38.01um -0.19um 38.27um
 paint m1
-box -2.95um 38.01um -2.63um 38.27um
+box -0.51um 38.01um -0.19um 38.27um
 paint m2
-box -2.92um 38.01um -2.66um 38.27um
+box -0.48um 38.01um -0.22um 38.27um
 paint via1
-box -2.99um 37.94um -2.59um 38.34um
+box -0.55um 37.94um -0.15um 38.34um
 paint m2
-box -2.93um 38um -2.65um 38.28um
+box -0.49um 38um -0.21um 38.28um
 paint via2
-box -2.23um 43.645um -1.95um 43.925um
+box 0.21um 43.645um 0.49um 43.925um
 paint via2
-box -4.33um 44.105um -4.05um 44.385um
+box -1.89um 44.105um -1.61um 44.385um
 paint via2
-box -0.83um 44.565um -0.55um 44.845um
+box 1.61um 44.565um 1.89um 44.845um
 paint via2
-box -2.23um 57.235um -1.95um 57.515um
+box 0.21um 57.235um 0.49um 57.515um
 paint via2
-box -4.33um 57.695um -4.05um 57.975um
+box 1.61um 57.695um 1.89um 57.975um
 paint via2
-box -0.83um 58.155um -0.55um 58.435um
+box -1.89um 58.155um -1.61um 58.435um
 paint via2
-box -2.25um 40.895um -1.93um 41.155um
+box 0.19um 40.895um 0.51um 41.155um
 paint m1
-box -2.25um 40.895um -1.93um 41.155um
+box 0.19um 40.895um 0.51um 41.155um
 paint m2
-box -2.22um 40.895um -1.96um 41.155um
+box 0.22um 40.895um 0.48um 41.155um
 paint via1
-box -2.29um 40.825um -1.89um 41.225um
+box 0.15um 40.825um 0.55um 41.225um
 paint m2
-box -2.23um 40.885um -1.95um 41.165um
+box 0.21um 40.885um 0.49um 41.165um
 paint via2
-box -2.25um 72.655um -1.93um 72.915um
+box 0.19um 72.655um 0.51um 72.915um
 paint m1
-box -2.25um 72.655um -1.93um 72.915um
+box 0.19um 72.655um 0.51um 72.915um
 paint m2
-box -2.22um 72.655um -1.96um 72.915um
+box 0.22um 72.655um 0.48um 72.915um
 paint via1
-box -2.29um 72.585um -1.89um 72.985um
+box 0.15um 72.585um 0.55um 72.985um
 paint m2
-box -2.23um 72.645um -1.95um 72.925um
+box 0.21um 72.645um 0.49um 72.925um
 paint via2
-box -3.63um 76.71um -3.35um 76.99um
+box -1.19um 76.71um -0.91um 76.99um
 paint via2
-box -1.53um 77.17um -1.25um 77.45um
+box 0.91um 77.17um 1.19um 77.45um
 paint via2
-box -2.23um 77.63um -1.95um 77.91um
+box 0.21um 77.63um 0.49um 77.91um
 paint via2
-box -4.33um 78.09um -4.05um 78.37um
+box -1.89um 78.09um -1.61um 78.37um
 paint via2
-box -0.83um 78.55um -0.55um 78.83um
+box 1.61um 78.55um 1.89um 78.83um
 paint via2
-box -2.95um 75.54um -2.63um 75.8um
+box -0.51um 75.54um -0.19um 75.8um
 paint m1
-box -2.95um 75.54um -2.63um 75.8um
+box -0.51um 75.54um -0.19um 75.8um
 paint m2
-box -2.92um 75.54um -2.66um 75.8um
+box -0.48um 75.54um -0.22um 75.8um
 paint via1
-box -2.99um 75.47um -2.59um 75.87um
+box -0.55um 75.47um -0.15um 75.87um
 paint m2
-box -2.93um 75.53um -2.65um 75.81um
+box -0.49um 75.53um -0.21um 75.81um
 paint via2
-box -2.95um 79.74um -2.63um 80um
+box -0.51um 79.74um -0.19um 80um
 paint m1
-box -2.95um 79.74um -2.63um 80um
+box -0.51um 79.74um -0.19um 80um
 paint m2
-box -2.92um 79.74um -2.66um 80um
+box -0.48um 79.74um -0.22um 80um
 paint via1
-box -2.99um 79.67um -2.59um 80.07um
+box -0.55um 79.67um -0.15um 80.07um
 paint m2
-box -2.93um 79.73um -2.65um 80.01um
+box -0.49um 79.73um -0.21um 80.01um
 paint via2
 
 # ports and inner nets
-box -2.79um 40.175um -2.79um 40.175um
+box -0.35um 40.175um -0.35um 40.175um
 label VDD c m3
-box -2.09um 56.905um -2.09um 56.905um
+box 0.35um 56.905um 0.35um 56.905um
 label VSS c m3
-box -4.19um 12.185um -4.19um 12.185um
+box 0.35um 12.185um 0.35um 12.185um
 label VBP c m3
-box -3.49um 40.81um -3.49um 40.81um
-label X1 c m3
-box -1.39um 41.27um -1.39um 41.27um
-label X2 c m3
-box -4.19um 61.24um -4.19um 61.24um
-label Y1 c m3
-box -0.69um 61.7um -0.69um 61.7um
-label Y2 c m3
-box -2.09um 77.77um -2.09um 77.77um
+box 0.35um 77.77um 0.35um 77.77um
 label VBC c m3
+box -1.05um 40.81um -1.05um 40.81um
+label X1 c m3
+box 1.05um 41.27um 1.05um 41.27um
+label X2 c m3
+box -1.75um 61.24um -1.75um 61.24um
+label Y1 c m3
+box 1.75um 61.7um 1.75um 61.7um
+label Y2 c m3
 
 select top cell

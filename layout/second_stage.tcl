@@ -171,35 +171,35 @@ box 0.36um 3.335um 0.59um 5.545um
 paint m1
 box -1.055um 6.475um -0.795um 6.795um
 paint m1
-box -1.055um 7.855um -0.795um 9.275um
+box -1.055um 8.315um -0.795um 9.275um
 paint m1
 box -1.8um 6.785um -1.57um 8.995um
 paint m1
 box 1.105um 6.475um 1.365um 6.795um
 paint m1
-box 1.105um 8.315um 1.365um 9.275um
+box 1.105um 7.855um 1.365um 9.275um
 paint m1
 box 0.36um 6.785um 0.59um 8.995um
 paint m1
-box -4.835um 3.025um 1.535um 3.345um
+box -1.225um 3.025um 1.535um 3.345um
 paint m2
-box -4.135um 3.485um 0.775um 3.805um
+box -1.7um 3.485um 0.775um 3.805um
 paint m2
-box -2.735um 3.945um -1.385um 4.265um
+box -1.985um 3.945um 1.7um 4.265um
 paint m2
-box -2.035um 4.405um 1.535um 4.725um
+box -2.4um 4.405um 1.535um 4.725um
 paint m2
-box -1.335um 4.865um -0.625um 5.185um
+box -1.225um 4.865um 2.4um 5.185um
 paint m2
-box -4.835um 6.475um 1.535um 6.795um
+box -1.225um 6.475um 1.535um 6.795um
 paint m2
-box -4.135um 6.935um -1.385um 7.255um
+box 0.175um 6.935um 1.7um 7.255um
 paint m2
-box -2.735um 7.395um 0.775um 7.715um
+box -1.985um 7.395um -1.1um 7.715um
 paint m2
-box -2.035um 7.855um -0.625um 8.175um
+box 0.935um 7.855um 2.4um 8.175um
 paint m2
-box -1.335um 8.315um 1.535um 8.635um
+box -2.4um 8.315um -0.625um 8.635um
 paint m2
 box -1.055um 3.025um -0.795um 3.345um
 paint m1
@@ -243,17 +243,17 @@ box -1.085um 6.505um -0.765um 6.765um
 paint m2
 box -1.055um 6.505um -0.795um 6.765um
 paint via1
-box -1.055um 7.855um -0.795um 8.175um
+box -1.055um 8.315um -0.795um 8.635um
 paint m1
-box -1.085um 7.885um -0.765um 8.145um
+box -1.085um 8.345um -0.765um 8.605um
 paint m2
-box -1.055um 7.885um -0.795um 8.145um
+box -1.055um 8.345um -0.795um 8.605um
 paint via1
-box -1.815um 6.935um -1.555um 7.255um
+box -1.815um 7.395um -1.555um 7.715um
 paint m1
-box -1.845um 6.965um -1.525um 7.225um
+box -1.845um 7.425um -1.525um 7.685um
 paint m2
-box -1.815um 6.965um -1.555um 7.225um
+box -1.815um 7.425um -1.555um 7.685um
 paint via1
 box 1.105um 6.475um 1.365um 6.795um
 paint m1
@@ -261,17 +261,17 @@ box 1.075um 6.505um 1.395um 6.765um
 paint m2
 box 1.105um 6.505um 1.365um 6.765um
 paint via1
-box 1.105um 8.315um 1.365um 8.635um
+box 1.105um 7.855um 1.365um 8.175um
 paint m1
-box 1.075um 8.345um 1.395um 8.605um
+box 1.075um 7.885um 1.395um 8.145um
 paint m2
-box 1.105um 8.345um 1.365um 8.605um
+box 1.105um 7.885um 1.365um 8.145um
 paint via1
-box 0.345um 7.395um 0.605um 7.715um
+box 0.345um 6.935um 0.605um 7.255um
 paint m1
-box 0.315um 7.425um 0.635um 7.685um
+box 0.315um 6.965um 0.635um 7.225um
 paint m2
-box 0.345um 7.425um 0.605um 7.685um
+box 0.345um 6.965um 0.605um 7.225um
 paint via1
 
 # array ML1 ML2: units
@@ -443,27 +443,27 @@ box 0.195um 17.7um 0.425um 21.61um
 paint m1
 box -0.935um 22.36um -0.675um 22.8um
 paint m1
-box -0.935um 23.28um -0.675um 27.04um
+box -0.935um 23.74um -0.675um 27.04um
 paint m1
 box -1.605um 22.85um -1.375um 26.76um
 paint m1
 box 0.865um 22.36um 1.125um 22.8um
 paint m1
-box 0.865um 23.74um 1.125um 27.04um
+box 0.865um 23.28um 1.125um 27.04um
 paint m1
 box 0.195um 22.85um 0.425um 26.76um
 paint m1
-box -2.735um 17.21um 1.295um 17.53um
+box -1.105um 17.21um 1.295um 17.53um
 paint m2
-box -2.035um 18.13um 1.295um 18.45um
+box -2.4um 18.13um 1.295um 18.45um
 paint m2
-box -1.79um 18.59um 0.61um 18.91um
+box -1.79um 18.59um 2.4um 18.91um
 paint m2
-box -2.735um 22.36um 1.295um 22.68um
+box -1.105um 22.36um 1.295um 22.68um
 paint m2
-box -2.035um 23.28um -0.505um 23.6um
+box -1.79um 23.28um 2.4um 23.6um
 paint m2
-box -1.79um 23.74um 1.295um 24.06um
+box -2.4um 23.74um -0.505um 24.06um
 paint m2
 box -0.935um 17.21um -0.675um 17.53um
 paint m1
@@ -507,17 +507,17 @@ box -0.965um 22.39um -0.645um 22.65um
 paint m2
 box -0.935um 22.39um -0.675um 22.65um
 paint via1
-box -0.935um 23.28um -0.675um 23.6um
+box -0.935um 23.74um -0.675um 24.06um
 paint m1
-box -0.965um 23.31um -0.645um 23.57um
+box -0.965um 23.77um -0.645um 24.03um
 paint m2
-box -0.935um 23.31um -0.675um 23.57um
+box -0.935um 23.77um -0.675um 24.03um
 paint via1
-box -1.62um 23.74um -1.36um 24.06um
+box -1.62um 23.28um -1.36um 23.6um
 paint m1
-box -1.65um 23.77um -1.33um 24.03um
+box -1.65um 23.31um -1.33um 23.57um
 paint m2
-box -1.62um 23.77um -1.36um 24.03um
+box -1.62um 23.31um -1.36um 23.57um
 paint via1
 box 0.865um 22.36um 1.125um 22.68um
 paint m1
@@ -525,17 +525,17 @@ box 0.835um 22.39um 1.155um 22.65um
 paint m2
 box 0.865um 22.39um 1.125um 22.65um
 paint via1
-box 0.865um 23.74um 1.125um 24.06um
+box 0.865um 23.28um 1.125um 23.6um
 paint m1
-box 0.835um 23.77um 1.155um 24.03um
+box 0.835um 23.31um 1.155um 23.57um
 paint m2
-box 0.865um 23.77um 1.125um 24.03um
+box 0.865um 23.31um 1.125um 23.57um
 paint via1
-box 0.18um 23.74um 0.44um 24.06um
+box 0.18um 23.28um 0.44um 23.6um
 paint m1
-box 0.15um 23.77um 0.47um 24.03um
+box 0.15um 23.31um 0.47um 23.57um
 paint m2
-box 0.18um 23.77um 0.44um 24.03um
+box 0.18um 23.31um 0.44um 23.57um
 paint via1
 
 # devices MT2: units
@@ -620,17 +620,17 @@ box -1.57um 37.875um -1.31um 39.505um
 paint m1
 box -2.83um 37.265um -2.6um 39.225um
 paint m1
-box -3.435um 33.755um 2.05um 34.075um
+box -1.74um 33.755um 2.05um 34.075um
 paint m2
-box -4.135um 34.215um 0.775um 34.535um
+box -3.015um 34.215um 0.775um 34.535um
 paint m2
-box -4.835um 34.675um 2.05um 34.995um
+box -1.74um 34.675um 2.05um 34.995um
 paint m2
-box -3.435um 36.955um -1.14um 37.275um
+box -1.74um 36.955um 0.3um 37.275um
 paint m2
-box -4.135um 37.415um -2.415um 37.735um
+box -3.015um 37.415um -0.4um 37.735um
 paint m2
-box -4.835um 37.875um -1.14um 38.195um
+box -1.74um 37.875um 1um 38.195um
 paint m2
 box -1.57um 33.755um -1.31um 34.075um
 paint m1
@@ -688,143 +688,143 @@ box -2.845um 37.445um -2.585um 37.705um
 paint via1
 
 # links
-box -3.335um 0.075um -2.935um 40.785um
+box -0.2um 0.075um 0.2um 40.785um
 paint m3
-box -2.635um 14.44um -2.235um 30.02um
+box -0.9um 14.44um -0.5um 30.02um
 paint m3
-box -4.735um 2.835um -4.335um 38.385um
+box 0.5um 2.835um 0.9um 38.385um
 paint m3
-box -4.035um 3.295um -3.635um 7.445um
+box -0.9um 34.025um -0.5um 37.925um
 paint m3
-box -2.635um 3.755um -2.235um 7.905um
+box -1.6um 3.295um -1.2um 7.905um
 paint m3
-box -1.935um 4.215um -1.535um 23.79um
+box 1.2um 3.755um 1.6um 7.445um
 paint m3
-box -1.235um 4.675um -0.835um 24.25um
+box -2.3um 4.215um -1.9um 24.25um
 paint m3
-box -4.035um 34.025um -3.635um 37.925um
+box 1.9um 4.675um 2.3um 23.79um
 paint m3
-box -4.675um 3.045um -4.395um 3.325um
+box 0.56um 3.045um 0.84um 3.325um
 paint via2
-box -3.975um 3.505um -3.695um 3.785um
+box -1.54um 3.505um -1.26um 3.785um
 paint via2
-box -2.575um 3.965um -2.295um 4.245um
+box 1.26um 3.965um 1.54um 4.245um
 paint via2
-box -1.875um 4.425um -1.595um 4.705um
+box -2.24um 4.425um -1.96um 4.705um
 paint via2
-box -1.175um 4.885um -0.895um 5.165um
+box 1.96um 4.885um 2.24um 5.165um
 paint via2
-box -4.675um 6.495um -4.395um 6.775um
+box 0.56um 6.495um 0.84um 6.775um
 paint via2
-box -3.975um 6.955um -3.695um 7.235um
+box 1.26um 6.955um 1.54um 7.235um
 paint via2
-box -2.575um 7.415um -2.295um 7.695um
+box -1.54um 7.415um -1.26um 7.695um
 paint via2
-box -1.875um 7.875um -1.595um 8.155um
+box 1.96um 7.875um 2.24um 8.155um
 paint via2
-box -1.175um 8.335um -0.895um 8.615um
+box -2.24um 8.335um -1.96um 8.615um
 paint via2
-box -3.295um 0.295um -2.975um 0.555um
+box -0.16um 0.295um 0.16um 0.555um
 paint m1
-box -3.295um 0.295um -2.975um 0.555um
+box -0.16um 0.295um 0.16um 0.555um
 paint m2
-box -3.265um 0.295um -3.005um 0.555um
+box -0.13um 0.295um 0.13um 0.555um
 paint via1
-box -3.335um 0.225um -2.935um 0.625um
+box -0.2um 0.225um 0.2um 0.625um
 paint m2
-box -3.275um 0.285um -2.995um 0.565um
+box -0.14um 0.285um 0.14um 0.565um
 paint via2
-box -3.295um 11.775um -2.975um 12.035um
+box -0.16um 11.775um 0.16um 12.035um
 paint m1
-box -3.295um 11.775um -2.975um 12.035um
+box -0.16um 11.775um 0.16um 12.035um
 paint m2
-box -3.265um 11.775um -3.005um 12.035um
+box -0.13um 11.775um 0.13um 12.035um
 paint via1
-box -3.335um 11.705um -2.935um 12.105um
+box -0.2um 11.705um 0.2um 12.105um
 paint m2
-box -3.275um 11.765um -2.995um 12.045um
+box -0.14um 11.765um 0.14um 12.045um
 paint via2
-box -2.575um 17.23um -2.295um 17.51um
+box -0.84um 17.23um -0.56um 17.51um
 paint via2
-box -1.875um 18.15um -1.595um 18.43um
+box -2.24um 18.15um -1.96um 18.43um
 paint via2
-box -1.175um 18.61um -0.895um 18.89um
+box 1.96um 18.61um 2.24um 18.89um
 paint via2
-box -2.575um 22.38um -2.295um 22.66um
+box -0.84um 22.38um -0.56um 22.66um
 paint via2
-box -1.875um 23.3um -1.595um 23.58um
+box 1.96um 23.3um 2.24um 23.58um
 paint via2
-box -1.175um 23.76um -0.895um 24.04um
+box -2.24um 23.76um -1.96um 24.04um
 paint via2
-box -2.595um 14.66um -2.275um 14.92um
+box -0.86um 14.66um -0.54um 14.92um
 paint m1
-box -2.595um 14.66um -2.275um 14.92um
+box -0.86um 14.66um -0.54um 14.92um
 paint m2
-box -2.565um 14.66um -2.305um 14.92um
+box -0.83um 14.66um -0.57um 14.92um
 paint via1
-box -2.635um 14.59um -2.235um 14.99um
+box -0.9um 14.59um -0.5um 14.99um
 paint m2
-box -2.575um 14.65um -2.295um 14.93um
+box -0.84um 14.65um -0.56um 14.93um
 paint via2
-box -2.595um 29.54um -2.275um 29.8um
+box -0.86um 29.54um -0.54um 29.8um
 paint m1
-box -2.595um 29.54um -2.275um 29.8um
+box -0.86um 29.54um -0.54um 29.8um
 paint m2
-box -2.565um 29.54um -2.305um 29.8um
+box -0.83um 29.54um -0.57um 29.8um
 paint via1
-box -2.635um 29.47um -2.235um 29.87um
+box -0.9um 29.47um -0.5um 29.87um
 paint m2
-box -2.575um 29.53um -2.295um 29.81um
+box -0.84um 29.53um -0.56um 29.81um
 paint via2
-box -3.275um 33.775um -2.995um 34.055um
+box -0.14um 33.775um 0.14um 34.055um
 paint via2
-box -3.975um 34.235um -3.695um 34.515um
+box -0.84um 34.235um -0.56um 34.515um
 paint via2
-box -4.675um 34.695um -4.395um 34.975um
+box 0.56um 34.695um 0.84um 34.975um
 paint via2
-box -3.275um 36.975um -2.995um 37.255um
+box -0.14um 36.975um 0.14um 37.255um
 paint via2
-box -3.975um 37.435um -3.695um 37.715um
+box -0.84um 37.435um -0.56um 37.715um
 paint via2
-box -4.675um 37.895um -4.395um 38.175um
+box 0.56um 37.895um 0.84um 38.175um
 paint via2
-box -3.295um 32.425um -2.975um 32.685um
+box -0.16um 32.425um 0.16um 32.685um
 paint m1
-box -3.295um 32.425um -2.975um 32.685um
+box -0.16um 32.425um 0.16um 32.685um
 paint m2
-box -3.265um 32.425um -3.005um 32.685um
+box -0.13um 32.425um 0.13um 32.685um
 paint via1
-box -3.335um 32.355um -2.935um 32.755um
+box -0.2um 32.355um 0.2um 32.755um
 paint m2
-box -3.275um 32.415um -2.995um 32.695um
+box -0.14um 32.415um 0.14um 32.695um
 paint via2
-box -3.295um 40.305um -2.975um 40.565um
+box -0.16um 40.305um 0.16um 40.565um
 paint m1
-box -3.295um 40.305um -2.975um 40.565um
+box -0.16um 40.305um 0.16um 40.565um
 paint m2
-box -3.265um 40.305um -3.005um 40.565um
+box -0.13um 40.305um 0.13um 40.565um
 paint via1
-box -3.335um 40.235um -2.935um 40.635um
+box -0.2um 40.235um 0.2um 40.635um
 paint m2
-box -3.275um 40.295um -2.995um 40.575um
+box -0.14um 40.295um 0.14um 40.575um
 paint via2
 
 # ports and inner nets
-box -3.135um 20.43um -3.135um 20.43um
+box 0um 20.43um 0um 20.43um
 label VSS c m3
-box -2.435um 22.23um -2.435um 22.23um
+box -0.7um 22.23um -0.7um 22.23um
 label VDD c m3
-box -4.535um 20.61um -4.535um 20.61um
+box 0.7um 20.61um 0.7um 20.61um
 label S2 c m3
-box -3.835um 5.37um -3.835um 5.37um
-label Y1 c m3
-box -2.435um 5.83um -2.435um 5.83um
-label Y2 c m3
-box -1.735um 14um -1.735um 14um
-label Z c m3
-box -1.035um 14.46um -1.035um 14.46um
-label ZM c m3
-box -3.835um 35.975um -3.835um 35.975um
+box -0.7um 35.975um -0.7um 35.975um
 label VB c m3
+box -1.4um 5.6um -1.4um 5.6um
+label Y1 c m3
+box 1.4um 5.6um 1.4um 5.6um
+label Y2 c m3
+box -2.1um 14.23um -2.1um 14.23um
+label Z c m3
+box 2.1um 14.23um 2.1um 14.23um
+label ZM c m3
 
 select top cell

@@ -119,23 +119,23 @@ box 1.62um 8.945um 1.88um 10.575um
 paint m1
 box 0.36um 8.335um 0.59um 10.295um
 paint m1
-box -3.005um 1.625um 2.05um 1.945um
+box -1.74um 1.625um 2.05um 1.945um
 paint m2
-box -3.705um 2.085um 0.775um 2.405um
+box -3.015um 2.085um 0.775um 2.405um
 paint m2
-box -2.305um 2.545um 2.05um 2.865um
+box -1.74um 2.545um 2.05um 2.865um
 paint m2
-box -3.005um 4.825um 2.05um 5.145um
+box -1.74um 4.825um 2.05um 5.145um
 paint m2
-box -3.705um 5.285um 0.775um 5.605um
+box -3.015um 5.285um 0.775um 5.605um
 paint m2
-box -2.305um 5.745um 2.05um 6.065um
+box -1.74um 5.745um 2.05um 6.065um
 paint m2
-box -3.005um 8.025um 2.05um 8.345um
+box -1.74um 8.025um 2.05um 8.345um
 paint m2
-box -3.705um 8.485um 0.775um 8.805um
+box -3.015um 8.485um 0.775um 8.805um
 paint m2
-box -2.305um 8.945um 2.05um 9.265um
+box -1.74um 8.945um 2.05um 9.265um
 paint m2
 box -1.57um 1.625um -1.31um 1.945um
 paint m1
@@ -247,57 +247,57 @@ box 0.345um 8.515um 0.605um 8.775um
 paint via1
 
 # links
-box -2.905um 0.075um -2.505um 11.855um
+box -0.55um 0.075um -0.15um 11.855um
 paint m3
-box -3.605um 1.895um -3.205um 8.995um
+box 0.15um 1.895um 0.55um 8.995um
 paint m3
-box -2.205um 2.355um -1.805um 9.455um
+box -1.25um 2.355um -0.85um 9.455um
 paint m3
-box -2.845um 1.645um -2.565um 1.925um
+box -0.49um 1.645um -0.21um 1.925um
 paint via2
-box -3.545um 2.105um -3.265um 2.385um
+box 0.21um 2.105um 0.49um 2.385um
 paint via2
-box -2.145um 2.565um -1.865um 2.845um
+box -1.19um 2.565um -0.91um 2.845um
 paint via2
-box -2.845um 4.845um -2.565um 5.125um
+box -0.49um 4.845um -0.21um 5.125um
 paint via2
-box -3.545um 5.305um -3.265um 5.585um
+box 0.21um 5.305um 0.49um 5.585um
 paint via2
-box -2.145um 5.765um -1.865um 6.045um
+box -1.19um 5.765um -0.91um 6.045um
 paint via2
-box -2.845um 8.045um -2.565um 8.325um
+box -0.49um 8.045um -0.21um 8.325um
 paint via2
-box -3.545um 8.505um -3.265um 8.785um
+box 0.21um 8.505um 0.49um 8.785um
 paint via2
-box -2.145um 8.965um -1.865um 9.245um
+box -1.19um 8.965um -0.91um 9.245um
 paint via2
-box -2.865um 0.295um -2.545um 0.555um
+box -0.51um 0.295um -0.19um 0.555um
 paint m1
-box -2.865um 0.295um -2.545um 0.555um
+box -0.51um 0.295um -0.19um 0.555um
 paint m2
-box -2.835um 0.295um -2.575um 0.555um
+box -0.48um 0.295um -0.22um 0.555um
 paint via1
-box -2.905um 0.225um -2.505um 0.625um
+box -0.55um 0.225um -0.15um 0.625um
 paint m2
-box -2.845um 0.285um -2.565um 0.565um
+box -0.49um 0.285um -0.21um 0.565um
 paint via2
-box -2.865um 11.375um -2.545um 11.635um
+box -0.51um 11.375um -0.19um 11.635um
 paint m1
-box -2.865um 11.375um -2.545um 11.635um
+box -0.51um 11.375um -0.19um 11.635um
 paint m2
-box -2.835um 11.375um -2.575um 11.635um
+box -0.48um 11.375um -0.22um 11.635um
 paint via1
-box -2.905um 11.305um -2.505um 11.705um
+box -0.55um 11.305um -0.15um 11.705um
 paint m2
-box -2.845um 11.365um -2.565um 11.645um
+box -0.49um 11.365um -0.21um 11.645um
 paint via2
 
 # ports and inner nets
-box -2.705um 5.965um -2.705um 5.965um
+box -0.35um 5.965um -0.35um 5.965um
 label VSS c m3
-box -3.405um 5.445um -3.405um 5.445um
+box 0.35um 5.445um 0.35um 5.445um
 label VB c m3
-box -2.005um 5.905um -2.005um 5.905um
+box -1.05um 5.905um -1.05um 5.905um
 label S c m3
 
 select top cell

@@ -82,12 +82,15 @@ def test_listed_miss(tmp_path, capsys, g2, listed, code):
     path = netlist(tmp_path, symmetric(g2=g2))
     pending = tmp_path / "pending"
     pending.write_text("kotta:miss:balance_pair  a case\n" if listed else "# nothing open\n")
-    assert cli.main(["balance", "--cell", "pair", "--netlist", str(path), "--pending", str(pending)]) == code
+    assert cli.main(["balance", "--cell", "pair", "--sizes", str(CASES / "balance_pair.toml"), "--netlist", str(path),
+                     "--pending", str(pending)]) == code
 
 
-def test_missing_pending_list_fails(tmp_path):
+def test_missing_pending_list_fails(tmp_path, capsys):
     path = netlist(tmp_path, symmetric())
-    assert cli.main(["balance", "--cell", "pair", "--netlist", str(path), "--pending", str(tmp_path / "none")]) == 1
+    assert cli.main(["balance", "--cell", "pair", "--sizes", str(CASES / "balance_pair.toml"), "--netlist", str(path),
+                     "--pending", str(tmp_path / "none")]) == 1
+    assert "pending list not found" in capsys.readouterr().err
 
 
 def test_hand_sums_with_the_larger_suffixes():

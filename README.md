@@ -33,7 +33,7 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | `kotta-sizer rules POSITIONS` | `make rules` | judges every matched array of a position file against the matching rules of doc/geometry.rst (each unit's W and L against its device's, centroids, ABBA sums, dummy ring and ties, orientation, second moments); exits 1 on a broken rule and 2 when it cannot judge |
 | | `make document-cases` | draws the reference documents' three centroid cases from tests/cases/geometry into build/cases and judges them; the four-to-one case prints one FAIL, its centroids off-centre, and the target says that this verdict is the expected one and fails on any other |
 | `kotta-sizer pattern NAME` | | prints a unit map (ABBA, cc2x2, cc4x4) with its dummy ring |
-| `kotta-sizer balance --cell CELL` | `make balance` | compares the wiring capacitance of the two halves in build/extracted/CELL.spice, which `signoff extract signoff/comparator.toml CELL` writes; `make balance` runs that first |
+| `kotta-sizer balance --cell CELL` | `make balance` | compares, for every matched array of the cell, the wiring capacitance of its two halves (the nets that differ between its two devices) in build/extracted/CELL.spice, which `signoff extract signoff/comparator.toml CELL` writes, against 0.05 fF; a coupling is set against its image under the mirror of every array of the cell; a miss must stand on signoff/pending as kotta:miss:balance_CELL_DEVICE1_DEVICE2, and a listed row that is met fails; `make balance` extracts the pair cells, load_pair and second_stage first |
 | `kotta-sizer pair-mc --cell CELL` | `make pair-mc` | runs the pair in the kit's Monte Carlo and compares its offset sigma with the prediction |
 | `kotta-sizer fit` | `make fit` | data/pelgrom.json, the threshold-mismatch fit of nfet_01v8 and pfet_01v8 from the kit's tt_mm Monte Carlo, and build/pelgrom.png |
 | `kotta-sizer fit-check` | `make fit-check` | judges the committed fit against signoff/pending without simulating |
@@ -44,7 +44,7 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | `kotta-sizer convert-check` | `make convert-check` | compares the convert bench's delay, the latch's regeneration, supply current and kick with hand calculations, counts OUT's transitions a second time and checks the decision's sense; each judged line starts with pass or FAIL and names its band |
 | `kotta-sizer slice-op` | `make slice-op` | study deck: prints the slice's levels, currents, transconductances and capacitances at each corner and the offset budget by hand |
 | `kotta-sizer latch-check` | `make latch-check` | study deck of the latch alone: its threshold on Z and that threshold's sigma over 60 samples, its regeneration and its kick onto Z, against hand calculations |
-| `kotta-sizer area-check` | `make area-check` | compares the area model with the drawn area of the three pair cells and prints the slice's area at its hand sizes and in legal patterns |
+| `kotta-sizer area-check` | `make area-check` | compares the area model with the drawn area of the three pair cells, prints the slice's area at its hand sizes and in legal patterns, then compares the model with every drawn own cell of the slice within 10% (the slice's top-level devices against tail and az_switches together); a cell outside the band must stand on signoff/pending as kotta:miss:area_model_CELL, and a listed row that is met fails |
 | `kotta-sizer predict [SIZES] [--corner C]` | `make predict` | prints the slice's figures predicted from its sizes file (the slice's only, not a pair cell's), the worst of the three corners or one corner, then judges every constraint that `kotta-sizer size` holds (each array's pattern and width, the rows it predicts, the headrooms and the auto-zero time) with its limit and a pass or FAIL word; exits 1 when a broken constraint is not listed on signoff/pending |
 | `kotta-sizer size` | `make size` | outside CI: searches the slice's sizes from sizes/comparator_slice_hand.toml with NSGA-II, splits the arrays of the best points with Optuna, simulates them at ss_hot, and writes sizes/comparator_slice.toml, sizes/input_pair.toml, data/front_comparator_slice.csv and build/front.png |
 | `kotta-sizer compare-hand` | `make compare-hand` | outside CI: the chosen sizes against the hand sizing, offset sigma over 200 common Monte Carlo seeds, area and supply current; exits 1 unless the chosen sizes dominate |

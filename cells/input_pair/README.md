@@ -27,7 +27,7 @@ input_pair is the array that the slice uses, at the sizes that `kotta-sizer size
 
 ## Wiring balance
 
-The preamp gates rise after auto-zero (cells/comparator_slice/README.md), so a difference in wiring capacitance between G1 and G2 turns a common-mode step into a differential one. With a CDS capacitor C of 100 fF and about 50 fF of other capacitance Cp on each gate, a gate step of V·C/(C + Cp) differs between the halves by V·C·ΔCp/(C + Cp)², which is 3.1 mV per fF at the gates for V = 0.7 V and 4.7 mV per fF at COL. `make balance` extracts each cell with `signoff extract` and compares, for D1 against D2 and G1 against G2, the total wiring capacitance and every coupling against its mirror image. The worst difference must stay within 0.05 fF, about 0.23 mV at COL.
+The preamp gates rise after auto-zero (cells/comparator_slice/README.md), so a difference in wiring capacitance between G1 and G2 turns a common-mode step into a differential one. With a CDS capacitor C of 100 fF and about 50 fF of other capacitance Cp on each gate, a gate step of V·C/(C + Cp) differs between the halves by V·C·ΔCp/(C + Cp)², which is 3.1 mV per fF at the gates for V = 0.7 V and 4.7 mV per fF at COL. `make balance` extracts each cell with `signoff extract` and compares, for D1 against D2 and G1 against G2, the total wiring capacitance and every coupling against its mirror image. The worst difference must stay within 0.05 fF, about 0.23 mV at COL. The same check covers the slice's other matched arrays in load_pair and second_stage (doc/layout.rst).
 
 | cell | worst difference | figure |
 |---|---|---|
