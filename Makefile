@@ -10,6 +10,9 @@ CELLS := input_pair input_pair_abba input_pair_cc4x4
 # the slice's own cells, drawn by kotta-sizer cell from the slice's sizes and layout/cells.toml
 SLICE_CELLS := cds_cap load_pair second_stage bias latch tail az_switches
 
+# the slice's own cells that hold a matched array, read from the cell line that follows each [[array]]
+ARRAY_CELLS := $(filter $(SLICE_CELLS),$(sort $(shell sed -n '/^\[\[array\]\]/{n;s/^cell = "\(.*\)"$$/\1/p}' sizes/comparator_slice.toml)))
+
 .SECONDEXPANSION:
 
 .PHONY: size compare-hand rules document-cases mc-long bench-cost bench-compare schematic offset-check convert-check area-check latch-check predict delay-fit predict-check slice-op pixel-span ktc-sample balance pair-mc fit fit-check gmid bench-fit strong-probe all venv netlist layout positions check-generated pytest pending signoff test clean
@@ -62,14 +65,16 @@ $(foreach cell,$(SLICE_CELLS),layout/$(cell).tcl build/abstracts/$(cell).json): 
 $(foreach cell,$(SLICE_CELLS),build/gds/$(cell).gds): build/gds/%.gds: layout/%.tcl | $(VENV)/installed
 	$(KOTTA) cell --name $* --from-script
 
-positions: $(foreach cell,$(CELLS),build/geometry/$(cell).json)
+positions: $(foreach cell,$(CELLS) $(ARRAY_CELLS),build/geometry/$(cell).json)
 
 build/geometry/%.json: build/gds/%.gds
 	$(KOTTA) geometry --cell $*
 
-# every built cell with a matched array, judged by the matching rules
+# every built cell with a matched array, judged by the matching rules; the slice's cells by the slice's sizes
 rules: positions
-	@status=0; for cell in $(CELLS); do $(KOTTA) rules build/geometry/$$cell.json || status=1; done; exit $$status
+	@status=0; for cell in $(CELLS); do $(KOTTA) rules build/geometry/$$cell.json || status=1; done; \
+	for cell in $(ARRAY_CELLS); do $(KOTTA) rules build/geometry/$$cell.json --sizes sizes/comparator_slice.toml || status=1; done; \
+	exit $$status
 
 # the reference documents' cases, each drawn by the layout writer from tests/cases/geometry; the
 # four A units against one B unit must be reported off-centre, so its judge must exit 1 with the
@@ -130,9 +135,6 @@ check-generated: venv
 	$(KOTTA) delay-fit
 	git diff --exit-code -- cells layout data
 	test -z "$$(git status --porcelain -- cells layout data)"
-
-# the slice's own cells that hold a matched array, read from the cell line that follows each [[array]]
-ARRAY_CELLS := $(filter $(SLICE_CELLS),$(sort $(shell sed -n '/^\[\[array\]\]/{n;s/^cell = "\(.*\)"$$/\1/p}' sizes/comparator_slice.toml)))
 
 # wiring balance of the two halves of each matched array, on the netlists that signoff extracts
 balance: layout

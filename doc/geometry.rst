@@ -26,7 +26,7 @@ The position file
    * - rotation
      - 0 when the channel length runs along x, 90 when it runs along y
 
-The flattened layout keeps no instance transforms, so a unit turned by 180 degrees or mirrored shows up only as its source and drain swapped. That is what the orientation rule compares.
+The transistors of one kind and gate that lie on one line along their channel, 0.29 um apart edge to edge with one net on the shared stripe between them, are the fingers of one unit. A unit's centre is the mean of its fingers, and its orientation is its whole source and drain sequence along the channel. The flattened layout keeps no instance transforms, so a unit turned by 180 degrees or mirrored shows up only as its source and drain swapped. That is what the orientation rule compares.
 
 The judge
 ---------
@@ -37,7 +37,7 @@ The judge holds units and dummies to the size of the sizes file, never to one un
 
 When several items share one fault, such as twelve dummies of one wrong W, the line gives their count, the first three and the number of the others.
 
-The judge prints one line per rule and array, beginning with pass, FAIL or info, and a last line with the count of broken rules. It exits 0 when every rule holds, 1 when a rule is broken, and 2 when it cannot judge. It cannot judge a missing, empty or garbled position file, a sizes file that cannot be read, an array of the sizes file with no unit in the layout, a device whose unit count differs from its multiplier times its fingers, and a unit that belongs to no device of the sizes file and lies outside the bounds of every ring of its kind.
+The judge prints one line per rule and array, beginning with pass, FAIL or info, and a last line with the count of broken rules. It exits 0 when every rule holds, 1 when a rule is broken, and 2 when it cannot judge. It cannot judge a missing, empty or garbled position file, a sizes file that cannot be read, an array of the sizes file with no unit in the layout, a device whose unit count differs from its multiplier, a unit whose finger count differs from its device's, and a unit that belongs to no device of the sizes file and lies outside the bounds of every ring of its kind.
 
 All distances are compared in whole nm (the GDS database unit) against one step of the kit's 5 nm manufacturing grid.
 

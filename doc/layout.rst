@@ -70,6 +70,11 @@ These figures are printed by ``make layout`` and written to build/abstracts in t
 
 load_pair, second_stage, bias, latch and cds_cap are checked against their subcircuits in the slice's netlist (cells/comparator_slice/comparator_slice.spice). tail and az_switches are groups of the slice's top-level devices, so their schematics are written by the cell writer from the same sizes. The whole slice's LVS compares the flattened layout, so it does not need these two as subcircuits of its schematic.
 
+Matching and balance
+--------------------
+
+``make rules`` judges the arrays of load_pair and second_stage by the slice's sizes file, as it judges the pair cells (doc/geometry.rst). All four arrays keep every rule: their centroids coincide, each dummy ring stands at its array's own spacing (1.20 um along the strip, 1.07 um or 1.19 um across it), and every unit has one orientation. ``make balance`` compares the wiring capacitance of each array's halves. The slots of the links are symmetric about the cell's centre line, with the halves of an array in mirrored slots, and the halves trade track heights from one active row to the next. MN1/MN2 comes to 0.232 fF and MP1/MP2 to 6.218 fF, and the second stage's Z against ZM to 5.095 fF, where ZM also joins the gates of the mirror load. All miss the 0.05 fF limit and are listed on signoff/pending.
+
 Fingers in the extraction (DR-16)
 ---------------------------------
 
