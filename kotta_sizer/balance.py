@@ -115,6 +115,21 @@ def halves(sizes: SizesFile, array: Array) -> dict[str, str]:
     return found
 
 
+def mirror_of_cell(sizes: SizesFile, cell: str) -> dict[str, str]:
+    """The halves of every array of two devices in the cell, which must mirror each net to one partner."""
+    found: dict[str, str] = {}
+    for array in sizes.arrays:
+        if array.cell != cell or len(array.devices) != 2:
+            continue
+        for first, second in halves(sizes, array).items():
+            partner = {**found, **{value: key for key, value in found.items()}}.get(first)
+            if partner not in (None, second):
+                raise BalanceError(f"{sizes.source}: net {first} of cell {cell} mirrors to both {partner} and {second}")
+            if first not in found and second not in found:
+                found[first] = second
+    return found
+
+
 def mirror(net: str, halves: dict[str, str] = HALVES) -> str:
     swapped = {**halves, **{second: first for first, second in halves.items()}}
     return swapped.get(net, net)
@@ -182,14 +197,7 @@ def judge_cell(path: Path, sizes: SizesFile, cell: str, limit_ff: float = LIMIT_
     if not arrays:
         raise BalanceError(f"{sizes.source}: no [[array]] of cell {cell}, so its balance cannot be judged")
     mirrors = [halves(sizes, array) for array in arrays]
-    cell_halves: dict[str, str] = {}
-    for found_halves in mirrors:
-        for first, second in found_halves.items():
-            partner = {**cell_halves, **{value: key for key, value in cell_halves.items()}}.get(first)
-            if partner not in (None, second):
-                raise BalanceError(f"{sizes.source}: net {first} of cell {cell} mirrors to both {partner} and {second}")
-            if first not in cell_halves and second not in cell_halves:
-                cell_halves[first] = second
+    cell_halves = mirror_of_cell(sizes, cell)
     names = [net for device in sizes.devices if device.cell == cell for net in device.nets.values()]
     found = couplings(path, names)
 

@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from kotta_sizer import area, patterns, rules
+from kotta_sizer.balance import mirror_of_cell
 from kotta_sizer.files import read_text
 from kotta_sizer.layout import LayoutError, Script, snap
 from kotta_sizer.sizes import Array, Capacitor, Device, SizesError, SizesFile, read
@@ -550,20 +551,6 @@ def _links(bands: list[Band], ports: list[str], outline: tuple[float, float, flo
     return links
 
 
-def _halves(sizes: SizesFile, cell: str) -> dict[str, str]:
-    """The nets that differ terminal by terminal between the two devices of each array of the cell."""
-    found: dict[str, str] = {}
-    for array in sizes.arrays:
-        if array.cell != cell or len(array.devices) != 2:
-            continue
-        first, second = (sizes.device(cell, name).nets for name in array.devices)
-        for terminal in ("d", "g", "s"):
-            one, other = first[terminal], second[terminal]
-            if one != other and one not in found and other not in found and one not in found.values():
-                found[one] = other
-    return found
-
-
 # the cells
 
 def _bands(sizes: SizesFile, chosen: CellPlan, limit: float) -> list[Band]:
@@ -609,7 +596,7 @@ def _bands(sizes: SizesFile, chosen: CellPlan, limit: float) -> list[Band]:
         if widest > _inner_room(limit, band.kind) + 1e-9:
             raise LayoutError(f"{chosen.name}: {band.name} would be {widest + limit - _inner_room(limit, band.kind):.2f} um "
                               f"wide with its tap ring, over the {limit:g} um inside the strip's rails")
-        _route_rows(band, _gap(band.kind), band.name.startswith("array"), _halves(sizes, cell))
+        _route_rows(band, _gap(band.kind), band.name.startswith("array"), mirror_of_cell(sizes, cell))
         _close_ring(band)
     return bands
 
@@ -633,7 +620,7 @@ def plan(sizes: SizesFile, chosen: CellPlan, limit: float) -> Plan:
     width = x1 - x0
     if width > limit + 1e-9:
         raise LayoutError(f"{chosen.name}: {width:.2f} um wide, over the {limit:g} um inside the strip's rails")
-    links = _links(bands, list(chosen.ports), outline, _halves(sizes, chosen.sizes_cell))
+    links = _links(bands, list(chosen.ports), outline, mirror_of_cell(sizes, chosen.sizes_cell))
     for band in bands:
         for track in band.tracks:
             x = links[track.net][0]
