@@ -83,7 +83,7 @@ Fingers in the extraction (DR-16)
 Build time
 ----------
 
-``make layout`` drew the seven cells in 14.0 s of wall time on this machine, the scripts included. Magic alone took 7.2 s, from 0.6 s for cds_cap to 1.4 s for load_pair and second_stage.
+``make layout`` drew the seven cells in 11.2 s of wall time on this machine (8 cores, nothing else running), the scripts and abstracts included. Magic alone took 6.3 s, from 0.7 s for cds_cap and bias to 1.3 s for load_pair. In a clean clone's .ci/run the step ``make all``, which also writes the netlists, draws the pair cells and reads the position files, took 14 s.
 
 What the slice still lacks
 --------------------------
