@@ -57,7 +57,7 @@ def run_cell(args):
         print(f"{args.name}: {found.width:.2f} um wide, at most {cells.limit():g} um (the strip inside its rails), "
               f"{found.outline[3] - found.outline[1]:.2f} um along the strip; {tcl.as_posix()} written")
     if not args.script_only:
-        layout.magic_run(tcl, gds, "sky130A")
+        layout.magic_run(tcl, gds, rules.KIT)
         print(f"{args.name}: {gds.as_posix()} written by Magic")
 
 

@@ -155,3 +155,12 @@ def test_the_abstract_names_outline_and_pins(tmp_path):
         assert layer == "m3" and x0 < x1 and y0 < y1
         assert record["outline"][0] <= x0 and x1 <= record["outline"][2]
     json.dumps(record)
+
+
+def test_a_sizes_file_of_another_kit_is_refused(tmp_path, capsys):
+    other = tmp_path / "other.toml"
+    other.write_text((CASES / "wide_fits.toml").read_text().replace('kit = "sky130A"', 'kit = "nokit"'))
+    assert main(["cell", "--name", "wide", "--sizes", str(other), "--floorplan", str(FLOORPLAN),
+                 "--tcl", str(tmp_path / "wide.tcl"), "--abstract", str(tmp_path / "wide.json"), "--script-only"]) == 1
+    assert "kit 'nokit' is not supported" in capsys.readouterr().err
+    assert not (tmp_path / "wide.tcl").exists()
