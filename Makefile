@@ -15,7 +15,7 @@ ARRAY_CELLS := $(filter $(SLICE_CELLS),$(sort $(shell sed -n '/^\[\[array\]\]/{n
 
 .SECONDEXPANSION:
 
-.PHONY: size compare-hand rules document-cases mc-long bench-cost bench-compare schematic offset-check convert-check area-check latch-check predict delay-fit predict-check slice-op pixel-span ktc-sample balance pair-mc fit fit-check gmid bench-fit strong-probe all venv netlist layout positions check-generated pytest pending signoff test clean
+.PHONY: az-rise size compare-hand rules document-cases mc-long bench-cost bench-compare schematic offset-check convert-check area-check latch-check predict delay-fit predict-check slice-op pixel-span ktc-sample balance pair-mc fit fit-check gmid bench-fit strong-probe all venv netlist layout positions check-generated pytest pending signoff test clean
 
 all: netlist layout positions
 
@@ -209,6 +209,11 @@ bench-compare: venv
 slice-op: schematic venv
 	$(KOTTA) slice-op
 
+# study deck: COL's kick at AZ's rise on the slice as drawn and on three study variants of its auto-zero
+# switches, beside an even draw of C1's charge over the phase by hand
+az-rise: schematic venv
+	$(KOTTA) az-rise
+
 # the 3T pixel's own column span at each corner, against the 0.6 to 1.3 V input range
 pixel-span: schematic venv
 	$(KOTTA) pixel-span
@@ -225,7 +230,7 @@ signoff: all
 
 # the README's test command: each step in turn, with its wall time; make predict-check reads the runs of
 # make slice-op and make convert-check
-STEPS := all check-generated pytest rules document-cases fit-check balance pair-mc offset-check convert-check slice-op latch-check area-check predict predict-check pixel-span pending signoff
+STEPS := all check-generated pytest rules document-cases fit-check balance pair-mc offset-check convert-check slice-op latch-check az-rise area-check predict predict-check pixel-span pending signoff
 
 test:
 	@for step in $(STEPS); do \

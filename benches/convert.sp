@@ -26,8 +26,10 @@ IBCOL vddp ib 2u
 XCS ib col vss column_source
 CWIRE col 0 1p
 
-* AZ for the first microsecond; the auto-zero levels are read from the operating point, where AZ is high
-VAZ az 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+* AZ for the first microsecond through the row's driver, rising at the start with 1 ns input edges; azop holds
+* it high for the operating points that read the auto-zero levels
+.param azop = 1
+VAZIN azin 0 pwl(0 {vdd*azop} 1n {vdd} 1u {vdd} 1.001u 0)
 
 * RAMP and the latch's reset are rewritten by the control section for each transient: RAMP steps 20 mV
 * below its auto-zero level of 0.6 V once COL has settled, and RST is released only after that (DR-12)
@@ -35,6 +37,8 @@ VRAMP ramp 0 pwl(0 0.6 2u 0.6 2.1u 0.58)
 VLRST lrst 0 pwl(0 {vdd} 2.5u {vdd} 2.51u 0)
 
 XDUT vdds vss col ramp az lrst vb out comparator_slice
+* the driver's devices come after the slice's, so each seed draws the slice's mismatch as before
+XAZ azin vss vss vddp vddp az sky130_fd_sc_hd__buf_2
 
 * the preamp gates start where the previous row left them (DR-13)
 .ic v(xdut.g1)={ic1} v(xdut.g2)={ic2}
@@ -42,8 +46,11 @@ XDUT vdds vss col ramp az lrst vb out comparator_slice
 .control
 set noaskquit
 set ok = 1
-* previous row: a compare at vcm = 1.3 V lifts both gates by up to the 0.7 V rise of the inputs
+* previous row: a compare at vcm = 1.3 V lifts both gates by up to the 0.7 V rise of the inputs; between
+* rows G1 follows COL, so a signal 0.55 V (the pixel's span) above or below the previous row's moves G1
+* by 0.49 V through the CDS divider while G2 returns with RAMP
 set rowswing = 0.7
+set rowstep = 0.49
 
 * follower gate levels that put COL at 0.6 V during auto-zero and at vcm after reset, by bisection in
 * 24 operating points each; alter rewrites PD without a reset, which would read the circuit again
@@ -83,6 +90,10 @@ foreach which 0 1
     set ok = 0
   end
   if $which = 0
+    let az1 = v(xdut.g1)
+    let az2 = v(xdut.g2)
+    set az1 = "$&az1"
+    set az2 = "$&az2"
     let raised1 = v(xdut.g1) + $rowswing
     let raised2 = v(xdut.g2) + $rowswing
     set raised1 = "$&raised1"
@@ -95,10 +106,35 @@ foreach which 0 1
 end
 alterparam vpdsig = $vsig
 alterparam vpdrst = $vrst
+alterparam azop = 0
+echo pixel follower gate driven to $vsig V during auto-zero and $vrst V after reset
+
+* AZ's rise with COL settled on the signal level, from G1 below and above its auto-zero level by a
+* signal's change and G2 at its own; the row below starts from both gates raised
+foreach start -1 1
+  let start1 = $az1 + $start * $rowstep
+  set start1 = "$&start1"
+  alterparam ic1 = $start1
+  alterparam ic2 = $az2
+  reset
+  tran 2n 0.999u 0 2n
+  meas tran colr find v(col) at=0
+  meas tran rmax max v(col) from=0 to=0.999u
+  meas tran rmin min v(col) from=0 to=0.999u
+  let upr = abs(rmax - colr)
+  let dnr = abs(rmin - colr)
+  let kr = 500 * (upr + dnr + abs(upr - dnr))
+  if $start lt 0
+    set risebelow = "$&kr"
+  else
+    set riseabove = "$&kr"
+  end
+  destroy all
+end
+
 alterparam ic1 = $raised1
 alterparam ic2 = $raised2
 reset
-echo pixel follower gate driven to $vsig V during auto-zero and $vrst V after reset
 echo preamp gates start at $raised1 V and $raised2 V, the previous row's level
 let selv = $vcm + 1.2
 if selv gt 2 * $half
@@ -298,6 +334,9 @@ if $ok = 1
   tran 1n 11u 0 2n
   meas tran trise when v(out)=$half rise=1 from=4u to=6.5u
   meas tran iavg avg i(vdds) from=0 to=11u
+  meas tran colr find v(col) at=0
+  meas tran rmax max v(col) from=0 to=0.999u
+  meas tran rmin min v(col) from=0 to=0.999u
   meas tran col0 find v(col) at=0.999u
   meas tran col1 find v(col) at=2.499u
   meas tran col2 find v(col) at=3.999u
@@ -321,6 +360,14 @@ if $ok = 1
   let delay = 1e9 * (trise - 4u)
   let ivdd = -1e6 * iavg
   * the larger of two is (a + b + |a - b|) / 2
+  let upr = abs(rmax - colr)
+  let dnr = abs(rmin - colr)
+  let kr0 = 500 * (upr + dnr + abs(upr - dnr))
+  let kr1 = $risebelow
+  let kr2 = $riseabove
+  let kr12 = (kr1 + kr2 + abs(kr1 - kr2)) / 2
+  let kr = (kr0 + kr12 + abs(kr0 - kr12)) / 2
+  echo convert: COL moves by $&kr0 mV after AZ rises from both gates raised, $&kr1 mV from G1 below and $&kr2 mV from G1 above its auto-zero level
   let up0 = abs(kmax0 - col0)
   let dn0 = abs(kmin0 - col0)
   let k0 = 500 * (up0 + dn0 + abs(up0 - dn0))
@@ -336,7 +383,8 @@ if $ok = 1
   echo convert: COL moves by $&k0 mV when AZ falls, $&k1 mV when RST is released, $&k2 mV at the decision and $&k3 mV when RST is asserted
   let ka = (k0 + k1 + abs(k0 - k1)) / 2
   let kb = (k2 + k3 + abs(k2 - k3)) / 2
-  let kick = (ka + kb + abs(ka - kb)) / 2
+  let kab = (ka + kb + abs(ka - kb)) / 2
+  let kick = (kab + kr + abs(kab - kr)) / 2
   echo delay_ns = $&delay
   echo ivdd_ua = $&ivdd
   echo kick_mv = $&kick

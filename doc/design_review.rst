@@ -99,8 +99,8 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - The auto-zero nfet of 0.42/0.15 um barely conducts at ss_hot, and the benches hid it by starting auto-zero from settled gates.
      - high
      - The auto-zero switches are transmission gates of an nfet_01v8 and a pfet_01v8 of 0.42/0.15 um, with AZB from an inverter in the slice. Every bench starts auto-zero with the preamp gates raised by the previous row's 0.7 V swing.
-     - ``make slice-op`` prints the switch's resistance at the auto-zero level: the nfet alone 202 kOhm at tt and 2.19 MOhm at ss_hot, the transmission gate 40 kOhm and 38 kOhm. benches/offset.sp prints az_error_mv, the worse gate difference left at the end of auto-zero from G1 alone raised and from both raised, and the project's row az_error holds it under 0.08 mV at the gates (0.093 mV at COL) at every corner and vcm with 30 samples each. ``make offset-check`` compares the loop's settling time constant with the switch's resistance and the gate capacitance by hand at tt, ss_hot and ff_cold. benches/convert.sp and benches/slow_ramp.sp start from the same raised gates.
-     - 12
+     - ``make slice-op`` prints the switch's resistance at the auto-zero level: the nfet alone 202 kOhm at tt and 2.19 MOhm at ss_hot, the transmission gate 40 kOhm and 38 kOhm. benches/offset.sp prints az_error_mv, the worse gate difference left at the end of auto-zero from G1 alone raised and from both raised, and the project's row az_error holds it under 0.08 mV at the gates (0.093 mV at COL) at every corner and vcm with 30 samples each. ``make offset-check`` compares the loop's settling time constant with the switch's resistance and the gate capacitance by hand at tt, ss_hot and ff_cold. benches/convert.sp and benches/slow_ramp.sp start from the same raised gates. benches/convert.sp also starts AZ's rise, through the row's driver, from G1 0.49 V below and above its level, and COL's kick there misses the kickback row (comparator:spec:kickback/schematic).
+     - 12, 40
    * - DR-14
      - The stage time constants give 81 ns where the schematic gives 108 ns nominal and 136 ns for the worst sample at ss_hot, so a search held to 200 ns by the hand delay could choose a point that simulates near 330 ns.
      - high

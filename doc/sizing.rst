@@ -90,10 +90,10 @@ area (um2)                3500.2 (legal)  2563.7  2700 (rule)
 supply current (uA)       5.904           5.884   5.904 (rule)
 corrected delay (ns)      138.5           153.8   165
 residual sigma (mV)       0.450           0.496   0.5
-kick over the row (mV)    0.225           0.301   5
+kick after AZ falls (mV)  0.225           0.301   5
 ========================  ==============  ======  ============
 
-Its simulation at ss_hot and vcm = 1.3 V gave a worst delay of 176.5 ns and a worst current of 5.953 uA over seeds 1 to 20. The signoff run of ``make test`` on the schematic, 30 or 20 samples at every corner and vcm, meets every binding row (cells/comparator_slice/README.md): offset sigma 1.996 mV (hand sizing 2.656 mV), mean plus and minus three sigma within +6.929 mV (8.093), nominal offset +0.075 mV (+0.125), delay 180.5 ns (136.5), supply current 6.125 uA (6.789) and kickback 0.615 mV (0.219). The delay row keeps 10% for the layout, against 32% at the hand sizing, and the residual offset misses its stretch row at one of nine points (0.541 mV at ff_cold and vcm = 0.6 V against 0.496 mV predicted, kotta:stretch:residual_offset).
+Its simulation at ss_hot and vcm = 1.3 V gave a worst delay of 176.5 ns and a worst current of 5.953 uA over seeds 1 to 20. The signoff run of ``make test`` on the schematic, 30 or 20 samples at every corner and vcm, meets every binding row but kickback (cells/comparator_slice/README.md): offset sigma 1.996 mV (hand sizing 2.656 mV), mean plus and minus three sigma within +6.929 mV (8.093), nominal offset +0.075 mV (+0.125), delay 180.5 ns (136.5) and supply current 6.126 uA (6.789). The kickback row fails at AZ's rise, with COL moved by up to 40.0 mV, which the predictor does not model (see Kick over the row), and after AZ's fall the worst kick is 0.613 mV (0.219 on the hand sizing, in a bench with no AZ rise). The delay row keeps 10% for the layout, against 32% at the hand sizing, and the residual offset misses its stretch row at one of nine points (0.541 mV at ff_cold and vcm = 0.6 V against 0.496 mV predicted, kotta:stretch:residual_offset).
 
 ``make compare-hand`` (also in ``make mc-long``) stages both sizings and runs each on the same 200 seeds of the offset bench at tt and vcm = 0.95 V with the auto-zero loop open, and one convert run with nominal devices at tt and vcm = 0.95 V. It exits 1 unless the chosen sizes are no worse in every figure and better in one. On 2026-12-26:
 
@@ -148,7 +148,7 @@ The predictor takes each device's point from the gm/ID tables (doc/mismatch_fit.
 * Offset. Each pair's sigma comes from data/pelgrom.json at its unit's own W and L, divided by the square root of its instance count, and is referred to the preamp gates by gm_MP / gm_M1, gm_MN / gm_M1, 1 / A1 for the second stage and 1 / (A1 A2) for the latch's set gate, exactly as the slice README's budget does. The divider C / (C + Cp) refers it to COL, with C from the capacitor's sides and Cp the whole gate capacitance of M1, overlaps included. The residual divides the preamp's share by 1 + A1.
 * Delay. Y1 - Y2 settles from the 20 mV step to 2 mV of overdrive with C_Y / gm_MN, then come the mirror's pole, Z's fall and the latch's regeneration. Before the step the steered second stage holds Z at VDD, so Z falls from there to the set gate's trip, the level at which MSN1 sinks what MSP2 sources with the set node at half the supply, found by bisection in the tables. Z carries the set gate's gates, taken at Z = VDD where MSP2 is off for most of the fall, and MQ1's and ML1's drains and overlaps, and it is driven by gm_MQ times the preamp's output at 2 mV of overdrive. This is the hand calculation of ``make convert-check``, with table values for simulated ones (delay_nominal_ns).
 * Delay at the loads' spread. MN carries MP's current less half the tail's, so the mismatch of the mirrors that set those currents (MP against MPB, MB1 and MT against the reference, the reference moving both) moves MN's current far more in proportion. Its sigma is taken from the fit at each device's unit, weighted by gm/ID, and the delay is the worst of the nominal point and MN's current three sigma either side (delay_uncorrected_ns). The corrected delay multiplies that by the factor of data/delay_correction.json.
-* Kick. Each event of the row that moves COL, and the largest of them, as the convert bench takes it (see Kick over the row).
+* Kick. Each event of the row after AZ's fall that moves COL, and the largest of them, as the convert bench takes it (see Kick over the row). AZ's rise has no term.
 * Constraints. The input pair's VDS at vcm = 1.3 V against 2 / (gm/ID), with the gates raised by 0.7 V times C / (C + 2 Cgd) and the fold node held by the cascode. MP's VDS below the fold node, the tail's under the pair's source and MT2's under the second stage's source, each against 2 / (gm/ID). The auto-zero loop's slow time constant, from the transmission gate's on-conductance (data/switch_*.csv) and the two-node loop of ``make offset-check``, counted in the 1 us phase against ln(700 mV / 0.08 mV) = 9.08. Each array's width across the strip from the area model, against 11.4 um (the 12 um strip less the shared rails).
 
 ``kotta-sizer predict`` prints the worse end over tt, ss_hot and ff_cold of each figure, and ``--corner`` one corner.
@@ -164,13 +164,13 @@ figure                    predicted  by hand  signoff run, schematic, tt, vcm 0.
 offset sigma at COL (mV)  2.090      2.076    1.870 (30 samples)                      1.118
 residual sigma (mV)       0.4459     0.4461   0.414 (30 samples)                      1.077
 supply current (uA)       5.876      5.825    5.496 (mean of 20 samples)              1.069
-delay, nominal (ns)       103.8      102.8    118.5 (mean of 20), 138.5 (worst)       0.876
-delay, loads at 3 sigma   126.6               138.5 (worst of 20)                     0.914
-delay, corrected (ns)     137.3               138.5 (worst of 20)                     0.991
-kick over the row (mV)    0.2996              0.324 (mean of 20)                      0.926
+delay, nominal (ns)       103.8      102.8    118.5 (mean of 20), 136.8 (worst)       0.876
+delay, loads at 3 sigma   126.6               136.8 (worst of 20)                     0.925
+delay, corrected (ns)     137.3               136.8 (worst of 20)                     1.004
+kick after AZ falls (mV)  0.2996              0.323 (mean of 20)                      0.926
 ========================  =========  =======  ======================================  ===================
 
-``make convert-check`` measured 114.2 ns with nominal devices at tt and vcm = 0.95 V against its own hand figure of 102.8 ns. Against the operating point of ``make slice-op`` with nominal devices, each entry predicted / simulated:
+``make convert-check`` measured 114.0 ns with nominal devices at tt and vcm = 0.95 V against its own hand figure of 102.8 ns. Against the operating point of ``make slice-op`` with nominal devices, each entry predicted / simulated:
 
 =================================  =============  =============  =============
 figure                             tt             ss_hot         ff_cold
@@ -188,7 +188,7 @@ The predicted headroom errs low by 4%, because the body table raises the input p
 Kick over the row
 -----------------
 
-The convert bench reports the largest excursion of COL from its settled value in four windows of the row: after AZ falls, after RST is released, from RAMP's step to 2 mV past the trip point through the decision, and after RST is asserted. The predictor models each event that moves COL as a charge landing on G1, whose move the CDS capacitor C shares with the column load C_col (the 1 pF wire), faster than the pixel's follower can answer::
+The convert bench reports the largest excursion of COL from its settled value in the windows of the row: after AZ rises, after AZ falls, after RST is released, from RAMP's step to 2 mV past the trip point through the decision, and after RST is asserted. The predictor models the four windows after AZ's fall, and each event that moves COL as a charge landing on G1, whose move the CDS capacitor C shares with the column load C_col (the 1 pF wire), faster than the pixel's follower can answer::
 
     dV_COL = Q C / (C C_col + C_G (C + C_col))
 
@@ -199,19 +199,23 @@ where C_G is M1's whole gate capacitance, overlaps included.
 * RST's assertion. The set node S swings the supply onto Z (the latch's kick onto Z, 86.5 mV at tt), and Z reaches COL through MQ1 in triode, the fold node and M1. No hand model here follows that path, so its transfer is fitted from the convert bench, as the delay's correction is (see below).
 * RST's release moves no node that reaches COL, because S stays low while Z stands high, and the bench's window reads 0 mV. It is not predicted.
 
-``make predict-check`` runs the convert bench with nominal devices at tt and vcm = 0.95 V, at the probe's finer steps of 0.1 ns, and fails when the predicted kick over the row lies more than 25% from the bench's, a band that fails a factor of 2 either way. At the chosen sizes it gave:
+AZ's rise has no hand model. When AZ rises the loop returns G1 to its level within tens of nanoseconds, and C1 times G1's step is drawn through COL (cells/comparator_slice/README.md). That event sets the bench's kick over the row, so the kick that ``kotta-sizer size`` holds to 5 mV is not the row's, which is listed as kotta:miss:predict_kick_az_rise.
+
+``make predict-check`` runs the convert bench with nominal devices at tt and vcm = 0.95 V, at the probe's finer steps of 0.1 ns, and fails when the predicted kick lies more than 25% from the bench's largest window after AZ's fall, a band that fails a factor of 2 either way. It sets the predicted kick beside the bench's over the whole row as well, a miss that must stand on signoff/pending while it lies outside the band. At the chosen sizes it gave:
 
 ==========================  =========  =============  =====
 event                       predicted  convert bench  ratio
 ==========================  =========  =============  =====
-AZ's fall (mV)              0.09849    0.1219         0.808
+AZ's rise (mV)                         34.46
+AZ's fall (mV)              0.09849    0.1464         0.673
 RST's release (mV)                     0.0001
-the step and decision (mV)  0.2996     0.3115         0.962
+the step and decision (mV)  0.2996     0.3114         0.962
 RST's assertion (mV)        0.07205    0.0578         1.247
-over the row (mV)           0.2996     0.3115         0.962
+after AZ's fall (mV)        0.2996     0.3114         0.962
+over the row (mV)           0.2996     34.46          0.009
 ==========================  =========  =============  =====
 
-At the hand sizing the step gives 0.2188 mV against the bench's 0.2026 mV. The step sets the row's kick at every corner. The predictor takes the pair at its auto-zero point, while the bench's step comes at vcm, so the prediction does not follow the growth of the signoff run's kick with vcm (0.252 to 0.293 mV at tt and vcm 0.6 V, 0.293 to 0.581 mV at 1.3 V, cells/comparator_slice/README.md). Its worst over the corners is 0.301 mV at ff_cold (``make predict``) against the signoff run's worst of 0.615 mV at ff_cold and vcm 1.3 V, eight times under the 5 mV row.
+At the hand sizing the step gives 0.2188 mV against the bench's 0.2026 mV. The step sets the row's kick at every corner. The predictor takes the pair at its auto-zero point, while the bench's step comes at vcm, so the prediction does not follow the growth of the signoff run's kick with vcm (0.252 to 0.293 mV at tt and vcm 0.6 V, 0.293 to 0.581 mV at 1.3 V, cells/comparator_slice/README.md). Its worst over the corners is 0.301 mV at ff_cold (``make predict``) against the signoff run's worst after AZ's fall of 0.613 mV at ff_cold and vcm 1.3 V.
 
 Delay correction
 ----------------

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from kotta_sizer import balance, bench, convert, fit, geometry, gmid, latch, layout, mismatch, montecarlo, netlist, offset, patterns, predict, schematic, sizes, spice, study
-from kotta_sizer import area, benchcost, cell_area, cells, constraints, matching, pending, rules, size, testbench
+from kotta_sizer import area, az_rise, benchcost, cell_area, cells, constraints, matching, pending, rules, size, testbench
 
 
 class UsageError(ValueError):
@@ -178,6 +178,11 @@ def run_offset_check(args):
 
 def run_slice_op(args):
     for line in study.slice_op(Path(args.work)):
+        print(line, flush=True)
+
+
+def run_az_rise(args):
+    for line in az_rise.study(Path(args.work)):
         print(line, flush=True)
 
 
@@ -483,6 +488,11 @@ def main(argv=None) -> int:
     command.add_argument("--work", default="build/slice_op", help="run folder (default %(default)s)")
     command.set_defaults(run=run_slice_op)
 
+    command = commands.add_parser("az-rise", help="study deck: COL's kick at AZ's rise on the slice and on three "
+                                                  "study variants of its switches, against an even draw by hand")
+    command.add_argument("--work", default="build/az_rise", help="run folder (default %(default)s)")
+    command.set_defaults(run=run_az_rise)
+
     command = commands.add_parser("pixel-span", help="the 3T pixel's own column span at each corner")
     command.add_argument("--corners", default="tt,ss_hot,ff_cold",
                          help="corners of the specification, comma-separated (default %(default)s)")
@@ -582,7 +592,7 @@ def main(argv=None) -> int:
             spice.SpiceError, spice.KitError, gmid.GmidError, predict.PredictError, offset.OffsetError,
             convert.ConvertError, testbench.BenchError, latch.LatchError, schematic.SchematicError, area.AreaError,
             rules.RuleError, benchcost.CostError, size.SizeError, constraints.ConstraintError,
-            pending.PendingError, UsageError) as error:
+            pending.PendingError, az_rise.AzRiseError, UsageError) as error:
         print(f"kotta-sizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -11,6 +11,7 @@ NETLISTS = testbench.COLUMN_NETLISTS
 PIXEL_NETLISTS = NETLISTS[2:]
 PENDING = Path("signoff") / "pending"
 SPAN_MISS = "kotta:miss:pixel_span"
+KICK_FALL_MISS = "kotta:miss:convert_kick_az_fall"
 INPUT_RANGE = (0.6, 1.3)
 COLUMN_UA = 2.0
 FULL_SIGNAL_V = 0.7
@@ -114,6 +115,9 @@ PROBES = ("chk_k0", "chk_half", "chk_branches_ua", "chk_t_handed", "chk_t_rail",
     f"slew_{name}" for name in SLEW)
 
 
+AZ_HELD = ".param azop = 1"
+
+
 def probed(text: str, root: Path = Path(".")) -> str:
     """A copy of the bench whose row steps finer and also prints OUT at five moments of the row, the kick
     at the end of auto-zero and the latch's regeneration, writes OUT's waveform, and prints the values of
@@ -122,6 +126,8 @@ def probed(text: str, root: Path = Path(".")) -> str:
     row = "  tran 1n 11u 0 2n\n"
     if anchor not in text or row not in text:
         raise ConvertError("the bench prints no delay_ns line, or runs no row, to probe")
+    if AZ_HELD not in text:
+        raise ConvertError(f"the bench has no {AZ_HELD.split()[1]} to hold AZ high for the operating point")
     latch, slew, operating = probes(LATCH, root), probes(SLEW, root), probes(OPERATING_POINT, root)
     saves = " ".join(DEVICE.format(path=path, model=found.model, parameter=found.parameter)
                      for found in (latch | slew).values() for path in found.paths)
@@ -143,7 +149,8 @@ def probed(text: str, root: Path = Path(".")) -> str:
               '  set tbal = "$&chk_t_balance"']
     for name, found in latch.items():
         lines += [f"  let lv_{name} = {found.expression()}", f"  meas tran latch_{name} find lv_{name} at=$tbal"]
-    lines += ["  destroy all", "  op"]
+    # the rows start with AZ low, so AZ is held high again for the auto-zero operating point
+    lines += ["  destroy all", "  alterparam azop = 1", "  reset", "  op"]
     lines += testbench.device_echoes(operating, indent="  ")
     branches = probes({f"{cell}.{device}": (cell, device, "id") for cell, device in BRANCHES}, root)
     terms = " + ".join(found.expression() for found in branches.values())
@@ -154,7 +161,8 @@ def probed(text: str, root: Path = Path(".")) -> str:
 
 
 # the bench's windows of COL's excursion, by the event that opens each
-EVENTS = {"kick_az_mv": "k0", "kick_release_mv": "k1", "kick_decision_mv": "k2", "kick_reset_mv": "k3"}
+EVENTS = {"kick_az_rise_mv": "kr", "kick_az_mv": "k0", "kick_release_mv": "k1", "kick_decision_mv": "k2",
+          "kick_reset_mv": "k3"}
 
 
 def events(text: str) -> str:
@@ -314,6 +322,19 @@ def judged(failures: list[str], judge, *args) -> str:
         return f"FAIL {error}"
 
 
+def judged_listed(failures: list[str], pending_path: Path, key: str, judge, *args) -> str:
+    """As judged, for a judge whose miss stands on the pending list under key while it lasts."""
+    try:
+        met, miss = f"pass {judge(*args)}", None
+    except ConvertError as error:
+        met, miss = None, str(error)
+    try:
+        return pending.listed(pending_path, key, met, miss)
+    except pending.PendingError as error:
+        failures.append(str(error))
+        return f"FAIL {error}"
+
+
 def judge_sense(levels: list[float], half: float) -> str:
     """OUT before the step, after it, with RAMP back below the trip point, before the reset and after it:
     low, high, high, high, low."""
@@ -351,7 +372,8 @@ def check(corner: str, vcm: float, work: Path, root: Path = Path(".")):
                  f"latch regeneration of Q - QB from {HANDED_V:g} V to half the supply (ns)")
     yield judged(failures, judge_ratio, values["ivdd_ua"], found.ivdd_ua, CURRENT_BAND,
                  "supply current over the row (uA)")
-    yield judged(failures, judge_ratio, values["chk_k0"], found.kick_mv, KICK_BAND, "kick at the end of auto-zero (mV)")
+    yield judged_listed(failures, root / PENDING, KICK_FALL_MISS, judge_ratio, values["chk_k0"], found.kick_mv,
+                        KICK_BAND, "kick at the end of auto-zero (mV)")
     if failures:
         raise ConvertError("; ".join(failures))
 

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kotta_sizer import area, convert, gmid, mismatch, montecarlo, sizes, spice, stage, study, testbench
+from kotta_sizer import area, convert, gmid, mismatch, montecarlo, pending, sizes, spice, stage, study, testbench
 # the module's name is taken by offset() below
 from kotta_sizer import offset as offset_bench
 
@@ -791,33 +791,54 @@ def judge_hand(predicted: dict[str, float], hand: dict[str, float], band: float 
 KICK_BAND = 0.25
 # the predicted events against the bench's windows; RST's release moves no node that reaches COL
 KICK_EVENTS = ("kick_az_mv", "kick_decision_mv", "kick_reset_mv")
+# the bench's windows after AZ's fall, which the predictor models; it holds no term for AZ's rise
+MODELLED_WINDOWS = ("kick_az_mv", "kick_release_mv", "kick_decision_mv", "kick_reset_mv")
+KICK_RISE_MISS = "kotta:miss:predict_kick_az_rise"
+PENDING = Path("signoff") / "pending"
 
 
-def judge_kick(predicted: dict[str, float], hand: dict[str, float], band: float = KICK_BAND) -> list[str]:
-    """The predicted kick over the row against the convert bench's at the same corner, with each event
-    printed beside the bench's window that holds it."""
+def judge_kick(predicted: dict[str, float], hand: dict[str, float], band: float = KICK_BAND,
+               pending_path: Path = PENDING) -> list[str]:
+    """The predicted kick against the convert bench's at the same corner: over the windows that the
+    predictor models, and over the whole row with AZ's rise, whose miss must stand on the pending list;
+    each event is printed beside the bench's window that holds it."""
     def bench(name):
         value = hand.get(f"bench_{name}")
         if value is None or not math.isfinite(value) or value < 0:
             raise PredictError(f"the convert bench gives {name} = {value!r}, not a figure")
         return value
 
-    lines = []
-    for name in ("kick_mv",) + KICK_EVENTS:
-        found = predicted.get(name)
-        if found is None or not math.isfinite(found) or found < 0:
-            raise PredictError(f"the prediction gives {name} = {found!r}, not a figure")
-        measured = bench(name)
-        line = f"{name}: {found:.4g} mV predicted against {measured:.4g} mV by the convert bench"
-        line += f", a ratio of {found / measured:.3f}" if measured > 0 else ""
-        # only the kick over the row is judged; the events show where it comes from
-        lines.append(line if name == "kick_mv" else f"{line} (not judged)")
-    lines.append(f"kick_release_mv: {bench('kick_release_mv'):.4g} mV by the convert bench, not predicted")
+    def ratio_line(what, found, measured):
+        line = f"{what}: {found:.4g} mV predicted against {measured:.4g} mV by the convert bench"
+        if not measured > 0:
+            raise PredictError(f"{line}, which is not positive")
+        ratio = found / measured
+        return f"{line}, a ratio of {ratio:.3f}", abs(ratio - 1) <= band + testbench.ROUNDING
 
-    if not hand["bench_kick_mv"] > 0:
-        raise PredictError("the convert bench's kick_mv is not positive")
-    ratio = predicted["kick_mv"] / hand["bench_kick_mv"]
-    if not abs(ratio - 1) <= band + testbench.ROUNDING:
-        raise PredictError(f"{lines[0]}, more than {band:.0%} off")
-    lines[0] = f"pass {lines[0]}, within {band:.0%}"
+    found = predicted.get("kick_mv")
+    if found is None or not math.isfinite(found) or found < 0:
+        raise PredictError(f"the prediction gives kick_mv = {found!r}, not a figure")
+    for name in KICK_EVENTS:
+        event = predicted.get(name)
+        if event is None or not math.isfinite(event) or event < 0:
+            raise PredictError(f"the prediction gives {name} = {event!r}, not a figure")
+
+    modelled = max(bench(name) for name in MODELLED_WINDOWS)
+    line, within = ratio_line("kick_mv after AZ's fall", found, modelled)
+    if not within:
+        raise PredictError(f"{line}, more than {band:.0%} off")
+    lines = [f"pass {line}, within {band:.0%}"]
+
+    line, within = ratio_line("kick_mv over the row with AZ's rise", found, bench("kick_mv"))
+    try:
+        lines.append(pending.listed(pending_path, KICK_RISE_MISS, f"pass {line}, within {band:.0%}",
+                                    None if within else f"{line}, more than {band:.0%} off"))
+    except pending.PendingError as error:
+        raise PredictError(str(error)) from None
+
+    for name in KICK_EVENTS:
+        lines.append(f"{name}: {predicted[name]:.4g} mV predicted against {bench(name):.4g} mV by the convert bench"
+                     " (not judged)")
+    lines.append(f"kick_release_mv: {bench('kick_release_mv'):.4g} mV by the convert bench, not predicted")
+    lines.append(f"kick_az_rise_mv: {bench('kick_az_rise_mv'):.4g} mV by the convert bench, not predicted")
     return lines

@@ -4,13 +4,18 @@ from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
-from kotta_sizer import gmid, layout, sizes
+from kotta_sizer import gmid, layout, sizes, spice
 
 LIMITS = Path("signoff") / "comparator.limits.toml"
 SLICE_NETLISTS = (Path("cells") / "comparator_slice" / "comparator_slice.spice",
                   Path("cells") / "input_pair" / "input_pair.spice")
 COLUMN_NETLISTS = SLICE_NETLISTS + (Path("cells") / "pixel_3t" / "pixel_3t.spice",
                                     Path("cells") / "column_source" / "column_source.spice")
+
+# the row's drivers in the convert bench are cells of the kit's standard library
+STANDARD_CELLS = Path("libs.ref") / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+STANDARD_PREFIX = "sky130_fd_sc_hd__"
+KIT = "sky130A"
 
 # the column line of a 1000-row column
 COLUMN_F = 1e-12
@@ -85,6 +90,14 @@ def body(text: str, chosen: Point, root: Path, netlists=SLICE_NETLISTS) -> str:
         path = (root / netlist).resolve()
         if not path.is_file():
             raise BenchError(f"no netlist at {path}: run make schematic and make netlist")
+        header.append(f".include {path}")
+    if STANDARD_PREFIX in text:
+        try:
+            path = spice.kit_root(KIT) / STANDARD_CELLS
+        except spice.KitError as error:
+            raise BenchError(str(error)) from None
+        if not path.is_file():
+            raise BenchError(f"the bench drives its inputs through standard cells, and there is no library at {path}")
         header.append(f".include {path}")
     # the title line is the runner's
     return "\n".join(header + text.split("\n", 1)[1:])

@@ -41,6 +41,38 @@ def test_no_positive_hand_figure_fails():
         convert.judge_ratio(1.0, 0.0, convert.DELAY_BAND, "x")
 
 
+# a judge whose miss is listed
+
+def test_a_listed_miss_prints_and_does_not_fail(tmp_path):
+    failures = []
+    line = convert.judged_listed(failures, pending_file(tmp_path, [convert.KICK_FALL_MISS]), convert.KICK_FALL_MISS,
+                                 convert.judge_ratio, 1.41, 1.0, convert.KICK_BAND, "kick")
+    assert line.startswith(f"listed miss {convert.KICK_FALL_MISS}: kick: 1.41 measured") and failures == []
+
+
+def test_an_unlisted_miss_fails(tmp_path):
+    failures = []
+    line = convert.judged_listed(failures, pending_file(tmp_path, []), convert.KICK_FALL_MISS, convert.judge_ratio,
+                                 1.41, 1.0, convert.KICK_BAND, "kick")
+    assert line.startswith("FAIL ") and "not met and not listed" in failures[0]
+
+
+def test_a_met_figure_still_listed_fails(tmp_path):
+    failures = []
+    line = convert.judged_listed(failures, pending_file(tmp_path, [convert.KICK_FALL_MISS]), convert.KICK_FALL_MISS,
+                                 convert.judge_ratio, 1.39, 1.0, convert.KICK_BAND, "kick")
+    assert line.startswith("FAIL ") and "met but still listed" in failures[0]
+    assert convert.judged_listed([], pending_file(tmp_path, []), convert.KICK_FALL_MISS, convert.judge_ratio,
+                                 1.39, 1.0, convert.KICK_BAND, "kick").startswith("pass kick")
+
+
+def test_a_missing_pending_list_fails_the_listed_judge(tmp_path):
+    failures = []
+    assert convert.judged_listed(failures, tmp_path / "none", convert.KICK_FALL_MISS, convert.judge_ratio,
+                                 1.41, 1.0, convert.KICK_BAND, "kick").startswith("FAIL ")
+    assert failures
+
+
 # the decision's sense
 
 def test_sense_as_the_port_table_says():
@@ -248,6 +280,18 @@ def test_met_span_must_not_be_listed(tmp_path):
 def test_probe_needs_the_figure_lines():
     with pytest.raises(ConvertError, match="no delay_ns line"):
         convert.probed("* t\n.control\nop\n.endc\n")
+
+
+def test_probe_needs_az_held_for_the_operating_point():
+    text = (ROOT / convert.BENCH).read_text()
+    with pytest.raises(ConvertError, match="no azop"):
+        convert.probed(text.replace(convert.AZ_HELD, ".param azop = 0"), ROOT)
+
+
+def test_probe_reads_the_operating_point_with_az_high():
+    text = convert.probed((ROOT / convert.BENCH).read_text(), ROOT)
+    tail = text[text.index("  destroy all\n  alterparam azop = 1"):]
+    assert tail.splitlines()[1:4] == ["  alterparam azop = 1", "  reset", "  op"]
 
 
 def test_unknown_corner_fails():

@@ -8,8 +8,25 @@ from kotta_sizer import convert, predict, sizes, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 SLICE = ROOT / "sizes" / "comparator_slice.toml"
-BENCH = {"bench_kick_mv": 0.2, "bench_kick_az_mv": 0.11, "bench_kick_release_mv": 0.0,
-         "bench_kick_decision_mv": 0.2, "bench_kick_reset_mv": 0.06}
+# the bench's whole row holds AZ's rise, which the predictor does not model
+BENCH = {"bench_kick_mv": 30.0, "bench_kick_az_rise_mv": 30.0, "bench_kick_az_mv": 0.11,
+         "bench_kick_release_mv": 0.0, "bench_kick_decision_mv": 0.2, "bench_kick_reset_mv": 0.06}
+QUIET = BENCH | {"bench_kick_mv": 0.2, "bench_kick_az_rise_mv": 0.15}
+MISS = predict.KICK_RISE_MISS
+
+
+@pytest.fixture
+def listed(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(f"{MISS}  the predictor holds no term for AZ's rise\n")
+    return path
+
+
+@pytest.fixture
+def unlisted(tmp_path):
+    path = tmp_path / "pending_without"
+    path.write_text("kotta:miss:other  another row\n")
+    return path
 
 
 @pytest.fixture(scope="module")
@@ -30,55 +47,88 @@ def typical(tables, transfer):
 # the band against the convert bench
 
 @pytest.mark.parametrize("total", [0.2 * 1.2499, 0.2 * 0.7501])
-def test_kick_just_within_the_band_passes(total):
-    lines = predict.judge_kick(kicks(total), BENCH)
-    assert lines[0].startswith(f"pass kick_mv: {total:.4g} mV predicted against 0.2 mV by the convert bench")
+def test_kick_just_within_the_band_passes(total, listed):
+    lines = predict.judge_kick(kicks(total), BENCH, pending_path=listed)
+    assert lines[0].startswith(f"pass kick_mv after AZ's fall: {total:.4g} mV predicted against 0.2 mV by the "
+                               "convert bench")
     assert lines[0].endswith(", within 25%")
 
 
 @pytest.mark.parametrize("total", [0.2 * 1.2501, 0.2 * 0.7499])
-def test_kick_just_past_the_band_fails(total):
+def test_kick_just_past_the_band_fails(total, listed):
     with pytest.raises(predict.PredictError, match="more than 25% off"):
-        predict.judge_kick(kicks(total), BENCH)
+        predict.judge_kick(kicks(total), BENCH, pending_path=listed)
 
 
-def test_kick_of_half_or_twice_the_bench_fails():
+def test_kick_of_half_or_twice_the_bench_fails(listed):
     for total in (0.1, 0.4):
         with pytest.raises(predict.PredictError, match="off"):
-            predict.judge_kick(kicks(total), BENCH)
+            predict.judge_kick(kicks(total), BENCH, pending_path=listed)
 
 
-def test_every_event_is_printed_beside_its_window():
-    lines = predict.judge_kick(kicks(0.19), BENCH)
-    assert [line.split(":")[0] for line in lines] == ["pass kick_mv", "kick_az_mv", "kick_decision_mv",
-                                                      "kick_reset_mv", "kick_release_mv"]
-    assert all(line.endswith("(not judged)") for line in lines[1:4])
-    assert "not predicted" in lines[-1]
+@pytest.mark.parametrize("largest", ["bench_kick_az_mv", "bench_kick_decision_mv"])
+def test_the_largest_modelled_window_is_compared_in_either_order(largest, listed):
+    other = {"bench_kick_az_mv", "bench_kick_decision_mv"} - {largest}
+    hand = BENCH | {largest: 0.2, other.pop(): 0.05}
+    assert predict.judge_kick(kicks(0.2), hand, pending_path=listed)[0].startswith("pass ")
+    with pytest.raises(predict.PredictError, match="off"):
+        predict.judge_kick(kicks(0.05), hand, pending_path=listed)
 
 
-@pytest.mark.parametrize("name", ["bench_kick_mv", "bench_kick_reset_mv", "bench_kick_release_mv"])
-def test_a_missing_bench_figure_fails(name):
+def test_the_rise_of_az_is_a_listed_miss(listed):
+    lines = predict.judge_kick(kicks(0.2), BENCH, pending_path=listed)
+    assert lines[1].startswith(f"listed miss {MISS}: kick_mv over the row with AZ's rise: 0.2 mV predicted "
+                               "against 30 mV")
+
+
+def test_an_unlisted_miss_fails(unlisted):
+    with pytest.raises(predict.PredictError, match="not met and not listed"):
+        predict.judge_kick(kicks(0.2), BENCH, pending_path=unlisted)
+
+
+def test_a_met_row_that_is_listed_fails(listed, unlisted):
+    with pytest.raises(predict.PredictError, match="met but still listed"):
+        predict.judge_kick(kicks(0.2), QUIET, pending_path=listed)
+    assert predict.judge_kick(kicks(0.2), QUIET, pending_path=unlisted)[1].startswith("pass kick_mv over the row")
+
+
+def test_a_missing_pending_list_fails(tmp_path):
+    with pytest.raises(predict.PredictError):
+        predict.judge_kick(kicks(0.2), BENCH, pending_path=tmp_path / "none")
+
+
+def test_every_event_is_printed_beside_its_window(listed):
+    lines = predict.judge_kick(kicks(0.19), BENCH, pending_path=listed)
+    assert [line.split(":")[0] for line in lines[2:]] == ["kick_az_mv", "kick_decision_mv", "kick_reset_mv",
+                                                          "kick_release_mv", "kick_az_rise_mv"]
+    assert all(line.endswith("(not judged)") for line in lines[2:5])
+    assert all("not predicted" in line for line in lines[5:])
+
+
+@pytest.mark.parametrize("name", ["bench_kick_mv", "bench_kick_reset_mv", "bench_kick_release_mv",
+                                  "bench_kick_az_rise_mv"])
+def test_a_missing_bench_figure_fails(name, listed):
     hand = {key: value for key, value in BENCH.items() if key != name}
     with pytest.raises(predict.PredictError, match="not a figure"):
-        predict.judge_kick(kicks(0.2), hand)
+        predict.judge_kick(kicks(0.2), hand, pending_path=listed)
 
 
 @pytest.mark.parametrize("value", [math.nan, -0.01])
-def test_a_garbled_bench_figure_fails(value):
+def test_a_garbled_bench_figure_fails(value, listed):
     with pytest.raises(predict.PredictError, match="not a figure"):
-        predict.judge_kick(kicks(0.2), BENCH | {"bench_kick_decision_mv": value})
+        predict.judge_kick(kicks(0.2), BENCH | {"bench_kick_decision_mv": value}, pending_path=listed)
 
 
-def test_a_garbled_prediction_fails():
+def test_a_garbled_prediction_fails(listed):
     with pytest.raises(predict.PredictError, match="not a figure"):
-        predict.judge_kick(kicks(0.2, kick_az_mv=math.inf), BENCH)
+        predict.judge_kick(kicks(0.2, kick_az_mv=math.inf), BENCH, pending_path=listed)
     with pytest.raises(predict.PredictError, match="not a figure"):
-        predict.judge_kick({"kick_mv": 0.2}, BENCH)
+        predict.judge_kick({"kick_mv": 0.2}, BENCH, pending_path=listed)
 
 
-def test_a_bench_with_no_kick_fails():
+def test_a_bench_with_no_kick_fails(listed):
     with pytest.raises(predict.PredictError, match="not positive"):
-        predict.judge_kick(kicks(0.2), BENCH | {"bench_kick_mv": 0.0})
+        predict.judge_kick(kicks(0.2), BENCH | {"bench_kick_mv": 0.0}, pending_path=listed)
 
 
 # the hand model
@@ -198,7 +248,7 @@ def test_fit_decks_print_every_window(monkeypatch, tmp_path, tables):
 
 def test_events_follow_the_kick_line():
     text = convert.events((ROOT / convert.BENCH).read_text())
-    assert "  echo kick_mv = $&kick\n  echo kick_az_mv = $&k0\n  echo kick_release_mv = $&k1\n" in text
+    assert "  echo kick_mv = $&kick\n  echo kick_az_rise_mv = $&kr\n  echo kick_az_mv = $&k0\n" in text
 
 
 def test_events_without_a_kick_line_fail():

@@ -2,7 +2,7 @@
 
 kotta-sizer sizes and lays out matched analog blocks on SkyWater SKY130 (sky130A under PDK_ROOT). It treats input-referred offset, area and supply current as one problem, choosing transistor sizes, the M x F x W_finger split and the placement pattern together from the kit's own mismatch models. It is proved on the comparator slice of a single-slope column ADC for an image-sensor readout, where the comparator's offset sets the column fixed-pattern noise.
 
-The first cell built is the comparator's input pair, drawn in a common-centroid pattern with a dummy ring and signed off in DRC, LVS and extraction. The slice's other own cells (the CDS capacitor, the load pairs, the second stage, the bias, the latch, the tail and the auto-zero switches) are drawn from the slice's sizes by `kotta-sizer cell` and signed off the same way, each as its own cell (doc/layout.rst). The mismatch coefficients are fitted to the kit's own Monte Carlo and the gm/ID tables are written for the corners of the specification (doc/mismatch_fit.rst). The whole slice is drawn as an xschem schematic (cells/comparator_slice): CDS capacitors, a folded-cascode preamp auto-zeroed through transmission gates, a gain stage and a one-shot latch (cells/latch), with the 3T pixel and the column source as its neighbours. `kotta-sizer size` chooses the slice's sizes, the split of each matched array into units and fingers and its pattern from the front of predicted offset, area and supply current, starting from the hand sizing in sizes/comparator_slice_hand.toml (doc/sizing.rst). signoff measures its offset, delay, current, kickback and auto-zero rows and the count of OUT's transitions on that schematic with benches/offset.sp, benches/convert.sp and benches/slow_ramp.sp at every corner and common mode. The slice's own layout, which places those cells in the strip, and the other benches are listed as open items in signoff/pending.
+The first cell built is the comparator's input pair, drawn in a common-centroid pattern with a dummy ring and signed off in DRC, LVS and extraction. The slice's other own cells (the CDS capacitor, the load pairs, the second stage, the bias, the latch, the tail and the auto-zero switches) are drawn from the slice's sizes by `kotta-sizer cell` and signed off the same way, each as its own cell (doc/layout.rst). The mismatch coefficients are fitted to the kit's own Monte Carlo and the gm/ID tables are written for the corners of the specification (doc/mismatch_fit.rst). The whole slice is drawn as an xschem schematic (cells/comparator_slice): CDS capacitors, a folded-cascode preamp auto-zeroed through transmission gates, a gain stage and a one-shot latch (cells/latch), with the 3T pixel and the column source as its neighbours. `kotta-sizer size` chooses the slice's sizes, the split of each matched array into units and fingers and its pattern from the front of predicted offset, area and supply current, starting from the hand sizing in sizes/comparator_slice_hand.toml (doc/sizing.rst). signoff measures its offset, delay, current, kickback and auto-zero rows and the count of OUT's transitions on that schematic with benches/offset.sp, benches/convert.sp and benches/slow_ramp.sp at every corner and common mode. The kickback row fails there: when AZ rises, the auto-zero loop returns each preamp gate to its level within tens of nanoseconds and draws the CDS capacitor's change of charge through COL, which moves by up to 40.0 mV against the 5 mV row. signoff/pending lists the row as out of reach at the present CDS capacitor and 1 us auto-zero phase, with that figure. The slice's own layout, which places those cells in the strip, and the other benches are listed as open items in signoff/pending.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ On a fresh clone, with python3.11, Magic, ngspice, xschem and the sky130A kit un
 | command | what it does |
 |---|---|
 | `make` | the main job: exports the netlists of comparator_slice, pixel_3t and column_source from their schematics, writes the netlist and Magic script of each pair cell (input_pair, input_pair_abba, input_pair_cc4x4) from sizes/CELL.toml, runs Magic to write build/gds/CELL.gds, and reads the device positions back from each GDS into build/geometry/CELL.json |
-| `make test` | the tests: builds every netlist and layout, checks that the committed generated files are up to date, runs pytest, the matching rules on the pair cells and the documents' centroid cases, the wiring balance, the pair's Monte Carlo, the checks of the offset and convert benches, the slice's study deck and the pixel's span, prints signoff/pending and runs `signoff run signoff/comparator.toml` |
+| `make test` | the tests: builds every netlist and layout, checks that the committed generated files are up to date, runs pytest, the matching rules on the pair cells and the documents' centroid cases, the wiring balance, the pair's Monte Carlo, the checks of the offset and convert benches, the slice's study decks and the pixel's span, prints signoff/pending and runs `signoff run signoff/comparator.toml` |
 
 CI runs .ci/run, which installs what the project uses and then runs `make test`, printing the wall time of each step as it ends. doc/ci.rst gives the measured time of each step on two cores, the benches' cost, and the signoff run projected on the extracted slice.
 
@@ -54,6 +54,7 @@ The project needs the machine's `signoff` command, configured by signoff/compara
 | | `make pending` | prints signoff/pending |
 | | `make clean` | removes build/, with the virtual environment |
 | | `make mc-long` | outside CI: `make predict-check` and `make latch-check` at 300 samples (DR-20) and `make compare-hand` at 200 |
+| `kotta-sizer az-rise` | `make az-rise` | study deck (benches/az_rise.sp): COL's kick after AZ's rise at tt, ss_hot and ff_cold with nominal devices, from both gates raised and from G1 below and above its level, on the slice as drawn and on three study variants of its auto-zero switches with ideally driven gates, with G1's distance from its level when AZ falls, beside an even draw of C1's charge over the whole phase by hand and the kickback row |
 | `kotta-sizer pixel-span` | `make pixel-span` | prints the 3T pixel's own column span at each corner and judges its shortfall to the input range against signoff/pending |
 | | `make ktc-sample` | prints the kT/C noise of one auto-zero switch onto a 100 fF capacitor and of a 10 kOhm resistor onto the same, each beside sqrt(kT/C) by hand at the deck's 85 C with its ratio; ngspice's whole output stays in build/ktc/run.log, and a missing model library or an ngspice error is printed and fails the target |
 | `kotta-sizer bench-cost` | `make bench-cost` | prints the CPU time on one core of the offset, convert and slow-ramp benches, against the benches of the fourth review (benches/review4), the offset bench on the input pair as drawn, without its dummies and as extracted, and the signoff run projected on the extracted slice; a benchmark, not a gate |

@@ -102,21 +102,23 @@ The fault halved_input_width (tests/faults/halved_input_width.patch) draws M1 at
 
 ## Delay, current, kickback and transitions on the schematic
 
-benches/convert.sp runs one row with the 3T pixel (cells/pixel_3t) and the column source (cells/column_source) on COL, with 1 pF of wire (benches/README.md). The figures below are from the same `signoff run`, 20 samples of the kit's mismatch at each corner and common mode, on the schematic at the chosen sizes. Each entry gives the least and the greatest of the 20 samples.
+benches/convert.sp runs one row with the 3T pixel (cells/pixel_3t) and the column source (cells/column_source) on COL, with 1 pF of wire, and AZ from the row's driver, a sky130_fd_sc_hd__buf_2 (benches/README.md). The figures below are from the same `signoff run`, 20 samples of the kit's mismatch at each corner and common mode, on the schematic at the chosen sizes. Each entry gives the least and the greatest of the 20 samples. The kickback over the row is the row's figure, and the column beside it leaves out AZ's rise.
 
-| corner | vcm (V) | delay (ns) | supply current (uA) | kickback (mV) | transitions |
-|---|---|---|---|---|---|
-| tt | 0.6 | 106.5 to 122.5 | 5.08 to 6.06 | 0.252 to 0.293 | 1 in every sample |
-| tt | 0.95 | 108.5 to 138.5 | 5.07 to 6.03 | 0.275 to 0.403 | 1 in every sample |
-| tt | 1.3 | 112.5 to 170.5 | 5.04 to 5.99 | 0.293 to 0.581 | 1 in every sample |
-| ss_hot | 0.6 | 119.7 to 136.5 | 5.15 to 6.00 | 0.263 to 0.306 | 1 in every sample |
-| ss_hot | 0.95 | 120.5 to 150.5 | 5.14 to 5.98 | 0.287 to 0.397 | 1 in every sample |
-| ss_hot | 1.3 | 124.5 to 180.5 | 5.12 to 5.95 | 0.308 to 0.533 | 1 in every sample |
-| ff_cold | 0.6 | 92.5 to 108.5 | 4.98 to 6.13 | 0.238 to 0.272 | 1 in every sample |
-| ff_cold | 0.95 | 94.5 to 128.5 | 4.97 to 6.09 | 0.262 to 0.404 | 1 in every sample |
-| ff_cold | 1.3 | 98.5 to 154.6 | 4.93 to 6.05 | 0.280 to 0.615 | 1 in every sample |
+| corner | vcm (V) | delay (ns) | supply current (uA) | kickback over the row (mV) | kickback after AZ's fall (mV) | transitions |
+|---|---|---|---|---|---|---|
+| tt | 0.6 | 106.5 to 122.5 | 5.08 to 6.06 | 33.17 to 36.13 | 0.252 to 0.293 | 1 in every sample |
+| tt | 0.95 | 108.5 to 136.8 | 5.07 to 6.03 | 33.06 to 36.01 | 0.275 to 0.403 | 1 in every sample |
+| tt | 1.3 | 110.5 to 168.5 | 5.04 to 6.00 | 33.02 to 35.97 | 0.293 to 0.580 | 1 in every sample |
+| ss_hot | 0.6 | 118.5 to 136.5 | 5.15 to 6.00 | 36.84 to 40.00 | 0.263 to 0.306 | 1 in every sample |
+| ss_hot | 0.95 | 120.5 to 150.5 | 5.14 to 5.98 | 36.75 to 39.89 | 0.287 to 0.396 | 1 in every sample |
+| ss_hot | 1.3 | 124.5 to 180.5 | 5.12 to 5.95 | 36.72 to 39.86 | 0.308 to 0.532 | 1 in every sample |
+| ff_cold | 0.6 | 92.5 to 108.5 | 4.98 to 6.13 | 29.25 to 32.21 | 0.238 to 0.272 | 1 in every sample |
+| ff_cold | 0.95 | 94.5 to 128.5 | 4.97 to 6.09 | 28.93 to 32.09 | 0.262 to 0.403 | 1 in every sample |
+| ff_cold | 1.3 | 98.4 to 154.5 | 4.93 to 6.04 | 28.90 to 32.04 | 0.280 to 0.613 | 1 in every sample |
 
-The worst delay is 180.5 ns at ss_hot and vcm = 1.3 V against 200 ns, the worst current 6.13 uA at ff_cold and vcm = 0.6 V against 10 uA, and the worst kickback 0.615 mV at ff_cold and vcm = 1.3 V against 5 mV. The delay and the kick spread most at vcm = 1.3 V, where a few samples stand far above the rest, and the delay keeps a tenth of its row for the layout. OUT turned exactly once in every row. The supply current includes the latch's decision and both edges of its reset, and the kickback windows include the release of RST, the decision and the assertion of RST. The row steps at most 2 ns, and OUT's edge falls within one step, so delay_ns is read to about a nanosecond.
+The worst delay is 180.5 ns at ss_hot and vcm = 1.3 V against 200 ns, and the worst current 6.13 uA at ff_cold and vcm = 0.6 V against 10 uA. The delay and the kick after AZ's fall spread most at vcm = 1.3 V, where a few samples stand far above the rest. OUT turned exactly once in every row. The supply current includes the latch's decision and both edges of its reset. The row steps at most 2 ns, and OUT's edge falls within one step, so delay_ns is read to about a nanosecond.
+
+The kickback row fails at AZ's rise, in every sample at every corner and vcm: COL moves by up to 40.0 mV at ss_hot and vcm = 0.6 V against 5 mV, from G1 0.49 V below its auto-zero level. From both gates 0.7 V above their levels it moves 28.0 to 30.0 mV, and from G1 0.49 V above its level 21.2 to 30.9 mV. Before AZ rises the preamp is open, so Y1 stands on the far side of its auto-zero level from G1. Closing the switch shares Y1's charge with G1 at once, and the loop then slews G1 to its level with the fold's current within tens of nanoseconds. C1 still holds the previous row's charge, so C1 times G1's step, 101 fC for a step of 0.49 V and 144 fC for 0.7 V, is drawn through COL far faster than the pixel's follower can supply it. `make az-rise` (benches/az_rise.sp, nominal devices and passives) sets beside it the kick of that charge drawn evenly over the whole phase, by hand with the column's resistance from its own run (23.9 kOhm at tt, 27.1 kOhm at ss_hot and 20.5 kOhm at ff_cold): 3.45, 3.91 and 2.95 mV from both gates raised, with no time left for the loop to settle. Its three study variants of the switches, with ideally driven gates, give at worst 10.51 mV with the switches' gates ramped over 0.9 us, 24.75 mV with weak transmission gates of 0.42/16 closed 0.65 us before the switches, and 11.75 mV with weak ones of 0.42/4 ramped over 0.7 us. The first and the third leave G1 up to 33.6 and 46.6 mV from its level when AZ falls. The row is listed as out of reach at this C1 and phase on signoff/pending (comparator:spec:kickback/schematic). After AZ's fall the kick holds the row, with a worst of 0.613 mV at ff_cold and vcm = 1.3 V over the release of RST, the decision and the assertion of RST.
 
 benches/slow_ramp.sp gives exactly one transition at every corner and vcm in the same run, with RAMP rising by 1 mV in 6 us through the trip point and 300 uV rms of noise on it. The deliberate test bug transparent_latch (tests/faults/transparent_latch.patch) takes away the latch's hold, and signoff's fault check catches it on slow_ramp_transitions.
 
@@ -124,13 +126,13 @@ benches/slow_ramp.sp gives exactly one transition at every corner and vcm in the
 
 | figure | measured | by hand | ratio | band |
 |---|---|---|---|---|
-| delay (ns) | 114.2 | 102.8 | 1.111 | 0.7 to 1.5 |
+| delay (ns) | 114.0 | 102.8 | 1.109 | 0.7 to 1.5 |
 | latch regeneration of Q - QB from 0.1 V to half the supply (ns) | 0.261 | 0.406 | 0.643 | 0.6 to 1.6 |
-| supply current over the row (uA) | 5.587 | 5.825 | 0.959 | 0.9 to 1.1 |
-| kick at the end of auto-zero (mV) | 0.1219 | 0.1033 | 1.180 | 0.7 to 1.4 |
+| supply current over the row (uA) | 5.588 | 5.825 | 0.959 | 0.9 to 1.1 |
+| kick at the end of auto-zero (mV) | 0.1464 | 0.1033 | 1.417, a listed miss | 0.7 to 1.4 |
 | transitions of OUT | 1 | 1, counted again from OUT's waveform | | equal |
 
-OUT is low before the step, high after it, still high with RAMP back 20 mV below the trip point, and low after the reset, as the port table says. The latch's regeneration is faster than the cross-coupled pair alone, because MSET keeps pulling QB down while the pair regenerates. The supply current over the row is compared with the sum of the slice's branch currents at the auto-zero operating point. The kick when AZ falls is the difference of the two switches' gate overlaps (the nfet's charge leaves G1 when AZ falls, and the pfet's returns one inverter delay later, before the pixel can follow) times 1.8 V, passed through C1 onto the 1 pF of the column. The hand delay takes Y1 - Y2's settling through the diode loads, the mirror's pole, and Z's fall from VDD to the set gate's trip over Z's whole node (doc/sizing.rst, Predictor). The kick at the decision is larger. It comes from RAMP's step, which lifts G2 and the pair's common source, so M1's gate-source capacitance hands the source's move to G1, and the fold node's rise reaches G1 through M1's gate-drain overlap. `make predict-check` sets each event of the row, predicted, beside the convert bench's (doc/sizing.rst, Kick over the row).
+OUT is low before the step, high after it, still high with RAMP back 20 mV below the trip point, and low after the reset, as the port table says. The latch's regeneration is faster than the cross-coupled pair alone, because MSET keeps pulling QB down while the pair regenerates. The supply current over the row is compared with the sum of the slice's branch currents at the auto-zero operating point. The kick when AZ falls is the difference of the two switches' gate overlaps (the nfet's charge leaves G1 when AZ falls, and the pfet's returns one inverter delay later, before the pixel can follow) times 1.8 V, passed through C1 onto the 1 pF of the column. With AZ from the row's driver the measured kick is 1.417 times that figure, outside the check's band, and stands on signoff/pending as kotta:miss:convert_kick_az_fall. The hand figure leaves out the switches' channel charge, which may be the cause, and no run has checked it. The hand delay takes Y1 - Y2's settling through the diode loads, the mirror's pole, and Z's fall from VDD to the set gate's trip over Z's whole node (doc/sizing.rst, Predictor). The kick at the decision is larger. It comes from RAMP's step, which lifts G2 and the pair's common source, so M1's gate-source capacitance hands the source's move to G1, and the fold node's rise reaches G1 through M1's gate-drain overlap. `make predict-check` sets each event of the row, predicted, beside the convert bench's (doc/sizing.rst, Kick over the row).
 
 ## Abutment
 
