@@ -1,11 +1,10 @@
 """Study deck of COL's kick at AZ's rise: the slice as drawn, three study variants of its auto-zero switches
 driven by ideal sources, and the kick of an even draw of C1's charge over the whole phase by hand."""
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kotta_sizer import spice, testbench
+from kotta_sizer import size, spice, testbench
 
 BENCH = Path("benches") / "az_rise.sp"
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -103,17 +102,9 @@ def even_draw_mv(capacitor_f: float, step_v: float, column_kohm: float, phase_s:
 
 def kick_limit(path: Path) -> float:
     try:
-        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
-    except FileNotFoundError:
-        raise AzRiseError(f"{path}: specification not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise AzRiseError(f"{path}: not readable as TOML ({error})") from None
-    for row in rows:
-        if isinstance(row, dict) and row.get("name") == KICK_ROW:
-            value = row.get("max")
-            if isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0:
-                return float(value)
-    raise AzRiseError(f"{path}: no maximum for the {KICK_ROW} row")
+        return size.row_max(size.spec_rows(path), KICK_ROW, path)
+    except size.SizeError as error:
+        raise AzRiseError(str(error)) from None
 
 
 def verdict(value: float, limit: float) -> str:
