@@ -199,7 +199,7 @@ where C_G is M1's whole gate capacitance, overlaps included.
 * RST's assertion. The set node S swings the supply onto Z (the latch's kick onto Z, 86.5 mV at tt), and Z reaches COL through MQ1 in triode, the fold node and M1. No hand model here follows that path, so its transfer is fitted from the convert bench, as the delay's correction is (see below).
 * RST's release moves no node that reaches COL, because S stays low while Z stands high, and the bench's window reads 0 mV. It is not predicted.
 
-AZ's rise has no hand model. When AZ rises the loop returns G1 to its level within tens of nanoseconds, and C1 times G1's step is drawn through COL (cells/comparator_slice/README.md). That event sets the bench's kick over the row, so the kick that ``kotta-sizer size`` holds to 5 mV is not the row's, which is listed as kotta:miss:predict_kick_az_rise.
+AZ's rise has no hand model. When AZ rises the loop returns G1 to its level long before the phase ends, and C1 times G1's step is drawn through COL (cells/comparator_slice/README.md). That event sets the bench's kick over the row, so the kick that ``kotta-sizer size`` holds to 5 mV is not the row's, which is listed as kotta:miss:predict_kick_az_rise.
 
 ``make predict-check`` runs the convert bench with nominal devices at tt and vcm = 0.95 V, at the probe's finer steps of 0.1 ns, and fails when the predicted kick lies more than 25% from the bench's largest window after AZ's fall, a band that fails a factor of 2 either way. It sets the predicted kick beside the bench's over the whole row as well, a miss that must stand on signoff/pending while it lies outside the band. At the chosen sizes it gave:
 

@@ -2,7 +2,7 @@
 
 kotta-sizer sizes and lays out matched analog blocks on SkyWater SKY130 (sky130A under PDK_ROOT). It treats input-referred offset, area and supply current as one problem, choosing transistor sizes, the M x F x W_finger split and the placement pattern together from the kit's own mismatch models. It is proved on the comparator slice of a single-slope column ADC for an image-sensor readout, where the comparator's offset sets the column fixed-pattern noise.
 
-The first cell built is the comparator's input pair, drawn in a common-centroid pattern with a dummy ring and signed off in DRC, LVS and extraction. The slice's other own cells (the CDS capacitor, the load pairs, the second stage, the bias, the latch, the tail and the auto-zero switches) are drawn from the slice's sizes by `kotta-sizer cell` and signed off the same way, each as its own cell (doc/layout.rst). The mismatch coefficients are fitted to the kit's own Monte Carlo and the gm/ID tables are written for the corners of the specification (doc/mismatch_fit.rst). The whole slice is drawn as an xschem schematic (cells/comparator_slice): CDS capacitors, a folded-cascode preamp auto-zeroed through transmission gates, a gain stage and a one-shot latch (cells/latch), with the 3T pixel and the column source as its neighbours. `kotta-sizer size` chooses the slice's sizes, the split of each matched array into units and fingers and its pattern from the front of predicted offset, area and supply current, starting from the hand sizing in sizes/comparator_slice_hand.toml (doc/sizing.rst). signoff measures its offset, delay, current, kickback and auto-zero rows and the count of OUT's transitions on that schematic with benches/offset.sp, benches/convert.sp and benches/slow_ramp.sp at every corner and common mode. The kickback row fails there: when AZ rises, the auto-zero loop returns each preamp gate to its level within tens of nanoseconds and draws the CDS capacitor's change of charge through COL, which moves by up to 40.0 mV against the 5 mV row. signoff/pending lists the row as out of reach at the present CDS capacitor and 1 us auto-zero phase, with that figure. The slice's own layout, which places those cells in the strip, and the other benches are listed as open items in signoff/pending.
+The first cell built is the comparator's input pair, drawn in a common-centroid pattern with a dummy ring and signed off in DRC, LVS and extraction. The slice's other own cells (the CDS capacitor, the load pairs, the second stage, the bias, the latch, the tail and the auto-zero switches) are drawn from the slice's sizes by `kotta-sizer cell` and signed off the same way, each as its own cell (doc/layout.rst). The mismatch coefficients are fitted to the kit's own Monte Carlo and the gm/ID tables are written for the corners of the specification (doc/mismatch_fit.rst). The whole slice is drawn as an xschem schematic (cells/comparator_slice): CDS capacitors, a folded-cascode preamp auto-zeroed through transmission gates, a gain stage and a one-shot latch (cells/latch), with the 3T pixel and the column source as its neighbours. `kotta-sizer size` chooses the slice's sizes, the split of each matched array into units and fingers and its pattern from the front of predicted offset, area and supply current, starting from the hand sizing in sizes/comparator_slice_hand.toml (doc/sizing.rst). signoff measures its offset, delay, current, kickback and auto-zero rows and the count of OUT's transitions on that schematic with benches/offset.sp, benches/convert.sp and benches/slow_ramp.sp at every corner and common mode. The kickback row fails there: when AZ rises, the auto-zero loop returns each preamp gate to its level long before the 1 us phase ends and draws the CDS capacitor's change of charge through COL, which moves by up to 40.0 mV against the 5 mV row. signoff/pending lists the row as out of reach at the present CDS capacitor and 1 us auto-zero phase, with that figure. The slice's own layout, which places those cells in the strip, and the other benches are listed as open items in signoff/pending.
 
 ## Set-up
 
