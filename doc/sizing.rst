@@ -215,7 +215,7 @@ after AZ's fall (mV)        0.2996     0.3114         0.962
 over the row (mV)           0.2996     34.46          0.009
 ==========================  =========  =============  =====
 
-At the hand sizing the step gives 0.2188 mV against the bench's 0.2026 mV. The step sets the row's kick at every corner. The predictor takes the pair at its auto-zero point, while the bench's step comes at vcm, so the prediction does not follow the growth of the signoff run's kick with vcm (0.252 to 0.293 mV at tt and vcm 0.6 V, 0.293 to 0.581 mV at 1.3 V, cells/comparator_slice/README.md). Its worst over the corners is 0.301 mV at ff_cold (``make predict``) against the signoff run's worst after AZ's fall of 0.613 mV at ff_cold and vcm 1.3 V.
+At the hand sizing the step gives 0.2188 mV against the bench's 0.2026 mV. The step sets the largest kick after AZ's fall at every corner, while AZ's rise sets the row's. The predictor takes the pair at its auto-zero point, while the bench's step comes at vcm, so the prediction does not follow the growth of the signoff run's kick after AZ's fall with vcm (0.252 to 0.293 mV at tt and vcm 0.6 V, 0.293 to 0.580 mV at 1.3 V, cells/comparator_slice/README.md). Its worst over the corners is 0.301 mV at ff_cold (``make predict``) against the signoff run's worst after AZ's fall of 0.613 mV at ff_cold and vcm 1.3 V.
 
 Delay correction
 ----------------
