@@ -105,8 +105,8 @@ low          neither, such as a check that fails for the wrong reason or a budge
      - The stage time constants give 81 ns where the schematic gives 108 ns nominal and 136 ns for the worst sample at ss_hot, so a search held to 200 ns by the hand delay could choose a point that simulates near 330 ns.
      - high
      - The predictor carries a delay correction fitted from the worst sample at ss_hot and holds the corrected delay to the row with a margin. The latch's terms are calculated by hand and simulated once.
-     - ``make delay-fit`` (in ``make check-generated``) writes data/delay_correction.json from 20 convert samples at ss_hot and vcm = 1.3 V: 138.5 ns worst against 101.2 ns predicted, a factor of 1.369. ``make delay-fit`` now fits on the hand sizing, staged in a folder of its own, against the delay with the diode loads' current at three sigma of the mirrors' mismatch: 138.5 ns against 127.8 ns, a factor of 1.084. ``make predict-check`` holds the nominal delay within 5% of ``make convert-check``'s hand figure (103.8 against 102.8 ns at tt at the chosen sizes) and the loads' current sigma against 60 Monte Carlo operating points. ``make latch-check`` sets the latch's regeneration, threshold sigma, trip and kick beside their hand figures over a simulation at three corners, and its regeneration at ss_hot, below its band, is listed as kotta:miss:latch_regeneration. ``kotta-sizer size`` holds the corrected delay to 165 ns, 17.5% under the row, and accepts a point only when 20 samples at ss_hot stay within 180 ns; at the chosen sizes they gave 176.5 ns against 153.8 ns corrected, and the signoff run's worst was 180.5 ns (doc/sizing.rst).
-     - 13, 14 (margin, simulation of the best points)
+     - ``make delay-fit`` (in ``make check-generated``) writes data/delay_correction.json from 20 convert samples at ss_hot and vcm = 1.3 V: 138.5 ns worst against 101.2 ns predicted, a factor of 1.369. ``make delay-fit`` now fits on the hand sizing, staged in a folder of its own, against the delay with the diode loads' current at three sigma of the mirrors' mismatch: 138.5 ns against 127.8 ns, a factor of 1.084. ``make predict-check`` holds the nominal delay within 5% of ``make convert-check``'s hand figure (103.8 against 102.8 ns at tt at the chosen sizes) and the loads' current sigma against 60 Monte Carlo operating points. ``make latch-check`` sets the latch's regeneration, threshold sigma, trip and kick beside their hand figures over a simulation at three corners, and its regeneration at ss_hot, below its band, is listed as kotta:miss:latch_regeneration. ``kotta-sizer size`` holds the corrected delay to 165 ns, 17.5% under the row, and accepts a point only when 20 samples at ss_hot stay within 180 ns; at the chosen sizes they gave 176.5 ns against 153.8 ns corrected, and the signoff run's worst was 180.5 ns (doc/sizing.rst). With each own cell's extracted netlist in the schematic slice, the convert bench misses the row at ss_hot and at tt with vcm = 1.3 V, in a run no make target holds, so the delay stays listed (comparator:spec:delay).
+     - 13, 14 (margin, simulation of the best points), 41 (the drawn cells' miss)
    * - DR-15
      - MP has three units per device and MN, MQ and ML one each, so none can be drawn in a pattern, and legal long-L loads with rings take most of the 3000 um2.
      - high
@@ -183,4 +183,4 @@ low          neither, such as a check that fails for the wrong reason or a budge
 Sampled noise of case 3
 -----------------------
 
-sqrt(kT/C) at 85 C and 100 fF is 222.4 uV. ``make ktc-sample`` on 2026-12-25 printed vn_switch_uv = 204.418 for a kit nfet_01v8 switch of 0.42/0.15 um at tt, and vn_resistor_uv = 222.307 for a 10 kOhm resistor onto the same capacitor, which matches the hand figure. The switch's channel noise model gives about 8% less than an ideal resistor, so the differential figure is about 289 uV with this switch, close to the 300 uV limit before any compare-phase noise is added.
+sqrt(kT/C) at 85 C and 100 fF is 222.4 uV. ``make ktc-sample`` on 2026-12-25 printed vn_switch_uv = 204.418 for a kit nfet_01v8 switch of 0.42/0.15 um at tt, and vn_resistor_uv = 222.307 for a 10 kOhm resistor onto the same capacitor, which matches the hand figure. The switch's channel noise model gives about 8% less than an ideal resistor, so the differential figure is about 289 uV at the gates with this switch. The noise rows are input-referred, and the CDS divider makes the same noise larger at COL.

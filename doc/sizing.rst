@@ -43,7 +43,7 @@ arrays_over_width  0                                    every array within the 1
 gradient_mv        at most 4 mV                         gradient_offset row
 =================  ===================================  ==========================================================
 
-The delay's margin covers the predictor's error on the worst of 20 samples, 14.8% at the chosen point (176.5 ns simulated against 153.8 ns corrected), and the simulation check below keeps a further 10% of the row for the layout. gradient_mv is the largest first-order term that the stated gradient (5 mV/um in x and y) leaves in any array, from the centroids of its two devices' units on the unit pitch. Every legal pattern puts the centroids together, so it is zero, and the row is the gradient bench's (kotta:fault:aabb_pattern and comparator:spec:gradient_offset stand open).
+The delay's margin covers the predictor's error on the worst of 20 samples, 14.8% at the chosen point (176.5 ns simulated against 153.8 ns corrected), and the simulation check below holds the simulated delay a further 10% under the row, which the drawn cells already exceed (The chosen sizes). gradient_mv is the largest first-order term that the stated gradient (5 mV/um in x and y) leaves in any array, from the centroids of its two devices' units on the unit pitch. Every legal pattern puts the centroids together, so it is zero, and the row is the gradient bench's (kotta:fault:aabb_pattern and comparator:spec:gradient_offset stand open).
 
 The first search runs 80 generations of 100 points from the hand sizing and 99 points drawn with the seed. The rule below admits a corner of the front that a population spread over all of it seldom reaches, so a second search of 40 generations holds the rule's three bounds as limits too and starts from the 99 points of the first front nearest to them. data/front_comparator_slice.csv lists both fronts (kind front and rule) and the hand sizing, and build/front.png plots offset against area with the current in colour and the hand sizing marked.
 
@@ -93,7 +93,7 @@ residual sigma (mV)       0.450           0.496   0.5
 kick after AZ falls (mV)  0.225           0.301   5
 ========================  ==============  ======  ============
 
-Its simulation at ss_hot and vcm = 1.3 V gave a worst delay of 176.5 ns and a worst current of 5.953 uA over seeds 1 to 20. The signoff run of ``make test`` on the schematic, 30 or 20 samples at every corner and vcm, meets every binding row but kickback (cells/comparator_slice/README.md): offset sigma 1.996 mV (hand sizing 2.656 mV), mean plus and minus three sigma within +6.929 mV (8.093), nominal offset +0.075 mV (+0.125), delay 180.5 ns (136.5) and supply current 6.126 uA (6.789). The kickback row fails at AZ's rise, with COL moved by up to 40.0 mV, which the predictor does not model (see Kick over the row), and after AZ's fall the worst kick is 0.613 mV (0.219 on the hand sizing, in a bench with no AZ rise). The delay row keeps 10% for the layout, against 32% at the hand sizing, and the residual offset misses its stretch row at one of nine points (0.541 mV at ff_cold and vcm = 0.6 V against 0.496 mV predicted, kotta:stretch:residual_offset).
+Its simulation at ss_hot and vcm = 1.3 V gave a worst delay of 176.5 ns and a worst current of 5.953 uA over seeds 1 to 20. The signoff run of ``make test`` on the schematic, 30 or 20 samples at every corner and vcm, meets every binding row but kickback (cells/comparator_slice/README.md): offset sigma 1.996 mV (hand sizing 2.656 mV), mean plus and minus three sigma within +6.929 mV (8.093), nominal offset +0.075 mV (+0.125), delay 180.5 ns (136.5) and supply current 6.126 uA (6.789). The kickback row fails at AZ's rise, with COL moved by up to 40.0 mV, which the predictor does not model (see Kick over the row), and after AZ's fall the worst kick is 0.613 mV (0.219 on the hand sizing, in a bench with no AZ rise). The schematic's delay is 9.8% under the row, against 32% at the hand sizing, and that leaves no margin for the layout: with each own cell's extracted netlist in place of its schematic subcircuit in the slice, benches/convert.sp, unchanged, misses the delay row at ss_hot and at tt with vcm = 1.3 V, in a run that no make target holds (comparator:spec:delay on signoff/pending). The residual offset misses its stretch row at one of nine points (0.541 mV at ff_cold and vcm = 0.6 V against 0.496 mV predicted, kotta:stretch:residual_offset).
 
 ``make compare-hand`` (also in ``make mc-long``) stages both sizings and runs each on the same 200 seeds of the offset bench at tt and vcm = 0.95 V with the auto-zero loop open, and one convert run with nominal devices at tt and vcm = 0.95 V. It exits 1 unless the chosen sizes are no worse in every figure and better in one. On 2026-12-26:
 

@@ -18,7 +18,7 @@ benches/convert.sp loads the slice's COL with the project's 3T pixel (cells/pixe
 
 AZ comes from the row's driver, a sky130_fd_sc_hd__buf_2 of the kit's standard library on the column's supply, whose input has 1 ns edges. The driver's SPICE netlist is included from the kit by signoff ([spice] in signoff/comparator.toml) and by the project's runner. Its devices stand after the slice in the deck, so each seed draws the slice's mismatch as it did before the driver was added. AZ is held high for the bisections, and every transient starts with AZ low and COL settled at the signal level, so AZ's rise is an event of the row. Before the row, two transients of the auto-zero phase alone start from G1 0.49 V below and 0.49 V above its auto-zero level with G2 at its own. That is a signal 0.55 V (the pixel's span) above or below the previous row's, seen at G1 through the CDS divider, while G2 returns with RAMP.
 
-The row is 11 us long. AZ rises at the start and is high for the first microsecond with COL and RAMP at 0.6 V, the pixel's signal level. The follower gate steps to its reset level at 1.5 us and COL rises to vcm. RAMP steps 20 mV below its auto-zero level at 2 us, and the latch's reset RST, high since the start, is released at 2.5 us (DR-12). The trip point is found first, as the level that RAMP must rise to from 3 to 3.5 us for OUT to be high at 4 us, on the grid of vcm plus and minus 102.4 mV in cells of 0.05 mV, as in the offset bench: the narrow bracket of plus and minus 1.6 mV about vcm, where the residual offset leaves the trip point, then the full bracket's end on a side where it does not hold, the same steps of at most 20 ns before the last four halvings and 10 ns for those, and no figure when the full bracket's ends do not decide as RAMP below and above COL do. In the row RAMP then rises to 20 mV below the trip point by 3.5 us, steps to 2 mV above it at 4 us, falls back to 20 mV below it from 6.5 to 8 us and rises to 50 mV above it by 9.5 us; RST is asserted again at 10.5 us. delay_ns is the time from the step to OUT's crossing of mid-supply, the slice's only decision in a row (DR-5, case 5). transitions counts OUT's crossings of mid-supply from the release of RST to its next assertion, and must be 1. ivdd_ua is the slice's supply current averaged over the whole row, with the latch's decision and both edges of its reset. kick_mv is the largest excursion of COL from its level just before each event: in the auto-zero phase after AZ rises, from each of the three starts of the gates, in the half microsecond after AZ falls, after RST is released, in the 2.5 us after the step and in the half microsecond after RST is asserted. The run prints each window's excursion.
+The row is 11 us long. AZ rises at the start and is high for the first microsecond with COL and RAMP at 0.6 V, the pixel's signal level. The follower gate steps to its reset level at 1.5 us and COL rises to vcm. RAMP steps 20 mV below its auto-zero level at 2 us, and the latch's reset RST, high since the start, is released at 2.5 us (DR-12). The trip point is found first, as the level that RAMP must rise to from 3 to 3.5 us for OUT to be high at 4 us, on the grid of vcm plus and minus 102.4 mV in cells of 0.05 mV, as in the offset bench: the narrow bracket of plus and minus 1.6 mV about vcm, where the residual offset leaves the trip point, then the full bracket's end on a side where it does not hold, the same steps of at most 20 ns before the last four halvings and 10 ns for those, and no figure when the full bracket's ends do not decide as RAMP below and above COL do. Because OUT is read 0.5 us after RAMP arrives, the search finds the trip point only where the decision takes less than 0.5 us; where a decision near the trip point takes longer, the level found lies above the trip point, and the step lands more than 2 mV beyond it. In the row RAMP then rises to 20 mV below the trip point by 3.5 us, steps to 2 mV above it at 4 us, falls back to 20 mV below it from 6.5 to 8 us and rises to 50 mV above it by 9.5 us; RST is asserted again at 10.5 us. delay_ns is the time from the step to OUT's crossing of mid-supply, the slice's only decision in a row (DR-5, case 5). transitions counts OUT's crossings of mid-supply from the release of RST to its next assertion, and must be 1. ivdd_ua is the slice's supply current averaged over the whole row, with the latch's decision and both edges of its reset. kick_mv is the largest excursion of COL from its level just before each event: in the auto-zero phase after AZ rises, from each of the three starts of the gates, in the half microsecond after AZ falls, after RST is released, in the 2.5 us after the step and in the half microsecond after RST is asserted. The run prints each window's excursion.
 
 `make convert-check` runs the bench at tt and vcm = 0.95 V with nominal devices, with the row stepped at most 0.1 ns, and compares each figure with a hand calculation from the operating point, the latch's regeneration with the cross-coupled pair's time constant, and the bench's count of transitions with a count of OUT's waveform (cells/comparator_slice/README.md). `make pixel-span` prints the pixel's own column span at each corner.
 

@@ -116,7 +116,7 @@ benches/convert.sp runs one row with the 3T pixel (cells/pixel_3t) and the colum
 | ff_cold | 0.95 | 94.5 to 128.5 | 4.97 to 6.09 | 28.93 to 32.09 | 0.262 to 0.403 | 1 in every sample |
 | ff_cold | 1.3 | 98.4 to 154.5 | 4.93 to 6.04 | 28.90 to 32.04 | 0.280 to 0.613 | 1 in every sample |
 
-The worst delay is 180.5 ns at ss_hot and vcm = 1.3 V against 200 ns, and the worst current 6.13 uA at ff_cold and vcm = 0.6 V against 10 uA. The delay and the kick after AZ's fall spread most at vcm = 1.3 V, where a few samples stand far above the rest. OUT turned exactly once in every row. The supply current includes the latch's decision and both edges of its reset. The row steps at most 2 ns, and OUT's edge falls within one step, so delay_ns is read to about a nanosecond.
+The worst delay is 180.5 ns at ss_hot and vcm = 1.3 V against 200 ns on the schematic. The drawn own cells, each extracted and put in place of its schematic subcircuit, already miss the delay row at ss_hot and at tt with vcm = 1.3 V, in a run of this bench that no make target holds, so the schematic's figure leaves no margin for the layout (signoff/pending, comparator:spec:delay). The worst current is 6.13 uA at ff_cold and vcm = 0.6 V against 10 uA. The delay and the kick after AZ's fall spread most at vcm = 1.3 V, where a few samples stand far above the rest. OUT turned exactly once in every row. The supply current includes the latch's decision and both edges of its reset. The row steps at most 2 ns, and OUT's edge falls within one step, so delay_ns is read to about a nanosecond.
 
 The kickback row fails at AZ's rise, in every sample at every corner and vcm: COL moves by up to 40.0 mV at ss_hot and vcm = 0.6 V against 5 mV, from G1 0.49 V below its auto-zero level. From both gates 0.7 V above their levels it moves 28.0 to 30.0 mV, and from G1 0.49 V above its level 21.2 to 30.9 mV. Before AZ rises the preamp is open, so Y1 stands on the far side of its auto-zero level from G1. Closing the switch shares Y1's charge with G1 at once, and the loop then slews G1 to its level with the fold's current, long before the phase ends. C1 still holds the previous row's charge, so C1 times G1's step, 101 fC for a step of 0.49 V and 144 fC for 0.7 V, is drawn through COL far faster than the pixel's follower can supply it. `make az-rise` (benches/az_rise.sp, nominal devices and passives) sets beside it the kick of that charge drawn evenly over the whole phase, by hand with the column's resistance from its own run (23.9 kOhm at tt, 27.1 kOhm at ss_hot and 20.5 kOhm at ff_cold): 3.45, 3.91 and 2.95 mV from both gates raised, with no time left for the loop to settle. It also runs three study variants of the switches with ideally driven gates (slower gates, and weak transmission gates closed before the switches), and every one misses the row. The row is listed as out of reach at this C1 and phase on signoff/pending (comparator:spec:kickback/schematic). After AZ's fall the kick holds the row, with a worst of 0.613 mV at ff_cold and vcm = 1.3 V over the release of RST, the decision and the assertion of RST.
 
@@ -140,4 +140,4 @@ Slices are placed at the 12 um column pitch, and alternate slices are mirrored a
 
 ## Noise
 
-The noise figures include the noise that auto-zero samples onto the CDS capacitors when AZ falls. The switch and the preamp in unity feedback leave about sqrt(kT/C) on each capacitor, which is 222 uV rms for 100 fF at 85 C, or 314 uV differential. The 206 fF capacitors of this slice bring that to 155 uV on each, or 219 uV differential, still most of the 300 uV noise row.
+The noise figures include the noise that auto-zero samples onto the CDS capacitors when AZ falls. The switch and the preamp in unity feedback leave about sqrt(kT/C) on each capacitor, which is 222 uV rms for 100 fF at 85 C, or 314 uV differential. The 206 fF capacitors of this slice bring that to 155 uV on each, or 219 uV differential, at the gates. The noise row is input-referred: through the divider (1.261 to 1.308 mV at COL per mV at the gates, Offset) the same noise is about 276 to 286 uV at COL, which leaves the 300 uV row little room before the compare phase's noise is added.
